@@ -1,0 +1,2 @@
+.subckt txwire a b vss
+.ends

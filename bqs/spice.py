@@ -1,0 +1,105 @@
+"""ngspice runs at a named corner, outside signoff, with the same models and start-up file."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bitquadsynth.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# ngspice lines that make a run worthless
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner_name, seed=None):
+    corner = corners()[corner_name]
+    process = corner["process"]
+    end = "_mismatch" if seed else ""
+    sections = {
+        "MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
+        "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+        "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
+        "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f"* {corner_name}"]
+    lines += [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed or 1}",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(extra=()):
+    osdi = sorted((PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi] + [f"osdi '{path}'" for path in extra]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, corner_name, seed=None, osdi=()):
+    """Write header.spice and .spiceinit into a run folder of its own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner_name, seed))
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
+    return folder
+
+
+def run(deck, folder, log_name="ngspice.log", minutes=60):
+    """Run one deck in batch mode in its folder. Any error line in the log raises."""
+    folder = Path(folder)
+    deck = Path(deck)
+    if deck.parent.resolve() != folder.resolve():
+        shutil.copy(deck, folder / deck.name)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log = folder / log_name
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from error
+    log.write_text(done.stdout)
+    bad = ERRORS.search(done.stdout)
+    if done.returncode != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit {done.returncode}"
+        raise SimulationError(f"{deck.name}: {where}; see {log}")
+    return done.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/run/DECK-CORNER)")
+    parser.add_argument("--seed", type=int)
+    arguments = parser.parse_args()
+    deck = Path(arguments.deck)
+    folder = Path(arguments.dir or ROOT / "build" / "run" / f"{deck.stem}-{arguments.corner}")
+    prepare(folder, arguments.corner, arguments.seed)
+    try:
+        output = run(deck.resolve(), folder)
+    except SimulationError as error:
+        sys.exit(str(error))
+    sys.stdout.write(output)
+
+
+if __name__ == "__main__":
+    main()
