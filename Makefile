@@ -5,7 +5,7 @@ FRAC ?= 0.371
 BAND ?= 4
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup test loop budget gmid
+.PHONY: all setup build test loop plots signoff
 
 all: test
 
@@ -14,5 +14,21 @@ setup: build/.setup
 build/.setup: tools/install.sh
 	bash tools/install.sh
 	mkdir -p build && touch $@
+
+# BUILD FROM SOURCE
+build: setup cosim model-osdi
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# CLOSED LOOP ON TRANSISTORS
+loop: build
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --no-divider-check \
+		--dir build/loop/$(CORNER)-$(FRAC)
+
+# SIGN-OFF
+signoff: build
+	signoff run signoff/bitquadsynth.toml
 
 include $(sort $(wildcard mk/*.mk))

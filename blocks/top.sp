@@ -1,0 +1,97 @@
+* The synthesiser's analog top, included by the loop decks and never listed as a cell.
+
+* OSCILLATOR WITH BUFFERS AND DETECTOR
+.subckt synth_tank ip in qp qn vtune band0 band1 band2 vb2 vb3 itail iqbuf
++ oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out vdd vss
+xvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd vss qvco
+xbuf ip in qp qn bip bin bqp bqn iqbuf vdd vss quadbuf
+xwip bip oip vss txwire
+xwin bin oin vss txwire
+xwqp bqp oqp vss txwire
+xwqn bqn oqn vss txwire
+xdet ip in qp qn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out vdd vss quaddet
+
+cw_ip ip vss 8f ; est. 50 um to buffer, divider and detector
+cw_in in vss 8f ; est. 50 um
+cw_qp qp vss 8f ; est. 50 um
+cw_qn qn vss 8f ; est. 50 um
+cw_bip bip vss 2f ; est. 10 um
+cw_bin bin vss 2f ; est. 10 um
+cw_bqp bqp vss 2f ; est. 10 um
+cw_bqn bqn vss 2f ; est. 10 um
+.ends
+
+* OSCILLATOR WITH EVERY LOAD
+* Everything that loads the two tanks, so the tuning bench sees exactly the loop's loads.
+.subckt synth_vco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail iqbuf idiv idum p0 p1 p2 p3 div
++ oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out vdd vss
+xtank ip in qp qn vtune band0 band1 band2 vb2 vb3 itail iqbuf
++ oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out vdd vss synth_tank
+xdiv ip in p0 p1 p2 p3 div idiv vdd vss mmd
+
+* The Q core sees a copy of the divider's CML input, loaded by its own level converter.
+xdummy qp qn vss vss dop don idum vdd vss div23_cml
+xdummyc don dop dck vdd vss cml2cmos
+cw_dck dck vss 2f ; est. 10 um
+cw_dop dop vss 3f ; est. 20 um
+cw_don don vss 3f ; est. 20 um
+.ends
+
+* SYNTHESISER
+.subckt bitquadsynth refin oip oin oqp oqn div_out p0 p1 p2 p3 band0 band1 band2
++ trim0 trim1 trim2 trim3 trim4 bias_en pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out vdd vss
+
+* LOGIC INTERFACE
+* Every control from the logic arrives through a standard-cell buffer, as it will from the routed logic.
+xbp0 pb0 p0 vdd vss sg13g2_buf_1
+xbp1 pb1 p1 vdd vss sg13g2_buf_1
+xbp2 pb2 p2 vdd vss sg13g2_buf_1
+xbp3 pb3 p3 vdd vss sg13g2_buf_1
+xbb0 bb0 band0 vdd vss sg13g2_buf_1
+xbb1 bb1 band1 vdd vss sg13g2_buf_1
+xbb2 bb2 band2 vdd vss sg13g2_buf_1
+xbt0 tb0 trim0 vdd vss sg13g2_buf_1
+xbt1 tb1 trim1 vdd vss sg13g2_buf_1
+xbt2 tb2 trim2 vdd vss sg13g2_buf_1
+xbt3 tb3 trim3 vdd vss sg13g2_buf_1
+xbt4 tb4 trim4 vdd vss sg13g2_buf_1
+xbben biasenb bias_en vdd vss sg13g2_buf_1
+xbpen pfdenb pfd_en vdd vss sg13g2_buf_1
+xbhold holdb hold vdd vss sg13g2_buf_1
+xbqen qenb qd_en vdd vss sg13g2_buf_1
+xbqclk qclkb qd_clk vdd vss sg13g2_buf_1
+xbqchop qchopb qd_chop vdd vss sg13g2_buf_1
+xbqsel qselb qd_sel vdd vss sg13g2_buf_1
+xbdiv div_out div vdd vss sg13g2_buf_2
+
+* BIAS
+xbias vdd vss biasenb tb0 tb1 tb2 tb3 tb4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+
+* LOOP
+xref refin ref vdd vss refbuf
+xpfd ref div pfdenb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb iref_cp cpout vdd vss chargepump
+xlf cpout vtune holdb vmid vss loopfilter
+xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 itail iqbuf idiv idum pb0 pb1 pb2 pb3 div
++ oip oin oqp oqn vtune vlow vhigh qclkb qchopb qselb qenb qd_out vdd vss synth_vco
+
+* WIRE LOADS
+cw_ref ref vss 10f ; est. 60 um
+cw_div div vss 10f ; est. 60 um
+cw_up up vss 2f ; est. 10 um
+cw_upb upb vss 2f ; est. 10 um
+cw_dn dn vss 2f ; est. 10 um
+cw_dnb dnb vss 2f ; est. 10 um
+cw_cpout cpout vss 5f ; est. 30 um
+cw_vtune vtune vss 17f ; est. 100 um to the varactors and detector
+cw_vb2 vb2 vss 17f ; est. 100 um
+cw_vb3 vb3 vss 17f ; est. 100 um
+cw_vmid vmid vss 10f ; est. 60 um
+cw_vlow vlow vss 10f ; est. 60 um
+cw_vhigh vhigh vss 10f ; est. 60 um
+cw_itail itail vss 17f ; est. 100 um
+cw_iqbuf iqbuf vss 17f ; est. 100 um
+cw_idiv idiv vss 17f ; est. 100 um
+cw_idum idum vss 17f ; est. 100 um
+cw_iref_cp iref_cp vss 10f ; est. 60 um
+.ends

@@ -1,0 +1,203 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# NGSPICE OUTPUT
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names):
+    """Read a file written by wrdata with wr_singlescale set, as a dict of arrays keyed by 'time' and names.
+
+    names are the vectors given to wrdata, in order (a leading 'time' is allowed). With wr_vecnames the
+    header selects the columns by name, so names may be a subset. Without it the columns must be exactly
+    time followed by names. Every value must be finite and time must be strictly increasing.
+    """
+    path = Path(path)
+    names = [name.lower() for name in names]
+    if names and names[0] == "time":
+        names = names[1:]
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    lines = path.read_text(errors="replace").splitlines()
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+
+    if _is_number(rows[0][1][0]):
+        header = ["time"] + names
+    else:
+        header = [token.lower() for token in rows[0][1]]
+        rows = rows[1:]
+        if header[0] != "time":
+            raise MeasureError(f"{path}: header starts with {header[0]!r}, not time")
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise MeasureError(f"{path}: {', '.join(missing)} not in header {' '.join(header)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    for number, tokens in rows:
+        if len(tokens) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(tokens)} columns, expected {len(header)}")
+    try:
+        table = np.array([tokens for _, tokens in rows], dtype=float)
+    except ValueError:
+        number, token = next((number, token) for number, tokens in rows for token in tokens
+                             if not _is_number(token))
+        raise MeasureError(f"{path} line {number}: {token!r} is not a number") from None
+    bad = np.flatnonzero(~np.isfinite(table).all(axis=1))
+    if bad.size:
+        raise MeasureError(f"{path} line {rows[bad[0]][0]}: value is not finite")
+    steps = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    if steps.size:
+        raise MeasureError(f"{path} line {rows[steps[0] + 1][0]}: time does not increase")
+
+    return {name: table[:, header.index(name)] for name in ["time"] + names}
+
+
+def read_measures(log_text, names):
+    """Values of named measures from an ngspice log, as a dict of floats.
+
+    A name that is missing, printed more than once, or reported as failed raises, because ngspice
+    keeps the old value of a failed measure.
+    """
+    values = {}
+    for name in names:
+        key = re.escape(name.lower())
+        failed = re.search(rf"^\s*(\S*meas\S*\s+\w+\s+{key}\s.*failed|{key}\s*=\s*failed)|"
+                           rf"^error: measure\s+{key}\s", log_text, re.I | re.M)
+        if failed:
+            raise MeasureError(f"measure {name} failed: {failed.group(0).strip()}")
+        found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", log_text, re.I | re.M)
+        if not found:
+            raise MeasureError(f"measure {name} not in log")
+        if len(found) > 1:
+            raise MeasureError(f"measure {name} printed {len(found)} times")
+        if not _is_number(found[0]) or not math.isfinite(float(found[0])):
+            raise MeasureError(f"measure {name} = {found[0]!r} is not a number")
+        values[name] = float(found[0])
+    return values
+
+
+# WAVEFORMS
+
+def _window(t, t_start, t_stop):
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is outside the data, {t[0]:g} to {t[-1]:g} s")
+
+
+def crossings(t, v, level=0.0, edge="rise", hysteresis=0.0):
+    """Linearly interpolated times at which v crosses level on the chosen edge ('rise' or 'fall').
+
+    A rising crossing counts only once v has been below level - hysteresis/2 and then reaches
+    level + hysteresis/2 (mirrored for falling). The time given is the last crossing of level before the
+    upper threshold is reached, so ringing around level within the hysteresis band counts once.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be one-dimensional and of equal length")
+    if edge == "fall":
+        v, level = -v, -level
+
+    low, high = level - hysteresis / 2, level + hysteresis / 2
+    state = np.where(v >= high, 1, np.where(v < low, -1, 0))
+    known = np.flatnonzero(state)
+    if known.size < 2:
+        return np.empty(0)
+    state = state[known]
+    fires = known[1:][(state[1:] == 1) & (state[:-1] == -1)]
+
+    raw = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    before = raw[np.searchsorted(raw, fires) - 1]
+    fraction = (level - v[before]) / (v[before + 1] - v[before])
+    return t[before] + fraction * (t[before + 1] - t[before])
+
+
+def mean_frequency(t, vp, vn, t_start, t_stop, hysteresis=0.0):
+    """Mean frequency of vp - vn from its rising zero crossings inside the window, in Hz."""
+    t = np.asarray(t, dtype=float)
+    _window(t, t_start, t_stop)
+    times = crossings(t, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float), 0.0, "rise", hysteresis)
+    times = times[(times >= t_start) & (times <= t_stop)]
+    if times.size < 2:
+        raise MeasureError(f"{times.size} rising crossings between {t_start:g} and {t_stop:g} s, need two or more")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def freq_error_ppm(t, vp, vn, t_start, t_stop, f_target, hysteresis=0.0):
+    return (mean_frequency(t, vp, vn, t_start, t_stop, hysteresis) / f_target - 1.0) * 1e6
+
+
+def edge_times(t, v, threshold, edge="rise", hysteresis=None):
+    """Edge times of a CMOS signal at threshold (normally vdd/2).
+
+    The default hysteresis is half the threshold, so an edge must pass 0.75 and 1.25 times threshold.
+    """
+    if hysteresis is None:
+        hysteresis = 0.5 * threshold
+    return crossings(t, v, threshold, edge, hysteresis)
+
+
+def phase_error(ref_edges, div_edges, t_ref):
+    """Phase error in s for each reference cycle, where cycle k is the k-th reference rising edge.
+
+    The value is the nearest divider edge time minus the reference edge time, so it is positive when the
+    reference leads and negative when it lags. A cycle with no divider edge within t_ref/2 is NaN.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    error = np.full(ref_edges.size, np.nan)
+    if div_edges.size == 0:
+        return error
+
+    after = np.searchsorted(div_edges, ref_edges)
+    earlier = div_edges[np.clip(after - 1, 0, div_edges.size - 1)] - ref_edges
+    later = div_edges[np.clip(after, 0, div_edges.size - 1)] - ref_edges
+    nearest = np.where(np.abs(earlier) < np.abs(later), earlier, later)
+    matched = np.abs(nearest) <= t_ref / 2
+    error[matched] = nearest[matched]
+    return error
+
+
+def mean_power(t, v_supply, i_supply, t_start, t_stop):
+    """Mean power in W delivered by a supply over the window, by trapezoidal integration.
+
+    ngspice gives a voltage source's current as flowing into its positive terminal, which is negative
+    while the source delivers power. The product is negated so that delivered power is positive.
+    v_supply can be an array or a constant.
+    """
+    t = np.asarray(t, dtype=float)
+    _window(t, t_start, t_stop)
+    power = -np.broadcast_to(np.asarray(v_supply, dtype=float), t.shape) * np.asarray(i_supply, dtype=float)
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]])
+    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t_stop - t_start)
+
+
+# LOOP ESTIMATES
+
+def locked_lead(i_sink, i_cp, t_ref, reset_skew):
+    """Reference lead in s at lock, where the pump's up pulse cancels the sink's charge each cycle."""
+    if i_cp <= 0 or i_sink < 0:
+        raise ValueError(f"currents must be given as magnitudes, got i_sink {i_sink:g} A and i_cp {i_cp:g} A")
+    return i_sink / i_cp * t_ref + reset_skew

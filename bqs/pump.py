@@ -1,0 +1,233 @@
+"""Figures of the refbuf, pfd, chargepump and loopfilter benches, read from their ngspice logs."""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from bqs import measure
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PERIOD = 8e-9
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def figures(text, bench):
+    """NAME VALUE pairs from the bench's 'BENCH figure NAME VALUE' lines. A line without a number fails."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(f"{bench} figure "):
+            continue
+        fields = line.split()
+        if len(fields) != 4 or not re.fullmatch(NUMBER, fields[3]):
+            raise MeasureError(f"unreadable figure line: {line!r}")
+        found[fields[2]] = float(fields[3])
+    return found
+
+
+def need(found, names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"missing figures: {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# PFD
+def pfd(found):
+    names = [f"{edge}_{when}" for when in ("zero", "lead", "lag")
+             for edge in ("up_rise", "up_fall", "dn_rise", "dn_fall")]
+    need(found, names + ["upb_fall_zero", "dnb_fall_zero", "up_max_disabled", "dn_max_disabled", "half_v"])
+    width = {f"{signal}_{when}": found[f"{signal}_fall_{when}"] - found[f"{signal}_rise_{when}"]
+             for signal in ("up", "dn") for when in ("zero", "lead", "lag")}
+    if min(width.values()) <= 0:
+        raise MeasureError("a pulse ends before it starts")
+    both = min(found["up_fall_zero"], found["dn_fall_zero"]) - max(found["up_rise_zero"], found["dn_rise_zero"])
+    return {
+        "reset_ps": both * 1e12,
+        "up_zero_ps": width["up_zero"] * 1e12,
+        "dn_zero_ps": width["dn_zero"] * 1e12,
+        "skew_ps": (width["dn_zero"] - width["up_zero"]) * 1e12,
+        "up_lead100_ps": width["up_lead"] * 1e12,
+        "dn_lead100_ps": width["dn_lead"] * 1e12,
+        "up_lag100_ps": width["up_lag"] * 1e12,
+        "dn_lag100_ps": width["dn_lag"] * 1e12,
+        "upb_lag_ps": (found["upb_fall_zero"] - found["up_rise_zero"]) * 1e12,
+        "dnb_lag_ps": (found["dnb_fall_zero"] - found["dn_rise_zero"]) * 1e12,
+        "disabled_max_mv": max(found["up_max_disabled"], found["dn_max_disabled"]) * 1e3,
+    }
+
+
+# REFBUF
+def refbuf(found):
+    result = {}
+    for kind, label in (("sq", "square"), ("sine", "sine")):
+        rise, fall, next_rise, source = need(found, [f"rise_{kind}", f"fall_{kind}", f"next_rise_{kind}",
+                                                     f"in_fall_{kind}"])
+        t20, t80, f80, f20 = need(found, [f"t20_{kind}", f"t80_{kind}", f"f80_{kind}", f"f20_{kind}"])
+        period = next_rise - rise
+        if not 0.5 * PERIOD < period < 1.5 * PERIOD:
+            raise MeasureError(f"{label}: output period {period:.3e} s is not the reference period")
+        high = (fall if fall > rise else fall + period) - rise
+        result[f"{label}_duty_pct"] = 100 * high / period
+        result[f"{label}_rise_ps"] = (t80 - t20) * 1e12
+        result[f"{label}_fall_ps"] = (f20 - f80) * 1e12
+        result[f"{label}_delay_ps"] = (rise - source) * 1e12
+    return result
+
+
+# PUMP LEAD
+def points(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("pump_lead point"):
+            fields = line.split()[2:]
+            if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
+                raise MeasureError(f"unreadable point line: {line!r}")
+            ref, div, charge = map(float, fields)
+            rows.append((div - ref, charge))
+    if len(rows) < 2:
+        raise MeasureError("fewer than two lead points")
+    return sorted(rows)
+
+
+def zero_lead(rows):
+    """Lead at which the net charge crosses zero, by linear interpolation between the bracketing points."""
+    for (lead_a, charge_a), (lead_b, charge_b) in zip(rows, rows[1:]):
+        if charge_a <= 0 <= charge_b and charge_b > charge_a:
+            return lead_a + (lead_b - lead_a) * -charge_a / (charge_b - charge_a)
+    raise MeasureError("the net charge does not cross zero from below over the leads swept")
+
+
+def slope(rows):
+    """Least-squares dQ/dlead, the pump current that the lead sees."""
+    count = len(rows)
+    mean_x = sum(x for x, _ in rows) / count
+    mean_y = sum(y for _, y in rows) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in rows)
+    if spread == 0:
+        raise MeasureError("all leads are equal")
+    return sum((x - mean_x) * (y - mean_y) for x, y in rows) / spread
+
+
+def pump_lead(found, rows):
+    up_rise, up_fall, dn_rise, dn_fall, ref, div, disabled, source_fall, buffer_rise = need(
+        found, ["up_rise_zero", "up_fall_zero", "dn_rise_zero", "dn_fall_zero", "ref_zero", "div_zero",
+                "charge_disabled", "refin_fall", "ref_rise"])
+    icp = slope(rows)
+    if icp <= 0:
+        raise MeasureError("net charge falls with lead")
+    isink = -disabled / PERIOD
+    # the zero run is a few ps off zero; take that offset out of the widths
+    skew = (dn_fall - dn_rise) - (up_fall - up_rise) + (div - ref)
+    lead = zero_lead(rows)
+    return {
+        "locked_lead_ns": lead * 1e9,
+        "icp_ua": icp * 1e6,
+        "isink_ua": isink * 1e6,
+        "reset_skew_ps": skew * 1e12,
+        "predicted_lead_ns": measure.locked_lead(isink, icp, PERIOD, skew) * 1e9,
+        "refbuf_delay_ps": (buffer_rise - source_fall) * 1e12,
+    }
+
+
+# CHARGEPUMP DC
+def read_sweep(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        rows.append((float(fields[0]), float(fields[1])))
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    return rows
+
+
+def dc_table(idle, up, down):
+    """Rows of out, Iup, Idn, Isink (A) and mismatch (%) from the three sweeps of the out current."""
+    if not (len(idle) == len(up) == len(down)):
+        raise MeasureError("sweeps differ in length")
+    table = []
+    for (vout, i_idle), (v_up, i_up), (v_down, i_down) in zip(idle, up, down):
+        if not (math.isclose(vout, v_up, abs_tol=1e-6) and math.isclose(vout, v_down, abs_tol=1e-6)):
+            raise MeasureError(f"sweep points differ at {vout}")
+        source = i_up - i_idle
+        sink = i_idle - i_down
+        if source <= 0 or sink <= 0:
+            raise MeasureError(f"pump current of the wrong sign at {vout} V")
+        table.append((vout, source, sink, -i_idle, 200 * (source - sink) / (source + sink)))
+    return table
+
+
+def dc_summary(table, nominal=150e-6):
+    worst = max(table, key=lambda row: abs(row[4]))
+    currents = [current for row in table for current in row[1:3]]
+    return {
+        "worst_mismatch_pct": worst[4],
+        "worst_mismatch_at_v": worst[0],
+        "icp_min_ua": min(currents) * 1e6,
+        "icp_max_ua": max(currents) * 1e6,
+        "icp_spread_pct": 100 * max(abs(current - nominal) for current in currents) / nominal,
+        "isink_min_ua": min(row[3] for row in table) * 1e6,
+        "isink_max_ua": max(row[3] for row in table) * 1e6,
+    }
+
+
+def write_csv(path, table, target):
+    lines = [f"# generated by make {target} (bqs/pump.py from benches/chargepump_dc.sp)",
+             "out_v,iup_ua,idn_ua,isink_ua,mismatch_pct"]
+    lines += [f"{vout:.3f},{source * 1e6:.3f},{sink * 1e6:.3f},{isink * 1e6:.3f},{mismatch:.3f}"
+              for vout, source, sink, isink, mismatch in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# LOOPFILTER
+def loopfilter(found):
+    zin_low, zin_high, pole, leak_low, leak_high, ron = need(
+        found, ["zin_10khz_ohm", "zin_100mhz_ohm", "r3c3_pole_hz", "leak_at_0v3_a", "leak_at_0v9_a", "hold_on_ohm"])
+    return {
+        "c_total_pf": 1e12 / (2 * math.pi * 1e4 * zin_low),
+        "zin_100mhz_ohm": zin_high,
+        "r3c3_pole_mhz": pole / 1e6,
+        "hold_leak_pa": max(abs(leak_low), abs(leak_high)) * 1e12,
+        "hold_on_ohm": ron,
+    }
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["pfd", "refbuf", "pump_lead", "chargepump_dc", "loopfilter"])
+    parser.add_argument("run", help="run folder holding ngspice.log")
+    parser.add_argument("--csv", help="chargepump_dc: table to write")
+    parser.add_argument("--target", default="chargepump_dc", help="make target named in the table's first line")
+    arguments = parser.parse_args(argv)
+    run = Path(arguments.run)
+    try:
+        if arguments.bench == "chargepump_dc":
+            table = dc_table(*(read_sweep(run / f"chargepump_dc_{name}.txt") for name in ("idle", "up", "dn")))
+            if arguments.csv:
+                write_csv(arguments.csv, table, arguments.target)
+            report(dc_summary(table))
+            return
+        text = (run / "ngspice.log").read_text()
+        found = figures(text, arguments.bench)
+        if arguments.bench == "pump_lead":
+            report(pump_lead(found, points(text)))
+        else:
+            report({"pfd": pfd, "refbuf": refbuf, "loopfilter": loopfilter}[arguments.bench](found))
+    except (MeasureError, OSError) as error:
+        sys.exit(f"{arguments.bench}: {error}")
+
+
+if __name__ == "__main__":
+    main()

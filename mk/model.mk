@@ -1,0 +1,24 @@
+# LOOP BUDGET AND BEHAVIOURAL LOOP
+.PHONY: budget model model-long model-osdi test-model
+
+MODEL_DIR := build/model
+MODEL_OFFSET ?= 100
+
+budget:
+	$(PYTHON) -m bqs.loop --corner $(CORNER) --dir $(MODEL_DIR)/budget-$(CORNER)
+
+model-osdi: $(MODEL_DIR)/vco.osdi
+$(MODEL_DIR)/vco.osdi: model/vco.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
+
+model: $(MODEL_DIR)/vco.osdi
+	$(PYTHON) -m bqs.model_loop --corner $(CORNER) --frac $(FRAC) --cycles 70 --offset-ps $(MODEL_OFFSET) \
+		--dir $(MODEL_DIR)/loop-$(CORNER)-$(FRAC)-o$(MODEL_OFFSET)
+
+model-long: $(MODEL_DIR)/vco.osdi
+	$(PYTHON) -m bqs.model_loop --corner $(CORNER) --frac $(FRAC) --cycles 200 --step-cycle 0 \
+		--offset-ps $(MODEL_OFFSET) --dir $(MODEL_DIR)/long-$(CORNER)-$(FRAC)-o$(MODEL_OFFSET)
+
+test-model:
+	$(PYTHON) -m pytest -q tests/test_loop.py tests/test_presets.py

@@ -1,0 +1,56 @@
+* Behavioural stand-in for the multi-modulus divider: four 2/3 cells in XSPICE logic, modulus 16 + p.
+* Each cell holds its output low for one extra input cycle when its mod input was high at the
+* output's falling edge and its p bit is set. The last cell's output is the divider output.
+.subckt mmd ckp ckn p0 p1 p2 p3 out ibias vdd vss
+
+* INPUTS
+aclk [%vd(ckp ckn)] [ck0] mmd_clock_in
+.model mmd_clock_in adc_bridge in_low=-1m in_high=1m rise_delay=1p fall_delay=1p
+aprog [p0 p1 p2 p3] [pd0 pd1 pd2 pd3] mmd_word_in
+.model mmd_word_in adc_bridge in_low={vdd/2 - 0.1} in_high={vdd/2 + 0.1} rise_delay=10p fall_delay=10p
+atop mod4 mmd_high
+.model mmd_high d_pullup
+
+* CELL 0
+ahold0 [m0 pd0] hold0 mmd_and
+ahinv0 hold0 holdb0 mmd_inv
+ad0 [qb0 holdb0] d0 mmd_and
+aq0 d0 ck0 null null ck1 qb0 mmd_dff
+adm0 [m1 ck1] dm0 mmd_and
+am0 dm0 ck0 null null m0 mb0 mmd_dff
+
+* CELL 1
+ahold1 [m1 pd1] hold1 mmd_and
+ahinv1 hold1 holdb1 mmd_inv
+ad1 [qb1 holdb1] d1 mmd_and
+aq1 d1 ck1 null null ck2 qb1 mmd_dff
+adm1 [m2 ck2] dm1 mmd_and
+am1 dm1 ck1 null null m1 mb1 mmd_dff
+
+* CELL 2
+ahold2 [m2 pd2] hold2 mmd_and
+ahinv2 hold2 holdb2 mmd_inv
+ad2 [qb2 holdb2] d2 mmd_and
+aq2 d2 ck2 null null ck3 qb2 mmd_dff
+adm2 [m3 ck3] dm2 mmd_and
+am2 dm2 ck2 null null m2 mb2 mmd_dff
+
+* CELL 3
+ahold3 [m3 pd3] hold3 mmd_and
+ahinv3 hold3 holdb3 mmd_inv
+ad3 [qb3 holdb3] d3 mmd_and
+aq3 d3 ck3 null null ck4 qb3 mmd_dff
+adm3 [mod4 ck4] dm3 mmd_and
+am3 dm3 ck3 null null m3 mb3 mmd_dff
+
+* OUTPUT
+aout [ck4] [out] mmd_out
+.model mmd_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
+
+.model mmd_and d_and rise_delay=10p fall_delay=10p
+.model mmd_inv d_inverter rise_delay=10p fall_delay=10p
+.model mmd_dff d_dff clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=1p fall_delay=1p
+
+* BIAS INPUT LOAD
+rbias ibias vss 5k
+.ends

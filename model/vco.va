@@ -1,0 +1,55 @@
+// Behavioural quadrature oscillator for the loop model, continuous-time operators only.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss);
+    inout ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss;
+    electrical ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss;
+
+    // BANDS, Hz at vcentre
+    parameter real f0 = 3.238e9;
+    parameter real f1 = 3.1814e9;
+    parameter real f2 = 3.1249e9;
+    parameter real f3 = 3.0683e9;
+    parameter real f4 = 3.0117e9;
+    parameter real f5 = 2.9551e9;
+    parameter real f6 = 2.8986e9;
+    parameter real f7 = 2.842e9;
+
+    // TUNING
+    parameter real kvco = 140e6;           // Hz/V at vcentre
+    parameter real kcurve = 0;             // Hz/V^2
+    parameter real vcentre = 0.6;
+
+    // OUTPUT
+    parameter real amplitude = 0.3;        // single-ended peak
+    parameter real vcm = 0.9;
+
+    real threshold, code, fband, freq, angle;
+
+    analog begin
+        threshold = V(vdd, vss) / 2;
+        code = (V(band0, vss) > threshold) + 2 * (V(band1, vss) > threshold) + 4 * (V(band2, vss) > threshold);
+        case (code)
+            0: fband = f0;
+            1: fband = f1;
+            2: fband = f2;
+            3: fband = f3;
+            4: fband = f4;
+            5: fband = f5;
+            6: fband = f6;
+            default: fband = f7;
+        endcase
+        freq = fband + kvco * (V(vtune, vss) - vcentre) + kcurve * pow(V(vtune, vss) - vcentre, 2);
+
+        // Phase in cycles on its own node. A running phase has no DC solution, so a deck using this
+        // model must start its transient with uic, the phase at zero and I at its positive peak.
+        I(phase, vss) <+ 1e-12 * (ddt(V(phase, vss)) - freq);
+
+        angle = `M_TWO_PI * V(phase, vss);
+        V(ip, vss) <+ vcm + amplitude * cos(angle);
+        V(in, vss) <+ vcm - amplitude * cos(angle);
+        V(qp, vss) <+ vcm + amplitude * sin(angle);
+        V(qn, vss) <+ vcm - amplitude * sin(angle);
+    end
+endmodule

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from bqs import model_loop, presets
+
+CASES = presets.ROOT / "tests" / "cases"
+
+
+def test_model_table_matches_gain():
+    bands = presets.model_table(1.2)
+    vtune, frequency = bands[4]
+    slope = np.polyfit(vtune, frequency, 1)[0]
+    assert slope == pytest.approx(140e6, rel=1e-6)
+    assert bands[0][1][0] > bands[7][1][0]
+
+
+def test_preset_solves_vtune():
+    bands = presets.read_table(CASES / "qvco_tuning_two_bands.csv")
+    band, vtune = presets.preset(3.011e9, bands, 1.2)
+    assert band == 0
+    assert vtune == pytest.approx(0.3 + 0.3 * 21 / 42, abs=1e-6)
+
+
+def test_preset_takes_band_nearest_centre_in_either_order():
+    bands = presets.read_table(CASES / "qvco_tuning_two_bands.csv")
+    assert presets.preset(3.000e9, bands, 1.2)[0] == 1
+    swapped = {0: bands[1], 1: bands[0]}
+    assert presets.preset(3.000e9, swapped, 1.2)[0] == 0
+    assert presets.preset(3.020e9, bands, 1.2)[0] == 0
+
+
+def test_preset_outside_window_fails():
+    bands = presets.read_table(CASES / "qvco_tuning_two_bands.csv")
+    with pytest.raises(presets.PresetError):
+        presets.preset(3.1e9, bands, 1.2)
+
+
+def test_table_units_and_bad_files(tmp_path):
+    path = tmp_path / "mhz.csv"
+    path.write_text("band,vtune,freq_mhz\n2,0.3,2990\n2,0.9,3074\n")
+    assert presets.read_table(path)[2][1][1] == pytest.approx(3.074e9)
+    path.write_text("band,vtune,f_ghz\n2,0.3,2.99\n2,0.9,x\n")
+    with pytest.raises(presets.PresetError):
+        presets.read_table(path)
+    path.write_text("band,vtune,level\n2,0.3,2.99\n2,0.9,3.0\n")
+    with pytest.raises(presets.PresetError):
+        presets.read_table(path)
+    with pytest.raises(presets.PresetError):
+        presets.read_table(tmp_path / "missing.csv")
+
+
+def test_moduli_follow_modulator_after_reset():
+    frac = 24315
+    sequence = [16 + p for p in model_loop.mash.p_sequence(24, frac, 20)]
+    measured = [24, 24] + sequence[:5]
+    moduli = model_loop.moduli_sequence(24, frac, None, measured, 12)
+    assert moduli == ([24, 24] + sequence)[:12]
+    with pytest.raises(model_loop.LoopRunError):
+        model_loop.moduli_sequence(24, frac, None, [30, 30, 30, 30], 12)
+    assert model_loop.moduli_sequence(24, 0, 8, [24, 24, 24], 5) == [24] * 5
+
+
+def test_reference_crosses_half_supply_at_each_edge():
+    text = model_loop.reference_source([10e-9, 18e-9], 1.2, 30e-9)
+    tokens = text.replace("+", " ").replace("vref ref_source 0 pwl(", " ").replace(")", " ").split()
+    times = np.array([float(token[:-1]) * 1e-9 for token in tokens[0::2]])
+    values = np.array([float(token) for token in tokens[1::2]])
+    assert np.all(np.diff(times) > 0)
+    for edge in (10e-9, 18e-9):
+        at = np.argmin(np.abs(times - edge))
+        assert times[at] == pytest.approx(edge, abs=1e-15)
+        assert values[at] == pytest.approx(0.601)
+        assert values[at - 1] < 0.6

@@ -1,0 +1,167 @@
+import math
+
+import pytest
+
+from bqs import pump
+
+
+def pfd_log(up_rise=18.10e-9, up_width=200e-12, dn_rise=18.10e-9, dn_width=205e-12):
+    found = {}
+    for when, offset in (("zero", 0.0), ("lead", 100e-12), ("lag", -100e-12)):
+        found[f"up_rise_{when}"] = up_rise
+        found[f"up_fall_{when}"] = up_rise + up_width + max(offset, 0)
+        found[f"dn_rise_{when}"] = dn_rise + offset
+        found[f"dn_fall_{when}"] = dn_rise + offset + dn_width - min(offset, 0)
+    found.update(upb_fall_zero=up_rise + 10e-12, dnb_fall_zero=dn_rise + 12e-12,
+                 up_max_disabled=1e-3, dn_max_disabled=2e-3, half_v=0.6)
+    return "\n".join(f"pfd figure {name} {value:.6e}" for name, value in found.items())
+
+
+def test_pfd_widths_and_skew():
+    values = pump.pfd(pump.figures(pfd_log(), "pfd"))
+    assert values["reset_ps"] == pytest.approx(200, abs=0.01)
+    assert values["skew_ps"] == pytest.approx(5, abs=0.01)
+    assert values["up_lead100_ps"] == pytest.approx(300, abs=0.01)
+    assert values["dn_lag100_ps"] == pytest.approx(305, abs=0.01)
+    assert values["upb_lag_ps"] == pytest.approx(10, abs=0.01)
+    assert values["disabled_max_mv"] == pytest.approx(2, abs=1e-6)
+
+
+def test_pfd_skew_sign_follows_the_longer_pulse():
+    values = pump.pfd(pump.figures(pfd_log(up_width=230e-12, dn_width=200e-12), "pfd"))
+    assert values["skew_ps"] == pytest.approx(-30, abs=0.01)
+    assert values["reset_ps"] == pytest.approx(200, abs=0.01)
+
+
+def test_pfd_missing_or_garbled_fails():
+    text = pfd_log()
+    with pytest.raises(pump.MeasureError):
+        pump.pfd(pump.figures(text.replace("pfd figure dn_fall_lag", "pfd figure other"), "pfd"))
+    with pytest.raises(pump.MeasureError):
+        pump.figures(text + "\npfd figure up_rise_zero", "pfd")
+    with pytest.raises(pump.MeasureError):
+        pump.figures(text + "\npfd figure up_rise_zero 1.2e-8x", "pfd")
+
+
+def refbuf_log(high=3.6e-9, rise=40e-12, fall=30e-12):
+    lines = []
+    for kind in ("sq", "sine"):
+        start = 165e-9
+        found = {"in_fall": start - 250e-12, "rise": start, "fall": start + high - 8e-9, "next_rise": start + 8e-9,
+                 "t20": start - rise / 2, "t80": start + rise / 2, "f80": start + high - 8e-9 - fall / 2,
+                 "f20": start + high - 8e-9 + fall / 2}
+        lines += [f"refbuf figure {name}_{kind} {value:.9e}" for name, value in found.items()]
+    return "\n".join(lines)
+
+
+def test_refbuf_duty_and_edges():
+    values = pump.refbuf(pump.figures(refbuf_log(), "refbuf"))
+    assert values["square_duty_pct"] == pytest.approx(45, abs=1e-3)
+    assert values["sine_rise_ps"] == pytest.approx(40, abs=1e-3)
+    assert values["sine_fall_ps"] == pytest.approx(30, abs=1e-3)
+    assert values["square_delay_ps"] == pytest.approx(250, abs=1e-3)
+
+
+def test_refbuf_wrong_period_fails():
+    text = refbuf_log().replace("refbuf figure next_rise_sq 1.730000000e-07", "refbuf figure next_rise_sq 1.690000000e-07")
+    with pytest.raises(pump.MeasureError):
+        pump.refbuf(pump.figures(text, "refbuf"))
+
+
+def lead_log(icp=150e-6, isink=15e-6, leads=(0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9), offset=0.0):
+    lines = [f"pump_lead figure {name} {value:.9e}" for name, value in (
+        ("ref_zero", 45.4e-9), ("div_zero", 45.4e-9 + offset), ("up_rise_zero", 45.5e-9),
+        ("up_fall_zero", 45.7e-9 + max(offset, 0)), ("dn_rise_zero", 45.5e-9 + offset),
+        ("dn_fall_zero", 45.71e-9 + max(offset, 0)), ("charge_disabled", -isink * 8e-9),
+        ("refin_fall", 45.1e-9), ("ref_rise", 45.4e-9))]
+    for lead in leads:
+        charge = icp * lead - isink * 8e-9
+        lines.append(f"pump_lead point 4.54e-08 {45.4e-9 + lead:.9e} {charge:.9e}")
+    return "\n".join(lines)
+
+
+def test_pump_lead_known_answer():
+    text = lead_log()
+    values = pump.pump_lead(pump.figures(text, "pump_lead"), pump.points(text))
+    assert values["locked_lead_ns"] == pytest.approx(0.8, abs=1e-4)
+    assert values["icp_ua"] == pytest.approx(150, rel=1e-4)
+    assert values["isink_ua"] == pytest.approx(15, rel=1e-6)
+    assert values["reset_skew_ps"] == pytest.approx(10, abs=0.01)
+    assert values["predicted_lead_ns"] == pytest.approx(0.81, abs=1e-4)
+    assert values["refbuf_delay_ps"] == pytest.approx(300, abs=0.01)
+
+
+def test_pump_lead_unordered_points_and_offset_zero_run():
+    text = lead_log(icp=75e-6, leads=(1.9e-9, 1.1e-9, 1.5e-9), offset=-4e-12)
+    values = pump.pump_lead(pump.figures(text, "pump_lead"), pump.points(text))
+    assert values["locked_lead_ns"] == pytest.approx(1.6, abs=1e-4)
+    assert values["reset_skew_ps"] == pytest.approx(10, abs=0.01)
+
+
+def test_pump_lead_without_crossing_fails():
+    text = lead_log(leads=(0.9e-9, 1.0e-9, 1.1e-9))
+    with pytest.raises(pump.MeasureError):
+        pump.pump_lead(pump.figures(text, "pump_lead"), pump.points(text))
+    with pytest.raises(pump.MeasureError):
+        pump.points("pump_lead point 4.54e-08 4.6e-08")
+
+
+def sweeps(up_current, down_current):
+    volts = [0.3, 0.6, 0.9]
+    idle = [(v, -15e-6) for v in volts]
+    up = [(v, current - 15e-6) for v, current in zip(volts, up_current)]
+    down = [(v, -current - 15e-6) for v, current in zip(volts, down_current)]
+    return idle, up, down
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dc_worst_mismatch_either_order(order):
+    up = [150e-6, 150e-6, 145e-6]
+    down = [147e-6, 150e-6, 150e-6]
+    if order:
+        up, down = down, up
+    summary = pump.dc_summary(pump.dc_table(*sweeps(up, down)))
+    expected = 200 * (145 - 150) / 295
+    assert summary["worst_mismatch_pct"] == pytest.approx(expected if not order else -expected, rel=1e-6)
+    assert summary["worst_mismatch_at_v"] == pytest.approx(0.9)
+    assert summary["icp_min_ua"] == pytest.approx(145)
+    assert summary["icp_spread_pct"] == pytest.approx(100 * 5 / 150)
+    assert summary["isink_max_ua"] == pytest.approx(15)
+
+
+def test_dc_wrong_sign_or_garbled_fails(tmp_path):
+    with pytest.raises(pump.MeasureError):
+        pump.dc_table(*sweeps([150e-6, -150e-6, 150e-6], [150e-6] * 3))
+    bad = tmp_path / "sweep.txt"
+    bad.write_text(" 3.0e-01 1.2e-04\n 3.1e-01 garbage\n")
+    with pytest.raises(pump.MeasureError):
+        pump.read_sweep(bad)
+    with pytest.raises(FileNotFoundError):
+        pump.read_sweep(tmp_path / "absent.txt")
+
+
+def test_dc_csv_names_its_target(tmp_path):
+    table = pump.dc_table(*sweeps([150e-6] * 3, [149e-6] * 3))
+    path = tmp_path / "table.csv"
+    pump.write_csv(path, table, "chargepump_dc CORNER=tt")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by make chargepump_dc CORNER=tt")
+    assert lines[2].split(",")[:3] == ["0.300", "150.000", "149.000"]
+
+
+def test_loopfilter_capacitance_from_impedance():
+    found = {"zin_10khz_ohm": 1 / (2 * math.pi * 1e4 * 138.5e-12), "zin_100mhz_ohm": 285.0,
+             "r3c3_pole_hz": 12.1e6, "leak_at_0v3_a": -1e-13, "leak_at_0v9_a": 3e-12, "hold_on_ohm": 950.0}
+    values = pump.loopfilter(found)
+    assert values["c_total_pf"] == pytest.approx(138.5, rel=1e-6)
+    assert values["r3c3_pole_mhz"] == pytest.approx(12.1)
+    assert values["hold_leak_pa"] == pytest.approx(3)
+    del found["hold_on_ohm"]
+    with pytest.raises(pump.MeasureError):
+        pump.loopfilter(found)
+
+
+def test_cli_fails_on_missing_run(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        pump.main(["pfd", str(tmp_path)])
+    assert stop.value.code != 0
