@@ -25,7 +25,7 @@ test: build
 # CLOSED LOOP ON TRANSISTORS
 loop: build
 	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --no-divider-check \
-		--dir build/loop/$(CORNER)-$(FRAC)
+		--dir build/loop/$(CORNER)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
 
 # SIGN-OFF
 signoff: build

@@ -1,5 +1,8 @@
 mmd bench: moduli 16 to 31, supply current, clock input admittance
 .include header.spice
+.include blocks/div23_cml.sp
+.include blocks/cml2cmos.sp
+.include blocks/div23_tspc.sp
 .include blocks/mmd.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -1,6 +1,8 @@
 qvco testbench: tuning, quadrature, start-up
 .include header.spice
 .include qvco_case.spice
+.include blocks/qvco_core.sp
+.include blocks/coil.sp
 .include blocks/qvco.sp
 
 * SUPPLY AND BIAS

@@ -1,7 +1,4 @@
 * The multi-modulus divider with its cells, included by decks and never listed as a cell.
-.include blocks/div23_cml.sp
-.include blocks/cml2cmos.sp
-.include blocks/div23_tspc.sp
 .subckt mmd ckp ckn p0 p1 p2 p3 out ibias vdd vss
 
 * PRESCALER CELL

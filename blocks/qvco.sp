@@ -1,6 +1,4 @@
 * The quadrature oscillator with its two coils, included by decks and never listed as a cell.
-.include blocks/qvco_core.sp
-.include blocks/coil.sp
 .subckt qvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd vss
 xcore ip in qp qn lip lin lqp lqn ctap vtune band0 band1 band2 vb2 vb3 itail vdd vss qvco_core
 xcoil_i lip lin ctap coil

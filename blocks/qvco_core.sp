@@ -156,52 +156,52 @@ xminvp2 bandb2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 cw_bandb2 bandb2 vss 5f ; est. 30 um
 
 * BANK I
-xcb0_ip ip x0i cap_cmim w=7.46u l=7.46u ; bit 0, 1x, 45 MHz steps
-xcb0_in in y0i cap_cmim w=7.46u l=7.46u
-xmsw0_i x0i band0 y0i vss sg13_lv_nmos w=12.5u l=0.13u ng=4 as=3.31p ad=2.38p ps=20.9u pd=14u ; switch Q above 30, scaled with cap
+xcb0_ip ip x0i cap_cmim w=7.19u l=7.19u ; bit 0, 1x, 34 to 42 MHz steps
+xcb0_in in y0i cap_cmim w=7.19u l=7.19u
+xmsw0_i x0i band0 y0i vss sg13_lv_nmos w=11.6u l=0.13u ng=4 as=3.07p ad=2.2p ps=19.5u pd=13.1u ; switch Q above 30, scaled with cap
 xrbx0_i bandb0 x0i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby0_i bandb0 y0i vss rppd w=0.4u l=60u b=0
 cw_x0i x0i vss 2f ; est. 10 um
 cw_y0i y0i vss 2f ; est. 10 um
-xcb1_ip ip x1i cap_cmim w=10.55u l=10.55u ; bit 1, 2x
-xcb1_in in y1i cap_cmim w=10.55u l=10.55u
-xmsw1_i x1i band1 y1i vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u pd=28u ; switch Q above 30, scaled with cap
+xcb1_ip ip x1i cap_cmim w=10.17u l=10.17u ; bit 1, 2x
+xcb1_in in y1i cap_cmim w=10.17u l=10.17u
+xmsw1_i x1i band1 y1i vss sg13_lv_nmos w=23.2u l=0.13u ng=8 as=5.28p ad=4.41p ps=32.6u pd=26.2u ; switch Q above 30, scaled with cap
 xrbx1_i bandb1 x1i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby1_i bandb1 y1i vss rppd w=0.4u l=60u b=0
 cw_x1i x1i vss 2f ; est. 10 um
 cw_y1i y1i vss 2f ; est. 10 um
-xcb2_ip ip x2i cap_cmim w=14.76u l=14.76u ; bit 2, 4x net of wire caps
-xcb2_in in y2i cap_cmim w=14.76u l=14.76u
-xmsw2_i x2i band2 y2i vss sg13_lv_nmos w=50u l=0.13u ng=16 as=10.4p ad=9.5p ps=62.9u pd=56.1u ; switch Q above 30, scaled with cap
+xcb2_ip ip x2i cap_cmim w=14.23u l=14.23u ; bit 2, 4x net of node parasitics
+xcb2_in in y2i cap_cmim w=14.23u l=14.23u
+xmsw2_i x2i band2 y2i vss sg13_lv_nmos w=46.4u l=0.13u ng=16 as=9.69p ad=8.82p ps=58.9u pd=52.5u ; switch Q above 30, scaled with cap
 xrbx2_i bandb2 x2i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby2_i bandb2 y2i vss rppd w=0.4u l=60u b=0
 cw_x2i x2i vss 2f ; est. 10 um
 cw_y2i y2i vss 2f ; est. 10 um
-xcfix_ip ip vss cap_cmim w=35.2u l=35.2u ; centres the span, 3.0 GHz
-xcfix_in in vss cap_cmim w=35.2u l=35.2u
+xcfix_ip ip vss cap_cmim w=35.35u l=35.35u ; centres the span, 3.0 GHz
+xcfix_in in vss cap_cmim w=35.35u l=35.35u
 
 * BANK Q
-xcb0_qp qp x0q cap_cmim w=7.46u l=7.46u ; bit 0, 1x, 45 MHz steps
-xcb0_qn qn y0q cap_cmim w=7.46u l=7.46u
-xmsw0_q x0q band0 y0q vss sg13_lv_nmos w=12.5u l=0.13u ng=4 as=3.31p ad=2.38p ps=20.9u pd=14u ; switch Q above 30, scaled with cap
+xcb0_qp qp x0q cap_cmim w=7.19u l=7.19u ; bit 0, 1x, 34 to 42 MHz steps
+xcb0_qn qn y0q cap_cmim w=7.19u l=7.19u
+xmsw0_q x0q band0 y0q vss sg13_lv_nmos w=11.6u l=0.13u ng=4 as=3.07p ad=2.2p ps=19.5u pd=13.1u ; switch Q above 30, scaled with cap
 xrbx0_q bandb0 x0q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby0_q bandb0 y0q vss rppd w=0.4u l=60u b=0
 cw_x0q x0q vss 2f ; est. 10 um
 cw_y0q y0q vss 2f ; est. 10 um
-xcb1_qp qp x1q cap_cmim w=10.55u l=10.55u ; bit 1, 2x
-xcb1_qn qn y1q cap_cmim w=10.55u l=10.55u
-xmsw1_q x1q band1 y1q vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u pd=28u ; switch Q above 30, scaled with cap
+xcb1_qp qp x1q cap_cmim w=10.17u l=10.17u ; bit 1, 2x
+xcb1_qn qn y1q cap_cmim w=10.17u l=10.17u
+xmsw1_q x1q band1 y1q vss sg13_lv_nmos w=23.2u l=0.13u ng=8 as=5.28p ad=4.41p ps=32.6u pd=26.2u ; switch Q above 30, scaled with cap
 xrbx1_q bandb1 x1q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby1_q bandb1 y1q vss rppd w=0.4u l=60u b=0
 cw_x1q x1q vss 2f ; est. 10 um
 cw_y1q y1q vss 2f ; est. 10 um
-xcb2_qp qp x2q cap_cmim w=14.76u l=14.76u ; bit 2, 4x net of wire caps
-xcb2_qn qn y2q cap_cmim w=14.76u l=14.76u
-xmsw2_q x2q band2 y2q vss sg13_lv_nmos w=50u l=0.13u ng=16 as=10.4p ad=9.5p ps=62.9u pd=56.1u ; switch Q above 30, scaled with cap
+xcb2_qp qp x2q cap_cmim w=14.23u l=14.23u ; bit 2, 4x net of node parasitics
+xcb2_qn qn y2q cap_cmim w=14.23u l=14.23u
+xmsw2_q x2q band2 y2q vss sg13_lv_nmos w=46.4u l=0.13u ng=16 as=9.69p ad=8.82p ps=58.9u pd=52.5u ; switch Q above 30, scaled with cap
 xrbx2_q bandb2 x2q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby2_q bandb2 y2q vss rppd w=0.4u l=60u b=0
 cw_x2q x2q vss 2f ; est. 10 um
 cw_y2q y2q vss 2f ; est. 10 um
-xcfix_qp qp vss cap_cmim w=35.2u l=35.2u ; centres the span, 3.0 GHz
-xcfix_qn qn vss cap_cmim w=35.2u l=35.2u
+xcfix_qp qp vss cap_cmim w=35.35u l=35.35u ; centres the span, 3.0 GHz
+xcfix_qn qn vss cap_cmim w=35.35u l=35.35u
 .ends

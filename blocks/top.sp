@@ -42,38 +42,24 @@ cw_don don vss 3f ; est. 20 um
 + trim0 trim1 trim2 trim3 trim4 bias_en pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out vdd vss
 
 * LOGIC INTERFACE
-* Every control from the logic arrives through a standard-cell buffer, as it will from the routed logic.
+* The modulator's word and the divider clock cross through standard-cell buffers, as they will
+* in the routed logic. Static controls come straight from the logic's own output cells.
 xbp0 pb0 p0 vdd vss sg13g2_buf_1
 xbp1 pb1 p1 vdd vss sg13g2_buf_1
 xbp2 pb2 p2 vdd vss sg13g2_buf_1
 xbp3 pb3 p3 vdd vss sg13g2_buf_1
-xbb0 bb0 band0 vdd vss sg13g2_buf_1
-xbb1 bb1 band1 vdd vss sg13g2_buf_1
-xbb2 bb2 band2 vdd vss sg13g2_buf_1
-xbt0 tb0 trim0 vdd vss sg13g2_buf_1
-xbt1 tb1 trim1 vdd vss sg13g2_buf_1
-xbt2 tb2 trim2 vdd vss sg13g2_buf_1
-xbt3 tb3 trim3 vdd vss sg13g2_buf_1
-xbt4 tb4 trim4 vdd vss sg13g2_buf_1
-xbben biasenb bias_en vdd vss sg13g2_buf_1
-xbpen pfdenb pfd_en vdd vss sg13g2_buf_1
-xbhold holdb hold vdd vss sg13g2_buf_1
-xbqen qenb qd_en vdd vss sg13g2_buf_1
-xbqclk qclkb qd_clk vdd vss sg13g2_buf_1
-xbqchop qchopb qd_chop vdd vss sg13g2_buf_1
-xbqsel qselb qd_sel vdd vss sg13g2_buf_1
 xbdiv div_out div vdd vss sg13g2_buf_2
 
 * BIAS
-xbias vdd vss biasenb tb0 tb1 tb2 tb3 tb4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+xbias vdd vss bias_en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
 
 * LOOP
 xref refin ref vdd vss refbuf
-xpfd ref div pfdenb up upb dn dnb vdd vss pfd
+xpfd ref div pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb iref_cp cpout vdd vss chargepump
-xlf cpout vtune holdb vmid vss loopfilter
-xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 itail iqbuf idiv idum pb0 pb1 pb2 pb3 div
-+ oip oin oqp oqn vtune vlow vhigh qclkb qchopb qselb qenb qd_out vdd vss synth_vco
+xlf cpout vtune hold vmid vss loopfilter
+xsynth ip in qp qn vtune band0 band1 band2 vb2 vb3 itail iqbuf idiv idum pb0 pb1 pb2 pb3 div
++ oip oin oqp oqn vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out vdd vss synth_vco
 
 * WIRE LOADS
 cw_ref ref vss 10f ; est. 60 um

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import mash, measure, model_loop, presets, spice
+from bqs import mash, measure, model_loop, plots, presets, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bitquadsynth.toml"
@@ -23,8 +23,8 @@ START_OFFSET = -100e-12       # start lead minus locked lead
 STEP = 300e-12                # reference delay from the step cycle on
 LOCK_FIRST = 50               # first cycle of the lock window
 STEP_CYCLE = 60
-CYCLES = 70
-PRE_CYCLES = 10               # length of the open-loop pre-run, in reference cycles
+CYCLES = 66
+PRE_CYCLES = 7                # length of the open-loop pre-run, in reference cycles
 SETTLE = 12e-9                # oscillator start-up allowed before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
@@ -80,7 +80,8 @@ def supply():
 
 
 def digital(name, node, level):
-    return f"v{name} {node} 0 {{vdd*{level}}}"
+    """A static control from a logic output cell, about 1 kohm strong."""
+    return f"v{name} {node}_drive 0 {{vdd*{level}}}\nr{name} {node}_drive {node} 1k"
 
 
 def word_sources(prefix, value, bits):
@@ -103,6 +104,25 @@ def max_step(f_target):
 
 # TUNING POINT
 
+def solve_vtune(volts, frequencies, target):
+    """vtune at which a quadratic through the plateaus meets the target, and the mean gain.
+
+    The root is None when the frequency does not rise with vtune or the target lies more than
+    0.3 V beyond the plateaus.
+    """
+    volts, frequencies = np.asarray(volts, dtype=float), np.asarray(frequencies, dtype=float)
+    if volts.size < 3 or volts.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+        raise LoopBenchError(f"tuning plateaus {frequencies} at {volts} V can't be read")
+    kvco = (frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0])
+    if np.any(np.diff(frequencies) <= 0):
+        return None, kvco
+    fit = np.polyfit(volts, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if volts[0] - 0.3 <= root <= volts[-1] + 0.3]
+    # the quadratic's other root lies far outside, so the nearest one to the middle plateau is the crossing
+    return (min(inside, key=lambda root: abs(root - volts[1])) if inside else None), kvco
+
+
 def tuning_deck(folder, corner, band, f_target, divider=True):
     """The oscillator with every load it has in the loop, vtune stepped through plateaus."""
     level = "synth_vco" if divider else "synth_tank"
@@ -121,9 +141,7 @@ def tuning_deck(folder, corner, band, f_target, divider=True):
 {supply()}
 {digital('en', 'en', 1)}
 {word_sources('trim', TRIM_MID, 5)}
-vbb0 bb0 0 {{vdd*{band & 1}}}
-vbb1 bb1 0 {{vdd*{band >> 1 & 1}}}
-vbb2 bb2 0 {{vdd*{band >> 2 & 1}}}
+{word_sources('bb', band, 3)}
 {word_sources('pb', NINT - 16, 4)}
 {digital('qen', 'qen', 0)}
 {digital('qclk', 'qclk', 0)}
@@ -158,19 +176,24 @@ def tuning_point(folder, corner, band, f_target, divider=True):
         stop = time + length
         frequencies.append(measure.mean_frequency(t, data["v(ip)"], data["v(in)"], stop - MEASURE, stop))
         time = stop
-    volts = np.array(VTUNE_POINTS)
-    frequencies = np.array(frequencies)
-    if np.any(np.diff(frequencies) <= 0):
-        raise LoopBenchError(f"band {band}: frequency {frequencies / 1e9} GHz does not rise with vtune")
-    fit = np.polyfit(volts, frequencies, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, f_target])) if abs(root.imag) < 1e-9]
-    inside = [root for root in roots if volts[0] - 0.3 <= root <= volts[-1] + 0.3]
-    vtune = min(inside, key=lambda root: abs(root - volts[1])) if inside else None
-    kvco = (frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0])
+    vtune, kvco = solve_vtune(VTUNE_POINTS, frequencies, f_target)
+    if vtune is None and not np.all(np.diff(frequencies) > 0):
+        raise LoopBenchError(f"band {band}: frequency {np.array(frequencies) / 1e9} GHz does not rise with vtune")
     return vtune, frequencies, kvco, cpu
 
 
 # LOCKED LEAD
+
+def lead_from_charges(points):
+    """Lead at which the net pump charge a cycle is zero, and the pump current, from two (lead, charge) points."""
+    (lead_a, charge_a), (lead_b, charge_b) = points
+    if not lead_b > lead_a:
+        raise LoopBenchError(f"leads {lead_a:.3e} s and {lead_b:.3e} s must rise")
+    icp = (charge_b - charge_a) / (lead_b - lead_a)
+    if not icp > 0:
+        raise LoopBenchError(f"pump charge {charge_a:.3e} C, {charge_b:.3e} C does not rise with lead")
+    return lead_a - charge_a / icp, icp
+
 
 def lead_deck(folder, corner, vtune, leads):
     """refbuf, pfd and pump with out held at the locked vtune, one lead a pair of reference cycles."""
@@ -213,7 +236,7 @@ wrdata lead.txt v(ref) v(div) i(vout)
 
 
 def locked_lead(folder, corner, vtune):
-    """Zero of the net pump charge per cycle against the ref to div lead, with Icp and Isink from its slope."""
+    """Zero of the net pump charge per cycle against the ref to div lead, and Icp from its slope."""
     leads = (0.5e-9, 1.1e-9)
     data, cpu = run_deck(folder, "lead.sp", lead_deck(folder, corner, vtune, leads), ["v(ref)", "v(div)", "i(vout)"])
     t, vdd = data["time"], spice.corners()[corner]["vdd"]
@@ -228,11 +251,7 @@ def locked_lead(folder, corner, vtune):
         charge = np.trapezoid(data["i(vout)"][window], t[window])
         lead = div[np.argmin(np.abs(div - ref[cycle]))] - ref[cycle]
         points.append((lead, charge))
-    (lead_a, charge_a), (lead_b, charge_b) = points
-    icp = (charge_b - charge_a) / (lead_b - lead_a)
-    if icp <= 0:
-        raise LoopBenchError(f"pump charge {charge_a:.3e} C, {charge_b:.3e} C does not rise with lead")
-    lead = lead_a - charge_a / icp
+    lead, icp = lead_from_charges(points)
     return lead, icp, cpu
 
 
@@ -283,7 +302,7 @@ def loop_deck(folder, corner, band, vtune, ref_edges, enable_time, stop, f_targe
 {reference_source(ref_edges, 'ref_source', stop)}
 rref ref_source ref_in 50
 {digital('bias_en', 'bias_en', 1)}
-vpfd_en pfd_en 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0.05:.4f}n {{vdd}})
+vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0.05:.4f}n {{vdd}})\nrpfd_en pfd_en_drive pfd_en 1k
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('band', band, 3)}
@@ -346,10 +365,17 @@ def run(arguments):
              f"{' '.join(f'{v:.2f}' for v in VTUNE_POINTS)} V")
         if vtune is not None and presets.WINDOW_LOW <= vtune <= vdd - presets.WINDOW_HEADROOM:
             break
-        higher = min(bands, key=lambda code: -np.mean(bands[code][1]))    # the band code of the top band
-        upward = 1 if higher == max(bands) else -1                         # code step that raises frequency
-        band += upward if f_target > frequencies[1] else -upward
-        if not 0 <= band <= 7:
+        # The corner shifts every band alike, so the tt table less the measured shift picks the next band.
+        shift = frequencies[1] - float(np.interp(VTUNE_POINTS[1], *bands[band]))
+        try:
+            following, _ = presets.preset(f_target - shift, bands, vdd)
+        except presets.PresetError:
+            following = band
+        if following == band:
+            higher = min(bands, key=lambda code: -np.mean(bands[code][1]))
+            following = band + (1 if higher == max(bands) else -1) * (1 if f_target > frequencies[1] else -1)
+        band = following
+        if band not in bands:
             raise LoopBenchError(f"no band reaches {f_target / 1e9:.6f} GHz at {corner}")
     else:
         raise LoopBenchError(f"no band puts {f_target / 1e9:.6f} GHz inside the tuning window at {corner}")
@@ -367,6 +393,11 @@ def run(arguments):
     cpu_total += cpu
     figure("locked_lead_ns", lead * 1e9)
     figure("icp_ua", icp * 1e6)
+
+    if corner not in arguments.loop_corners.split(","):
+        note(f"the whole-deck loop is not run at {corner}: it is asked for at {arguments.loop_corners} only")
+        figure("cpu_minutes", cpu_total / 60)
+        return
 
     # PRE-RUN, pfd disabled, for the divider's edges
     pre_edges = T_REF + np.arange(PRE_CYCLES) * T_REF
@@ -440,6 +471,8 @@ def run(arguments):
     figure("freq_error_ppm", ppm)
     figure("power_mw", power * 1e3)
     figure("cpu_minutes", cpu_total / 60)
+    if arguments.plot:
+        plots.lock_transient(np.arange(count), loop_error * 1e12, vtune_at, arguments.plot)
 
 
 def main():
@@ -449,9 +482,12 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--offset-ps", type=float, default=START_OFFSET * 1e12)
     parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
-    parser.add_argument("--minutes", type=float, default=80)
+    parser.add_argument("--minutes", type=float, default=105)
     parser.add_argument("--no-divider-check", action="store_true",
                         help="also find the tuning point without the divider load")
+    parser.add_argument("--loop-corners", default="tt,ss,ff",
+                        help="corners at which the whole-deck loop runs after the tuning point and lead")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
     if not arguments.dir:

@@ -106,10 +106,10 @@ Second review
    * - 16
      - A band chosen at one temperature may not hold lock through -40 to 125 C. Coil loss rises with its metal resistance, lowering the frequency by up to about 0.7 %, and vtune can leave the window. Every row measures at one temperature.
      - serious
-     - See ``doc/drift.md`` for the run at a fixed band code over temperature.
-     - ``make drift``. See the status in ``doc/drift.md``.
+     - The case held: with the first bank a band chosen at -40 C needed vtune 23 to 35 mV past the window at 125 C (drift about -26 MHz, two thirds of it coil loss). The bank step was cut to about 34 to 42 MHz, which leaves +2 to +27 mV over bands 1 to 5 (schematic, tt, estimated loads). The margin is thin, and the runs at ss supply and with the band chosen hot are still to do (pending: drift-corners).
+     - ``make drift`` with the coil's metal resistance following temperature. Figures in ``doc/drift.md``.
    * - 17
      - The divider cells read their p bits at different moments, and no interval is agreed in which p may change. Near N = 24 all four bits change, and a split read counts 16 or 31.
      - serious
-     - The divider measures the interval after its output edge in which p may change, and the loop bench's p path lands inside it.
-     - ``make mmd_ptiming`` at tt. The flow constraint and the routed delays come with the logic flow (pending: p-timing-flow).
+     - All four cells read p within 0.7 ns before the output edge, so p may change from -0.2 to 6.6 ns after the rising edge of out at tt, and a word registered on edge k counts from edge k+1. The loop bench's path (divider buffer, d_cosim register, bridge, standard-cell buffer) lands about 0.2 to 0.3 ns after the edge.
+     - ``make mmd_ptiming`` at tt. The flow constraint, the routed delays in the loop bench and the other corners come with the logic flow (pending: p-timing-flow).

@@ -1,3 +1,4 @@
+from pathlib import Path
 import numpy as np
 import pytest
 
@@ -79,10 +80,12 @@ def test_pick_nearest_centre(tmp_path):
         drift.pick(table, 3.25e9, 0.60)
 
 
-def test_pick_on_the_tt_table():
-    table = drift.read_table(drift.TABLE)
-    assert drift.pick(table, 3.046375e9, 0.60) == (3, 0.62)
-    assert drift.pick(table, 2.98427e9, 0.60) == (4, 0.60)
+def test_pick_on_a_known_table():
+    table = drift.read_table(Path(__file__).parent / "cases" / "drift_two_bands.csv")
+    assert drift.pick(table, 3.045e9, 0.60) == (0, 0.60)
+    assert drift.pick(table, 3.005e9, 0.60) == (1, 0.60)
+    assert drift.pick(table, 3.030e9, 0.60) == (0, 0.5)
+    assert drift.pick(table, 3.000e9, 0.60) == (1, 0.57)
 
 
 @pytest.mark.parametrize("text", [

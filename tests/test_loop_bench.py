@@ -1,0 +1,91 @@
+import re
+
+import numpy as np
+import pytest
+
+from bqs import loop_bench
+
+
+# TUNING POINT
+
+def curve(volts):
+    volts = np.asarray(volts)
+    return 3.0e9 + 160e6 * (volts - 0.6) + 20e6 * (volts - 0.6) ** 2
+
+
+def test_vtune_on_a_known_curve():
+    target = float(curve(0.637))
+    vtune, kvco = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), target)
+    assert vtune == pytest.approx(0.637, abs=1e-6)
+    assert kvco == pytest.approx(160e6, rel=1e-9)
+
+
+def test_vtune_below_the_middle_plateau():
+    vtune, _ = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), float(curve(0.52)))
+    assert vtune == pytest.approx(0.52, abs=1e-6)
+
+
+def test_falling_curve_has_no_tuning_point():
+    vtune, kvco = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.75, 0.6, 0.45]), 3.0e9)
+    assert vtune is None
+    assert kvco < 0
+
+
+def test_target_far_outside_has_no_tuning_point():
+    vtune, _ = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), 3.3e9)
+    assert vtune is None
+
+
+def test_unreadable_plateaus_fail():
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.solve_vtune([0.45, 0.6, 0.75], [3.0e9, float("nan"), 3.1e9], 3.05e9)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.solve_vtune([0.45, 0.6], [3.0e9, 3.1e9], 3.05e9)
+
+
+# LOCKED LEAD
+
+def charge(lead, icp=150e-6, isink=15e-6, skew=10e-12):
+    return icp * (lead + skew) - isink * 8e-9
+
+
+def test_lead_of_a_known_pump():
+    lead, icp = loop_bench.lead_from_charges([(0.5e-9, charge(0.5e-9)), (1.1e-9, charge(1.1e-9))])
+    assert lead == pytest.approx(0.79e-9, abs=1e-15)
+    assert icp == pytest.approx(150e-6, rel=1e-9)
+
+
+def test_lead_needs_rising_leads_and_charge():
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.lead_from_charges([(1.1e-9, charge(1.1e-9)), (0.5e-9, charge(0.5e-9))])
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.lead_from_charges([(0.5e-9, -charge(0.5e-9)), (1.1e-9, -charge(1.1e-9))])
+
+
+# REFERENCE SOURCE
+
+def pwl_points(text, vdd=1.2):
+    body = text.split("pwl(", 1)[1].rsplit(")", 1)[0].replace("\n+", " ")
+    tokens = body.split()
+    times = [float(token[:-1]) * 1e-9 for token in tokens[0::2]]
+    values = [{"{vdd}": vdd, "{vdd/2}": vdd / 2}.get(token, None) for token in tokens[1::2]]
+    values = [float(token) if value is None else value for token, value in zip(tokens[1::2], values)]
+    return np.array(times), np.array(values)
+
+
+def test_reference_falls_through_mid_supply_at_each_edge():
+    edges = 20e-9 + np.arange(5) * 8e-9
+    edges[3:] += 300e-12
+    times, values = pwl_points(loop_bench.reference_source(edges, "ref_source", edges[-1] + 8e-9))
+    assert values[0] == pytest.approx(0.6)
+    falls = [times[i] + (times[i + 1] - times[i]) * (values[i] - 0.6) / (values[i] - values[i + 1])
+             for i in range(len(values) - 1) if values[i] > 0.6 >= values[i + 1]]
+    assert np.allclose(falls, edges, atol=1e-15)
+
+
+def test_pwl_lines_are_continued():
+    text = loop_bench.pwl_lines("src", [(k * 1e-9, "0") for k in range(40)])
+    lines = text.split("\n")
+    assert lines[0].startswith("vsrc src 0 pwl(")
+    assert all(line.startswith("+") for line in lines[1:])
+    assert len(re.findall(r"n 0", text)) == 40

@@ -50,7 +50,7 @@ xdivqc dqb dq dqc vdd vss cml2cmos
 cw_dqc dqc vss 3f ; est. 20 um
 ```
 
-With modin and p tied low the dummy divides by two continuously. Its ibias port needs its own 100 uA. The bias block has no spare output, so a fifth 100 uA output is the right fix. Until then a resistor from vdd (rppd w=1u l=21u, about 5.5 kohm, into the diode at about 0.65 V) gives close to 100 uA at tt. The dummy cml2cmos output is left without a TSPC load, which changes nothing the tank sees because the AC coupling of cml2cmos isolates it.
+With modin and p tied low the dummy divides by two continuously. Its ibias port needs its own 100 uA. The bias block has no spare output, so a fifth 100 uA output is the right fix. Until then a resistor from vdd (rppd w=1u l=21u, about 5.5 kohm) into the dummy's ibias port gives about 104 uA at tt, from an operating point with the port at 0.62 V. That current moves with the resistor and threshold corners, which changes the dummy's input capacitance a little. The dummy cml2cmos output is left without a TSPC load, which changes nothing the tank sees because the AC coupling of cml2cmos isolates it.
 
 ## Modulus bit timing
 
@@ -61,10 +61,10 @@ Bench mmd_ptiming holds the modulus at 23 (or 24), moves all four bits to 24 (or
 | Change | Window start | Window end | First wrong delays |
 |---|---|---|---|
 | 23 to 24 | -0.2 ns | 6.6 ns | -0.3 ns and 6.7 ns |
-| 24 to 23 | WS24 ns | WE24 ns | WW24 |
-| both | WSB ns | WEB ns | |
+| 24 to 23 | -0.4 ns | 7.0 ns | -0.5 ns and 7.1 ns |
+| both | -0.2 ns | 6.6 ns | |
 
-The delays are from the 50 % point of the rising edge of out to the start of the bit edges. The modulator's register and the standard-cell buffers after it must therefore deliver p between 0 and about WEB ns after the rising edge of out. The window is where it should be, so no retiming inside the cells was needed.
+The delays are from the 50 % point of the rising edge of out to the start of the bit edges. The window closes about 1.0 ns before the next output edge, so for the shortest output cycle (modulus 20 at 3.28 GHz, 6.1 ns) it ends near 5 ns. The modulator's register and the standard-cell buffers after it must therefore deliver p between 0 and 5 ns after the rising edge of out, which a register and a few buffers meet with a wide margin. The window is where it should be, so no retiming inside the cells was needed.
 
 ## Results
 
@@ -78,13 +78,14 @@ All figures are schematic figures at tt (1.2 V, 25 C), from a 3.0 GHz differenti
 | clock input capacitance, ckp and ckn | 18.8 and 19.0 fF | mmd |
 | clock input conductance, ckp and ckn | 17 and 14 uS | mmd |
 | first TSPC cell, divide by 2 and by 3 | correct at 1.6, 2.0, 2.4, 2.8 and 3.2 GHz clock | mmd_tspc |
-| bit change window after the out edge | WSB to WEB ns, one cycle latency | mmd_ptiming |
+| bit change window after the out edge, modulus 23 and 24 | -0.2 to 6.6 ns, one cycle latency | mmd_ptiming |
 | out rise and fall time, 20 to 80 %, N = 24 | 23.5 and 23.1 ps | mmd |
 | out high time, N = 24 | 5.29 ns of 8 ns | mmd |
 | CPU time of bench mmd, five runs of 110 ns | 477 s | mmd |
+| CPU time of bench mmd_ptiming, 58 runs | 1403 s | mmd_ptiming |
 
 The main bench runs five moduli of 110 ns each, so the divider costs about 0.9 s of CPU per ns of transient at a 6 ps time step.
 
 ## Not run
 
-Only tt was run. The toggle rate of the first TSPC cell at ss, the amplitude range of the tank and the CML cell at 3.28 GHz inside the full chain are still to be shown.
+Only tt was run, with the tank at 0.5 V amplitude and 3.0 GHz inside the full chain. The CML cell was run alone at 3.28 and 4.2 GHz (divide by 2 and by 3 correct) in a scratch deck that is not kept. The toggle rate of the first TSPC cell at ss, the tank amplitude range from 0.4 to 0.6 V and the modulus bit window at other moduli are still to be shown.
