@@ -5,7 +5,7 @@ FRAC ?= 0.371
 BAND ?= 4
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup build test loop plots signoff
+.PHONY: all setup build test loop lock-plot tuning-point signoff
 
 all: test
 
@@ -24,8 +24,18 @@ test: build
 
 # CLOSED LOOP ON TRANSISTORS
 loop: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --no-divider-check \
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) \
 		--dir build/loop/$(CORNER)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
+
+# LOCK TRANSIENT PLOT OF AN EARLIER RUN
+RUN ?= build/loop/$(CORNER)-$(FRAC)
+lock-plot:
+	$(PYTHON) -m bqs.loop_bench --replot $(RUN) --plot doc/plots/lock_$(CORNER).png
+
+# TUNING POINT WITH AND WITHOUT THE DIVIDER LOAD
+tuning-point: build
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --tuning-only \
+		--dir build/loop/tuning-$(CORNER)-$(FRAC)
 
 # SIGN-OFF
 signoff: build

@@ -104,6 +104,10 @@ def max_step(f_target):
 
 # TUNING POINT
 
+# Without the divider, its bias currents still need their diodes, or the operating point fails.
+LOADS_WITHOUT_DIVIDER = """xload_idiv idiv idiv 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xload_idum idum idum 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u"""
+
 def solve_vtune(volts, frequencies, target):
     """vtune at which a quadratic through the plateaus meets the target, and the mean gain.
 
@@ -150,7 +154,7 @@ def tuning_deck(folder, corner, band, f_target, divider=True):
 vtune vtune 0 pwl({pwl})
 xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
 xsynth {ports} {level}
-cload_div div 0 10f
+{'cload_div div 0 10f' if divider else LOADS_WITHOUT_DIVIDER}
 .ic v(ip)={{vdd-0.4}} v(in)={{vdd-0.2}}
 .option method=trap klu
 .control
@@ -382,11 +386,14 @@ def run(arguments):
     figure("band", band)
     figure("vtune_lock_v", vtune)
     figure("kvco_mhz_per_v", kvco / 1e6)
-    if arguments.no_divider_check:
+    if arguments.tuning_only:
         bare, _, _, cpu = tuning_point(folder, corner, band, f_target, divider=False)
         cpu_total += cpu
-        if bare is not None:
-            figure("vtune_lock_no_divider_v", bare)
+        if bare is None:
+            raise LoopBenchError(f"band {band} does not reach the target without the divider load")
+        figure("vtune_lock_no_divider_v", bare)
+        figure("cpu_minutes", cpu_total / 60)
+        return
 
     # LOCKED LEAD from pfd and pump
     lead, icp, cpu = locked_lead(folder, corner, vtune)
@@ -472,7 +479,25 @@ def run(arguments):
     figure("power_mw", power * 1e3)
     figure("cpu_minutes", cpu_total / 60)
     if arguments.plot:
-        plots.lock_transient(np.arange(count), loop_error * 1e12, vtune_at, arguments.plot)
+        plot_run(folder, arguments.plot)
+
+
+def plot_run(folder, path):
+    """Lock transient of a run folder: loop phase error and vtune against reference cycle."""
+    table = Path(folder) / "phase_error.csv"
+    if not table.is_file():
+        raise FileNotFoundError(f"{table}: no loop run there")
+    with table.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise LoopBenchError(f"{table}: no cycles")
+    try:
+        cycles = [int(row["cycle"]) for row in rows]
+        error = [float(row["less_swing_and_lead_ps"]) for row in rows]
+        vtune = [float(row["vtune_v"]) for row in rows]
+    except (KeyError, ValueError) as problem:
+        raise LoopBenchError(f"{table}: cannot read ({problem})") from None
+    plots.lock_transient(cycles, error, vtune, path)
 
 
 def main():
@@ -483,13 +508,20 @@ def main():
     parser.add_argument("--offset-ps", type=float, default=START_OFFSET * 1e12)
     parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
     parser.add_argument("--minutes", type=float, default=105)
-    parser.add_argument("--no-divider-check", action="store_true",
-                        help="also find the tuning point without the divider load")
+    parser.add_argument("--tuning-only", action="store_true",
+                        help="find the tuning point with and without the divider load, and stop")
     parser.add_argument("--loop-corners", default="tt,ss,ff",
                         help="corners at which the whole-deck loop runs after the tuning point and lead")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--replot", metavar="FOLDER", help="only redraw --plot from an earlier run folder")
     arguments = parser.parse_args()
+    if arguments.replot:
+        try:
+            plot_run(arguments.replot, arguments.plot or "lock.png")
+        except (LoopBenchError, FileNotFoundError) as error:
+            sys.exit(f"loop bench: {error}")
+        return
     if not arguments.dir:
         arguments.dir = str(ROOT / "build" / "loop" / f"{arguments.corner}-{arguments.frac}")
     try:

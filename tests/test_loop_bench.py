@@ -89,3 +89,21 @@ def test_pwl_lines_are_continued():
     assert lines[0].startswith("vsrc src 0 pwl(")
     assert all(line.startswith("+") for line in lines[1:])
     assert len(re.findall(r"n 0", text)) == 40
+
+
+# LOCK PLOT
+
+def test_plot_run_reads_a_run_folder(tmp_path):
+    (tmp_path / "phase_error.csv").write_text(
+        "cycle,ref_edge_ns,div_minus_ref_ps,modulus,less_swing_and_lead_ps,vtune_v\n"
+        "0,18.0,650.0,24,-100.0,0.626\n1,26.0,700.0,25,-90.0,0.627\n")
+    path = loop_bench.plot_run(tmp_path, tmp_path / "lock.png") or tmp_path / "lock.png"
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_run_fails_without_a_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+    (tmp_path / "phase_error.csv").write_text("cycle,vtune_v\n0,abc\n")
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.plot_run(tmp_path, tmp_path / "lock.png")

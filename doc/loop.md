@@ -1,0 +1,26 @@
+# Closed loop on transistors
+
+The loop bench (`bqs/loop_bench.py`) runs the whole synthesiser of `blocks/top.sp` in ngspice at one corner: every analog block is transistors and kit passives, the modulator is `rtl/mash111.sv` co-simulated through d_cosim, and its word reaches the divider through `sg13g2_buf_1` cells. Under `signoff run` it is bench `loop`, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `make loop CORNER=tt FRAC=0.371` runs the same script outside sign-off.
+
+## How a run starts
+
+The loop starts near lock, as the specification allows, from presets the bench measures at that corner itself.
+
+1. **Tuning point.** `synth_vco` (the QVCO with the quadrature buffers and their wires, the divider and its dummy on Q, and the detector inputs) runs with vtune stepped through 0.45, 0.60 and 0.75 V at the loop run's own time step. A quadratic through the three frequencies gives the vtune of the target, (NINT + FRAC) times 125 MHz. The band comes from the tt tuning table, moved by the measured shift at other corners.
+2. **Locked lead.** refbuf, pfd and the pump, with the pump output held at that vtune, run two leads. The lead at which the net charge a cycle is zero is the locked lead, and the slope gives Icp.
+3. **Pre-run.** The whole deck runs for seven reference cycles with the PFD disabled. The divider's edges after 12 ns, matched against the modulator's known sequence, give the time of every later divider edge. The reference source rests at mid supply until its first edge, so the buffer's coupling capacitor starts centred.
+4. **Main run.** C1, C2 and C3 start at the locked vtune, the PFD is enabled half a period before reference cycle 0, and the reference edges are placed so that their mean lead over the run is the locked lead less 100 ps. A 300 ps reference step comes at cycle 60, and the run lasts 66 cycles.
+
+freq_error_ppm is the mean frequency of the differential I output (the tank nodes) over cycles 50 to 60 against (NINT + FRAC) times 125 MHz. power_mw is the mean supply power over the same cycles. The per-cycle phase error (divider edge minus reference edge, and the same less the modulator's swing and the locked lead) and the frequency error of every ten-cycle window are written to the run folder.
+
+We read lock over cycles 50 to 60, not 25 to 35, because the behavioural loop showed that a start 100 ps from the locked lead still reads +333 ppm (early) or -228 ppm (late) over cycles 25 to 35. The offset decays over about 25 reference cycles at the 0.9 MHz crossover, and over cycles 50 to 60 the late start reads -43 ppm in the model.
+
+## Results at tt
+
+RESULTS_TABLE
+
+## Simulation cost
+
+The QVCO needs 50 time steps a cycle, so the 66-cycle run is about 80,000 time points on about 650 transistors. The transients use KLU, which took a 6 ns slice of the loaded oscillator from 72 to 47 CPU-seconds against the sparse solver. CPU_TABLE
+
+Because the whole deck takes far over the 30 minutes a corner of the specification, CI runs it at tt alone. At ss and ff the bench stops after the tuning point and the locked lead, and lock_corners stays pending until the two-run method of the specification (a settling run with the fitted behavioural oscillator and dividers, and ten cycles on transistors started in lock) is built.
