@@ -475,7 +475,9 @@ def run(arguments):
     ppm = measure.freq_error_ppm(t, data["v(xtop.ip)"], data["v(xtop.in)"], low, high, f_target)
     power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
     figure("start_error_ps", loop_error[0] * 1e12)
-    figure("freq_error_ppm", ppm)
+    # The row bounds the size of the error, so its figure is the magnitude and the sign goes beside it.
+    figure("freq_error_ppm", abs(ppm))
+    figure("freq_error_signed_ppm", ppm)
     figure("power_mw", power * 1e3)
     figure("cpu_minutes", cpu_total / 60)
     if arguments.plot:

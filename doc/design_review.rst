@@ -44,7 +44,7 @@ First review
      - The transistor loop started 0.5 to 1.1 ns from equilibrium cannot settle in 40 cycles.
      - serious
      - Start 100 ps from the locked lead with C1, C2 and C3 at the locked vtune. Our model showed the 25 to 35 window still fails (+333 ppm for a start 100 ps early, -228 ppm for 100 ps late), because the offset decays over about 25 cycles. Lock is read over cycles 50 to 60 of a 70-cycle run, the start is 100 ps late, and the 300 ps step is at cycle 60.
-     - ``make model`` and ``make model-long`` print the error of every ten-cycle window. The loop bench reads lock_tt on transistors at tt. Its CPU time is in ``doc/loop.md``.
+     - ``make model`` and ``make model-long`` print the error of every ten-cycle window. The loop bench reads lock_tt on transistors at tt: 291 ppm, unmet, because the preset vtune is 45 mV off the settled point (pending: lock_tt). Its CPU time is in the note Closed loop on transistors.
    * - 7
      - A 10 us trim transient at 3 GHz takes hours a sample.
      - serious
@@ -59,7 +59,7 @@ First review
      - The qvco bench left out the divider and detector loads, so the transistor loop would start 16 MHz low.
      - serious
      - ``synth_vco`` in ``blocks/top.sp`` holds every tank load, and the loop bench takes its tuning point from it at the loop's own time step.
-     - The loop bench prints vtune_lock_v. ``make loop`` also prints the point without the divider load, recorded in ``doc/loop.md``.
+     - The loop bench prints vtune_lock_v. ``make tuning-point`` also finds the point without the divider load: 0.626 V with it and 0.560 V without at tt, so the divider and its dummy move the band by about 10 MHz. The loop's first ten cycles still read about 850 ppm fast, because the 36 ns tuning run does not see the settled oscillator (pending: lock_tt).
    * - 10
      - The MASH term of the jitter budget was 1.2 to 1.5 ps at a 1.5 MHz crossover.
      - moderate
@@ -89,7 +89,7 @@ First review
      - The benches sum to 300 CPU-minutes, 40 minutes of wall time.
      - moderate
      - Budget of 360 CPU-minutes and 50 minutes of wall time.
-     - CI's own time at each landing. The loop bench alone takes longer than planned (``doc/loop.md``).
+     - CI's own time at each landing. The loop bench alone takes longer than planned (the note Closed loop on transistors, section Simulation cost).
 
 Second review
 -------------
@@ -107,7 +107,7 @@ Second review
      - A band chosen at one temperature may not hold lock through -40 to 125 C. Coil loss rises with its metal resistance, lowering the frequency by up to about 0.7 %, and vtune can leave the window. Every row measures at one temperature.
      - serious
      - The case held: with the first bank a band chosen at -40 C needed vtune 23 to 35 mV past the window at 125 C (drift about -26 MHz, two thirds of it coil loss). The bank step was cut to about 34 to 42 MHz, which leaves +2 to +27 mV over bands 1 to 5 (schematic, tt, estimated loads). The margin is thin, and the runs at ss supply and with the band chosen hot are still to do (pending: drift-corners).
-     - ``make drift`` with the coil's metal resistance following temperature. Figures in ``doc/drift.md``.
+     - ``make drift`` with the coil's metal resistance following temperature. Figures in the note QVCO drift over temperature at a fixed band.
    * - 17
      - The divider cells read their p bits at different moments, and no interval is agreed in which p may change. Near N = 24 all four bits change, and a split read counts 16 or 31.
      - serious

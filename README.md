@@ -17,10 +17,10 @@ Every figure names the run that made it and where it comes from. Only `signoff r
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| lock_tt, mean frequency error over cycles 50 to 60 | 100 ppm | RESULT_LOCK | loop bench at tt, schematic (`make loop`) |
-| power at tt | 40 mW | RESULT_POWER | loop bench at tt, schematic (`make loop`) |
-| band span at tt over vtune 0.30 to 0.90 V | covers 2.925 to 3.075 GHz at every corner | RESULT_SPAN | `make tuning` at tt, schematic with estimated loads; unmet as a row (corners, extraction not run) |
-| loop crossover, phase margin, -3 dB | 1.125 to 1.875 MHz, 55 degrees | RESULT_BUDGET | `make budget`, AC run of the loop filter at tt with planned Icp and Kvco; unmet as a row (model bench not built) |
+| lock_tt, mean frequency error over cycles 50 to 60 | 100 ppm | 291 ppm, **unmet** | CI's `signoff run`, bench loop at tt, schematic |
+| power at tt | 40 mW | 15.5 mW | CI's `signoff run`, bench loop at tt, schematic |
+| band span at tt over vtune 0.30 to 0.90 V | covers 2.925 to 3.075 GHz at every corner | 2.821 to 3.175 GHz, overlap 57.6 % or more | `make tuning` at tt, schematic with estimated loads; unmet as a row (corners, extraction not run) |
+| loop crossover, phase margin, -3 dB | 1.125 to 1.875 MHz, 55 degrees | 0.86 MHz, 56.8 degrees, -3 dB at 1.45 MHz | `make budget`, AC run of the loop filter at tt with planned Icp and Kvco; unmet as a row (model bench not built) |
 | lock_corners, bands, trim, jitter, spur, lock time, model agreement, logic, flow | see the specification | not met | listed in `signoff/pending` |
 
 ## Getting started
@@ -34,7 +34,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: lock_tt is met on transistors at tt, and everything that is not met yet stands in `signoff/pending` with its reason. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: power at tt is met, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
 ## Layout of the project
 
@@ -53,7 +53,9 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 | Target | What it runs |
 |---|---|
-| loop | tuning point with the loop's loads, locked lead, pre-run and the whole transistor loop (CORNER, FRAC) |
+| loop | tuning point with the loop's loads, locked lead, pre-run and the whole transistor loop (CORNER, FRAC), and the lock plot |
+| tuning-point | the tuning point with and without the divider load |
+| lock-plot | redraws the lock plot from a run folder (RUN) |
 | test | pytest over tests/ |
 | budget | loop crossover, phase margin and -3 dB bandwidth from an AC run of the loop filter |
 | model, model-long | the behavioural loop, 70 and 200 cycles |

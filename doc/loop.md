@@ -17,10 +17,28 @@ We read lock over cycles 50 to 60, not 25 to 35, because the behavioural loop sh
 
 ## Results at tt
 
-RESULTS_TABLE
+All figures are schematic figures from CI's `signoff run` of bench loop at tt (run folder build/signoff/bitquadsynth/spec/loop/tt), except the point without the divider load, which is `make tuning-point`.
+
+| Figure | Value |
+|---|---|
+| Band, preset vtune with the loop's loads | 2, 0.626 V (3.0191, 3.0421, 3.0674 GHz at 0.45, 0.60, 0.75 V) |
+| Preset vtune without the divider and its dummy | 0.560 V |
+| Kvco over 0.45 to 0.75 V | 161 MHz/V |
+| Locked lead, Icp | 0.743 ns, 149.0 uA |
+| refbuf delay | 206 ps |
+| Start, loop phase error at cycle 0 | -96 ps (planned -100 ps) |
+| Frequency error, cycles 50 to 60 | -291 ppm, against 100 ppm: **unmet** |
+| Supply power, cycles 50 to 60 | 15.5 mW, against 40 mW |
+| vtune at cycles 0, 28, 56 | 0.618, 0.594, 0.579 V |
+
+The loop did not settle. The oscillator ran about 850 ppm fast over the first 15 cycles, vtune fell about 45 mV below the preset and the phase error grew from -96 ps to -300 ps before it began to turn. At the same vtune the oscillator in the loop runs about 7 MHz faster than in the tuning run, which lasts only 36 ns. The cause is not confirmed yet (see Design failures, section Loop and model), so lock_tt stands in the pending list with this figure.
+
+![lock transient at tt](plots/lock_tt.png)
+
+The plot is drawn by `make lock-plot` from the run folder above. Its phase error is the loop's own, with the modulator's swing and the locked lead taken out.
 
 ## Simulation cost
 
-The QVCO needs 50 time steps a cycle, so the 66-cycle run is about 80,000 time points on about 650 transistors. The transients use KLU, which took a 6 ns slice of the loaded oscillator from 72 to 47 CPU-seconds against the sparse solver. CPU_TABLE
+The QVCO needs 50 time steps a cycle, so the 66-cycle run is about 80,000 time points on about 650 transistors. The transients use KLU, which took a 6 ns slice of the loaded oscillator from 72 to 47 CPU-seconds against the sparse solver. The tt run took 76 CPU-minutes in all (tuning point, lead, pre-run and the 66-cycle main run), most of it the main run.
 
 Because the whole deck takes far over the 30 minutes a corner of the specification, CI runs it at tt alone. At ss and ff the bench stops after the tuning point and the locked lead, and lock_corners stays pending until the two-run method of the specification (a settling run with the fitted behavioural oscillator and dividers, and ten cycles on transistors started in lock) is built.
