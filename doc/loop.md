@@ -31,7 +31,7 @@ All figures are schematic figures from CI's `signoff run` of bench loop at tt (r
 | Supply power, cycles 50 to 60 | 15.5 mW, against 40 mW |
 | vtune at cycles 0, 28, 56 | 0.618, 0.594, 0.579 V |
 
-The loop did not settle. The oscillator ran about 850 ppm fast over the first 15 cycles, vtune fell about 45 mV below the preset and the phase error grew from -96 ps to -300 ps before it began to turn. At the same vtune the oscillator in the loop runs about 7 MHz faster than in the tuning run, which lasts only 36 ns. The cause is not confirmed yet (see Design failures, section Loop and model), so lock_tt stands in the pending list with this figure.
+The loop did not settle. The oscillator ran about 850 ppm fast over the first 15 cycles, vtune fell about 45 mV below the preset and the phase error grew from -96 ps to -300 ps before it began to turn. At the same vtune the oscillator in the loop runs about 7 MHz faster than in the tuning run, which lasts only 36 ns. A longer run of the tuning deck showed the cause: vb2 and vb3 rise about 50 mV once the cores oscillate and the varactor bias nodes settle over more than 100 ns, so the short tuning run sees an oscillator that is not settled (see Design failures, section Loop and model). lock_tt stands in the pending list with this figure.
 
 ![lock transient at tt](plots/lock_tt.png)
 
