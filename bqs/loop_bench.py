@@ -457,18 +457,8 @@ def run(arguments):
     swing = predicted - np.arange(count) * T_REF
     loop_error = error - (swing - np.mean(swing)) - lead
     vtune_at = np.interp(ref_seen[:count], t, data["v(xtop.vtune)"])
-    with (folder / "phase_error.csv").open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_edge_ns", "div_minus_ref_ps", "modulus", "less_swing_and_lead_ps", "vtune_v"])
-        for cycle in range(count):
-            writer.writerow([cycle, f"{ref_seen[cycle] * 1e9:.4f}", f"{error[cycle] * 1e12:.2f}", moduli[cycle],
-                             f"{loop_error[cycle] * 1e12:.2f}", f"{vtune_at[cycle]:.5f}"])
     windows = model_loop.window_errors(t, data["v(xtop.ip)"], data["v(xtop.in)"], t0, count, f_target)
-    with (folder / "freq_error.csv").open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["first_cycle", "last_cycle", "freq_error_ppm"])
-        for first, ppm in windows:
-            writer.writerow([first, first + model_loop.WINDOW, f"{ppm:.2f}"])
+    model_loop.write_tables(folder, ref_seen[:count], error, moduli, loop_error, windows, vtune_at)
 
     # FIGURES
     low, high = t0 + LOCK_FIRST * T_REF, t0 + (LOCK_FIRST + model_loop.WINDOW) * T_REF

@@ -134,6 +134,24 @@ def window_errors(t, ip, in_, t0, cycles, f_target):
     return rows
 
 
+def write_tables(folder, ref_edges, error, moduli, loop_error, windows, vtune=None):
+    """phase_error.csv, one row a reference cycle (vtune too when given), and freq_error.csv, one row a window."""
+    folder = Path(folder)
+    with (folder / "phase_error.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_edge_ns", "div_minus_ref_ps", "modulus", "less_swing_and_lead_ps"]
+                        + (["vtune_v"] if vtune is not None else []))
+        for cycle, edge in enumerate(ref_edges):
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error[cycle] * 1e12:.2f}", moduli[cycle],
+                             f"{loop_error[cycle] * 1e12:.2f}"]
+                            + ([f"{vtune[cycle]:.5f}"] if vtune is not None else []))
+    with (folder / "freq_error.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["first_cycle", "last_cycle", "freq_error_ppm"])
+        for start, ppm in windows:
+            writer.writerow([start, start + WINDOW, f"{ppm:.2f}"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -224,20 +242,9 @@ def run(arguments):
     # the modulator's own swing, which the loop does not correct, leaves the loop's error
     swing = predicted[:count] - np.arange(count) * T_REF
     loop_error = error - (swing - np.mean(swing)) - lead
-    with (folder / "phase_error.csv").open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_edge_ns", "div_minus_ref_ps", "modulus", "less_swing_and_lead_ps"])
-        for cycle in range(count):
-            writer.writerow([cycle, f"{seen_ref[cycle] * 1e9:.4f}", f"{error[cycle] * 1e12:.2f}", moduli[cycle],
-                             f"{loop_error[cycle] * 1e12:.2f}"])
-
     # FREQUENCY ERROR
     windows = window_errors(t, waves["v(ip)"], waves["v(in)"], t0, count, f_target)
-    with (folder / "freq_error.csv").open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["first_cycle", "last_cycle", "freq_error_ppm"])
-        for start, ppm in windows:
-            writer.writerow([start, start + WINDOW, f"{ppm:.2f}"])
+    write_tables(folder, seen_ref[:count], error, moduli, loop_error, windows)
 
     print(f"{'cycles':>10} {'freq error ppm':>15} {'phase error ps':>15} {'less swing, lead':>17}")
     for start, ppm in windows[::5]:

@@ -107,3 +107,15 @@ def test_plot_run_fails_without_a_run(tmp_path):
     (tmp_path / "phase_error.csv").write_text("cycle,vtune_v\n0,abc\n")
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+
+
+def test_tables_round_trip_into_the_plot(tmp_path):
+    from bqs import model_loop
+    edges = np.array([18e-9, 26e-9])
+    model_loop.write_tables(tmp_path, edges, np.array([650e-12, 700e-12]), [24, 25],
+                            np.array([-100e-12, -90e-12]), [(0, 12.5)], vtune=np.array([0.626, 0.627]))
+    rows = (tmp_path / "phase_error.csv").read_text().splitlines()
+    assert rows[0].endswith("vtune_v") and rows[1] == "0,18.0000,650.00,24,-100.00,0.62600"
+    assert (tmp_path / "freq_error.csv").read_text().splitlines()[1] == "0,10,12.50"
+    loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
