@@ -52,3 +52,4 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The transistor loop was slow in ngspice.** With the sparse solver a 6 ns slice of the loaded oscillator took 72 s of CPU, 47 s with KLU. The loop decks' transients use KLU (no .noise analysis runs in them).
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **The loop bench printed the signed frequency error.** signoff judges a lone maximum on the figure as printed, so a large negative error would read as met. freq_error_ppm is now the magnitude, and the signed value is printed beside it as freq_error_signed_ppm.
+- **The behavioural loop stopped starting.** After the bias block gained its idum output, the model loop left that current source unloaded and the pre-run failed with "timestep too small". A stand-in load fixed that, but the run still stops: with `uic` the internal nodes of the loop filter's kit capacitors start at 0 V, so vtune starts near 0 V instead of the preset. It is listed as make-model-start.
