@@ -44,8 +44,9 @@ vtn vtnr 0 pwl(0 0.25 16n 0.25 16.1n 0.35 32n 0.35 32.1n 0.85 48n 0.85 48.1n 0.9
 rtn vtnr vtune 1k
 ctn vtune 0 1.4p
 
-xdet i ib q qb vtune vlow vhigh clk chop sel en out vdd 0 quaddet
+xdet i ib q qb vtune vlow vhigh clk chop sel en out seqok vdd 0 quaddet
 cout out 0 5f
+cseq seqok 0 10f
 
 * FILTER START
 * gest is the expected gain, so the filters start near their settled difference

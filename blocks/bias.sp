@@ -1,8 +1,14 @@
-.subckt bias vdd vss en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
+.subckt bias vdd vss en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
 
-* Trim step is the current in the trim string (5 uA) times one segment, and vb3 sits 16 segments above llow.
-* A 9.5 mV step is 0.52 degrees at the QVCO's 0.055 degrees per mV, and vb3 at 0.65 V lets both cores start.
-.param lstep=13.9u llow=25u
+* GATE LEVELS
+* The three values hold at tt. The lengths below take 10.4 uA in the string, the diode at 0.365 V and 4.3 mV across
+* the run switch, so at the other corners the levels follow the diode's threshold and the string current.
+.param vrun=0.43 ; vb3 with run high, V
+.param vstart=0.65 ; vb3 with run low, V
+.param vstep=2.7m ; vb2 - vb3 a trim code, V
+.param lstep={(vstep/1.044e-05 - 35)/129.2*1e-6} ; rppd w=2u is 129.2 ohm/um plus 35 ohm
+.param lstart={((vstart - vrun + 4.3e-3)/1.044e-05 - 141)/507.6*1e-6} ; rppd w=0.5u is 507.6 ohm/um plus 141 ohm
+.param lrun={((vrun - 0.3696 - 16*vstep)/1.044e-05 - 141)/507.6*1e-6} ; under 1 um for vrun below 0.425 V
 
 * CONTROL
 xien enb en vdd vss sg13g2_inv_1
@@ -11,12 +17,20 @@ xit1 trimb1 trim1 vdd vss sg13g2_inv_1
 xit2 trimb2 trim2 vdd vss sg13g2_inv_1
 xit3 trimb3 trim3 vdd vss sg13g2_inv_1
 xit4 trimb4 trim4 vdd vss sg13g2_inv_1
+xia0 ampb0 amp0 vdd vss sg13g2_inv_1
+xia1 ampb1 amp1 vdd vss sg13g2_inv_1
+xia2 ampb2 amp2 vdd vss sg13g2_inv_1
+xia3 ampb3 amp3 vdd vss sg13g2_inv_1
 cw_enb enb vss 5f ; est. 30 um
 cw_trimb0 trimb0 vss 3f ; est. 20 um
 cw_trimb1 trimb1 vss 2f
 cw_trimb2 trimb2 vss 2f
 cw_trimb3 trimb3 vss 2f
 cw_trimb4 trimb4 vss 2f
+cw_ampb0 ampb0 vss 2f ; est. 12 um
+cw_ampb1 ampb1 vss 2f ; est. 12 um
+cw_ampb2 ampb2 vss 2f ; est. 12 um
+cw_ampb3 ampb3 vss 2f ; est. 12 um
 
 * BETA MULTIPLIER
 xmn1 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA unit
@@ -54,21 +68,71 @@ cw_vbpo vbpo vss 10f ; est. 60 um
 cw_pd0 pd0 vss 1f
 
 * CURRENT OUTPUTS
-xmpt itd vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA
-xmptc itail vbpc itd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
+xmpt0 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; eight units, 80 uA at code 0
+xmpt1 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt2 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt3 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt4 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt5 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt6 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt7 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmptc itail vbpc itd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 xmpq iqd vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA
 xmpqc iqbuf vbpc iqd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
 xmpv idd vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA
 xmpvc idiv vbpc idd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
 xmpu iud vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA, dummy CML load on the Q core
 xmpuc idum vbpc iud vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
-xmps isd vbpo vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA into the trim string
-xmpsc tap31 vbpc isd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmps isd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA into the trim string
+xmpsc tap31 vbpc isd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 cw_itd itd vss 2f
 cw_iqd iqd vss 2f
 cw_idd idd vss 2f
 cw_iud iud vss 2f
 cw_isd isd vss 1f
+
+* TAIL CODE
+* Units of one 4 um finger like the 100 uA outputs. The reference's 2 um fingers run 4 % high in these copies.
+* Each bit switches its cascode gate between vbpc and vdd, so the output sees the same cascode whatever the code.
+xmpb0_0 bd0 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+xmpbc0 itail bg0 bd0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnbg0 vbpc amp0 bg0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate switch
+xmpbg0 vbpc ampb0 bg0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbo0 bg0 amp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode off
+xmpb1_0 bd1 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xmpb1_1 bd1 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpbc1 itail bg1 bd1 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmnbg1 vbpc amp1 bg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbg1 vbpc ampb1 bg1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbo1 bg1 amp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb2_0 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+xmpb2_1 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb2_2 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb2_3 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpbc2 itail bg2 bd2 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmnbg2 vbpc amp2 bg2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbg2 vbpc ampb2 bg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbo2 bg2 amp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb3_0 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 80 uA
+xmpb3_1 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_2 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_3 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_4 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_5 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_6 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb3_7 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpbc3 itail bg3 bd3 vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xmnbg3 vbpc amp3 bg3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbg3 vbpc ampb3 bg3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbo3 bg3 amp3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_bd0 bd0 vss 1f ; est. 6 um
+cw_bg0 bg0 vss 3f ; est. 20 um
+cw_bd1 bd1 vss 1f ; est. 6 um
+cw_bg1 bg1 vss 3f ; est. 20 um
+cw_bd2 bd2 vss 1f ; est. 6 um
+cw_bg2 bg2 vss 3f ; est. 20 um
+cw_bd3 bd3 vss 1f ; est. 6 um
+cw_bg3 bg3 vss 3f ; est. 20 um
 
 * WINDOW STRING
 * Four equal resistors give vdd/4, vdd/2 and 3 vdd/4. The 5 kohm source impedance of vmid holds the loop filter through its switch.
@@ -104,8 +168,10 @@ cw_xcp xcp vss 2f
 cw_od od vss 2f
 
 * TRIM STRING
-xmnd vbd vbd vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode, tracks the core's vth
-xrlow vbd tap0 vss rppd w=0.5u l={llow} b=0 ; sets vb3
+xmnd vbd vbd vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode, 2 um fingers like the core devices
+xrstart vbd sr vss rppd w=0.5u l={lstart} b=0 ; start-up lift
+xmnrun sr run vbd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; shorts the lift while running
+xrrun sr tap0 vss rppd w=0.5u l={lrun} b=0 ; running level
 xrs0 tap0 tap1 vss rppd w=2u l={lstep} b=0 ; one trim step
 xrs1 tap1 tap2 vss rppd w=2u l={lstep} b=0
 xrs2 tap2 tap3 vss rppd w=2u l={lstep} b=0
@@ -121,8 +187,8 @@ xrs11 tap11 tap12 vss rppd w=2u l={lstep} b=0
 xrs12 tap12 tap13 vss rppd w=2u l={lstep} b=0
 xrs13 tap13 tap14 vss rppd w=2u l={lstep} b=0
 xrs14 tap14 tap15 vss rppd w=2u l={lstep} b=0
-xrs15 tap15 vb3 vss rppd w=2u l={lstep} b=0
-xrs16 vb3 tap17 vss rppd w=2u l={lstep} b=0
+xrs15 tap15 tap16 vss rppd w=2u l={lstep} b=0
+xrs16 tap16 tap17 vss rppd w=2u l={lstep} b=0
 xrs17 tap17 tap18 vss rppd w=2u l={lstep} b=0
 xrs18 tap18 tap19 vss rppd w=2u l={lstep} b=0
 xrs19 tap19 tap20 vss rppd w=2u l={lstep} b=0
@@ -138,6 +204,7 @@ xrs28 tap28 tap29 vss rppd w=2u l={lstep} b=0
 xrs29 tap29 tap30 vss rppd w=2u l={lstep} b=0
 xrs30 tap30 tap31 vss rppd w=2u l={lstep} b=0
 cw_vbd vbd vss 1f
+cw_sr sr vss 1f ; est. 6 um
 cw_tap0 tap0 vss 1f ; est. 6 um
 cw_tap1 tap1 vss 1f
 cw_tap2 tap2 vss 1f
@@ -154,6 +221,7 @@ cw_tap12 tap12 vss 1f
 cw_tap13 tap13 vss 1f
 cw_tap14 tap14 vss 1f
 cw_tap15 tap15 vss 1f
+cw_tap16 tap16 vss 1f
 cw_tap17 tap17 vss 1f
 cw_tap18 tap18 vss 1f
 cw_tap19 tap19 vss 1f
@@ -171,68 +239,131 @@ cw_tap30 tap30 vss 1f
 cw_tap31 tap31 vss 1f
 
 * TAP SELECTOR
-xms1_0 s1_0 trimb0 tap0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tree of 2:1 pass gates, no dc load
-xms1_1 s1_0 trim0 tap1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_2 s1_1 trimb0 tap2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_3 s1_1 trim0 tap3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_4 s1_2 trimb0 tap4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_5 s1_2 trim0 tap5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_6 s1_3 trimb0 tap6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_7 s1_3 trim0 tap7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_8 s1_4 trimb0 tap8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_9 s1_4 trim0 tap9 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_10 s1_5 trimb0 tap10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_11 s1_5 trim0 tap11 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_12 s1_6 trimb0 tap12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_13 s1_6 trim0 tap13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_14 s1_7 trimb0 tap14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_15 s1_7 trim0 tap15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_16 s1_8 trimb0 vb3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_17 s1_8 trim0 tap17 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_18 s1_9 trimb0 tap18 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_19 s1_9 trim0 tap19 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_20 s1_10 trimb0 tap20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_21 s1_10 trim0 tap21 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_22 s1_11 trimb0 tap22 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_23 s1_11 trim0 tap23 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_24 s1_12 trimb0 tap24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_25 s1_12 trim0 tap25 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_26 s1_13 trimb0 tap26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_27 s1_13 trim0 tap27 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_28 s1_14 trimb0 tap28 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_29 s1_14 trim0 tap29 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_30 s1_15 trimb0 tap30 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms1_31 s1_15 trim0 tap31 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_0 s2_0 trimb1 s1_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_1 s2_0 trim1 s1_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_2 s2_1 trimb1 s1_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_3 s2_1 trim1 s1_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_4 s2_2 trimb1 s1_4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_5 s2_2 trim1 s1_5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_6 s2_3 trimb1 s1_6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_7 s2_3 trim1 s1_7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_8 s2_4 trimb1 s1_8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_9 s2_4 trim1 s1_9 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_10 s2_5 trimb1 s1_10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_11 s2_5 trim1 s1_11 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_12 s2_6 trimb1 s1_12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_13 s2_6 trim1 s1_13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_14 s2_7 trimb1 s1_14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2_15 s2_7 trim1 s1_15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_0 s3_0 trimb2 s2_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_1 s3_0 trim2 s2_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_2 s3_1 trimb2 s2_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_3 s3_1 trim2 s2_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_4 s3_2 trimb2 s2_4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_5 s3_2 trim2 s2_5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_6 s3_3 trimb2 s2_6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3_7 s3_3 trim2 s2_7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4_0 s4_0 trimb3 s3_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4_1 s4_0 trim3 s3_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4_2 s4_1 trimb3 s3_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms4_3 s4_1 trim3 s3_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms5_0 vb2 trimb4 s4_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms5_1 vb2 trim4 s4_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A tree of 2:1 transmission gates. NMOS gates alone would have under 0.45 V of drive at the top taps at ss.
+xmsn1_0 s1_0 trimb0 tap0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no dc load
+xmsp1_0 s1_0 trim0 tap0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_1 s1_0 trim0 tap1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_1 s1_0 trimb0 tap1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_2 s1_1 trimb0 tap2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_2 s1_1 trim0 tap2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_3 s1_1 trim0 tap3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_3 s1_1 trimb0 tap3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_4 s1_2 trimb0 tap4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_4 s1_2 trim0 tap4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_5 s1_2 trim0 tap5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_5 s1_2 trimb0 tap5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_6 s1_3 trimb0 tap6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_6 s1_3 trim0 tap6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_7 s1_3 trim0 tap7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_7 s1_3 trimb0 tap7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_8 s1_4 trimb0 tap8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_8 s1_4 trim0 tap8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_9 s1_4 trim0 tap9 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_9 s1_4 trimb0 tap9 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_10 s1_5 trimb0 tap10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_10 s1_5 trim0 tap10 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_11 s1_5 trim0 tap11 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_11 s1_5 trimb0 tap11 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_12 s1_6 trimb0 tap12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_12 s1_6 trim0 tap12 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_13 s1_6 trim0 tap13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_13 s1_6 trimb0 tap13 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_14 s1_7 trimb0 tap14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_14 s1_7 trim0 tap14 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_15 s1_7 trim0 tap15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_15 s1_7 trimb0 tap15 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_16 s1_8 trimb0 tap16 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_16 s1_8 trim0 tap16 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_17 s1_8 trim0 tap17 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_17 s1_8 trimb0 tap17 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_18 s1_9 trimb0 tap18 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_18 s1_9 trim0 tap18 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_19 s1_9 trim0 tap19 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_19 s1_9 trimb0 tap19 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_20 s1_10 trimb0 tap20 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_20 s1_10 trim0 tap20 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_21 s1_10 trim0 tap21 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_21 s1_10 trimb0 tap21 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_22 s1_11 trimb0 tap22 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_22 s1_11 trim0 tap22 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_23 s1_11 trim0 tap23 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_23 s1_11 trimb0 tap23 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_24 s1_12 trimb0 tap24 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_24 s1_12 trim0 tap24 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_25 s1_12 trim0 tap25 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_25 s1_12 trimb0 tap25 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_26 s1_13 trimb0 tap26 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_26 s1_13 trim0 tap26 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_27 s1_13 trim0 tap27 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_27 s1_13 trimb0 tap27 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_28 s1_14 trimb0 tap28 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_28 s1_14 trim0 tap28 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_29 s1_14 trim0 tap29 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_29 s1_14 trimb0 tap29 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_30 s1_15 trimb0 tap30 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_30 s1_15 trim0 tap30 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn1_31 s1_15 trim0 tap31 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp1_31 s1_15 trimb0 tap31 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_0 s2_0 trimb1 s1_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_0 s2_0 trim1 s1_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_1 s2_0 trim1 s1_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_1 s2_0 trimb1 s1_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_2 s2_1 trimb1 s1_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_2 s2_1 trim1 s1_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_3 s2_1 trim1 s1_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_3 s2_1 trimb1 s1_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_4 s2_2 trimb1 s1_4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_4 s2_2 trim1 s1_4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_5 s2_2 trim1 s1_5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_5 s2_2 trimb1 s1_5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_6 s2_3 trimb1 s1_6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_6 s2_3 trim1 s1_6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_7 s2_3 trim1 s1_7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_7 s2_3 trimb1 s1_7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_8 s2_4 trimb1 s1_8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_8 s2_4 trim1 s1_8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_9 s2_4 trim1 s1_9 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_9 s2_4 trimb1 s1_9 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_10 s2_5 trimb1 s1_10 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_10 s2_5 trim1 s1_10 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_11 s2_5 trim1 s1_11 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_11 s2_5 trimb1 s1_11 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_12 s2_6 trimb1 s1_12 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_12 s2_6 trim1 s1_12 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_13 s2_6 trim1 s1_13 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_13 s2_6 trimb1 s1_13 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_14 s2_7 trimb1 s1_14 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_14 s2_7 trim1 s1_14 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2_15 s2_7 trim1 s1_15 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2_15 s2_7 trimb1 s1_15 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_0 s3_0 trimb2 s2_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_0 s3_0 trim2 s2_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_1 s3_0 trim2 s2_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_1 s3_0 trimb2 s2_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_2 s3_1 trimb2 s2_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_2 s3_1 trim2 s2_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_3 s3_1 trim2 s2_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_3 s3_1 trimb2 s2_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_4 s3_2 trimb2 s2_4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_4 s3_2 trim2 s2_4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_5 s3_2 trim2 s2_5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_5 s3_2 trimb2 s2_5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_6 s3_3 trimb2 s2_6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_6 s3_3 trim2 s2_6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn3_7 s3_3 trim2 s2_7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3_7 s3_3 trimb2 s2_7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn4_0 s4_0 trimb3 s3_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp4_0 s4_0 trim3 s3_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn4_1 s4_0 trim3 s3_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp4_1 s4_0 trimb3 s3_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn4_2 s4_1 trimb3 s3_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp4_2 s4_1 trim3 s3_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn4_3 s4_1 trim3 s3_3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp4_3 s4_1 trimb3 s3_3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn5_0 sel trimb4 s4_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp5_0 sel trim4 s4_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn5_1 sel trim4 s4_1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp5_1 sel trimb4 s4_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_s1_0 s1_0 vss 1f ; est. 6 um
 cw_s1_1 s1_1 vss 1f
 cw_s1_2 s1_2 vss 1f
@@ -263,8 +394,66 @@ cw_s3_2 s3_2 vss 1f
 cw_s3_3 s3_3 vss 1f
 cw_s4_0 s4_0 vss 1f
 cw_s4_1 s4_1 vss 1f
+cw_sel sel vss 2f ; est. 12 um
 
-* DECOUPLING
-xcvb3 vb3 vss cap_cmim w=18u l=18u ; 0.5 pF
-xcvb2 vb2 vss cap_cmim w=18u l=18u ; 0.5 pF
+* SOURCE BIAS
+* The output sources' gates hang on a diode of their own. Kicks from the class-AB capacitors must stay off vbn and
+* vbpo, because they upset the beta multiplier for about 200 ns.
+xmnfs vbsp vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xmpfs vbsp vbsp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; like the unit
+xcfs vbsp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
+cw_vbsp vbsp vss 3f ; est. 20 um
+
+* FOLLOWERS
+* Folded-cascode first stage into an NMOS output stage, in unity gain. The NMOS pair takes the lowest tap at
+* 0.40 V with room for its tail, and the fold keeps the pair's drains high. The output source is coupled to the
+* first stage through xcg, so it sources well above its 40 uA while the output rises.
+xmfa2 fb2 sel ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u ; input pair, 5 uA each
+xmfb2 fa2 vb2 ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xmft2 ft2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA tail
+xmfsa2 fa2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA a side
+xmfsb2 fb2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfca2 fd2 vbpc fa2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; fold
+xmfcb2 fo2 vbpc fb2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfl2 fd2 fd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror, long for gain
+xmfm2 fo2 fd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfo2 vb2 fo2 vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; eight mirror devices, 40 uA standing
+xmfs2 vb2 fg2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; four units, 40 uA
+xrg2 vbsp fg2 vss rppd w=0.5u l=197u b=0 ; 100 kohm
+xcg2 fo2 fg2 cap_cmim w=18.3u l=18.3u ; class AB
+xcc2 fo2 fz2 cap_cmim w=18.3u l=18.3u ; Miller
+xrz2 fz2 vb2 vss rppd w=1u l=11.4u b=0 ; zero resistor
+xcl2 vb2 vss cap_cmim w=25.8u l=25.8u ; holds the output at 3 GHz
+xmfn2 vb2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gates to vss with en low
+xmfa3 fb3 tap16 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xmfb3 fa3 vb3 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xmft3 ft3 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfsa3 fa3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfsb3 fb3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfca3 fd3 vbpc fa3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfcb3 fo3 vbpc fb3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmfl3 fd3 fd3 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfm3 fo3 fd3 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfo3 vb3 fo3 vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xmfs3 vb3 fg3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xrg3 vbsp fg3 vss rppd w=0.5u l=197u b=0
+xcg3 fo3 fg3 cap_cmim w=18.3u l=18.3u
+xcc3 fo3 fz3 cap_cmim w=18.3u l=18.3u
+xrz3 fz3 vb3 vss rppd w=1u l=11.4u b=0
+xcl3 vb3 vss cap_cmim w=25.8u l=25.8u
+xmfn3 vb3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_ft2 ft2 vss 1f ; est. 6 um
+cw_fa2 fa2 vss 1f ; est. 6 um
+cw_fb2 fb2 vss 1f ; est. 6 um
+cw_fd2 fd2 vss 1f ; est. 6 um
+cw_fo2 fo2 vss 2f ; est. 12 um
+cw_fz2 fz2 vss 1f ; est. 6 um
+cw_fg2 fg2 vss 2f ; est. 12 um
+cw_ft3 ft3 vss 1f ; est. 6 um
+cw_fa3 fa3 vss 1f ; est. 6 um
+cw_fb3 fb3 vss 1f ; est. 6 um
+cw_fd3 fd3 vss 1f ; est. 6 um
+cw_fo3 fo3 vss 2f ; est. 12 um
+cw_fz3 fz3 vss 1f ; est. 6 um
+cw_fg3 fg3 vss 2f ; est. 12 um
 .ends bias

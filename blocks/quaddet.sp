@@ -1,4 +1,4 @@
-.subckt quaddet i ib q qb vtune vlow vhigh clk chop sel en out vdd vss
+.subckt quaddet i ib q qb vtune vlow vhigh clk chop sel en out seqok vdd vss
 
 * CONTROL
 * Comparator input selection: sel low compares the detector filters (chop swaps them), sel high compares
@@ -30,58 +30,66 @@ cw_clkg clkg vss 3f ; est. 20 um
 
 * INPUT BUFFERS
 * AC-coupled self-biased inverters. With en low the feedback opens and the gate is clamped to vss,
-* so the tank sees 3 fF into a quiet node and no buffer draws current.
-xcc_i i g_i cap_cmim w=1.4u l=1.4u ; 3 fF, sets the tank load
+* so the tank sees 6 fF into a quiet node and no buffer draws current.
+xcc_i i g_i cap_cmim w=2u l=2u ; 6 fF, sets the tank load and the gate swing
 xmfn_i a_i en g_i vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; self-bias, about 50 kohm
 xmfp_i a_i enb g_i vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; pmos half keeps the bias from rectifying
 xmcl_i g_i enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u ; holds the gate at vss when off
 xmn_i a_i g_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; 2 fF of gate
-xmp_i a_i g_i vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xim_i m_i a_i vdd vss sg13g2_inv_1
+xmp_i a_i g_i vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u ; inv_1 ratio, biases it at its threshold
+xin_i n_i a_i vdd vss sg13g2_inv_1 ; extra gain stage, needed for 0.4 V at ss
+xim_i m_i n_i vdd vss sg13g2_inv_1
 xib_i b_i m_i vdd vss sg13g2_inv_2 ; full swing at 3 GHz, inv_1 alone is not
 cw_g_i g_i vss 0.5f ; est. 3 um
 cw_a_i a_i vss 0.5f
+cw_n_i n_i vss 0.5f ; est. 3 um
 cw_m_i m_i vss 0.5f
-cw_b_i b_i vss 2f ; est. 12 um
+cw_b_i b_i vss 3f ; est. 18 um, flops included
 
-xcc_ib ib g_ib cap_cmim w=1.4u l=1.4u
+xcc_ib ib g_ib cap_cmim w=2u l=2u
 xmfn_ib a_ib en g_ib vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmfp_ib a_ib enb g_ib vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmcl_ib g_ib enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn_ib a_ib g_ib vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmp_ib a_ib g_ib vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xim_ib m_ib a_ib vdd vss sg13g2_inv_1
+xmp_ib a_ib g_ib vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u
+xin_ib n_ib a_ib vdd vss sg13g2_inv_1
+xim_ib m_ib n_ib vdd vss sg13g2_inv_1
 xib_ib b_ib m_ib vdd vss sg13g2_inv_2
 cw_g_ib g_ib vss 0.5f
 cw_a_ib a_ib vss 0.5f
+cw_n_ib n_ib vss 0.5f
 cw_m_ib m_ib vss 0.5f
-cw_b_ib b_ib vss 2f
+cw_b_ib b_ib vss 3f
 
-xcc_q q g_q cap_cmim w=1.4u l=1.4u
+xcc_q q g_q cap_cmim w=2u l=2u
 xmfn_q a_q en g_q vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmfp_q a_q enb g_q vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmcl_q g_q enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn_q a_q g_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmp_q a_q g_q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xim_q m_q a_q vdd vss sg13g2_inv_1
+xmp_q a_q g_q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u
+xin_q n_q a_q vdd vss sg13g2_inv_1
+xim_q m_q n_q vdd vss sg13g2_inv_1
 xib_q b_q m_q vdd vss sg13g2_inv_2
 cw_g_q g_q vss 0.5f
 cw_a_q a_q vss 0.5f
+cw_n_q n_q vss 0.5f
 cw_m_q m_q vss 0.5f
-cw_b_q b_q vss 2f
+cw_b_q b_q vss 3f
 
-xcc_qb qb g_qb cap_cmim w=1.4u l=1.4u
+xcc_qb qb g_qb cap_cmim w=2u l=2u
 xmfn_qb a_qb en g_qb vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmfp_qb a_qb enb g_qb vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmcl_qb g_qb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn_qb a_qb g_qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmp_qb a_qb g_qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xim_qb m_qb a_qb vdd vss sg13g2_inv_1
+xmp_qb a_qb g_qb vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.48u pd=2.48u
+xin_qb n_qb a_qb vdd vss sg13g2_inv_1
+xim_qb m_qb n_qb vdd vss sg13g2_inv_1
 xib_qb b_qb m_qb vdd vss sg13g2_inv_2
 cw_g_qb g_qb vss 0.5f
 cw_a_qb a_qb vss 0.5f
+cw_n_qb n_qb vss 0.5f
 cw_m_qb m_qb vss 0.5f
-cw_b_qb b_qb vss 2f
+cw_b_qb b_qb vss 3f
 
 * PHASE DETECTORS
 * Pass-gate XORs, since the standard XOR cell does not swing fully at 6 GHz. xa gives XOR(I,Q) with I as data
@@ -97,6 +105,79 @@ xtbn2 xb b_ib b_qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xtbp2 xb b_i b_qb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cw_xa xa vss 1f
 cw_xb xb vss 1f
+
+* SEQUENCE CHECK
+* Four TSPC flops in a ring, each clocked by one buffer and sampling the next, so every buffer carries one
+* clock and one data load and the detector stays balanced. With I leading every flop samples high and its
+* output sits low, which keeps the TSPC output dip (only on a high output) out of seqok.
+xs1pd s1a b_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; stacked pull-up, sets the setup time, holds 40 degrees of error at ss
+xs1pc s1x b_ib s1a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs1nd s1x b_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1pp s1y b_ib vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u ; precharge
+xs1ne s1y s1x s1c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; evaluate
+xs1nc s1c b_ib vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs1po s1o s1y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u ; output stage
+xs1no s1o b_ib s1e vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs1nf s1e s1y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_s1a s1a vss 0.3f ; est. 2 um
+cw_s1x s1x vss 0.5f ; est. 3 um
+cw_s1y s1y vss 0.5f ; est. 3 um
+cw_s1c s1c vss 0.3f ; est. 2 um
+cw_s1e s1e vss 0.3f ; est. 2 um
+cw_s1o s1o vss 1f ; est. 6 um
+
+xs2pd s2a b_ib vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2pc s2x b_qb s2a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2nd s2x b_ib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2pp s2y b_qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2ne s2y s2x s2c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2nc s2c b_qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2po s2o s2y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2no s2o b_qb s2e vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2nf s2e s2y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_s2a s2a vss 0.3f ; est. 2 um
+cw_s2x s2x vss 0.5f ; est. 3 um
+cw_s2y s2y vss 0.5f ; est. 3 um
+cw_s2c s2c vss 0.3f ; est. 2 um
+cw_s2e s2e vss 0.3f ; est. 2 um
+cw_s2o s2o vss 1f ; est. 6 um
+
+xs3pd s3a b_qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs3pc s3x b_i s3a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs3nd s3x b_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs3pp s3y b_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs3ne s3y s3x s3c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs3nc s3c b_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs3po s3o s3y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs3no s3o b_i s3e vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs3nf s3e s3y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_s3a s3a vss 0.3f ; est. 2 um
+cw_s3x s3x vss 0.5f ; est. 3 um
+cw_s3y s3y vss 0.5f ; est. 3 um
+cw_s3c s3c vss 0.3f ; est. 2 um
+cw_s3e s3e vss 0.3f ; est. 2 um
+cw_s3o s3o vss 1f ; est. 6 um
+
+xs4pd s4a b_i vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs4pc s4x b_q s4a vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs4nd s4x b_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs4pp s4y b_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs4ne s4y s4x s4c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs4nc s4c b_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs4po s4o s4y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs4no s4o b_q s4e vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs4nf s4e s4y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cw_s4a s4a vss 0.3f ; est. 2 um
+cw_s4x s4x vss 0.5f ; est. 3 um
+cw_s4y s4y vss 0.5f ; est. 3 um
+cw_s4c s4c vss 0.3f ; est. 2 um
+cw_s4e s4e vss 0.3f ; est. 2 um
+cw_s4o s4o vss 1f ; est. 6 um
+
+xsall seqall s1o s2o s3o s4o vdd vss sg13g2_nor4_1
+xseq seqok seqall en vdd vss sg13g2_and2_1 ; held low with en low, when the flops keep no state
+cw_seqall seqall vss 0.5f ; est. 3 um
+cw_seqok seqok vss 5f ; est. 30 um, to the logic edge
 
 * FILTERS
 xra1 xa fa1 vss rppd w=0.5u l=19u b=0 ; 10 kohm

@@ -1,6 +1,6 @@
 * The quadrature oscillator with its two coils, included by decks and never listed as a cell.
-.subckt qvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd vss
-xcore ip in qp qn lip lin lqp lqn ctap vtune band0 band1 band2 vb2 vb3 itail vdd vss qvco_core
-xcoil_i lip lin ctap coil
-xcoil_q lqp lqn ctap coil
+.subckt qvco ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi vdd vss
+xcore ip in qp qn lip lin lqp lqn ctapi ctapq vtune band0 band1 band2 vb2 vb3 seq itail amphi vdd vss qvco_core
+xcoil_i lip lin ctapi coil
+xcoil_q lqp lqn ctapq coil
 .ends

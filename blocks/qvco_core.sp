@@ -1,6 +1,6 @@
 * Two class-C cores with in-phase coupling after An In-Phase-Coupled Class-C Quadrature VCO
 * with Tunable Phase Error (section II). Band code 0 is the highest frequency.
-.subckt qvco_core ip in qp qn lip lin lqp lqn ctap vtune band0 band1 band2 vb2 vb3 itail vdd vss
+.subckt qvco_core ip in qp qn lip lin lqp lqn ctapi ctapq vtune band0 band1 band2 vb2 vb3 seq itail amphi vdd vss
 
 * COIL STRAPS
 * Wide top-metal straps from the coil pins to the tank nodes, estimated, so plain resistors.
@@ -10,138 +10,224 @@ rstrap_qp lqp qp 0.25 ; est. 30 um of top metal
 rstrap_qn lqn qn 0.25 ; est. 30 um of top metal
 
 * TANK SUPPLY
-xr2 vdd ctap vss rppd w=36u l=5u b=0 ; tank about 0.25 V below vdd
-xmdec_ctap vss ctap vss vss sg13_lv_nmos w=1800u l=2u ng=360 as=344p ad=342p ps=1.95e+03u pd=1.94e+03u ; centre-tap decoupling, 55 pF
+* One R2 per core, because a shared tap carries both cores' 2f current and pulls them in phase.
+xr2_i vdd ctapi vss rppd w=30u l=3u b=0 ; 26 ohm, low enough that the ss tank keeps its headroom at the top codes
+xmdec_ctapi vss ctapi vss vss sg13_lv_nmos w=900u l=2u ng=180 as=172.5p ad=171p ps=979u pd=968.4u ; 27 pF
+xr2_q vdd ctapq vss rppd w=30u l=3u b=0
+xmdec_ctapq vss ctapq vss vss sg13_lv_nmos w=900u l=2u ng=180 as=172.5p ad=171p ps=979u pd=968.4u
+
+* SEQUENCE CONTROL
+xseqinv seqb seq vdd vss sg13g2_inv_1
+cw_seqb seqb vss 3f ; est. 20 um
 
 * TAIL MIRROR
-xmdiode itail itail vss vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 100 uA reference
+xmdiode itail itail vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 80 to 230 uA from the amplitude code
 cw_itail itail vss 5f ; est. 30 um
+* The bypass is closed while seq is high, so the code and start-up settle in tens of ns. When seq
+* falls the filter holds the settled gate and cuts the reference noise above 40 kHz.
+xrmf itail mt vss rppd w=0.5u l=577u b=0 ; 300 kohm
+xmbyp itail seq mt vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; filter bypass, 10 ns settling
+xmcf vss mt vss vss sg13_lv_nmos w=270u l=2u ng=54 as=52.8p ad=51.3p ps=301.1u pd=290.5u ; 8 pF, gate sits above vth
+cw_mt mt vss 20f ; est. 120 um
 
 * I CORE
-xmn_ip ip gip ti vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190u ; class-C pair, starts from rest at vb 0.65 V
-xmn_in in gin ti vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190u
-xcg_ip in gip cap_cmim w=40u l=40u ; gate drive, 8x cgs
-xcg_in ip gin cap_cmim w=40u l=40u
+xmn_ip ip gip ti vss sg13_lv_nmos w=640u l=0.13u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u ; wide against the tail current, so the pulse stays short
+xmn_in in gin ti vss sg13_lv_nmos w=640u l=0.13u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u
+xcg_ip in gip cap_cmim w=80u l=80u ; gate drive, about 0.9 of the tank swing
+xcg_in ip gin cap_cmim w=80u l=80u
 xr1_ip vb2 gip vss rppd w=0.5u l=20u b=0 ; gate bias
 xr1_in vb2 gin vss rppd w=0.5u l=20u b=0
-xrm_i itail mi vss rppd w=0.5u l=40u b=0 ; mirror filter
-xcm_i mi vss cap_cmim w=20u l=20u
-cw_mi mi vss 2f ; est. 10 um
-xmt_i ti mi vss vss sg13_lv_nmos w=112u l=0.3u ng=56 as=21.9p ad=21.3p ps=138u pd=133u ; 28x mirror, 2.8 mA
-xct_i ti vss cap_cmim w=50u l=50u ; tail capacitor
-cw_gip gip vss 3f ; est. 20 um
-cw_gin gin vss 3f ; est. 20 um
-cw_ti ti vss 5f ; est. 30 um
+xmt_i ti mt vss vss sg13_lv_nmos w=640u l=0.5u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u ; 40x, 3.2 to 9.2 mA, so ss finds its amplitude below code 15
+xct_i ti vss cap_cmim w=80u l=80u ; tail capacitor, holds ti through the conduction pulse
+cw_gip gip vss 15f ; est. 90 um
+cw_gin gin vss 15f ; est. 90 um
+cw_ti ti vss 15f ; est. 90 um
 
 * Q CORE
-xmn_qp qp gqp tq vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190u ; class-C pair, starts from rest at vb 0.65 V
-xmn_qn qn gqn tq vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190u
-xcg_qp qn gqp cap_cmim w=40u l=40u ; gate drive, 8x cgs
-xcg_qn qp gqn cap_cmim w=40u l=40u
-xr1_qp vb3 gqp vss rppd w=0.5u l=20u b=0 ; gate bias
+xmn_qp qp gqp tq vss sg13_lv_nmos w=640u l=0.13u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u
+xmn_qn qn gqn tq vss sg13_lv_nmos w=640u l=0.13u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u
+xcg_qp qn gqp cap_cmim w=80u l=80u
+xcg_qn qp gqn cap_cmim w=80u l=80u
+xr1_qp vb3 gqp vss rppd w=0.5u l=20u b=0
 xr1_qn vb3 gqn vss rppd w=0.5u l=20u b=0
-xrm_q itail mq vss rppd w=0.5u l=40u b=0 ; mirror filter
-xcm_q mq vss cap_cmim w=20u l=20u
-cw_mq mq vss 2f ; est. 10 um
-xmt_q tq mq vss vss sg13_lv_nmos w=112u l=0.3u ng=56 as=21.9p ad=21.3p ps=138u pd=133u ; 28x mirror, 2.8 mA
-xct_q tq vss cap_cmim w=50u l=50u ; tail capacitor
-cw_gqp gqp vss 3f ; est. 20 um
-cw_gqn gqn vss 3f ; est. 20 um
-cw_tq tq vss 5f ; est. 30 um
+xmt_q tq mt vss vss sg13_lv_nmos w=640u l=0.5u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u
+xct_q tq vss cap_cmim w=80u l=80u
+cw_gqp gqp vss 15f ; est. 90 um
+cw_gqn gqn vss 15f ; est. 90 um
+cw_tq tq vss 15f ; est. 90 um
 
 * IN-PHASE COUPLING
-xmc1 vdd ip qp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc2 vdd in qp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc3 vdd in qn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc4 vdd ip qn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc5 vdd qn ip vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc6 vdd qp ip vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc7 vdd qp in vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
-xmc8 vdd qn in vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in-phase coupling, off below 0.5 V
+* These carry the running coupling. Their gate-source peak is 1.41 times the single-ended
+* amplitude, so they conduct only while the amplitude is regulated near 0.5 V.
+xmc1 vdd ip qp vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc2 vdd in qp vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc3 vdd in qn vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc4 vdd ip qn vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc5 vdd qn ip vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc6 vdd qp ip vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc7 vdd qp in vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmc8 vdd qn in vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * SEQUENCE PAIRS
-* The in-phase coupling alone lets the shared centre tap lock the cores in phase, so a weak
-* cross pair per core holds quadrature. Its gate lag makes the Q-leading mode unstable.
-xrs_qp ip hqp vss rppd w=0.5u l=3u b=0 ; lag sets the sequence
-xrs_qn in hqn vss rppd w=0.5u l=3u b=0
+* A weak cross pair per core gives the Q core +I and the I core -Q while seq is high. The lag
+* of the 4 kohm gate resistor makes the Q-leading mode unstable. With seq low the tail opens
+* and the AC-coupled gates are held at vss, so the pair neither conducts nor couples.
+xrs_qp ip hqp vss rppd w=0.5u l=7.7u b=0 ; 4 kohm, lag sets the sequence
+xrs_qn in hqn vss rppd w=0.5u l=7.7u b=0
+xcs_qp hqp kqp cap_cmim w=12u l=12u
+xcs_qn hqn kqn cap_cmim w=12u l=12u
+xrk_qp kqp sbq vss rppd w=0.5u l=40u b=0
+xrk_qn kqn sbq vss rppd w=0.5u l=40u b=0
+xms_qp qn kqp sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; sequence coupling
+xms_qn qp kqn sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmse_q sq seq uq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; tail switch
+xmst_q uq mt vss vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 8x
+xmsb_q itail seq sbq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate bias on
+xmsz_q sbq seqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gates to vss
 cw_hqp hqp vss 1f ; est. 5 um
 cw_hqn hqn vss 1f ; est. 5 um
-xms_qp qn hqp sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; sequence coupling
-xms_qn qp hqn sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-xmst_q sq mq vss vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; 8x mirror, 0.8 mA
+cw_kqp kqp vss 1f ; est. 5 um
+cw_kqn kqn vss 1f ; est. 5 um
+cw_sbq sbq vss 2f ; est. 10 um
 cw_sq sq vss 2f ; est. 10 um
-xrs_ip qp hip vss rppd w=0.5u l=3u b=0 ; lag sets the sequence
-xrs_in qn hin vss rppd w=0.5u l=3u b=0
+cw_uq uq vss 2f ; est. 10 um
+xrs_ip qp hip vss rppd w=0.5u l=7.7u b=0
+xrs_in qn hin vss rppd w=0.5u l=7.7u b=0
+xcs_ip hip kip cap_cmim w=12u l=12u
+xcs_in hin kin cap_cmim w=12u l=12u
+xrk_ip kip sbi vss rppd w=0.5u l=40u b=0
+xrk_in kin sbi vss rppd w=0.5u l=40u b=0
+xms_ip ip kip si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xms_in in kin si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmse_i si seq ui vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmst_i ui mt vss vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+xmsb_i itail seq sbi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsz_i sbi seqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_hip hip vss 1f ; est. 5 um
 cw_hin hin vss 1f ; est. 5 um
-xms_ip ip hip si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; sequence coupling
-xms_in in hin si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-xmst_i si mi vss vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; 8x mirror, 0.8 mA
+cw_kip kip vss 1f ; est. 5 um
+cw_kin kin vss 1f ; est. 5 um
+cw_sbi sbi vss 2f ; est. 10 um
 cw_si si vss 2f ; est. 10 um
+cw_ui ui vss 2f ; est. 10 um
+
+* PEAK DETECTOR
+* Followers from the AC-coupled I tank charge pk to the peak less one Vgs. The reference follower
+* sits on a tap of the same string, so Vgs and vdd cancel and the trip is set by resistor ratios.
+xrsa vdd rfg vss rppd w=0.5u l=38.5u b=0
+xrsb rfg pdb vss rppd w=0.5u l=64.6u b=0
+xrsc pdb vss vss rppd w=0.5u l=127.4u b=0
+xcd_p ip gdp cap_cmim w=8.2u l=8.2u ; 100 fF
+xcd_n in gdn cap_cmim w=8.2u l=8.2u
+xrd_p pdb gdp vss rppd w=0.5u l=100u b=0
+xrd_n pdb gdn vss rppd w=0.5u l=100u b=0
+xmd_p vdd gdp pk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmd_n vdd gdn pk vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xck pk vss cap_cmim w=14u l=14u ; 0.3 pF hold
+xmbl pk itail vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; bleed, 2 to 6 uA
+xmr vdd rfg ref vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; reference follower
+xmrb ref itail vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw_rfg rfg vss 2f ; est. 10 um
+cw_pdb pdb vss 3f ; est. 20 um
+cw_gdp gdp vss 1f ; est. 5 um
+cw_gdn gdn vss 1f ; est. 5 um
+cw_pk pk vss 2f ; est. 10 um
+cw_ref ref vss 2f ; est. 10 um
+
+* DETECTOR DUMMY
+* The same AC-coupled followers on the Q tank, so that both cores see the same load.
+xcd_qp qp gdqp cap_cmim w=8.2u l=8.2u
+xcd_qn qn gdqn cap_cmim w=8.2u l=8.2u
+xrd_qp pdb gdqp vss rppd w=0.5u l=100u b=0
+xrd_qn pdb gdqn vss rppd w=0.5u l=100u b=0
+xmd_qp vdd gdqp pkq vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmd_qn vdd gdqn pkq vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xckq pkq vss cap_cmim w=14u l=14u
+xmblq pkq itail vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cw_gdqp gdqp vss 1f ; est. 5 um
+cw_gdqn gdqn vss 1f ; est. 5 um
+cw_pkq pkq vss 2f ; est. 10 um
+
+* AMPLITUDE COMPARATOR
+xmcp co pk cs vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcn cn ref cs vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlc cn cn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlo co cn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmct cs itail vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xampinv amphi co vdd vss sg13g2_inv_1
+cw_co co vss 1f ; est. 5 um
+cw_cn cn vss 1f ; est. 5 um
+cw_cs cs vss 1f ; est. 5 um
+cw_amphi amphi vss 5f ; est. 30 um
 
 * VARACTOR OFFSETS
-xra vdd vo2 vss rppd w=0.5u l=20u b=0 ; taps at 0.96 and 0.72 V
-xrb vo2 vo3 vss rppd w=0.5u l=20u b=0
-xrc vo3 vss vss rppd w=0.5u l=60u b=0
+* The taps follow vdd, as the window does.
+xra vdd vo2 vss rppd w=0.5u l=28u b=0 ; taps at 0.72 and 0.564 of vdd
+xrb vo2 vo3 vss rppd w=0.5u l=15.6u b=0
+xrc vo3 vss vss rppd w=0.5u l=56.4u b=0
 xcdec_vo2 vo2 vss cap_cmim w=20u l=20u
 xcdec_vo3 vo3 vss cap_cmim w=20u l=20u
 cw_vo2 vo2 vss 5f ; est. 30 um
 cw_vo3 vo3 vss 5f ; est. 30 um
 
 * VARACTORS ip
-xcc1_ip ip v1ip cap_cmim w=23u l=23u ; coupling
-xmv1_ip vtune v1ip vtune vss sg13_lv_nmos w=40u l=0.3u ng=20 rfmode=1 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; centred near 0.75 V
-xrv1_ip vdd v1ip vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+* The gate bias resistors are 20 kohm. Through the coupling cap each one sits across the tank, so
+* three of them load a node by 6.7 kohm (under 3 % of the tank loss) and add little noise current.
+* Their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand, and a gate resettles in
+* 20 to 50 ns, well inside a band-search step. A lower value loads the tank, a higher one adds noise.
+xcc1_ip ip v1ip cap_cmim w=35.7u l=35.7u ; five times the varactor
+xmv1_ip vtune v1ip vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u ; C-V step centred near vtune 0.75 V
+xrv1_ip vdd v1ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 46 ns with its coupling cap
 cw_v1ip v1ip vss 2f ; est. 10 um
-xcc2_ip ip v2ip cap_cmim w=21u l=21u ; coupling
-xmv2_ip vtune v2ip vtune vss sg13_lv_nmos w=32u l=0.3u ng=16 rfmode=1 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; centred near 0.55 V
-xrv2_ip vo2 v2ip vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc2_ip ip v2ip cap_cmim w=25.8u l=25.8u
+xmv2_ip vtune v2ip vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; near 0.4 V
+xrv2_ip vo2 v2ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 24 ns
 cw_v2ip v2ip vss 2f ; est. 10 um
-xcc3_ip ip v3ip cap_cmim w=20u l=20u ; coupling
-xmv3_ip vtune v3ip vtune vss sg13_lv_nmos w=28u l=0.3u ng=14 rfmode=1 as=5.92p ad=5.32p ps=37.9u pd=33.3u ; centred near 0.4 V
-xrv3_ip vo3 v3ip vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc3_ip ip v3ip cap_cmim w=24.7u l=24.7u
+xmv3_ip vtune v3ip vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u ; near 0.2 V
+xrv3_ip vo3 v3ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3ip v3ip vss 2f ; est. 10 um
 
 * VARACTORS in
-xcc1_in in v1in cap_cmim w=23u l=23u ; coupling
-xmv1_in vtune v1in vtune vss sg13_lv_nmos w=40u l=0.3u ng=20 rfmode=1 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; centred near 0.75 V
-xrv1_in vdd v1in vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc1_in in v1in cap_cmim w=35.7u l=35.7u
+xmv1_in vtune v1in vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u
+xrv1_in vdd v1in vss rppd w=0.5u l=38u b=0 ; 20 kohm, 46 ns with its coupling cap
 cw_v1in v1in vss 2f ; est. 10 um
-xcc2_in in v2in cap_cmim w=21u l=21u ; coupling
-xmv2_in vtune v2in vtune vss sg13_lv_nmos w=32u l=0.3u ng=16 rfmode=1 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; centred near 0.55 V
-xrv2_in vo2 v2in vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc2_in in v2in cap_cmim w=25.8u l=25.8u
+xmv2_in vtune v2in vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xrv2_in vo2 v2in vss rppd w=0.5u l=38u b=0 ; 20 kohm, 24 ns
 cw_v2in v2in vss 2f ; est. 10 um
-xcc3_in in v3in cap_cmim w=20u l=20u ; coupling
-xmv3_in vtune v3in vtune vss sg13_lv_nmos w=28u l=0.3u ng=14 rfmode=1 as=5.92p ad=5.32p ps=37.9u pd=33.3u ; centred near 0.4 V
-xrv3_in vo3 v3in vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc3_in in v3in cap_cmim w=24.7u l=24.7u
+xmv3_in vtune v3in vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
+xrv3_in vo3 v3in vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3in v3in vss 2f ; est. 10 um
 
 * VARACTORS qp
-xcc1_qp qp v1qp cap_cmim w=23u l=23u ; coupling
-xmv1_qp vtune v1qp vtune vss sg13_lv_nmos w=40u l=0.3u ng=20 rfmode=1 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; centred near 0.75 V
-xrv1_qp vdd v1qp vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc1_qp qp v1qp cap_cmim w=35.7u l=35.7u
+xmv1_qp vtune v1qp vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u
+xrv1_qp vdd v1qp vss rppd w=0.5u l=38u b=0 ; 20 kohm, 46 ns with its coupling cap
 cw_v1qp v1qp vss 2f ; est. 10 um
-xcc2_qp qp v2qp cap_cmim w=21u l=21u ; coupling
-xmv2_qp vtune v2qp vtune vss sg13_lv_nmos w=32u l=0.3u ng=16 rfmode=1 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; centred near 0.55 V
-xrv2_qp vo2 v2qp vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc2_qp qp v2qp cap_cmim w=25.8u l=25.8u
+xmv2_qp vtune v2qp vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xrv2_qp vo2 v2qp vss rppd w=0.5u l=38u b=0 ; 20 kohm, 24 ns
 cw_v2qp v2qp vss 2f ; est. 10 um
-xcc3_qp qp v3qp cap_cmim w=20u l=20u ; coupling
-xmv3_qp vtune v3qp vtune vss sg13_lv_nmos w=28u l=0.3u ng=14 rfmode=1 as=5.92p ad=5.32p ps=37.9u pd=33.3u ; centred near 0.4 V
-xrv3_qp vo3 v3qp vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc3_qp qp v3qp cap_cmim w=24.7u l=24.7u
+xmv3_qp vtune v3qp vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
+xrv3_qp vo3 v3qp vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3qp v3qp vss 2f ; est. 10 um
 
 * VARACTORS qn
-xcc1_qn qn v1qn cap_cmim w=23u l=23u ; coupling
-xmv1_qn vtune v1qn vtune vss sg13_lv_nmos w=40u l=0.3u ng=20 rfmode=1 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; centred near 0.75 V
-xrv1_qn vdd v1qn vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc1_qn qn v1qn cap_cmim w=35.7u l=35.7u
+xmv1_qn vtune v1qn vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u
+xrv1_qn vdd v1qn vss rppd w=0.5u l=38u b=0 ; 20 kohm, 46 ns with its coupling cap
 cw_v1qn v1qn vss 2f ; est. 10 um
-xcc2_qn qn v2qn cap_cmim w=21u l=21u ; coupling
-xmv2_qn vtune v2qn vtune vss sg13_lv_nmos w=32u l=0.3u ng=16 rfmode=1 as=6.68p ad=6.08p ps=42.7u pd=38.1u ; centred near 0.55 V
-xrv2_qn vo2 v2qn vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc2_qn qn v2qn cap_cmim w=25.8u l=25.8u
+xmv2_qn vtune v2qn vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xrv2_qn vo2 v2qn vss rppd w=0.5u l=38u b=0 ; 20 kohm, 24 ns
 cw_v2qn v2qn vss 2f ; est. 10 um
-xcc3_qn qn v3qn cap_cmim w=20u l=20u ; coupling
-xmv3_qn vtune v3qn vtune vss sg13_lv_nmos w=28u l=0.3u ng=14 rfmode=1 as=5.92p ad=5.32p ps=37.9u pd=33.3u ; centred near 0.4 V
-xrv3_qn vo3 v3qn vss rppd w=0.5u l=60u b=0 ; bias, 15 ns
+xcc3_qn qn v3qn cap_cmim w=24.7u l=24.7u
+xmv3_qn vtune v3qn vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
+xrv3_qn vo3 v3qn vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3qn v3qn vss 2f ; est. 10 um
 
 * BAND CONTROL
@@ -177,8 +263,8 @@ xrbx2_i bandb2 x2i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby2_i bandb2 y2i vss rppd w=0.4u l=60u b=0
 cw_x2i x2i vss 2f ; est. 10 um
 cw_y2i y2i vss 2f ; est. 10 um
-xcfix_ip ip vss cap_cmim w=35.35u l=35.35u ; centres the span, 3.0 GHz
-xcfix_in in vss cap_cmim w=35.35u l=35.35u
+xcfix_ip ip vss cap_cmim w=18.5u l=18.5u ; centres the span, 3.0 GHz
+xcfix_in in vss cap_cmim w=18.5u l=18.5u
 
 * BANK Q
 xcb0_qp qp x0q cap_cmim w=7.19u l=7.19u ; bit 0, 1x, 34 to 42 MHz steps
@@ -202,6 +288,6 @@ xrbx2_q bandb2 x2q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
 xrby2_q bandb2 y2q vss rppd w=0.4u l=60u b=0
 cw_x2q x2q vss 2f ; est. 10 um
 cw_y2q y2q vss 2f ; est. 10 um
-xcfix_qp qp vss cap_cmim w=35.35u l=35.35u ; centres the span, 3.0 GHz
-xcfix_qn qn vss cap_cmim w=35.35u l=35.35u
+xcfix_qp qp vss cap_cmim w=18.5u l=18.5u ; centres the span, 3.0 GHz
+xcfix_qn qn vss cap_cmim w=18.5u l=18.5u
 .ends

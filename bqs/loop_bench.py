@@ -2,18 +2,15 @@
 import argparse
 import csv
 import os
-import resource
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from bqs import mash, measure, model_loop, plots, presets, spice
+from bqs import mash, measure, model_loop, plots, presets, qvco_bench, spice
+from bqs.decks import digital, preamble, pwl_lines, run_deck, supply, word_sources
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "bitquadsynth.toml"
-LEVELS = [ROOT / "blocks" / name for name in ("qvco.sp", "mmd.sp", "top.sp")]
 COSIM = ROOT / "build" / "cosim" / "mash111.so"
 
 T_REF = 8e-9
@@ -21,81 +18,25 @@ NINT = 24
 FRAC = 0.371
 START_OFFSET = -100e-12       # start lead minus locked lead
 STEP = 300e-12                # reference delay from the step cycle on
-LOCK_FIRST = 50               # first cycle of the lock window
+WINDOW_FIRST = 50             # first cycle of the ten-cycle window that the figures read
 STEP_CYCLE = 60
 CYCLES = 66
-PRE_CYCLES = 7                # length of the open-loop pre-run, in reference cycles
-SETTLE = 12e-9                # oscillator start-up allowed before cycle 0
+# The operating point of the whole deck converges only at the start-up bias, so every deck starts there with a kick
+# in the right sequence, moves to the running bias at T_RUN and releases the cross pair at LOOP_SEQ. The gate bias
+# keeps settling for about 100 ns after that (the cores' 10 kohm into 10.5 pF).
+LOOP_SEQ = 60e-9
+PRE_CYCLES = 15               # length of the open-loop pre-run, in reference cycles
+SETTLE = LOOP_SEQ + 30e-9     # cross pair released and quadrature settled before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
 VTUNE_POINTS = (0.45, 0.60, 0.75)
 PLATEAU = 10e-9
-FIRST_PLATEAU = 16e-9
+FIRST_PLATEAU = LOOP_SEQ + 26e-9
 MEASURE = 6e-9               # end of each plateau that is measured
 
 
 class LoopBenchError(RuntimeError):
     pass
-
-
-# NETLISTS
-
-def leaf_cells():
-    """Leaf blocks and their schematics, as the sign-off configuration lists them."""
-    table = tomllib.loads(CONFIG.read_text())
-    return [(cell["name"], ROOT / cell["schematic"]) for cell in table["cell"]]
-
-
-def cells_file(folder):
-    """The leaf netlist: sign-off's own when it runs us, otherwise the schematics joined."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
-    path = folder / "cells.spice"
-    path.write_text("\n".join(schematic.read_text() for _, schematic in leaf_cells()))
-    return path
-
-
-def header_file(folder, corner):
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given)
-    path = folder / "corner.spice"
-    path.write_text(spice.header(corner))
-    return path
-
-
-def preamble(folder, corner, title):
-    """Title, models, cells and the levels above them."""
-    lines = [title, f".include {header_file(folder, corner)}", f".include {cells_file(folder)}",
-             f".include {spice.STDCELL}"]
-    lines += [f".include {level}" for level in LEVELS]
-    return "\n".join(lines) + "\n"
-
-
-def supply():
-    """The supply with its package resistance and on-chip decoupling. XSPICE events on an ideal rail
-    can stall ngspice's time step, and a real rail has both."""
-    return "vsupply vsource 0 {vdd}\nrsupply vsource vdd 0.2\ncsupply vdd 0 200p"
-
-
-def digital(name, node, level):
-    """A static control from a logic output cell, about 1 kohm strong."""
-    return f"v{name} {node}_drive 0 {{vdd*{level}}}\nr{name} {node}_drive {node} 1k"
-
-
-def word_sources(prefix, value, bits):
-    return "\n".join(digital(f"{prefix}{bit}", f"{prefix}{bit}", (value >> bit) & 1) for bit in range(bits))
-
-
-def run_deck(folder, name, text, waves, minutes=120):
-    path = folder / name
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(path, folder, log_name=f"{path.stem}.log", minutes=minutes)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = measure.read_wrdata(folder / f"{path.stem}.txt", waves)
-    return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def max_step(f_target):
@@ -127,12 +68,13 @@ def solve_vtune(volts, frequencies, target):
     return (min(inside, key=lambda root: abs(root - volts[1])) if inside else None), kvco
 
 
-def tuning_deck(folder, corner, band, f_target, divider=True):
-    """The oscillator with every load it has in the loop, vtune stepped through plateaus."""
+def tuning_deck(folder, corner, band, code, f_target, divider=True):
+    """The oscillator with every load it has in the loop, vtune stepped through plateaus after the start sequence."""
     level = "synth_vco" if divider else "synth_tank"
-    ports = ("ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 itail iqbuf idiv idum pb0 pb1 pb2 pb3 div oip oin oqp oqn "
-             "vtune vlow vhigh qclk qchop qsel qen qout vdd 0" if divider else
-             "ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 itail iqbuf oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout vdd 0")
+    ports = ("ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div oip oin oqp oqn "
+             "vtune vlow vhigh qclk qchop qsel qen qout qseqok vdd 0" if divider else
+             "ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf oip oin oqp oqn vtune vlow vhigh qclk qchop qsel "
+             "qen qout qseqok vdd 0")
     points, time = [], 0.0
     for index, volts in enumerate(VTUNE_POINTS):
         length = FIRST_PLATEAU if index == 0 else PLATEAU
@@ -146,16 +88,19 @@ def tuning_deck(folder, corner, band, f_target, divider=True):
 {digital('en', 'en', 1)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('bb', band, 3)}
+{word_sources('amp', code, 4)}
+{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
 {word_sources('pb', NINT - 16, 4)}
 {digital('qen', 'qen', 0)}
 {digital('qclk', 'qclk', 0)}
 {digital('qchop', 'qchop', 0)}
 {digital('qsel', 'qsel', 0)}
 vtune vtune 0 pwl({pwl})
-xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
++ iqbuf idiv idum bias
 xsynth {ports} {level}
 {'cload_div div 0 10f' if divider else LOADS_WITHOUT_DIVIDER}
-.ic v(ip)={{vdd-0.4}} v(in)={{vdd-0.2}}
+{qvco_bench.kicks("right")}
 .option method=trap klu
 .control
 tran {step * 1e12:.4f}p {time * 1e9 + 0.2:.3f}n 0 {step * 1e12:.4f}p
@@ -168,10 +113,10 @@ wrdata {'tune' if divider else 'tune_nodiv'}.txt v(ip) v(in) v(vtune)
     return text
 
 
-def tuning_point(folder, corner, band, f_target, divider=True):
+def tuning_point(folder, corner, band, code, f_target, divider=True):
     """vtune that puts the band on the target, from three plateaus at the loop's time step."""
     name = "tune.sp" if divider else "tune_nodiv.sp"
-    data, cpu = run_deck(folder, name, tuning_deck(folder, corner, band, f_target, divider),
+    data, cpu = run_deck(folder, name, tuning_deck(folder, corner, band, code, f_target, divider),
                          ["v(ip)", "v(in)", "v(vtune)"])
     t = data["time"]
     frequencies, time = [], 0.0
@@ -199,7 +144,7 @@ def lead_from_charges(points):
     return lead_a - charge_a / icp, icp
 
 
-def lead_deck(folder, corner, vtune, leads):
+def lead_deck(folder, corner, vtune, leads, code):
     """refbuf, pfd and pump with out held at the locked vtune, one lead a pair of reference cycles."""
     ref_edges, div_edges, cycle = [], [], 0
     for lead in leads:
@@ -219,7 +164,10 @@ xref ref_in ref vdd 0 refbuf
 xdivbuf div div_source vdd 0 sg13g2_buf_2
 {digital('en', 'en', 1)}
 {word_sources('trim', TRIM_MID, 5)}
-xbias vdd 0 en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+{word_sources('amp', code, 4)}
+{digital('run', 'run', 1)}
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
++ iqbuf idiv idum bias
 vtail_load itail 0 0
 viqbuf_load iqbuf 0 0
 vidiv_load idiv 0 0
@@ -239,10 +187,10 @@ wrdata lead.txt v(ref) v(div) i(vout)
     return text
 
 
-def locked_lead(folder, corner, vtune):
+def locked_lead(folder, corner, vtune, code):
     """Zero of the net pump charge per cycle against the ref to div lead, and Icp from its slope."""
     leads = (0.5e-9, 1.1e-9)
-    data, cpu = run_deck(folder, "lead.sp", lead_deck(folder, corner, vtune, leads), ["v(ref)", "v(div)", "i(vout)"])
+    data, cpu = run_deck(folder, "lead.sp", lead_deck(folder, corner, vtune, leads, code), ["v(ref)", "v(div)", "i(vout)"])
     t, vdd = data["time"], spice.corners()[corner]["vdd"]
     ref = measure.edge_times(t, data["v(ref)"], vdd / 2)
     div = measure.edge_times(t, data["v(div)"], vdd / 2)
@@ -285,20 +233,9 @@ def divider_source(edges, name, stop):
     return pwl_lines(name, [point for point in points if point[0] <= stop + T_REF])
 
 
-def pwl_lines(name, points):
-    tokens = [f"{time * 1e9:.6f}n {value}" for time, value in points]
-    lines, line = [], f"v{name} {name} 0 pwl("
-    for token in tokens:
-        if len(line) > 100:
-            lines.append(line)
-            line = "+"
-        line += (" " if not line.endswith("(") else "") + token
-    return "\n".join(lines + [line + ")"])
-
-
 # LOOP
 
-def loop_deck(folder, corner, band, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves):
+def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves):
     step = max_step(f_target)
     text = preamble(folder, corner, "bitquadsynth closed loop on transistors")
     text += f"""
@@ -310,19 +247,21 @@ vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('band', band, 3)}
+{word_sources('amp', code, 4)}
+{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
 {digital('qd_en', 'qd_en', 0)}
 {digital('qd_clk', 'qd_clk', 0)}
 {digital('qd_chop', 'qd_chop', 0)}
 {digital('qd_sel', 'qd_sel', 0)}
 {model_loop.modulator(NINT, frac_code, None)}
 xtop ref_in oip oin oqp oqn div p0 p1 p2 p3 band0 band1 band2 trim0 trim1 trim2 trim3 trim4
-+ bias_en pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out vdd 0 bitquadsynth
++ amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
 ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
+{qvco_bench.kicks("right", prefix="xtop.")}
 .ic v(xtop.xlf.n1)={vtune:.5f} v(xtop.cpout)={vtune:.5f} v(xtop.vtune)={vtune:.5f}
-+ v(xtop.ip)={{vdd-0.4}} v(xtop.in)={{vdd-0.2}}
 .option method=trap klu
 .control
 tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
@@ -358,12 +297,29 @@ def run(arguments):
     n = NINT + frac_code / mash.MODULUS
     f_target = n / T_REF
     cpu_total = 0.0
+    if arguments.window_first + model_loop.WINDOW > arguments.cycles:
+        raise LoopBenchError(f"window from cycle {arguments.window_first} runs past the {arguments.cycles} cycles "
+                             "of the run")
+
+    if corner not in arguments.loop_corners.split(","):
+        # Only the pump's locked lead at mid-window; the tuning point and the loop come with the loop at this corner.
+        lead, icp, _ = locked_lead(folder, corner, (presets.WINDOW_LOW + vdd - presets.WINDOW_HEADROOM) / 2, 8)
+        figure("locked_lead_ns", lead * 1e9)
+        figure("icp_ua", icp * 1e6)
+        note(f"the loop is not run at {corner}: it is asked for at {arguments.loop_corners} only")
+        return
+
+    # AMPLITUDE CODE, chosen as the sequencer does before the band search
+    code, cpu = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND,
+                                          (presets.WINDOW_LOW + vdd - presets.WINDOW_HEADROOM) / 2)
+    cpu_total += cpu
+    figure("amp_code", code)
 
     # TUNING POINT with the loop's loads
     bands, source = presets.table("tt", vdd)
     band, _ = presets.preset(f_target, bands, vdd)
     for _ in range(3):
-        vtune, frequencies, kvco, cpu = tuning_point(folder, corner, band, f_target)
+        vtune, frequencies, kvco, cpu = tuning_point(folder, corner, band, code, f_target)
         cpu_total += cpu
         note(f"band {band}: {' '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at vtune "
              f"{' '.join(f'{v:.2f}' for v in VTUNE_POINTS)} V")
@@ -387,7 +343,7 @@ def run(arguments):
     figure("vtune_lock_v", vtune)
     figure("kvco_mhz_per_v", kvco / 1e6)
     if arguments.tuning_only:
-        bare, _, _, cpu = tuning_point(folder, corner, band, f_target, divider=False)
+        bare, _, _, cpu = tuning_point(folder, corner, band, code, f_target, divider=False)
         cpu_total += cpu
         if bare is None:
             raise LoopBenchError(f"band {band} does not reach the target without the divider load")
@@ -396,20 +352,15 @@ def run(arguments):
         return
 
     # LOCKED LEAD from pfd and pump
-    lead, icp, cpu = locked_lead(folder, corner, vtune)
+    lead, icp, cpu = locked_lead(folder, corner, vtune, code)
     cpu_total += cpu
     figure("locked_lead_ns", lead * 1e9)
     figure("icp_ua", icp * 1e6)
 
-    if corner not in arguments.loop_corners.split(","):
-        note(f"the whole-deck loop is not run at {corner}: it is asked for at {arguments.loop_corners} only")
-        figure("cpu_minutes", cpu_total / 60)
-        return
-
     # PRE-RUN, pfd disabled, for the divider's edges
     pre_edges = T_REF + np.arange(PRE_CYCLES) * T_REF
     pre_stop = (PRE_CYCLES + 0.5) * T_REF
-    text = loop_deck(folder, corner, band, vtune, pre_edges, pre_stop + 1e-9, pre_stop, f_target, frac_code, "prerun")
+    text = loop_deck(folder, corner, band, code, vtune, pre_edges, pre_stop + 1e-9, pre_stop, f_target, frac_code, "prerun")
     data, cpu = run_deck(folder, "prerun.sp", text, WAVES)
     cpu_total += cpu
     t = data["time"]
@@ -443,7 +394,7 @@ def run(arguments):
     stop = t0 + (count + 0.5) * T_REF
 
     # MAIN RUN
-    text = loop_deck(folder, corner, band, vtune, ref_edges - buffer_delay, t0 - T_REF / 2, stop, f_target,
+    text = loop_deck(folder, corner, band, code, vtune, ref_edges - buffer_delay, t0 - T_REF / 2, stop, f_target,
                      frac_code, "loop")
     data, cpu = run_deck(folder, "loop.sp", text, WAVES, minutes=arguments.minutes)
     cpu_total += cpu
@@ -461,13 +412,15 @@ def run(arguments):
     model_loop.write_tables(folder, ref_seen[:count], error, moduli, loop_error, windows, vtune_at)
 
     # FIGURES
-    low, high = t0 + LOCK_FIRST * T_REF, t0 + (LOCK_FIRST + model_loop.WINDOW) * T_REF
+    first = arguments.window_first
+    low, high = t0 + first * T_REF, t0 + (first + model_loop.WINDOW) * T_REF
     ppm = measure.freq_error_ppm(t, data["v(xtop.ip)"], data["v(xtop.in)"], low, high, f_target)
     power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
     figure("start_error_ps", loop_error[0] * 1e12)
-    # The row bounds the size of the error, so its figure is the magnitude and the sign goes beside it.
-    figure("freq_error_ppm", abs(ppm))
-    figure("freq_error_signed_ppm", ppm)
+    # The lock rows read ten cycles started in lock from a settling run, which this whole-deck run is not,
+    # so its error goes under a name of its own, as a magnitude with the sign beside it.
+    figure("whole_deck_freq_error_ppm", abs(ppm))
+    figure("whole_deck_freq_error_signed_ppm", ppm)
     figure("power_mw", power * 1e3)
     figure("cpu_minutes", cpu_total / 60)
     if arguments.plot:
@@ -498,7 +451,9 @@ def main():
     parser.add_argument("--frac", type=float, default=float(os.environ.get("FRAC", FRAC)))
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--offset-ps", type=float, default=START_OFFSET * 1e12)
-    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE)
+    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE, help="cycle of the reference step, 0 for none")
+    parser.add_argument("--window-first", type=int, default=WINDOW_FIRST,
+                        help="first cycle of the window for the frequency error and power")
     parser.add_argument("--minutes", type=float, default=105)
     parser.add_argument("--tuning-only", action="store_true",
                         help="find the tuning point with and without the divider load, and stop")

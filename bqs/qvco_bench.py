@@ -1,266 +1,440 @@
-"""QVCO testbench driver: frequency, gain, quadrature, amplitude, current and start-up of one band, or the tuning of all bands."""
+"""QVCO testbench with the loads the loop puts on the tanks: start from rest through the start sequence, a start in
+the wrong sequence, conduction, coupling, and every band over the corner's tuning window."""
 import argparse
-import math
+import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bqs import spice
-from bqs.measure import MeasureError, crossings, read_wrdata
+from bqs import measure, plots, spice
+from bqs.decks import digital, preamble, run_deck, stepped, supply, word_sources
+from bqs.measure import MeasureError
+from bqs.oscillator import (amplitude_single_ended, band_cover, conduction_angle, coupling_factor, kvco_ends,
+                            mean_over, phase_track, quadrature, rule_margin, settled_after, startup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "qvco.sp"
-STEP = 5e-12                       # under 1/50 of the shortest period, 305 ps
-PERIOD = 1 / 3.0e9                 # nominal cycle used to size runs by count
-NAMES = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vsupply)"]
-WINDOW = (0.30, 0.60, 0.90)
-SWEEP = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90)
+STEP = 6e-12                 # at least 50 points a cycle up to 3.3 GHz, as in the loop
+TRIM_MID = 16
+NINT = 24
+WINDOW_HEADROOM = 0.30       # window from 0.30 V to vdd - 0.30 V
+RESET_BAND = 4               # band code while the amplitude code is chosen
+CYCLES = 20                  # cycles read for the steady-state figures
+JOBS = int(os.environ.get("QVCO_JOBS", "4"))
+
+# SEQUENCE, as the sequencer drives it
+T_RUN = 20e-9                # start-up gate bias until here, then the running bias and the code count
+CODE_STEP = 8e-9             # the amplitude code counts up once every CODE_STEP until amphi is high
+T_SEQ = 150e-9               # cross pair released here, once the count has ended at code 15 at the latest
+SETTLE = 50e-9               # seq low for this long before the steady-state figures are read
+QUICK_SEQ = 10e-9            # cross pair released here in runs started at the running bias in the right sequence
+WRONG_SEQ = 60e-9            # cross pair held this long after a start in the wrong sequence
+
+# Band steps as (code, dwell). Closing a bank switch waits for its nodes to fall through the 39 kohm bias
+# resistors, so those steps dwell longer; the first dwell holds the start and the release of seq.
+BAND_ORDER = ((7, 30e-9), (6, 6e-9), (4, 6e-9), (5, 15e-9), (1, 6e-9), (0, 6e-9), (2, 25e-9), (3, 15e-9))
+BAND_MEASURE = 4e-9          # the end of each dwell that is measured
+
+# BAND AND DRIFT RULE
+DRIFT = 26e6                 # largest drift of a fixed band from -40 to 125 C (QVCO drift over temperature)
+COUNT_ERROR = 6e6            # band search counting error
+
+CORE = "xsynth.xtank.xvco.xcore"
+COUPLING = [f"xmc{k}" for k in range(1, 9)]
+ON_IP = ["xmc5", "xmc6"]     # the coupling devices whose sources sit on ip
+BIAS_PROBES = ("itail", "iqbuf", "idiv", "idum")
 
 
-# WAVEFORM MEASURES
-
-def cycle_peaks(t, v):
-    """Peak of v in each cycle between rising zero crossings, as (times of the peaks, peaks)."""
-    edges = crossings(t, v, 0.0, "rise")
-    if edges.size < 3:
-        raise MeasureError(f"{edges.size} rising crossings, need three or more")
-    index = np.searchsorted(t, edges)
-    top = np.array([a + np.argmax(v[a:b]) for a, b in zip(index[:-1], index[1:])])
-    return t[top], v[top]
+class QvcoBenchError(RuntimeError):
+    pass
 
 
-def quadrature(t, vi, vq, cycles):
-    """Frequency in Hz, phase of Q relative to I in degrees and differential amplitude over the last cycles.
+def channel(device):
+    return f"@n.{CORE}.{device}.nsg13_lv_nmos[ids]"
 
-    The phase is taken from rising zero crossings and wrapped to (-180, 180], so -90 means that I leads Q
-    by a quarter cycle.
+
+def window(vdd):
+    return WINDOW_HEADROOM, vdd - WINDOW_HEADROOM
+
+
+# DECKS
+
+def start_sequence(run_at=T_RUN, seq_at=T_SEQ):
+    """run and seq as the sequencer drives them from reset: start-up bias with the cross pair, then the running
+    bias, then the cross pair released. run_at 0 starts at the running bias."""
+    run = digital("run", "run", 1) if run_at == 0 else stepped("run", "run", [(0.0, 0), (run_at, 1)])
+    return run + "\n" + stepped("seq", "seq", [(0.0, 1), (seq_at, 0)])
+
+
+def code_counter(start):
+    """The sequencer's amplitude search: the code counts up every CODE_STEP from start until amphi is high."""
+    lines = ["* SEQUENCER STAND-IN, ideal bench elements in place of the logic",
+             f"bcount 0 count i = (time > {start:.4g} && v(amphi) < {{vdd/2}} && v(count) < 15.5) ? "
+             f"{1 / CODE_STEP:.6g} : 0",
+             "ccount count 0 1", "rcount count 0 1e15"]
+    for bit in range(4):
+        lines += [f"bamp{bit} amp{bit}_drive 0 v = {{vdd}}*(floor(v(count)/{2 ** bit}) - 2*floor(v(count)/{2 ** (bit + 1)}))",
+                  f"ramp{bit} amp{bit}_drive amp{bit} 1k"]
+    return "\n".join(lines)
+
+
+def kicks(kind, frequency=3.0e9, prefix=""):
+    """A 2 fC nudge on I from rest, or 2 ns of drive in the right or the wrong sequence. prefix names the instance
+    that holds the tank nodes, so a deck can drive them inside the top."""
+    ip, in_, qp, qn = (f"{prefix}{node}" for node in ("ip", "in", "qp", "qn"))
+    if kind == "rest":
+        return f"ikick {ip} {in_} pulse(0 20u 0 20p 20p 100p 1)"
+    sign = {"right": 1, "wrong": -1}[kind]
+    return (f"bkick_i {ip} {in_} i = 1m*cos(2*pi*{frequency:g}*time)*(time < 2n ? 1 : 0)\n"
+            f"bkick_q {qp} {qn} i = {sign}m*sin(2*pi*{frequency:g}*time)*(time < 2n ? 1 : 0)")
+
+
+def bias_lines(bias, code=None):
+    """The bias block with ammeters on its current outputs, or, given its measured outputs, sources in its place."""
+    if bias is None:
+        lines = ["xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh",
+                 "+ iref_cp itail_b iqbuf_b idiv_b idum_b bias",
+                 "* The pump is not here, so its reference current needs a diode of its own.",
+                 "xload_icp iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u"]
+        lines += [f"v{name}_probe {name}_b {name} 0" for name in BIAS_PROBES]
+        return "\n".join(lines)
+    # Sources through the followers' output resistance, at the levels the bias block gave in the start run.
+    lines = [f"v{name} {name}_src 0 {bias[name]:.6f}\nr{name} {name}_src {name} 300" for name in ("vb2", "vb3")]
+    lines += [f"v{name} {name}_src 0 {bias[name]:.6f}\nr{name} {name}_src {name} 5k" for name in ("vlow", "vhigh")]
+    lines += [f"i{name} vdd {name} {bias[name]:.6e}" for name in BIAS_PROBES]
+    return "\n".join(lines)
+
+
+def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=RESET_BAND, band_steps=None,
+         kick="rest", probes=False, run_at=T_RUN, seq_at=T_SEQ, count_from=None, detector=True, trim=TRIM_MID,
+         operating_point=False, temp=None, stop_on_amphi=False):
+    """The oscillator with its tank loads and the bias block (or sources standing in for its measured outputs).
+
+    The amplitude code is fixed (code) or counted by the sequencer stand-in from count_from.
     """
-    edges_i = crossings(t, vi, 0.0, "rise")
-    edges_q = crossings(t, vq, 0.0, "rise")
-    if edges_i.size < cycles + 1 or edges_q.size < cycles + 1:
-        raise MeasureError(f"fewer than {cycles + 1} rising crossings on I or Q")
-    edges_i = edges_i[-(cycles + 1):]
-    period = (edges_i[-1] - edges_i[0]) / cycles
-    after = np.searchsorted(edges_q, edges_i[:-1])
-    if after[-1] >= edges_q.size:
-        after, edges_i = after[:-1], edges_i[:-1]
-    delay = edges_q[after] - edges_i[:len(after)]
-    phase = -360.0 * np.mean(delay) / period
-    phase = (phase + 180.0) % 360.0 - 180.0
-    if phase == -180.0:
-        phase = 180.0
-    _, peaks_i = cycle_peaks(t, vi)
-    return 1.0 / period, phase, float(np.mean(peaks_i[-cycles:]))
+    lines = [preamble(folder, corner, title, temp), supply(),
+             digital("en", "en", 1), word_sources("trim", trim, 5),
+             start_sequence(run_at, seq_at),
+             digital("qen", "qen", int(detector)), digital("qclk", "qclk", 0), digital("qchop", "qchop", 0),
+             digital("qsel", "qsel", 0),
+             f"vvtune vtune_src 0 {vtune:.4f}", "rvtune vtune_src vtune 1k", "cvtune vtune 0 20p"]
+    for bit in range(3):
+        if band_steps:
+            lines.append(stepped(f"bb{bit}", f"bb{bit}", [(time, (value >> bit) & 1) for time, value in band_steps]))
+        else:
+            lines.append(digital(f"bb{bit}", f"bb{bit}", (band >> bit) & 1))
+    lines.append(code_counter(count_from) if count_from is not None else word_sources("amp", code, 4))
+    lines += [bias_lines(bias),
+              "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum",
+              "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load",
+              kicks(kick)]
+    name = Path(title).stem
+    if operating_point:
+        lines += [".control", "op", "print v(vb2) v(vb3)", ".endc", ".end"]
+        return "\n".join(lines) + "\n", []
+    saved, lets = list(waves), []
+    saves = " ".join(waves)
+    if probes:
+        lets = [f"let ids_core = {channel('xmn_ip')}",
+                "let ids_couple = " + " + ".join(channel(device) for device in ON_IP),
+                "let ids_all = " + " + ".join(channel(device) for device in COUPLING)]
+        saved += ["ids_core", "ids_couple", "ids_all"]
+        saves += " " + " ".join(channel(device) for device in ["xmn_ip"] + COUPLING)
+    # The search ends where the sequencer's would, once amphi is high.
+    halt = [f"stop when v(amphi) > {spice.corners()[corner]['vdd'] / 2:.3f}"] if stop_on_amphi else []
+    lines += [".option method=trap klu", ".control", f"save {saves}", *halt,
+              f"tran {STEP * 1e12:.3f}p {stop * 1e9:.3f}n 0 {STEP * 1e12:.3f}p", *lets,
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
 
 
-def startup_time(t, v, cycles, share=0.9):
-    """Time at which the cycle peak of v first reaches share of its mean over the last cycles."""
-    times, peaks = cycle_peaks(t, v)
-    final = np.mean(peaks[-cycles:])
-    reached = np.flatnonzero(peaks >= share * final)
-    return float(times[reached[0]]), float(final)
+def simulate(folder, corner, name, **settings):
+    text, saved = deck(folder, corner, name, **settings)
+    return run_deck(folder, name, text, saved)
 
 
-def phase_track(t, vi, vq):
-    """Phase of Q relative to I in degrees for each I cycle, as (times, phases), wrapped to (-180, 180]."""
-    edges_i = crossings(t, vi, 0.0, "rise")
-    edges_q = crossings(t, vq, 0.0, "rise")
-    if edges_i.size < 2 or edges_q.size < 1:
-        raise MeasureError("too few crossings to track the phase")
-    times, phases = [], []
-    for start, stop in zip(edges_i[:-1], edges_i[1:]):
-        after = np.searchsorted(edges_q, start)
-        if after >= edges_q.size:
-            break
-        phase = -360.0 * (edges_q[after] - start) / (stop - start)
-        phase = (phase + 180.0) % 360.0 - 180.0
-        times.append(start)
-        phases.append(180.0 if phase == -180.0 else phase)
-    return np.array(times), np.array(phases)
+WAVES = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vb2)", "v(vb3)", "v(amphi)", "v(seqok)", "i(vsupply)"]
+START_WAVES = WAVES + ["v(count)", "v(vlow)", "v(vhigh)"] + [f"i(v{name}_probe)" for name in BIAS_PROBES]
 
 
-def settle_time(times, phases, target, tolerance):
-    """First time after which every phase stays within tolerance of target."""
-    outside = np.flatnonzero(np.abs(np.asarray(phases) - target) > tolerance)
-    if outside.size == 0:
-        return float(times[0])
-    if outside[-1] == len(phases) - 1:
-        raise MeasureError(f"phase still more than {tolerance} deg from {target} deg at the end of the run")
-    return float(times[outside[-1] + 1])
+def printed(log, names):
+    """Node voltages printed once each as 'v(name) = value' in an ngspice log, as a dict by name."""
+    values = {}
+    for name in names:
+        found = [line.split("=", 1)[1] for line in log.splitlines() if line.strip().lower().startswith(f"v({name}) ")]
+        if len(found) != 1:
+            raise QvcoBenchError(f"v({name}) printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise QvcoBenchError(f"v({name}) = {found[0].strip()!r} is not a number") from None
+    return values
 
 
-def gains(freqs, vtunes):
-    """Kvco in Hz/V at the low and high end of the window and over the whole window."""
-    f = np.asarray(freqs, dtype=float)
-    v = np.asarray(vtunes, dtype=float)
-    if f.size < 3 or f.size != v.size or np.any(np.diff(v) <= 0):
-        raise ValueError("need three or more points at increasing vtune")
-    return (f[1] - f[0]) / (v[1] - v[0]), (f[-1] - f[-2]) / (v[-1] - v[-2]), (f[-1] - f[0]) / (v[-1] - v[0])
+def rest_bias(folder, corner, code, trim=TRIM_MID):
+    """vb2 and vb3 at the running bias with the cores at rest, from an operating point."""
+    text, _ = deck(folder, corner, "rest.sp", 0.6, 0, [], code=code, run_at=0, trim=trim, operating_point=True)
+    path = Path(folder) / "rest.sp"
+    path.write_text(text)
+    return printed(spice.run(path, folder, log_name="rest.log"), ["vb2", "vb3"])
+
+
+# MEASURES
+
+def final_code(t, count, amphi, vdd):
+    """The code the sequencer stand-in kept, which must have ended with amphi high."""
+    if not np.all(np.isfinite(count)) or not 0 <= count[-1] < 16:
+        raise QvcoBenchError(f"amplitude code counter ended at {count[-1]}")
+    code = int(np.floor(min(count[-1], 15.0)))
+    if amphi[-1] <= vdd / 2:
+        raise QvcoBenchError(f"amphi is still low at code {code}: the amplitude never reached the target")
+    if np.any(np.diff(count) < -1e-6):
+        raise QvcoBenchError("amplitude code counter ran backwards")
+    return code
+
+
+def per_cycle_frequency(t, v):
+    edges = measure.crossings(t, v, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasureError("too few cycles for a frequency track")
+    return edges[1:], 1.0 / np.diff(edges)
+
+
+def band_schedule(order=BAND_ORDER):
+    """Band code steps as (start time, code), and the end of each dwell."""
+    steps, ends, time = [], [], 0.0
+    for code, dwell in order:
+        steps.append((time, code))
+        time += dwell
+        ends.append(time)
+    return steps, ends
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(text.replace("=", ":"), flush=True)
 
 
 # RUNS
 
-def case(vtune, band, cycles, kick, fkick=3.0e9, vb2=0.65, vb3=0.65):
-    bits = [(band >> k) & 1 for k in range(3)]
-    lines = [f".param vb2_v={vb2} vb3_v={vb3} band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
-             f".param tstep={STEP:g} tstop={cycles * PERIOD:.4g}",
-             f"vtune_s vtune_src 0 {vtune}"]
-    if kick == "rest":
-        # a 2 fC nudge on I only, so Q starts through the coupling
-        lines.append("ikick ip in pulse(0 20u 0 20p 20p 100p 1)")
-    elif kick == "right":
-        lines.append(f"bkick_i ip in i = 1m*cos(2*pi*{fkick:g}*time)*(time < 2n ? 1 : 0)")
-        lines.append(f"bkick_q qp qn i = 1m*sin(2*pi*{fkick:g}*time)*(time < 2n ? 1 : 0)")
-    elif kick == "wrong":
-        lines.append(f"bkick_i ip in i = 1m*cos(2*pi*{fkick:g}*time)*(time < 2n ? 1 : 0)")
-        lines.append(f"bkick_q qp qn i = -1m*sin(2*pi*{fkick:g}*time)*(time < 2n ? 1 : 0)")
-    else:
-        raise ValueError(f"unknown kick {kick!r}")
-    return "\n".join(lines) + "\n"
+def start_run(folder, corner, vtune, band):
+    """From rest through the start sequence, with the code counted as the sequencer does; returns the figures and
+    the bias block's measured outputs for the runs that follow."""
+    vdd = spice.corners()[corner]["vdd"]
+    data, cpu = simulate(folder, corner, "start.sp", vtune=vtune, stop=T_SEQ + SETTLE, waves=START_WAVES, band=band,
+                         count_from=T_RUN, probes=True)
+    t = data["time"]
+    vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
+    code = final_code(t, data["v(count)"], data["v(amphi)"], vdd)
+    f, phase, _ = quadrature(t, vi, vq, CYCLES)
+    edges = measure.crossings(t, vi, 0.0, "rise")[-(CYCLES + 1):]
+    before = t < T_RUN
+    started, _ = startup_time(t[before], vi[before], 5)
+    counted = measure.crossings(t, data["v(amphi)"] - vdd / 2, 0.0, "rise")
+    figures = {
+        "amp_code": code,
+        "amp_code_ns": ((counted[0] if counted.size else np.nan) - T_RUN) * 1e9,
+        "f_ghz": f / 1e9,
+        "phase_rest_deg": phase,
+        "amplitude_se_v": amplitude_single_ended(t, data["v(ip)"], edges),
+        "conduction_deg": conduction_angle(t, data["ids_core"], edges),
+        "coupling_mean_ua": mean_over(t, data["ids_all"], edges[0], edges[-1]) / len(COUPLING) * 1e6,
+        "coupling_factor": coupling_factor(t, data["ids_couple"], data["ids_core"], edges),
+        "startup_ns": started * 1e9,
+        "seqok_rest": float(data["v(seqok)"][-1] > vdd / 2),
+        "supply_ma": -mean_over(t, data["i(vsupply)"], edges[0], edges[-1]) * 1e3,
+    }
+    # gate bias at rest against oscillating, at the start-up level (the operating point is the rest)
+    for name in ("vb2", "vb3"):
+        figures[f"{name}_startup_v"] = data[f"v({name})"][0]
+        figures[f"{name}_startup_shift_mv"] = (mean_over(t, data[f"v({name})"], T_RUN - 5e-9, T_RUN)
+                                               - data[f"v({name})"][0]) * 1e3
+    times, frequencies = per_cycle_frequency(t, vi)
+    track_t, track = phase_track(t, vi, vq)
+    # A settling time is a design figure that no row reads, so a run too short to show it says so and goes on.
+    for name, (x, y, tolerance, text) in {"freq_settle_ns": (times, frequencies, 1e6, "frequency by 1 MHz"),
+                                          "phase_settle_ns": (track_t, track, 1.0, "phase by 1 degree")}.items():
+        try:
+            figures[name] = (settled_after(x, y, T_SEQ, tolerance) - T_SEQ) * 1e9
+        except MeasureError:
+            note(f"the {text} is still moving at the end of the start run")
+    bias = {name: mean_over(t, data[f"v({name})"], edges[0], edges[-1]) for name in ("vb2", "vb3", "vlow", "vhigh")}
+    # the bias block feeds each ammeter's plus node, so its current reads positive
+    bias.update({name: mean_over(t, data[f"i(v{name}_probe)"], edges[0], edges[-1]) for name in BIAS_PROBES})
+    return figures, bias, cpu
 
 
-def simulate(folder, corner, text):
-    folder = spice.prepare(folder, corner)
-    (folder / "qvco_case.spice").write_text(text)
-    spice.run(DECK, folder)
-    data = read_wrdata(folder / "qvco.dat", NAMES)
-    return data["time"], data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"], -data["i(vsupply)"]
+def wrong_run(folder, corner, vtune, band, code, bias):
+    """Started in the wrong sequence at the running bias with seq high, then seq released."""
+    vdd = spice.corners()[corner]["vdd"]
+    data, cpu = simulate(folder, corner, "wrong.sp", vtune=vtune, stop=WRONG_SEQ + SETTLE, waves=WAVES, band=band,
+                         code=code, bias=bias, kick="wrong", run_at=0, seq_at=WRONG_SEQ)
+    t = data["time"]
+    vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
+    held = t < WRONG_SEQ
+    _, before, _ = quadrature(t[held], vi[held], vq[held], 10)
+    _, phase, _ = quadrature(t, vi, vq, CYCLES)
+    return {"phase_wrong_seq_high_deg": before, "phase_wrong_deg": phase,
+            "seqok_wrong": float(data["v(seqok)"][-1] > vdd / 2)}, cpu
 
 
-def point(folder, corner, band, vtune, cycles=60, kick="right", fkick=3.0e9, vb2=0.65, vb3=0.65):
-    t, vi, vq, supply = simulate(folder, corner, case(vtune, band, cycles, kick, fkick, vb2, vb3))
-    f, phase, amplitude = quadrature(t, vi, vq, 20)
-    current = float(np.mean(supply[t > t[-1] - 20 / f]))
-    return dict(t=t, vi=vi, vq=vq, f=f, phase=phase, amplitude=amplitude, current=current)
+def band_run(folder, corner, vtune, code, bias, order=BAND_ORDER, temp=None):
+    """Frequency of every band at one vtune, the band code stepped while the varactor gates hold their bias.
+    Without bias values the bias block itself runs."""
+    steps, ends = band_schedule(order)
+    data, cpu = simulate(folder, corner, f"bands_{vtune * 1e3:.0f}mv.sp", vtune=vtune, stop=ends[-1],
+                         waves=["v(ip)", "v(in)"], code=code, bias=bias, band_steps=steps, kick="right", run_at=0,
+                         seq_at=QUICK_SEQ, detector=False, temp=temp)
+    t = data["time"]
+    found = {}
+    for (_, band), end in zip(steps, ends):
+        found[band] = measure.mean_frequency(t, data["v(ip)"], data["v(in)"], end - BAND_MEASURE, end)
+    return found, cpu
 
 
-def bench(corner, band, root):
-    rows = []
-    for vtune in WINDOW:
-        kick = "rest" if vtune == 0.60 else "right"
-        cycles = 150 if kick == "rest" else 60
-        result = point(root / f"band{band}_vt{vtune:.2f}", corner, band, vtune, cycles, kick)
-        if kick == "rest":
-            result["startup"], _ = startup_time(result["t"], result["vi"], 20)
-        rows.append(result)
-    middle = rows[1]
-    wrong = point(root / f"band{band}_wrong", corner, band, 0.60, 200, "wrong", middle["f"])
-    times, phases = phase_track(wrong["t"], wrong["vi"], wrong["vq"])
-    low, high, mean = gains([r["f"] for r in rows], WINDOW)
-
-    print(f"qvco bench, corner {corner}, band {band} (band code 0 is the highest frequency)")
-    for vtune, r in zip(WINDOW, rows):
-        print(f"  f at vtune {vtune:.2f} V: {r['f'] / 1e9:.4f} GHz")
-    print(f"  Kvco low end {low / 1e6:.1f} MHz/V, high end {high / 1e6:.1f} MHz/V, mean {mean / 1e6:.1f} MHz/V")
-    print("  phase of Q relative to I, I leading is negative:")
-    for vtune, r in zip(WINDOW, rows):
-        sequence = "I leads Q" if r["phase"] < 0 else "Q leads I"
-        print(f"    vtune {vtune:.2f} V: {r['phase']:.2f} deg ({sequence}), quadrature error {abs(r['phase']) - 90:+.2f} deg")
-    print(f"  differential amplitude at 0.60 V: {middle['amplitude']:.3f} V peak")
-    print(f"  supply current at 0.60 V: {middle['current'] * 1e3:.2f} mA")
-    print(f"  start-up from rest to 90 % of final amplitude: {middle['startup'] * 1e9:.2f} ns")
-    sequence = "I leads Q" if wrong["phase"] < 0 else "Q leads I"
-    print(f"  started with Q leading I: settles at {wrong['phase']:.2f} deg ({sequence}), "
-          f"f {wrong['f'] / 1e9:.4f} GHz")
-    if phases[0] > 0 and wrong["phase"] < 0:
-        print(f"  it starts at {phases[0]:.1f} deg and stays within 1 deg of -90 from "
-              f"{settle_time(times, phases, -90.0, 1.0) * 1e9:.1f} ns")
-    return rows, wrong
+def write_bands(path, corner, bands, vtunes):
+    """The band table that the loop bench's presets and the tuning plot read."""
+    with open(path, "w") as out:
+        out.write(f"# generated by bqs/qvco_bench.py, corner {corner}, schematic with the loop's tank loads\n")
+        out.write("band,vtune_v,f_ghz\n")
+        for band, frequencies in sorted(bands.items()):
+            for vtune, frequency in zip(vtunes, frequencies):
+                out.write(f"{band},{vtune:.3f},{frequency / 1e9:.5f}\n")
 
 
-def trim(corner, band, root, step=0.005):
-    """Quadrature error and frequency against vb2 - vb3 around the nominal gate bias, at vtune 0.60 V."""
-    results = []
-    for offset in (-step, 0.0, step):
-        r = point(root / f"trim_b{band}_{offset * 1e3:+.0f}mV", corner, band, 0.60, 80, "right",
-                  vb2=0.65 + offset / 2, vb3=0.65 - offset / 2)
-        results.append(r)
-        print(f"vb2 - vb3 = {offset * 1e3:+.0f} mV: phase {r['phase']:.3f} deg, f {r['f'] / 1e9:.5f} GHz", flush=True)
-    slope = (results[2]["phase"] - results[0]["phase"]) / (2 * step * 1e3)
-    shift = (results[2]["f"] - results[0]["f"]) / (2 * step * 1e3)
-    print(f"quadrature error sensitivity {slope:.3f} deg/mV, frequency shift {shift / 1e3:.1f} kHz/mV of vb2 - vb3")
-    for name, vb in (("vb2 and vb3 together", (0.655, 0.655)),):
-        r = point(root / f"trim_b{band}_common", corner, band, 0.60, 80, "right", vb2=vb[0], vb3=vb[1])
-        print(f"{name} +5 mV: f shift {(r['f'] - results[1]['f']) / 5e3:.1f} kHz/mV")
+def cpu_seconds():
+    """CPU time of the finished ngspice runs of this process, which side-by-side runs do not split."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
-def tuning(corner, root, csv, png):
-    table = []
-    for band in range(8):
-        for vtune in SWEEP:
-            r = point(root / f"tune_b{band}_vt{vtune:.2f}", corner, band, vtune, 60, "right")
-            table.append((band, vtune, r["f"], r["phase"], r["amplitude"], r["current"]))
-            print(f"band {band} vtune {vtune:.2f} V: {r['f'] / 1e9:.4f} GHz, {r['phase']:.2f} deg", flush=True)
-    with open(csv, "w") as out:
-        out.write(f"# generated by bqs/qvco_bench.py (make tuning), corner {corner}, schematic with estimated loads\n")
-        out.write("band,vtune_v,f_ghz,phase_deg,amplitude_v,supply_ma\n")
-        for band, vtune, f, phase, amplitude, current in table:
-            out.write(f"{band},{vtune:.2f},{f / 1e9:.5f},{phase:.2f},{amplitude:.4f},{current * 1e3:.3f}\n")
-    plot(table, png, corner)
-    summary(table)
+def run(corner, folder, band=RESET_BAND, jobs=JOBS):
+    started = cpu_seconds()
+    folder = spice.prepare(Path(folder).resolve(), corner)
+    vdd = spice.corners()[corner]["vdd"]
+    low, high = window(vdd)
+    middle = round((low + high) / 2, 3)
+    vtunes = (low, middle, high)
+
+    # START FROM REST, then the bias at rest
+    figures, bias, _ = start_run(folder, corner, middle, band)
+    code = int(figures["amp_code"])
+    resting = rest_bias(folder, corner, code)
+    for name in ("vb2", "vb3"):
+        figures[f"{name}_running_v"] = resting[name]
+        figures[f"{name}_running_shift_mv"] = (bias[name] - resting[name]) * 1e3
+    note("bias outputs in the start run: " + ", ".join(f"{name} {value:.4g}" for name, value in bias.items()))
+
+    # WRONG SEQUENCE AND BANDS, side by side
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        wrong = pool.submit(wrong_run, folder, corner, middle, band, code, bias)
+        tables = [pool.submit(band_run, folder, corner, vtune, code, bias) for vtune in vtunes]
+        found, _ = wrong.result()
+        figures.update(found)
+        bands = {}
+        for table in tables:
+            frequencies, _ = table.result()
+            for code_, frequency in frequencies.items():
+                bands.setdefault(code_, []).append(frequency)
+    write_bands(folder / "bands.csv", corner, bands, vtunes)
+
+    for name, value in figures.items():
+        figure(name, value)
+    spreads = []
+    for code_ in sorted(bands):
+        lower, upper, spread = kvco_ends(vtunes, bands[code_])
+        spreads.append(spread)
+        note(f"band {code_}: {bands[code_][0] / 1e9:.4f}, {bands[code_][1] / 1e9:.4f}, {bands[code_][2] / 1e9:.4f} GHz "
+             f"at {low:.2f}, {middle:.2f}, {high:.2f} V")
+        figure(f"kvco_b{code_}_low_mhz_per_v", lower / 1e6)
+        figure(f"kvco_b{code_}_high_mhz_per_v", upper / 1e6)
+    f_low, f_high, overlap, pair = band_cover({code_: tuple(values) for code_, values in bands.items()})
+    margin, worst_band, _ = rule_margin({code_: tuple(values) for code_, values in bands.items()}, DRIFT, COUNT_ERROR)
+    figure("kvco_spread_pct", 100 * max(spreads))
+    figure("f_low_ghz", f_low / 1e9)
+    figure("f_high_ghz", f_high / 1e9)
+    figure("overlap_pct", overlap)
+    note(f"smallest overlap between bands {pair[0]} and {pair[1]}")
+    figure("rule_margin_mhz", margin / 1e6)
+    figure("rule_worst_band", worst_band)
+    figure("cpu_minutes", (cpu_seconds() - started) / 60)
+    return bands
 
 
-def summary(table):
-    bands = {}
-    for band, vtune, f, *_ in table:
-        bands.setdefault(band, []).append((vtune, f))
-    spans = {}
-    for band, points in sorted(bands.items()):
-        points.sort()
-        v = [p[0] for p in points]
-        f = [p[1] for p in points]
-        low, high, mean = gains(f, v)
-        spans[band] = (min(f), max(f))
-        print(f"band {band}: {min(f) / 1e9:.4f} to {max(f) / 1e9:.4f} GHz, width {(max(f) - min(f)) / 1e6:.1f} MHz, "
-              f"Kvco {mean / 1e6:.1f} MHz/V mean, {low / 1e6:.1f} low end, {high / 1e6:.1f} high end")
-    for band in sorted(spans)[:-1]:
-        upper, lower = spans[band], spans[band + 1]
-        overlap = lower[1] - upper[0]
-        narrower = min(upper[1] - upper[0], lower[1] - lower[0])
-        print(f"overlap of bands {band} and {band + 1}: {overlap / 1e6:.1f} MHz, {100 * overlap / narrower:.1f} %")
+def amplitude_code(folder, corner, band, vtune, temp=None):
+    """The code the sequencer keeps, counted from the running bias on after a start from rest.
+
+    A core at the running bias does not start at code 0, so the search begins at the start-up level as in the
+    start run, and ends once amphi is high.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    folder = Path(folder)
+    data, cpu = simulate(folder, corner, "amplitude.sp", vtune=vtune, stop=T_RUN + 16 * CODE_STEP + 1e-9,
+                         waves=["v(count)", "v(amphi)"], band=band, count_from=T_RUN, seq_at=1.0, temp=temp,
+                         stop_on_amphi=True)
+    return final_code(data["time"], data["v(count)"], data["v(amphi)"], vdd), cpu
 
 
-def plot(table, png, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
-    for band in range(8):
-        points = sorted((v, f) for b, v, f, *_ in table if b == band)
-        axes.plot([p[0] for p in points], [p[1] / 1e9 for p in points], marker=".", label=f"band {band}")
-    axes.axhspan(2.925, 3.075, color="0.85", label="2.925 to 3.075 GHz")
-    axes.axvline(0.30, color="0.5", linestyle="--")
-    axes.axvline(0.90, color="0.5", linestyle="--", label="tuning window")
-    axes.set_xlabel("vtune (V)")
-    axes.set_ylabel("f (GHz)")
-    axes.set_title(f"QVCO tuning, {corner}, schematic")
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(png)
+def trim_sensitivity(corner, folder, band=RESET_BAND, codes=(12, 16, 20), jobs=JOBS):
+    """Quadrature phase with seq low against the trim code, and its slope per code and per mV of vb2 - vb3."""
+    started = cpu_seconds()
+    folder = spice.prepare(Path(folder).resolve(), corner)
+    vdd = spice.corners()[corner]["vdd"]
+    middle = round(vdd / 2, 3)
+    code, _ = amplitude_code(folder, corner, band, middle)
+    figure("amp_code", code)
+
+    def one(trim):
+        data, _ = simulate(folder, corner, f"trim{trim}.sp", vtune=middle, stop=QUICK_SEQ + 2 * SETTLE, waves=WAVES,
+                           band=band, code=code, kick="right", run_at=0, seq_at=QUICK_SEQ, trim=trim)
+        t = data["time"]
+        vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
+        f, phase, _ = quadrature(t, vi, vq, CYCLES)
+        edges = measure.crossings(t, vi, 0.0, "rise")[-(CYCLES + 1):]
+        offset = mean_over(t, data["v(vb2)"] - data["v(vb3)"], edges[0], edges[-1])
+        track_t, track = phase_track(t, vi, vq)
+        settled = settled_after(track_t, track, QUICK_SEQ, 1.0) - QUICK_SEQ
+        return f, phase, offset, settled
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, codes))
+    for trim, (f, phase, offset, settled) in zip(codes, results):
+        note(f"trim {trim}: vb2 - vb3 {offset * 1e3:+.2f} mV, phase {phase:.3f} deg, f {f / 1e9:.5f} GHz, "
+             f"phase within 1 deg {settled * 1e9:.1f} ns after seq falls")
+    phases = [result[1] for result in results]
+    offsets = [result[2] for result in results]
+    figure("trim_deg_per_code", (phases[-1] - phases[0]) / (codes[-1] - codes[0]))
+    figure("trim_deg_per_mv", (phases[-1] - phases[0]) / ((offsets[-1] - offsets[0]) * 1e3))
+    figure("trim_step_mv", (offsets[-1] - offsets[0]) * 1e3 / (codes[-1] - codes[0]))
+    figure("cpu_minutes", (cpu_seconds() - started) / 60)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, default=4)
-    parser.add_argument("--dir", default=str(ROOT / "build" / "qvco"))
-    parser.add_argument("--tuning", action="store_true")
-    parser.add_argument("--trim", action="store_true", help="sensitivity to vb2 - vb3 at vtune 0.60 V")
-    parser.add_argument("--csv", default=str(ROOT / "doc" / "qvco_tuning_tt.csv"))
-    parser.add_argument("--png", default=str(ROOT / "doc" / "plots" / "tuning_tt.png"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--band", type=int, default=RESET_BAND, help="band of the start and sequence runs")
+    parser.add_argument("--trim", action="store_true", help="only the quadrature phase against the trim code")
+    parser.add_argument("--plot", nargs="+", metavar="CORNER=CSV", help="only draw the tuning curves to --png")
+    parser.add_argument("--png", default=str(ROOT / "doc" / "plots" / "tuning.png"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
-    root = Path(arguments.dir)
+    folder = arguments.dir or str(ROOT / "build" / "qvco" / arguments.corner)
     try:
+        if arguments.plot:
+            plots.tuning_curves([item.split("=", 1) for item in arguments.plot], arguments.png)
+            return
+        if not 0 <= arguments.band <= 7:
+            raise QvcoBenchError(f"band {arguments.band} is outside 0 to 7")
         if arguments.trim:
-            trim(arguments.corner, arguments.band, root / f"trim-{arguments.corner}")
-        elif arguments.tuning:
-            tuning(arguments.corner, root / f"tuning-{arguments.corner}", arguments.csv, arguments.png)
+            trim_sensitivity(arguments.corner, folder, arguments.band)
         else:
-            if not 0 <= arguments.band <= 7:
-                raise ValueError(f"band {arguments.band} is outside 0 to 7")
-            bench(arguments.corner, arguments.band, root / f"bench-{arguments.corner}")
-    except (spice.SimulationError, MeasureError, ValueError) as error:
+            run(arguments.corner, folder, arguments.band)
+    except (QvcoBenchError, spice.SimulationError, MeasureError, FileNotFoundError, ValueError) as error:
         sys.exit(f"qvco bench failed: {error}")
 
 

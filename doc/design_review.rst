@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and again by a second reading of the plan. The table keeps one row for each finding: the case that fails, its severity, what was done about it, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work, and again by a second reading of the plan. The first schematic loop was then reviewed by reading its netlists and running patched copies of its benches at every corner. The table keeps one row for each finding: the case that fails, its severity, what was done about it, and the test or run that covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -91,8 +91,33 @@ First review
      - Budget of 360 CPU-minutes and 50 minutes of wall time.
      - CI's own time at each landing. The loop bench alone takes longer than planned (the note Closed loop on transistors, section Simulation cost).
 
-Second review
--------------
+Cases raised while building the first loop
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - a
+     - A band chosen at one temperature may not hold lock through -40 to 125 C. Coil loss rises with its metal resistance, lowering the frequency by up to about 0.7 %, and vtune can leave the window. Every row measures at one temperature.
+     - serious
+     - The case held: with the first bank a band chosen at -40 C needed vtune 23 to 35 mV past the window at 125 C (drift about -26 MHz, two thirds of it coil loss). The bank step was cut to about 34 to 42 MHz, which leaves +2 to +27 mV over bands 1 to 5 (schematic, tt, estimated loads). The margin is thin, and the runs at ss supply and with the band chosen hot are still to do (pending: drift-corners).
+     - ``make drift`` with the coil's metal resistance following temperature. Figures in the note QVCO drift over temperature at a fixed band.
+   * - b
+     - The divider cells read their p bits at different moments, and no interval is agreed in which p may change. Near N = 24 all four bits change, and a split read counts 16 or 31.
+     - serious
+     - All four cells read p within 0.7 ns before the output edge, so p may change from -0.2 to 6.6 ns after the rising edge of out at tt, and a word registered on edge k counts from edge k+1. The loop bench's path (divider buffer, d_cosim register, bridge, standard-cell buffer) lands about 0.2 to 0.3 ns after the edge.
+     - ``make mmd_ptiming`` at tt. The flow constraint, the routed delays in the loop bench and the other corners come with the logic flow (pending: p-timing-flow).
+
+Review of the first schematic loop
+----------------------------------
+
+Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -104,12 +129,42 @@ Second review
      - Fix, or reason for none
      - Covered by
    * - 16
-     - A band chosen at one temperature may not hold lock through -40 to 125 C. Coil loss rises with its metal resistance, lowering the frequency by up to about 0.7 %, and vtune can leave the window. Every row measures at one temperature.
+     - The coupling devices' gate-source peak was 0.39 V against a 0.96 V source, so they never conducted (0.11 uA mean), and a conventional cross pair held quadrature with 23 % of the supply.
      - serious
-     - The case held: with the first bank a band chosen at -40 C needed vtune 23 to 35 mV past the window at 125 C (drift about -26 MHz, two thirds of it coil loss). The bank step was cut to about 34 to 42 MHz, which leaves +2 to +27 mV over bands 1 to 5 (schematic, tt, estimated loads). The margin is thin, and the runs at ss supply and with the band chosen hot are still to do (pending: drift-corners).
-     - ``make drift`` with the coil's metal resistance following temperature. Figures in the note QVCO drift over temperature at a fixed band.
+     - A centre-tap resistor for each core, the amplitude regulated near 0.5 V single-ended, 16/0.13 um coupling devices, and the cross pair used only while seq is high (its tail opened and its gates pulled to vss when seq is low).
+     - The qvco bench at tt, ss and ff prints coupling_mean_ua, coupling_factor and phase_rest_deg with seq low (the note Quadrature oscillator, section Results).
    * - 17
-     - The divider cells read their p bits at different moments, and no interval is agreed in which p may change. Near N = 24 all four bits change, and a split read counts 16 or 31.
+     - With the gate bias at 0.65 V the core devices conducted for 243 to 274 degrees.
      - serious
-     - All four cells read p within 0.7 ns before the output edge, so p may change from -0.2 to 6.6 ns after the rising edge of out at tt, and a word registered on edge k counts from edge k+1. The loop bench's path (divider buffer, d_cosim register, bridge, standard-cell buffer) lands about 0.2 to 0.3 ns after the edge.
-     - ``make mmd_ptiming`` at tt. The flow constraint, the routed delays in the loop bench and the other corners come with the logic flow (pending: p-timing-flow).
+     - A start-up gate level (0.65 V) and a running level (0.43 V at tt) that keeps the devices out of triode. The running level alone does not narrow conduction with a current-source tail, so the pair is 640 um with 9.6 pF gate capacitors and a 9.6 pF tail capacitor.
+     - The qvco bench prints conduction_deg, read on the channel current (the OSDI variable ids), at the running bias at every corner, tested in ``tests/test_oscillator.py`` against pulses of known width.
+   * - 18
+     - The bands missed 3.050 to 3.075 GHz at ss and 2.925 to 2.932 GHz at ff.
+     - serious
+     - The band and drift rule with each corner's own window: larger varactors at three offsets, about 230 MHz/V at 3.0 GHz at tt, the bank step kept near 40 MHz, and the fixed MIM re-centred for the new core.
+     - band_low, band_high and band_overlap at tt, ss and ff in ``signoff run`` (qvco bench, schematic), and rule_margin_mhz printed beside them. The extracted core comes later (pending: qvco_core-layout).
+   * - 19
+     - vb2 and vb3 came from 340 kohm and rose 50 mV when the cores started.
+     - serious
+     - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS).
+     - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels (the four shift figures, within 1 mV). ``make bias`` loads them with 20 uA either way.
+   * - 26
+     - The differential amplitude at ss was 0.27 V, half of tt.
+     - moderate
+     - The 4-bit tail code and the peak detector hold 0.5 to 0.54 V single-ended at every corner. The detector's sequence check (seqok) and input buffers were shown from 0.4 to 0.65 V single-ended.
+     - The qvco bench prints amp_code and amplitude_se_v at every corner, ``make quaddet_seq`` at tt, ss and ff. The divider and buffer benches over that range come with the divider repair (pending: crossings).
+   * - 27
+     - Twelve 31 kohm varactor bias resistors and a tail mirror filtered only above 12.7 MHz were missing from the noise budget.
+     - moderate
+     - The tail mirror is filtered at 41 kHz (38 kHz at ss, 43 kHz at ff) with a bypass while seq is high, and the varactor bias resistors are 20 kohm, each with its reason in the netlist.
+     - The phase noise by source comes with the noise budget (pending: jitter).
+   * - 32
+     - The rule used a 0.6 V window at every corner, so the ss band that serves 2.925 GHz fell 11 MHz short.
+     - serious
+     - The rule uses each corner's own window (0.54 V at ss) and is judged over the bands that serve the output range.
+     - The qvco bench prints rule_margin_mhz and Kvco at both window halves of every band at every corner, with the rule tested in ``tests/test_oscillator.py``. ``make drift`` runs the rule with the drift measured at each corner (the note QVCO drift over temperature).
+   * - 33
+     - Nothing held quadrature at ss, and the XOR detector reads a Q-leading state as 90 degrees.
+     - serious
+     - The regulated amplitude keeps the coupling devices conducting at ss, seq enables the cross pair only at start-up, and quaddet gains seqok from flip-flops clocked by I that sample Q.
+     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. At ff the wrong start stays Q leading (pending: qvco-sequence-ff). The logic bench's sequence-flip case comes with the logic (pending: logic_bench).

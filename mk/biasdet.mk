@@ -1,5 +1,5 @@
 # BIAS AND QUADRATURE DETECTOR BENCHES
-.PHONY: bias quaddet
+.PHONY: bias quaddet quaddet_seq
 
 BIASDET_DIR := build/biasdet
 
@@ -10,3 +10,7 @@ bias:
 quaddet:
 	$(PYTHON) -m bqs.spice benches/quaddet.sp --corner $(CORNER) --dir $(BIASDET_DIR)/quaddet-$(CORNER) > /dev/null
 	cat $(BIASDET_DIR)/quaddet-$(CORNER)/quaddet_results.txt
+
+quaddet_seq:
+	$(PYTHON) -m bqs.spice benches/quaddet_seq.sp --corner $(CORNER) --dir $(BIASDET_DIR)/quaddet_seq-$(CORNER) > /dev/null
+	cat $(BIASDET_DIR)/quaddet_seq-$(CORNER)/quaddet_seq_results.txt

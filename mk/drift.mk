@@ -1,6 +1,7 @@
 # QVCO DRIFT OVER TEMPERATURE
-DRIFT_TARGET ?= 3.046375e9
 .PHONY: drift
 
-drift:
-	$(PYTHON) -m bqs.drift --band $(BAND) --vtune 0.60 --target $(DRIFT_TARGET) --dir build/drift
+# At every corner's process and supply: the code chosen at -40 C, every band at mid-window at -40 and 125 C,
+# and the band and drift rule over the corner's committed band table (make tuning) with that drift.
+drift: build
+	$(PYTHON) -m bqs.drift --dir build/drift

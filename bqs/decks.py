@@ -1,0 +1,100 @@
+"""Pieces shared by the decks that the loop and qvco benches write: models, cells, supply and controls."""
+import os
+import resource
+import tomllib
+from pathlib import Path
+
+from bqs import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "bitquadsynth.toml"
+LEVELS = [ROOT / "blocks" / name for name in ("qvco.sp", "mmd.sp", "top.sp")]
+
+
+# NETLISTS
+
+def leaf_cells():
+    """Leaf blocks and their schematics, as the sign-off configuration lists them."""
+    table = tomllib.loads(CONFIG.read_text())
+    return [(cell["name"], ROOT / cell["schematic"]) for cell in table["cell"]]
+
+
+def cells_file(folder):
+    """The leaf netlist: sign-off's own when it runs us, otherwise the schematics joined."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(schematic.read_text() for _, schematic in leaf_cells()))
+    return path
+
+
+def header_file(folder, corner, temp=None):
+    """The corner's models: sign-off's own when it runs us, otherwise written here, at temp if given."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        if temp is not None:
+            raise ValueError("sign-off sets the temperature itself")
+        return Path(given)
+    path = Path(folder) / "corner.spice"
+    path.write_text(spice.header(corner, temp=temp))
+    return path
+
+
+def preamble(folder, corner, title, temp=None):
+    """Title, models, cells and the levels above them."""
+    lines = [title, f".include {header_file(folder, corner, temp)}", f".include {cells_file(folder)}",
+             f".include {spice.STDCELL}"]
+    lines += [f".include {level}" for level in LEVELS]
+    return "\n".join(lines) + "\n"
+
+
+# SOURCES
+
+def supply():
+    """The supply with its package resistance and on-chip decoupling. XSPICE events on an ideal rail
+    can stall ngspice's time step, and a real rail has both."""
+    return "vsupply vsource 0 {vdd}\nrsupply vsource vdd 0.2\ncsupply vdd 0 200p"
+
+
+def digital(name, node, level):
+    """A static control from a logic output cell, about 1 kohm strong."""
+    return f"v{name} {node}_drive 0 {{vdd*{level}}}\nr{name} {node}_drive {node} 1k"
+
+
+def stepped(name, node, levels, rise=50e-12):
+    """A control from a logic output cell that steps through (time, level) pairs, level 0 or 1."""
+    points = [(0.0, f"{{vdd*{levels[0][1]}}}")]
+    for (time, level), (_, before) in zip(levels[1:], levels[:-1]):
+        points += [(time, f"{{vdd*{before}}}"), (time + rise, f"{{vdd*{level}}}")]
+    return pwl_lines(name, points, f"{node}_drive") + f"\nr{name} {node}_drive {node} 1k"
+
+
+def word_sources(prefix, value, bits):
+    return "\n".join(digital(f"{prefix}{bit}", f"{prefix}{bit}", (value >> bit) & 1) for bit in range(bits))
+
+
+def pwl_lines(name, points, node=None):
+    """A PWL source v{name} from node (default: name) to ground, folded into lines of about 100 characters."""
+    tokens = [f"{time * 1e9:.6f}n {value}" for time, value in points]
+    lines, line = [], f"v{name} {node or name} 0 pwl("
+    for token in tokens:
+        if len(line) > 100:
+            lines.append(line)
+            line = "+"
+        line += (" " if not line.endswith("(") else "") + token
+    return "\n".join(lines + [line + ")"])
+
+
+# RUNS
+
+def run_deck(folder, name, text, waves, minutes=120):
+    """Write and run one deck, read its wrdata table, and return it with the CPU seconds it took."""
+    folder = Path(folder)
+    path = folder / name
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(path, folder, log_name=f"{path.stem}.log", minutes=minutes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = measure.read_wrdata(folder / f"{path.stem}.txt", waves)
+    return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

@@ -10,7 +10,20 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The two cores locked in phase (0 or 180 degrees).** The second harmonic of both cores' current flows through the shared centre tap and coupled them, and the in-phase coupling devices barely conduct at this amplitude. 55 pF of MOS decoupling on the tap and a weak cross-coupled pair in each core fixed it.
 - **The Q-leading mode was stable with a plain cross pair.** It persisted at 2.977 GHz against 3.094 GHz for the right mode. 1.6 kohm gate resistors on the cross pairs make the wrong mode decay, and a full-amplitude wrong start now flips to I leading.
 - **Start-up time read up to two cycles late.** The measure took each cycle's end time instead of its peak time. A known-answer unit test caught it.
-- **The trim sensitivity is 0.055 degrees per mV of vb2 - vb3, not the reference letter's tenths of a degree.** The first bias string had a 0.6 mV step. The string step is now 9.5 mV, so 0.52 degrees a code holds, and vb2 spans 0.50 to 0.79 V.
+- **The trim sensitivity is 0.055 degrees per mV of vb2 - vb3, not the reference letter's tenths of a degree.** The first bias string had a 0.6 mV step. The string step is now 9.5 mV, so 0.52 degrees a code holds, and vb2 spans 0.50 to 0.79 V. With the coupling devices alone holding quadrature the sensitivity is 0.195 degrees per mV at tt, and the step is 2.7 mV.
+- **The coupling devices never conducted in the first cut.** Their gate-source peak was 1.41 times a 0.28 V single-ended amplitude, below threshold, and a conventional cross pair held quadrature. Each core now has its own centre tap, the amplitude is regulated near 0.5 V single-ended, the coupling devices are 16/0.13 um, and the cross pair works only while seq is high.
+- **The tail mirror went into triode at high codes.** From code 10 to 15 the supply rose by only 0.4 mA, and code 15 gave 4.4 mA a tail instead of 7.4 mA, because the 128/0.5 um tail at 57 uA/um could not hold its current with its drain at 0.29 V. The diode and the tails are four times wider at the same ratio.
+- **A peak detector on the I tank alone pulled quadrature to -78 to -82 degrees.** Its load set the two cores' free-running frequencies apart. An identical dummy detector on the Q tank brought it back to -89.8 to -90.1 degrees.
+- **The ss tank sat too low.** With 43 ohm per centre tap the ss tap was 0.33 V below vdd at about 7 mA, and the core devices reached triode at the swing's peak (190 degrees of conduction). R2 is 26 ohm, which leaves a smaller drop at tt and ff.
+- **The gate bias did not set the conduction angle.** With the 160 um pair the channel current conducted for 200 degrees (above 1 % of its peak), and moving the running level from 0.35 to 0.55 V changed nothing, because the current-source tail follows it. Only device size against tail current narrowed it: 640 um devices with 9.6 pF gate capacitors and a 9.6 pF tail capacitor.
+- **The peak detector was slow and soft.** With 2 um followers and a bleed that grew with the code it read 0.33 mV per mV of amplitude, and with a 0.6 pF hold it took 45 ns to settle, so the code count overshot. 8 um followers at 100 fF and a 0.3 pF hold with 2 to 6 uA of bleed give 0.7 to 0.8 mV per mV.
+- **The tail filter's bypass was too small.** A 2 um switch left the mirror gate tens of ns behind the code count. It is 16 um.
+- **A start in the wrong sequence stays Q leading at ff.** The first AC-coupled cross pair (1.6 kohm lag, 4x tail) let a Q-leading start persist at tt and ff, because its coupling capacitor cut the lag. A 4 kohm lag and an 8x tail flip it within about 50 ns at tt and ss. At ff neither a 16x tail, a 6.2 kohm lag nor a drain switch on the coupling devices flipped it. It is listed as qvco-sequence-ff, and until it is fixed a wrong sequence must restart the sequencer from reset.
+- **The core devices exceed the kit's 1.6 V between drain and gate at tt and ff.** With the gate swinging 0.9 of the tank, the drain peak meets the gate minimum: 1.62 V at tt and 1.74 V at ff, and the tank peak reaches 1.69 V to bulk at ff. A lower gate coupling ratio or a lower tank DC at ff would reduce it but widens conduction. It is listed as qvco-overstress.
+- **The upper half of each band tuned too weakly.** The upper-half Kvco came out 14 % below the lower half at tt (18 % at ss) although a C-V bench of the driven varactor had predicted flat bands, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs and the top group, biased at vdd, cannot move up. The top group is wider (92 um) and the middle tap higher.
+- **Kvco flatness spreads between corners.** The varactor taps follow vdd but the window's 0.30 V bottom does not, so the upper-to-lower Kvco ratio is 0.96 to 0.98 at tt but 0.90 in the ss band that serves 2.925 GHz and 1.08 in two ff bands. Taps for the lower groups that do not follow vdd should cut the spread to about a third. It is listed as kvco-flatness.
+- **Band readings taken too soon after a bank bit opened.** An opened switch's junction capacitance follows its node, which settles through 39 kohm in 4 to 13 ns, so those bands read a few MHz low. The band runs dwell longer on the steps that close a switch.
+- **Kvco depends on the amplitude.** With a fixed 100 uA tail reference the ss tank ran at 0.11 to 0.18 V single-ended, and the large-signal C-V, hence the band shape, followed it. Bands are read at the regulated amplitude.
 
 ## Buffers and gm/ID tables
 
@@ -42,6 +55,14 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **`.ic` on the detector filters had no effect with `uic`.** The cap_cmim internal node started at 0 V and pulled them down through its 55 mohm. The bench runs without `uic`.
 - **The charge-pump reference amplifier had positive feedback.** The pair's drains were swapped. Its 8 mV offset fell to about 1 mV with 4 um long load devices.
 - **Window decisions were wrong in the detector bench.** vtune was driven through 10 kohm into 1.4 pF and fell short of each level. It is driven through 1 kohm.
+- **The tail code came out 4.4 % high.** Copies of the reference's 2 um-finger device gave 83.5 uA at code 0, because the reference carries 10.44 uA and the existing 100 uA outputs come out right only through their 4 um fingers. Units of one 4 um finger give -0.1 % at tt.
+- **The first vb2 and vb3 buffers were too weak.** A two-stage buffer of 0.5 to 1 um devices moved 2.9 and 3.6 mV for 20 uA, with a first-stage gain of about 18. A folded-cascode first stage with a 4 um mirror and an NMOS output stage moves 0.89 mV at worst (ss).
+- **Class-AB kicks upset the whole bias block.** Biased from vbn through 100 kohm, the output device moved vbn by 14 mV on each run toggle and every output for about 200 ns. It has its own diode (vbsp) now.
+- **The string was slow and the followers' offset large.** At 5 uA with NMOS pass gates the taps took 50 ns to move 200 mV, and NMOS-only gates lacked drive at the top taps at ss. 10 uA and transmission gates fixed it. A 10/0.5 um input pair gave 4.9 mV of offset spread, 20/1 um gives 3.3 mV.
+- **No room for the running level.** The 1/1 um diode sat at 0.425 V, above the lowest running tap. A 4/1 um two-finger diode sits at 0.365 V.
+- **vb2 and vb3 settle in 90 to 135 ns after run toggles, not tens of ns.** The core's 10 kohm into 10.5 pF gate networks draw 40 uA at the edge and need about 110 ns themselves, so the sequencer waits about 150 ns at the running bias before it releases seq.
+- **The detector's input buffers did not switch at ss with 0.4 V of swing.** The self-biased inverter sat above inv_1's threshold and 3 fF of coupling gave too little gain at 3 GHz and 125 C. A 0.9 um PMOS to match inv_1's ratio, 6 fF of coupling and a second inv_1 give full swing. The buffers are now non-inverting, which the XOR outputs do not see.
+- **The Q-leading state of the sequence check breaks first at large error.** Its flip-flops sample a low level that must rise through two stacked 0.6 um PMOS, so it holds to 40 degrees of quadrature error at ss and 0.4 V, not beyond.
 
 ## Loop and model
 
@@ -49,6 +70,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The OSDI oscillator phase had no operating point.** The model runs start with `uic` and `.ic` on the phase and the filter.
 - **The open-loop pre-run droops.** The 15 uA sink pulls vtune down 53 mV in 47 ns while the PFD is disabled. Only the first kept divider edge is taken from the pre-run, and the rest are predicted from the modulator's sequence.
 - **A start 100 ps from the locked lead does not settle in 25 cycles.** The model gives +333 ppm (start 100 ps early) and -228 ppm (100 ps late) over cycles 25 to 35, against the 100 ppm of the lock row. The start offset decays with a time constant of about 25 reference cycles (the 0.9 MHz crossover), and the window error is about 3 ppm for each ps of start offset. Over cycles 50 to 60 the late start reads -43 ppm (model, `make model-long MODEL_OFFSET=-100`). Lock is therefore read over cycles 50 to 60, with the 300 ps step at cycle 60, and the loop starts 100 ps late.
+- **The qvco bench with every loop load cost 11 to 14 CPU-seconds a nanosecond.** The bias block (236 devices, most of them the trim tree), the detector's flip-flops and the divider's TSPC cells are evaluated at every step, and the step follows the CMOS edges, not the 6 ps limit. The bench now loads the tanks without the divider's TSPC cells, which do not load a tank, and after the start run replaces the bias block with sources at the outputs it measured, about 5 CPU-seconds a nanosecond.
 - **The transistor loop was slow in ngspice.** With the sparse solver a 6 ns slice of the loaded oscillator took 72 s of CPU, 47 s with KLU. The loop decks' transients use KLU (no .noise analysis runs in them).
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **The loop bench printed the signed frequency error.** signoff judges a lone maximum on the figure as printed, so a large negative error would read as met. freq_error_ppm is now the magnitude, and the signed value is printed beside it as freq_error_signed_ppm.

@@ -1,12 +1,37 @@
 # Quadrature oscillator (qvco, qvco_core, coil)
 
-The oscillator is two NMOS class-C cores on 2 nH centre-tapped coils, coupled in phase by eight small source-follower transistors with their drains on vdd, after An In-Phase-Coupled Class-C Quadrature VCO with Tunable Phase Error (section II). Each core has a 160 um pair whose gates are driven from the opposite drain through 2.4 pF and biased from vb2 (I core) or vb3 (Q core) through 10 kohm. A 28:1 mirror from the 100 uA at itail sets 2.8 mA in each tail, and the tail node sits on a 3.75 pF capacitor. A shared 36 ohm rppd from vdd to the centre taps holds the tanks about 0.25 V below vdd, so the coupling transistors see a positive drain-source voltage.
+The oscillator is two NMOS class-C cores on 2 nH centre-tapped coils, coupled in phase by eight source followers with their drains on vdd, after An In-Phase-Coupled Class-C Quadrature VCO with Tunable Phase Error (section II). Each core has a 640 um pair whose gates are driven from the opposite drain through 9.6 pF and biased from vb2 (I core) or vb3 (Q core) through 10 kohm. The gate sees about 0.9 of the tank swing. A 34:1 mirror from itail sets each tail, and the tail node sits on 9.6 pF, so it holds through the conduction pulse. Each core has its own 26 ohm rppd (R2) from vdd to its coil centre tap, with 27 pF of MOS decoupling, so the tank DC sits 0.09 to 0.18 V below vdd. Separate taps matter because a shared tap carries the 2f current of both cores and pulls them in phase.
 
-We added one weak cross pair per core (0.8 mA, 8:1 from the same mirror), because the in-phase coupling alone did not hold quadrature in our first runs. The 2f current of both cores flows through the shared centre tap, and that impedance locked the cores in phase even with 55 pF on the tap. The cross pair gives the Q core +I and the I core -Q. A 1.6 kohm rppd in series with each of its gates adds the phase lag that makes the Q-leading mode unstable, so the oscillator always settles with I leading.
+The eight 16/0.13 um coupling devices carry the running coupling. Their gate-source peak is 1.41 times the single-ended amplitude, so they conduct only while the amplitude is near 0.5 V. They hold quadrature in either sequence.
 
-Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups, each AC-coupled through a MIM capacitor, with the gates biased at vdd, 0.96 V and 0.72 V. The three C-V steps are centred at different vtune, so the gain is roughly flat across the window. A rising vtune raises the frequency. The band bank is a binary set of differential MIM pairs with NMOS switches. band0 to band2 close the switches, so code 0 is the highest frequency and code 7 the lowest. The unit pair is 7.19 um square (about 79 fF), for band steps of 34 to 42 MHz at tt, 38 MHz near 3.0 GHz. The step is set by the fixed-band drift: a band chosen at -40 C must still reach half a step above its centre at 125 C (QVCO drift over temperature at a fixed band, section Conclusion). The 4x pair is 2 % smaller than four units, because the fixed parasitics on each switch node (wire estimate, bias resistors) weigh more on the small bits. The switch widths, 11.6, 23.2 and 46.4 um, scale with their capacitors, so the switch Q is unchanged. A 35.35 um square MIM on each tank node centres the span on 3.0 GHz. Inverters inside the block pull the open switch nodes to vdd through 39 kohm.
+## Start-up and sequence
 
-The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the halves, and 40 fF with 100 ohm to substrate at each end. It gives 2.03 nH and a Q of 9.9 at 3 GHz (ngspice AC, shunt branches included).
+A weak cross pair per core (16 um, tail 8:1 from the same mirror) sets the I-leading sequence while seq is high. A 4 kohm rppd ahead of each of its AC-coupled gates adds the lag that makes the Q-leading mode decay. With seq low the pair's tail switch opens and its gates are held at vss through 20 kohm, so the pair neither conducts nor couples.
+
+The sequencer drives the block as follows:
+
+1. seq high, code 0, vb2 and vb3 at the start-up level (0.65 V). The cores start from rest in about 3 ns.
+2. vb2 and vb3 move to the running level (0.42 V).
+3. The code counts up from 0 until amphi rises.
+4. seq falls. The tail filter then holds the settled mirror gate, and the coupling devices alone hold quadrature.
+
+A start from rest comes up I leading at every corner. A start forced into the Q-leading sequence flips to I leading within about 50 ns at tt and ss while seq is high, but stays Q leading at ff. A stronger tail (16:1) or more lag (6.2 kohm) did not flip it at ff either. Until this is solved, the sequence check in quaddet must send the sequencer back to step 1 on a wrong sequence.
+
+## Tail current and amplitude
+
+itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 34 times, 2.7 to 7.8 mA a core. The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by seq bypasses the resistor while the code is counted, so the tails follow each step with a time constant of about 7 ns.
+
+A peak detector on the I tank compares the tank swing with a reference follower. The detector followers are AC-coupled through 100 fF and biased from a tap of a resistor string, and the reference follower sits on a higher tap of the same string, so vdd and Vgs cancel to first order. A five-transistor comparator and an inverter drive amphi high when the single-ended amplitude is above about 0.5 V. The Q tank carries an identical dummy detector, because the detector load on I alone left the quadrature 10 degrees off.
+
+## Tuning
+
+Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups (92, 48 and 44 um at 0.3 um length), each AC-coupled through a MIM capacitor about five times the varactor, with the gates biased at vdd, 0.72 vdd and 0.564 vdd from a string. The three C-V steps sit near vtune 0.75, 0.4 and 0.2 V, and the widest group is the top one, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs than a driven varactor shows and the f-cubed law tilts every band by about 9 %. A rising vtune raises the frequency. Kvco is about 230 MHz/V at 3.0 GHz at tt, sized by the band and drift rule: every band that serves 2.925 to 3.075 GHz must reach half a band spacing plus 32 MHz (26 MHz of drift and 6 MHz of count error) beyond its centre on both sides, within the corner's own window.
+
+The gate bias resistors are 20 kohm. Through its coupling capacitor each one sits across the tank, so the three on a node load it by 6.7 kohm (under 3 % of the tank loss) and add little noise current, while their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand. A gate resettles in 20 to 50 ns after a vtune step. A lower value loads the tank and a higher one adds noise voltage.
+
+The band bank is a binary set of differential MIM pairs (7.19, 10.17 and 14.23 um square) with NMOS switches of 11.6, 23.2 and 46.4 um, for steps near 40 MHz. band0 to band2 close the switches, so code 0 is the highest frequency and code 7 the lowest. A closed switch's nodes fall through 39 kohm, so a band change that closes a switch settles over 4 to 13 ns. A 17.1 um square MIM on each tank node centres the bands, most of the earlier fixed MIM having gone to the larger core devices, the detectors and the varactors.
+
+The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the halves, and 40 fF with 100 ohm to substrate at each end. It gives 2.03 nH and a Q of 9.9 at 3 GHz.
 
 ## Ports
 
@@ -15,45 +40,45 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 | ip, in | out | I tank nodes, also the outputs |
 | qp, qn | out | Q tank nodes, also the outputs |
 | lip, lin, lqp, lqn | inout | coil ends (qvco_core only), strapped to the tank nodes |
-| ctap | inout | coil centre taps (qvco_core only) |
+| ctapi, ctapq | inout | I and Q coil centre taps (qvco_core only) |
 | vtune | in | tuning voltage, 0.30 to 0.90 V window, no DC load |
 | band0, band1, band2 | in | band code, CMOS levels, code 0 is the highest frequency |
-| vb2, vb3 | in | class-C gate bias of the I and Q core, 0.65 V nominal |
-| itail | in | 100 uA sourced in, into a diode-connected NMOS |
+| vb2, vb3 | in | class-C gate bias of the I and Q core, 0.65 V at start-up, 0.42 V running |
+| seq | in | CMOS, high enables the sequence pairs and bypasses the tail filter |
+| itail | in | (8 + code) x 10 uA sourced in |
+| amphi | out | CMOS, high when the I amplitude is above the target |
 | vdd, vss | supply | 1.2 V |
 
 ## Results
 
-Schematic figures at tt (25 C, 1.2 V), from `make qvco CORNER=tt BAND=5` (deck benches/qvco.sp, run folder build/bank/step2/bench-tt), `make tuning` (build/bank/step2/tuning-tt) and `make qvco_trim BAND=4` (build/qvco/trim-tt). The qvco_trim figures are from the first band bank (unit pair 8.45 um) and were not rerun. Each tank node is loaded in the testbench by 60 fF. This is our estimate of the quadbuf input (25 fF), the CML divider input or its dummy (15 fF), the quaddet input (5 fF) and 15 fF of wire. The figures will move when the real loads are in.
+Schematic figures, band 4 at vtune 0.60 V, from the sequence run: start from rest with seq high, start-up level until 40 ns, then the running level, a count from code 0 every 8 ns until amphi rises, and seq low from 180 ns. Each tank node carries 60 fF, the gate bias comes through 1.5 kohm with 5 pF, and itail comes from an ideal current source.
 
-| Figure | Value | Source |
-|---|---|---|
-| Lowest frequency, band 7 at 0.30 V | 2.8205 GHz (needed 2.827 GHz or lower) | tuning |
-| Highest frequency, band 0 at 0.90 V | 3.1754 GHz (needed 3.168 GHz or higher) | tuning |
-| Band width over the window | 80.8 (band 7) to 100.3 MHz (band 0), 89.1 MHz in band 4 | tuning |
-| Band spacing at 0.60 V | 34.0 (bands 6 and 7) to 42.1 MHz (bands 1 and 2), 38.0 MHz (bands 3 and 4) | tuning |
-| Smallest overlap of adjacent bands | 57.6 % (bands 1 and 2) | tuning |
-| Mean Kvco, bands 1, 2 and 3 (those that cover 3.046 GHz) | 162.5, 157.7, 153.0 MHz/V | tuning |
-| Kvco, band 5, 0.30 to 0.60 V and 0.60 to 0.90 V | 141, 146 MHz/V | qvco bench |
-| Kvco in 0.1 V steps, band 4 | 113 (0.8 to 0.9 V) to 172 MHz/V (0.6 to 0.7 V) | tuning |
-| Band 5 at 0.30, 0.60, 0.90 V | 2.8882, 2.9306, 2.9745 GHz | qvco bench |
-| Phase of Q relative to I | -90.00 deg (I leads), every band and vtune point | tuning, qvco bench |
-| Start from the Q-leading sequence, band 5 | settles at -89.95 deg, within 1 deg from 46 ns | qvco bench |
-| Start-up from rest to 90 % of the final amplitude, band 5 | 7.8 ns | qvco bench |
-| Differential amplitude, band 5 at 0.60 V | 0.535 V peak | qvco bench |
-| Supply current, both cores, with the 100 uA reference | 6.29 mA (7.5 mW) | qvco bench |
-| Quadrature error against vb2 - vb3, band 4 | 0.055 deg/mV | qvco_trim |
-| Frequency against vb2 - vb3 | 0.1 kHz/mV | qvco_trim |
-| Frequency against vb2 and vb3 together | -60 kHz/mV | qvco_trim |
-| CPU time of one band's bench (four transients) | 77 s | qvco bench |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code where amphi rose (8 ns a step) | 8 | 14 | 5 |
+| Tail current a core | 4.84 mA | 6.04 mA | 4.02 mA |
+| Single-ended amplitude, seq low | 0.534 V | 0.513 V | 0.537 V |
+| Conduction angle, channel current above 1 % / 5 % of its peak | 147 to 150 / 127 to 129 deg | 166 to 173 / 145 to 151 deg | 134 to 136 / 115 to 118 deg |
+| Mean current of one coupling device | 70 uA | 64 uA | 77 uA |
+| Phase of Q relative to I, seq low, start from rest | -90.17 deg | -90.00 deg | -90.06 deg |
+| Phase, seq low, start forced Q leading | -90.19 deg | -90.02 deg | +90.01 deg (not flipped) |
+| Start-up from rest to 90 % of the code-0 amplitude | 3.0 ns | 3.7 ns | 2.6 ns |
+| Gate bias pin, start-up and running (0.65 and 0.42 V through 1.5 kohm) | 0.649, 0.430 V | 0.649, 0.426 V | 0.649, 0.431 V |
+| Supply current of the block, seq low | 9.87 mA | 12.37 mA | 8.23 mA |
+| Frequency, seq low | 2.985 GHz | 2.934 GHz | 3.029 GHz |
+| vdd less the centre tap | 0.123 V | 0.178 V | 0.088 V |
+| Worst drain-gate voltage of a core device | 1.62 V | 1.48 V | 1.74 V |
+| Highest tank voltage (drain-bulk of the core, source-bulk of the coupling devices) | 1.58 V | 1.43 V | 1.69 V |
+
+The quadrature error moves by 0.195 deg per mV of vb2 - vb3 at tt with seq low (plus and minus 10 mV, -88.05 and -91.95 deg). The oscillator phase itself settles within 10 ns, but a trim step settles with the 10 kohm gate resistors and 9.6 pF gate capacitors, a time constant of about 110 ns.
 
 Notes on these figures:
 
-- The phase is the mean delay from each rising zero crossing of v(ip) - v(in) to the next one of v(qp) - v(qn), so -90 deg means that I leads Q by a quarter cycle. The schematic is symmetric, so the quadrature error is zero here. Mismatch runs were not made.
-- In the start-up run, a 2 fC kick on the I tank is the only excitation, and Q starts through the cross pair. The Q-leading start drives both tanks for 2 ns with 1 mA in the wrong sequence and then releases them.
-- The gain falls with frequency as f cubed, so the two lowest bands are 81 and 84 MHz wide and the bands that cover 2.925 to 3.075 GHz (1 to 5) run at 144 to 163 MHz/V rather than 140. The band spacing falls the same way, from 42 MHz at the top to 34 MHz at the bottom. Within a band the gain sags at both ends of the window, and the 8 % target holds only for the two 0.3 V halves, not for 0.1 V steps.
-- The tt span leaves 6.5 MHz below 2.827 GHz and 7.4 MHz above 3.168 GHz, the limits that still cover 2.925 to 3.075 GHz at ss (125 C, about 93 MHz lower) and ff (-40 C, about 98 MHz higher). The wider 2.79 to 3.21 GHz we first aimed for does not fit with steps this small.
-- The quadrature error moves by only 0.055 deg/mV because the cross pair holds quadrature hard. The 0.52 deg trim step therefore needs about 9.5 mV of vb2 - vb3, and plus or minus 8 deg needs plus or minus 145 mV.
-- vb2 and vb3 are nominally 0.65 V, not 0.5 V. With 0.5 V the tail mirror sits in triode at rest and neither core starts.
+- The phase is the mean delay from each rising zero crossing of v(ip) - v(in) to the next one of v(qp) - v(qn), so -90 deg means that I leads Q by a quarter cycle.
+- The conduction angle is read on the channel current (the OSDI operating-point variable ids of the PSP instance), not on the drain terminal, which also carries junction charging. The mean of ids over the pair equals the tail current within 0.2 %.
+- The coupling devices' mean current is well above their displacement current, which averages to zero over a cycle.
+- The kit's SOA limit for sg13_lv devices is 1.6 V on every terminal pair. The core devices exceed it from drain to gate at tt and ff, with the drain at its peak and the gate at its minimum, and the tank peak exceeds it to bulk at ff.
+- The count steps every 8 ns, faster than the detector settles, so the code found may be one above the code a slower count would keep.
+- The supply current includes itail.
 
-All runs use trap integration with a 5 ps maximum step (more than 60 points per cycle at 3.18 GHz), and every run length is a count of nominal 333 ps cycles.
+All runs use trap integration with a 5 ps maximum step, and every run length is a count of nominal 333 ps cycles.
