@@ -116,7 +116,8 @@ def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=R
     """
     lines = [preamble(folder, corner, title, temp), supply(),
              digital("en", "en", 1), word_sources("trim", trim, 5),
-             start_sequence(run_at, seq_at),
+             digital("run", "run", 1) + "\n" + digital("seq", "seq", 0) if operating_point
+             else start_sequence(run_at, seq_at),
              digital("qen", "qen", int(detector)), digital("qclk", "qclk", 0), digital("qchop", "qchop", 0),
              digital("qsel", "qsel", 0),
              f"vvtune vtune_src 0 {vtune:.4f}", "rvtune vtune_src vtune 1k", "cvtune vtune 0 20p"]
@@ -174,7 +175,7 @@ def printed(log, names):
 
 
 def rest_bias(folder, corner, code, trim=TRIM_MID):
-    """vb2 and vb3 at the running bias with the cores at rest, from an operating point."""
+    """vb2 and vb3 at the running bias with the cores at rest and seq low, from an operating point."""
     text, _ = deck(folder, corner, "rest.sp", 0.6, 0, [], code=code, run_at=0, trim=trim, operating_point=True)
     path = Path(folder) / "rest.sp"
     path.write_text(text)
