@@ -24,8 +24,8 @@ CYCLES = 66
 # The operating point of the whole deck converges only at the start-up bias, so every deck starts there with a kick
 # in the right sequence, moves to the running bias at T_RUN and releases the cross pair at LOOP_SEQ. The gate bias
 # keeps settling for about 100 ns after that (the cores' 10 kohm into 10.5 pF).
-LOOP_SEQ = 60e-9
-PRE_CYCLES = 15               # length of the open-loop pre-run, in reference cycles
+LOOP_SEQ = 30e-9
+PRE_CYCLES = 12               # length of the open-loop pre-run, in reference cycles
 SETTLE = LOOP_SEQ + 30e-9     # cross pair released and quadrature settled before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
