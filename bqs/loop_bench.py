@@ -25,8 +25,8 @@ CYCLES = 66
 # in the right sequence, moves to the running bias at T_RUN and releases the cross pair at LOOP_SEQ. The gate bias
 # keeps settling for about 100 ns after that (the cores' 10 kohm into 10.5 pF).
 LOOP_SEQ = 30e-9
-PRE_CYCLES = 12               # length of the open-loop pre-run, in reference cycles
-SETTLE = LOOP_SEQ + 30e-9     # cross pair released and quadrature settled before cycle 0
+PRE_CYCLES = 10               # length of the open-loop pre-run, in reference cycles
+SETTLE = LOOP_SEQ + 10e-9     # cross pair released and quadrature settled before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
 VTUNE_POINTS = (0.45, 0.60, 0.75)
@@ -297,7 +297,7 @@ def run(arguments):
     n = NINT + frac_code / mash.MODULUS
     f_target = n / T_REF
     cpu_total = 0.0
-    if arguments.window_first + model_loop.WINDOW > arguments.cycles:
+    if arguments.window_first + arguments.window_cycles > arguments.cycles:
         raise LoopBenchError(f"window from cycle {arguments.window_first} runs past the {arguments.cycles} cycles "
                              "of the run")
 
@@ -413,7 +413,7 @@ def run(arguments):
 
     # FIGURES
     first = arguments.window_first
-    low, high = t0 + first * T_REF, t0 + (first + model_loop.WINDOW) * T_REF
+    low, high = t0 + first * T_REF, t0 + (first + arguments.window_cycles) * T_REF
     ppm = measure.freq_error_ppm(t, data["v(xtop.ip)"], data["v(xtop.in)"], low, high, f_target)
     power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
     figure("start_error_ps", loop_error[0] * 1e12)
@@ -454,6 +454,7 @@ def main():
     parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE, help="cycle of the reference step, 0 for none")
     parser.add_argument("--window-first", type=int, default=WINDOW_FIRST,
                         help="first cycle of the window for the frequency error and power")
+    parser.add_argument("--window-cycles", type=int, default=model_loop.WINDOW, help="length of that window")
     parser.add_argument("--minutes", type=float, default=105)
     parser.add_argument("--tuning-only", action="store_true",
                         help="find the tuning point with and without the divider load, and stop")
