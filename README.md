@@ -1,6 +1,6 @@
 # bitquadsynth
 
-bitquadsynth is a 2.925 to 3.075 GHz fractional-N frequency synthesiser on IHP SG13G2 (1.2 V, -40 to 125 C). It makes the quadrature forwarded clock of a die-to-die link: I and Q leave an in-phase-coupled Class-C quadrature LC VCO at the line rate, with no divide-by-two, and a 16-bit MASH 1-1-1 lets the rate track the host's 125 MHz reference. The oscillator's quadrature error is trimmed at start-up by a detector that moves the Class-C gate bias of one core.
+bitquadsynth is a 2.925 to 3.075 GHz fractional-N frequency synthesiser on IHP SG13G2 (1.2 V, -40 to 125 C). It makes the quadrature forwarded clock of a die-to-die link: I and Q leave an in-phase-coupled Class-C quadrature LC VCO at the line rate, with no divide-by-two, and a 16-bit MASH 1-1-1 lets the rate track the host's 125 MHz reference. The two cores are coupled in phase by eight small source followers, each core has its own centre tap, and the amplitude is regulated near 0.5 V single-ended by a 4-bit tail code and a peak detector, so the coupling devices conduct and the cores stay in Class-C at every corner. A small cross pair sets the I-leading sequence at start-up and is then released. The quadrature error is to be trimmed at start-up through the gate bias of one core (the detector and bias DAC exist, the trim logic does not yet).
 
 ```
 REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C cores, eight coupling devices, coils outside)
@@ -13,15 +13,28 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet.
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is `.ci/run` on a clean clone of commit f2aac5c: install, build and `make test` passed, and its `signoff run` finished the qvco bench at tt, ss and ff and the loop bench at ss and ff, but was stopped after 75 minutes with the loop bench at tt still in its pre-run, so it gave no verdict. CI's loop run has been shortened since (doc/failures.md, section Loop and model).
 
-| Row | Limit | Figure | Source |
+| Row | Limit | Figure | Run, source |
 |---|---|---|---|
-| lock_tt, mean frequency error over cycles 50 to 60 | 100 ppm | 291 ppm, **unmet** | CI's `signoff run`, bench loop at tt, schematic |
-| power at tt | 40 mW | 15.5 mW | CI's `signoff run`, bench loop at tt, schematic |
-| band span at tt over vtune 0.30 to 0.90 V | covers 2.925 to 3.075 GHz at every corner | 2.821 to 3.175 GHz, overlap 57.6 % or more | `make tuning` at tt, schematic with estimated loads; unmet as a row (corners, extraction not run) |
-| loop crossover, phase margin, -3 dB | 1.125 to 1.875 MHz, 55 degrees | 0.86 MHz, 56.8 degrees, -3 dB at 1.45 MHz | `make budget`, AC run of the loop filter at tt with planned Icp and Kvco; unmet as a row (model bench not built) |
-| lock_corners, bands, trim, jitter, spur, lock time, model agreement, logic, flow | see the specification | not met | listed in `signoff/pending` |
+| band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.803 (tt), 2.770 (ss), 2.838 GHz (ff), **met** | CI run, qvco bench, schematic |
+| band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.183 (tt), 3.159 (ss), 3.215 GHz (ff), **met** | CI run, qvco bench, schematic |
+| band_overlap, smallest overlap of adjacent bands | 25 % or more | 68.6 (tt), 59.6 (ss), 75.8 % (ff), **met** | CI run, qvco bench, schematic |
+| power at tt | 40 mW | POWER_FIGURE | POWER_SOURCE |
+| lock_tt, lock_corners, lock_count, lock_correction | 100 ppm, 0 count errors, correction ratio 0.7 to 1.4 | not judged: the ten transistor cycles started in lock from a settling run are not built | listed in `signoff/pending` |
+| bandwidth, phase_margin, jitter, ref_spur, lock_time, model_agreement, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
+
+The oscillator at every corner, from the same CI run (qvco bench, schematic, the note Quadrature oscillator, section Results):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Amplitude code and single-ended amplitude | 11, 0.558 V | 14, 0.507 V | 7, 0.557 V |
+| Conduction angle of a core device, channel current | 153 deg | 175 deg | 142 deg |
+| Mean current of a coupling device | 196 uA | 104 uA | 223 uA |
+| Phase of Q relative to I with seq low, from rest | -89.7 deg | -88.0 deg | -89.9 deg |
+| Same, after a start forced Q leading | +89.8 deg, **not flipped** | -94.6 deg | +90.0 deg, **not flipped** |
+| Kvco spread between the window's halves, against 8 % | 9.4 %, **unmet** | 19.7 %, **unmet** | 12.2 %, **unmet** |
+| Band and drift rule, worst margin | +7.7 MHz | -2.8 MHz, **unmet** | +19.3 MHz |
 
 ## Getting started
 
@@ -34,7 +47,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: power at tt is met, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff in the CI run above, power at tt was met on the first oscillator (15.5 mW), and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. The last whole run on the present design did not reach its verdict (see Results). CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
 ## Layout of the project
 
@@ -59,10 +72,12 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | test | pytest over tests/ |
 | budget | loop crossover, phase margin and -3 dB bandwidth from an AC run of the loop filter |
 | model, model-long | the behavioural loop, 70 and 200 cycles |
-| qvco, tuning, qvco_trim | QVCO bench for one band, all bands at tt, trim sensitivity |
-| drift | QVCO frequency over temperature at a fixed band code |
+| qvco | the qvco bench at one corner (CORNER, BAND for the start runs), as `signoff run` runs it |
+| tuning | the qvco bench at tt, ss and ff side by side, the band tables doc/qvco_tuning_CORNER.csv and the tuning plot |
+| qvco_trim | quadrature phase against the trim code with the cross pair released |
+| drift | every band at -40 and 125 C at each corner with the code kept, and the band and drift rule with that drift |
 | mmd, mmd_ptiming | divider moduli, and the interval in which p may change |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
-| bias, quaddet, quadbuf | bias, detector and buffer benches |
+| bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
 | cosim, cosim-demo | the Verilator modulator for ngspice, and its demo |
 | gmid | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt |

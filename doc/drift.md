@@ -8,23 +8,11 @@ with that corner's own window W (0.54 V at ss, 0.60 V at tt, 0.66 V at ff). Kvco
 
 ## How it is run
 
-`make drift` runs `python3 -m bqs.drift --rule --netlist $(QVCO_NETLIST) --dir build/drift/rule`. QVCO_NETLIST names the folder holding qvco_core.sp and qvco.sp. It defaults to the band-sizing copy in build/bands and will point at blocks/ once the new bands are moved in. `make bands` prints the band table alone (bqs/bands.py).
-
-Every run uses benches/qvco_bands.sp. vtune is held at one value from the operating point, and the band code is stepped through all eight codes in one transient, so the varactor gates never resettle. The run starts at code 7 with every switch node settled, kicks both tanks into quadrature for 2 ns, settles for 60 ns and then holds each code for about three time constants of the largest bank bit that moved (13 ns for bit 2, through its 39 kohm bias resistors). Frequency is read from the rising zero crossings of v(ip) - v(in) over the last 4 ns of each code. Each tank node carries 60 fF for the quadbuf, divider, quaddet and wire. Integration is trap with a 5 ps maximum step.
-
-The tail reference stands in for the amplitude code, so that each corner runs near the regulated 0.5 V single-ended amplitude.
-
-| Corner | Models | vdd | Temperature | Tail reference | Differential amplitude |
-|---|---|---|---|---|---|
-| tt | tt, typical passives | 1.20 V | 25 C | 170 uA | 0.73 to 0.97 V |
-| ss | ss, wcs passives | 1.14 V | 125 C | 350 uA | 0.69 to 0.97 V |
-| ff | ff, bcs passives | 1.26 V | -40 C | 130 uA | 0.74 to 0.94 V |
-
-For each corner the rule takes the band table at the corner's own temperature (three vtunes) and adds a mid-window run at whichever of -40 and 125 C the corner does not sit at. 13 runs take about 1500 CPU-seconds.
+`make drift` runs `python3 -m bqs.drift` at tt, ss and ff side by side. At each corner's process and supply it lets the sequencer stand-in of the qvco bench choose the amplitude code at -40 C, then runs every band at mid-window at -40 and 125 C with that code, the bias block and the loop's tank loads, as the qvco bench's band runs do. The code is kept over temperature because the sequencer chooses it once at start-up. The rule is then taken over the corner's committed band table (doc/qvco_tuning_CORNER.csv, from `make tuning`) with the largest drift of any band. It has not been run on the final bands yet (listed as drift-corners), so the figures below are from the band-sizing copy.
 
 ## Results
 
-Schematic figures, from `make drift` on the second sizing of the band copy (build/bands/qvco_core_r2.sp, varactor groups of 92, 48 and 40 um per node with taps at vdd, 0.755 vdd and 0.568 vdd). Run folders are build/drift/rule/CORNER_TTEMP_vtVTUNE.
+Schematic figures from the band-sizing copy of the core, run by a one-off driver that stepped the band code with vtune held, on the second sizing (varactor groups of 92, 48 and 40 um per node with taps at vdd, 0.755 vdd and 0.568 vdd), with 60 fF on each tank node, an ideal gate bias and a fixed tail reference a corner (170 uA at tt, 350 uA at ss, 130 uA at ff). The copy and its driver were design scratch and are not kept.
 
 | Corner | Bands serving 2.925 to 3.075 GHz | Drift at mid-window, -40 to 125 C | Worst margin, 26 MHz drift | Worst margin, own drift |
 |---|---|---|---|---|
@@ -45,7 +33,6 @@ With the first bank (unit pair 8.45 um square) bands 3 and 4 drifted -27 and -26
 
 ## Not run
 
-- The rule on the final sizing (build/bands/qvco_core.sp). Only its band table at tt, ss and ff was run, with the longer dwell.
-- Drift with the amplitude held constant over temperature.
+- `make drift` on the final bands, with the amplitude code held over temperature.
 - The crossings (ss cold, ff hot at 1.14 V, ss with bcs passives, ff with wcs passives).
-- The window case of the old `make drift` mode, now `make drift-window`. It still calls names of bqs/qvco_bench.py that the rewritten qvco bench no longer has.
+- The reverse case, a band chosen hot and then cooled, other than through the sign-free largest drift in the rule.

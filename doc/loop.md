@@ -4,20 +4,21 @@ The loop bench (`bqs/loop_bench.py`) runs the whole synthesiser of `blocks/top.s
 
 ## How a run starts
 
-The loop starts near lock, as the specification allows, from presets the bench measures at that corner itself.
+The loop starts near lock, as the specification allows, from presets the bench measures at that corner itself. Every deck with the whole oscillator starts at the start-up gate bias with 2 ns of drive on both tanks in the I-leading sequence, moves to the running bias at 20 ns and releases the cross pair at 30 ns, because the whole deck's operating point converges only at the start-up bias. The cores' gates then settle for about another 100 ns.
 
-1. **Tuning point.** `synth_vco` (the QVCO with the quadrature buffers and their wires, the divider and its dummy on Q, and the detector inputs) runs with vtune stepped through 0.45, 0.60 and 0.75 V at the loop run's own time step. A quadratic through the three frequencies gives the vtune of the target, (NINT + FRAC) times 125 MHz. The band comes from the tt tuning table, moved by the measured shift at other corners.
-2. **Locked lead.** refbuf, pfd and the pump, with the pump output held at that vtune, run two leads. The lead at which the net charge a cycle is zero is the locked lead, and the slope gives Icp.
-3. **Pre-run.** The whole deck runs for seven reference cycles with the PFD disabled. The divider's edges after 12 ns, matched against the modulator's known sequence, give the time of every later divider edge. The reference source rests at mid supply until its first edge, so the buffer's coupling capacitor starts centred.
-4. **Main run.** C1, C2 and C3 start at the locked vtune, the PFD is enabled half a period before reference cycle 0, and the reference edges are placed so that their mean lead over the run is the locked lead less 100 ps. A 300 ps reference step comes at cycle 60, and the run lasts 66 cycles.
+1. **Amplitude code.** The qvco bench's sequencer stand-in counts the tail code up from the running bias until amphi is high, with the loop's tank loads and band 4 at mid-window, as the sequencer does before the band search.
+2. **Tuning point.** `synth_vco` (the QVCO with the quadrature buffers and their wires, the divider and its dummy on Q, and the detector inputs) runs with vtune stepped through 0.45, 0.60 and 0.75 V at the loop run's own time step. A quadratic through the three frequencies gives the vtune of the target, (NINT + FRAC) times 125 MHz. The band comes from the tt tuning table, moved by the measured shift at other corners.
+3. **Locked lead.** refbuf, pfd and the pump, with the pump output held at that vtune, run two leads. The lead at which the net charge a cycle is zero is the locked lead, and the slope gives Icp.
+4. **Pre-run.** The whole deck runs for ten reference cycles with the PFD disabled. The divider's edges after 40 ns, matched against the modulator's known sequence, give the time of every later divider edge. The reference source rests at mid supply until its first edge, so the buffer's coupling capacitor starts centred.
+5. **Main run.** C1, C2 and C3 start at the locked vtune, the PFD is enabled half a period before reference cycle 0, and the reference edges are placed so that their mean lead over the run is the locked lead less 100 ps. A 300 ps reference step comes at cycle 60, and the run lasts 66 cycles.
 
 freq_error_ppm is the mean frequency of the differential I output (the tank nodes) over cycles 50 to 60 against (NINT + FRAC) times 125 MHz. power_mw is the mean supply power over the same cycles. The per-cycle phase error (divider edge minus reference edge, and the same less the modulator's swing and the locked lead) and the frequency error of every ten-cycle window are written to the run folder.
 
 We read lock over cycles 50 to 60, not 25 to 35, because the behavioural loop showed that a start 100 ps from the locked lead still reads +333 ppm (early) or -228 ppm (late) over cycles 25 to 35. The offset decays over about 25 reference cycles at the 0.9 MHz crossover, and over cycles 50 to 60 the late start reads -43 ppm in the model.
 
-## Results at tt
+## Results at tt, first oscillator
 
-All figures are schematic figures from CI's `signoff run` of bench loop at tt (run folder build/signoff/bitquadsynth/spec/loop/tt), except the point without the divider load, which is `make tuning-point`.
+These figures are from the first oscillator (shared centre tap, class-AB cores, unbuffered gate bias), in the CI run of the first loop's landing, `signoff run` of bench loop at tt with the 66-cycle main run, except the point without the divider load, which is `make tuning-point`. They were not rerun on the present oscillator.
 
 | Figure | Value |
 |---|---|

@@ -1,6 +1,6 @@
 # Quadrature oscillator (qvco, qvco_core, coil)
 
-The oscillator is two NMOS class-C cores on 2 nH centre-tapped coils, coupled in phase by eight source followers with their drains on vdd, after An In-Phase-Coupled Class-C Quadrature VCO with Tunable Phase Error (section II). Each core has a 640 um pair whose gates are driven from the opposite drain through 9.6 pF and biased from vb2 (I core) or vb3 (Q core) through 10 kohm. The gate sees about 0.9 of the tank swing. A 34:1 mirror from itail sets each tail, and the tail node sits on 9.6 pF, so it holds through the conduction pulse. Each core has its own 26 ohm rppd (R2) from vdd to its coil centre tap, with 27 pF of MOS decoupling, so the tank DC sits 0.09 to 0.18 V below vdd. Separate taps matter because a shared tap carries the 2f current of both cores and pulls them in phase.
+The oscillator is two NMOS class-C cores on 2 nH centre-tapped coils, coupled in phase by eight source followers with their drains on vdd, after An In-Phase-Coupled Class-C Quadrature VCO with Tunable Phase Error (section II). Each core has a 640 um pair whose gates are driven from the opposite drain through 9.6 pF and biased from vb2 (I core) or vb3 (Q core) through 10 kohm. The gate sees about 0.9 of the tank swing. A 40:1 mirror from itail sets each tail, and the tail node sits on 9.6 pF, so it holds through the conduction pulse. Each core has its own 26 ohm rppd (R2) from vdd to its coil centre tap, with 27 pF of MOS decoupling, so the tank DC sits 0.09 to 0.18 V below vdd. Separate taps matter because a shared tap carries the 2f current of both cores and pulls them in phase.
 
 The eight 16/0.13 um coupling devices carry the running coupling. Their gate-source peak is 1.41 times the single-ended amplitude, so they conduct only while the amplitude is near 0.5 V. They hold quadrature in either sequence.
 
@@ -10,16 +10,17 @@ A weak cross pair per core (16 um, tail 8:1 from the same mirror) sets the I-lea
 
 The sequencer drives the block as follows:
 
-1. seq high, code 0, vb2 and vb3 at the start-up level (0.65 V). The cores start from rest in about 3 ns.
-2. vb2 and vb3 move to the running level (0.42 V).
-3. The code counts up from 0 until amphi rises.
-4. seq falls. The tail filter then holds the settled mirror gate, and the coupling devices alone hold quadrature.
+1. seq high, code 0, vb2 and vb3 at the start-up level (0.65 V at tt). The cores start from rest in about 3 ns.
+2. vb2 and vb3 move to the running level (0.43 V at tt), and the code counts up from 0, one step every 8 ns, until amphi rises.
+3. seq falls once the count has ended and the gates have mostly settled (150 ns after reset in the qvco bench). The tail filter then holds the settled mirror gate, and the coupling devices alone hold quadrature.
+
+The gates settle to the running level through 10 kohm into about 10.5 pF, a time constant near 110 ns, so the sequencer gives the running bias state about 150 ns.
 
 A start from rest comes up I leading at every corner. A start forced into the Q-leading sequence flips to I leading within about 50 ns at tt and ss while seq is high, but stays Q leading at ff. A stronger tail (16:1) or more lag (6.2 kohm) did not flip it at ff either. Until this is solved, the sequence check in quaddet must send the sequencer back to step 1 on a wrong sequence.
 
 ## Tail current and amplitude
 
-itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 34 times, 2.7 to 7.8 mA a core. The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by seq bypasses the resistor while the code is counted, so the tails follow each step with a time constant of about 7 ns.
+itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 40 times, 3.2 to 9.2 mA a core, which leaves ss a few codes of headroom (at 34 times it needed code 15 of 15). The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by seq bypasses the resistor while the code is counted, so the tails follow each step with a time constant of about 7 ns.
 
 A peak detector on the I tank compares the tank swing with a reference follower. The detector followers are AC-coupled through 100 fF and biased from a tap of a resistor string, and the reference follower sits on a higher tap of the same string, so vdd and Vgs cancel to first order. A five-transistor comparator and an inverter drive amphi high when the single-ended amplitude is above about 0.5 V. The Q tank carries an identical dummy detector, because the detector load on I alone left the quadrature 10 degrees off.
 
@@ -43,7 +44,7 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 | ctapi, ctapq | inout | I and Q coil centre taps (qvco_core only) |
 | vtune | in | tuning voltage, 0.30 to 0.90 V window, no DC load |
 | band0, band1, band2 | in | band code, CMOS levels, code 0 is the highest frequency |
-| vb2, vb3 | in | class-C gate bias of the I and Q core, 0.65 V at start-up, 0.42 V running |
+| vb2, vb3 | in | class-C gate bias of the I and Q core, 0.65 V at start-up, 0.43 V running at tt |
 | seq | in | CMOS, high enables the sequence pairs and bypasses the tail filter |
 | itail | in | (8 + code) x 10 uA sourced in |
 | amphi | out | CMOS, high when the I amplitude is above the target |
@@ -51,7 +52,47 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 
 ## Results
 
-Schematic figures, band 4 at vtune 0.60 V, from the sequence run: start from rest with seq high, start-up level until 40 ns, then the running level, a count from code 0 every 8 ns until amphi rises, and seq low from 180 ns. Each tank node carries 60 fF, the gate bias comes through 1.5 kohm with 5 pF, and itail comes from an ideal current source.
+### qvco bench
+
+Schematic figures from `signoff run signoff/bitquadsynth.toml` in the clean-clone run of `.ci/run` on commit f2aac5c (run folders build/signoff/bitquadsynth/spec/qvco/CORNER), with the bias block, quadbuf with its four wires, the divider's CML input cell with its level converter and its dummy, and the detector on the tanks. Band 4 at mid-window for the start runs.
+
+| Figure (bench name) | tt | ss | ff |
+|---|---|---|---|
+| Amplitude code kept (amp_code), and when amphi rose after the running bias (amp_code_ns) | 11, 90 ns | 14, 119 ns | 7, 61 ns |
+| Single-ended amplitude, seq low (amplitude_se_v) | 0.558 V | 0.507 V | 0.557 V |
+| Conduction angle, channel current above 1 % of its peak (conduction_deg) | 153.2 deg | 174.6 deg | 141.5 deg |
+| Mean current of one coupling device (coupling_mean_ua) | 196 uA | 104 uA | 223 uA |
+| Coupling factor, fundamental on ip of the coupling devices over the core device (coupling_factor) | 0.124 | 0.061 | 0.160 |
+| Phase of Q relative to I, seq low, start from rest (phase_rest_deg) | -89.67 deg | -88.00 deg | -89.91 deg |
+| Phase after a start forced Q leading, 60 ns with seq high (phase_wrong_seq_high_deg) | +89.28 deg | -91.59 deg | +90.03 deg |
+| Same, 50 ns after seq falls (phase_wrong_deg) | +89.81 deg, not flipped | -94.61 deg | +89.98 deg, not flipped |
+| seqok after the start from rest and after the forced start | 1, 0 | 1, 1 | 1, 0 |
+| Start-up from rest to 90 % of the start-up amplitude (startup_ns) | 2.65 ns | 3.03 ns | 2.63 ns |
+| vb2 at rest, start-up and running level (vb2_startup_v, vb2_running_v) | 0.649, 0.430 V | 0.705, 0.454 V | 0.610, 0.406 V |
+| vb2 oscillating less at rest, start-up level | +0.18 mV | -1.02 mV | +1.84 mV |
+| vb2 oscillating less at rest, running level, 50 ns after seq falls | -5.05 mV | -10.77 mV | -1.68 mV |
+| Frequency and phase within 1 MHz and 1 deg after seq falls (freq_settle_ns, phase_settle_ns) | 1.1, 0.05 ns | 13.0, 2.3 ns | 12.2, 0.14 ns |
+| Supply current, bias, oscillator and tank loads (supply_ma) | 20.0 mA | 19.9 mA | 19.4 mA |
+| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8031, 3.1828 GHz | 2.7695, 3.1588 GHz | 2.8383, 3.2148 GHz |
+| Smallest overlap of adjacent bands (overlap_pct) | 68.6 % | 59.6 % | 75.8 % |
+| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 9.4 % | 19.7 % | 12.2 % |
+| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +7.7 MHz, band 5 | -2.8 MHz, band 2 | +19.3 MHz, band 4 |
+| CPU of the bench (cpu_minutes) | 60.8 min | 40.9 min | 64.7 min |
+
+Kvco at 3.0 GHz is about 220 MHz/V at tt (bands 1 to 3, 209 to 228 MHz/V over the two window halves). The band tables are in doc/qvco_tuning_CORNER.csv and doc/plots/tuning.png.
+
+Notes on these figures:
+
+- The phase is the mean delay from each rising zero crossing of v(ip) - v(in) to the next one of v(qp) - v(qn), so -90 deg means that I leads Q by a quarter cycle.
+- The conduction angle is read on the channel current (the OSDI operating-point variable ids of the PSP instance), not on the drain terminal, which also carries junction charging. At a 6 ps step the reading can be wide by up to about 5 degrees.
+- A start forced Q leading at the running bias stays Q leading at tt and ff, so the sequencer must restart from reset when seqok reads low. A start from rest comes up I leading at every corner.
+- The running gate level is read 50 ns after seq falls, while the gates still settle through 10 kohm into 10.5 pF, so the shift includes that settling.
+- Trap integration at a 6 ps step reads an LC oscillator up to about 0.1 % slow, so the band edges are about 3 MHz low.
+- The start run holds the bias block and the sequencer stand-in, which counts the amplitude code every 8 ns from the running bias until amphi is high. The wrong-sequence and band runs start at the running bias from the operating point with sources at the bias outputs that the start run measured, and the band runs step the band code with vtune held, so the varactor gates never resettle.
+
+### Core alone, before the final bands
+
+Schematic figures of the core with the first-cut varactors, a 34:1 mirror and a 20.6 um fixed MIM, band 4 at vtune 0.60 V, from one-off sequence decks (start from rest with seq high, start-up level until 40 ns, then the running level, a count from code 0 every 8 ns until amphi rises, and seq low from 180 ns). Each tank node carries 60 fF, the gate bias comes through 1.5 kohm with 5 pF from an ideal source, and itail comes from an ideal current source. The decks were design scratch and are not kept. The terminal voltages, the 5 % reading of conduction and the trim sensitivity come only from these runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
