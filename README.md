@@ -20,7 +20,7 @@ Every figure names the run that made it and where it comes from. Only `signoff r
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.803 (tt), 2.770 (ss), 2.838 GHz (ff), **met** | CI run, qvco bench, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.183 (tt), 3.159 (ss), 3.215 GHz (ff), **met** | CI run, qvco bench, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 68.6 (tt), 59.6 (ss), 75.8 % (ff), **met** | CI run, qvco bench, schematic |
-| power at tt | 40 mW | POWER_FIGURE | POWER_SOURCE |
+| power at tt | 40 mW | not measured on the present oscillator; 15.5 mW on the first oscillator | CI run of the first loop's landing, loop bench at tt, schematic; the present oscillator and its loads draw about 20 mA (qvco bench supply_ma) |
 | lock_tt, lock_corners, lock_count, lock_correction | 100 ppm, 0 count errors, correction ratio 0.7 to 1.4 | not judged: the ten transistor cycles started in lock from a settling run are not built | listed in `signoff/pending` |
 | bandwidth, phase_margin, jitter, ref_spur, lock_time, model_agreement, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
