@@ -144,7 +144,7 @@ def lead_from_charges(points):
     return lead_a - charge_a / icp, icp
 
 
-def lead_deck(folder, corner, vtune, leads, code):
+def lead_deck(folder, corner, vtune, leads, code=0):
     """refbuf, pfd and pump with out held at the locked vtune, one lead a pair of reference cycles."""
     ref_edges, div_edges, cycle = [], [], 0
     for lead in leads:
@@ -187,8 +187,9 @@ wrdata lead.txt v(ref) v(div) i(vout)
     return text
 
 
-def locked_lead(folder, corner, vtune, code):
+def locked_lead(folder, corner, vtune, code=0):
     """Zero of the net pump charge per cycle against the ref to div lead, and Icp from its slope."""
+    # The tail code only sets the current that the bias block sends into vtail_load here.
     leads = (0.5e-9, 1.1e-9)
     data, cpu = run_deck(folder, "lead.sp", lead_deck(folder, corner, vtune, leads, code), ["v(ref)", "v(div)", "i(vout)"])
     t, vdd = data["time"], spice.corners()[corner]["vdd"]
@@ -301,17 +302,17 @@ def run(arguments):
         raise LoopBenchError(f"window from cycle {arguments.window_first} runs past the {arguments.cycles} cycles "
                              "of the run")
 
+    middle = sum(qvco_bench.window(vdd)) / 2
     if corner not in arguments.loop_corners.split(","):
         # Only the pump's locked lead at mid-window; the tuning point and the loop come with the loop at this corner.
-        lead, icp, _ = locked_lead(folder, corner, (presets.WINDOW_LOW + vdd - presets.WINDOW_HEADROOM) / 2, 8)
+        lead, icp, _ = locked_lead(folder, corner, middle)
         figure("locked_lead_ns", lead * 1e9)
         figure("icp_ua", icp * 1e6)
         note(f"the loop is not run at {corner}: it is asked for at {arguments.loop_corners} only")
         return
 
     # AMPLITUDE CODE, chosen as the sequencer does before the band search
-    code, cpu = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND,
-                                          (presets.WINDOW_LOW + vdd - presets.WINDOW_HEADROOM) / 2)
+    code, cpu = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND, middle)
     cpu_total += cpu
     figure("amp_code", code)
 

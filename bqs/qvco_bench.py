@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import measure, plots, spice
+from bqs import measure, plots, presets, spice
 from bqs.decks import digital, preamble, run_deck, stepped, supply, word_sources
 from bqs.measure import MeasureError
 from bqs.oscillator import (amplitude_single_ended, band_cover, conduction_angle, coupling_factor, kvco_ends,
@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP = 6e-12                 # at least 50 points a cycle up to 3.3 GHz, as in the loop
 TRIM_MID = 16
 NINT = 24
-WINDOW_HEADROOM = 0.30       # window from 0.30 V to vdd - 0.30 V
 RESET_BAND = 4               # band code while the amplitude code is chosen
 CYCLES = 20                  # cycles read for the steady-state figures
 JOBS = int(os.environ.get("QVCO_JOBS", "4"))
@@ -56,7 +55,8 @@ def channel(device):
 
 
 def window(vdd):
-    return WINDOW_HEADROOM, vdd - WINDOW_HEADROOM
+    """The tuning window's ends at this supply."""
+    return presets.WINDOW_LOW, vdd - presets.WINDOW_HEADROOM
 
 
 # DECKS
