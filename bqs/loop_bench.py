@@ -371,8 +371,8 @@ def run(arguments):
     # The first divider edge comes from the flip-flops' start state, so it is dropped, and cycle 0 waits
     # until the oscillator has settled. The pump's sink droops the open filter until the PFD is enabled
     # half a period before cycle 0, so cycle 0 is kept early.
-    kept = div_edges[1:]
-    kept = kept[kept >= SETTLE]
+    skipped = 1 + int(np.count_nonzero(div_edges[1:] < SETTLE))
+    kept = div_edges[skipped:]
     if kept.size < 4:
         raise LoopBenchError(f"pre-run gave {kept.size} divider edges after {SETTLE * 1e9:.0f} ns, need 4")
     gaps = np.diff(kept) * f_target
@@ -385,7 +385,7 @@ def run(arguments):
 
     # REFERENCE EDGES for the main run
     count = arguments.cycles
-    moduli = model_loop.moduli_sequence(NINT, frac_code, None, measured, count + 8)
+    moduli = model_loop.moduli_sequence(NINT, frac_code, None, measured, count + 8, first_cycle=skipped)
     predicted = kept[0] + np.concatenate([[0], np.cumsum(moduli)])[:count] / f_target
     start = lead + arguments.offset_ps * 1e-12
     t0 = np.mean(predicted - np.arange(count) * T_REF) - start

@@ -112,16 +112,21 @@ def simulate(folder, name, fields, log_name):
     return waves, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def moduli_sequence(nint, frac_code, p_fixed, measured, count):
-    """Divider moduli from the pre-run's first cycle on: the modulator's sequence aligned to the measured one."""
+def moduli_sequence(nint, frac_code, p_fixed, measured, count, first_cycle=0):
+    """Divider moduli from the first measured gap on: the modulator's sequence aligned to the measured one.
+
+    first_cycle is the pre-run's divider cycle at which the measured gaps begin (edges dropped before it).
+    """
     if p_fixed is not None:
         return [16 + p_fixed] * count
-    sequence = [16 + p for p in mash.p_sequence(nint, frac_code, count + 16)]
+    # the modulator leaves reset within the first few divider cycles, so only alignments up to 12 cycles
+    # past the first measured one count
+    latest = first_cycle + 12
+    sequence = [16 + p for p in mash.p_sequence(nint, frac_code, count + latest + 4)]
     head = [24] * 8 + sequence                      # p holds 8 (modulus 24) while the modulator is in reset
-    # the modulator leaves reset within the first few divider cycles, so only early alignments count
-    shifts = [shift for shift in range(12) if head[shift:shift + len(measured)] == list(measured)]
+    shifts = [shift for shift in range(latest) if head[shift:shift + len(measured)] == list(measured)]
     if len(shifts) != 1:
-        raise LoopRunError(f"pre-run moduli {measured} match the modulator sequence {head[:16]} "
+        raise LoopRunError(f"pre-run moduli {measured} match the modulator sequence {head[:latest + len(measured)]} "
                            f"at {len(shifts)} places, need exactly one")
     return head[shifts[0]:shifts[0] + count]
 
