@@ -407,35 +407,42 @@ cw_vbsp vbsp vss 3f ; est. 20 um
 * FOLLOWERS
 * Folded-cascode first stage into an NMOS output stage, in unity gain. The NMOS pair takes the lowest tap at
 * 0.40 V with room for its tail, and the fold keeps the pair's drains high. The output source is coupled to the
-* first stage through xcg, so it sources well above its 40 uA while the output rises.
-xmfa2 fb2 sel ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u ; input pair, 5 uA each
-xmfb2 fa2 vb2 ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmft2 ft2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA tail
-xmfsa2 fa2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA a side
-xmfsb2 fb2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfca2 fd2 vbpc fa2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; fold
-xmfcb2 fo2 vbpc fb2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfl2 fd2 fd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror, long for gain
-xmfm2 fo2 fd2 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfo2 vb2 fo2 vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; eight mirror devices, 40 uA standing
-xmfs2 vb2 fg2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u ; four units, 40 uA
+* first stage through xcg, so it sources well above its 80 uA while the output rises.
+* The gate networks in the core draw 40 uA when run toggles and still 5 uA 180 ns later, so the output must
+* stay under 30 ohm up to 1 MHz. The tails and fold sources take their bias from vbsp and a local diode, because
+* at these sizes the tail drains kicked vbn by 2.7 mV when run toggled and upset the string current.
+xmfbp vbnf vbsp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA
+xmfbn vbnf vbnf vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; tail diode, the tails' density
+xcbn vbnf vss cap_cmim w=25.8u l=25.8u ; 1 pF, takes the tail kicks
+cw_vbnf vbnf vss 3f ; est. 20 um
+xmfa2 fb2 sel ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; input pair, 20 uA each
+xmfb2 fa2 vb2 ft2 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmft2 ft2 vbnf vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 40 uA, wide for room at the lowest tap
+xmfsa2 fa2 vbsp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 30 uA a side, 10 uA folds
+xmfsb2 fb2 vbsp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmfca2 fd2 vbpc fa2 vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; fold
+xmfcb2 fo2 vbpc fb2 vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmfl2 fd2 fd2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xmfm2 fo2 fd2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfo2 vb2 fo2 vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; eight mirror devices, 80 uA, short for less gate on fo2
+xmfs2 vb2 fg2 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; eight units, 80 uA
 xrg2 vbsp fg2 vss rppd w=0.5u l=197u b=0 ; 100 kohm
 xcg2 fo2 fg2 cap_cmim w=18.3u l=18.3u ; class AB
 xcc2 fo2 fz2 cap_cmim w=18.3u l=18.3u ; Miller
 xrz2 fz2 vb2 vss rppd w=1u l=11.4u b=0 ; zero resistor
 xcl2 vb2 vss cap_cmim w=25.8u l=25.8u ; holds the output at 3 GHz
 xmfn2 vb2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gates to vss with en low
-xmfa3 fb3 tap16 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmfb3 fa3 vb3 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmft3 ft3 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfsa3 fa3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfsb3 fb3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfca3 fd3 vbpc fa3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfcb3 fo3 vbpc fb3 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfl3 fd3 fd3 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfm3 fo3 fd3 vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfo3 vb3 fo3 vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-xmfs3 vb3 fg3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xmfa3 fb3 tap16 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmfb3 fa3 vb3 ft3 vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmft3 ft3 vbnf vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xmfsa3 fa3 vbsp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmfsb3 fb3 vbsp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmfca3 fd3 vbpc fa3 vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmfcb3 fo3 vbpc fb3 vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmfl3 fd3 fd3 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfm3 fo3 fd3 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfo3 vb3 fo3 vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xmfs3 vb3 fg3 vdd vdd sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xrg3 vbsp fg3 vss rppd w=0.5u l=197u b=0
 xcg3 fo3 fg3 cap_cmim w=18.3u l=18.3u
 xcc3 fo3 fz3 cap_cmim w=18.3u l=18.3u

@@ -161,14 +161,22 @@ cw_cs cs vss 1f ; est. 5 um
 cw_amphi amphi vss 5f ; est. 30 um
 
 * VARACTOR OFFSETS
-* The taps follow vdd, as the window does.
-xra vdd vo2 vss rppd w=0.5u l=28u b=0 ; taps at 0.72 and 0.564 of vdd
-xrb vo2 vo3 vss rppd w=0.5u l=15.6u b=0
-xrc vo3 vss vss rppd w=0.5u l=56.4u b=0
-xcdec_vo2 vo2 vss cap_cmim w=20u l=20u
-xcdec_vo3 vo3 vss cap_cmim w=20u l=20u
+* Two diodes under the string hold vo2 near two gate-source drops and vo3 on a tap across the upper one. Each C-V
+* step sits at vtune = tap - Vth, so the taps must follow the varactors' Vth and not vdd, which scaled taps did
+* (their steps sat 40 mV low at ss and 40 mV high at ff). The diodes run in moderate inversion, where their Vgs
+* moves with the corner as the varactors' threshold does.
+* The gates take their start-up charge from the taps, which sagged a 12 kohm string by 80 mV and tilted the
+* tuning curve for 100 ns. Hence the 0.14 mA, the low resistances and the 2.4 pF decaps.
+xrt vdd vo2 vss rppd w=0.5u l=5u b=0 ; 0.11 to 0.18 mA over the corners
+xmo1 vo2 vo2 vo4 vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; vo2 0.81 to 0.83 V
+xro1 vo2 vo3 vss rppd w=0.5u l=8u b=0 ; vo3 0.63 to 0.64 V
+xro2 vo3 vo4 vss rppd w=0.5u l=10u b=0
+xmo2 vo4 vo4 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xcdec_vo2 vo2 vss cap_cmim w=40u l=40u
+xcdec_vo3 vo3 vss cap_cmim w=40u l=40u
 cw_vo2 vo2 vss 5f ; est. 30 um
 cw_vo3 vo3 vss 5f ; est. 30 um
+cw_vo4 vo4 vss 3f ; est. 20 um
 
 * VARACTORS ip
 * The gate bias resistors are 20 kohm. Through the coupling cap each one sits across the tank, so
@@ -176,15 +184,15 @@ cw_vo3 vo3 vss 5f ; est. 30 um
 * Their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand, and a gate resettles in
 * 20 to 50 ns, well inside a band-search step. A lower value loads the tank, a higher one adds noise.
 xcc1_ip ip v1ip cap_cmim w=35.7u l=35.7u ; five times the varactor
-xmv1_ip vtune v1ip vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u ; C-V step centred near vtune 0.75 V
+xmv1_ip vtune v1ip vtune vss sg13_lv_nmos w=92u l=0.3u ng=46 rfmode=1 as=18.08p ad=17.48p ps=114.08u pd=109.48u ; C-V step near vtune 0.8 V, tracks vdd as the window top does
 xrv1_ip vdd v1ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 46 ns with its coupling cap
 cw_v1ip v1ip vss 2f ; est. 10 um
 xcc2_ip ip v2ip cap_cmim w=25.8u l=25.8u
-xmv2_ip vtune v2ip vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; near 0.4 V
+xmv2_ip vtune v2ip vtune vss sg13_lv_nmos w=48u l=0.3u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.72u pd=57.12u ; near 0.43 V
 xrv2_ip vo2 v2ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 24 ns
 cw_v2ip v2ip vss 2f ; est. 10 um
 xcc3_ip ip v3ip cap_cmim w=24.7u l=24.7u
-xmv3_ip vtune v3ip vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u ; near 0.2 V
+xmv3_ip vtune v3ip vtune vss sg13_lv_nmos w=44u l=0.3u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u ; near 0.24 V
 xrv3_ip vo3 v3ip vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3ip v3ip vss 2f ; est. 10 um
 

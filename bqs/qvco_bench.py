@@ -1,4 +1,4 @@
-"""QVCO testbench with the loads the loop puts on the tanks: start from rest through the start sequence, a start in
+"""QVCO testbench with the loads the loop puts on the tanks: start from rest through the start sequence, starts in
 the wrong sequence, conduction, coupling, and every band over the corner's tuning window."""
 import argparse
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bqs import measure, plots, presets, spice
-from bqs.decks import digital, preamble, run_deck, stepped, supply, word_sources
+from bqs.decks import digital, preamble, pwl_lines, run_deck, stepped, supply, word_sources
 from bqs.measure import MeasureError
 from bqs.oscillator import (amplitude_single_ended, band_cover, conduction_angle, coupling_factor, kvco_ends,
                             mean_over, phase_track, quadrature, rule_margin, settled_after, startup_time)
@@ -91,8 +91,12 @@ def kicks(kind, frequency=3.0e9, prefix=""):
             f"bkick_q {qp} {qn} i = {sign}m*sin(2*pi*{frequency:g}*time)*(time < 2n ? 1 : 0)")
 
 
-def bias_lines(bias, code=None):
-    """The bias block with ammeters on its current outputs, or, given its measured outputs, sources in its place."""
+def bias_lines(bias, startup=None, tail_unit=None, run_at=T_RUN):
+    """The bias block with ammeters on its current outputs, or, given its measured outputs, sources in its place.
+
+    With startup, vb2 and vb3 step from those levels to the running ones at run_at, as run moves them. With
+    tail_unit, itail follows the amplitude bits as (8 + code) units, as the tail code does.
+    """
     if bias is None:
         lines = ["xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh",
                  "+ iref_cp itail_b iqbuf_b idiv_b idum_b bias",
@@ -101,15 +105,33 @@ def bias_lines(bias, code=None):
         lines += [f"v{name}_probe {name}_b {name} 0" for name in BIAS_PROBES]
         return "\n".join(lines)
     # Sources through the followers' output resistance, at the levels the bias block gave in the start run.
-    lines = [f"v{name} {name}_src 0 {bias[name]:.6f}\nr{name} {name}_src {name} 300" for name in ("vb2", "vb3")]
+    lines = []
+    for name in ("vb2", "vb3"):
+        if startup is None:
+            lines.append(f"v{name} {name}_src 0 {bias[name]:.6f}")
+        else:
+            levels = [(0.0, f"{startup[name]:.6f}"), (run_at, f"{startup[name]:.6f}"),
+                      (run_at + 1e-9, f"{bias[name]:.6f}")]
+            lines.append(pwl_lines(name, levels, f"{name}_src"))
+        lines.append(f"r{name} {name}_src {name} 300")
     lines += [f"v{name} {name}_src 0 {bias[name]:.6f}\nr{name} {name}_src {name} 5k" for name in ("vlow", "vhigh")]
-    lines += [f"i{name} vdd {name} {bias[name]:.6e}" for name in BIAS_PROBES]
+    lines += [f"i{name} vdd {name} {bias[name]:.6e}" for name in BIAS_PROBES if name != "itail" or tail_unit is None]
+    if tail_unit is not None:
+        lines.append(tail_source(tail_unit))
     return "\n".join(lines)
+
+
+def tail_source(unit):
+    """itail from the amplitude bits that the sequencer stand-in drives, unit a step of the code."""
+    if not np.isfinite(unit) or not 0 < unit < 1e-3:
+        raise QvcoBenchError(f"tail unit of {unit} A")
+    code = " + ".join(f"{2 ** bit}*v(amp{bit})" for bit in range(4))
+    return f"bitail vdd itail i = {unit:.6e}*(8 + ({code})/{{vdd}})"
 
 
 def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=RESET_BAND, band_steps=None,
          kick="rest", probes=False, run_at=T_RUN, seq_at=T_SEQ, count_from=None, detector=True, trim=TRIM_MID,
-         operating_point=False, temp=None, stop_on_amphi=False):
+         operating_point=False, temp=None, stop_on_amphi=False, startup=None, tail_unit=None):
     """The oscillator with its tank loads and the bias block (or sources standing in for its measured outputs).
 
     The amplitude code is fixed (code) or counted by the sequencer stand-in from count_from.
@@ -127,7 +149,7 @@ def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=R
         else:
             lines.append(digital(f"bb{bit}", f"bb{bit}", (band >> bit) & 1))
     lines.append(code_counter(count_from) if count_from is not None else word_sources("amp", code, 4))
-    lines += [bias_lines(bias),
+    lines += [bias_lines(bias, startup, tail_unit, run_at),
               "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum",
               "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load",
               kicks(kick)]
@@ -284,6 +306,27 @@ def wrong_run(folder, corner, vtune, band, code, bias):
             "seqok_wrong": float(data["v(seqok)"][-1] > vdd / 2)}, cpu
 
 
+def wrong_start_run(folder, corner, vtune, band, code, bias, startup):
+    """Started in the wrong sequence from the start-up level, then the start sequence as the sequencer runs it.
+
+    Sources stand in for the bias block: vb2 and vb3 step from the start run's levels at rest (startup) to its
+    running levels at T_RUN, and itail follows the counted code with the unit the start run measured at code.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    data, cpu = simulate(folder, corner, "wrong_start.sp", vtune=vtune, stop=T_SEQ + SETTLE,
+                         waves=WAVES + ["v(count)"], band=band, bias=bias, startup=startup,
+                         tail_unit=bias["itail"] / (8 + code), kick="wrong", count_from=T_RUN)
+    t = data["time"]
+    vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
+    figures = {"amp_code_wrong_start": final_code(t, data["v(count)"], data["v(amphi)"], vdd)}
+    for name, stop in (("phase_wrong_start_startup_deg", T_RUN), ("phase_wrong_start_seq_high_deg", T_SEQ)):
+        held = t < stop
+        figures[name] = quadrature(t[held], vi[held], vq[held], 10)[1]
+    figures["phase_wrong_start_deg"] = quadrature(t, vi, vq, CYCLES)[1]
+    figures["seqok_wrong_start"] = float(data["v(seqok)"][-1] > vdd / 2)
+    return figures, cpu
+
+
 def band_run(folder, corner, vtune, code, bias, order=BAND_ORDER, temp=None):
     """Frequency of every band at one vtune, the band code stepped while the varactor gates hold their bias.
     Without bias values the bias block itself runs."""
@@ -332,11 +375,15 @@ def run(corner, folder, band=RESET_BAND, jobs=JOBS):
     note("bias outputs in the start run: " + ", ".join(f"{name} {value:.4g}" for name, value in bias.items()))
 
     # WRONG SEQUENCE AND BANDS, side by side
+    # The start in the wrong sequence is the longest run, so it goes into the pool first.
+    startup = {name: figures[f"{name}_startup_v"] for name in ("vb2", "vb3")}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        wrong_start = pool.submit(wrong_start_run, folder, corner, middle, band, code, bias, startup)
         wrong = pool.submit(wrong_run, folder, corner, middle, band, code, bias)
         tables = [pool.submit(band_run, folder, corner, vtune, code, bias) for vtune in vtunes]
-        found, _ = wrong.result()
-        figures.update(found)
+        for case in (wrong, wrong_start):
+            found, _ = case.result()
+            figures.update(found)
         bands = {}
         for table in tables:
             frequencies, _ = table.result()

@@ -101,3 +101,80 @@ def test_tuning_plot_from_band_tables(tmp_path):
     assert (tmp_path / "tuning.png").read_bytes()[:4] == b"\x89PNG"
     with pytest.raises(presets.PresetError):
         plots.tuning_curves([("ff", tmp_path / "ff.csv")], tmp_path / "missing.png")
+
+
+def tail_current(line, code, vdd=VDD):
+    """The current that a tail_source line gives at one code, its bits at logic levels."""
+    expression = line.split(" i = ", 1)[1].replace("{vdd}", repr(vdd))
+    for bit in range(4):
+        expression = expression.replace(f"v(amp{bit})", repr(vdd * ((code >> bit) & 1)))
+    return eval(expression)
+
+
+def test_tail_source_follows_the_code():
+    line = bench.tail_source(10e-6)
+    assert line.startswith("bitail vdd itail ")
+    assert tail_current(line, 0) == pytest.approx(80e-6)
+    assert tail_current(line, 11) == pytest.approx(190e-6)
+    assert tail_current(line, 15) == pytest.approx(230e-6)
+    for unit in (0.0, -10e-6, float("nan")):
+        with pytest.raises(bench.QvcoBenchError):
+            bench.tail_source(unit)
+
+
+def test_bias_sources_step_at_run():
+    bias = {"vb2": 0.43, "vb3": 0.42, "vlow": 0.3, "vhigh": 0.9, "itail": 190e-6, "iqbuf": 99e-6, "idiv": 99e-6,
+            "idum": 99e-6}
+    steady = bench.bias_lines(bias)
+    assert "vvb2 vb2_src 0 0.430000" in steady and "iitail vdd itail 1.900000e-04" in steady
+    stepped = bench.bias_lines(bias, {"vb2": 0.65, "vb3": 0.64}, 10e-6)
+    assert "vvb2 vb2_src 0 pwl(0.000000n 0.650000 20.000000n 0.650000 21.000000n 0.430000)" in stepped
+    assert "vvb3 vb3_src 0 pwl(0.000000n 0.640000 20.000000n 0.640000 21.000000n 0.420000)" in stepped
+    assert "iitail" not in stepped and "bitail vdd itail" in stepped
+    with pytest.raises(KeyError):
+        bench.bias_lines(bias, {"vb2": 0.65}, 10e-6)
+
+
+def wrong_start_waves(flip_at, amphi_high=True, f=3.0e9, points=60):
+    """Q leading until flip_at and I leading after, the code counted to 11 from T_RUN, seqok high at the end."""
+    t = np.arange(int((bench.T_SEQ + bench.SETTLE) * f * points)) / (f * points)
+    q_phase = np.where(t < flip_at, np.pi / 2, -np.pi / 2)
+    count = np.clip((t - bench.T_RUN) / bench.CODE_STEP, 0, 11.4)
+    high = t > bench.T_RUN + 11.4 * bench.CODE_STEP
+    zero = np.zeros_like(t)
+    return {"time": t, "v(ip)": 0.3 * np.sin(2 * np.pi * f * t), "v(in)": -0.3 * np.sin(2 * np.pi * f * t),
+            "v(qp)": 0.3 * np.sin(2 * np.pi * f * t + q_phase), "v(qn)": -0.3 * np.sin(2 * np.pi * f * t + q_phase),
+            "v(count)": count, "v(amphi)": np.where(high & amphi_high, VDD, 0.0),
+            "v(seqok)": np.where(t > 190e-9, VDD, 0.0), "v(vb2)": zero, "v(vb3)": zero, "i(vsupply)": zero}
+
+
+def test_wrong_start_run_reads_each_phase(monkeypatch):
+    given = {}
+
+    def fake(folder, corner, name, **settings):
+        given.update(settings)
+        return wrong_start_waves(60e-9), 1.0
+
+    monkeypatch.setattr(bench, "simulate", fake)
+    bias = {"itail": 190e-6}
+    figures, _ = bench.wrong_start_run("unused", "tt", 0.6, 4, 11, bias, {"vb2": 0.65, "vb3": 0.65})
+    assert figures["amp_code_wrong_start"] == 11
+    assert figures["phase_wrong_start_startup_deg"] == pytest.approx(90.0, abs=0.5)
+    assert figures["phase_wrong_start_seq_high_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert figures["phase_wrong_start_deg"] == pytest.approx(-90.0, abs=0.5)
+    assert figures["seqok_wrong_start"] == 1.0
+    assert given["tail_unit"] == pytest.approx(10e-6)
+    assert given["kick"] == "wrong" and given["count_from"] == bench.T_RUN
+    assert given["startup"] == {"vb2": 0.65, "vb3": 0.65} and given["stop"] == bench.T_SEQ + bench.SETTLE
+    assert "seq_at" not in given and "run_at" not in given
+
+
+def test_wrong_start_run_fails_without_amphi_or_q(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", lambda *args, **settings: (wrong_start_waves(60e-9, False), 1.0))
+    with pytest.raises(bench.QvcoBenchError):
+        bench.wrong_start_run("unused", "tt", 0.6, 4, 11, {"itail": 190e-6}, {"vb2": 0.65, "vb3": 0.65})
+    dead = wrong_start_waves(60e-9)
+    dead["v(qp)"] = dead["v(qn)"] = np.zeros_like(dead["time"])
+    monkeypatch.setattr(bench, "simulate", lambda *args, **settings: (dead, 1.0))
+    with pytest.raises(MeasureError):
+        bench.wrong_start_run("unused", "tt", 0.6, 4, 11, {"itail": 190e-6}, {"vb2": 0.65, "vb3": 0.65})
