@@ -93,26 +93,25 @@ cw_isd isd vss 1f
 
 * TAIL CODE
 * Units of one 4 um finger like the 100 uA outputs. The reference's 2 um fingers run 4 % high in these copies.
-* Each bit switches its cascode gate between vbpc and vdd, so the output sees the same cascode whatever the code.
+* Each bit steers its current to itail or to a dump diode after a cascode whose gate never moves. Switching
+* the cascode gates between vbpc and vdd kicked vbpo by up to 20 mV at every code step, and the string taps
+* stayed low for about 100 ns after the count ended.
 xmpb0_0 bd0 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-xmpbc0 itail bg0 bd0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnbg0 vbpc amp0 bg0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate switch
-xmpbg0 vbpc ampb0 bg0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbo0 bg0 amp0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode off
+xmpbc0 ck0 vbpc bd0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, gate held
+xmpon0 itail ampb0 ck0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; steered to itail
+xmpoff0 dump amp0 ck0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; or to the dump
 xmpb1_0 bd1 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
 xmpb1_1 bd1 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpbc1 itail bg1 bd1 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmnbg1 vbpc amp1 bg1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpbg1 vbpc ampb1 bg1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbo1 bg1 amp1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbc1 ck1 vbpc bd1 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmpon1 itail ampb1 ck1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmpoff1 dump amp1 ck1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmpb2_0 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
 xmpb2_1 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb2_2 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb2_3 bd2 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpbc2 itail bg2 bd2 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xmnbg2 vbpc amp2 bg2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpbg2 vbpc ampb2 bg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbo2 bg2 amp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbc2 ck2 vbpc bd2 vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmpon2 itail ampb2 ck2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xmpoff2 dump amp2 ck2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xmpb3_0 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 80 uA
 xmpb3_1 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb3_2 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -121,18 +120,19 @@ xmpb3_4 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmpb3_5 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb3_6 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpb3_7 bd3 vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpbc3 itail bg3 bd3 vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-xmnbg3 vbpc amp3 bg3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpbg3 vbpc ampb3 bg3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbo3 bg3 amp3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpbc3 ck3 vbpc bd3 vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xmpon3 itail ampb3 ck3 vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xmpoff3 dump amp3 ck3 vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 cw_bd0 bd0 vss 1f ; est. 6 um
-cw_bg0 bg0 vss 3f ; est. 20 um
+cw_ck0 ck0 vss 2f ; est. 10 um
 cw_bd1 bd1 vss 1f ; est. 6 um
-cw_bg1 bg1 vss 3f ; est. 20 um
+cw_ck1 ck1 vss 2f ; est. 10 um
 cw_bd2 bd2 vss 1f ; est. 6 um
-cw_bg2 bg2 vss 3f ; est. 20 um
+cw_ck2 ck2 vss 2f ; est. 10 um
 cw_bd3 bd3 vss 1f ; est. 6 um
-cw_bg3 bg3 vss 3f ; est. 20 um
+cw_ck3 ck3 vss 2f ; est. 10 um
+xmdump dump dump vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; as the core's diode, so ck stays put
+cw_dump dump vss 3f ; est. 20 um
 
 * WINDOW STRING
 * Four equal resistors give vdd/4, vdd/2 and 3 vdd/4. The 5 kohm source impedance of vmid holds the loop filter through its switch.
