@@ -132,27 +132,27 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - The coupling devices' gate-source peak was 0.39 V against a 0.96 V source, so they never conducted (0.11 uA mean), and a conventional cross pair held quadrature with 23 % of the supply.
      - serious
      - A centre-tap resistor for each core, the amplitude regulated near 0.5 V single-ended, 16/0.13 um coupling devices, and the cross pair used only while seq is high (its tail opened and its gates pulled to vss when seq is low).
-     - The qvco bench at tt, ss and ff prints coupling_mean_ua (104 to 223 uA a device), coupling_factor (0.06 to 0.16) and phase_rest_deg with seq low (-88.0 to -89.9 deg), in the note Quadrature oscillator, section Results.
+     - The qvco bench at tt, ss and ff prints coupling_mean_ua (127 to 191 uA a device), coupling_factor (0.07 to 0.15) and phase_rest_deg with seq low (-87.6 to -90.0 deg), in the note Quadrature oscillator, section Results.
    * - 17
      - With the gate bias at 0.65 V the core devices conducted for 243 to 274 degrees.
      - serious
      - A start-up gate level (0.65 V) and a running level (0.43 V at tt) that keeps the devices out of triode. The running level alone does not narrow conduction with a current-source tail, so the pair is 640 um with 9.6 pF gate capacitors and a 9.6 pF tail capacitor.
-     - The qvco bench prints conduction_deg, read on the channel current (the OSDI variable ids), at the running bias at every corner: 153 deg at tt, 175 deg at ss, 142 deg at ff. The measure is tested in ``tests/test_oscillator.py`` against pulses of known width.
+     - The qvco bench prints conduction_deg, read on the channel current (the OSDI variable ids), at the running bias at every corner: 154 deg at tt, 175 deg at ss, 142 deg at ff. The measure is tested in ``tests/test_oscillator.py`` against pulses of known width.
    * - 18
      - The bands missed 3.050 to 3.075 GHz at ss and 2.925 to 2.932 GHz at ff.
      - serious
      - The band and drift rule with each corner's own window: larger varactors at three offsets, about 230 MHz/V at 3.0 GHz at tt, the bank step kept near 40 MHz, and the fixed MIM re-centred for the new core.
-     - band_low, band_high and band_overlap at tt, ss and ff in ``signoff run`` (qvco bench, schematic): 2.770 to 3.159 GHz at ss and 2.838 to 3.215 GHz at ff, overlap 59.6 % or more. The extracted core comes later (pending: qvco_core-layout).
+     - band_low, band_high and band_overlap at tt, ss and ff in ``signoff run`` (qvco bench, schematic): 2.767 to 3.158 GHz at ss and 2.848 to 3.222 GHz at ff, overlap 61.1 % or more. The extracted core comes later (pending: qvco_core-layout).
    * - 19
      - vb2 and vb3 came from 340 kohm and rose 50 mV when the cores started.
      - serious
-     - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS).
-     - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels. At the start-up level they move 0.2 to 1.8 mV, at the running level 1.7 to 10.8 mV while the cores' gates still settle 50 ns after seq falls, against 1 mV (pending: qvco-bias-hold). ``make bias`` loads the followers with 20 uA either way (0.39 to 0.89 mV).
+     - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS, 27 ohm at 1 MHz), and tail-code bits steered behind cascodes whose gates stay on vbpc, so the code count no longer kicks the string.
+     - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels: within 0.16 mV at the start-up level and 0.26 to 0.64 mV at the running level, 50 ns after seq falls, at tt, ss and ff. ``make bias`` loads the followers with 20 uA either way (0.17 to 0.51 mV).
    * - 26
      - The differential amplitude at ss was 0.27 V, half of tt.
      - moderate
      - The 4-bit tail code and the peak detector hold 0.51 to 0.56 V single-ended at every corner. The detector's sequence check (seqok) and input buffers were shown from 0.4 to 0.65 V single-ended.
-     - The qvco bench prints amp_code and amplitude_se_v at every corner (codes 11, 14 and 7, 0.507 to 0.558 V), ``make quaddet_seq`` at tt, ss and ff. The divider and buffer benches over that range come with the divider repair (pending: crossings).
+     - The qvco bench prints amp_code and amplitude_se_v at every corner (codes 8, 12 and 6, 0.524 to 0.544 V), ``make quaddet_seq`` at tt, ss and ff. The divider and buffer benches over that range come with the divider repair (pending: crossings).
    * - 27
      - Twelve 31 kohm varactor bias resistors and a tail mirror filtered only above 12.7 MHz were missing from the noise budget.
      - moderate
@@ -162,9 +162,9 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - The rule used a 0.6 V window at every corner, so the ss band that serves 2.925 GHz fell 11 MHz short.
      - serious
      - The rule uses each corner's own window (0.54 V at ss) and is judged over the bands that serve the output range.
-     - The qvco bench prints rule_margin_mhz and Kvco at both window halves of every band at every corner, with the rule tested in ``tests/test_oscillator.py``: +7.7 MHz at tt, -2.8 MHz at ss, +19.3 MHz at ff with 26 MHz of drift (pending: drift-rule). ``make drift`` measures the drift at each corner with the code kept, and has not been run on the final bands (pending: drift-corners).
+     - The qvco bench prints rule_margin_mhz and Kvco at both window halves of every band at every corner, with the rule tested in ``tests/test_oscillator.py``: +9.5 MHz at tt, +0.8 MHz at ss, +15.4 MHz at ff with 26 MHz of drift. ``make drift`` measures -25 to -44 MHz of drift with the code kept, and with it the margin is -8.5, -8.5 and -2.2 MHz (pending: drift-rule).
    * - 33
      - Nothing held quadrature at ss, and the XOR detector reads a Q-leading state as 90 degrees.
      - serious
      - The regulated amplitude keeps the coupling devices conducting at ss, seq enables the cross pair only at start-up, and quaddet gains seqok from flip-flops clocked by I that sample Q.
-     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading flips at ss but stays Q leading at tt and ff (pending: qvco-sequence), so the sequencer restarts from reset when seqok reads low. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).
+     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at tt and ss but not at ff, and one forced at the final code and the running bias flips only at ss (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).

@@ -39,3 +39,23 @@ def test_rule_needs_three_points_a_band():
     bands = {0: (np.array([0.3, 0.9]), np.array([3.0e9, 3.1e9])), 1: (np.array([0.3, 0.9]), np.array([2.96e9, 3.06e9]))}
     with pytest.raises(MeasureError):
         drift.rule_with_drift(bands, {0: -10e6})
+
+
+def test_saved_drift_reads_back(tmp_path):
+    path = tmp_path / "tt.csv"
+    drift.save(path, 11, 0.6, {3: 3.0e9, 4: 2.96e9}, {3: 2.98e9, 4: 2.95e9})
+    code, middle, cold, hot = drift.load(path)
+    assert (code, middle) == (11, 0.6)
+    assert drift.drifts(cold, hot) == {3: pytest.approx(-20e6), 4: pytest.approx(-10e6)}
+
+
+def test_saved_drift_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        drift.load(tmp_path / "missing.csv")
+    path = tmp_path / "ss.csv"
+    path.write_text("band,code,vtune_v,f_cold_hz,f_hot_hz\n3,14,0.57,2.9e9,oops\n")
+    with pytest.raises(MeasureError):
+        drift.load(path)
+    path.write_text("band,code,vtune_v,f_cold_hz,f_hot_hz\n3,14,0.57,2.9e9,nan\n")
+    with pytest.raises(MeasureError):
+        drift.load(path)

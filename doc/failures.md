@@ -18,12 +18,20 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The gate bias did not set the conduction angle.** With the 160 um pair the channel current conducted for 200 degrees (above 1 % of its peak), and moving the running level from 0.35 to 0.55 V changed nothing, because the current-source tail follows it. Only device size against tail current narrowed it: 640 um devices with 9.6 pF gate capacitors and a 9.6 pF tail capacitor.
 - **The peak detector was slow and soft.** With 2 um followers and a bleed that grew with the code it read 0.33 mV per mV of amplitude, and with a 0.6 pF hold it took 45 ns to settle, so the code count overshot. 8 um followers at 100 fF and a 0.3 pF hold with 2 to 6 uA of bleed give 0.7 to 0.8 mV per mV.
 - **The tail filter's bypass was too small.** A 2 um switch left the mirror gate tens of ns behind the code count. It is 16 um.
-- **A start in the wrong sequence stays Q leading at ff.** The first AC-coupled cross pair (1.6 kohm lag, 4x tail) let a Q-leading start persist at tt and ff, because its coupling capacitor cut the lag. A 4 kohm lag and an 8x tail flip it within about 50 ns at tt and ss. At ff neither a 16x tail, a 6.2 kohm lag nor a drain switch on the coupling devices flipped it. It is listed as qvco-sequence-ff, and until it is fixed a wrong sequence must restart the sequencer from reset.
+- **A start in the wrong sequence stays Q leading at ff.** The first AC-coupled cross pair (1.6 kohm lag, 4x tail) let a Q-leading start persist at tt and ff, because its coupling capacitor cut the lag. A 4 kohm lag and an 8x tail flipped it within about 50 ns at tt and ss on the core alone, but with the loop's tank loads in the qvco bench tt stays Q leading too. At ff neither a 16x tail, a 6.2 kohm lag nor a drain switch on the coupling devices flipped it. It is listed as qvco-sequence, and a wrong sequence restarts the sequencer from reset.
 - **The core devices exceed the kit's 1.6 V between drain and gate at tt and ff.** With the gate swinging 0.9 of the tank, the drain peak meets the gate minimum: 1.62 V at tt and 1.74 V at ff, and the tank peak reaches 1.69 V to bulk at ff. A lower gate coupling ratio or a lower tank DC at ff would reduce it but widens conduction. It is listed as qvco-overstress.
 - **The upper half of each band tuned too weakly.** The upper-half Kvco came out 14 % below the lower half at tt (18 % at ss) although a C-V bench of the driven varactor had predicted flat bands, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs and the top group, biased at vdd, cannot move up. The top group is wider (92 um) and the middle tap higher.
 - **Kvco flatness spreads between corners.** The varactor taps follow vdd but the window's 0.30 V bottom does not, so the upper-to-lower Kvco ratio is 0.96 to 0.98 at tt but 0.90 in the ss band that serves 2.925 GHz and 1.08 in two ff bands. Taps for the lower groups that do not follow vdd should cut the spread to about a third. It is listed as kvco-flatness.
 - **Band readings taken too soon after a bank bit opened.** An opened switch's junction capacitance follows its node, which settles through 39 kohm in 4 to 13 ns, so those bands read a few MHz low. The band runs dwell longer on the steps that close a switch.
 - **Kvco depends on the amplitude.** With a fixed 100 uA tail reference the ss tank ran at 0.11 to 0.18 V single-ended, and the large-signal C-V, hence the band shape, followed it. Bands are read at the regulated amplitude.
+- **A stronger cross pair flipped the forced wrong start at tt but not at ff.** With the cores started Q leading at the final code and the running bias, a 24 um pair with a 24x tail and a 2.7 kohm lag flipped tt, but ff stayed at +90.0 degrees with the pair carrying 2.6 times the coupling devices' current. With seq low it also moved tt by -3.4 MHz and the coupling factor from 0.172 to 0.166, so it was not kept. A 24x tail on the present pair did not flip tt.
+- **A capacitively degenerated cross pair did not give a 90 degree coupling phase.** With its sources split by 200 fF it had no tail headroom at the itail gate level, and its current sat 58 to 71 degrees from the tank voltage in the Q-leading state, so it aided that mode at tt and ff, with the gates at 0.6 vdd too. A 90 degree coupling phase still needs a pair biased as a true transconductor.
+- **A start in the wrong sequence flips only while the amplitude is low.** Through the start sequence (start-up level, code counted from 0) a Q-leading start flips before seq falls at every corner, because the coupling devices barely conduct at the start-up amplitude (0.24 to 0.36 V single-ended). At the final code the coupling devices hold either sequence. The sequencer restarts from reset when seqok reads low, which puts the cores back at the start-up level.
+- **Scaled varactor taps tilted Kvco with the corner.** Taps at 0.72 and 0.564 of vdd moved each C-V step by about 40 mV with the supply, while the varactors' threshold is nearly the same at every corner (0.39 to 0.41 V). The taps now sit on two moderate-inversion NMOS diodes under one resistor, which follow that threshold. The spread fell from 9.4 % to 7.7 % at tt and from 19.7 % to 16.2 % at ss in the band runs.
+- **The varactor gates drew their start-up charge from the taps.** The 12 kohm tap string sagged by 80 mV and was still 31 mV low 140 ns after start-up, so a held band's Kvco spread drifted from -10 % to +3 %. The diode stack runs at 0.11 to 0.18 mA with 2.4 pF on each tap.
+- **Kvco tilt still drifts while the band runs read.** With ideal taps the tilt of one held band moves by about 5 points between 20 and 70 ns, and the amplitude keeps growing (1.14 to 1.22 V differential over 20 to 140 ns at tt), so the band runs, read 30 to 109 ns after their start, still see the core settle. 5 kohm on the 92 um group's gate resistors cut the spread to 5.6, 13.0 and 6.5 % (tt, ss, ff) but loaded the tanks enough to push the ss code to 15 of 15, so it was not kept. It stays listed as kvco-flatness.
+- **The band drift over temperature is 1.5 times the sizing figure.** make drift, with the code chosen at -40 C and kept, measures -37 to -44 MHz at tt and ff and -25 to -35 MHz at ss from -40 to 125 C, against the 26 MHz that sized the bands, so the band and drift rule fails by 2 to 9 MHz at every corner. The amplitude does not cause it (0.516 V at both ends at tt). Its cause is not separated and it is listed as drift-rule.
+- **A start forced Q leading through the start sequence stays Q leading at ff.** With the bias block's stand-ins in the qvco bench it reads +82 deg at the end of the start-up level and +89.9 deg after seq falls, where a scratch run with the earlier bias values had flipped it at about 58 ns. ff has the highest start-up amplitude (0.36 V single-ended), at which the coupling devices already conduct. It is listed as qvco-sequence.
 
 ## Buffers and gm/ID tables
 
@@ -61,6 +69,10 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The string was slow and the followers' offset large.** At 5 uA with NMOS pass gates the taps took 50 ns to move 200 mV, and NMOS-only gates lacked drive at the top taps at ss. 10 uA and transmission gates fixed it. A 10/0.5 um input pair gave 4.9 mV of offset spread, 20/1 um gives 3.3 mV.
 - **No room for the running level.** The 1/1 um diode sat at 0.425 V, above the lowest running tap. A 4/1 um two-finger diode sits at 0.365 V.
 - **vb2 and vb3 settle in 90 to 135 ns after run toggles, not tens of ns.** The core's 10 kohm into 10.5 pF gate networks draw 40 uA at the edge and need about 110 ns themselves, so the sequencer waits about 150 ns at the running bias before it releases seq.
+- **vb2 and vb3 read 3 to 11 mV low 50 ns after seq fell.** A bias-block deck with RC gate loads and the code count reproduced the shift without an oscillator, so the cores' swing was not the cause. Each code step switched a tail-code cascode gate between vbpc and vdd and kicked vbpo by up to 20 mV, which left the string taps 2.6 mV low at tt and 6.2 mV low at ss 60 ns after the last step, and the followers lagged by another 2.5 to 5.5 mV. The followers now run at 80 uA with short output devices (27 ohm at 1 MHz against 204), and the code bits are steered behind cascodes whose gates stay on vbpc.
+- **Larger followers on the shared bias rails disturbed the string.** A 40 uA tail on vbn kicked it by 2.7 mV when run toggled. The followers' tails take their bias from a decoupled diode of their own, and the fold sources from vbsp.
+- **The followers' 40 uA tail lost its headroom at the lowest tap.** At 8/1 um it was 123 mV short of saturation at ss with trim 0. 32/1 um restores the earlier margin.
+- **The tail code step is not 10 uA off tt.** The bias block gives 189.7 uA at code 11 at tt but 233.0 uA at code 14 at ss (+6 %) and 153.1 uA at code 7 at ff (+2 %), because the step follows the reference current. The qvco bench's itail stand-in uses the unit that the start run measured.
 - **The detector's input buffers did not switch at ss with 0.4 V of swing.** The self-biased inverter sat above inv_1's threshold and 3 fF of coupling gave too little gain at 3 GHz and 125 C. A 0.9 um PMOS to match inv_1's ratio, 6 fF of coupling and a second inv_1 give full swing. The buffers are now non-inverting, which the XOR outputs do not see.
 - **The Q-leading state of the sequence check breaks first at large error.** Its flip-flops sample a low level that must rise through two stacked 0.6 um PMOS, so it holds to 40 degrees of quadrature error at ss and 0.4 V, not beyond.
 

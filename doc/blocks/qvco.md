@@ -16,7 +16,7 @@ The sequencer drives the block as follows:
 
 The gates settle to the running level through 10 kohm into about 10.5 pF, a time constant near 110 ns, so the sequencer gives the running bias state about 150 ns.
 
-A start from rest comes up I leading at every corner. A start forced into the Q-leading sequence flips to I leading within about 50 ns at tt and ss while seq is high, but stays Q leading at ff. A stronger tail (16:1) or more lag (6.2 kohm) did not flip it at ff either. Until this is solved, the sequence check in quaddet must send the sequencer back to step 1 on a wrong sequence.
+A start from rest comes up I leading at every corner. A start in the Q-leading sequence through the same steps flips to I leading while seq is high at tt and ss, because at the start-up level and low codes the amplitude is small and the coupling devices barely conduct, so the cross pair sets the sequence. At ff, where the start-up amplitude is highest, it stays Q leading. Once the amplitude is regulated, the coupling devices hold either sequence: the cores started Q leading at the final code and the running bias stay Q leading at tt and ff with seq high. A stronger or longer-lagged cross pair did not flip that case at ff (see Design failures, section Oscillator), so the sequencer is to restart from reset, with the cores stopped, whenever seqok reads low. A start from rest has come up I leading at every corner, but the sequencer logic and its restart are not built yet.
 
 ## Tail current and amplitude
 
@@ -26,7 +26,7 @@ A peak detector on the I tank compares the tank swing with a reference follower.
 
 ## Tuning
 
-Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups (92, 48 and 44 um at 0.3 um length), each AC-coupled through a MIM capacitor about five times the varactor, with the gates biased at vdd, 0.72 vdd and 0.564 vdd from a string. The three C-V steps sit near vtune 0.75, 0.4 and 0.2 V, and the widest group is the top one, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs than a driven varactor shows and the f-cubed law tilts every band by about 9 %. A rising vtune raises the frequency. Kvco is about 230 MHz/V at 3.0 GHz at tt, sized by the band and drift rule: every band that serves 2.925 to 3.075 GHz must reach half a band spacing plus 32 MHz (26 MHz of drift and 6 MHz of count error) beyond its centre on both sides, within the corner's own window.
+Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups (92, 48 and 44 um at 0.3 um length), each AC-coupled through a MIM capacitor about five times the varactor. The top group's gates are biased at vdd. The other two sit on taps of 0.81 to 0.83 V and 0.63 to 0.64 V over the corners, taken from two stacked moderate-inversion NMOS diodes under one rppd, because each C-V step sits near vtune = tap - Vth and the diodes follow the varactors' threshold where a tap scaled with vdd moved the step by 40 mV at ss and ff. The stack carries 0.11 to 0.18 mA and each tap has 2.4 pF, so the varactor gates' start-up charge does not pull the taps down. The three C-V steps sit near vtune 0.8, 0.43 and 0.24 V, and the widest group is the top one, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs than a driven varactor shows and the f-cubed law tilts every band by about 9 %. A rising vtune raises the frequency. Kvco is about 230 MHz/V at 3.0 GHz at tt, sized by the band and drift rule: every band that serves 2.925 to 3.075 GHz must reach half a band spacing plus 32 MHz (26 MHz of drift and 6 MHz of count error) beyond its centre on both sides, within the corner's own window.
 
 The gate bias resistors are 20 kohm. Through its coupling capacitor each one sits across the tank, so the three on a node load it by 6.7 kohm (under 3 % of the tank loss) and add little noise current, while their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand. A gate resettles in 20 to 50 ns after a vtune step. A lower value loads the tank and a higher one adds noise voltage.
 
@@ -54,41 +54,43 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 
 ### qvco bench
 
-Schematic figures from `signoff run signoff/bitquadsynth.toml` in the clean-clone run of `.ci/run` on commit f2aac5c (run folders build/signoff/bitquadsynth/spec/qvco/CORNER), with the bias block, quadbuf with its four wires, the divider's CML input cell with its level converter and its dummy, and the detector on the tanks. Band 4 at mid-window for the start runs.
+Schematic figures from the qvco bench on commit a73507e, run at tt, ss and ff side by side with `QVCO_JOBS=3 python3 -m bqs.qvco_bench --corner CORNER --dir build/qvco/CORNER`, as `make tuning` runs it, with the bias block, quadbuf with its four wires, the divider's CML input cell with its level converter and its dummy, and the detector on the tanks. Band 4 at mid-window for the start runs.
 
 | Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| Amplitude code kept (amp_code), and when amphi rose after the running bias (amp_code_ns) | 11, 90 ns | 14, 119 ns | 7, 61 ns |
-| Single-ended amplitude, seq low (amplitude_se_v) | 0.558 V | 0.507 V | 0.557 V |
-| Conduction angle, channel current above 1 % of its peak (conduction_deg) | 153.2 deg | 174.6 deg | 141.5 deg |
-| Mean current of one coupling device (coupling_mean_ua) | 196 uA | 104 uA | 223 uA |
-| Coupling factor, fundamental on ip of the coupling devices over the core device (coupling_factor) | 0.124 | 0.061 | 0.160 |
-| Phase of Q relative to I, seq low, start from rest (phase_rest_deg) | -89.67 deg | -88.00 deg | -89.91 deg |
-| Phase after a start forced Q leading, 60 ns with seq high (phase_wrong_seq_high_deg) | +89.28 deg | -91.59 deg | +90.03 deg |
-| Same, 50 ns after seq falls (phase_wrong_deg) | +89.81 deg, not flipped | -94.61 deg | +89.98 deg, not flipped |
-| seqok after the start from rest and after the forced start | 1, 0 | 1, 1 | 1, 0 |
-| Start-up from rest to 90 % of the start-up amplitude (startup_ns) | 2.65 ns | 3.03 ns | 2.63 ns |
-| vb2 at rest, start-up and running level (vb2_startup_v, vb2_running_v) | 0.649, 0.430 V | 0.705, 0.454 V | 0.610, 0.406 V |
-| vb2 oscillating less at rest, start-up level | +0.18 mV | -1.02 mV | +1.84 mV |
-| vb2 oscillating less at rest, running level, 50 ns after seq falls | -5.05 mV | -10.77 mV | -1.68 mV |
-| Frequency and phase within 1 MHz and 1 deg after seq falls (freq_settle_ns, phase_settle_ns) | 1.1, 0.05 ns | 13.0, 2.3 ns | 12.2, 0.14 ns |
-| Supply current, bias, oscillator and tank loads (supply_ma) | 20.0 mA | 19.9 mA | 19.4 mA |
-| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8031, 3.1828 GHz | 2.7695, 3.1588 GHz | 2.8383, 3.2148 GHz |
-| Smallest overlap of adjacent bands (overlap_pct) | 68.6 % | 59.6 % | 75.8 % |
-| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 9.4 % | 19.7 % | 12.2 % |
-| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +7.7 MHz, band 5 | -2.8 MHz, band 2 | +19.3 MHz, band 4 |
-| CPU of the bench (cpu_minutes) | 60.8 min | 40.9 min | 64.7 min |
+| Amplitude code kept (amp_code), and when amphi rose after the running bias (amp_code_ns) | 8, 70 ns | 12, 100 ns | 6, 51 ns |
+| Single-ended amplitude, seq low (amplitude_se_v) | 0.528 V | 0.524 V | 0.544 V |
+| Conduction angle, channel current above 1 % of its peak (conduction_deg) | 154.3 deg | 174.5 deg | 141.8 deg |
+| Mean current of one coupling device (coupling_mean_ua) | 139 uA | 127 uA | 191 uA |
+| Coupling factor, fundamental on ip of the coupling devices over the core device (coupling_factor) | 0.097 | 0.071 | 0.146 |
+| Phase of Q relative to I, seq low, start from rest (phase_rest_deg) | -89.68 deg | -87.56 deg | -89.98 deg |
+| Start forced Q leading at the start-up level, through the start sequence: phase at the end of the start-up level, before seq falls, and 50 ns after (phase_wrong_start_startup_deg, phase_wrong_start_seq_high_deg, phase_wrong_start_deg) | +48.1, -89.97, -89.84 deg | +43.4, -89.96, -89.88 deg | +82.0, +90.01, +89.91 deg, not flipped |
+| Code kept after that start (amp_code_wrong_start) | 8 | 12 | 8 |
+| Start forced Q leading at the final code and the running bias, 60 ns with seq high (phase_wrong_seq_high_deg) | +88.16 deg | -91.06 deg | +90.02 deg |
+| Same, 50 ns after seq falls (phase_wrong_deg) | +89.77 deg, not flipped | -92.85 deg | +89.93 deg, not flipped |
+| seqok after the start from rest, the start through the sequence and the forced start (seqok_rest, seqok_wrong_start, seqok_wrong) | 1, 1, 0 | 1, 1, 1 | 1, 0, 0 |
+| Start-up from rest to 90 % of the start-up amplitude (startup_ns) | 2.65 ns | 3.03 ns | 2.62 ns |
+| vb2 at rest, start-up and running level (vb2_startup_v, vb2_running_v) | 0.649, 0.430 V | 0.704, 0.454 V | 0.610, 0.406 V |
+| vb2, vb3 oscillating less at rest, start-up level (vb2_startup_shift_mv, vb3_startup_shift_mv) | -0.09, -0.08 mV | -0.03, -0.09 mV | -0.16, -0.16 mV |
+| vb2, vb3 oscillating less at rest, running level, 50 ns after seq falls (vb2_running_shift_mv, vb3_running_shift_mv) | -0.32, -0.32 mV | -0.64, -0.63 mV | -0.26, -0.26 mV |
+| Frequency and phase within 1 MHz and 1 deg after seq falls (freq_settle_ns, phase_settle_ns) | 13.5, 0.34 ns | 5.9, 5.55 ns | 24.7, 0.04 ns |
+| Supply current, bias, oscillator and tank loads (supply_ma) | 19.2 mA | 21.0 mA | 19.3 mA |
+| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8090, 3.1956 GHz | 2.7669, 3.1584 GHz | 2.8476, 3.2218 GHz |
+| Smallest overlap of adjacent bands (overlap_pct) | 70.2 % | 61.1 % | 75.6 % |
+| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 11.8 % | 15.9 % | 5.0 % |
+| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +9.5 MHz, band 5 | +0.8 MHz, band 2 | +15.4 MHz, band 7 |
+| CPU of the bench, three benches side by side with other runs (cpu_minutes) | 74.4 min | 56.6 min | 78.8 min |
 
-Kvco at 3.0 GHz is about 220 MHz/V at tt (bands 1 to 3, 209 to 228 MHz/V over the two window halves). The band tables are in doc/qvco_tuning_CORNER.csv and doc/plots/tuning.png.
+Kvco at 3.0 GHz is about 225 MHz/V at tt (bands 1 to 3, 219 to 240 MHz/V over the two window halves). The band tables are in doc/qvco_tuning_CORNER.csv and doc/plots/tuning.png.
 
 Notes on these figures:
 
 - The phase is the mean delay from each rising zero crossing of v(ip) - v(in) to the next one of v(qp) - v(qn), so -90 deg means that I leads Q by a quarter cycle.
 - The conduction angle is read on the channel current (the OSDI operating-point variable ids of the PSP instance), not on the drain terminal, which also carries junction charging. At a 6 ps step the reading can be wide by up to about 5 degrees.
-- A start forced Q leading at the running bias stays Q leading at tt and ff, so the sequencer must restart from reset when seqok reads low. A start from rest comes up I leading at every corner.
-- The running gate level is read 50 ns after seq falls, while the gates still settle through 10 kohm into 10.5 pF, so the shift includes that settling.
+- A start from rest comes up I leading at every corner. A start forced Q leading through the start sequence flips at tt and ss but stays Q leading at ff, and a start forced Q leading at the final code and the running bias stays Q leading at tt and ff. seqok reads every Q-leading end as 0.
+- The running gate level is read 50 ns after seq falls. The gates still settle through 10 kohm into 10.5 pF then, and the followers absorb their few uA with under 0.7 mV.
 - Trap integration at a 6 ps step reads an LC oscillator up to about 0.1 % slow, so the band edges are about 3 MHz low.
-- The start run holds the bias block and the sequencer stand-in, which counts the amplitude code every 8 ns from the running bias until amphi is high. The wrong-sequence and band runs start at the running bias from the operating point with sources at the bias outputs that the start run measured, and the band runs step the band code with vtune held, so the varactor gates never resettle.
+- The start run holds the bias block and the sequencer stand-in, which counts the amplitude code every 8 ns from the running bias until amphi is high. The wrong-sequence and band runs have sources at the bias outputs that the start run measured in place of the bias block. The start through the sequence steps vb2 and vb3 from the start run's start-up levels to its running levels at 20 ns and drives itail from the counted code with the unit the start run measured. The forced start and the band runs start at the running bias from the operating point, and the band runs step the band code with vtune held, so the varactor gates never resettle.
 
 ### Core alone, before the final bands
 
