@@ -268,6 +268,28 @@ def settled_after(times, values, start, tolerance):
     return float(times[settled])
 
 
+# TERMINAL VOLTAGES
+
+def peak_difference(t, high, low, start, stop):
+    """Largest value of high - low from start to stop. The sign is kept, so a difference that never rises
+    above zero reads negative."""
+    t, high, low = _series(t, high, low)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the data, {t[0]:g} to {t[-1]:g} s")
+    _, values = _segment(t, high - low, start, stop)
+    return float(values.max())
+
+
+def largest_difference(t, pairs, start, stop):
+    """The largest peak_difference over named (high, low) pairs, as (peak, name of the pair that gave it)."""
+    if not pairs:
+        raise MeasureError("no terminal pairs given")
+    peaks = {name: peak_difference(t, high, low, start, stop) for name, (high, low) in pairs.items()}
+    worst = max(peaks, key=peaks.get)
+    return peaks[worst], worst
+
+
 # BANDS
 
 def band_cover(bands, low=2.925e9, high=3.075e9):

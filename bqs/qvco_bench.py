@@ -13,7 +13,8 @@ from bqs import measure, plots, presets, spice
 from bqs.decks import digital, preamble, pwl_lines, run_deck, stepped, supply, word_sources
 from bqs.measure import MeasureError
 from bqs.oscillator import (amplitude_single_ended, band_cover, conduction_angle, coupling_factor, kvco_ends,
-                            mean_over, phase_track, quadrature, rule_margin, settled_after, startup_time)
+                            largest_difference, mean_over, phase_track, quadrature, rule_margin, settled_after,
+                            startup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 6e-12                 # at least 50 points a cycle up to 3.3 GHz, as in the loop
@@ -44,6 +45,16 @@ CORE = "xsynth.xtank.xvco.xcore"
 COUPLING = [f"xmc{k}" for k in range(1, 9)]
 ON_IP = ["xmc5", "xmc6"]     # the coupling devices whose sources sit on ip
 BIAS_PROBES = ("itail", "iqbuf", "idiv", "idum")
+
+# TERMINALS as (drain, gate, source), bulk at vss
+TANK = ("ip", "in", "qp", "qn")
+CORE_DEVICES = {"xmn_ip": ("ip", f"{CORE}.gip", f"{CORE}.ti"), "xmn_in": ("in", f"{CORE}.gin", f"{CORE}.ti"),
+                "xmn_qp": ("qp", f"{CORE}.gqp", f"{CORE}.tq"), "xmn_qn": ("qn", f"{CORE}.gqn", f"{CORE}.tq")}
+COUPLING_DEVICES = {"xmc1": ("vdd", "ip", "qp"), "xmc2": ("vdd", "in", "qp"), "xmc3": ("vdd", "in", "qn"),
+                    "xmc4": ("vdd", "ip", "qn"), "xmc5": ("vdd", "qn", "ip"), "xmc6": ("vdd", "qp", "ip"),
+                    "xmc7": ("vdd", "qp", "in"), "xmc8": ("vdd", "qn", "in")}
+TERMINAL_NODES = sorted({node for terminals in (*CORE_DEVICES.values(), *COUPLING_DEVICES.values())
+                         for node in terminals})
 
 
 class QvcoBenchError(RuntimeError):
@@ -179,7 +190,8 @@ def simulate(folder, corner, name, **settings):
 
 
 WAVES = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vb2)", "v(vb3)", "v(amphi)", "v(seqok)", "i(vsupply)"]
-START_WAVES = WAVES + ["v(count)", "v(vlow)", "v(vhigh)"] + [f"i(v{name}_probe)" for name in BIAS_PROBES]
+START_WAVES = (WAVES + ["v(count)", "v(vlow)", "v(vhigh)"] + [f"i(v{name}_probe)" for name in BIAS_PROBES]
+               + [f"v({node})" for node in TERMINAL_NODES if f"v({node})" not in WAVES])
 
 
 def printed(log, names):
@@ -243,6 +255,26 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
+def terminal_peaks(data, start, stop):
+    """Largest drain-gate, drain-source and gate-source voltage of the core and the coupling devices, and the
+    tank's largest voltage to bulk, from start to stop, as (figures, the device or node that gave each)."""
+    try:
+        t = data["time"]
+        wave = {node: data[f"v({node})"] for node in TERMINAL_NODES}
+    except KeyError as error:
+        raise QvcoBenchError(f"no wave {error} for the terminal voltages") from None
+    figures, worst = {}, {}
+    for kind, devices in (("core", CORE_DEVICES), ("coupling", COUPLING_DEVICES)):
+        for name, (high, low) in {"vdg": (0, 1), "vds": (0, 2), "vgs": (1, 2)}.items():
+            pairs = {device: (wave[terminals[high]], wave[terminals[low]]) for device, terminals in devices.items()}
+            figure_name = f"{kind}_{name}_max_v"
+            figures[figure_name], worst[figure_name] = largest_difference(t, pairs, start, stop)
+    bulk = np.zeros_like(t)
+    figures["tank_vbulk_max_v"], worst["tank_vbulk_max_v"] = largest_difference(
+        t, {node: (wave[node], bulk) for node in TANK}, start, stop)
+    return figures, worst
+
+
 # RUNS
 
 def start_run(folder, corner, vtune, band):
@@ -272,6 +304,9 @@ def start_run(folder, corner, vtune, band):
         "seqok_rest": float(data["v(seqok)"][-1] > vdd / 2),
         "supply_ma": -mean_over(t, data["i(vsupply)"], edges[0], edges[-1]) * 1e3,
     }
+    stress, worst = terminal_peaks(data, edges[0], edges[-1])
+    figures.update(stress)
+    note("largest terminal voltages at " + ", ".join(f"{name} {device}" for name, device in worst.items()))
     # gate bias at rest against oscillating, at the start-up level (the operating point is the rest)
     for name in ("vb2", "vb3"):
         figures[f"{name}_startup_v"] = data[f"v({name})"][0]

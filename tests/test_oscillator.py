@@ -256,6 +256,70 @@ def test_settled_after_not_settled():
         oscillator.settled_after(times, SETTLING, 20.5, 0.1)
 
 
+
+# TERMINAL VOLTAGES
+
+def tank_and_gate(cycles=10, points=400):
+    """A drain swinging 0.5 V about 0.9 V and a gate swinging 0.45 V against it about 0.6 V."""
+    t = np.arange(cycles * points + 1) / (points * F)
+    drain = 0.9 + 0.5 * np.sin(2 * np.pi * F * t)
+    gate = 0.6 - 0.45 * np.sin(2 * np.pi * F * t)
+    return t, drain, gate
+
+
+def test_peak_difference_known_answer_and_sign():
+    t, drain, gate = tank_and_gate()
+    assert oscillator.peak_difference(t, drain, gate, 0.0, t[-1]) == pytest.approx(1.25, abs=1e-4)
+    assert oscillator.peak_difference(t, gate, drain, 0.0, t[-1]) == pytest.approx(0.65, abs=1e-4)
+    assert oscillator.peak_difference(t, gate - 1.0, drain, 0.0, t[-1]) == pytest.approx(-0.35, abs=1e-4)
+
+
+def test_peak_difference_reads_only_its_window():
+    t, drain, gate = tank_and_gate()
+    spike = drain + np.where(np.abs(t - 2.25 / F) < 1e-12, 0.4, 0.0)
+    assert oscillator.peak_difference(t, spike, gate, 2e-9, t[-1]) == pytest.approx(1.25, abs=1e-4)
+    assert oscillator.peak_difference(t, spike, gate, 0.0, t[-1]) == pytest.approx(1.65, abs=1e-4)
+    # a window inside one falling half cycle peaks at its interpolated start
+    start = 0.3 / F
+    expected = 0.3 + 0.95 * np.sin(2 * np.pi * 0.3)
+    assert oscillator.peak_difference(t, drain, gate, start, 0.45 / F) == pytest.approx(expected, abs=1e-6)
+
+
+def test_largest_difference_in_either_order():
+    t, drain, gate = tank_and_gate()
+    low = {"small": (drain - 0.2, gate), "large": (drain, gate)}
+    assert oscillator.largest_difference(t, low, 0.0, t[-1]) == (pytest.approx(1.25, abs=1e-4), "large")
+    high = {"large": (drain, gate), "small": (drain - 0.2, gate)}
+    assert oscillator.largest_difference(t, high, 0.0, t[-1]) == (pytest.approx(1.25, abs=1e-4), "large")
+
+
+@pytest.mark.parametrize("change", ["nan", "inf", "short", "text", "none"])
+def test_peak_difference_rejects_bad_waves(change):
+    t, drain, gate = tank_and_gate()
+    bad = {"nan": np.where(t > 1e-9, np.nan, drain), "inf": np.where(t > 1e-9, np.inf, drain),
+           "short": drain[:-5], "text": ["high"] * t.size, "none": None}[change]
+    with pytest.raises(MeasureError):
+        oscillator.peak_difference(t, bad, gate, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        oscillator.peak_difference(t, drain, bad, 0.0, t[-1])
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (0.0, 1.0), (2e-9, 1e-9), (np.nan, 1e-9), (None, 1e-9)])
+def test_peak_difference_rejects_bad_windows(start, stop):
+    t, drain, gate = tank_and_gate()
+    with pytest.raises(MeasureError):
+        oscillator.peak_difference(t, drain, gate, start, stop)
+
+
+def test_largest_difference_needs_pairs():
+    t, drain, gate = tank_and_gate()
+    with pytest.raises(MeasureError):
+        oscillator.largest_difference(t, {}, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        oscillator.largest_difference(t, {"good": (drain, gate), "bad": (drain, np.full(t.size, np.nan))},
+                                      0.0, t[-1])
+
+
 # BANDS
 
 HIGH_FIRST = {0: (3.00e9, 3.05e9, 3.10e9),

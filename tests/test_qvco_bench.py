@@ -178,3 +178,66 @@ def test_wrong_start_run_fails_without_amphi_or_q(monkeypatch):
     monkeypatch.setattr(bench, "simulate", lambda *args, **settings: (dead, 1.0))
     with pytest.raises(MeasureError):
         bench.wrong_start_run("unused", "tt", 0.6, 4, 11, {"itail": 190e-6}, {"vb2": 0.65, "vb3": 0.65})
+
+
+# TERMINAL VOLTAGES
+
+def terminal_waves(cycles=10, points=400):
+    """Tanks about 0.9 V with qp swinging 0.55 V and the rest 0.5 V, each gate at 0.9 of the opposite tank."""
+    f = 3e9
+    t = np.arange(cycles * points + 1) / (points * f)
+    s, c = np.sin(2 * np.pi * f * t), np.cos(2 * np.pi * f * t)
+    tank = {"ip": 0.9 + 0.5 * s, "in": 0.9 - 0.5 * s, "qp": 0.9 - 0.55 * c, "qn": 0.9 + 0.5 * c}
+    core = bench.CORE
+    data = {"time": t, "v(vdd)": np.full(t.size, 1.26), f"v({core}.ti)": np.full(t.size, 0.2),
+            f"v({core}.tq)": np.full(t.size, 0.15)}
+    data.update({f"v({node})": wave for node, wave in tank.items()})
+    for gate, opposite in (("gip", "in"), ("gin", "ip"), ("gqp", "qn"), ("gqn", "qp")):
+        data[f"v({core}.{gate})"] = 0.5 + 0.9 * (tank[opposite] - 0.9)
+    return data
+
+
+def test_terminal_peaks_known_answer():
+    data = terminal_waves()
+    figures, worst = bench.terminal_peaks(data, 0.0, data["time"][-1])
+    expected = {"core_vdg_max_v": (1.40, "xmn_qp"), "core_vds_max_v": (1.30, "xmn_qp"),
+                "core_vgs_max_v": (0.845, "xmn_qn"), "coupling_vdg_max_v": (0.91, ("xmc6", "xmc7")),
+                "coupling_vds_max_v": (0.91, ("xmc1", "xmc2")),
+                "coupling_vgs_max_v": (np.hypot(0.5, 0.55), ("xmc1", "xmc2", "xmc6", "xmc7")),
+                "tank_vbulk_max_v": (1.45, "qp")}
+    assert set(figures) == set(expected)
+    for name, (value, devices) in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+        assert worst[name] in devices, name
+
+
+def test_terminal_peaks_read_the_window():
+    data = terminal_waves()
+    t = data["time"]
+    # qp a volt higher for one sample before the window, where only the window's start interpolates it
+    data["v(qp)"] = data["v(qp)"] + np.where(np.abs(t - 0.5e-9) < 1e-13, 1.0, 0.0)
+    figures, worst = bench.terminal_peaks(data, 1e-9, t[-1])
+    assert figures["tank_vbulk_max_v"] == pytest.approx(1.45, abs=1e-3)
+    figures, worst = bench.terminal_peaks(data, 0.0, t[-1])
+    assert figures["tank_vbulk_max_v"] > 2.0 and worst["tank_vbulk_max_v"] == "qp"
+
+
+@pytest.mark.parametrize("node", ["v(vdd)", f"v({bench.CORE}.gqn)", f"v({bench.CORE}.ti)", "v(in)", "time"])
+def test_terminal_peaks_fail_on_a_missing_wave(node):
+    data = terminal_waves()
+    del data[node]
+    with pytest.raises(bench.QvcoBenchError, match="terminal"):
+        bench.terminal_peaks(data, 0.0, 1e-9)
+
+
+def test_terminal_peaks_fail_on_a_wave_that_is_not_finite():
+    data = terminal_waves()
+    data[f"v({bench.CORE}.gip)"] = np.where(data["time"] > 1e-9, np.nan, 0.5)
+    with pytest.raises(MeasureError, match="not finite"):
+        bench.terminal_peaks(data, 0.0, data["time"][-1])
+
+
+def test_start_waves_hold_every_terminal():
+    for terminals in (*bench.CORE_DEVICES.values(), *bench.COUPLING_DEVICES.values()):
+        for node in terminals:
+            assert f"v({node})" in bench.START_WAVES
