@@ -161,22 +161,22 @@ cw_cs cs vss 1f ; est. 5 um
 cw_amphi amphi vss 5f ; est. 30 um
 
 * VARACTOR OFFSETS
-* Two diodes under the string hold vo2 near two gate-source drops and vo3 on a tap across the upper one. Each C-V
-* step sits at vtune = tap - Vth, so the taps must follow the varactors' Vth and not vdd, which scaled taps did
-* (their steps sat 40 mV low at ss and 40 mV high at ff). The diodes run in moderate inversion, where their Vgs
-* moves with the corner as the varactors' threshold does.
+* vo2 and vo3 sit on a divider that holds xmo's gate at vg, so both are fixed multiples of one gate-source drop. xmo
+* runs in weak inversion, where that drop falls about 0.5 mV/K, so the taps fall about 2 mV/K and take capacitance
+* off the two tap groups as the die warms. This offsets the fall in frequency with the amplitude held by the tail
+* code. Across the corners the taps move four times as far as the varactors' threshold.
 * The gates take their start-up charge from the taps, which sagged a 12 kohm string by 80 mV and tilted the
-* tuning curve for 100 ns. Hence the 0.14 mA, the low resistances and the 2.4 pF decaps.
-xrt vdd vo2 vss rppd w=0.5u l=5u b=0 ; 0.11 to 0.18 mA over the corners
-xmo1 vo2 vo2 vo4 vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; vo2 0.81 to 0.83 V
-xro1 vo2 vo3 vss rppd w=0.5u l=8u b=0 ; vo3 0.63 to 0.64 V
-xro2 vo3 vo4 vss rppd w=0.5u l=10u b=0
-xmo2 vo4 vo4 vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* tuning curve for 100 ns. Hence the low divider resistances and the 2.4 pF decaps.
+xrt vdd vo2 vss rppd w=0.5u l=5.6u b=0 ; 85 to 200 uA from -40 to 125 C
+xmo vo2 vg vss vss sg13_lv_nmos w=640u l=1u ng=320 as=122.2p ad=121.6p ps=766.2u pd=761.6u ; 0.13 uA/um, weak inversion for the slope
+xro1 vo2 vo3 vss rppd w=0.5u l=8.87u b=0 ; 4.6 kohm, vo3 0.773 of vo2
+xro2 vo3 vg vss rppd w=0.5u l=21.01u b=0 ; 10.8 kohm
+xro3 vg vss vss rppd w=0.5u l=9.57u b=0 ; 5 kohm, vo2 4.09 times vg, vo3 settles in 8 ns
 xcdec_vo2 vo2 vss cap_cmim w=40u l=40u
 xcdec_vo3 vo3 vss cap_cmim w=40u l=40u
 cw_vo2 vo2 vss 5f ; est. 30 um
 cw_vo3 vo3 vss 5f ; est. 30 um
-cw_vo4 vo4 vss 3f ; est. 20 um
+cw_vg vg vss 3f ; est. 20 um
 
 * VARACTORS ip
 * The gate bias resistors are 20 kohm. Through the coupling cap each one sits across the tank, so
