@@ -419,25 +419,38 @@ def run(corner, folder, band=RESET_BAND, jobs=JOBS):
         for case in (wrong, wrong_start):
             found, _ = case.result()
             figures.update(found)
-        bands = {}
-        for table in tables:
-            frequencies, _ = table.result()
-            for code_, frequency in frequencies.items():
-                bands.setdefault(code_, []).append(frequency)
+        bands = collect_bands(tables)
     write_bands(folder / "bands.csv", corner, bands, vtunes)
 
     for name, value in figures.items():
         figure(name, value)
+    band_figures(bands, vtunes)
+    figure("cpu_minutes", (cpu_seconds() - started) / 60)
+    return bands
+
+
+def collect_bands(tables):
+    """band -> frequencies at each vtune, from the band runs' futures in vtune order."""
+    bands = {}
+    for table in tables:
+        frequencies, _ = table.result()
+        for code, frequency in frequencies.items():
+            bands.setdefault(code, []).append(frequency)
+    return bands
+
+
+def band_figures(bands, vtunes):
+    low, middle, high = vtunes
     spreads = []
-    for code_ in sorted(bands):
-        lower, upper, spread = kvco_ends(vtunes, bands[code_])
+    for band in sorted(bands):
+        lower, upper, spread = kvco_ends(vtunes, bands[band])
         spreads.append(spread)
-        note(f"band {code_}: {bands[code_][0] / 1e9:.4f}, {bands[code_][1] / 1e9:.4f}, {bands[code_][2] / 1e9:.4f} GHz "
+        note(f"band {band}: {bands[band][0] / 1e9:.4f}, {bands[band][1] / 1e9:.4f}, {bands[band][2] / 1e9:.4f} GHz "
              f"at {low:.2f}, {middle:.2f}, {high:.2f} V")
-        figure(f"kvco_b{code_}_low_mhz_per_v", lower / 1e6)
-        figure(f"kvco_b{code_}_high_mhz_per_v", upper / 1e6)
-    f_low, f_high, overlap, pair = band_cover({code_: tuple(values) for code_, values in bands.items()})
-    margin, worst_band, _ = rule_margin({code_: tuple(values) for code_, values in bands.items()}, DRIFT, COUNT_ERROR)
+        figure(f"kvco_b{band}_low_mhz_per_v", lower / 1e6)
+        figure(f"kvco_b{band}_high_mhz_per_v", upper / 1e6)
+    f_low, f_high, overlap, pair = band_cover({band: tuple(values) for band, values in bands.items()})
+    margin, worst_band, _ = rule_margin({band: tuple(values) for band, values in bands.items()}, DRIFT, COUNT_ERROR)
     figure("kvco_spread_pct", 100 * max(spreads))
     figure("f_low_ghz", f_low / 1e9)
     figure("f_high_ghz", f_high / 1e9)
@@ -445,6 +458,22 @@ def run(corner, folder, band=RESET_BAND, jobs=JOBS):
     note(f"smallest overlap between bands {pair[0]} and {pair[1]}")
     figure("rule_margin_mhz", margin / 1e6)
     figure("rule_worst_band", worst_band)
+
+
+def bands_only(corner, folder, code, jobs=JOBS):
+    """The band runs alone at a given amplitude code, with the bias block itself in place of a start run's values,
+    and the band table."""
+    if not 0 <= code <= 15:
+        raise QvcoBenchError(f"amplitude code {code} is outside 0 to 15")
+    started = cpu_seconds()
+    folder = spice.prepare(Path(folder).resolve(), corner)
+    low, high = window(spice.corners()[corner]["vdd"])
+    vtunes = (low, round((low + high) / 2, 3), high)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        bands = collect_bands([pool.submit(band_run, folder, corner, vtune, code, None) for vtune in vtunes])
+    write_bands(folder / "bands.csv", corner, bands, vtunes)
+    figure("amp_code", code)
+    band_figures(bands, vtunes)
     figure("cpu_minutes", (cpu_seconds() - started) / 60)
     return bands
 
@@ -502,6 +531,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--band", type=int, default=RESET_BAND, help="band of the start and sequence runs")
     parser.add_argument("--trim", action="store_true", help="only the quadrature phase against the trim code")
+    parser.add_argument("--bands-code", type=int, metavar="CODE",
+                        help="only the band runs and the band table, at this amplitude code")
     parser.add_argument("--plot", nargs="+", metavar="CORNER=CSV", help="only draw the tuning curves to --png")
     parser.add_argument("--png", default=str(ROOT / "doc" / "plots" / "tuning.png"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -513,7 +544,9 @@ def main():
             return
         if not 0 <= arguments.band <= 7:
             raise QvcoBenchError(f"band {arguments.band} is outside 0 to 7")
-        if arguments.trim:
+        if arguments.bands_code is not None:
+            bands_only(arguments.corner, folder, arguments.bands_code)
+        elif arguments.trim:
             trim_sensitivity(arguments.corner, folder, arguments.band)
         else:
             run(arguments.corner, folder, arguments.band)

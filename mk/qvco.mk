@@ -1,5 +1,5 @@
 # QUADRATURE OSCILLATOR
-.PHONY: qvco tuning qvco_trim
+.PHONY: qvco tuning tuning-bands qvco_trim
 
 qvco: build
 	$(PYTHON) -m bqs.qvco_bench --corner $(CORNER) --band $(BAND) --dir build/qvco/$(CORNER)
@@ -13,6 +13,24 @@ tuning: build
 	for corner in tt ss ff; do \
 		grep -q "^cpu_minutes" build/qvco/$$corner.log || { tail -3 build/qvco/$$corner.log; exit 1; }; \
 		cp build/qvco/$$corner/bands.csv doc/qvco_tuning_$$corner.csv; \
+	done
+	$(PYTHON) -m bqs.qvco_bench --plot tt=doc/qvco_tuning_tt.csv ss=doc/qvco_tuning_ss.csv ff=doc/qvco_tuning_ff.csv \
+		--png doc/plots/tuning.png
+
+# The band runs alone at each corner's amplitude code (CODES, as the qvco bench chose them), with the bias block
+# itself in place of the start run's values, then the band tables and the plot.
+CODES ?= tt=8 ss=12 ff=6
+tuning-bands: build
+	mkdir -p build/qvco
+	for pair in $(CODES); do \
+		corner=$${pair%%=*}; code=$${pair#*=}; \
+		$(PYTHON) -m bqs.qvco_bench --corner $$corner --bands-code $$code --dir build/qvco/bands-$$corner \
+			> build/qvco/bands-$$corner.log 2>&1 & \
+	done; wait
+	for pair in $(CODES); do \
+		corner=$${pair%%=*}; \
+		grep -q "^cpu_minutes" build/qvco/bands-$$corner.log || { tail -3 build/qvco/bands-$$corner.log; exit 1; }; \
+		cp build/qvco/bands-$$corner/bands.csv doc/qvco_tuning_$$corner.csv; \
 	done
 	$(PYTHON) -m bqs.qvco_bench --plot tt=doc/qvco_tuning_tt.csv ss=doc/qvco_tuning_ss.csv ff=doc/qvco_tuning_ff.csv \
 		--png doc/plots/tuning.png

@@ -241,3 +241,22 @@ def test_start_waves_hold_every_terminal():
     for terminals in (*bench.CORE_DEVICES.values(), *bench.COUPLING_DEVICES.values()):
         for node in terminals:
             assert f"v({node})" in bench.START_WAVES
+
+
+class Done:
+    def __init__(self, frequencies):
+        self.frequencies = frequencies
+
+    def result(self):
+        return self.frequencies, 0.0
+
+
+def test_collect_bands_keeps_the_vtune_order():
+    tables = [Done({0: 3.10e9, 1: 3.05e9}), Done({0: 3.16e9, 1: 3.11e9}), Done({0: 3.22e9, 1: 3.17e9})]
+    assert bench.collect_bands(tables) == {0: [3.10e9, 3.16e9, 3.22e9], 1: [3.05e9, 3.11e9, 3.17e9]}
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_bands_only_refuses_a_code_outside_the_tail_code(code, tmp_path):
+    with pytest.raises(bench.QvcoBenchError):
+        bench.bands_only("tt", tmp_path, code)
