@@ -1,6 +1,7 @@
 """Pieces shared by the decks that the loop and qvco benches write: models, cells, supply and controls."""
 import os
 import resource
+import threading
 import tomllib
 from pathlib import Path
 
@@ -25,8 +26,19 @@ def cells_file(folder):
     if given:
         return Path(given)
     path = Path(folder) / "cells.spice"
-    path.write_text("\n".join(schematic.read_text() for _, schematic in leaf_cells()))
+    write_once(path, "\n".join(schematic.read_text() for _, schematic in leaf_cells()))
     return path
+
+
+def write_once(path, text):
+    """Write a shared include of a run folder. Runs side by side read it while others write their decks, so it is
+    replaced whole and only when its text changes."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    scratch = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(text)
+    os.replace(scratch, path)
 
 
 def header_file(folder, corner, temp=None):
@@ -37,7 +49,7 @@ def header_file(folder, corner, temp=None):
             raise ValueError("sign-off sets the temperature itself")
         return Path(given)
     path = Path(folder) / "corner.spice"
-    path.write_text(spice.header(corner, temp=temp))
+    write_once(path, spice.header(corner, temp=temp))
     return path
 
 
@@ -88,13 +100,13 @@ def pwl_lines(name, points, node=None):
 
 # RUNS
 
-def run_deck(folder, name, text, waves, minutes=120):
+def run_deck(folder, name, text, waves):
     """Write and run one deck, read its wrdata table, and return it with the CPU seconds it took."""
     folder = Path(folder)
     path = folder / name
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(path, folder, log_name=f"{path.stem}.log", minutes=minutes)
+    spice.run(path, folder, log_name=f"{path.stem}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = measure.read_wrdata(folder / f"{path.stem}.txt", waves)
     return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

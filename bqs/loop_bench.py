@@ -397,7 +397,7 @@ def run(arguments):
     # MAIN RUN
     text = loop_deck(folder, corner, band, code, vtune, ref_edges - buffer_delay, t0 - T_REF / 2, stop, f_target,
                      frac_code, "loop")
-    data, cpu = run_deck(folder, "loop.sp", text, WAVES, minutes=arguments.minutes)
+    data, cpu = run_deck(folder, "loop.sp", text, WAVES)
     cpu_total += cpu
     t = data["time"]
     ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
@@ -456,7 +456,6 @@ def main():
     parser.add_argument("--window-first", type=int, default=WINDOW_FIRST,
                         help="first cycle of the window for the frequency error and power")
     parser.add_argument("--window-cycles", type=int, default=model_loop.WINDOW, help="length of that window")
-    parser.add_argument("--minutes", type=float, default=105)
     parser.add_argument("--tuning-only", action="store_true",
                         help="find the tuning point with and without the divider load, and stop")
     parser.add_argument("--loop-corners", default="tt,ss,ff",

@@ -104,7 +104,7 @@ def write_deck(folder, name, fields):
 def simulate(folder, name, fields, log_name):
     deck = write_deck(folder, name, fields)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, folder, log_name=log_name, minutes=120)
+    spice.run(deck, folder, log_name=log_name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = measure.read_wrdata(Path(folder) / "waves.txt", ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)",
                                                                "v(up)", "v(dn)"])

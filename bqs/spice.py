@@ -63,7 +63,7 @@ def prepare(folder, corner_name, seed=None, osdi=(), temp=None):
     return folder
 
 
-def run(deck, folder, log_name="ngspice.log", minutes=60):
+def run(deck, folder, log_name="ngspice.log"):
     """Run one deck in batch mode in its folder. Any error line in the log raises."""
     folder = Path(folder)
     deck = Path(deck)
@@ -71,11 +71,9 @@ def run(deck, folder, log_name="ngspice.log", minutes=60):
         shutil.copy(deck, folder / deck.name)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / log_name
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from error
+    # Runs are bounded by their stop time and step, not by the clock, so a slow or shared machine only takes longer.
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
     log.write_text(done.stdout)
     bad = ERRORS.search(done.stdout)
     if done.returncode != 0 or bad:
