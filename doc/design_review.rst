@@ -142,7 +142,7 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - The bands missed 3.050 to 3.075 GHz at ss and 2.925 to 2.932 GHz at ff.
      - serious
      - The band and drift rule with each corner's own window: larger varactors at three offsets, about 230 MHz/V at 3.0 GHz at tt, the bank step kept near 40 MHz, and the fixed MIM re-centred for the new core.
-     - band_low, band_high and band_overlap at tt, ss and ff in ``signoff run`` (qvco bench, schematic): 2.767 to 3.158 GHz at ss and 2.848 to 3.222 GHz at ff, overlap 61.1 % or more. The extracted core comes later (pending: qvco_core-layout).
+     - band_low, band_high and band_overlap at tt, ss and ff in ``signoff run`` (qvco bench, schematic). ``make tuning-bands`` on the present taps gives 2.781 to 3.160 GHz at ss and 2.841 to 3.220 GHz at ff, overlap 56.0 % or more. The extracted core comes later (pending: qvco_core-layout).
    * - 19
      - vb2 and vb3 came from 340 kohm and rose 50 mV when the cores started.
      - serious
@@ -162,9 +162,9 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - The rule used a 0.6 V window at every corner, so the ss band that serves 2.925 GHz fell 11 MHz short.
      - serious
      - The rule uses each corner's own window (0.54 V at ss) and is judged over the bands that serve the output range.
-     - The qvco bench prints rule_margin_mhz and Kvco at both window halves of every band at every corner, with the rule tested in ``tests/test_oscillator.py``: +9.5 MHz at tt, +0.8 MHz at ss, +15.4 MHz at ff with 26 MHz of drift. ``make drift`` measures -25 to -44 MHz of drift with the code kept, and with it the margin is -8.5, -8.5 and -2.2 MHz (pending: drift-rule).
+     - The qvco bench prints rule_margin_mhz and Kvco at both window halves of every band at every corner, with the rule tested in ``tests/test_oscillator.py``. ``make drift`` measured -25 to -44 MHz of drift with the code kept on the diode-stack taps. The varactor taps now fall with temperature, the drift is -1 to -22 MHz, and with it the margin is +13.7 MHz at tt, -3.1 MHz at ss and +28.7 MHz at ff over the band tables of ``make tuning-bands`` (pending: drift-rule).
    * - 33
      - Nothing held quadrature at ss, and the XOR detector reads a Q-leading state as 90 degrees.
      - serious
      - The regulated amplitude keeps the coupling devices conducting at ss, seq enables the cross pair only at start-up, and quaddet gains seqok from flip-flops clocked by I that sample Q.
-     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at tt and ss but not at ff, and one forced at the final code and the running bias flips only at ss (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).
+     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at tt and ss but not at ff, and one forced at the final code and the running bias flips only at ss. Coupling gates cut while seq is high flipped every case in scratch runs but weakened the running coupling, so they were not kept (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).

@@ -13,31 +13,32 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench on commit a73507e at tt, ss and ff (`make tuning`'s runs), and "loop run" is the loop bench's CI command at tt on commit a04f1b4, whose oscillator had the earlier varactor taps, followers and tail code.
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench on commit a73507e at tt, ss and ff, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, and "loop run" is the loop bench in the clean-clone CI run at tt on commit 87c5fc7.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
-| band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.767 (ss), 2.848 GHz (ff), **met** | qvco run, schematic |
-| band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.196 (tt), 3.158 (ss), 3.222 GHz (ff), **met** | qvco run, schematic |
-| band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.2 (tt), 61.1 (ss), 75.6 % (ff), **met** | qvco run, schematic |
-| power at tt | 40 mW | 26.9 mW, **met** | loop run, whole transistor deck, schematic |
+| band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | band run, schematic |
+| band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
+| band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
+| power at tt | 40 mW | 24.4 mW, **met** | loop run, whole transistor deck, schematic |
 | lock_tt, lock_corners, lock_count, lock_correction | 100 ppm, 0 count errors, correction ratio 0.7 to 1.4 | not judged: the ten transistor cycles started in lock from a settling run are not built | listed in `signoff/pending` |
 | bandwidth, phase_margin, jitter, ref_spur, lock_time, model_agreement, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
-The oscillator at every corner, from the qvco run (schematic, the note Quadrature oscillator, section Results) and `make drift` on the same commit (the note QVCO drift over temperature):
+The oscillator at every corner (schematic; the note Quadrature oscillator, section Results, and the note QVCO drift over temperature):
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Amplitude code and single-ended amplitude | 8, 0.528 V | 12, 0.524 V | 6, 0.544 V |
-| Conduction angle of a core device, channel current | 154 deg | 175 deg | 142 deg |
-| Mean current of a coupling device | 139 uA | 127 uA | 191 uA |
-| Phase of Q relative to I with seq low, from rest | -89.7 deg | -87.6 deg | -90.0 deg |
-| Same, after a start forced Q leading through the start sequence | -89.8 deg | -89.9 deg | +89.9 deg, **not flipped** |
-| Same, after a start forced Q leading at the final code | +89.8 deg, **not flipped** | -92.9 deg | +89.9 deg, **not flipped** |
-| vb2 oscillating less at rest, running level, against 1 mV | -0.32 mV | -0.64 mV | -0.26 mV |
-| Kvco spread between the window's halves, against 8 % | 11.8 %, **unmet** | 15.9 %, **unmet** | 5.0 % |
-| Band drift from -40 to 125 C, code kept | -37 to -44 MHz | -25 to -35 MHz | -38 to -44 MHz |
-| Band and drift rule, worst margin with that drift | -8.5 MHz, **unmet** | -8.5 MHz, **unmet** | -2.2 MHz, **unmet** |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Amplitude code and single-ended amplitude | 8, 0.528 V | 12, 0.524 V | 6, 0.544 V | qvco run |
+| Conduction angle of a core device, channel current | 154 deg | 175 deg | 142 deg | qvco run |
+| Mean current of a coupling device | 139 uA | 127 uA | 191 uA | qvco run |
+| Phase of Q relative to I with seq low, from rest | -89.7 deg | -87.6 deg | -90.0 deg | qvco run |
+| Same, after a start forced Q leading through the start sequence | -89.8 deg | -89.9 deg | +89.9 deg, **not flipped** | qvco run |
+| Same, after a start forced Q leading at the final code | +89.8 deg, **not flipped** | -92.9 deg | +89.9 deg, **not flipped** | qvco run |
+| vb2 oscillating less at rest, running level, against 1 mV | -0.32 mV | -0.64 mV | -0.26 mV | qvco run |
+| Kvco spread between the window's halves, against 8 % | 10.8 %, **unmet** | 18.7 %, **unmet** | 11.0 %, **unmet** | band run |
+| Band drift from -40 to 125 C, code kept | -5 to -22 MHz | -5 to -22 MHz | -1 to -18 MHz | drift run |
+| Band and drift rule, worst margin with that drift | +13.7 MHz | -3.1 MHz, **unmet** | +28.7 MHz | drift and band runs |
+| Core device drain to gate, against the kit's 1.6 V | 1.589 V (about 1.62 V settled) | not run | 1.741 V, **over** | start run of the qvco bench on 886ab21, oscillator of a73507e |
 
 ## Getting started
 
@@ -77,6 +78,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | model, model-long | the behavioural loop, 70 and 200 cycles |
 | qvco | the qvco bench at one corner (CORNER, BAND for the start runs), as `signoff run` runs it |
 | tuning | the qvco bench at tt, ss and ff side by side, the band tables doc/qvco_tuning_CORNER.csv and the tuning plot |
+| tuning-bands | the band runs alone at each corner's amplitude code (CODES), the band tables and the tuning plot |
 | qvco_trim | quadrature phase against the trim code with the cross pair released |
 | drift | every band at -40 and 125 C at each corner with the code kept, and the band and drift rule with that drift |
 | drift-report | the band and drift rule again over the committed band tables, from the saved drift runs |

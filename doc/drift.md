@@ -12,26 +12,34 @@ with that corner's own window W (0.54 V at ss, 0.60 V at tt, 0.66 V at ff). Kvco
 
 ## Results
 
-Schematic figures from `make drift` on commit a73507e (run folder build/drift, ngspice CPU 113 minutes, 30 minutes of wall time), with the rule over the band tables that the qvco bench wrote on the same commit (`make drift-report`). The codes chosen at -40 C were 8 at tt, 12 at ss and 6 at ff, and vtune sat at mid-window (0.60, 0.57 and 0.63 V).
+Schematic figures from the steps of `make drift` (the functions of bqs/drift.py, run by a driver that kept three ngspice runs at once) on the present netlist, commit 8186d63, whose varactor taps fall with temperature (run folder build/drift of a working copy, ngspice CPU 124 minutes, 51 minutes of wall time). The codes chosen at -40 C were 8 at tt, 12 at ss and 6 at ff, and vtune sat at mid-window (0.60, 0.57 and 0.63 V).
 
 | Band | tt: -40 C, 125 C, drift | ss: -40 C, 125 C, drift | ff: -40 C, 125 C, drift |
 |---|---|---|---|
-| 0 | 3.1351, 3.0978 GHz, -37.4 MHz | 3.1209, 3.0955 GHz, -25.4 MHz | 3.1433, 3.1055 GHz, -37.7 MHz |
-| 1 | 3.0943, 3.0551 GHz, -39.2 MHz | 3.0778, 3.0510 GHz, -26.9 MHz | 3.1048, 3.0654 GHz, -39.4 MHz |
-| 2 | 3.0507, 3.0121 GHz, -38.6 MHz | 3.0292, 3.0009 GHz, -28.4 MHz | 3.0664, 3.0289 GHz, -37.5 MHz |
-| 3 | 3.0116, 2.9727 GHz, -38.9 MHz | 2.9864, 2.9570 GHz, -29.4 MHz | 3.0309, 2.9934 GHz, -37.5 MHz |
-| 4 | 2.9851, 2.9429 GHz, -42.2 MHz | 2.9620, 2.9307 GHz, -31.4 MHz | 3.0034, 2.9620 GHz, -41.4 MHz |
-| 5 | 2.9474, 2.9058 GHz, -41.6 MHz | 2.9211, 2.8899 GHz, -31.2 MHz | 2.9693, 2.9288 GHz, -40.5 MHz |
-| 6 | 2.9171, 2.8735 GHz, -43.6 MHz | 2.8902, 2.8567 GHz, -33.4 MHz | 2.9401, 2.8975 GHz, -42.5 MHz |
-| 7 | 2.8866, 2.8425 GHz, -44.1 MHz | 2.8589, 2.8236 GHz, -35.3 MHz | 2.9119, 2.8684 GHz, -43.6 MHz |
+| 0 | 3.1225, 3.1173 GHz, -5.2 MHz | 3.1115, 3.1070 GHz, -4.6 MHz | 3.1343, 3.1332 GHz, -1.1 MHz |
+| 1 | 3.0821, 3.0731 GHz, -9.1 MHz | 3.0687, 3.0617 GHz, -7.0 MHz | 3.0966, 3.0909 GHz, -5.6 MHz |
+| 2 | 3.0389, 3.0303 GHz, -8.6 MHz | 3.0204, 3.0114 GHz, -9.0 MHz | 3.0586, 3.0546 GHz, -4.1 MHz |
+| 3 | 3.0001, 2.9902 GHz, -9.9 MHz | 2.9779, 2.9672 GHz, -10.7 MHz | 3.0235, 3.0181 GHz, -5.4 MHz |
+| 4 | 2.9744, 2.9583 GHz, -16.1 MHz | 2.9546, 2.9394 GHz, -15.2 MHz | 2.9958, 2.9843 GHz, -11.5 MHz |
+| 5 | 2.9371, 2.9208 GHz, -16.3 MHz | 2.9139, 2.8983 GHz, -15.6 MHz | 2.9623, 2.9507 GHz, -11.6 MHz |
+| 6 | 2.9074, 2.8874 GHz, -20.0 MHz | 2.8835, 2.8643 GHz, -19.1 MHz | 2.9336, 2.9180 GHz, -15.6 MHz |
+| 7 | 2.8778, 2.8555 GHz, -22.3 MHz | 2.8524, 2.8308 GHz, -21.6 MHz | 2.9056, 2.8877 GHz, -17.8 MHz |
 
-| Corner | Largest drift | Worst margin with it | Worst margin with 26 MHz (qvco bench) |
+With the band tables that `make tuning-bands` wrote on commit d575af4 (the same oscillator), `make drift-report` takes the rule with each corner's largest drift:
+
+| Corner | Largest drift | Worst margin with it | Worst margin with 26 MHz (band tables) |
 |---|---|---|---|
-| tt | -44.1 MHz (band 7) | -8.5 MHz, band 5 | +9.5 MHz, band 5 |
-| ss | -35.3 MHz (band 7) | -8.5 MHz, band 2 | +0.8 MHz, band 2 |
-| ff | -43.6 MHz (band 7) | -2.2 MHz, band 7 | +15.4 MHz, band 7 |
+| tt | -22.3 MHz (band 7) | +13.7 MHz, band 5 | +10.0 MHz, band 5 |
+| ss | -21.6 MHz (band 7) | -3.1 MHz, band 2 | -7.5 MHz, band 2 |
+| ff | -17.8 MHz (band 7) | +28.7 MHz, band 4 | +20.5 MHz, band 4 |
 
-The drift is about 1.5 times the 26 MHz that sized the bands, so the rule fails at every corner (listed as drift-rule). It is not the amplitude: at tt band 7 swings 0.516 V single-ended at both temperatures with the code kept, and at ss it falls from 0.50 to 0.42 V, where the drift is smallest. Its cause is not separated yet. The varactor taps moved from scaled vdd to a diode stack, whose voltage falls with temperature, two commits before this run, while the top group's gates stay at vdd, and the coil's metal resistance rises by 64 % over the range.
+The drift is now under the 26 MHz that sized the bands at every corner, and the rule holds at tt and ff. At ss it still fails by 3.1 MHz, because the taps sit lower at 125 C and the ss bands came out about 12 MHz narrower (listed as drift-rule). The drift is largest in the low bands, which carry the most bank capacitance.
+
+## Cause of the drift
+
+On the diode-stack taps of commit a73507e, `make drift` measured -37 to -44 MHz at tt and ff and -25 to -35 MHz at ss. A scratch deck at tt (band 7, code 8, vtune 0.60 V) with the bias block replaced by sources split the -44.1 MHz of band 7. With every output held at its -40 C value the core drifted -18.6 MHz, moving itail to its 125 C value added -22.7 MHz, vb2 and vb3 -1.9 MHz and the buffer and divider currents -0.4 MHz. itail rises by 64 % over the range and that rise holds the amplitude as the coil warms (with itail held the amplitude fell to 0.32 V at 125 C, below the level where quadrature is lost). The bias is therefore doing its job, and the drift is the core's own at a held amplitude. In the same deck at 125 C, lowering the gates of all three varactor groups by 100 mV raised band 7 by 18.3 MHz, and lowering the two tap groups alone by 8.5 MHz.
+
+The taps therefore follow temperature. vo2 and vo3 are fixed multiples (4.09 and 3.16) of the gate-source drop of one weak-inversion device, which falls about 0.52 mV/K, so the taps fall 1.6 to 2.1 mV/K and the two tap groups lose capacitance as the die warms. At 25 C the taps sit within 2 mV of the diode stack's at tt, so the tt bands barely move, but at the corners' own temperatures they sit 94 to 120 mV lower at ss (125 C) and 46 to 58 mV higher at ff (-40 C). The lower ss taps narrow each ss band by about 12 MHz (see Design failures, section Oscillator).
 
 ## Band-sizing copy
 
@@ -58,4 +66,4 @@ With the first bank (unit pair 8.45 um square) bands 3 and 4 drifted -27 and -26
 
 - The crossings (ss cold, ff hot at 1.14 V, ss with bcs passives, ff with wcs passives).
 - The reverse case, a band chosen hot and then cooled, other than through the sign-free largest drift in the rule.
-- A run that separates the causes of the drift (taps, coil, amplitude).
+- A run of the top varactor group with a temperature slope of its own (its gates stay at vdd).

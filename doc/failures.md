@@ -19,7 +19,8 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The peak detector was slow and soft.** With 2 um followers and a bleed that grew with the code it read 0.33 mV per mV of amplitude, and with a 0.6 pF hold it took 45 ns to settle, so the code count overshot. 8 um followers at 100 fF and a 0.3 pF hold with 2 to 6 uA of bleed give 0.7 to 0.8 mV per mV.
 - **The tail filter's bypass was too small.** A 2 um switch left the mirror gate tens of ns behind the code count. It is 16 um.
 - **A start in the wrong sequence stays Q leading at ff.** The first AC-coupled cross pair (1.6 kohm lag, 4x tail) let a Q-leading start persist at tt and ff, because its coupling capacitor cut the lag. A 4 kohm lag and an 8x tail flipped it within about 50 ns at tt and ss on the core alone, but with the loop's tank loads in the qvco bench tt stays Q leading too. At ff neither a 16x tail, a 6.2 kohm lag nor a drain switch on the coupling devices flipped it. It is listed as qvco-sequence, and a wrong sequence restarts the sequencer from reset.
-- **The core devices exceed the kit's 1.6 V between drain and gate at tt and ff.** With the gate swinging 0.9 of the tank, the drain peak meets the gate minimum: 1.62 V at tt and 1.74 V at ff, and the tank peak reaches 1.69 V to bulk at ff. A lower gate coupling ratio or a lower tank DC at ff would reduce it but widens conduction. It is listed as qvco-overstress.
+- **The core devices exceed the kit's 1.6 V between drain and gate at tt and ff.** With the gate swinging 0.9 of the tank, the drain peak meets the gate minimum. The qvco bench's start run reads 1.741 V at ff and 1.589 V at tt, where the gates are still settling from the start-up level (about 1.62 V settled), and the tank reaches 1.651 V to bulk at ff. The off bank-switch nodes, the top varactor gates and the released sequence pairs also pass 1.6 V in scratch runs. A lower gate coupling ratio widens conduction (k of 0.61 would be needed at ff, and ss would leave Class-C), a centre tap about 0.18 V lower at ff takes the core's saturation margin and needs a regulator on the tank, and a lower amplitude code at ff helps little (next entry). It is listed as qvco-overstress.
+- **A lower amplitude code at ff did not clear the overstress.** Code 4 for 6 lowered the amplitude only from 0.544 to 0.515 V, so the core's drain-gate peak fell by about 0.05 V, while the coupling factor fell from 0.146 to 0.114. Not kept.
 - **The upper half of each band tuned too weakly.** The upper-half Kvco came out 14 % below the lower half at tt (18 % at ss) although a C-V bench of the driven varactor had predicted flat bands, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs and the top group, biased at vdd, cannot move up. The top group is wider (92 um) and the middle tap higher.
 - **Kvco flatness spreads between corners.** The varactor taps follow vdd but the window's 0.30 V bottom does not, so the upper-to-lower Kvco ratio is 0.96 to 0.98 at tt but 0.90 in the ss band that serves 2.925 GHz and 1.08 in two ff bands. Taps for the lower groups that do not follow vdd should cut the spread to about a third. It is listed as kvco-flatness.
 - **Band readings taken too soon after a bank bit opened.** An opened switch's junction capacitance follows its node, which settles through 39 kohm in 4 to 13 ns, so those bands read a few MHz low. The band runs dwell longer on the steps that close a switch.
@@ -30,8 +31,13 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **Scaled varactor taps tilted Kvco with the corner.** Taps at 0.72 and 0.564 of vdd moved each C-V step by about 40 mV with the supply, while the varactors' threshold is nearly the same at every corner (0.39 to 0.41 V). The taps now sit on two moderate-inversion NMOS diodes under one resistor, which follow that threshold. The spread fell from 9.4 % to 7.7 % at tt and from 19.7 % to 16.2 % at ss in the band runs.
 - **The varactor gates drew their start-up charge from the taps.** The 12 kohm tap string sagged by 80 mV and was still 31 mV low 140 ns after start-up, so a held band's Kvco spread drifted from -10 % to +3 %. The diode stack runs at 0.11 to 0.18 mA with 2.4 pF on each tap.
 - **Kvco tilt still drifts while the band runs read.** With ideal taps the tilt of one held band moves by about 5 points between 20 and 70 ns, and the amplitude keeps growing (1.14 to 1.22 V differential over 20 to 140 ns at tt), so the band runs, read 30 to 109 ns after their start, still see the core settle. 5 kohm on the 92 um group's gate resistors cut the spread to 5.6, 13.0 and 6.5 % (tt, ss, ff) but loaded the tanks enough to push the ss code to 15 of 15, so it was not kept. It stays listed as kvco-flatness.
-- **The band drift over temperature is 1.5 times the sizing figure.** make drift, with the code chosen at -40 C and kept, measures -37 to -44 MHz at tt and ff and -25 to -35 MHz at ss from -40 to 125 C, against the 26 MHz that sized the bands, so the band and drift rule fails by 2 to 9 MHz at every corner. The amplitude does not cause it (0.516 V at both ends at tt). Its cause is not separated and it is listed as drift-rule.
+- **The band drift over temperature was 1.5 times the sizing figure.** make drift, with the code chosen at -40 C and kept, measured -37 to -44 MHz at tt and ff and -25 to -35 MHz at ss from -40 to 125 C, against the 26 MHz that sized the bands. Band 7 at tt, with the bias block replaced by sources and one output group at a time moved from its -40 C to its 125 C value, split the -44.1 MHz into -18.6 MHz from the core with every output held, -22.7 MHz from itail, -1.9 MHz from vb2 and vb3 and -0.4 MHz from the buffer and divider currents. itail rises by 64 % to hold the amplitude as the coil warms (held flat, the amplitude falls to 0.32 V at 125 C and quadrature is lost), so the drift is the core's own at a held amplitude and the bias is right. The varactor taps now fall 1.6 to 2.1 mV/K, which brings the drift to -22.3 MHz at tt, -21.6 MHz at ss and -17.8 MHz at ff.
+- **The first temperature-tracking tap sagged when the cores started.** A 480/1 um weak-inversion device with a 20 kohm divider foot gave -20.7 MHz of drift, but vo3 fell 34 mV at the start and was still 27 mV low 40 ns later. A 640/1 um device with a 5 kohm foot sags no more than the diode stack did.
+- **Stacks of three or four weak-inversion diodes did not give the tap slope.** The upper diodes' body effect raised the stack (four diodes sat at 1.05 V at tt) and three gave only -288 mV over the range. Not kept.
+- **Lower taps at 125 C narrow the ss bands.** The taps sit 94 to 120 mV lower at ss than the diode stack's, so each ss band's low end rises by 12 to 14 MHz and the band is about 12 MHz narrower. With the new drift the rule still fails at ss by 3.1 MHz (band 2) and the ss Kvco spread rises from 15.9 to 18.7 %. The top group's gates stay at vdd, so it does not share the slope.
 - **A start forced Q leading through the start sequence stays Q leading at ff.** With the bias block's stand-ins in the qvco bench it reads +82 deg at the end of the start-up level and +89.9 deg after seq falls, where a scratch run with the earlier bias values had flipped it at about 58 ns. ff has the highest start-up amplitude (0.36 V single-ended), at which the coupling devices already conduct. It is listed as qvco-sequence.
+- **A switch in the coupling devices' drains did not turn them off.** With a 240/0.13 um PMOS from vdd to their shared drains, open while seq is high, the drain node floated at about 0.86 V and the devices kept about half their running current, because a device whose gate swings with the tank conducts in either direction. The forced wrong start at ff stayed at +90.0 deg with and without a 10 pF decap on that node. With the eight devices removed the same case flipped to I leading within 40 ns, so the sequence pairs are strong enough alone. Not kept.
+- **Coupling gates cut while seq is high flip every wrong start but weaken the running coupling.** With each tank node driving its two coupling gates through 1 pF and the gates biased through 8 kohm from vss while seq is high and from the centre tap once it falls, a Q-leading start ended I leading at tt and ff, through the start sequence and forced at the final code. With seq low the gates see only about 0.9 of the swing, so the coupling factor fell to 0.062, 0.041 and 0.069 at tt, ss and ff (from 0.097, 0.071 and 0.146), and the gates took 30 to 40 ns to reach their bias after the cross pairs had switched off, during which the ss cores drifted to -75.6 deg. The count also stopped one code early with the coupling devices off, and at ff the amplitude fell from 0.578 to 0.482 V after release, below the comparator's trip. Not kept. A later release of the cross pairs than of the coupling gates, a count after release and a restored coupling strength are still to try.
 
 ## Buffers and gm/ID tables
 
@@ -91,3 +97,5 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **The loop bench printed the signed frequency error.** signoff judges a lone maximum on the figure as printed, so a large negative error would read as met. freq_error_ppm is now the magnitude, and the signed value is printed beside it as freq_error_signed_ppm.
 - **The behavioural loop stopped starting.** After the bias block gained its idum output, the model loop left that current source unloaded and the pre-run failed with "timestep too small". A stand-in load fixed that, but the run still stops: with `uic` the internal nodes of the loop filter's kit capacitors start at 0 V, so vtune starts near 0 V instead of the preset. It is listed as make-model-start.
+- **A band run read a half-written cell netlist.** Every deck rewrote its run folder's cells.spice, so with three band runs started at once one ngspice read the file while another thread had just truncated it and stopped on an unmatched .subckt. The shared includes are now replaced whole, and only when their text changes.
+- **ngspice runs had a wall-clock limit.** Each run was stopped after 60 to 120 minutes of wall time, so a slow or shared machine could fail a run that a faster one passed. Runs are now bounded by their stop time and step alone.

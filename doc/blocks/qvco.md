@@ -26,7 +26,7 @@ A peak detector on the I tank compares the tank swing with a reference follower.
 
 ## Tuning
 
-Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups (92, 48 and 44 um at 0.3 um length), each AC-coupled through a MIM capacitor about five times the varactor. The top group's gates are biased at vdd. The other two sit on taps of 0.81 to 0.83 V and 0.63 to 0.64 V over the corners, taken from two stacked moderate-inversion NMOS diodes under one rppd, because each C-V step sits near vtune = tap - Vth and the diodes follow the varactors' threshold where a tap scaled with vdd moved the step by 40 mV at ss and ff. The stack carries 0.11 to 0.18 mA and each tap has 2.4 pF, so the varactor gates' start-up charge does not pull the taps down. The three C-V steps sit near vtune 0.8, 0.43 and 0.24 V, and the widest group is the top one, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs than a driven varactor shows and the f-cubed law tilts every band by about 9 %. A rising vtune raises the frequency. Kvco is about 230 MHz/V at 3.0 GHz at tt, sized by the band and drift rule: every band that serves 2.925 to 3.075 GHz must reach half a band spacing plus 32 MHz (26 MHz of drift and 6 MHz of count error) beyond its centre on both sides, within the corner's own window.
+Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vtune. Each tank node has three groups (92, 48 and 44 um at 0.3 um length), each AC-coupled through a MIM capacitor about five times the varactor. The top group's gates are biased at vdd. The other two sit on taps vo2 and vo3, which are fixed multiples (4.09 and 3.16) of the gate-source drop of one 640/1 um NMOS in weak inversion, held by a divider of 4.6, 10.8 and 5 kohm from its gate. That drop falls about 0.52 mV/K, so the taps fall 1.6 to 2.1 mV/K and the two tap groups lose capacitance as the die warms, which offsets most of the core's own fall in frequency at a held amplitude (see the note QVCO drift over temperature). At 25 C the taps sit at 0.83 and 0.64 V at tt, within 2 mV of the diode stack they replaced. Across the process corners they move about four times the varactors' threshold shift. The network carries 85 to 200 uA from -40 to 125 C and each tap has 2.4 pF, so the varactor gates' start-up charge does not pull the taps down. The three C-V steps sit near vtune 0.8, 0.43 and 0.24 V, and the widest group is the top one, because in the oscillator the effective C-V step sits 50 to 80 mV higher in Vgs than a driven varactor shows and the f-cubed law tilts every band by about 9 %. A rising vtune raises the frequency. Kvco is about 230 MHz/V at 3.0 GHz at tt, sized by the band and drift rule: every band that serves 2.925 to 3.075 GHz must reach half a band spacing plus 32 MHz (26 MHz of drift and 6 MHz of count error) beyond its centre on both sides, within the corner's own window.
 
 The gate bias resistors are 20 kohm. Through its coupling capacitor each one sits across the tank, so the three on a node load it by 6.7 kohm (under 3 % of the tank loss) and add little noise current, while their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand. A gate resettles in 20 to 50 ns after a vtune step. A lower value loads the tank and a higher one adds noise voltage.
 
@@ -91,6 +91,34 @@ Notes on these figures:
 - The running gate level is read 50 ns after seq falls. The gates still settle through 10 kohm into 10.5 pF then, and the followers absorb their few uA with under 0.7 mV.
 - Trap integration at a 6 ps step reads an LC oscillator up to about 0.1 % slow, so the band edges are about 3 MHz low.
 - The start run holds the bias block and the sequencer stand-in, which counts the amplitude code every 8 ns from the running bias until amphi is high. The wrong-sequence and band runs have sources at the bias outputs that the start run measured in place of the bias block. The start through the sequence steps vb2 and vb3 from the start run's start-up levels to its running levels at 20 ns and drives itail from the counted code with the unit the start run measured. The forced start and the band runs start at the running bias from the operating point, and the band runs step the band code with vtune held, so the varactor gates never resettle.
+
+### Bands on the present taps
+
+The varactor taps changed after the run above (commit 8186d63), so the band tables were made again by `make tuning-bands CODES="tt=8 ss=12 ff=6"` on commit d575af4: the band runs alone at the codes the qvco bench kept, with the bias block itself in place of the start run's measured outputs (schematic, ngspice CPU 46, 34 and 52 minutes at tt, ss and ff, three runs a corner side by side). The tt run was started again after the first one stopped on a half-written cell netlist (see Design failures, section Loop and model).
+
+| Figure (bench name) | tt | ss | ff |
+|---|---|---|---|
+| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8086, 3.1948 GHz | 2.7810, 3.1602 GHz | 2.8405, 3.2200 GHz |
+| Smallest overlap of adjacent bands (overlap_pct) | 70.3 % | 56.0 % | 76.9 % |
+| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 10.8 % | 18.7 % | 11.0 % |
+| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +10.0 MHz, band 5 | -7.5 MHz, band 2 | +20.5 MHz, band 4 |
+
+Kvco at 3.0 GHz is about 229 MHz/V at tt (bands 1 to 3, 220 to 239 MHz/V over the two window halves). The taps sit lower at 125 C, so each ss band starts about 12 MHz higher at the window's bottom, which narrows it and raises its Kvco spread. The committed band tables and doc/plots/tuning.png come from these runs.
+
+### Terminal voltages
+
+Schematic figures from the qvco bench's start run alone (band 4, mid-window, seq low, read over the last 20 cycles) on commit 886ab21's bench with the oscillator of commit a73507e, run at ff and tt by a driver that called the bench's functions (31.5 and 28.6 CPU-minutes). The kit's lv MOS models set 1.6 V as the limit of every terminal pair.
+
+| Figure (bench name) | tt | ff |
+|---|---|---|
+| Core device, drain to gate (core_vdg_max_v) | 1.589 V | 1.741 V |
+| Core device, drain to source (core_vds_max_v) | 1.288 V | 1.383 V |
+| Core device, gate to source (core_vgs_max_v) | 0.654 V | 0.619 V |
+| Coupling device, drain to gate and drain to source (coupling_vdg_max_v, coupling_vds_max_v) | 0.714 V | 0.695 V |
+| Coupling device, gate to source (coupling_vgs_max_v) | 0.876 V | 0.904 V |
+| Tank to bulk (tank_vbulk_max_v) | 1.539 V | 1.651 V |
+
+The core gates are still settling from the start-up level when the run reads them, 26 to 32 mV above vb2 and falling with a time constant of about 110 ns, so the settled drain-gate peak is about 1.62 V at tt and 1.77 V at ff. The off bank-switch nodes and the top varactor gates, which sit at vdd plus about 0.85 of the swing, and the released sequence pairs also pass 1.6 V in scratch runs (1.62 to 1.72 V). This is listed as qvco-overstress.
 
 ### Core alone, before the final bands
 
