@@ -167,4 +167,4 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - Nothing held quadrature at ss, and the XOR detector reads a Q-leading state as 90 degrees.
      - serious
      - The regulated amplitude keeps the coupling devices conducting at ss, seq enables the cross pair only at start-up, and quaddet gains seqok from flip-flops clocked by I that sample Q.
-     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at tt and ss but not at ff, and one forced at the final code and the running bias flips only at ss. Coupling gates cut while seq is high flipped every case in scratch runs but weakened the running coupling, so they were not kept (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).
+     - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at every corner, at ff only since the taps follow temperature, and one forced at the final code and the running bias flips only at ss. Coupling gates cut while seq is high flipped every case in scratch runs but weakened the running coupling, so they were not kept (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).

@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench on commit a73507e at tt, ss and ff, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, and "loop run" is the loop bench in the clean-clone CI run at tt on commit 87c5fc7.
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, and "loop run" is the loop bench at tt in the same CI run.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
@@ -28,17 +28,17 @@ The oscillator at every corner (schematic; the note Quadrature oscillator, secti
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Amplitude code and single-ended amplitude | 8, 0.528 V | 12, 0.524 V | 6, 0.544 V | qvco run |
-| Conduction angle of a core device, channel current | 154 deg | 175 deg | 142 deg | qvco run |
-| Mean current of a coupling device | 139 uA | 127 uA | 191 uA | qvco run |
-| Phase of Q relative to I with seq low, from rest | -89.7 deg | -87.6 deg | -90.0 deg | qvco run |
-| Same, after a start forced Q leading through the start sequence | -89.8 deg | -89.9 deg | +89.9 deg, **not flipped** | qvco run |
-| Same, after a start forced Q leading at the final code | +89.8 deg, **not flipped** | -92.9 deg | +89.9 deg, **not flipped** | qvco run |
+| Amplitude code and single-ended amplitude | 8, 0.528 V | 12, 0.528 V | 6, 0.542 V | qvco run |
+| Conduction angle of a core device, channel current | 154 deg | 174 deg | 142 deg | qvco run |
+| Mean current of a coupling device | 139 uA | 132 uA | 187 uA | qvco run |
+| Phase of Q relative to I with seq low, from rest | -89.6 deg | -87.7 deg | -89.8 deg | qvco run |
+| Same, after a start forced Q leading through the start sequence | -89.8 deg | -89.9 deg | -90.0 deg | qvco run |
+| Same, after a start forced Q leading at the final code | +89.6 deg, **not flipped** | -92.5 deg | +90.0 deg, **not flipped** | qvco run |
 | vb2 oscillating less at rest, running level, against 1 mV | -0.32 mV | -0.64 mV | -0.26 mV | qvco run |
 | Kvco spread between the window's halves, against 8 % | 10.8 %, **unmet** | 18.7 %, **unmet** | 11.0 %, **unmet** | band run |
 | Band drift from -40 to 125 C, code kept | -5 to -22 MHz | -5 to -22 MHz | -1 to -18 MHz | drift run |
 | Band and drift rule, worst margin with that drift | +13.7 MHz | -3.1 MHz, **unmet** | +28.7 MHz | drift and band runs |
-| Core device drain to gate, against the kit's 1.6 V | 1.589 V (about 1.62 V settled) | not run | 1.741 V, **over** | start run of the qvco bench on 886ab21, oscillator of a73507e |
+| Core device drain to gate, against the kit's 1.6 V | 1.589 V (about 1.62 V settled) | 1.442 V | 1.735 V, **over** | qvco run |
 
 ## Getting started
 
@@ -51,7 +51,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff and power at tt is met in the runs above, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff and power at tt is met in the runs above, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit e483ab3, with 8 cores, took 92 minutes of wall time and 341 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400.
 
 ## Layout of the project
 

@@ -35,7 +35,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The first temperature-tracking tap sagged when the cores started.** A 480/1 um weak-inversion device with a 20 kohm divider foot gave -20.7 MHz of drift, but vo3 fell 34 mV at the start and was still 27 mV low 40 ns later. A 640/1 um device with a 5 kohm foot sags no more than the diode stack did.
 - **Stacks of three or four weak-inversion diodes did not give the tap slope.** The upper diodes' body effect raised the stack (four diodes sat at 1.05 V at tt) and three gave only -288 mV over the range. Not kept.
 - **Lower taps at 125 C narrow the ss bands.** The taps sit 94 to 120 mV lower at ss than the diode stack's, so each ss band's low end rises by 12 to 14 MHz and the band is about 12 MHz narrower. With the new drift the rule still fails at ss by 3.1 MHz (band 2) and the ss Kvco spread rises from 15.9 to 18.7 %. The top group's gates stay at vdd, so it does not share the slope.
-- **A start forced Q leading through the start sequence stays Q leading at ff.** With the bias block's stand-ins in the qvco bench it reads +82 deg at the end of the start-up level and +89.9 deg after seq falls, where a scratch run with the earlier bias values had flipped it at about 58 ns. ff has the highest start-up amplitude (0.36 V single-ended), at which the coupling devices already conduct. It is listed as qvco-sequence.
+- **A start forced Q leading through the start sequence stayed Q leading at ff.** With the bias block's stand-ins in the qvco bench it reads +82 deg at the end of the start-up level and +89.9 deg after seq falls, where a scratch run with the earlier bias values had flipped it at about 58 ns. ff has the highest start-up amplitude (0.36 V single-ended), at which the coupling devices already conduct. Since the varactor taps follow temperature the same start flips at ff, late in the count (+80.6 deg at the end of the start-up level), so its margin is small. The forced case at the final code is listed as qvco-sequence.
 - **A switch in the coupling devices' drains did not turn them off.** With a 240/0.13 um PMOS from vdd to their shared drains, open while seq is high, the drain node floated at about 0.86 V and the devices kept about half their running current, because a device whose gate swings with the tank conducts in either direction. The forced wrong start at ff stayed at +90.0 deg with and without a 10 pF decap on that node. With the eight devices removed the same case flipped to I leading within 40 ns, so the sequence pairs are strong enough alone. Not kept.
 - **Coupling gates cut while seq is high flip every wrong start but weaken the running coupling.** With each tank node driving its two coupling gates through 1 pF and the gates biased through 8 kohm from vss while seq is high and from the centre tap once it falls, a Q-leading start ended I leading at tt and ff, through the start sequence and forced at the final code. With seq low the gates see only about 0.9 of the swing, so the coupling factor fell to 0.062, 0.041 and 0.069 at tt, ss and ff (from 0.097, 0.071 and 0.146), and the gates took 30 to 40 ns to reach their bias after the cross pairs had switched off, during which the ss cores drifted to -75.6 deg. The count also stopped one code early with the coupling devices off, and at ff the amplitude fell from 0.578 to 0.482 V after release, below the comparator's trip. Not kept. A later release of the cross pairs than of the coupling gates, a count after release and a restored coupling strength are still to try.
 

@@ -16,7 +16,7 @@ The sequencer drives the block as follows:
 
 The gates settle to the running level through 10 kohm into about 10.5 pF, a time constant near 110 ns, so the sequencer gives the running bias state about 150 ns.
 
-A start from rest comes up I leading at every corner. A start in the Q-leading sequence through the same steps flips to I leading while seq is high at tt and ss, because at the start-up level and low codes the amplitude is small and the coupling devices barely conduct, so the cross pair sets the sequence. At ff, where the start-up amplitude is highest, it stays Q leading. Once the amplitude is regulated, the coupling devices hold either sequence: the cores started Q leading at the final code and the running bias stay Q leading at tt and ff with seq high. A stronger or longer-lagged cross pair did not flip that case at ff (see Design failures, section Oscillator), so the sequencer is to restart from reset, with the cores stopped, whenever seqok reads low. A start from rest has come up I leading at every corner, but the sequencer logic and its restart are not built yet.
+A start from rest comes up I leading at every corner. A start in the Q-leading sequence through the same steps flips to I leading while seq is high at every corner, because at the start-up level and low codes the amplitude is small and the coupling devices barely conduct, so the cross pair sets the sequence. At ff, where the start-up amplitude is highest, it flips only late in the count, and on the earlier taps it did not flip. Once the amplitude is regulated, the coupling devices hold either sequence: the cores started Q leading at the final code and the running bias stay Q leading at tt and ff with seq high. A stronger or longer-lagged cross pair did not flip that case at ff (see Design failures, section Oscillator), so the sequencer is to restart from reset, with the cores stopped, whenever seqok reads low. A start from rest has come up I leading at every corner, but the sequencer logic and its restart are not built yet.
 
 ## Tail current and amplitude
 
@@ -54,40 +54,42 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 
 ### qvco bench
 
-Schematic figures from the qvco bench on commit a73507e, run at tt, ss and ff side by side with `QVCO_JOBS=3 python3 -m bqs.qvco_bench --corner CORNER --dir build/qvco/CORNER`, as `make tuning` runs it, with the bias block, quadbuf with its four wires, the divider's CML input cell with its level converter and its dummy, and the detector on the tanks. Band 4 at mid-window for the start runs.
+Schematic figures from the qvco bench inside `signoff run` in the clean-clone CI run on commit e483ab3, at tt, ss and ff side by side with the loop bench, with the bias block, quadbuf with its four wires, the divider's CML input cell with its level converter and its dummy, and the detector on the tanks. Band 4 at mid-window for the start runs.
 
 | Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| Amplitude code kept (amp_code), and when amphi rose after the running bias (amp_code_ns) | 8, 70 ns | 12, 100 ns | 6, 51 ns |
-| Single-ended amplitude, seq low (amplitude_se_v) | 0.528 V | 0.524 V | 0.544 V |
-| Conduction angle, channel current above 1 % of its peak (conduction_deg) | 154.3 deg | 174.5 deg | 141.8 deg |
-| Mean current of one coupling device (coupling_mean_ua) | 139 uA | 127 uA | 191 uA |
-| Coupling factor, fundamental on ip of the coupling devices over the core device (coupling_factor) | 0.097 | 0.071 | 0.146 |
-| Phase of Q relative to I, seq low, start from rest (phase_rest_deg) | -89.68 deg | -87.56 deg | -89.98 deg |
-| Start forced Q leading at the start-up level, through the start sequence: phase at the end of the start-up level, before seq falls, and 50 ns after (phase_wrong_start_startup_deg, phase_wrong_start_seq_high_deg, phase_wrong_start_deg) | +48.1, -89.97, -89.84 deg | +43.4, -89.96, -89.88 deg | +82.0, +90.01, +89.91 deg, not flipped |
-| Code kept after that start (amp_code_wrong_start) | 8 | 12 | 8 |
-| Start forced Q leading at the final code and the running bias, 60 ns with seq high (phase_wrong_seq_high_deg) | +88.16 deg | -91.06 deg | +90.02 deg |
-| Same, 50 ns after seq falls (phase_wrong_deg) | +89.77 deg, not flipped | -92.85 deg | +89.93 deg, not flipped |
-| seqok after the start from rest, the start through the sequence and the forced start (seqok_rest, seqok_wrong_start, seqok_wrong) | 1, 1, 0 | 1, 1, 1 | 1, 0, 0 |
-| Start-up from rest to 90 % of the start-up amplitude (startup_ns) | 2.65 ns | 3.03 ns | 2.62 ns |
+| Amplitude code kept (amp_code), and when amphi rose after the running bias (amp_code_ns) | 8, 70 ns | 12, 99 ns | 6, 52 ns |
+| Single-ended amplitude, seq low (amplitude_se_v) | 0.528 V | 0.528 V | 0.542 V |
+| Conduction angle, channel current above 1 % of its peak (conduction_deg) | 154.3 deg | 174.0 deg | 142.1 deg |
+| Mean current of one coupling device (coupling_mean_ua) | 139 uA | 132 uA | 187 uA |
+| Coupling factor, fundamental on ip of the coupling devices over the core device (coupling_factor) | 0.097 | 0.073 | 0.142 |
+| Phase of Q relative to I, seq low, start from rest (phase_rest_deg) | -89.58 deg | -87.71 deg | -89.83 deg |
+| Start forced Q leading at the start-up level, through the start sequence: phase at the end of the start-up level, before seq falls, and 50 ns after (phase_wrong_start_startup_deg, phase_wrong_start_seq_high_deg, phase_wrong_start_deg) | +48.4, -89.94, -89.84 deg | +45.5, -89.96, -89.88 deg | +80.6, -90.04, -90.02 deg |
+| Code kept after that start (amp_code_wrong_start) | 8 | 12 | 7 |
+| Start forced Q leading at the final code and the running bias, 60 ns with seq high (phase_wrong_seq_high_deg) | +88.24 deg | -90.99 deg | +89.89 deg |
+| Same, 50 ns after seq falls (phase_wrong_deg) | +89.57 deg, not flipped | -92.47 deg | +90.04 deg, not flipped |
+| seqok after the start from rest, the start through the sequence and the forced start (seqok_rest, seqok_wrong_start, seqok_wrong) | 1, 1, 0 | 1, 1, 1 | 1, 1, 0 |
+| Start-up from rest to 90 % of the start-up amplitude (startup_ns) | 2.65 ns | 3.02 ns | 2.62 ns |
 | vb2 at rest, start-up and running level (vb2_startup_v, vb2_running_v) | 0.649, 0.430 V | 0.704, 0.454 V | 0.610, 0.406 V |
-| vb2, vb3 oscillating less at rest, start-up level (vb2_startup_shift_mv, vb3_startup_shift_mv) | -0.09, -0.08 mV | -0.03, -0.09 mV | -0.16, -0.16 mV |
+| vb2, vb3 oscillating less at rest, start-up level (vb2_startup_shift_mv, vb3_startup_shift_mv) | -0.09, -0.08 mV | -0.03, -0.09 mV | -0.15, -0.16 mV |
 | vb2, vb3 oscillating less at rest, running level, 50 ns after seq falls (vb2_running_shift_mv, vb3_running_shift_mv) | -0.32, -0.32 mV | -0.64, -0.63 mV | -0.26, -0.26 mV |
-| Frequency and phase within 1 MHz and 1 deg after seq falls (freq_settle_ns, phase_settle_ns) | 13.5, 0.34 ns | 5.9, 5.55 ns | 24.7, 0.04 ns |
-| Supply current, bias, oscillator and tank loads (supply_ma) | 19.2 mA | 21.0 mA | 19.3 mA |
-| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8090, 3.1956 GHz | 2.7669, 3.1584 GHz | 2.8476, 3.2218 GHz |
-| Smallest overlap of adjacent bands (overlap_pct) | 70.2 % | 61.1 % | 75.6 % |
-| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 11.8 % | 15.9 % | 5.0 % |
-| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +9.5 MHz, band 5 | +0.8 MHz, band 2 | +15.4 MHz, band 7 |
-| CPU of the bench, three benches side by side with other runs (cpu_minutes) | 74.4 min | 56.6 min | 78.8 min |
+| Frequency and phase within 1 MHz and 1 deg after seq falls (freq_settle_ns, phase_settle_ns) | 17.6, 0.003 ns | 1.3, 3.4 ns | 24.1, 0.04 ns |
+| Supply current, bias, oscillator and tank loads (supply_ma) | 19.2 mA | 21.1 mA | 19.2 mA |
+| Core device, largest drain-gate, drain-source and gate-source voltage (core_vdg_max_v, core_vds_max_v, core_vgs_max_v) | 1.589, 1.288, 0.654 V | 1.442, 1.179, 0.698 V | 1.735, 1.383, 0.619 V |
+| Tank, largest voltage to bulk (tank_vbulk_max_v) | 1.539 V | 1.408 V | 1.649 V |
+| Lowest and highest frequency over the window (f_low_ghz, f_high_ghz) | 2.8089, 3.1954 GHz | 2.7814, 3.1610 GHz | 2.8408, 3.2203 GHz |
+| Smallest overlap of adjacent bands (overlap_pct) | 70.4 % | 56.1 % | 76.9 % |
+| Largest difference of lower-half and upper-half Kvco in a band (kvco_spread_pct) | 11.2 % | 18.6 % | 10.9 % |
+| Worst margin of the band and drift rule, 26 MHz of drift (rule_margin_mhz) | +10.1 MHz, band 5 | -7.6 MHz, band 2 | +20.5 MHz, band 4 |
+| CPU of the bench, three benches side by side with the loop bench (cpu_minutes) | 86.7 min | 60.8 min | 96.8 min |
 
-Kvco at 3.0 GHz is about 225 MHz/V at tt (bands 1 to 3, 219 to 240 MHz/V over the two window halves). The band tables are in doc/qvco_tuning_CORNER.csv and doc/plots/tuning.png.
+Kvco at 3.0 GHz is about 229 MHz/V at tt (bands 1 to 3, 220 to 239 MHz/V over the two window halves). The committed band tables and doc/plots/tuning.png come from `make tuning-bands` (below), whose bands agree with these within 1 MHz.
 
 Notes on these figures:
 
 - The phase is the mean delay from each rising zero crossing of v(ip) - v(in) to the next one of v(qp) - v(qn), so -90 deg means that I leads Q by a quarter cycle.
 - The conduction angle is read on the channel current (the OSDI operating-point variable ids of the PSP instance), not on the drain terminal, which also carries junction charging. At a 6 ps step the reading can be wide by up to about 5 degrees.
-- A start from rest comes up I leading at every corner. A start forced Q leading through the start sequence flips at tt and ss but stays Q leading at ff, and a start forced Q leading at the final code and the running bias stays Q leading at tt and ff. seqok reads every Q-leading end as 0.
+- A start from rest comes up I leading at every corner, and so does a start forced Q leading through the start sequence. At ff that start flips only since the taps follow temperature (on the diode-stack taps of commit a73507e it stayed at +89.9 deg), and it is still at +80.6 deg at the end of the start-up level, so its margin is small. A start forced Q leading at the final code and the running bias stays Q leading at tt and ff. seqok reads every Q-leading end as 0.
 - The running gate level is read 50 ns after seq falls. The gates still settle through 10 kohm into 10.5 pF then, and the followers absorb their few uA with under 0.7 mV.
 - Trap integration at a 6 ps step reads an LC oscillator up to about 0.1 % slow, so the band edges are about 3 MHz low.
 - The start run holds the bias block and the sequencer stand-in, which counts the amplitude code every 8 ns from the running bias until amphi is high. The wrong-sequence and band runs have sources at the bias outputs that the start run measured in place of the bias block. The start through the sequence steps vb2 and vb3 from the start run's start-up levels to its running levels at 20 ns and drives itail from the counted code with the unit the start run measured. The forced start and the band runs start at the running bias from the operating point, and the band runs step the band code with vtune held, so the varactor gates never resettle.
