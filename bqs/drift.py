@@ -36,8 +36,7 @@ def rule_with_drift(table, drift, count_error=qvco_bench.COUNT_ERROR):
 def corner_drift(root, corner):
     """The code is chosen cold and kept, as the sequencer keeps it while the die warms."""
     vdd = spice.corners()[corner]["vdd"]
-    low, high = qvco_bench.window(vdd)
-    middle = round((low + high) / 2, 3)
+    middle = qvco_bench.band_vtunes(vdd)[1]
     cold_folder = spice.prepare(root / f"{corner}_cold", corner, temp=COLD)
     hot_folder = spice.prepare(root / f"{corner}_hot", corner, temp=HOT)
     code, _ = qvco_bench.amplitude_code(cold_folder, corner, qvco_bench.RESET_BAND, middle, temp=COLD)

@@ -70,6 +70,12 @@ def window(vdd):
     return presets.WINDOW_LOW, vdd - presets.WINDOW_HEADROOM
 
 
+def band_vtunes(vdd):
+    """The window's ends and its middle, where the band runs read every band."""
+    low, high = window(vdd)
+    return low, round((low + high) / 2, 3), high
+
+
 # DECKS
 
 def start_sequence(run_at=T_RUN, seq_at=T_SEQ):
@@ -396,9 +402,8 @@ def run(corner, folder, band=RESET_BAND, jobs=JOBS):
     started = cpu_seconds()
     folder = spice.prepare(Path(folder).resolve(), corner)
     vdd = spice.corners()[corner]["vdd"]
-    low, high = window(vdd)
-    middle = round((low + high) / 2, 3)
-    vtunes = (low, middle, high)
+    vtunes = band_vtunes(vdd)
+    middle = vtunes[1]
 
     # START FROM REST, then the bias at rest
     figures, bias, _ = start_run(folder, corner, middle, band)
@@ -467,8 +472,7 @@ def bands_only(corner, folder, code, jobs=JOBS):
         raise QvcoBenchError(f"amplitude code {code} is outside 0 to 15")
     started = cpu_seconds()
     folder = spice.prepare(Path(folder).resolve(), corner)
-    low, high = window(spice.corners()[corner]["vdd"])
-    vtunes = (low, round((low + high) / 2, 3), high)
+    vtunes = band_vtunes(spice.corners()[corner]["vdd"])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         bands = collect_bands([pool.submit(band_run, folder, corner, vtune, code, None) for vtune in vtunes])
     write_bands(folder / "bands.csv", corner, bands, vtunes)

@@ -1,5 +1,5 @@
 # QUADRATURE OSCILLATOR
-.PHONY: qvco tuning tuning-bands qvco_trim
+.PHONY: qvco tuning tuning-bands tuning-plot qvco_trim
 
 qvco: build
 	$(PYTHON) -m bqs.qvco_bench --corner $(CORNER) --band $(BAND) --dir build/qvco/$(CORNER)
@@ -14,8 +14,7 @@ tuning: build
 		grep -q "^cpu_minutes" build/qvco/$$corner.log || { tail -3 build/qvco/$$corner.log; exit 1; }; \
 		cp build/qvco/$$corner/bands.csv doc/qvco_tuning_$$corner.csv; \
 	done
-	$(PYTHON) -m bqs.qvco_bench --plot tt=doc/qvco_tuning_tt.csv ss=doc/qvco_tuning_ss.csv ff=doc/qvco_tuning_ff.csv \
-		--png doc/plots/tuning.png
+	$(MAKE) tuning-plot
 
 # The band runs alone at each corner's amplitude code (CODES, as the qvco bench chose them), with the bias block
 # itself in place of the start run's values, then the band tables and the plot.
@@ -32,6 +31,10 @@ tuning-bands: build
 		grep -q "^cpu_minutes" build/qvco/bands-$$corner.log || { tail -3 build/qvco/bands-$$corner.log; exit 1; }; \
 		cp build/qvco/bands-$$corner/bands.csv doc/qvco_tuning_$$corner.csv; \
 	done
+	$(MAKE) tuning-plot
+
+# The tuning plot from the committed band tables.
+tuning-plot:
 	$(PYTHON) -m bqs.qvco_bench --plot tt=doc/qvco_tuning_tt.csv ss=doc/qvco_tuning_ss.csv ff=doc/qvco_tuning_ff.csv \
 		--png doc/plots/tuning.png
 

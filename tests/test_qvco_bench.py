@@ -260,3 +260,9 @@ def test_collect_bands_keeps_the_vtune_order():
 def test_bands_only_refuses_a_code_outside_the_tail_code(code, tmp_path):
     with pytest.raises(bench.QvcoBenchError):
         bench.bands_only("tt", tmp_path, code)
+
+
+def test_band_vtunes_are_the_corner_window_ends_and_middle():
+    assert bench.band_vtunes(1.2) == pytest.approx((0.30, 0.60, 0.90))
+    assert bench.band_vtunes(1.14) == pytest.approx((0.30, 0.57, 0.84))
+    assert bench.band_vtunes(1.26)[1] == pytest.approx(0.63)
