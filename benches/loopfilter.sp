@@ -1,14 +1,38 @@
-loopfilter impedance, vtune transfer and hold leakage
+loopfilter impedance, vtune transfer and hold switch
 .include header.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include blocks/bias.sp
 .include blocks/loopfilter.sp
 
+* SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-vmid vmid 0 {0.5 * vdd}
-vhold hold 0 0
-iin 0 in dc 0 ac 1
-xlf in vtune hold vmid 0 loopfilter
+ven en 0 {vdd}
+vrun run 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
+vamp0 amp0 0 0
+vamp1 amp1 0 0
+vamp2 amp2 0 0
+vamp3 amp3 0 {vdd}
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv
++ idum bias
+xlt itail itail 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlq iqbuf iqbuf 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
+xld idiv idiv 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
+xlu idum idum 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
+xlc icp icp 0 0 sg13_lv_nmos w=12u l=1u ng=10 as=2.3p ad=2.3p ps=26u pd=26u
 
-* second copy with vtune forced, for the switch
+* FILTER
+* cvar stands for the oscillator's varactors on vtune.
+iin 0 in dc 0 ac 1
+vhold hold 0 0
+xlf in vtune hold vmid 0 loopfilter
+cvar vtune 0 0.6p
+
+* SWITCH COPY
 vtune vtune2 0 0.3
 vhold2 hold2 0 0
 xlf2 in2 vtune2 hold2 vmid 0 loopfilter
@@ -28,18 +52,31 @@ echo "loopfilter figure zin_10khz_ohm $&zin_10khz"
 echo "loopfilter figure zin_100mhz_ohm $&zin_100mhz"
 echo "loopfilter figure r3c3_pole_hz $&pole_hz"
 
-* hold open, vtune at the window ends; then hold closed 10 mV off vmid
+* HOLD OPEN AT THE WINDOW ENDS
 op
 let leak_low = -i(vtune)
-echo "loopfilter figure leak_at_0v3_a $&leak_low"
-alter vtune dc=0.9
+echo "loopfilter figure leak_at_low_a $&leak_low"
+let high = v(vdd) - 0.3
+alter vtune dc = $&high
 op
 let leak_high = -i(vtune)
-echo "loopfilter figure leak_at_0v9_a $&leak_high"
-alter vhold2 dc=1.2
-alter vtune dc=0.61
+echo "loopfilter figure leak_at_high_a $&leak_high"
+
+* HOLD CLOSED, 10 MV EITHER SIDE OF VMID
+* vmid is read from the bias block each time, because the switch current moves it through the string.
+let closed = v(vdd)
+alter vhold2 dc = $&closed
+let above = v(vmid) + 0.01
+alter vtune dc = $&above
 op
-let ron = -0.01 / i(vtune)
-echo "loopfilter figure hold_on_ohm $&ron"
+let ron_above = (v(vtune2) - v(vmid)) / -i(vtune)
+echo "loopfilter figure hold_above_ohm $&ron_above"
+let below = v(vmid) - 0.01
+alter vtune dc = $&below
+op
+let ron_below = (v(vtune2) - v(vmid)) / -i(vtune)
+echo "loopfilter figure hold_below_ohm $&ron_below"
+let vmid_now = v(vmid)
+echo "loopfilter figure vmid_v $&vmid_now"
 .endc
 .end

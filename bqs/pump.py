@@ -188,14 +188,18 @@ def write_csv(path, table, target):
 
 # LOOPFILTER
 def loopfilter(found):
-    zin_low, zin_high, pole, leak_low, leak_high, ron = need(
-        found, ["zin_10khz_ohm", "zin_100mhz_ohm", "r3c3_pole_hz", "leak_at_0v3_a", "leak_at_0v9_a", "hold_on_ohm"])
+    zin_low, zin_high, pole, leak_low, leak_high, vmid, above, below = need(
+        found, ["zin_10khz_ohm", "zin_100mhz_ohm", "r3c3_pole_hz", "leak_at_low_a", "leak_at_high_a", "vmid_v",
+                "hold_above_ohm", "hold_below_ohm"])
+    if min(above, below) <= 0:
+        raise MeasureError(f"hold switch reads {above:g} and {below:g} ohm")
     return {
         "c_total_pf": 1e12 / (2 * math.pi * 1e4 * zin_low),
         "zin_100mhz_ohm": zin_high,
         "r3c3_pole_mhz": pole / 1e6,
         "hold_leak_pa": max(abs(leak_low), abs(leak_high)) * 1e12,
-        "hold_on_ohm": ron,
+        "vmid_v": vmid,
+        "hold_on_ohm": max(above, below),
     }
 
 

@@ -149,14 +149,34 @@ def test_dc_csv_names_its_target(tmp_path):
     assert lines[2].split(",")[:3] == ["0.300", "150.000", "149.000"]
 
 
+def loopfilter_figures():
+    return {"zin_10khz_ohm": 1 / (2 * math.pi * 1e4 * 207.5e-12), "zin_100mhz_ohm": 285.0,
+            "r3c3_pole_hz": 9.3e6, "leak_at_low_a": -1e-13, "leak_at_high_a": 3e-12, "vmid_v": 0.6,
+            "hold_above_ohm": 320.0, "hold_below_ohm": 280.0}
+
+
 def test_loopfilter_capacitance_from_impedance():
-    found = {"zin_10khz_ohm": 1 / (2 * math.pi * 1e4 * 138.5e-12), "zin_100mhz_ohm": 285.0,
-             "r3c3_pole_hz": 12.1e6, "leak_at_0v3_a": -1e-13, "leak_at_0v9_a": 3e-12, "hold_on_ohm": 950.0}
+    found = loopfilter_figures()
     values = pump.loopfilter(found)
-    assert values["c_total_pf"] == pytest.approx(138.5, rel=1e-6)
-    assert values["r3c3_pole_mhz"] == pytest.approx(12.1)
+    assert values["c_total_pf"] == pytest.approx(207.5, rel=1e-6)
+    assert values["r3c3_pole_mhz"] == pytest.approx(9.3)
     assert values["hold_leak_pa"] == pytest.approx(3)
-    del found["hold_on_ohm"]
+    del found["hold_below_ohm"]
+    with pytest.raises(pump.MeasureError):
+        pump.loopfilter(found)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_loopfilter_switch_takes_the_higher_side(order):
+    found = loopfilter_figures()
+    if order:
+        found["hold_above_ohm"], found["hold_below_ohm"] = found["hold_below_ohm"], found["hold_above_ohm"]
+    assert pump.loopfilter(found)["hold_on_ohm"] == pytest.approx(320)
+
+
+def test_loopfilter_switch_of_the_wrong_sign_fails():
+    found = loopfilter_figures()
+    found["hold_above_ohm"] = -416.0
     with pytest.raises(pump.MeasureError):
         pump.loopfilter(found)
 
