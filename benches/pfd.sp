@@ -61,6 +61,22 @@ meas tran dn_rise_lag when v(dn)=$half rise=1 td=17n
 echo "pfd figure dn_rise_lag $&dn_rise_lag"
 meas tran dn_fall_lag when v(dn)=$half fall=1 td=17n
 echo "pfd figure dn_fall_lag $&dn_fall_lag"
+
+* SMALL OFFSETS
+* widths against a few ps of ref lead, to show there is no dead zone
+foreach lead -20e-12 -5e-12 -2e-12 2e-12 5e-12 20e-12
+  alterparam offset=$lead
+  reset
+  tran 2p 24n 0 5p
+  meas tran ur when v(up)=$half rise=1 td=17n
+  meas tran uf when v(up)=$half fall=1 td=17n
+  meas tran dr when v(dn)=$half rise=1 td=17n
+  meas tran df when v(dn)=$half fall=1 td=17n
+  let up_width = uf - ur
+  let dn_width = df - dr
+  echo "pfd small $lead $&up_width $&dn_width"
+end
+
 alterparam offset=100p
 alterparam enable=0
 reset

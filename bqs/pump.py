@@ -60,6 +60,26 @@ def pfd(found):
     }
 
 
+def small_leads(text):
+    """(lead, up width - dn width) in s from the 'pfd small LEAD UP DN' lines, sorted by lead."""
+    lines = [line for line in text.splitlines() if line.startswith("pfd small")]
+    bad = [line for line in lines if not re.fullmatch(rf"pfd small {NUMBER} {NUMBER} {NUMBER}", line.strip())]
+    if bad:
+        raise MeasureError(f"unreadable small-lead line: {bad[0]!r}")
+    rows = sorted(tuple(map(float, line.split()[2:])) for line in lines)
+    if any(up <= 0 or dn <= 0 for _, up, dn in rows):
+        raise MeasureError("a pulse ends before it starts at a small lead")
+    if len(rows) < 4 or rows[0][0] >= 0 or rows[-1][0] <= 0:
+        raise MeasureError("fewer than four small leads, or not both signs")
+    return [(lead, up - dn) for lead, up, dn in rows]
+
+
+def dead_zone(rows):
+    """Gain of the net width over the small leads and its lowest value between neighbouring leads."""
+    local = [(net_b - net_a) / (lead_b - lead_a) for (lead_a, net_a), (lead_b, net_b) in zip(rows, rows[1:])]
+    return {"small_gain": slope(rows), "small_gain_min": min(local)}
+
+
 # REFBUF
 def refbuf(found):
     result = {}
@@ -227,6 +247,8 @@ def main(argv=None):
         found = figures(text, arguments.bench)
         if arguments.bench == "pump_lead":
             report(pump_lead(found, points(text)))
+        elif arguments.bench == "pfd":
+            report(pfd(found) | dead_zone(small_leads(text)))
         else:
             report({"pfd": pfd, "refbuf": refbuf, "loopfilter": loopfilter}[arguments.bench](found))
     except (MeasureError, OSError) as error:

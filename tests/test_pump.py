@@ -185,3 +185,36 @@ def test_cli_fails_on_missing_run(tmp_path):
     with pytest.raises(SystemExit) as stop:
         pump.main(["pfd", str(tmp_path)])
     assert stop.value.code != 0
+
+
+def small_log(gain=1.0, skew=2e-12, dead=0.0, leads=(-20e-12, -5e-12, -2e-12, 2e-12, 5e-12, 20e-12)):
+    lines = []
+    for lead in leads:
+        net = gain * (lead - math.copysign(min(abs(lead), dead), lead)) - skew
+        lines.append(f"pfd small {lead:g} {205e-12 + max(net, 0):.6e} {205e-12 + max(-net, 0):.6e}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_small_leads_gain_either_order(reverse):
+    text = small_log()
+    if reverse:
+        text = "\n".join(reversed(text.splitlines()))
+    values = pump.dead_zone(pump.small_leads(text))
+    assert values["small_gain"] == pytest.approx(1.0, abs=1e-4)
+    assert values["small_gain_min"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_small_leads_show_a_dead_zone_and_a_doubled_gain():
+    values = pump.dead_zone(pump.small_leads(small_log(dead=3e-12)))
+    assert values["small_gain_min"] == pytest.approx(0.0, abs=1e-4)
+    assert pump.dead_zone(pump.small_leads(small_log(gain=2.0)))["small_gain"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_small_leads_garbled_or_one_sided_fails():
+    with pytest.raises(pump.MeasureError):
+        pump.small_leads(small_log() + "\npfd small 1e-12 2e-10 nonsense")
+    with pytest.raises(pump.MeasureError):
+        pump.small_leads(small_log(leads=(2e-12, 5e-12, 10e-12, 20e-12)))
+    with pytest.raises(pump.MeasureError):
+        pump.small_leads("")
