@@ -1,21 +1,37 @@
 """Open-loop gain, crossover, phase margin and closed-loop bandwidth of the charge-pump loop."""
 import argparse
+import csv
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bqs import spice
+from bqs import presets, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FILTER = ROOT / "blocks" / "loopfilter.sp"
+PUMP_CODES = ROOT / "doc" / "pump_code.csv"
 
 # PLANNED LOOP
-ICP = 150e-6
-KVCO = 140e6
+ICP = 188e-6
+KVCO = 161e6
 N = 24
 DELAY = 4e-9                  # half the 8 ns reference period
+R1 = 4.7e3
+VARACTOR = 0.6e-12            # oscillator varactors on vtune
+
+# PUMP DAC
+ICP_ZERO = 90e-6
+ICP_STEP = 10e-6
+CODES = range(16)
+
+# BUDGET CASES
+TARGETS = (2.925e9, 3.0e9, 3.075e9)
+N_ENDS = (23.4, 24.6)
+DAC_STEPS = (-0.5, 0.0, 0.5)
+BANDWIDTH = 1.5e6
 
 
 class LoopError(ValueError):
@@ -119,6 +135,7 @@ AC_DECK = """loop filter transimpedance
 .include FILTER_PATH
 
 xfilter in vtune hold vmid 0 loopfilter
+cvaractor vtune 0 VARACTOR
 iin 0 in dc 0 ac 1
 * DC path for the floating capacitor nodes; 1 Tohm is far above every impedance in the band
 rdc in bias 1e12
@@ -126,9 +143,16 @@ vbias bias 0 {vdd/2}
 vmid vmid 0 {vdd/2}
 vhold hold 0 0
 
+* copy of R1, for a pump reference matched to it
+vr1 r1top 0 0.1
+xr1copy r1top 0 0 rppd R1_PARAMETERS
+
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let r1 = 0.1 / -i(vr1)
+echo "budget r1_ohm $&r1"
 ac dec PER_DECADE START STOP
 wrdata impedance.txt v(vtune)
 .endc
@@ -160,25 +184,250 @@ def read_impedance(path):
     return f, z
 
 
-def simulated_impedance(folder, corner="tt", netlist=FILTER, start=1e3, stop=1e9, per_decade=200):
-    """Z(s) of the loopfilter subcircuit in netlist from an ngspice AC run at a corner."""
+def r1_parameters(netlist):
+    """Instance parameters of R1 (the rppd from in to n1) in the loopfilter subcircuit."""
+    found = re.search(r"^xr1\s+in\s+n1\s+\S+\s+rppd\s+([^;\n]+)", Path(netlist).read_text(), re.M | re.I)
+    if not found:
+        raise LoopError(f"{netlist}: no rppd R1 from in to n1")
+    return found.group(1).strip()
+
+
+def read_r1(text):
+    values = re.findall(r"^budget r1_ohm (\S+)$", text, re.M)
+    if len(values) != 1:
+        raise LoopError("the AC run printed no R1 line")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise LoopError(f"R1 reads {values[0]!r}") from None
+    if not value > 0:
+        raise LoopError(f"R1 reads {value:g} ohm")
+    return value
+
+
+def simulated_filter(folder, corner="tt", netlist=FILTER, varactor=VARACTOR, start=1e3, stop=1e9, per_decade=200):
+    """Z(s) of the loopfilter subcircuit with the varactor on vtune, and R1, from ngspice runs at a corner."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise LoopError(f"{netlist} does not exist yet, so there is no filter to read")
     folder = spice.prepare(folder, corner)
     deck = AC_DECK.replace("FILTER_PATH", str(netlist)).replace("PER_DECADE", str(per_decade))
-    deck = deck.replace("START", f"{start:g}").replace("STOP", f"{stop:g}")
+    deck = deck.replace("START", f"{start:g}").replace("STOP", f"{stop:g}").replace("VARACTOR", f"{varactor:g}")
+    deck = deck.replace("R1_PARAMETERS", r1_parameters(netlist))
     (folder / "loopfilter_ac.sp").write_text(deck)
     spice.run(folder / "loopfilter_ac.sp", folder)
-    return read_impedance(folder / "impedance.txt")
+    f, z = read_impedance(folder / "impedance.txt")
+    return f, z, read_r1((folder / "ngspice.log").read_text())
 
 
-def budget(f, z, icp=ICP, kvco=KVCO, n=N, delay=DELAY, spread=(0.8, 1.0, 1.2)):
+def scaled_to_bandwidth(f, g, target=BANDWIDTH):
+    """Factor on g that puts the closed-loop -3 dB point at target (Hz), by bisection in log."""
+    low, high = 0.05, 20.0
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if bandwidth(f, middle * g)[0] < target:
+            low = middle
+        else:
+            high = middle
+    scale = math.sqrt(low * high)
+    if not 0.06 < scale < 19:
+        raise LoopError(f"no gain within 0.05 to 20 of the given one reaches {target / 1e6:g} MHz")
+    return scale
+
+
+# OSCILLATOR GAIN FROM THE BAND TABLES
+
+def kvco_at(vtune, frequency, at):
+    """dF/dvtune (Hz/V) at vtune at, from a quadratic through the three table points nearest it."""
+    vtune = np.asarray(vtune, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vtune.size < 2:
+        raise LoopError("a band needs two points or more")
+    if vtune.size == 2:
+        return float((frequency[1] - frequency[0]) / (vtune[1] - vtune[0]))
+    nearest = np.sort(np.argsort(np.abs(vtune - at))[:3])
+    curve = np.polyfit(vtune[nearest], frequency[nearest], 2)
+    return float(np.polyval(np.polyder(curve), at))
+
+
+def band_gain(bands, target, vdd):
+    """Band, locked vtune, Kvco there, and the band's frequency at vmid (vdd/2) that the band search counts."""
+    try:
+        band, vtune = presets.preset(target, bands, vdd)
+    except presets.PresetError as error:
+        raise LoopError(str(error)) from None
+    points, frequency = bands[band]
+    return {"target_hz": target, "band": band, "vtune_v": vtune, "kvco": kvco_at(points, frequency, vtune),
+            "count_hz": float(np.interp(vdd / 2, points, frequency))}
+
+
+def read_bands(path):
+    try:
+        return presets.read_table(path)
+    except presets.PresetError as error:
+        raise LoopError(str(error)) from None
+
+
+# PUMP CODE
+
+def icp_law(code):
+    return ICP_ZERO + ICP_STEP * code
+
+
+def _rows(path, what):
+    """Header and data rows of a CSV table, with # comment lines left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise LoopError(f"{path}: no {what}") from None
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.lstrip().startswith("#")))
+    if len(rows) < 2:
+        raise LoopError(f"{path}: no data rows")
+    return [name.strip().lower() for name in rows[0]], rows[1:]
+
+
+def _number(path, number, text, kind=float):
+    try:
+        return kind(text)
+    except ValueError:
+        raise LoopError(f"{path}: row {number}: cannot read {text!r}") from None
+
+
+def read_pump_codes(path=PUMP_CODES):
+    """Sorted (from Hz, to Hz, code) rows of the table from a band's counted frequency to its pump code."""
+    header, rows = _rows(path, "pump-code table")
+    try:
+        columns = [header.index(name) for name in ("f_from_mhz", "f_to_mhz", "code")]
+    except ValueError:
+        raise LoopError(f"{path}: header {','.join(header)} lacks f_from_mhz, f_to_mhz or code") from None
+    table = []
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(header):
+            raise LoopError(f"{path}: row {number} has {len(row)} fields for {len(header)} columns")
+        low, high = (_number(path, number, row[column]) * 1e6 for column in columns[:2])
+        code = _number(path, number, row[columns[2]], int)
+        if code not in CODES or not low < high:
+            raise LoopError(f"{path}: row {number}: code {code} from {low:g} to {high:g} Hz")
+        table.append((low, high, code))
+    table.sort()
+    for (_, high, _), (low, _, _) in zip(table, table[1:]):
+        if not math.isclose(high, low):
+            raise LoopError(f"{path}: rows leave a gap or overlap at {high / 1e6:g} MHz")
+    return table
+
+
+def pump_code(table, count_hz):
+    for low, high, code in table:
+        if low <= count_hz < high:
+            return code
+    raise LoopError(f"the pump-code table has no row for {count_hz / 1e6:.1f} MHz")
+
+
+def read_icp_codes(path):
+    """code -> up current (A) at mid-window from the pump DAC's table."""
+    header, rows = _rows(path, "pump DAC table")
+    try:
+        code_at, up_at = header.index("code"), header.index("icp_up_ua")
+    except ValueError:
+        raise LoopError(f"{path}: header {','.join(header)} lacks code or icp_up_ua") from None
+    table = {}
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(header):
+            raise LoopError(f"{path}: row {number} has {len(row)} fields for {len(header)} columns")
+        code = _number(path, number, row[code_at], int)
+        current = _number(path, number, row[up_at]) * 1e-6
+        if code not in CODES or not current > 0:
+            raise LoopError(f"{path}: row {number}: code {code}, {current * 1e6:g} uA")
+        table[code] = current
+    missing = [code for code in CODES if code not in table]
+    if missing:
+        raise LoopError(f"{path}: no row for codes {', '.join(map(str, missing))}")
+    return table
+
+
+# BUDGET
+
+def stack(f, z, gains, icp_of_code, n_ends=N_ENDS, steps=DAC_STEPS, delay=DELAY):
+    """One row for every band gain, N end and DAC step, with the loop's crossover, margin and bandwidth."""
     rows = []
-    for scale in spread:
-        g = scale * open_loop(f, z, icp, kvco, n, delay)
-        rows.append((scale, summary(f, g)))
+    for gain in gains:
+        for n in n_ends:
+            for step in steps:
+                icp = icp_of_code(gain["code"]) + step * ICP_STEP
+                g = open_loop(f, z, icp, gain["kvco"], n, delay)
+                rows.append(dict(gain, n=n, step=step, icp=icp, **summary(f, g)))
     return rows
+
+
+def worst(rows):
+    """The rows with the lowest margin, the lowest and highest crossover, and the lowest and highest bandwidth."""
+    if not rows:
+        raise LoopError("no budget rows")
+    return {
+        "margin": min(rows, key=lambda row: row["phase_margin_deg"]),
+        "crossover_low": min(rows, key=lambda row: row["crossover_mhz"]),
+        "crossover_high": max(rows, key=lambda row: row["crossover_mhz"]),
+        "bandwidth_low": min(rows, key=lambda row: row["bandwidth_mhz"]),
+        "bandwidth_high": max(rows, key=lambda row: row["bandwidth_mhz"]),
+    }
+
+
+def spread(f, z, kvco, icp, n=N, delay=DELAY, scales=(0.7, 1.0, 1.3)):
+    return [(scale, summary(f, scale * open_loop(f, z, icp, kvco, n, delay))) for scale in scales]
+
+
+def describe(row):
+    return (f"{row['target_hz'] / 1e9:>6.3f} {row['band']:>4d} {row['vtune_v']:>6.3f} {row['kvco'] / 1e6:>7.1f} "
+            f"{row['count_hz'] / 1e6:>8.1f} {row['code']:>4d} {row['icp'] * 1e6:>6.1f} {row['n']:>5.1f} "
+            f"{row['step']:>+5.1f} {row['crossover_mhz']:>7.3f} {row['phase_margin_deg']:>7.1f} "
+            f"{row['bandwidth_mhz']:>7.3f} {row['peaking_db']:>6.2f}")
+
+
+HEADING = (f"{'GHz':>6} {'band':>4} {'vtune':>6} {'Kvco':>7} {'count':>8} {'code':>4} {'Icp':>6} {'N':>5} "
+           f"{'step':>5} {'fc MHz':>7} {'PM deg':>7} {'f3 MHz':>7} {'pk dB':>6}")
+
+
+def corner_budget(corner, folder, netlist=FILTER, tuning=None, pump_codes=PUMP_CODES, icp_codes=None,
+                  delay=DELAY):
+    vdd = spice.corners()[corner]["vdd"]
+    bands = read_bands(tuning or presets.tuning_csv(corner))
+    table = read_pump_codes(pump_codes)
+    f, z, r1 = simulated_filter(folder, corner, netlist)
+    gains = []
+    for target in TARGETS:
+        gain = band_gain(bands, target, vdd)
+        gain["code"] = pump_code(table, gain["count_hz"])
+        gains.append(gain)
+    icp_codes = Path(icp_codes or ROOT / "doc" / f"icp_code_{corner}.csv")
+    if icp_codes.is_file():
+        measured = read_icp_codes(icp_codes)
+        source = f"measured, up current at mid-window from {icp_codes.name}"
+        icp_of_code = measured.__getitem__
+    else:
+        # The pump reference is a fixed voltage across an rppd matched to R1, so Icp R1 holds the plan's product.
+        source = f"planned, Icp R1 = (90 uA + 10 uA x code) x {R1 / 1e3:g} kohm, R1 {r1:.0f} ohm at {corner}"
+        icp_of_code = lambda code: icp_law(code) * R1 / r1
+    return {"vdd": vdd, "r1": r1, "f": f, "z": z, "source": source,
+            "rows": stack(f, z, gains, icp_of_code, delay=delay)}
+
+
+def print_budget(corner, result):
+    print(f"budget at {corner} (vdd {result['vdd']:g} V), filter blocks/loopfilter.sp with {VARACTOR * 1e12:g} pF "
+          f"of varactor, AC run at {corner}")
+    print(f"Icp {result['source']}")
+    print(f"delay {DELAY * 1e9:g} ns, DAC steps {', '.join(f'{step:+g}' for step in DAC_STEPS)} of "
+          f"{ICP_STEP * 1e6:g} uA, N {', '.join(f'{n:g}' for n in N_ENDS)}")
+    print(HEADING)
+    for row in result["rows"]:
+        print(describe(row))
+    found = worst(result["rows"])
+    print(f"worst margin {found['margin']['phase_margin_deg']:.1f} deg")
+    print(f"crossover {found['crossover_low']['crossover_mhz']:.3f} to "
+          f"{found['crossover_high']['crossover_mhz']:.3f} MHz")
+    print(f"bandwidth {found['bandwidth_low']['bandwidth_mhz']:.3f} to "
+          f"{found['bandwidth_high']['bandwidth_mhz']:.3f} MHz")
+    for name in ("margin", "bandwidth_low", "bandwidth_high"):
+        print(f"worst {name.replace('_', ' ')}: {describe(found[name]).strip()}")
 
 
 def main():
@@ -186,26 +435,16 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "model" / "budget"))
     parser.add_argument("--filter", default=str(FILTER), help="netlist holding the loopfilter subcircuit")
-    parser.add_argument("--icp", type=float, default=ICP, help="pump current, A")
-    parser.add_argument("--kvco", type=float, default=KVCO, help="oscillator gain, Hz/V")
-    parser.add_argument("--n", type=float, default=N)
-    parser.add_argument("--delay", type=float, default=DELAY, help="sampling delay, s")
+    parser.add_argument("--tuning", help="band table, doc/qvco_tuning_CORNER.csv by default")
+    parser.add_argument("--pump-codes", default=str(PUMP_CODES), help="table from counted frequency to pump code")
+    parser.add_argument("--icp-codes", help="pump DAC table, doc/icp_code_CORNER.csv by default")
     arguments = parser.parse_args()
     try:
-        f, z = simulated_impedance(arguments.dir, arguments.corner, arguments.filter)
-        rows = budget(f, z, arguments.icp, arguments.kvco, arguments.n, arguments.delay)
-    except (LoopError, spice.SimulationError) as error:
+        result = corner_budget(arguments.corner, arguments.dir, arguments.filter, arguments.tuning,
+                               arguments.pump_codes, arguments.icp_codes)
+    except (LoopError, spice.SimulationError, OSError) as error:
         sys.exit(f"budget: {error}")
-
-    low = np.abs(z[0]) * 2 * np.pi * f[0]
-    print(f"filter {arguments.filter} at {arguments.corner}, AC run in {arguments.dir}")
-    print(f"total capacitance {1e12 / low:.1f} pF (from |Z| at {f[0]:g} Hz)")
-    print(f"Icp {arguments.icp * 1e6:g} uA, Kvco {arguments.kvco / 1e6:g} MHz/V, N {arguments.n:g}, "
-          f"delay {arguments.delay * 1e9:g} ns")
-    print(f"{'loop gain':>10} {'crossover MHz':>14} {'margin deg':>11} {'-3 dB MHz':>10} {'peaking dB':>11}")
-    for scale, row in rows:
-        print(f"{scale:>10.2f} {row['crossover_mhz']:>14.3f} {row['phase_margin_deg']:>11.1f} "
-              f"{row['bandwidth_mhz']:>10.3f} {row['peaking_db']:>11.2f}")
+    print_budget(arguments.corner, result)
 
 
 if __name__ == "__main__":

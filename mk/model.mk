@@ -1,11 +1,19 @@
 # LOOP BUDGET AND BEHAVIOURAL LOOP
-.PHONY: budget model model-long model-osdi test-model
+.PHONY: budget budget-all pump-code model model-long model-osdi test-model
 
 MODEL_DIR := build/model
 MODEL_OFFSET ?= 100
 
 budget:
 	$(PYTHON) -m bqs.loop --corner $(CORNER) --dir $(MODEL_DIR)/budget-$(CORNER)
+
+budget-all:
+	$(MAKE) --no-print-directory budget CORNER=tt
+	$(MAKE) --no-print-directory budget CORNER=ss
+	$(MAKE) --no-print-directory budget CORNER=ff
+
+pump-code:
+	$(PYTHON) -m bqs.pump_code --dir $(MODEL_DIR)/pump-code --out doc/pump_code.csv
 
 model-osdi: $(MODEL_DIR)/vco.osdi
 $(MODEL_DIR)/vco.osdi: model/vco.va

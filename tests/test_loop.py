@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bqs import loop
+
+CASES = Path(__file__).parent / "cases"
 
 
 def planned(icp, r1, c1, c2, pole, kvco):
@@ -98,3 +101,156 @@ def test_impedance_file(tmp_path):
         loop.read_impedance(path)
     with pytest.raises(loop.LoopError):
         loop.read_impedance(tmp_path / "missing.txt")
+
+
+# BUDGET
+
+def ideal_rc(icp, kvco, n, r1=4.7e3, c1=200e-12):
+    """Crossover (Hz) and margin (deg) of Icp Kvco (R1 + 1 / s C1) / (s N), with no other pole or delay."""
+    a = icp * kvco / n
+    w = math.sqrt((a ** 2 * r1 ** 2 + math.sqrt(a ** 4 * r1 ** 4 + 4 * a ** 2 / c1 ** 2)) / 2)
+    return w / (2 * math.pi), math.degrees(math.atan(w * r1 * c1))
+
+
+def rc_rows(icp_of_code, gains=None):
+    f = loop.frequencies(1e3, 1e9, 800)
+    z = loop.filter_impedance(f, 4.7e3, 200e-12, 0.0)
+    gains = gains or [{"target_hz": 3e9, "band": 3, "vtune_v": 0.6, "kvco": 220e6, "count_hz": 3e9, "code": 6}]
+    return loop.stack(f, z, gains, icp_of_code, n_ends=(24,), steps=(0.0,), delay=0.0)
+
+
+def test_known_loop_crossover_and_margin():
+    row, = rc_rows(lambda code: 150e-6)
+    crossover, margin = ideal_rc(150e-6, 220e6, 24)
+    assert row["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=0.002)
+    assert row["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+
+
+def test_doubled_icp_moves_crossover_as_the_formula():
+    right, = rc_rows(lambda code: 150e-6)
+    wrong, = rc_rows(lambda code: 300e-6)
+    expected = ideal_rc(300e-6, 220e6, 24)[0] / ideal_rc(150e-6, 220e6, 24)[0]
+    assert wrong["crossover_mhz"] / right["crossover_mhz"] == pytest.approx(expected, rel=0.003)
+    assert expected > 1.9
+
+
+def test_stack_covers_every_term_and_steps_half_a_code():
+    f, g = planned(150e-6, 6.8e3, 130e-12, 5.5e-12, 11e6, 140e6)
+    z = loop.filter_impedance(f, 4.7e3, 200e-12, 5.5e-12, 8e3, 2.1e-12)
+    gains = [{"target_hz": t, "band": 0, "vtune_v": 0.6, "kvco": 220e6, "count_hz": 3e9, "code": 6}
+             for t in loop.TARGETS]
+    rows = loop.stack(f, z, gains, loop.icp_law)
+    assert len(rows) == 3 * 2 * 3
+    assert sorted({round(row["icp"] * 1e6, 6) for row in rows}) == [145, 150, 155]
+    assert {row["n"] for row in rows} == {23.4, 24.6}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_picks_the_extremes_in_either_order(reverse):
+    rows = [{"name": "a", "phase_margin_deg": 61.0, "crossover_mhz": 0.8, "bandwidth_mhz": 1.6},
+            {"name": "b", "phase_margin_deg": 58.0, "crossover_mhz": 1.0, "bandwidth_mhz": 1.2},
+            {"name": "c", "phase_margin_deg": 60.0, "crossover_mhz": 0.9, "bandwidth_mhz": 1.9}]
+    found = loop.worst(rows[::-1] if reverse else rows)
+    assert found["margin"]["name"] == "b"
+    assert found["crossover_low"]["name"] == "a" and found["crossover_high"]["name"] == "b"
+    assert found["bandwidth_low"]["name"] == "b" and found["bandwidth_high"]["name"] == "c"
+    with pytest.raises(loop.LoopError):
+        loop.worst([])
+
+
+def test_bandwidth_scaling_reaches_the_target():
+    f, g = planned(150e-6, 6.8e3, 130e-12, 5.5e-12, 11e6, 140e6)
+    scale = loop.scaled_to_bandwidth(f, g, 1.2e6)
+    assert loop.bandwidth(f, scale * g)[0] == pytest.approx(1.2e6, rel=1e-3)
+    assert scale < 1
+
+
+# BAND GAIN
+
+def test_kvco_of_a_known_quadratic():
+    vtune = np.array([0.3, 0.6, 0.9])
+    frequency = 3e9 + 200e6 * (vtune - 0.6) - 100e6 * (vtune - 0.6) ** 2
+    assert loop.kvco_at(vtune, frequency, 0.6) == pytest.approx(200e6)
+    assert loop.kvco_at(vtune, frequency, 0.8) == pytest.approx(160e6)
+    assert loop.kvco_at(vtune[:2], frequency[:2], 0.4) == pytest.approx(230e6)
+
+
+def test_band_gain_from_a_table():
+    bands = loop.read_bands(CASES / "qvco_tuning_two_bands.csv")
+    gain = loop.band_gain(bands, 3.0e9, 1.2)
+    assert gain["band"] == 1 and gain["vtune_v"] == pytest.approx(0.6 + 0.018 / 0.14)
+    assert gain["kvco"] == pytest.approx(140e6) and gain["count_hz"] == pytest.approx(2.982e9)
+    with pytest.raises(loop.LoopError):
+        loop.band_gain(bands, 3.2e9, 1.2)
+
+
+def test_missing_or_garbled_band_table_fails(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.corner_budget("tt", tmp_path / "run", tuning=tmp_path / "absent.csv")
+    bad = tmp_path / "garbled.csv"
+    bad.write_text((CASES / "qvco_tuning_two_bands.csv").read_text().replace("0,0.6,3.032", "0,0.6,3.O32"))
+    with pytest.raises(loop.LoopError):
+        loop.corner_budget("tt", tmp_path / "run", tuning=bad)
+
+
+# PUMP CODE AND DAC TABLES
+
+def test_pump_code_rows(tmp_path):
+    path = tmp_path / "codes.csv"
+    path.write_text("# generated\nf_from_mhz,f_to_mhz,code,icp_ua\n2900,3000,7,160\n3000,3100,6,150\n")
+    table = loop.read_pump_codes(path)
+    assert loop.pump_code(table, 2999.9e6) == 7 and loop.pump_code(table, 3000e6) == 6
+    with pytest.raises(loop.LoopError):
+        loop.pump_code(table, 3100e6)
+    for text in ("2900,3000,7,160\n3010,3100,6,150\n", "2900,3000,7,160\n3000,3100,16,250\n",
+                 "2900,3000,7,160\n3000,3100,six,150\n", "2900,3000,7\n"):
+        path.write_text("f_from_mhz,f_to_mhz,code,icp_ua\n" + text)
+        with pytest.raises(loop.LoopError):
+            loop.read_pump_codes(path)
+    with pytest.raises(loop.LoopError):
+        loop.read_pump_codes(tmp_path / "absent.csv")
+
+
+def test_icp_codes(tmp_path):
+    path = tmp_path / "icp.csv"
+    rows = [f"{code},{90 + 10 * code + 1},{90 + 10 * code},{9 + code}" for code in range(16)]
+    path.write_text("# generated\ncode,icp_up_ua,icp_down_ua,sink_ua\n" + "\n".join(rows) + "\n")
+    assert loop.read_icp_codes(path)[6] == pytest.approx(151e-6)
+    path.write_text("code,icp_up_ua,icp_down_ua,sink_ua\n" + "\n".join(rows[:-1]) + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_icp_codes(path)
+    path.write_text("code,icp_up_ua,icp_down_ua,sink_ua\n" + "\n".join(rows).replace("151", "-151") + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_icp_codes(path)
+
+
+def test_r1_from_the_netlist_and_the_log():
+    assert loop.r1_parameters(loop.FILTER).startswith("w=")
+    assert loop.read_r1("x\nbudget r1_ohm 4.70e+03\n") == pytest.approx(4700)
+    for text in ("", "budget r1_ohm nan\n", "budget r1_ohm -1\n", "budget r1_ohm 1\nbudget r1_ohm 2\n"):
+        with pytest.raises(loop.LoopError):
+            loop.read_r1(text)
+
+
+def fake_filter(r1):
+    def simulated(folder, corner, netlist=None):
+        f = loop.frequencies(1e3, 1e9, 200)
+        return f, loop.filter_impedance(f, 4.7e3, 200e-12, 5.5e-12, 8e3, 2.1e-12), r1
+    return simulated
+
+
+def test_planned_icp_follows_r1_and_measured_icp_is_read(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "simulated_filter", fake_filter(1.1 * loop.R1))
+    result = loop.corner_budget("tt", tmp_path / "run", icp_codes=tmp_path / "absent.csv")
+    for row in result["rows"]:
+        assert row["icp"] == pytest.approx(loop.icp_law(row["code"]) / 1.1 + row["step"] * loop.ICP_STEP)
+    loop.print_budget("tt", result)
+    assert "Icp planned" in capsys.readouterr().out
+
+    path = tmp_path / "icp.csv"
+    rows = [f"{code},{2 * (90 + 10 * code)},{90 + 10 * code},{9 + code}" for code in range(16)]
+    path.write_text("code,icp_up_ua,icp_down_ua,sink_ua\n" + "\n".join(rows) + "\n")
+    measured = loop.corner_budget("tt", tmp_path / "run", icp_codes=path)["rows"]
+    for planned_row, row in zip(result["rows"], measured):
+        assert row["icp"] == pytest.approx(2 * loop.icp_law(row["code"]) + row["step"] * loop.ICP_STEP)
+        assert row["crossover_mhz"] > 1.5 * planned_row["crossover_mhz"]
