@@ -428,6 +428,10 @@ def print_budget(corner, result):
           f"{found['bandwidth_high']['bandwidth_mhz']:.3f} MHz")
     for name in ("margin", "bandwidth_low", "bandwidth_high"):
         print(f"worst {name.replace('_', ' ')}: {describe(found[name]).strip()}")
+    print(f"filter alone, the plan's Icp Kvco ({ICP * 1e6:g} uA x {KVCO / 1e6:g} MHz/V) at N {N} scaled:")
+    for scale, row in spread(result["f"], result["z"], KVCO, ICP):
+        print(f"  x{scale:.1f}: crossover {row['crossover_mhz']:.3f} MHz, margin {row['phase_margin_deg']:.1f} deg, "
+              f"-3 dB {row['bandwidth_mhz']:.3f} MHz")
 
 
 def main():
