@@ -421,6 +421,9 @@ def print_budget(corner, result):
     for row in result["rows"]:
         print(describe(row))
     found = worst(result["rows"])
+    products = [row["icp"] * result["r1"] * row["kvco"] for row in result["rows"] if row["step"] == 0]
+    print(f"Icp R1 Kvco at the chosen codes {min(products) / 1e6:.1f} to {max(products) / 1e6:.1f} MHz "
+          f"(ratio {max(products) / min(products):.3f})")
     print(f"worst margin {found['margin']['phase_margin_deg']:.1f} deg")
     print(f"crossover {found['crossover_low']['crossover_mhz']:.3f} to "
           f"{found['crossover_high']['crossover_mhz']:.3f} MHz")
