@@ -117,7 +117,7 @@ Cases raised while building the first loop
 Review of the first schematic loop
 ----------------------------------
 
-Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
+Rows 20, 22 to 24, 29 to 31, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,16 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - serious
      - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS, 27 ohm at 1 MHz), and tail-code bits steered behind cascodes whose gates stay on vbpc, so the code count no longer kicks the string.
      - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels: within 0.16 mV at the start-up level and 0.26 to 0.64 mV at the running level, 50 ns after seq falls, at tt, ss and ff. ``make bias`` loads the followers with 20 uA either way (0.17 to 0.51 mV).
+   * - 21
+     - Kvco measured 108 to 196 MHz/V over bands and vtune, and the first filter held both loop rows only over a loop-gain ratio of 1.3 at ss.
+     - serious
+     - The plan's filter (4.7 kohm, 200 pF, 5.5 pF, 8 kohm, 1.5 pF, with 0.6 pF of varactor on vtune), and the pump code taken from the band's count through a table that holds Icp Kvco on one product.
+     - ``make budget`` at tt, ss and ff stacks Kvco at the locked vtune for 2.925, 3.0 and 3.075 GHz, N 23.4 and 24.6, the corner's filter and half a DAC step, with planned Icp: -3 dB 1.256 to 1.745 MHz and 59.3 degrees or more (model, note PFD, loop filter, hold switch and loop budget, section Loop budget). The filter alone keeps 59.2 degrees at +30 % at tt and 55.0 at ss. Icp R1 Kvco is -10.3 to +8.3 % of its target (pending: pump-code-spread). ``tests/test_loop.py`` and ``tests/test_pump_code.py`` hold the known answers. The model bench's rows come later (pending: bandwidth, phase_margin).
+   * - 25
+     - The PFD reset pulse spread from 147 ps at ff to 284 ps at ss against 150 to 250 ps, and no sizing of the reset gates fits a ratio of 1.93 into 1.67.
+     - moderate
+     - The plan's range is 140 to 300 ps. The PFD is unchanged, and its tt pulse (202 ps) sits near the range's geometric centre.
+     - ``make pfd`` at tt, ss and ff: 201.7, 284.0 and 147.4 ps. The net width's gain over leads of 2 to 20 ps either way is 1.015 or more, so there is no dead zone (schematic, note PFD, loop filter, hold switch and loop budget, section Results). ``tests/test_pump.py`` holds the dead-zone reader's known answers.
    * - 26
      - The differential amplitude at ss was 0.27 V, half of tt.
      - moderate
@@ -158,6 +168,11 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - moderate
      - The tail mirror is filtered at 41 kHz (38 kHz at ss, 43 kHz at ff) with a bypass while seq is high, and the varactor bias resistors are 20 kohm, each with its reason in the netlist.
      - The phase noise by source comes with the noise budget (pending: jitter).
+   * - 28
+     - The loopfilter bench set vtune to 0.61 V for a vmid of 0.6 V and read 230 ohm at ss and -416 ohm at ff. Read from vmid, the 10 um switch is 953, 1497 and 528 ohm at tt, ss and ff, nearly a fifth of the new R3 at ss.
+     - moderate
+     - The bench takes vmid from the bias block's string and reads the switch 10 mV either side of it. The switch is 30 um wide in 10 fingers.
+     - ``make loopfilter`` at tt, ss and ff: 321, 504 and 179 ohm (6 % of R3 at ss), leakage 26 pA or less (schematic). The reader rejects a resistance of the wrong sign (``tests/test_pump.py``).
    * - 32
      - The rule used a 0.6 V window at every corner, so the ss band that serves 2.925 GHz fell 11 MHz short.
      - serious

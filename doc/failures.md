@@ -60,6 +60,9 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **PFD reset pulse was 855 ps.** A weak inverter and 75 fF in a reset loop that is already five gates long. The reset gates are driven straight from nand(nand(up, dn), en), which gives about 200 ps.
 - **Locked lead 0.72 ns instead of about 0.79 ns.** upb came one inverter after up (43 ps of steering skew), and switching kicked vbp by 16 mV. Matching pass gates on up and dn and 0.5 pF on each cascode gate bring the kick to 2.4 mV and the lead to 0.748 ns.
 - **The replica loop rang near 10 MHz.** Extra capacitance on vbp pulled its second pole below the Miller crossover. A 2 pF Miller capacitor with a 1.8 kohm nulling resistor leaves about 30 % overshoot.
+- **The hold switch was nearly a fifth of R3 at ss.** The 10 um NMOS read 953, 1497 and 528 ohm from vmid at tt, ss and ff, because at ss its gate drive is vmid less a threshold raised by body effect. The bench had also forced vtune to 0.61 V whatever the corner's vmid, and so read 230 ohm at ss and -416 ohm at ff. The switch is now 30 um wide in 10 fingers (321, 504 and 179 ohm), read 10 mV either side of the bias block's vmid.
+- **The filter alone drops to 55.0 degrees at ss.** With the plan's loop gain held fixed, the ss rppd and cap_cmim values lengthen every time constant by about 22 %, and +30 % of gain leaves 55.0 degrees against 59.2 at tt. Not changed, because the pump reference matched to R1 removes the rppd part of the gain, and the stacked budget keeps 59.3 degrees or more at ss.
+- **One pump-code table holds Icp R1 Kvco only to -10.3 % at ss.** At 3.075 GHz, ss band 1 locks at 0.640 V in its upper half, where Kvco is 198 MHz/V against the 218 MHz/V that the cube law gives for its count, and code 5 leaves Icp R1 Kvco 10.3 % below the target (make budget CORNER=ss, loop formula, planned Icp). At the same count ss Kvco is about 10 % below tt and ff, and one table serves every corner. Not fixed. The budget's -3 dB point there is 1.256 MHz, inside the row, and the case stands as pump-code-spread.
 
 ## Bias and quadrature detector
 
