@@ -8,7 +8,7 @@
 
 **pfd.** The netlist is as described in the note Reference buffer, PFD, charge pump and loop filter, section Design. We did not change it. Its reset pulse is 147 to 284 ps over the corners, which lies inside the plan's 140 to 300 ps. The ratio between ss and ff is 1.93 against the 2.14 the range allows, and the tt pulse (202 ps) is close to the range's geometric centre (205 ps). Resizing would therefore only move margin from one end of the range to the other.
 
-**Pump code.** The band search counts the chosen band with vtune held at vmid, and the sequencer takes the pump code from that count through doc/pump_code.csv. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco of the lower and upper half-window of every band at tt, ss and ff (band tables of the qvco bench). k is set to the geometric centre of the lowest and highest ratio, which gives 204.8 MHz/V. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 30899 uA MHz/V, so Icp R1 Kvco is 145.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio.
+**Pump code.** The band search counts the chosen band with vtune held at vmid, and the pump code is taken from that count through the table doc/pump_code.csv, written by `make pump-code`. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco of the lower and upper half-window of every band at tt, ss and ff (band tables of the qvco bench). k is set to the geometric centre of the lowest and highest ratio, which gives 204.8 MHz/V. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 30899 uA MHz/V, so Icp R1 Kvco is 145.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio.
 
 | counted frequency (MHz) | code | Icp (uA) |
 |---|---|---|
