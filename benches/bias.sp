@@ -21,6 +21,14 @@ rt1 t1r t1 100
 rt2 t2r t2 100
 rt3 t3r t3 100
 rt4 t4r t4 100
+vi0 i0r 0 0
+vi1 i1r 0 {vdd}
+vi2 i2r 0 {vdd}
+vi3 i3r 0 0
+ri0 i0r i0 100
+ri1 i1r i1 100
+ri2 i2r i2 100
+ri3 i3r i3 100
 va0 a0r 0 0
 va1 a1r 0 {vdd}
 va2 a2r 0 0
@@ -30,7 +38,7 @@ ra1 a1r a1 100
 ra2 a2r a2 100
 ra3 a3r a3 100
 
-xbias vdd 0 en run t0 t1 t2 t3 t4 a0 a1 a2 a3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv idum bias
+xbias vdd 0 en run t0 t1 t2 t3 t4 i0 i1 i2 i3 a0 a1 a2 a3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv idum bias
 
 * RECEIVING DIODES
 * itail goes into a copy of the core's own diode.
@@ -76,7 +84,7 @@ set results = bias_results.txt
 echo "# bias bench" > $results
 
 * START-UP
-* run low, trim code 16, tail code 2 (100 uA)
+* run low, trim code 16, tail code 2 (100 uA), pump code 6
 tran 1n 4u
 meas tran t_itail when i(vmt)=90u rise=1
 meas tran itail_end find i(vmt) at=4u
@@ -109,7 +117,7 @@ echo "itail_ua $&i_tail (code 2)" >> $results
 echo "iqbuf_ua $&i_qbuf" >> $results
 echo "idiv_ua $&i_div" >> $results
 echo "idum_ua $&i_dum" >> $results
-echo "iref_cp_ua $&i_cp" >> $results
+echo "iref_cp_ua $&i_cp (code 6)" >> $results
 let mid = v(vmid)
 let low = v(vlow)
 let high = v(vhigh)
@@ -192,6 +200,29 @@ alter va0 dc = 0
 alter va1 dc = $supply_value
 alter va2 dc = 0
 alter va3 dc = 0
+
+* PUMP CODE
+* iref_cp is a third of the pump current, (9 + code) x 10/3 uA
+foreach code 0 6 15
+  let c = $code
+  let b0 = (c - 2*floor(c/2))*$supply_value
+  let b1 = (floor(c/2) - 2*floor(c/4))*$supply_value
+  let b2 = (floor(c/4) - 2*floor(c/8))*$supply_value
+  let b3 = floor(c/8)*$supply_value
+  alter vi0 dc = $&b0
+  alter vi1 dc = $&b1
+  alter vi2 dc = $&b2
+  alter vi3 dc = $&b3
+  op
+  let pump_ua = i(vmc)*1e6
+  let ideal_ua = (9 + c)*10/3
+  let error_pct = (pump_ua/ideal_ua - 1)*100
+  echo "pump code $code iref_cp_ua $&pump_ua error_pct $&error_pct" >> $results
+end
+alter vi0 dc = 0
+alter vi1 dc = $supply_value
+alter vi2 dc = $supply_value
+alter vi3 dc = 0
 
 * DC LOAD
 * +20 uA is drawn from each output (the follower sources), -20 uA is pushed into it.

@@ -20,6 +20,14 @@ rt1 t1r t1 100
 rt2 t2r t2 100
 rt3 t3r t3 100
 rt4 t4r t4 100
+vi0 i0r 0 0
+vi1 i1r 0 {vdd}
+vi2 i2r 0 {vdd}
+vi3 i3r 0 0
+ri0 i0r i0 100
+ri1 i1r i1 100
+ri2 i2r i2 100
+ri3 i3r i3 100
 va0 a0r 0 0
 va1 a1r 0 {vdd}
 va2 a2r 0 0
@@ -29,7 +37,7 @@ ra1 a1r a1 100
 ra2 a2r a2 100
 ra3 a3r a3 100
 
-xbias vdd 0 en run t0 t1 t2 t3 t4 a0 a1 a2 a3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv idum bias
+xbias vdd 0 en run t0 t1 t2 t3 t4 i0 i1 i2 i3 a0 a1 a2 a3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv idum bias
 
 * RECEIVING DIODES
 * itail goes into a copy of the core's own diode.

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
+.subckt bias vdd vss en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
 
 * GATE LEVELS
 * The three values hold at tt. The lengths below take 10.4 uA in the string, the diode at 0.365 V and 4.3 mV across
@@ -17,6 +17,10 @@ xit1 trimb1 trim1 vdd vss sg13g2_inv_1
 xit2 trimb2 trim2 vdd vss sg13g2_inv_1
 xit3 trimb3 trim3 vdd vss sg13g2_inv_1
 xit4 trimb4 trim4 vdd vss sg13g2_inv_1
+xii0 icpb0 icp0 vdd vss sg13g2_inv_1
+xii1 icpb1 icp1 vdd vss sg13g2_inv_1
+xii2 icpb2 icp2 vdd vss sg13g2_inv_1
+xii3 icpb3 icp3 vdd vss sg13g2_inv_1
 xia0 ampb0 amp0 vdd vss sg13g2_inv_1
 xia1 ampb1 amp1 vdd vss sg13g2_inv_1
 xia2 ampb2 amp2 vdd vss sg13g2_inv_1
@@ -27,6 +31,10 @@ cw_trimb1 trimb1 vss 2f
 cw_trimb2 trimb2 vss 2f
 cw_trimb3 trimb3 vss 2f
 cw_trimb4 trimb4 vss 2f
+cw_icpb0 icpb0 vss 2f ; est. 12 um
+cw_icpb1 icpb1 vss 2f ; est. 12 um
+cw_icpb2 icpb2 vss 2f ; est. 12 um
+cw_icpb3 icpb3 vss 2f ; est. 12 um
 cw_ampb0 ampb0 vss 2f ; est. 12 um
 cw_ampb1 ampb1 vss 2f ; est. 12 um
 cw_ampb2 ampb2 vss 2f ; est. 12 um
@@ -143,29 +151,77 @@ xrw3 vmid vlow vss rppd w=1u l=19u b=0
 xrw4 vlow wbot vss rppd w=1u l=18.35u b=0 ; 5 kohm less the footer
 xmnf wbot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6u pd=6u ; 60 ohm footer
 xcmid vmid vss cap_cmim w=26u l=26u ; 1 pF, charge sharing with the hold switch
-xclow vlow vss cap_cmim w=18u l=18u ; 0.5 pF, filters the pump reference
+xclow vlow vss cap_cmim w=18u l=18u ; 0.5 pF
 cw_wtop wtop vss 1f
 cw_wbot wbot vss 1f
 
 * PUMP REFERENCE
-* The amplifier forces vlow (vdd/4) across rcp, so iref_cp is a resistor ratio times vdd for the loop filter's R1.
-xmpat ta vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6u pd=6u ; 10 uA tail
-xmpa1 vgcp vlow ta vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6u pd=6u ; pmos pair for 0.3 V
-xmpa2 oa1 xcp ta vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=6u pd=6u
-xmna1 oa1 oa1 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror load, vgs near the output level
-xmna2 vgcp oa1 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcca vgcp vss cap_cmim w=18u l=18u ; 0.5 pF dominant pole
-xmpr rd vgcp vdd vdd sg13_lv_pmos w=10u l=1u ng=4 as=1.1p ad=1.1p ps=13u pd=13u ; 25 uA into rcp
-xmprc xcp vbpc rd vdd sg13_lv_pmos w=10u l=0.5u ng=4 as=1.1p ad=1.1p ps=13u pd=13u
-xrcp xcp vss vss rppd w=2u l=92.9u b=0 ; 12 kohm, same width as R1
-xmpo od vgcp vdd vdd sg13_lv_pmos w=20u l=1u ng=8 as=2p ad=2p ps=25u pd=25u ; twice rcp current, 50 uA
-xmpoc iref_cp vbpc od vdd sg13_lv_pmos w=20u l=0.5u ng=8 as=2p ad=2p ps=25u pd=25u
-cw_ta ta vss 1f
-cw_oa1 oa1 vss 1f
-cw_vgcp vgcp vss 3f
-cw_rd rd vss 1f
-cw_xcp xcp vss 2f
-cw_od od vss 2f
+* A current-mode bandgap. The amplifier holds ba and bb equal, so rba carries Vbe of xqa and rra carries
+* Vt ln 8, and each branch current is Vbe/rb + Vt ln 8/ra, a bandgap voltage of about 1.2 V over rb. The
+* amplifier sets that current against the diodes and resistors alone, so it does not move with vdd, and with
+* rb and ra the same rppd width as R1, Icp R1 is a ratio of rppd lengths times the bandgap voltage.
+.param lrb=939u ; rb 121 kohm, w 2 um like R1
+.param lra=122u ; ra 15.8 kohm, sets the PTAT share
+xmpra ba vgcp vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.44p ad=5.44p ps=33.4u pd=33.4u ; three DAC units, 10 uA
+xmprb bb vgcp vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+xrba ba vss vss rppd w=2u l={lrb} b=0
+xrbb bb vss vss rppd w=2u l={lrb} b=0
+xrra bb eb vss rppd w=2u l={lra} b=0
+xqa vss vss ba pnpMPA ; one unit
+xqb1 vss vss eb pnpMPA ; eight units around xqa
+xqb2 vss vss eb pnpMPA
+xqb3 vss vss eb pnpMPA
+xqb4 vss vss eb pnpMPA
+xqb5 vss vss eb pnpMPA
+xqb6 vss vss eb pnpMPA
+xqb7 vss vss eb pnpMPA
+xqb8 vss vss eb pnpMPA
+xman1 nd bb nt vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u ; nmos pair, inputs near Vbe
+xman2 vgcp ba nt vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xmant nt vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA tail
+xmal1 nd nd vdd vdd sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u ; mirror load, the DAC units' density
+xmal2 vgcp nd vdd vdd sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u
+xcca vdd vgcp cap_cmim w=18u l=18u ; 0.5 pF to vdd, so vgcp follows supply steps
+cw_ba ba vss 3f ; est. 20 um
+cw_bb bb vss 3f ; est. 20 um
+cw_eb eb vss 2f ; est. 12 um
+cw_nd nd vss 1f
+cw_nt nt vss 1f
+cw_vgcp vgcp vss 10f ; est. 60 um to the DAC
+
+* REFERENCE START-UP
+* The bandgap also rests with no current. While its sense copy carries less than the 1.2 uA sink, kick pulls
+* vgcp low.
+xmpss sen vgcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; one DAC unit
+xmnss sen vbn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1.2 uA
+xmnsf sen enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnkick kick sen enb vdd vss sg13g2_nor2_1
+xmnkick vgcp kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, the amplifier wins
+cw_sen sen vss 1f
+cw_kick kick vss 1f
+
+* PUMP CODE
+* iref_cp is (9 + code) units of a third of the branch current, so the pump's 1:3 mirror gives
+* 90 uA + 10 uA x code. Off bits are steered into a diode like the pump's reference, so their drains stay put.
+xmpc0 iref_cp vgcp vdd vdd sg13_lv_pmos w=72u l=2u ng=9 as=13.6p ad=13.6p ps=83.4u pd=83.4u ; nine units, 30 uA at code 0
+xmpc1 cd0 vgcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; one unit
+xmpc2 cd1 vgcp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u ; two units
+xmpc3 cd2 vgcp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50u pd=33.4u ; four units
+xmpc4 cd3 vgcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 as=13.6p ad=10.9p ps=83.4u pd=66.7u ; eight units
+xmpcon0 iref_cp icpb0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcoff0 dump_cp icp0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcon1 iref_cp icpb1 cd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcoff1 dump_cp icp1 cd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcon2 iref_cp icpb2 cd2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmpcoff2 dump_cp icp2 cd2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xmpcon3 iref_cp icpb3 cd3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u
+xmpcoff3 dump_cp icp3 cd3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u
+xmndcp dump_cp dump_cp vss vss sg13_lv_nmos w=12u l=1u ng=10 as=2.45p ad=2.04p ps=18.5u pd=15.4u ; as the pump's reference unit
+cw_cd0 cd0 vss 1f ; est. 6 um
+cw_cd1 cd1 vss 1f
+cw_cd2 cd2 vss 1f
+cw_cd3 cd3 vss 1f
+cw_dump_cp dump_cp vss 2f ; est. 12 um
 
 * TRIM STRING
 xmnd vbd vbd vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode, 2 um fingers like the core devices

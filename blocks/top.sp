@@ -58,7 +58,7 @@ cw_dqk dqk vss 2f ; est. 10 um
 
 * SYNTHESISER
 .subckt bitquadsynth refin oip oin oqp oqn div_out p0 p1 p2 p3 band0 band1 band2
-+ trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold
++ trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold
 + qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd vss
 
 * LOGIC INTERFACE
@@ -71,8 +71,8 @@ xbp3 pb3 p3 vdd vss sg13g2_buf_1
 xbdiv div_out div vdd vss sg13g2_buf_2
 
 * BIAS
-xbias vdd vss bias_en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
-+ iref_cp itail iqbuf idiv idum bias
+xbias vdd vss bias_en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid
++ vlow vhigh iref_cp itail iqbuf idiv idum bias
 
 * LOOP
 xref refin ref vdd vss refbuf

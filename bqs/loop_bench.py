@@ -29,6 +29,7 @@ PRE_CYCLES = 10               # length of the open-loop pre-run, in reference cy
 SETTLE = LOOP_SEQ + 10e-9     # cross pair released and quadrature settled before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
+ICP_CODE = 6
 VTUNE_POINTS = (0.45, 0.60, 0.75)
 PLATEAU = 10e-9
 FIRST_PLATEAU = LOOP_SEQ + 26e-9
@@ -87,6 +88,7 @@ def tuning_deck(folder, corner, band, code, f_target, divider=True):
 {supply()}
 {digital('en', 'en', 1)}
 {word_sources('trim', TRIM_MID, 5)}
+{word_sources('icp', ICP_CODE, 4)}
 {word_sources('bb', band, 3)}
 {word_sources('amp', code, 4)}
 {qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
@@ -96,8 +98,8 @@ def tuning_deck(folder, corner, band, code, f_target, divider=True):
 {digital('qchop', 'qchop', 0)}
 {digital('qsel', 'qsel', 0)}
 vtune vtune 0 pwl({pwl})
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
-+ iqbuf idiv idum bias
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
++ iref_cp itail iqbuf idiv idum bias
 xsynth {ports} {level}
 {'cload_div div 0 10f' if divider else LOADS_WITHOUT_DIVIDER}
 {qvco_bench.kicks("right")}
@@ -164,10 +166,11 @@ xref ref_in ref vdd 0 refbuf
 xdivbuf div div_source vdd 0 sg13g2_buf_2
 {digital('en', 'en', 1)}
 {word_sources('trim', TRIM_MID, 5)}
+{word_sources('icp', ICP_CODE, 4)}
 {word_sources('amp', code, 4)}
 {digital('run', 'run', 1)}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
-+ iqbuf idiv idum bias
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
++ iref_cp itail iqbuf idiv idum bias
 vtail_load itail 0 0
 viqbuf_load iqbuf 0 0
 vidiv_load idiv 0 0
@@ -247,6 +250,7 @@ rref ref_source ref_in 50
 vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0.05:.4f}n {{vdd}})\nrpfd_en pfd_en_drive pfd_en 1k
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
+{word_sources('icp', ICP_CODE, 4)}
 {word_sources('band', band, 3)}
 {word_sources('amp', code, 4)}
 {qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
@@ -256,7 +260,7 @@ vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0
 {digital('qd_sel', 'qd_sel', 0)}
 {model_loop.modulator(NINT, frac_code, None)}
 xtop ref_in oip oin oqp oqn div p0 p1 p2 p3 band0 band1 band2 trim0 trim1 trim2 trim3 trim4
-+ amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
++ icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
 ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f

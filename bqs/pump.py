@@ -134,18 +134,41 @@ def pump_lead(found, rows):
 
 
 # CHARGEPUMP DC
-def read_sweep(path):
+SWEPT_CODES = (0, 6, 15)
+CODES = range(16)
+
+
+def nominal_icp(code):
+    """Pump current of the icp code by the current law, A."""
+    return (90 + 10 * code) * 1e-6
+
+
+def read_rows(path, width):
+    """Rows of width numbers from an ngspice wrdata or echo file. Blank lines are skipped, anything else fails."""
     rows = []
     for line in Path(path).read_text().splitlines():
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+        if len(fields) != width or not all(re.fullmatch(NUMBER, field) for field in fields):
             raise MeasureError(f"{path}: unreadable line {line!r}")
-        rows.append((float(fields[0]), float(fields[1])))
+        rows.append(tuple(float(field) for field in fields))
     if not rows:
         raise MeasureError(f"{path}: empty")
     return rows
+
+
+def read_sweep(path):
+    return read_rows(path, 2)
+
+
+def currents(i_idle, i_up, i_down, where):
+    """Up, down and sink currents (A) from the out current idle, with up on and with dn on."""
+    source = i_up - i_idle
+    sink = i_idle - i_down
+    if source <= 0 or sink <= 0 or i_idle > 0:
+        raise MeasureError(f"pump current of the wrong sign at {where}")
+    return source, sink, -i_idle
 
 
 def dc_table(idle, up, down):
@@ -156,34 +179,108 @@ def dc_table(idle, up, down):
     for (vout, i_idle), (v_up, i_up), (v_down, i_down) in zip(idle, up, down):
         if not (math.isclose(vout, v_up, abs_tol=1e-6) and math.isclose(vout, v_down, abs_tol=1e-6)):
             raise MeasureError(f"sweep points differ at {vout}")
-        source = i_up - i_idle
-        sink = i_idle - i_down
-        if source <= 0 or sink <= 0:
-            raise MeasureError(f"pump current of the wrong sign at {vout} V")
-        table.append((vout, source, sink, -i_idle, 200 * (source - sink) / (source + sink)))
+        source, sink, isink = currents(i_idle, i_up, i_down, f"{vout} V")
+        table.append((vout, source, sink, isink, 200 * (source - sink) / (source + sink)))
     return table
 
 
 def dc_summary(table, nominal=150e-6):
     worst = max(table, key=lambda row: abs(row[4]))
-    currents = [current for row in table for current in row[1:3]]
+    values = [current for row in table for current in row[1:3]]
     return {
         "worst_mismatch_pct": worst[4],
         "worst_mismatch_at_v": worst[0],
-        "icp_min_ua": min(currents) * 1e6,
-        "icp_max_ua": max(currents) * 1e6,
-        "icp_spread_pct": 100 * max(abs(current - nominal) for current in currents) / nominal,
+        "icp_min_ua": min(values) * 1e6,
+        "icp_max_ua": max(values) * 1e6,
+        "icp_spread_pct": 100 * max(abs(current - nominal) for current in values) / nominal,
         "isink_min_ua": min(row[3] for row in table) * 1e6,
         "isink_max_ua": max(row[3] for row in table) * 1e6,
     }
 
 
-def write_csv(path, table, target):
+def code_table(rows):
+    """Rows of code, Iup, Idn, Isink (A) from the code sweep's lines of code and the three out currents."""
+    codes = [row[0] for row in rows]
+    if codes != list(CODES):
+        raise MeasureError(f"codes {codes} are not 0 to 15 in order")
+    table = [(int(code), *currents(i_idle, i_up, i_down, f"code {int(code)}")) for code, i_idle, i_up, i_down in rows]
+    steps = [after[1] - before[1] for before, after in zip(table, table[1:])]
+    if min(steps) <= 0:
+        raise MeasureError("Icp does not rise with every code")
+    return table
+
+
+def code_summary(table):
+    steps = [after[1] - before[1] for before, after in zip(table, table[1:])]
+    return {
+        "code0_icp_ua": table[0][1] * 1e6,
+        "code15_icp_ua": table[-1][1] * 1e6,
+        "step_min_ua": min(steps) * 1e6,
+        "step_max_ua": max(steps) * 1e6,
+        "law_error_max_pct": max((row[1] / nominal_icp(row[0]) - 1 for row in table), key=abs) * 100,
+        "sink_ratio_min": min(row[3] / row[1] for row in table),
+        "sink_ratio_max": max(row[3] / row[1] for row in table),
+    }
+
+
+def supply_summary(rows):
+    """Icp at code 6 and Icp R1 at each supply of the supply sweep, lowest supply first."""
+    if len(rows) != 3:
+        raise MeasureError(f"{len(rows)} supply points, not 3")
+    table = []
+    for vdd, i_idle, i_up, i_down, r1 in sorted(rows):
+        source, sink, _ = currents(i_idle, i_up, i_down, f"{vdd} V supply")
+        if r1 <= 0:
+            raise MeasureError(f"R1 of {r1} ohm at {vdd} V")
+        table.append((vdd, (source + sink) / 2, r1))
+    values = {}
+    for name, (vdd, icp, r1) in zip(("low", "nominal", "high"), table):
+        values[f"icp_{name}_vdd_ua"] = icp * 1e6
+        values[f"icp_r1_{name}_vdd_v"] = icp * r1
+    products = [icp * r1 for _, icp, r1 in table]
+    supplies = [vdd for vdd, _, _ in table]
+    # percent of Icp R1 for one percent of supply, end to end
+    values["icp_r1_per_supply"] = ((products[2] - products[0]) / products[1]) / ((supplies[2] - supplies[0]) / supplies[1])
+    return values
+
+
+def write_csv(path, tables, target):
+    """One table of every swept code, code first."""
     lines = [f"# generated by make {target} (bqs/pump.py from benches/chargepump_dc.sp)",
-             "out_v,iup_ua,idn_ua,isink_ua,mismatch_pct"]
-    lines += [f"{vout:.3f},{source * 1e6:.3f},{sink * 1e6:.3f},{isink * 1e6:.3f},{mismatch:.3f}"
-              for vout, source, sink, isink, mismatch in table]
+             "code,out_v,iup_ua,idn_ua,isink_ua,mismatch_pct"]
+    for code, table in tables.items():
+        lines += [f"{code},{vout:.3f},{source * 1e6:.3f},{sink * 1e6:.3f},{isink * 1e6:.3f},{mismatch:.3f}"
+                  for vout, source, sink, isink, mismatch in table]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_code_csv(path, table, target):
+    lines = [f"# generated by make {target} (bqs/pump.py from benches/chargepump_dc.sp, out at mid-window)",
+             "code,icp_up_ua,icp_down_ua,sink_ua"]
+    lines += [f"{code},{source * 1e6:.3f},{sink * 1e6:.3f},{isink * 1e6:.3f}" for code, source, sink, isink in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def chargepump_dc(run, csv=None, codes_csv=None, target="chargepump_dc"):
+    """Figures of a chargepump_dc run folder, writing its tables when asked."""
+    run = Path(run)
+    tables = {code: dc_table(*(read_sweep(run / f"chargepump_dc_{name}_c{code}.txt") for name in ("idle", "up", "dn")))
+              for code in SWEPT_CODES}
+    values = {}
+    for code, table in tables.items():
+        summary = dc_summary(table, nominal_icp(code))
+        del summary["icp_spread_pct"]
+        values.update({f"code{code}_{name}": value for name, value in summary.items()})
+    values["worst_mismatch_pct"] = max((values[f"code{code}_worst_mismatch_pct"] for code in SWEPT_CODES), key=abs)
+    codes = code_table(read_rows(run / "chargepump_dc_codes.txt", 4))
+    values.update(code_summary(codes))
+    values.update(supply_summary(read_rows(run / "chargepump_dc_supply.txt", 5)))
+    values.update(figures((run / "chargepump_dc_figures.txt").read_text(), "chargepump_dc"))
+    if csv:
+        write_csv(csv, tables, target)
+    if codes_csv:
+        write_code_csv(codes_csv, codes, target)
+    return values
 
 
 # LOOPFILTER
@@ -208,16 +305,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["pfd", "refbuf", "pump_lead", "chargepump_dc", "loopfilter"])
     parser.add_argument("run", help="run folder holding ngspice.log")
-    parser.add_argument("--csv", help="chargepump_dc: table to write")
+    parser.add_argument("--csv", help="chargepump_dc: window table to write")
+    parser.add_argument("--codes-csv", help="chargepump_dc: code table to write")
     parser.add_argument("--target", default="chargepump_dc", help="make target named in the table's first line")
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
     try:
         if arguments.bench == "chargepump_dc":
-            table = dc_table(*(read_sweep(run / f"chargepump_dc_{name}.txt") for name in ("idle", "up", "dn")))
-            if arguments.csv:
-                write_csv(arguments.csv, table, arguments.target)
-            report(dc_summary(table))
+            report(chargepump_dc(run, arguments.csv, arguments.codes_csv, arguments.target))
             return
         text = (run / "ngspice.log").read_text()
         found = figures(text, arguments.bench)

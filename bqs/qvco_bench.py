@@ -115,8 +115,8 @@ def bias_lines(bias, startup=None, tail_unit=None, run_at=T_RUN):
     tail_unit, itail follows the amplitude bits as (8 + code) units, as the tail code does.
     """
     if bias is None:
-        lines = ["xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh",
-                 "+ iref_cp itail_b iqbuf_b idiv_b idum_b bias",
+        lines = ["xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 0 vdd vdd 0 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow",
+                 "+ vhigh iref_cp itail_b iqbuf_b idiv_b idum_b bias",
                  "* The pump is not here, so its reference current needs a diode of its own.",
                  "xload_icp iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u"]
         lines += [f"v{name}_probe {name}_b {name} 0" for name in BIAS_PROBES]

@@ -12,4 +12,5 @@ refbuf pfd pump_lead loopfilter:
 
 chargepump_dc:
 	$(PYTHON) -m bqs.spice benches/$@.sp --corner $(CORNER) --dir $(PUMP_RUN)/$@-$(CORNER) > /dev/null
-	$(PYTHON) -m bqs.pump $@ $(PUMP_RUN)/$@-$(CORNER) --csv doc/chargepump_dc_$(CORNER).csv --target "$@ CORNER=$(CORNER)"
+	$(PYTHON) -m bqs.pump $@ $(PUMP_RUN)/$@-$(CORNER) --csv doc/chargepump_dc_$(CORNER).csv \
+		--codes-csv doc/icp_code_$(CORNER).csv --target "$@ CORNER=$(CORNER)"

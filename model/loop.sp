@@ -38,7 +38,7 @@ xmmd ip in p0 p1 p2 p3 div idiv vdd 0 mmd
 ${modulator}
 
 * BIAS, BUFFERS AND DETECTOR
-xbias vdd 0 bias_en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+xbias vdd 0 bias_en trim0 trim1 trim2 trim3 trim4 0 vdd vdd 0 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
 * The dummy CML cell on the Q core is not modelled, so its bias current goes into a stand-in load.
 rdummy_load idum 0 6k
 xquadbuf ip in qp qn oip oin oqp oqn iqbuf vdd 0 quadbuf

@@ -1,5 +1,5 @@
 * Behavioural stand-in for the bias block: ideal references and currents, on while en is high.
-.subckt bias vdd vss en trim0 trim1 trim2 trim3 trim4 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
+.subckt bias vdd vss en trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum
 
 * VOLTAGES
 bvmid vmid vss v = 0.5 * v(vdd, vss)
