@@ -84,7 +84,7 @@ First review
      - Three stacked pump devices at 125 C leave no headroom at the window ends.
      - moderate
      - Replica loop servoing the up current to the down current.
-     - ``make chargepump_dc`` at tt: Icp 145.9 to 150.4 uA, worst mismatch -0.66 % over 0.30 to 0.90 V, in ``doc/chargepump_dc_tt.csv``. ss, ff and the crossings come later (pending: dc-sweep-corners).
+     - ``make chargepump_dc`` at tt, ss and ff with the bias block's own reference at codes 0, 6 and 15: worst mismatch 0.29 % over the window, in ``doc/chargepump_dc_CORNER.csv``. The crossings were run once outside make (0.08 % and 0.31 %).
    * - 15
      - The benches sum to 300 CPU-minutes, 40 minutes of wall time.
      - moderate
@@ -117,7 +117,7 @@ Cases raised while building the first loop
 Review of the first schematic loop
 ----------------------------------
 
-Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
+Rows 20 to 23, 25, 28 to 30, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,11 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - serious
      - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS, 27 ohm at 1 MHz), and tail-code bits steered behind cascodes whose gates stay on vbpc, so the code count no longer kicks the string.
      - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels: within 0.16 mV at the start-up level and 0.26 to 0.64 mV at the running level, 50 ns after seq falls, at tt, ss and ff. ``make bias`` loads the followers with 20 uA either way (0.17 to 0.51 mV).
+   * - 24
+     - At ss and 0.84 V up was 143.2 uA against 148.8 uA down (-3.85 %), and -12 % at 0.90 V, because the replica amplifier's output stopped at 0.477 V.
+     - moderate
+     - Both input pairs of the replica amplifier fold through mirrors onto one PMOS and one NMOS output device, so vbp reaches within 11 to 42 mV of either rail. The steering switches are wider for 240 uA.
+     - ``make chargepump_dc`` at tt, ss and ff, iref from the bias block at codes 0, 6 and 15 over 0.30 V to vdd - 0.30 V: worst mismatch 0.21 %, 0.20 % and 0.29 %, and vbp with the replica node forced 0.1 V either side of out (0.017 to 1.174 V at tt, 0.031 to 1.098 V at ss). Figures in the note Reference buffer, PFD, charge pump and loop filter, section Results.
    * - 26
      - The differential amplitude at ss was 0.27 V, half of tt.
      - moderate
@@ -158,6 +163,11 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - moderate
      - The tail mirror is filtered at 41 kHz (38 kHz at ss, 43 kHz at ff) with a bypass while seq is high, and the varactor bias resistors are 20 kohm, each with its reason in the netlist.
      - The phase noise by source comes with the noise budget (pending: jitter).
+   * - 31
+     - The pump code by band index cannot hold the loop gain across corners, and Icp R1 followed the 5 % of the supply.
+     - serious
+     - Pump side: a 4-bit icp code in the bias block sets Icp = 90 uA + 10 uA x code, and the pump reference is a current-mode bandgap whose current is a bandgap voltage over rppd of R1's width, so Icp R1 follows neither the supply nor the rppd corner. The choice of the code from the band's count comes with the logic.
+     - ``make chargepump_dc`` at tt, ss and ff writes ``doc/icp_code_CORNER.csv`` (every code at mid-window) and prints Icp R1 at code 6 (0.712, 0.703 and 0.724 V) and its change for 1 % of supply (0.054, 0.083 and 0.008 %). The stacked loop gain with the code comes with ``make budget`` and the logic (pending: logic_bench).
    * - 32
      - The rule used a 0.6 V window at every corner, so the ss band that serves 2.925 GHz fell 11 MHz short.
      - serious

@@ -60,6 +60,8 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **PFD reset pulse was 855 ps.** A weak inverter and 75 fF in a reset loop that is already five gates long. The reset gates are driven straight from nand(nand(up, dn), en), which gives about 200 ps.
 - **Locked lead 0.72 ns instead of about 0.79 ns.** upb came one inverter after up (43 ps of steering skew), and switching kicked vbp by 16 mV. Matching pass gates on up and dn and 0.5 pF on each cascode gate bring the kick to 2.4 mV and the lead to 0.748 ns.
 - **The replica loop rang near 10 MHz.** Extra capacitance on vbp pulled its second pole below the Miller crossover. A 2 pF Miller capacitor with a 1.8 kohm nulling resistor leaves about 30 % overshoot.
+- **Up fell short of down at the top of the window at ss.** With iref at 50 uA, up was 143.2 uA against 148.8 uA down at 0.84 V (-3.85 %) and 131.9 against 148.9 uA at 0.90 V (-12.1 %). The replica amplifier's NMOS and PMOS pairs each drove vbp from their own mirror load, and near the top of the window only the NMOS pair conducts, so vbp could not fall below its tail node plus a saturation voltage (0.477 V), above the gate level that the up source needs at ss. Both pairs now fold through mirrors onto one PMOS and one NMOS output device, which take vbp to within 11 to 42 mV of either rail, and the worst mismatch over the window is 0.20 % at ss (0.31 % at ff and 125 C with 1.14 V).
+- **The down switch starved the down source at 240 uA.** At ss with 80 uA of iref the 3.6 um NMOS steering switch dropped 0.28 V with out at 0.57 V, the down cascode lost its headroom, and the down current fell 4.4 % below three times iref (Icp 185 uA at 0.30 V against 207 uA at 0.60 V at code 15). The switches are 10.8 um (NMOS) and 14.4 um (PMOS), with the replica's always-on switches a third of them, and the ratio now falls 1.9 % from 30 to 80 uA.
 
 ## Bias and quadrature detector
 
@@ -68,6 +70,9 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **An input buffer stuck high.** An NMOS-only feedback device rectified the 3 GHz swing. A transmission gate replaces it.
 - **`.ic` on the detector filters had no effect with `uic`.** The cap_cmim internal node started at 0 V and pulled them down through its 55 mohm. The bench runs without `uic`.
 - **The charge-pump reference amplifier had positive feedback.** The pair's drains were swapped. Its 8 mV offset fell to about 1 mV with 4 um long load devices.
+- **The pump reference followed the supply.** vdd/4 across an rppd made Icp R1 move 1 % for each 1 % of supply. A current-mode bandgap (pnpMPA diodes, rb and ra of rppd) takes it to 0.008 to 0.083 % for 1 % at the three corners.
+- **The bandgap amplifier's first load left 7 to 22 mV of offset.** Its 2/2 um PMOS mirror load needed 0.7 V of gate voltage, so the pair's drains sat only 0.1 V above its tail, and Icp moved 5 % from -40 to 125 C at tt. A load at the DAC units' current density puts its diode at vgcp, and the offset is under 2.4 mV.
+- **The bandgap amplifier ran out of room at 1.08 V, ss and -40 C.** With 4/2 um mirror units vgcp fell to 0.50 V, 0.05 V above the pair's tail, and the offset grew to 7 mV. 8/2 um units hold it at 1.5 mV there.
 - **Window decisions were wrong in the detector bench.** vtune was driven through 10 kohm into 1.4 pF and fell short of each level. It is driven through 1 kohm.
 - **The tail code came out 4.4 % high.** Copies of the reference's 2 um-finger device gave 83.5 uA at code 0, because the reference carries 10.44 uA and the existing 100 uA outputs come out right only through their 4 um fingers. Units of one 4 um finger give -0.1 % at tt.
 - **The first vb2 and vb3 buffers were too weak.** A two-stage buffer of 0.5 to 1 um devices moved 2.9 and 3.6 mV for 20 uA, with a first-stage gain of about 18. A folded-cascode first stage with a 4 um mirror and an NMOS output stage moves 0.89 mV at worst (ss).

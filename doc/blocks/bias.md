@@ -1,6 +1,6 @@
 # bias
 
-The bias block makes every reference current and bias voltage of the synthesiser from one beta-multiplier cell. A 10 uA beta multiplier (NMOS 1:4 with a 9.4 kohm rppd source resistor, PMOS mirror) is started by an rppd pull-up of 150 kohm that turns on an NMOS kicking the PMOS gate low, and the pull-up is shorted once the core current flows. A distribution branch copies 10 uA into a PMOS diode with a 25 kohm resistor in its drain, so the cascode gate vbpc sits 0.25 V below the mirror gate vbpo and every PMOS mirror device keeps about 0.25 V across it. The current outputs are cascoded PMOS mirrors of this branch.
+The bias block makes every reference current and bias voltage of the synthesiser from one beta-multiplier cell. A 10 uA beta multiplier (NMOS 1:4 with a 9.4 kohm rppd source resistor, PMOS mirror) is started by an rppd pull-up of 150 kohm that turns on an NMOS kicking the PMOS gate low, and the pull-up is shorted once the core current flows. A distribution branch copies 10 uA into a PMOS diode with a 25 kohm resistor in its drain, so the cascode gate vbpc sits 0.25 V below the mirror gate vbpo and every PMOS mirror device keeps about 0.25 V across it. The current outputs are cascoded PMOS mirrors of this branch, except iref_cp, which comes from a bandgap of its own.
 
 ## Gate levels
 
@@ -36,11 +36,17 @@ The output resistance is 16 ohm at DC and 27 ohm at 1 MHz at tt (204 ohm at 1 MH
 
 itail sources (8 + code) x 10 uA, where code is amp[3:0] with amp0 the LSB, into the core's diode-connected NMOS. The base of eight units and the four binary bits are built from repeated unit PMOS devices with one 4 um finger, like the 100 uA outputs. Copies with the reference's 2 um fingers ran 4.4 % high. Each bit has its own cascode, whose gate stays on vbpc, and two PMOS switches after it steer the bit's current into itail when the bit is set and into a dump diode (a copy of the core's) otherwise. The first version switched each cascode gate between vbpc and vdd, which kicked vbpo by up to 20 mV at every code step and left the string taps a few mV low for about 100 ns after the count.
 
+## Pump reference and code
+
+The pump reference is a current-mode bandgap of its own, because Icp R1 sets the loop gain and must follow neither the supply nor the rppd corner. Two PMOS branches of 10 uA feed node ba, where one pnpMPA diode (xqa) sits beside rb, and node bb, where ra leads to eight pnpMPA in parallel beside a second rb. An NMOS-input amplifier (8/2 um pair on a 10 uA tail from vbn, PMOS mirror load) drives the common PMOS gate vgcp until ba equals bb. Vbe then lies across both rb and Vt ln 8 across ra, so each branch carries Vbe/rb + Vt ln 8/ra. That is a bandgap voltage of about 1.2 V over rb (121 kohm), and ra (15.8 kohm) sets the PTAT share for a flat product with temperature. The current depends only on the diodes and resistors, so it does not follow vdd. rb and ra are rppd of width 2 um like R1, so Icp R1 is a ratio of rppd lengths times the bandgap voltage.
+
+The amplifier's inputs sit at Vbe (0.63 to 0.87 V), so the NMOS pair keeps its tail in saturation at every corner, which a PMOS pair could not do at ff and -40 C. The mirror load has the DAC units' current density, so its diode sits at vgcp and the amplifier's systematic offset stays under 2.4 mV. The branch and DAC devices are 8/2 um units (3.33 uA each). With the first 4/2 um units the amplifier's pair ran out of drain voltage at 1.08 V, ss and -40 C (7 mV of offset). The bandgap also rests with no current, so a sense copy of one unit is compared with a 1.2 uA sink from vbn, and while the copy carries less, a NOR of the sense node and enb turns on a weak NMOS that pulls vgcp low. en low pulls vgcp to vdd and the sense node low.
+
+iref_cp is (9 + code) units, where code is icp[3:0] with icp0 the LSB: nine units always on and binary bits of 1, 2, 4 and 8 units, so the pump's 1:3 mirror gives Icp = 90 uA + 10 uA x code at tt. Each bit is steered by a PMOS pair into iref_cp or into a dump diode of the pump reference's density, so an off bit's drain stays near the iref_cp level. The units have no cascode. Their drains sit at the pump's reference diode (about 0.4 to 0.5 V), and the branch devices' drains at Vbe, and both move with vdd alike.
+
 ## Other outputs
 
 A window string of four equal 5 kohm rppd resistors gives vhigh, vmid and vlow (3 vdd/4, vdd/2, vdd/4). Its 5 kohm Thevenin resistance at vmid, with 1 pF on the node, is what holds the loop filter through the hold switch. It is small next to R1 plus R3 in the filter's own charging path. The outer resistors are shortened by the on-resistance of the enable switches, so the taps land on 0.30, 0.60 and 0.90 V.
-
-The charge-pump reference forces vlow (vdd/4) across rcp, a 12 kohm rppd of width 2 um like the loop filter's R1, with a PMOS-input amplifier driving a cascoded PMOS, and a twice-as-wide cascoded PMOS copies the 25 uA into iref_cp. iref_cp is then vdd/4 divided by rcp times two, so Icp R1 is a resistor ratio times vdd.
 
 en low pulls both PMOS gates to vdd and the NMOS gate to vss, opens the start-up pull-up and the window string, turns every output off and pulls vb2 and vb3 to vss.
 
@@ -52,12 +58,13 @@ en low pulls both PMOS gates to vdd and the NMOS gate to vss, opens the start-up
 | en | in | CMOS, low powers the block down |
 | run | in | CMOS, low gives the start-up gate level, high the running level |
 | trim0 to trim4 | in | CMOS, trim code, trim4 is the MSB, code 16 gives vb2 = vb3 |
+| icp0 to icp3 | in | CMOS, pump code, icp0 is the LSB |
 | amp0 to amp3 | in | CMOS, tail code, amp0 is the LSB |
 | vb3 | out | vstart or vrun, buffered, to the core gate resistors |
 | vb2 | out | vb3 + (code - 16) vstep, buffered |
 | vmid | out | vdd/2, 5 kohm source, 1 pF |
 | vlow, vhigh | out | vdd/4 and 3 vdd/4 (0.30 and 0.90 V at 1.2 V) |
-| iref_cp | out | 50 uA sourced into a diode-connected NMOS |
+| iref_cp | out | (9 + code) x 10/3 uA at tt, sourced into the pump's diode-connected NMOS |
 | itail | out | (8 + code) x 10 uA sourced into the core's diode-connected NMOS |
 | iqbuf, idiv, idum | out | 100 uA each, sourced into a diode-connected NMOS |
 
@@ -94,7 +101,6 @@ The bench loads vb2 and vb3 like the core: two 10 kohm rppd gate resistors each,
 | supply power, tail code 2 (mW) | 1.275 | 1.267 | 1.400 |
 | itail at code 2 (uA) | 99.9 | 105.9 | 102.1 |
 | iqbuf, idiv, idum (uA) | 99.9 | 106.1 | 102.1 |
-| iref_cp (uA) | 50.0 | 41.3 | 60.0 |
 | vmid, vlow, vhigh (V) | 0.600, 0.300, 0.900 | 0.570, 0.286, 0.854 | 0.631, 0.315, 0.947 |
 | start-up, itail passes 90 uA (us, supply ramp ends at 1 us) | 0.92 | 0.92 | 0.90 |
 | supply current with en low (nA) | 24 | 397 | 8 |
@@ -124,3 +130,28 @@ The trim step is (vb2 at code 31 - vb2 at code 0)/31. The offset is vb2 - vb3 at
 Mismatch was run at tt only, on the first followers (5 uA a side, before the present sizing), in ten samples of benches/bias_offset.sp (`python3 -m bqs.spice benches/bias_offset.sp --corner tt --seed N --dir build/bias/offset-tt-N`, N from 1 to 10). At code 16 vb2 - vb3 has a mean of -0.2 mV and a standard deviation of 3.3 mV, from -7.3 to +4.5 mV, the same for both run levels within 0.4 mV. This is the random offset of the two followers, about one trim step, and the quadrature trim absorbs it at the cost of a few codes of range. The first sizing of the input pair (w 10 um, l 0.5 um) gave 4.9 mV. It has not been run on the present followers.
 
 Settling of vb2 and vb3 to 1 mV takes 30 to 68 ns over the corners, against 90 to 135 ns with the first followers, whose 4 um long output stage left some hundred ohms of output resistance at a few MHz. The core's gate networks (10 kohm into 10.5 pF, about 110 ns) still draw a few uA for a few hundred ns after run toggles, which through 27 ohm moves the outputs by about 0.1 mV.
+
+### Pump reference
+
+Schematic figures from `make bias CORNER=tt` (then ss, ff) on commit 40deef9, about 4 CPU-minutes a corner. iref_cp goes into a copy of the pump's reference diode, and the pump code is 6 unless a row says otherwise.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| iref_cp at code 0, 6, 15 (uA) | 30.17, 50.05, 79.89 | 26.69, 44.31, 70.73 | 34.12, 56.60, 90.33 |
+| iref_cp against (9 + code) x 10/3 uA, code 0, 15 (%) | +0.55, -0.14 | -11.0, -11.6 | +13.7, +12.9 |
+| iref_cp 3 us after the supply ramp (uA) | 50.05 | 44.31 | 56.60 |
+| supply power, tail code 2, pump code 6 (mW) | 1.307 | 1.300 | 1.431 |
+| supply current with en low (nA) | 24 | 430 | 9 |
+
+iref_cp follows the rppd corner (286 and 234 ohm a square at wcs and bcs against 260), which R1 follows too. The product with R1 is in the pump note (Reference buffer, PFD, charge pump and loop filter, section Results). A scratch deck of the bias block alone, with iref_cp into the same diode, gave three times iref_cp at code 6 times a 4.7 kohm rppd of 0.700 to 0.712 V over -40, 25 and 125 C at each of tt, ss and ff, and 150.4, 150.2 and 150.0 uA at 1.14, 1.20 and 1.26 V at tt.
+
+The trim string, the followers, the tail code and the window string did not change. `make bias CORNER=tt` on commit c066760 (before) and 40deef9 (after):
+
+| Figure at tt | before | after |
+|---|---|---|
+| vb3, run low / run high (V) | 0.649617 / 0.429862 | 0.649618 / 0.429862 |
+| vb2 at code 0, run low / run high (V) | 0.606428 / 0.386524 | 0.606429 / 0.386525 |
+| vb2 at code 31, run low / run high (V) | 0.690103 / 0.470434 | 0.690105 / 0.470435 |
+| itail at code 0, 2, 15 (uA) | 79.912, 99.868, 229.458 | 79.912, 99.868, 229.459 |
+| vmid, vlow, vhigh (V) | 0.600, 0.300, 0.900 | 0.600, 0.300, 0.900 |
+| settling to 1 mV after run rises, falls (ns) | 44.9, 58.3 | 44.9, 58.3 |
