@@ -156,17 +156,16 @@ cw_wtop wtop vss 1f
 cw_wbot wbot vss 1f
 
 * PUMP REFERENCE
-* A current-mode bandgap. The amplifier holds ba and bb equal, so rba carries Vbe of xqa and rra carries
-* Vt ln 8, and each branch current is Vbe/rb + Vt ln 8/ra, a bandgap voltage of about 1.2 V over rb. The
-* amplifier sets that current against the diodes and resistors alone, so it does not move with vdd, and with
-* rb and ra the same rppd width as R1, Icp R1 is a ratio of rppd lengths times the bandgap voltage.
+* A current-mode bandgap. The amplifier holds ba and bb equal, so each branch carries Vbe/rb + Vt ln 8/ra, a
+* bandgap voltage of about 1.2 V over rb. Only the diodes and resistors set it, so it does not move with vdd, and
+* with rb and ra of R1's width Icp R1 is a ratio of rppd lengths times the bandgap voltage.
 .param lrb=939u ; rb 121 kohm, w 2 um like R1
 .param lra=122u ; ra 15.8 kohm, sets the PTAT share
 xmpra ba vgcp vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.44p ad=5.44p ps=33.4u pd=33.4u ; three DAC units, 10 uA
 xmprb bb vgcp vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.44p ad=5.44p ps=33.4u pd=33.4u
-xrba ba vss vss rppd w=2u l={lrb} b=0
+xrba ba vss vss rppd w=2u l={lrb} b=0 ; rb
 xrbb bb vss vss rppd w=2u l={lrb} b=0
-xrra bb eb vss rppd w=2u l={lra} b=0
+xrra bb eb vss rppd w=2u l={lra} b=0 ; ra
 xqa vss vss ba pnpMPA ; one unit
 xqb1 vss vss eb pnpMPA ; eight units around xqa
 xqb2 vss vss eb pnpMPA
@@ -194,7 +193,7 @@ cw_vgcp vgcp vss 10f ; est. 60 um to the DAC
 * vgcp low.
 xmpss sen vgcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; one DAC unit
 xmnss sen vbn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1.2 uA
-xmnsf sen enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnsf sen enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds sen low while off
 xnkick kick sen enb vdd vss sg13g2_nor2_1
 xmnkick vgcp kick vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, the amplifier wins
 cw_sen sen vss 1f
@@ -208,8 +207,8 @@ xmpc1 cd0 vgcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd
 xmpc2 cd1 vgcp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u ; two units
 xmpc3 cd2 vgcp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50u pd=33.4u ; four units
 xmpc4 cd3 vgcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 as=13.6p ad=10.9p ps=83.4u pd=66.7u ; eight units
-xmpcon0 iref_cp icpb0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpcoff0 dump_cp icp0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpcon0 iref_cp icpb0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; steered to iref_cp, 1 um a unit
+xmpcoff0 dump_cp icp0 cd0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; or to the dump
 xmpcon1 iref_cp icpb1 cd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpcoff1 dump_cp icp1 cd1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpcon2 iref_cp icpb2 cd2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u

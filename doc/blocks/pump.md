@@ -64,7 +64,7 @@ The replica loop was checked by a 10 mV step on out in a scratch deck (iref from
 
 ### Other figures
 
-The pump_lead rows come from `make pump_lead CORNER=tt` on commit 40deef9, with iref from an ideal 50 uA source (about 2 CPU-minutes). The rest are from the first netlists at tt.
+The pump_lead rows come from `make pump_lead CORNER=tt` on commit 40deef9, with iref from an ideal 50 uA source (about 2 CPU-minutes). The ss and ff locked-lead rows come from `signoff sim signoff/bitquadsynth.toml loop --corner ss` (and ff) on the netlists of commit 40deef9, where the loop bench runs only its locked-lead deck (about 2.5 CPU-minutes each). The rest are from the first netlists at tt.
 
 | figure | value | bench |
 |---|---|---|
@@ -76,6 +76,8 @@ The pump_lead rows come from `make pump_lead CORNER=tt` on commit 40deef9, with 
 | highest up or dn with en low | 0.34 mV | benches/pfd.sp |
 | locked lead, ref before div at the pfd pins | 0.748 ns | benches/pump_lead.sp |
 | Icp from the slope of charge against lead | 148.8 uA | benches/pump_lead.sp |
+| locked lead / Icp at ss, iref from the bias block at code 6 | 0.724 ns / 129.7 uA | loop bench, locked lead |
+| locked lead / Icp at ff, iref from the bias block at code 6 | 0.760 ns / 170.9 uA | loop bench, locked lead |
 | Isink (en low, out at 0.6 V) | 14.96 uA | benches/pump_lead.sp |
 | PFD reset skew, dn minus up pulse at zero offset | 6.6 ps | benches/pump_lead.sp |
 | Isink/Icp times 8 ns plus the skew | 0.811 ns | benches/pump_lead.sp |
