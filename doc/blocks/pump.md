@@ -6,13 +6,13 @@ These four blocks turn the reference and divider edges into the tuning voltage. 
 
 **refbuf.** The input is AC-coupled through 1 pF into an inverter that is self-biased at its trip point by a 60 kohm rppd feedback resistor (2.7 MHz high-pass corner). A second inverter of the same P/N ratio and length squares the signal, so its trip point sits at the bias of the first, and a third inverter drives the PFD, 20 fF of wire and a cell buffer. The three inversions make out the complement of in, so the PFD acts on the falling edge of the reference source. There is no 50 ohm termination inside the block.
 
-**pfd.** Each input has a TSPC flip-flop with a reset (precharge PMOS in series with the clock PMOS, reset NMOS on the first node, evaluate stack on the second node). The reset is nand(nand(up, dn), en) driven straight onto the four reset gates, so the reset path is the loop nand, nand, flip-flop first node, flip-flop second node, output inverter. Its devices were sized for a reset pulse of about 200 ps at tt, which leaves room for the slower corners inside 150 to 250 ps (ss and ff not run yet). en low forces the reset, so up and dn stay low. upb and dnb come from an inverter after the output stage, and up and dn pass through an always-on transmission gate of about the same delay, so the steering edges of each pair cross within about 20 ps.
+**pfd.** Each input has a TSPC flip-flop with a reset (precharge PMOS in series with the clock PMOS, reset NMOS on the first node, evaluate stack on the second node). The reset is nand(nand(up, dn), en) driven straight onto the four reset gates, so the reset path is the loop nand, nand, flip-flop first node, flip-flop second node, output inverter. Its devices were sized for a reset pulse of about 200 ps at tt, and the pulse stays inside the plan's 140 to 300 ps at ss and ff (note PFD, loop filter, hold switch and loop budget, section Results). en low forces the reset, so up and dn stay low. upb and dnb come from an inverter after the output stage, and up and dn pass through an always-on transmission gate of about the same delay, so the steering edges of each pair cross within about 20 ps.
 
 **chargepump.** iref comes from the bias block's pump code, 30 to 80 uA (a third of Icp), and feeds a wide-swing cascoded NMOS mirror (L = 1 um units, cascodes of L = 0.3 um) with about 140 mV across the bottom devices. The down source is three units (Icp = 90 to 240 uA), the sink is 0.3 of a unit (Icp/10) and is always on at out, and the op-amp tails and the two cascode-gate diodes are further taps, so every bias in the pump scales with the code. The up source is a cascoded PMOS whose gate vbp is servoed by the replica loop. The replica is one third of the up and down stacks with always-on switches, and a small op-amp drives vbp until the replica midpoint equals out, so the up current equals the down current at the output voltage. Each source is steered between out and a dump node. The steering switches are 14.4 um (PMOS) and 10.8 um (NMOS), because the first 3.6 um NMOS switch dropped 0.28 V at 240 uA and ss, and the down source then fell 4 % short of its mirror ratio. A unity-gain buffer holds the dump node at out, with 2 pF on the dump node to absorb the current steps.
 
 The replica op-amp has an NMOS pair and a PMOS pair (5 uA tails) for inputs anywhere in the window. Each pair's drain currents are folded through diode-connected mirrors and summed, so that one PMOS and one NMOS device drive vbp (a complementary symmetrical transconductor). vbp then swings to within about 40 mV of either rail, where the first cut, with each pair on its own mirror load and the two outputs tied, could not pull vbp below the NMOS pair's tail node. It is Miller-compensated with 2 pF and 1.8 kohm from vbp to the replica midpoint. The dump buffer keeps the first cut's tied-output transconductor at 40 uA a tail, because its output follows its input and never needs the wide swing. The cascode gates carry 0.5 pF each, because the switching kicks them otherwise and the kick reaches vbp.
 
-**loopfilter.** C1 (130 pF, 20 cap_cmim of 6.5 pF) in series with R1 (6.8 kohm rppd) from in to vss, C2 (5.5 pF) from in to vss, then R3 (4.4 kohm) to vtune and C3 (3 pF) from vtune to vss. The R3 C3 pole is 12 MHz on C3 alone and 10 MHz with 0.6 pF of varactor added at vtune. The node between R1 and C1 is n1. The hold switch is a single NMOS (10 um, L = 0.13 um) from vtune to vmid with its gate on hold. A transmission gate is not possible at this port list, because the block has neither vdd nor the complement of hold. The NMOS passes vmid (0.6 V) with 0.6 V of gate drive, and when hold is low its gate is at least 0.3 V below both of its terminals.
+**loopfilter.** The filter on the plan's values and its hold switch are described in the note PFD, loop filter, hold switch and loop budget.
 
 ## Ports
 
@@ -87,20 +87,14 @@ The pump_lead rows come from `make pump_lead CORNER=tt` on commit 40deef9, with 
 | refbuf rise, square / sine | 42 / 67 ps | benches/refbuf.sp |
 | refbuf fall, square / sine | 37 / 62 ps | benches/refbuf.sp |
 | refbuf delay, source mid-crossing to out, square / sine | 248 / 690 ps | benches/refbuf.sp |
-| total capacitance at in, from the impedance at 10 kHz | 138.4 pF | benches/loopfilter.sp |
-| R3 C3 pole, filter alone | 12.1 MHz | benches/loopfilter.sp |
-| hold switch leakage, hold low, vtune 0.30 or 0.90 V | 3.4 pA | benches/loopfilter.sp |
-| hold switch on resistance at vmid | 953 ohm | benches/loopfilter.sp |
 
 The pfd bench drives ref and div through 100 ohm with 80 ps edges and loads the outputs with the charge pump. The pump_lead bench drives the reference source (0 to vdd, 200 ps edges, 50 ohm) through refbuf and div through 200 ohm with 60 ps edges, holds out at 0.6 V with a voltage source, and integrates the out current over the sixth 8 ns cycle for leads of 0.5, 0.7, 0.9 and 1.1 ns. The locked lead is the zero of that charge by linear interpolation. It is 63 ps shorter than Isink/Icp times 8 ns plus the skew, because the switches do not steer ideally. At a 0.9 ns lead the up switch delivered about 3 fC more than Icp times its pulse width and the down switch about 5 fC less (separate runs on the first netlist with the switch currents split out), so the loop locks with a shorter up pulse. The loop bench should therefore start from the measured lead, not from the formula.
 
 The refbuf bench drives a 0 to vdd square with 200 ps edges and a 0.3 Vpp sine, each from 50 ohm, into its own refbuf, each loaded by 20 fF, the input pair of a cell buffer and a pfd. Figures are taken over cycles 20 and 21. Edges are 20-80 %.
 
-The loopfilter bench feeds 1 A AC into in, so v(in) is the impedance, and takes the R3 C3 pole from v(vtune)/v(in). The total capacitance is read from the impedance at 10 kHz. A second copy with vtune forced gives the hold switch leakage at 0.30 and 0.90 V with hold low, and its on resistance 10 mV above vmid with hold high.
 
 ## Not done yet
 
-- The PFD reset pulse has been run at tt only. It must be checked at ss and ff against 150 to 250 ps.
 - The replica loop's step response comes from a scratch deck, not from a committed bench.
-- The PFD, refbuf and loopfilter figures above are from the first netlists and were not rerun with the new pump.
+- The PFD and refbuf figures above are from the first netlists and were not rerun with the new pump.
 - The refbuf noise floor was not simulated.
