@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from bqs.measure import MeasureError
-from tools.mmd import classify, cycle_counts, edge_shape, input_admittance, modulus_bits, safe_window
+from bqs.mmd import (COUNT_SETTLE, DeadOutput, classify, count_errors, cycle_counts, edge_shape, input_admittance, modulus_bits,
+                     modulus_schedule, oscillator_cycles, period_counts, safe_window, state_file)
 
 F = 3.0e9
 
@@ -115,3 +116,111 @@ def test_edge_shape_flat_signal_fails():
     t = np.linspace(0, 10e-9, 100)
     with pytest.raises(MeasureError):
         edge_shape(t, np.full(t.shape, 0.6), 1.2, 0.0)
+
+
+# CYCLE COUNTS
+
+VDD = 1.2
+
+
+def _counting_waves(schedule, actual=None, high_cycles=None, f=F, delay=0.37, points=40):
+    """Oscillator, divider output and modulus bits for a divider that runs actual[j] cycles in period j
+    while schedule[j] is commanded. The bits change 0.3 ns after the output edge that starts the period
+    before the one they set, as the register drives them."""
+    actual = list(schedule) if actual is None else list(actual)
+    starts = (delay + np.concatenate(([0.0], np.cumsum(actual)))) / f
+    stop = starts[-1] + 3 / f
+    t = np.linspace(0.0, stop, int(stop * f * points) + 1)
+    vp = 0.9 + 0.5 * np.sin(2 * np.pi * f * t)
+    vn = 0.9 - 0.5 * np.sin(2 * np.pi * f * t)
+    out = np.zeros_like(t)
+    for index, start in enumerate(starts):
+        cycles = high_cycles(schedule[min(index, len(schedule) - 1)]) if high_cycles else 5
+        out[(t >= start) & (t < start + cycles / f)] = VDD
+    bits = [np.zeros_like(t) for _ in range(4)]
+    for index, modulus in enumerate(schedule):
+        since = starts[index - 1] + 0.3e-9 if index else 0.0
+        for bit, value in enumerate(modulus_bits(modulus)):
+            bits[bit][t >= since] = value * VDD
+    return t, vp, vn, out, bits
+
+
+def test_schedule_and_state_file():
+    schedule = modulus_schedule()
+    assert schedule[:3] == [20, 20, 20]
+    assert schedule[3:] == [m for m in range(20, 29) for _ in range(2)]
+    lines = state_file([20, 27]).splitlines()
+    assert lines == ["0 0s 0s 1s 0s 0 -> 1", "0 0s 0s 1s 0s 1 -> 1", "1 1s 1s 0s 1s 0 -> 1", "1 1s 1s 0s 1s 1 -> 1"]
+
+
+def test_oscillator_cycles_interpolates():
+    edges = np.arange(10) / F
+    assert oscillator_cycles(edges, 0.25 / F, 7.75 / F) == pytest.approx(7.5)
+    with pytest.raises(MeasureError):
+        oscillator_cycles(edges, 0.5 / F, 12 / F)
+    with pytest.raises(MeasureError):
+        oscillator_cycles(edges[:1], 0.0, 0.0)
+
+
+def test_counts_right():
+    schedule = modulus_schedule()
+    commanded, counted = period_counts(*_counting_waves(schedule), VDD, COUNT_SETTLE)
+    assert commanded.tolist() == schedule[COUNT_SETTLE:]
+    assert counted.tolist() == schedule[COUNT_SETTLE:]
+    assert count_errors(commanded, counted) == (0, {})
+
+
+def test_counts_odd_moduli_two_more():
+    schedule = modulus_schedule()
+    actual = [m + 2 if m % 2 else m for m in schedule]
+    commanded, counted = period_counts(*_counting_waves(schedule, actual), VDD, COUNT_SETTLE)
+    assert commanded.tolist() == schedule[COUNT_SETTLE:]
+    assert counted.tolist() == actual[COUNT_SETTLE:]
+    assert count_errors(commanded, counted) == (8, {})
+
+
+def test_counts_on_rising_edges_only():
+    schedule = modulus_schedule()
+    t, vp, vn, out, bits = _counting_waves(schedule, high_cycles=lambda m: m - 12)
+    commanded, counted = period_counts(t, vp, vn, out, bits, VDD, COUNT_SETTLE)
+    assert count_errors(commanded, counted) == (0, {})
+    # Falling edges of a high time that follows the modulus put the counts one period late.
+    commanded, counted = period_counts(t, vp, vn, VDD - out, bits, VDD, COUNT_SETTLE)
+    assert counted.tolist()[:4] == [20, 21, 21, 22]
+    assert count_errors(commanded, counted) == (7, {26: 1})
+
+
+def test_counts_half_cycle_slip_is_an_error():
+    schedule = modulus_schedule()
+    actual = list(schedule)
+    actual[10] += 0.5
+    actual[11] -= 0.5
+    commanded, counted = period_counts(*_counting_waves(schedule, actual), VDD, COUNT_SETTLE)
+    assert count_errors(commanded, counted) == (2, {})
+    assert counted[10 - COUNT_SETTLE] == pytest.approx(schedule[10] + 0.5, abs=0.05)
+
+
+def test_counts_fail_on_missing_or_garbled_input():
+    schedule = modulus_schedule()
+    t, vp, vn, out, bits = _counting_waves(schedule)
+    with pytest.raises(DeadOutput):
+        period_counts(t, vp, vn, np.zeros_like(t), bits, VDD, COUNT_SETTLE)
+    with pytest.raises(MeasureError):
+        period_counts(t, vp, vn, out, bits[:3], VDD, COUNT_SETTLE)
+    half = [bit.copy() for bit in bits]
+    half[1][:] = VDD / 2
+    with pytest.raises(MeasureError):
+        period_counts(t, vp, vn, out, half, VDD, COUNT_SETTLE)
+    with pytest.raises(MeasureError):
+        period_counts(t, np.full_like(t, 0.9), np.full_like(t, 0.9), out, bits, VDD, COUNT_SETTLE)
+    with pytest.raises(MeasureError):
+        count_errors([], [])
+    with pytest.raises(MeasureError):
+        count_errors([20, 21], [20])
+
+
+def test_short_run_counts_missing_periods_as_errors():
+    schedule = modulus_schedule()
+    commanded, counted = period_counts(*_counting_waves(schedule), VDD, COUNT_SETTLE)
+    assert count_errors(commanded[:-1], counted[:-1]) == (1, {28: 1})
+    assert count_errors(commanded[:-3], counted[:-3]) == (3, {27: 1, 28: 2})
