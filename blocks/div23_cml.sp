@@ -29,6 +29,22 @@ xpa2 mcb p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u
 cw_mcb mcb vss 2f ; est. 10 um
 cw_na1 na1 vss 0.5f ; est. 2 um
 
+* SWALLOW ENABLE LATCH, transparent while ckn is high
+* mcb arrives from the TSPC chain at any phase of the input clock, and an edge inside master 2's transparent
+* phase left a runt on Q1 at ss, 125 C. The latch lets mcb change only while master 2 holds.
+xrlp vdd mlp vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
+xrln vdd mln vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
+xtl tl gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
+xhl hl gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xdl mln mcb tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; CMOS level against vref
+xrfl mlp vref tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold side
+xxpl mlp mln hl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
+xxnl mln mlp hl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
+cw_mlp mlp vss 2f ; est. 10 um
+cw_mln mln vss 2f ; est. 10 um
+cw_tl tl vss 1f ; est. 5 um
+cw_hl hl vss 1f ; est. 5 um
+
 * MASTER 1, D1 = NOR(Q1, Q2), transparent while ckp is high
 xrm1p vdd m1p vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
 xrm1n vdd m1n vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
@@ -58,13 +74,13 @@ cw_on on vss 3f ; est. 20 um
 cw_ts1 ts1 vss 1f ; est. 5 um
 cw_hs1 hs1 vss 1f ; est. 5 um
 
-* MASTER 2, D2 = Q1 AND NOT mcb, transparent while ckp is high
+* MASTER 2, D2 = Q1 AND NOT mcb (latched), transparent while ckp is high
 xrm2p vdd m2p vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
 xrm2n vdd m2n vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
 xtm2 tm2 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
 xhm2 hm2 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
 xam2 m2p on tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OR input, Q1 low
-xbm2 m2p mcb tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OR input, CMOS level
+xbm2 m2p mlp tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OR input, latched mcb
 xrfm2 m2n vref tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold side
 xxpm2 m2p m2n hm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
 xxnm2 m2n m2p hm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration

@@ -141,6 +141,7 @@ TANK_DROP = {"tt": 0.123, "ss": 0.178, "ff": 0.088}  # vdd less the coil centre 
 REGISTER_DELAY = 150e-12           # modulator register, clock to output
 COUNT_JOBS = 2
 RAMP = 2e-9                        # supply, bias and tank level from zero
+START = 30e-9                      # to the first output edge after the ramp, 24 ns at ss and -40 C
 COUNT_WAVES = ["v(out)", "v(ckp)", "v(ckn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
 
 
@@ -303,8 +304,7 @@ def count_case(folder, corner, frequency, amplitude, temp=None, vdd=None):
     process = os.environ.get("SIGNOFF_PROCESS", spice.corners()[corner]["process"])
     schedule = modulus_schedule()
     (folder / "moduli.txt").write_text(state_file(schedule))
-    # The first output edge comes within a period of the tank's start, and the last edge closes the schedule.
-    stop = RAMP + (sum(schedule) + 2 * max(schedule) + 2) / frequency + 1e-9
+    stop = RAMP + START + (sum(schedule) + 2) / frequency
     text = count_deck("count.sp", header, decks.cells_file(folder), frequency, amplitude,
                       tank_level(process, supply), supply, stop)
     data, _ = decks.run_deck(folder, "count.sp", text, COUNT_WAVES)
