@@ -195,6 +195,9 @@ def period_counts(t, vp, vn, out, bits, vdd, skip, tolerance=0.2):
     t = np.asarray(t, dtype=float)
     oscillator = edge_times(t, np.asarray(vp) - np.asarray(vn), 0.0, "rise", 0.1)
     edges = edge_times(t, np.asarray(out, dtype=float), vdd / 2)
+    # An output edge lags its oscillator edge, so the last one can fall after the last oscillator crossing.
+    if oscillator.size:
+        edges = edges[edges <= oscillator[-1]]
     if edges.size < skip + 3:
         raise DeadOutput(f"{edges.size} output edges, need {skip + 3}")
     commanded = commanded_moduli(t, bits, edges[:-1], vdd)[skip - 1:]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bqs.measure import MeasureError
+from bqs.measure import MeasureError, edge_times
 from bqs.mmd import (COUNT_SETTLE, DeadOutput, classify, count_errors, cycle_counts, edge_shape, input_admittance, modulus_bits,
                      modulus_schedule, oscillator_cycles, period_counts, safe_window, state_file)
 
@@ -188,6 +188,18 @@ def test_counts_on_rising_edges_only():
     commanded, counted = period_counts(t, vp, vn, VDD - out, bits, VDD, COUNT_SETTLE)
     assert counted.tolist()[:4] == [20, 21, 21, 22]
     assert count_errors(commanded, counted) == (7, {26: 1})
+
+
+def test_counts_drop_an_output_edge_after_the_last_oscillator_edge():
+    schedule = modulus_schedule()
+    t, vp, vn, out, bits = _counting_waves(schedule)
+    last = edge_times(t, out, VDD / 2)[-1]
+    vp, vn = vp.copy(), vn.copy()
+    vp[t > last - 0.5 / F] = 0.9
+    vn[t > last - 0.5 / F] = 0.9
+    commanded, counted = period_counts(t, vp, vn, out, bits, VDD, COUNT_SETTLE)
+    assert counted.tolist() == schedule[COUNT_SETTLE:-1]
+    assert count_errors(commanded, counted) == (1, {28: 1})
 
 
 def test_counts_half_cycle_slip_is_an_error():
