@@ -148,6 +148,11 @@ Rows 20 to 25, 28 to 31, 34 and 35 concern the divider, the pump, the filter, th
      - serious
      - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS, 27 ohm at 1 MHz), and tail-code bits steered behind cascodes whose gates stay on vbpc, so the code count no longer kicks the string.
      - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels: within 0.16 mV at the start-up level and 0.26 to 0.64 mV at the running level, 50 ns after seq falls, at tt, ss and ff. ``make bias`` loads the followers with 20 uA either way (0.17 to 0.51 mV).
+   * - 20
+     - At ss and 3.075 GHz the odd moduli 21 to 27 counted two more (four more at ss and -40 C). The self-biased CML-to-CMOS stage followed the duty of its input and lost a clock in the cycle after a swallow.
+     - serious
+     - The CML-to-CMOS stage is biased from a half-size replica of its gain stage through 107 kohm, with a 2/4 um gain stage and 37 fF of coupling so it still swings fully at ss and -40 C. A runt on Q1 that remained at ss, 125 C and 0.60 V is removed by a CML latch on the swallow enable, transparent while ckn is high.
+     - The mmd bench (row divider_count) counts every modulus 20 to 28 at 2.925 and 3.075 GHz and 0.47 and 0.60 V single-ended, from a register clocked by the divider: count_errors 0 at tt, ss and ff (``signoff sim``) and at ss, -40 C and ff, 125 C with 1.14 V (``make mmd_crossings``), schematic, in the note Multi-modulus divider, section Cycle counts. The counting code is tested in ``tests/test_mmd.py`` (right count, two more on odd moduli, falling edges, garbled and missing inputs).
    * - 26
      - The differential amplitude at ss was 0.27 V, half of tt.
      - moderate

@@ -54,6 +54,10 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **p stayed at 0 with `irreversible=0` on d_cosim.** The model is then never stepped. d_cosim keeps its default.
 - **vlnggen wrote a hidden `.so`.** It names its output after a `.v` source, and the sources are `.sv`. The make recipe renames it.
 - **wrdata rows repeated a time.** XSPICE breakpoints give equal times at print precision. The reader accepts equal times and rejects only a step back.
+- **Odd moduli counted two more at ss.** The CML-to-CMOS stage was biased at its own trip point by a 42 kohm feedback resistor, so its bias followed the duty of its input, and in the cycle after a swallow the clock to the first TSPC cell was lost. A scratch run of one case of the count bench (3.075 GHz, 0.47 V, before the supply ramp was added) on that stage counted 23, 25, 27 and 29 for 21, 23, 25 and 27 at ss (8 errors in 19 periods) and was right at tt. The stage is now biased from a replica inverter through 107 kohm.
+- **The replica-biased stage stopped at ss and -40 C with 1.14 V.** With the first gain stage at 1/2 um and 24 fF of coupling, the input swing of 0.33 V left op1 between 0.41 and 1.11 V and the TSPC clock below 0.39 V, so out gave a single edge. A 2/4 um gain stage with 37 fF of coupling counts right. Tried and not kept: 47 fF of coupling on the 1/2 um stage (still one edge), a second AC coupling between the two inverters biased from the same replica (periods of 40 to 99 cycles), and 24 fF on the 2/4 um stage (33 and 39 cycles for 21, 23 and 25 at ss and -40 C, and 27 for one 25 at ss).
+- **A runt on Q1 before the swallow at ss, 125 C.** With the replica bias, ss at 3.075 GHz and 0.60 V still counted 27 for one 25 and 29 for one 27 (count_errors 2, `signoff sim signoff/bitquadsynth.toml mmd --corner ss` on the working tree after commit dfb625f, 8.8 CPU-minutes). The swallow enable from the second cell is a CMOS level that arrives at any phase of the input clock, and its falling edge landed inside master 2's transparent phase. Q1's high half before the swallow then reached 0.17 V of differential swing against 0.38 V, and the CML-to-CMOS output fell only to 0.50 V. mcb now passes a CML latch transparent while ckn is high, so it changes only while master 2 holds.
+- **The count bench's operating point did not converge at ss and -40 C.** With the replica inverters and every latch at a trip point, gmin and source stepping failed. The bench ramps the supply, ibias and the tank level from zero in 2 ns, and the run carries 30 ns for the divider's start, which took 24 ns at ss and -40 C.
 
 ## Phase detector, pump and filter
 

@@ -10,8 +10,8 @@ With this arrangement every cell samples its swallow enable on the same event, t
 
 ## Cells
 
-- div23_cml uses four tail-less CML latches with rppd loads. The clock transistors are the tails. Their gates are biased from the ibias diode through 42 kohm and the tank swing is AC-coupled on top, so the idle current mirrors ibias and the clock switches it. The two gates are made with parallel input transistors against a threshold vref, taken as the common mode of the Q1 outputs through two 42 kohm resistors. The swallow enable enters the second master latch as a CMOS level from a NAND of modin and p inside the cell.
-- cml2cmos is an AC-coupled inverter biased at its own trip point by a 42 kohm feedback resistor, followed by an inverter that drives the TSPC clock. A copy of the input stage sits on the other CML output so both outputs see the same load.
+- div23_cml uses five tail-less CML latches with rppd loads. The clock transistors are the tails. Their gates are biased from the ibias diode through 42 kohm and the tank swing is AC-coupled on top, so the idle current mirrors ibias and the clock switches it. The two gates are made with parallel input transistors against a threshold vref, taken as the common mode of the Q1 outputs through two 42 kohm resistors. The swallow enable is a NAND of modin and p inside the cell. It passes the fifth latch, transparent while ckn is high, before it enters the second master latch, so it changes only while that master holds. Without it the enable's edge could land inside the master's transparent phase and leave a runt on Q1.
+- cml2cmos is an AC-coupled inverter (2/4 um) followed by an inverter that drives the TSPC clock. Its input is biased from a replica inverter, a half-size copy of the gain stage with its input tied to its output, through 107 kohm and 37 fF of coupling. The replica sits at the gain stage's trip point over process, supply and temperature, and its level does not depend on the duty of the CML input. A copy of the input stage with the same bias sits on the other CML output so both outputs see the same load.
 - div23_tspc holds two nine-transistor TSPC flip-flops with the NOR and AND3 folded into their first stages, plus inverters for Q1 and fo and a NAND with inverter for modout.
 - mmd adds a two-inverter output buffer sized for 10 fF of wire plus a standard-cell input.
 
@@ -66,9 +66,34 @@ Bench mmd_ptiming holds the modulus at 23 (or 24), moves all four bits to 24 (or
 
 The delays are from the 50 % point of the rising edge of out to the start of the bit edges. The window closes about 1.0 ns before the next output edge, so for the shortest output cycle (modulus 20 at 3.28 GHz, 6.1 ns) it ends near 5 ns. The modulator's register and the standard-cell buffers after it must therefore deliver p between 0 and 5 ns after the rising edge of out, which a register and a few buffers meet with a wide margin. The window is where it should be, so no retiming inside the cells was needed.
 
+## Cycle counts
+
+The count bench (`python3 -m bqs.mmd count`, bench mmd in the sign-off configuration) runs every loop modulus from 20 to 28 at 2.925 and 3.075 GHz, each at 0.47 and 0.60 V single-ended tank amplitude, which brackets the 0.528 to 0.542 V that the qvco bench reads. These are four runs at the corner's temperature and supply, two side by side, at 50 time steps an oscillator cycle.
+
+- Each tank node is a sine through 190 ohm (the tank's loss resistance) around the centre-tap level that the qvco bench reads at that corner (vdd less 0.123, 0.178 and 0.088 V at tt, ss and ff).
+- out carries the loads of the top level: 10 fF of wire, the sg13g2_buf_2 that clocks the logic, and the two evaluate gates of the PFD's div flip-flop.
+- The modulus bits come from a register clocked by that buffer's output, as the modulator's register is. An XSPICE d_state table stands in for the register (150 ps clock to output) and drives p0 to p3 through sg13g2_buf_1 cells. It holds 20 for three settling periods and then every modulus for two output periods, in rising order.
+- The supply, ibias and the tank level ramp from zero in 2 ns before the tank starts, because the operating point with the replica and every latch at its trip point does not converge at ss and -40 C.
+
+A period runs between rising edges of out. Its count is the oscillator's phase advance between the two edges, interpolated between rising zero crossings of ckp - ckn, and its commanded modulus is read on p0 to p3 halfway through the period before it. A count further than 0.2 cycles from a whole number is kept as it is, so it counts as an error. count_errors is the number of periods whose count differs from the commanded modulus, plus each period that a modulus lacks of its two. A divider that stops adds all 18 periods of its run, and each failing case prints a note line. A missing or garbled waveform, a modulus bit between levels or a failed run stops the bench with an error.
+
+Every run holds its last modulus to the end, so a run counts 18 periods or a few more. The table gives schematic figures.
+
+| Corner | temperature, supply | count_errors | periods counted | CPU minutes | run |
+|---|---|---|---|---|---|
+| tt | 25 C, 1.2 V | 0 | 84 | 12.04 | `signoff sim signoff/bitquadsynth.toml mmd --corner tt`, commit 9d74a35 |
+| ss | 125 C, 1.14 V | 0 | 80 | 12.14 | `signoff sim signoff/bitquadsynth.toml mmd --corner ss`, commit 9d74a35 |
+| ff | -40 C, 1.26 V | 0 | 87 | 12.22 | `signoff sim signoff/bitquadsynth.toml mmd --corner ff`, commit 0d35d20 |
+| ss crossing | -40 C, 1.14 V | 0 | 77 | 11.24 | `make mmd_crossings`, commit 0d35d20 |
+| ff crossing | 125 C, 1.14 V | 0 | 84 | 12.19 | `make mmd_crossings`, commit 0d35d20 |
+
+Commit 9d74a35 changes only a comment of the sign-off configuration after 0d35d20. The crossings are run by `make mmd_crossings`, which calls `make mmd_count` with a corner's models (ss with wcs passives, ff with bcs passives) and its temperature and supply overridden (CORNER, TEMP and SUPPLY). The bench takes 8 to 12 CPU-minutes a corner on a shared machine, where the same tt run read 9.3 CPU-minutes at commit 0633064 and 12.0 at 9d74a35 (ss 8.3 and 12.1). About 90 % of it is the evaluation of the device models at 50 steps an oscillator cycle (about 3 Newton iterations a step), and the 72 counted periods of 20 to 28 cycles are the least that holds every modulus for two periods in all four cases. KLU did not shorten a 30 ns run.
+
+Before the replica bias, the self-biased stage counted 23, 25, 27 and 29 for 21, 23, 25 and 27 at ss, 3.075 GHz and 0.47 V (8 errors in 19 periods) and was right at tt in the same case. These come from scratch runs of that one case on the divider of commit c066760, before the supply ramp was added to the bench. With the replica bias alone, before the swallow-enable latch, ss counted 27 for one 25 and 29 for one 27 at 3.075 GHz and 0.60 V (see Design failures, section Divider path and modulator).
+
 ## Results
 
-All figures are schematic figures at tt (1.2 V, 25 C), from a 3.0 GHz differential sine of 0.5 V amplitude a side around vdd - 0.3 V through 190 ohm a side, ibias from an ideal 100 uA source, and out loaded by 10 fF and a standard-cell buffer.
+The figures below were taken with the self-biased CML-to-CMOS stage, before the replica bias, and have not been run again. They are schematic figures at tt (1.2 V, 25 C), from a 3.0 GHz differential sine of 0.5 V amplitude a side around vdd - 0.3 V through 190 ohm a side, ibias from an ideal 100 uA source, and out loaded by 10 fF and a standard-cell buffer.
 
 | Figure | Value | Deck |
 |---|---|---|
@@ -88,4 +113,4 @@ The main bench runs five moduli of 110 ns each, so the divider costs about 0.9 s
 
 ## Not run
 
-Only tt was run, with the tank at 0.5 V amplitude and 3.0 GHz inside the full chain. The CML cell was run alone at 3.28 and 4.2 GHz (divide by 2 and by 3 correct) in a scratch deck that is not kept. The toggle rate of the first TSPC cell at ss, the tank amplitude range from 0.4 to 0.6 V and the modulus bit window at other moduli are still to be shown.
+The main, toggle and bit-timing benches (make mmd, mmd_tspc, mmd_ptiming) were run at tt only, before the replica bias and the swallow-enable latch, and have not been run again. The supply current, the clock input capacitance that the tank sees (the latch adds two tails on the AC-coupled clock gates) and the bit window may have moved. The CML cell was run alone at 3.28 and 4.2 GHz (divide by 2 and by 3 correct) in a scratch deck that is not kept. The toggle rate of the first TSPC cell at ss, the modulus bit window at other moduli and corners, and the crossings with the other passive corners (ss with bcs, ff with wcs) are still to be shown.
