@@ -117,7 +117,7 @@ Cases raised while building the first loop
 Review of the first schematic loop
 ----------------------------------
 
-Rows 20, 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
+Rows 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +148,16 @@ Rows 20, 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, th
      - serious
      - A follower that sinks and sources after each string tap (folded-cascode stage, NMOS output, class-AB PMOS, 27 ohm at 1 MHz), and tail-code bits steered behind cascodes whose gates stay on vbpc, so the code count no longer kicks the string.
      - The qvco bench prints vb2 and vb3 at rest and oscillating at the start-up and running levels: within 0.16 mV at the start-up level and 0.26 to 0.64 mV at the running level, 50 ns after seq falls, at tt, ss and ff. ``make bias`` loads the followers with 20 uA either way (0.17 to 0.51 mV).
+   * - 20
+     - At ss and 3.075 GHz the odd moduli 21 to 27 counted two more (four more at ss and -40 C). The self-biased CML-to-CMOS stage followed the duty of its input and lost a clock in the cycle after a swallow.
+     - serious
+     - The CML-to-CMOS stage is biased from a half-size replica of its gain stage through 107 kohm, with a 2/4 um gain stage and 37 fF of coupling so it still swings fully at ss and -40 C. A runt on Q1 that remained at ss, 125 C and 0.60 V is removed by a CML latch on the swallow enable, transparent while ckn is high.
+     - The mmd bench (row divider_count) counts every modulus 20 to 28 at 2.925 and 3.075 GHz and 0.47 and 0.60 V single-ended, from a register clocked by the divider: count_errors 0 at tt, ss and ff (``signoff sim``) and at ss, -40 C and ff, 125 C with 1.14 V (``make mmd_crossings``), schematic, in the note Multi-modulus divider, section Cycle counts. The counting code is tested in ``tests/test_mmd.py`` (right count, two more on odd moduli, falling edges, garbled and missing inputs).
    * - 21
      - Kvco measured 108 to 196 MHz/V over bands and vtune, and the first filter held both loop rows only over a loop-gain ratio of 1.3 at ss.
      - serious
      - The plan's filter (4.7 kohm, 200 pF, 5.5 pF, 8 kohm, 1.5 pF, with 0.6 pF of varactor on vtune), and the pump code taken from the band's count through a table that holds Icp Kvco on one product.
-     - ``make budget`` at tt, ss and ff stacks Kvco at the locked vtune for 2.925, 3.0 and 3.075 GHz, N 23.4 and 24.6, the corner's filter and half a DAC step, with planned Icp: -3 dB 1.256 to 1.745 MHz and 59.3 degrees or more (model, note PFD, loop filter, hold switch and loop budget, section Loop budget). The filter alone keeps 59.2 degrees at +30 % at tt and 55.0 at ss. Icp R1 Kvco is -10.3 to +8.3 % of its target (pending: pump-code-spread). ``tests/test_loop.py`` and ``tests/test_pump_code.py`` hold the known answers. The model bench's rows come later (pending: bandwidth, phase_margin).
+     - ``make budget`` at tt, ss and ff stacks Kvco at the locked vtune for 2.925, 3.0 and 3.075 GHz, N 23.4 and 24.6, the corner's filter and half a DAC step, with the pump currents measured by ``make chargepump_dc`` for each code: -3 dB 1.254 to 1.760 MHz and 59.4 degrees or more (model, note PFD, loop filter, hold switch and loop budget, section Loop budget). The filter alone keeps 59.2 degrees at +30 % at tt and 55.0 at ss. Icp R1 Kvco runs from 130.2 MHz (ss) to 158.5 MHz (tt) against a target of 145.2 MHz (pending: pump-code-spread). ``tests/test_loop.py`` and ``tests/test_pump_code.py`` hold the known answers. The model bench's rows come later (pending: bandwidth, phase_margin).
    * - 24
      - At ss and 0.84 V up was 143.2 uA against 148.8 uA down (-3.85 %), and -12 % at 0.90 V, because the replica amplifier's output stopped at 0.477 V.
      - moderate
