@@ -92,6 +92,13 @@ def modulator(nint, frac_code, p_fixed):
     return "\n".join(lines)
 
 
+def enable_source(time, rise):
+    """PFD enable that goes high at time, or high from the start when time is None."""
+    if time is None:
+        return "vpfd_en pfd_en 0 {vdd}"
+    return f"vpfd_en pfd_en 0 pwl(0 0 {time} 0 {rise} {{vdd}})"
+
+
 def write_deck(folder, name, fields):
     text = string.Template(TEMPLATE.read_text()).substitute(fields)
     path = Path(folder) / name
@@ -199,6 +206,7 @@ def run(arguments):
     lead = measure.locked_lead(ISINK, ICP, T_REF, RESET_SKEW)
     step = 1 / f_target / arguments.steps_per_cycle
     fields = {"includes": includes(), "modulator": modulator(arguments.nint, frac_code, p_fixed),
+              "oscillator": ".model bqs_vco_model bqs_vco", "pump": "", "divider": "", "start": "0.1n",
               "band0": f"{{vdd*{band & 1}}}", "band1": f"{{vdd*{band >> 1 & 1}}}",
               "band2": f"{{vdd*{band >> 2 & 1}}}", "vtune": f"{vtune:.6f}", "step": f"{step * 1e12:.4f}p"}
     print(f"target {f_target / 1e9:.6f} GHz (N {n:.6f}), band {band}, vtune {vtune:.4f} V, "
@@ -207,7 +215,7 @@ def run(arguments):
 
     # PRE-RUN, loop open, for the divider's edge times
     pre_stop = PRE_CYCLES * T_REF
-    pre_fields = dict(fields, reference=reference_source([], vdd, pre_stop), enable_time="1", enable_rise="1.001",
+    pre_fields = dict(fields, reference=reference_source([], vdd, pre_stop), enable=enable_source(1.0, 1.001),
                       stop=f"{pre_stop * 1e9:.3f}n")
     waves, pre_cpu = simulate(folder, "prerun.sp", pre_fields, "prerun.log")
     # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is
@@ -232,7 +240,7 @@ def run(arguments):
         ref_edges[arguments.step_cycle:] += arguments.step_ps * 1e-12
     stop = t0 + (count + 0.5) * T_REF
     main_fields = dict(fields, reference=reference_source(ref_edges, vdd, stop),
-                       enable_time=f"{(t0 - T_REF / 2) * 1e9:.4f}n", enable_rise=f"{(t0 - T_REF / 2) * 1e9 + 0.05:.4f}n",
+                       enable=enable_source(f"{(t0 - T_REF / 2) * 1e9:.4f}n", f"{(t0 - T_REF / 2) * 1e9 + 0.05:.4f}n"),
                        stop=f"{stop * 1e9:.3f}n")
     waves, cpu = simulate(folder, "loop.sp", main_fields, "ngspice.log")
     t = waves["time"]

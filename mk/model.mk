@@ -1,5 +1,5 @@
 # LOOP BUDGET AND BEHAVIOURAL LOOP
-.PHONY: budget model model-long model-osdi test-model
+.PHONY: budget model model-long model-osdi settle test-model
 
 MODEL_DIR := build/model
 MODEL_OFFSET ?= 100
@@ -21,4 +21,10 @@ model-long: $(MODEL_DIR)/vco.osdi
 		--offset-ps $(MODEL_OFFSET) --dir $(MODEL_DIR)/long-$(CORNER)-$(FRAC)-o$(MODEL_OFFSET)
 
 test-model:
-	$(PYTHON) -m pytest -q tests/test_loop.py tests/test_presets.py
+	$(PYTHON) -m pytest -q tests/test_loop.py tests/test_presets.py tests/test_settle.py
+
+# SETTLING RUN AND MODEL COMPARISON
+# MMD_DIR names an earlier mmd bench run at the corner (make mmd) to reuse its periods and delay.
+settle: $(MODEL_DIR)/vco.osdi
+	$(PYTHON) -m bqs.settle --corner $(CORNER) --frac $(FRAC) $(if $(MMD_DIR),--mmd-dir $(MMD_DIR)) \
+		--dir build/settle/$(CORNER)-$(FRAC)

@@ -7,7 +7,7 @@ ${includes}
 * SUPPLY AND CONTROLS
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-vpfd_en pfd_en 0 pwl(0 0 ${enable_time} 0 ${enable_rise} {vdd})
+${enable}
 vhold hold 0 0
 vband0 band0 0 ${band0}
 vband1 band1 0 ${band1}
@@ -29,10 +29,11 @@ xrefbuf ref_in ref vdd 0 refbuf
 
 * LOOP
 xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
-xchargepump up upb dn dnb iref_cp cp vdd 0 chargepump
+xchargepump up upb dn dnb iref_cp cp vdd 0 chargepump ${pump}
 xloopfilter cp vtune hold vmid 0 loopfilter
-xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd 0 qvco
-xmmd ip in p0 p1 p2 p3 div idiv vdd 0 mmd
+xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd 0 qvco start=${start}
+${oscillator}
+xmmd ip in p0 p1 p2 p3 div idiv vdd 0 mmd ${divider}
 
 * MODULATOR
 ${modulator}
@@ -49,12 +50,12 @@ xwire_qn oqn tqn 0 txwire
 xquaddet ip in qp qn vtune vlow vhigh det_clk chop sel det_en det_out vdd 0 quaddet
 
 * START
-* The oscillator model's phase has no operating point, so the run starts from these values with uic.
-.ic v(xqvco.phase)=0 v(cp)=${vtune} v(xloopfilter.n1)=${vtune} v(vtune)=${vtune}
+* The operating point holds the filter at the preset vtune, and the oscillator starts from it.
+.ic v(cp)=${vtune} v(xloopfilter.n1)=${vtune} v(vtune)=${vtune}
 
 .option method=trap
 .control
-tran ${step} ${stop} 0 ${step} uic
+tran ${step} ${stop} 0 ${step}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(ip) v(in) v(ref) v(div) v(vtune) v(up) v(dn)

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss);
-    inout ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss;
-    electrical ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss;
+module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, run, phase, vdd, vss);
+    inout ip, in, qp, qn, vtune, band0, band1, band2, run, phase, vdd, vss;
+    electrical ip, in, qp, qn, vtune, band0, band1, band2, run, phase, vdd, vss;
 
     // BANDS, Hz at vcentre
     parameter real f0 = 3.238e9;
@@ -25,7 +25,7 @@ module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss);
     parameter real amplitude = 0.3;        // single-ended peak
     parameter real vcm = 0.9;
 
-    real threshold, code, fband, freq, angle;
+    real threshold, code, fband, freq, running, angle;
 
     analog begin
         threshold = V(vdd, vss) / 2;
@@ -42,9 +42,11 @@ module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, phase, vdd, vss);
         endcase
         freq = fband + kvco * (V(vtune, vss) - vcentre) + kcurve * pow(V(vtune, vss) - vcentre, 2);
 
-        // Phase in cycles on its own node. A running phase has no DC solution, so a deck using this
-        // model must start its transient with uic, the phase at zero and I at its positive peak.
-        I(phase, vss) <+ 1e-12 * (ddt(V(phase, vss)) - freq);
+        // Phase in cycles on its own node, held at zero while run is low. The small leak gives the node a DC
+        // solution, so the oscillator has an operating point with I at its positive peak. Its effect on the
+        // phase is below 1e-6 cycles over a microsecond.
+        running = min(max(V(run, vss) / V(vdd, vss), 0), 1);
+        I(phase, vss) <+ ddt(V(phase, vss)) - running * freq + 1e-3 * V(phase, vss);
 
         angle = `M_TWO_PI * V(phase, vss);
         V(ip, vss) <+ vcm + amplitude * cos(angle);

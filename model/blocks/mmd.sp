@@ -1,15 +1,39 @@
 * Behavioural stand-in for the multi-modulus divider: four 2/3 cells in XSPICE logic, modulus 16 + p.
 * Each cell holds its output low for one extra input cycle when its mod input was high at the
 * output's falling edge and its p bit is set. The last cell's output is the divider output.
-.subckt mmd ckp ckn p0 p1 p2 p3 out ibias vdd vss
+* delay is the extra delay from the last cell to out, fitted so that the input to output delay matches
+* the mmd bench. With latency 1 the p word is registered on the rising edge of out and counts in the
+* cycle after, as in the transistor divider; with latency 0 it goes straight to the cells.
+.subckt mmd ckp ckn p0 p1 p2 p3 out ibias vdd vss delay=1p latency=1
 
 * INPUTS
 aclk [%vd(ckp ckn)] [ck0] mmd_clock_in
 .model mmd_clock_in adc_bridge in_low=-1m in_high=1m rise_delay=1p fall_delay=1p
-aprog [p0 p1 p2 p3] [pd0 pd1 pd2 pd3] mmd_word_in
+aprog [p0 p1 p2 p3] [pw0 pw1 pw2 pw3] mmd_word_in
 .model mmd_word_in adc_bridge in_low={vdd/2 - 0.1} in_high={vdd/2 + 0.1} rise_delay=10p fall_delay=10p
 atop mod4 mmd_high
 .model mmd_high d_pullup
+
+* P LATENCY
+vlatency latency vss {latency * vdd}
+alatency [latency] [registered] mmd_word_in
+adirect registered direct mmd_inv
+areg0 pw0 ck4d null null pr0 null mmd_dff
+areg1 pw1 ck4d null null pr1 null mmd_dff
+areg2 pw2 ck4d null null pr2 null mmd_dff
+areg3 pw3 ck4d null null pr3 null mmd_dff
+asel0r [pr0 registered] pk0r mmd_and
+asel1r [pr1 registered] pk1r mmd_and
+asel2r [pr2 registered] pk2r mmd_and
+asel3r [pr3 registered] pk3r mmd_and
+asel0d [pw0 direct] pk0d mmd_and
+asel1d [pw1 direct] pk1d mmd_and
+asel2d [pw2 direct] pk2d mmd_and
+asel3d [pw3 direct] pk3d mmd_and
+asel0 [pk0r pk0d] pd0 mmd_or
+asel1 [pk1r pk1d] pd1 mmd_or
+asel2 [pk2r pk2d] pd2 mmd_or
+asel3 [pk3r pk3d] pd3 mmd_or
 
 * CELL 0
 ahold0 [m0 pd0] hold0 mmd_and
@@ -44,11 +68,14 @@ adm3 [mod4 ck4] dm3 mmd_and
 am3 dm3 ck3 null null m3 mb3 mmd_dff
 
 * OUTPUT
-aout [ck4] [out] mmd_out
+adelay ck4 ck4d mmd_delay
+.model mmd_delay d_buffer rise_delay={delay} fall_delay={delay}
+aout [ck4d] [out] mmd_out
 .model mmd_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
 
 .model mmd_and d_and rise_delay=10p fall_delay=10p
 .model mmd_inv d_inverter rise_delay=10p fall_delay=10p
+.model mmd_or d_or rise_delay=1p fall_delay=1p
 .model mmd_dff d_dff clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=1p fall_delay=1p
 
 * BIAS INPUT LOAD

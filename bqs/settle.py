@@ -1,0 +1,634 @@
+"""Settling run of the loop bench and the model beside it: behavioural oscillator and divider fitted at the corner."""
+import argparse
+import csv
+import json
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bqs import loop_bench, mash, measure, model_loop, presets, qvco_bench, spice
+from bqs.decks import cells_file, digital, header_file, run_deck, supply, word_sources
+from tools import mmd as tools_mmd
+
+T_REF = 8e-9
+TUNE_POINTS = (0.45, 0.60, 0.75)
+TUNE_SETTLE = 240e-9          # first plateau after the running bias, so the gate bias has settled
+TUNE_PLATEAU = 12e-9
+TUNE_MEASURE = 6e-9
+SETTLE_CHECKS = (100e-9, 170e-9)   # earlier windows on the first plateau, for its drift
+
+
+class SettleError(RuntimeError):
+    pass
+
+
+# TUNING RUN
+
+def plateaus():
+    """(start, stop) of each vtune plateau of the settled tuning run."""
+    first = qvco_bench.T_RUN + TUNE_SETTLE
+    bounds = [(0.0, first)]
+    for _ in TUNE_POINTS[1:]:
+        bounds.append((bounds[-1][1], bounds[-1][1] + TUNE_PLATEAU))
+    return bounds
+
+
+def settled_tuning_deck(folder, corner, band, code, f_target):
+    """loop_bench's tuning deck with a first plateau long enough for the gate bias to settle."""
+    text = loop_bench.tuning_deck(folder, corner, band, code, f_target)
+    points = []
+    for index, ((start, stop), volts) in enumerate(zip(plateaus(), TUNE_POINTS)):
+        points += [(start + (0 if index == 0 else 0.5e-9), volts), (stop, volts)]
+    pwl = " ".join(f"{t * 1e9:.3f}n {v:.4f}" for t, v in points)
+    text, swaps = re.subn(r"^vtune vtune 0 pwl\(.*\)$", f"vtune vtune 0 pwl({pwl})", text, flags=re.M)
+    stop = plateaus()[-1][1] + 0.2e-9
+    text, stops = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop * 1e9:.3f}n 0 \2", text, flags=re.M)
+    if swaps != 1 or stops != 1:
+        raise SettleError(f"tuning deck has {swaps} vtune sources and {stops} tran lines, need one of each")
+    return text
+
+
+def tuning_run(folder, corner, band, code, f_target):
+    data, cpu = run_deck(folder, "tune.sp", settled_tuning_deck(folder, corner, band, code, f_target),
+                         ["v(ip)", "v(in)", "v(vtune)"])
+    return data, cpu
+
+
+def tuning_frequencies(data):
+    """Frequency at the end of each plateau, and on the first plateau at the earlier check times."""
+    t = data["time"]
+    at_end = [measure.mean_frequency(t, data["v(ip)"], data["v(in)"], stop - TUNE_MEASURE, stop)
+              for _, stop in plateaus()]
+    early = [measure.mean_frequency(t, data["v(ip)"], data["v(in)"], qvco_bench.T_RUN + check - TUNE_MEASURE,
+                                    qvco_bench.T_RUN + check) for check in SETTLE_CHECKS]
+    return at_end, early
+
+
+# OSCILLATOR FIT
+
+def oscillator_fit(frequencies, volts=TUNE_POINTS):
+    """Band frequency at the middle plateau, gain there and curvature, from a quadratic through the plateaus."""
+    volts, frequencies = np.asarray(volts, dtype=float), np.asarray(frequencies, dtype=float)
+    if volts.size != 3 or frequencies.shape != volts.shape or not np.all(np.isfinite(frequencies)):
+        raise SettleError(f"tuning plateaus {frequencies} at {volts} V can't be read")
+    if np.any(np.diff(frequencies) <= 0):
+        raise SettleError(f"frequency {frequencies / 1e9} GHz does not rise with vtune {volts} V")
+    centre = float(volts[1])
+    curve, slope, value = np.polyfit(volts - centre, frequencies, 2)
+    return {"vcentre": centre, "fband": float(value), "kvco": float(slope), "kcurve": float(curve)}
+
+
+def fitted_vtune(fit, target):
+    """vtune at which the fitted band meets the target, the root nearest the middle plateau."""
+    roots = np.roots([fit["kcurve"], fit["kvco"], fit["fband"] - target])
+    real = [root.real + fit["vcentre"] for root in roots if abs(root.imag) < 1e-9]
+    if not real:
+        raise SettleError(f"the fitted band never reaches {target / 1e9:.6f} GHz")
+    return min(real, key=lambda volts: abs(volts - fit["vcentre"]))
+
+
+def oscillator_model(fit, band, bands, amplitude, vcm):
+    """.model card of the behavioural oscillator: the fitted band, and the table's other bands moved by the
+    fitted band's shift from the table."""
+    centre = fit["vcentre"]
+    shift = fit["fband"] - float(np.interp(centre, *bands[band]))
+    values = {f"f{code}": (fit["fband"] if code == band else float(np.interp(centre, *bands[code])) + shift)
+              for code in range(8)}
+    values.update(kvco=fit["kvco"], kcurve=fit["kcurve"], vcentre=centre, amplitude=amplitude, vcm=vcm)
+    return ".model bqs_vco_model bqs_vco " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+
+
+def output_swing(data, start, stop):
+    """Single-ended peak amplitude and common mode of ip over a window."""
+    t = data["time"]
+    keep = (t >= start) & (t <= stop)
+    ip = data["v(ip)"][keep]
+    if ip.size < 10:
+        raise SettleError(f"no samples of ip between {start:g} and {stop:g} s")
+    return float((ip.max() - ip.min()) / 2), float((ip.max() + ip.min()) / 2)
+
+
+# DIVIDER FIT
+
+def input_to_output_delay(t, ckp, ckn, out, vdd, after, f_in):
+    """Mean delay from the last rising input crossing before each rising out edge, modulo the input period."""
+    inputs = measure.crossings(t, np.asarray(ckp) - np.asarray(ckn), 0.0, "rise")
+    outputs = measure.edge_times(t, out, vdd / 2)
+    outputs = outputs[outputs > after]
+    if outputs.size < 2 or inputs.size < 2:
+        raise SettleError(f"{outputs.size} out edges and {inputs.size} input edges after {after:g} s")
+    before = inputs[np.searchsorted(inputs, outputs) - 1]
+    delays = (outputs - before) % (1 / f_in)
+    return float(np.mean(delays))
+
+
+def read_mmd_bench(folder, moduli=tools_mmd.MODULI, f_in=tools_mmd.F_IN):
+    """Periods of the mmd bench's figures, checked against the moduli, and its input to output delay at 24."""
+    folder = Path(folder)
+    path = folder / "main.json"
+    if not path.is_file():
+        raise SettleError(f"{path}: no mmd bench figures")
+    try:
+        figures = json.loads(path.read_text())
+        periods = {modulus: float(figures[f"period_n{modulus}_ns"]) * 1e-9 for modulus in moduli}
+    except (ValueError, KeyError, TypeError) as problem:
+        raise SettleError(f"{path}: cannot read the periods ({problem})") from None
+    for modulus, period in periods.items():
+        if abs(period * f_in - modulus) > 0.01:
+            raise SettleError(f"{path}: modulus {modulus} has a period of {period * f_in:.3f} input cycles")
+    data = measure.read_wrdata(folder / "mmd_n24", ["v(out)", "i(vdd)", "i(vckp)", "v(ckp)", "v(ckn)", "i(vckn)"])
+    delay = input_to_output_delay(data["time"], data["v(ckp)"], data["v(ckn)"], data["v(out)"], 1.2,
+                                  tools_mmd.SETTLE, f_in)
+    return periods, delay
+
+
+def p_latency(folder, corner, period=24 / tools_mmd.F_IN):
+    """Cycles of p latency from two mmd_ptiming runs: 23 held, then 23 to 24 changed 3 ns after an out edge."""
+    base, cpu = tools_mmd.timing_case(folder, corner, 23, 23, 1.0, 4 * period)
+    t_edge = base[tools_mmd.TIMING_EDGE]
+    edges, used = tools_mmd.timing_case(folder, corner, 23, 24, t_edge + 3e-9, t_edge + 2 * period + 1e-9)
+    counts = tools_mmd.cycle_counts(edges[edges > t_edge - period / 2], tools_mmd.F_IN).tolist()
+    outcome = tools_mmd.classify(counts, 23, 24)
+    if outcome == "wrong":
+        raise SettleError(f"p changed 3 ns after the out edge gave counts {counts}")
+    return (0 if outcome == "new" else 1), cpu + used
+
+
+def model_divider_delay(folder, corner, f_in=tools_mmd.F_IN):
+    """Input to output delay of the behavioural divider with no extra delay, driven as the mmd bench drives."""
+    vdd = spice.corners()[corner]["vdd"]
+    text = f"""bitquadsynth behavioural divider delay
+.include header.spice
+.include model/blocks/mmd.sp
+vdd vdd 0 {{vdd}}
+vckp ckp 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 0)
+vckn ckn 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 180)
+{word_sources('p', 8, 4)}
+xmmd ckp ckn p0 p1 p2 p3 out ibias vdd 0 mmd delay=1p latency=0
+.control
+tran 2p 40n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata mmd_model.txt v(out) v(ckp) v(ckn)
+.endc
+.end
+"""
+    data, cpu = run_deck(folder, "mmd_model.sp", text, ["v(out)", "v(ckp)", "v(ckn)"])
+    delay = input_to_output_delay(data["time"], data["v(ckp)"], data["v(ckn)"], data["v(out)"], vdd, 10e-9, f_in)
+    return delay - 1e-12, cpu
+
+
+def divider_fit(folder, corner, mmd_folder):
+    """mmd model parameters: extra delay so the model's delay matches the bench's, and the p latency."""
+    periods, bench_delay = read_mmd_bench(mmd_folder)
+    intrinsic, cpu = model_divider_delay(folder, corner)
+    # the mmd bench writes a start-up file of its own, without the oscillator model, so it runs in a folder of its own
+    timing = Path(folder) / "ptiming"
+    timing.mkdir(exist_ok=True)
+    latency, used = p_latency(timing, corner)
+    extra = (bench_delay - intrinsic) % (1 / tools_mmd.F_IN)
+    return {"delay": max(extra, 1e-12), "latency": latency, "bench_delay": bench_delay, "periods": periods}, cpu + used
+
+
+# LOOP DECKS
+
+STEP_CYCLE = 40
+STEP = 300e-12
+FOLLOWED = 60                 # cycles compared after the step
+CYCLES = STEP_CYCLE + FOLLOWED
+LOCK_FIRST, LOCK_LAST = 30, 40
+LOCK_LIMIT = 50e-12
+START_LIMIT = 10e-12
+TRIM_MID = 16
+RAMP = 100e-12
+WAVES = ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)", "v(cp)", "v(xlf.n1)"]
+LOOP_WAVES = WAVES + ["v(up)", "v(dn)"]
+
+
+def oscillator_lines(band, start, model_card):
+    return f"""{word_sources('band', band, 3)}
+xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail_model vdd 0 qvco start={start * 1e9:.4f}n
+{model_card}"""
+
+
+def divider_lines(divider):
+    return (f"xmmd ip in p0 p1 p2 p3 div idiv_model vdd 0 mmd delay={divider['delay'] * 1e12:.3f}p "
+            f"latency={divider['latency']}")
+
+
+def transient(step, stop, waves, names):
+    return f""".option method=trap klu
+.control
+tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
+set wr_singlescale
+set wr_vecnames
+wrdata {waves}.txt {' '.join(names)}
+.endc
+.end
+"""
+
+
+def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, frac_code, oscillator, divider,
+                start, waves, held=False):
+    """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider.
+
+    held replaces the loop by a source at vtune, for the divider's locked edges and the buffer's delay.
+    """
+    if held:
+        loop = f"vheld vtune 0 {vtune:.6f}\nvcp cp 0 {vtune:.6f}\nvn1 xlf.n1 0 {vtune:.6f}"
+    else:
+        loop = f"""{digital('en', 'en', 1)}
+{digital('run', 'run', 1)}
+* The PFD is held in reset through the operating point and released at t = 0, because with the reference
+* buffer resting at mid supply the operating point can leave a flip-flop set.
+vpfd_en pfd_en_drive 0 pwl(0 0 10p {{vdd}})
+rpfd_en pfd_en_drive pfd_en 1k
+{digital('hold', 'hold', 0)}
+{word_sources('trim', TRIM_MID, 5)}
+{word_sources('amp', code, 4)}
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
++ iqbuf idiv idum bias
+vtail_load itail 0 0
+viqbuf_load iqbuf 0 0
+vidiv_load idiv 0 0
+vidum_load idum 0 0
+xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb iref_cp cp vdd 0 chargepump
+xlf cp vtune hold vmid 0 loopfilter
+.ic v(cp)={vtune:.6f} v(xlf.n1)={vtune:.6f} v(vtune)={vtune:.6f}"""
+    # the leaf cells only, since the levels above them hold the transistor qvco and mmd
+    return f"""bitquadsynth settling run, behavioural oscillator and divider
+.include {header_file(folder, corner)}
+.include {cells_file(folder)}
+.include {spice.STDCELL}
+.include {model_loop.ROOT / 'model' / 'blocks' / 'qvco.sp'}
+.include {model_loop.ROOT / 'model' / 'blocks' / 'mmd.sp'}
+{supply()}
+{loop_bench.reference_source(source_edges, 'ref_source', stop)}
+rref ref_source ref_in 50
+xref ref_in ref vdd 0 refbuf
+cw_ref ref 0 10f
+{loop}
+{oscillator_lines(band, start, oscillator)}
+{divider_lines(divider)}
+cw_div div 0 10f
+{model_loop.modulator(loop_bench.NINT, frac_code, None)}
+{transient(1 / f_target / loop_bench.STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES)}"""
+
+
+def model_fields(band, vtune, ref_edges, stop, f_target, frac_code, oscillator, divider, pump, start, vdd):
+    return {"includes": model_loop.includes(), "modulator": model_loop.modulator(loop_bench.NINT, frac_code, None),
+            "oscillator": oscillator, "pump": f"icp={pump['icp'] * 1e6:.4f}u isink={pump['isink'] * 1e6:.4f}u",
+            "divider": divider_lines(divider).split(" mmd ", 1)[1], "start": f"{start * 1e9:.4f}n",
+            "band0": f"{{vdd*{band & 1}}}", "band1": f"{{vdd*{band >> 1 & 1}}}", "band2": f"{{vdd*{band >> 2 & 1}}}",
+            "vtune": f"{vtune:.6f}", "step": f"{1 / f_target / loop_bench.STEPS_PER_CYCLE * 1e12:.4f}p",
+            "reference": model_loop.reference_source(ref_edges, vdd, stop), "enable": model_loop.enable_source(None, None),
+            "stop": f"{stop * 1e9:.3f}n"}
+
+
+# MEASURES
+
+def expected_errors(div_edges, t0, count):
+    """Locked divider minus reference per cycle, from the divider's edges with vtune held: lead plus the
+    modulator's swing about its mean."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < count:
+        raise SettleError(f"{div_edges.size} held divider edges, need {count}")
+    return div_edges[:count] - (t0 + np.arange(count) * T_REF)
+
+
+def slipped_cycles(ref_edges, div_edges):
+    """Cycles whose reference edge does not have exactly one divider edge within half a period."""
+    ref_edges, div_edges = np.asarray(ref_edges, dtype=float), np.asarray(div_edges, dtype=float)
+    low = np.searchsorted(div_edges, ref_edges - T_REF / 2)
+    high = np.searchsorted(div_edges, ref_edges + T_REF / 2)
+    return [int(cycle) for cycle in np.flatnonzero(high - low != 1)]
+
+
+def window_freq_error_ppm(t, vp, vn, t0, f_target, first=LOCK_FIRST, last=LOCK_LAST):
+    """Mean output frequency over reference cycles first to last against the target, in ppm."""
+    return measure.freq_error_ppm(t, vp, vn, t0 + first * T_REF, t0 + last * T_REF, f_target)
+
+
+def check_lock(loop_error, slipped, first=LOCK_FIRST, last=LOCK_LAST, limit=LOCK_LIMIT):
+    """Raise when a cycle slipped or the loop phase error over the lock window reaches the limit."""
+    loop_error = np.asarray(loop_error, dtype=float)
+    if slipped:
+        raise SettleError(f"cycle slip at reference cycles {slipped[:5]}")
+    window = loop_error[first:last + 1]
+    if window.size != last - first + 1 or not np.all(np.isfinite(window)):
+        raise SettleError(f"loop phase error over cycles {first} to {last} is missing")
+    worst = float(np.max(np.abs(window)))
+    if worst >= limit:
+        raise SettleError(f"loop phase error reaches {worst * 1e12:.1f} ps over cycles {first} to {last}, "
+                          f"against {limit * 1e12:.0f} ps")
+    return worst
+
+
+def model_error_pct(settled, model, step_cycle=STEP_CYCLE, followed=FOLLOWED, step=STEP):
+    """Largest cycle-by-cycle difference of the loop phase errors after the step, as a share of the step."""
+    settled, model = np.asarray(settled, dtype=float), np.asarray(model, dtype=float)
+    end = step_cycle + followed
+    if settled.size < end or model.size < end:
+        raise SettleError(f"phase error tables of {settled.size} and {model.size} cycles, need {end}")
+    difference = settled[step_cycle:end] - model[step_cycle:end]
+    if not np.all(np.isfinite(difference)):
+        raise SettleError("a phase error after the step is missing")
+    return float(np.max(np.abs(difference)) / step * 100)
+
+
+TABLE = ["cycle", "ref_edge_ns", "div_minus_ref_ps", "locked_ps", "loop_error_ps", "modulus"]
+
+
+def write_table(path, ref_edges, error, expected, moduli):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TABLE)
+        for cycle, edge in enumerate(ref_edges):
+            writer.writerow([cycle, f"{edge * 1e9:.5f}", f"{error[cycle] * 1e12:.3f}", f"{expected[cycle] * 1e12:.3f}",
+                             f"{(error[cycle] - expected[cycle]) * 1e12:.3f}", moduli[cycle]])
+
+
+def read_table(path):
+    """Loop phase error in s and modulus per cycle from a phase error table."""
+    path = Path(path)
+    if not path.is_file():
+        raise SettleError(f"{path}: no phase error table")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or list(rows[0].keys()) != TABLE:
+        raise SettleError(f"{path}: header is not {','.join(TABLE)}")
+    try:
+        cycles = [int(row["cycle"]) for row in rows]
+        error = np.array([float(row["loop_error_ps"]) for row in rows]) * 1e-12
+        moduli = [int(row["modulus"]) for row in rows]
+    except (TypeError, ValueError) as problem:
+        raise SettleError(f"{path}: cannot read ({problem})") from None
+    if cycles != list(range(len(rows))):
+        raise SettleError(f"{path}: cycles are not 0 to {len(rows) - 1} in order")
+    return error, moduli
+
+
+def locked_state(t, data, ref_edges, div_edges, expected, cycle, band, code, lead):
+    """The loop's state half a period before reference edge cycle, for a run started in lock from it."""
+    when = ref_edges[cycle] - T_REF / 2
+    edge = ref_edges[cycle]
+    rising = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    last = rising[rising <= edge]
+    if last.size < 2:
+        raise SettleError(f"no oscillator edge before reference cycle {cycle}")
+    error = measure.phase_error(ref_edges[cycle - 9:cycle + 1], div_edges, T_REF)
+    return {"cycle": cycle, "time_s": float(when),
+            "n1_v": float(np.interp(when, t, data["v(xlf.n1)"])), "cp_v": float(np.interp(when, t, data["v(cp)"])),
+            "vtune_v": float(np.interp(when, t, data["v(vtune)"])), "band": band, "amp_code": code,
+            "lead_s": float(lead + np.mean(error - expected[cycle - 9:cycle + 1])),
+            "ref_edge_s": float(edge), "ref_phase_cycles": float((edge - last[-1]) / (last[-1] - last[-2]))}
+
+
+# RUNS
+
+PRE_START = 2e-9              # oscillator start of the held run
+EARLIEST_START = 1.5e-9       # the modulator leaves reset at 1.05 ns, before the first divider edge
+BUFFER_GUESS = 0.2e-9
+
+
+def figure(name, value):
+    loop_bench.figure(name, value)
+
+
+def note(text):
+    loop_bench.note(text)
+
+
+def edges_of(data, vdd):
+    t = data["time"]
+    return measure.edge_times(t, data["v(ref)"], vdd / 2), measure.edge_times(t, data["v(div)"], vdd / 2)
+
+
+def moduli_of(div_edges, count, f_target):
+    gaps = np.diff(div_edges[:count + 1]) * f_target
+    return [0] + [int(round(gap)) for gap in gaps]
+
+
+def follow(t, data, ref_seen, div_seen, expected, count):
+    """Phase error, loop phase error and slipped cycles of one run."""
+    ref_seen = ref_seen[:count]
+    if ref_seen.size < count:
+        raise SettleError(f"{ref_seen.size} reference edges in the run, expected {count}")
+    error = measure.phase_error(ref_seen, div_seen, T_REF)
+    return error, error - expected, slipped_cycles(ref_seen, div_seen)
+
+
+def run(arguments):
+    corner = arguments.corner
+    folder = Path(arguments.dir).resolve()
+    spice.prepare(folder, corner, osdi=[model_loop.OSDI])
+    vdd = spice.corners()[corner]["vdd"]
+    for path in (model_loop.OSDI, model_loop.COSIM):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: build it with make build")
+    frac_code = mash.frac_code(arguments.frac)
+    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
+    cpu = {}
+
+    # AMPLITUDE CODE AND BAND
+    middle = sum(qvco_bench.window(vdd)) / 2
+    if arguments.amp_code is None:
+        code, cpu["amplitude code"] = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND, middle)
+    else:
+        code = arguments.amp_code
+    bands, source = presets.table(corner, vdd)
+    band, _ = presets.preset(f_target, bands, vdd)
+    figure("amp_code", code)
+    figure("band", band)
+
+    # OSCILLATOR from the settled tuning run
+    if arguments.tuning_dir:
+        # an earlier settled tuning run of the same deck at this corner, band and code
+        data = measure.read_wrdata(Path(arguments.tuning_dir) / "tune.txt", ["v(ip)", "v(in)", "v(vtune)"])
+        note(f"tuning run read from {arguments.tuning_dir}")
+    else:
+        data, cpu["tuning run"] = tuning_run(folder, corner, band, code, f_target)
+    frequencies, early = tuning_frequencies(data)
+    note(f"tuning run, band {band}: {' '.join(f'{f / 1e9:.6f}' for f in frequencies)} GHz at vtune "
+         f"{' '.join(f'{v:.2f}' for v in TUNE_POINTS)} V; at {TUNE_POINTS[0]:.2f} V "
+         + ", ".join(f"{f / 1e9:.6f} GHz {check * 1e9:.0f} ns" for f, check in zip(early, SETTLE_CHECKS))
+         + f" after the running bias (band table {source})")
+    fit = oscillator_fit(frequencies)
+    vtune = fitted_vtune(fit, f_target)
+    if not presets.WINDOW_LOW <= vtune <= vdd - presets.WINDOW_HEADROOM:
+        raise SettleError(f"band {band} meets the target at {vtune:.3f} V, outside the tuning window")
+    first_stop = plateaus()[0][1]
+    amplitude, vcm = output_swing(data, first_stop - TUNE_MEASURE, first_stop)
+    oscillator = oscillator_model(fit, band, bands, amplitude, vcm)
+    figure("vtune_lock_v", vtune)
+    figure("kvco_mhz_per_v", fit["kvco"] / 1e6)
+    figure("tuning_drift_ppm", (frequencies[0] / early[-1] - 1) * 1e6)
+
+    # PUMP from the locked lead
+    lead, icp, cpu["locked lead"] = loop_bench.locked_lead(folder, corner, vtune, code)
+    pump = {"icp": icp, "isink": icp * lead / T_REF}
+    figure("locked_lead_ns", lead * 1e9)
+    figure("icp_ua", icp * 1e6)
+
+    # DIVIDER from the mmd bench
+    mmd_folder = Path(arguments.mmd_dir) if arguments.mmd_dir else folder / "mmd"
+    if not arguments.mmd_dir:
+        mmd_folder.mkdir(parents=True, exist_ok=True)
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures = tools_mmd.main_bench(mmd_folder, corner)
+        (mmd_folder / "main.json").write_text(json.dumps(figures, indent=1) + "\n")
+        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu["mmd bench"] = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+    divider, cpu["divider fit"] = divider_fit(folder, corner, mmd_folder)
+    figure("mmd_delay_ps", divider["bench_delay"] * 1e12)
+    figure("mmd_latency_cycles", divider["latency"])
+
+    fitted = {"band": band, "code": code, "vtune": vtune, "oscillator": oscillator, "lead": lead, "pump": pump,
+              "divider": divider}
+    state = loop_runs(folder, corner, arguments.frac, fitted, cpu)
+    for name, seconds in cpu.items():
+        note(f"CPU {name} {seconds:.1f} s")
+    figure("cpu_minutes", sum(cpu.values()) / 60)
+    return state
+
+
+def loop_runs(folder, corner, frac, fitted, cpu):
+    """Held run, settling run and model run from the fitted parameters; prints the figures."""
+    vdd = spice.corners()[corner]["vdd"]
+    frac_code = mash.frac_code(frac)
+    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
+    band, code, vtune, oscillator = fitted["band"], fitted["code"], fitted["vtune"], fitted["oscillator"]
+    lead, pump, divider = fitted["lead"], fitted["pump"], fitted["divider"]
+
+    # HELD RUN for the divider's locked edges and the buffer delay
+    count = CYCLES + 1
+    nominal = T_REF + np.arange(count) * T_REF
+    nominal[STEP_CYCLE:] += STEP
+    stop = nominal[-1] + T_REF / 2
+    text = settle_deck(folder, corner, band, code, vtune, nominal - BUFFER_GUESS, stop, f_target, frac_code,
+                       oscillator, divider, PRE_START, "held", held=True)
+    data, cpu["held run"] = run_deck(folder, "held.sp", text, WAVES)
+    ref_held, div_held = edges_of(data, vdd)
+    if ref_held.size < count or div_held.size < count:
+        raise SettleError(f"held run gave {ref_held.size} reference and {div_held.size} divider edges, need {count}")
+    buffer_delay = ref_held[:count] - (nominal - BUFFER_GUESS)
+    t0 = float(np.mean(div_held[:count] - np.arange(count) * T_REF)) - lead
+    shift = max(T_REF - t0, 0.0)
+    start = PRE_START + shift
+    if start < EARLIEST_START:
+        raise SettleError(f"oscillator start {start * 1e9:.2f} ns comes before the modulator leaves reset")
+    div_locked, t0 = div_held + shift, t0 + shift
+    expected = expected_errors(div_locked, t0, count)
+    held_moduli = moduli_of(div_locked, count, f_target)
+    figure("refbuf_delay_ps", float(np.mean(buffer_delay[-10:])) * 1e12)
+
+    # SETTLING RUN
+    reference = t0 + np.arange(count) * T_REF
+    reference[STEP_CYCLE:] += STEP
+    stop = reference[-1] + T_REF / 2
+    text = settle_deck(folder, corner, band, code, vtune, reference - buffer_delay, stop, f_target, frac_code,
+                       oscillator, divider, start, "settle")
+    data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
+    t = data["time"]
+    ref_seen, div_seen = edges_of(data, vdd)
+    ref_seen = ref_seen[ref_seen > t0 - T_REF / 4]
+    error, settled, slipped = follow(t, data, ref_seen, div_seen, expected, count)
+    moduli = moduli_of(div_seen[div_seen > t0 - T_REF / 2], count, f_target)
+    write_table(folder / "settle_phase_error.csv", ref_seen[:count], error, expected, moduli)
+    figure("start_error_ps", settled[0] * 1e12)
+    ppm = window_freq_error_ppm(t, data["v(ip)"], data["v(in)"], t0, f_target)
+    worst = check_lock(settled, slipped)
+    if abs(settled[0]) > START_LIMIT:
+        raise SettleError(f"the run started {settled[0] * 1e12:.1f} ps from the locked lead, against "
+                          f"{START_LIMIT * 1e12:.0f} ps")
+    state = {"before_step": locked_state(t, data, ref_seen, div_seen, expected, STEP_CYCLE, band, code, lead),
+             "end": locked_state(t, data, ref_seen, div_seen, expected, CYCLES, band, code, lead)}
+    (folder / "locked_state.json").write_text(json.dumps(state, indent=1) + "\n")
+
+    # MODEL RUN
+    saved = dict(fitted, corner=corner, frac=frac, start=start, t0=t0, stop=stop, reference=reference.tolist(),
+                 expected=expected.tolist(), moduli=held_moduli)
+    (folder / "fitted.json").write_text(json.dumps(saved, indent=1) + "\n")
+    modelled, cpu["model run"] = model_run(folder, saved)
+    if moduli[1:] != held_moduli[1:]:
+        raise SettleError("the settling run and the held run divided by different moduli")
+
+    # FIGURES
+    figure("settle_freq_error_ppm", abs(ppm))
+    note(f"settle_freq_error_ppm from the settling run at {corner}, cycles {LOCK_FIRST} to {LOCK_LAST}, "
+         f"signed {ppm:+.2f} ppm, largest loop phase error there {worst * 1e12:.1f} ps, no slip")
+    figure("settle_freq_error_signed_ppm", ppm)
+    figure("model_error_pct", model_error_pct(settled, modelled))
+    note(f"model_error_pct from the model run against the settling run at {corner}, cycles {STEP_CYCLE} to "
+         f"{STEP_CYCLE + FOLLOWED - 1} after the {STEP * 1e12:.0f} ps step, tables settle_phase_error.csv and "
+         "model_phase_error.csv")
+    return state
+
+
+def model_run(folder, saved, gain=1.0, name="model"):
+    """The behavioural loop of model/ with the fitted parameters and the settling run's reference, its pump
+    current scaled by gain; writes NAME_phase_error.csv and returns the loop phase error and CPU seconds."""
+    folder = Path(folder)
+    vdd = spice.corners()[saved["corner"]]["vdd"]
+    frac_code = mash.frac_code(saved["frac"])
+    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
+    pump = {key: value * gain for key, value in saved["pump"].items()}
+    reference, expected = np.array(saved["reference"]), np.array(saved["expected"])
+    count = reference.size
+    fields = model_fields(saved["band"], saved["vtune"], reference, saved["stop"], f_target, frac_code,
+                          saved["oscillator"], saved["divider"], pump, saved["start"], vdd)
+    waves, cpu = model_loop.simulate(folder, f"{name}.sp", fields, f"{name}.log")
+    ref_seen, div_seen = edges_of(waves, vdd)
+    ref_seen = ref_seen[ref_seen > saved["t0"] - T_REF / 4]
+    error, modelled, slipped = follow(waves["time"], waves, ref_seen, div_seen, expected, count)
+    moduli = moduli_of(div_seen[div_seen > saved["t0"] - T_REF / 2], count, f_target)
+    write_table(folder / f"{name}_phase_error.csv", ref_seen[:count], error, expected, moduli)
+    if slipped:
+        raise SettleError(f"the model run slipped at reference cycles {slipped[:5]}")
+    if moduli[1:] != saved["moduli"][1:]:
+        raise SettleError("the model run and the held run divided by different moduli")
+    return modelled, cpu
+
+
+def gain_case(folder, gain):
+    """Model run beside an earlier settling run with the loop gain scaled, and its model_error_pct."""
+    folder = Path(folder).resolve()
+    path = folder / "fitted.json"
+    if not path.is_file():
+        raise SettleError(f"{path}: no settling run there")
+    saved = json.loads(path.read_text())
+    name = f"model_gain_{gain:g}"
+    modelled, cpu = model_run(folder, saved, gain, name)
+    settled, _ = read_table(folder / "settle_phase_error.csv")
+    note(f"model run with {gain:g} times the loop gain, {name}_phase_error.csv, CPU {cpu:.1f} s")
+    figure(f"model_error_gain_{gain:g}_pct", model_error_pct(settled, modelled))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--frac", type=float, default=float(os.environ.get("FRAC", loop_bench.FRAC)))
+    parser.add_argument("--amp-code", type=int, help="amplitude code, instead of counting it as the sequencer does")
+    parser.add_argument("--mmd-dir", help="folder of an mmd bench run at this corner, instead of running it")
+    parser.add_argument("--tuning-dir", help="folder of an earlier settled tuning run at this corner, band and code")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--model-gain", type=float,
+                        help="only rerun the model of the settling run in --dir with its loop gain scaled")
+    arguments = parser.parse_args()
+    arguments.dir = arguments.dir or str(model_loop.ROOT / "build" / "settle" / f"{arguments.corner}-{arguments.frac}")
+    try:
+        if arguments.model_gain is None:
+            run(arguments)
+        else:
+            gain_case(arguments.dir, arguments.model_gain)
+    except (SettleError, loop_bench.LoopBenchError, spice.SimulationError, measure.MeasureError,
+            presets.PresetError, FileNotFoundError) as error:
+        sys.exit(f"settle: {error}")
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bqs import settle
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+T_REF = settle.T_REF
+F_TARGET = 3.046375e9
+
+
+def sine(frequency_of, stop, step=5e-12):
+    """Differential sine whose frequency in Hz is frequency_of(t), from its integrated phase."""
+    t = np.arange(0, stop, step)
+    phase = np.concatenate([[0], np.cumsum(frequency_of(t[:-1]) * step)])
+    v = np.sin(2 * np.pi * phase)
+    return t, 0.9 + 0.3 * v, 0.9 - 0.3 * v
+
+
+# OSCILLATOR FIT
+
+def test_fit_of_a_known_quadratic():
+    volts = np.array(settle.TUNE_POINTS)
+    frequencies = 3.0e9 + 230e6 * (volts - 0.6) - 40e6 * (volts - 0.6) ** 2
+    fit = settle.oscillator_fit(frequencies)
+    assert fit["fband"] == pytest.approx(3.0e9, rel=1e-12)
+    assert fit["kvco"] == pytest.approx(230e6, rel=1e-9)
+    assert fit["kcurve"] == pytest.approx(-40e6, rel=1e-6)
+    assert settle.fitted_vtune(fit, 3.0e9 + 230e6 * 0.05 - 40e6 * 0.05 ** 2) == pytest.approx(0.65, abs=1e-9)
+    assert settle.fitted_vtune(fit, 3.0e9 - 230e6 * 0.1 - 40e6 * 0.01) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_falling_or_garbled_plateaus_fail():
+    with pytest.raises(settle.SettleError):
+        settle.oscillator_fit([3.02e9, 3.0e9, 2.98e9])
+    with pytest.raises(settle.SettleError):
+        settle.oscillator_fit([3.0e9, np.nan, 3.02e9])
+    with pytest.raises(settle.SettleError):
+        settle.oscillator_fit([3.0e9, 3.01e9])
+
+
+def test_other_bands_move_with_the_fitted_band():
+    vtune = np.array([0.3, 0.9])
+    bands = {code: (vtune, np.array([3.2e9, 3.3e9]) - code * 50e6) for code in range(8)}
+    fit = {"vcentre": 0.6, "fband": 3.13e9, "kvco": 160e6, "kcurve": 0.0}
+    card = settle.oscillator_model(fit, 2, bands, 0.5, 0.9)
+    values = dict(item.split("=") for item in card.split()[3:])
+    assert float(values["f2"]) == pytest.approx(3.13e9)
+    assert float(values["f0"]) == pytest.approx(3.23e9)
+    assert float(values["f7"]) == pytest.approx(2.88e9)
+    assert float(values["kvco"]) == pytest.approx(160e6)
+
+
+def test_tuning_run_settles_before_it_is_read(tmp_path):
+    text = settle.settled_tuning_deck(tmp_path, "tt", 2, 8, F_TARGET)
+    line = next(line for line in text.splitlines() if line.startswith("vtune vtune 0 pwl("))
+    times = [float(token[:-1]) * 1e-9 for token in line[len("vtune vtune 0 pwl("):-1].split()[::2]]
+    assert times[1] - settle.qvco_bench.T_RUN >= 200e-9
+    stop = next(line for line in text.splitlines() if line.startswith("tran ")).split()[2]
+    assert float(stop[:-1]) * 1e-9 == pytest.approx(settle.plateaus()[-1][1] + 0.2e-9)
+
+
+# DIVIDER FIT
+
+def test_divider_delay_known_answer():
+    f_in = 3e9
+    t = np.arange(0, 20e-9, 1e-12)
+    ckp, ckn = 0.9 + 0.5 * np.sin(2 * np.pi * f_in * t), 0.9 - 0.5 * np.sin(2 * np.pi * f_in * t)
+    out = np.where(((t - 140e-12) * f_in / 24) % 1 < 0.5, 1.2, 0.0)
+    out = np.convolve(out, np.ones(20) / 20, mode="same")
+    delay = settle.input_to_output_delay(t, ckp, ckn, out, 1.2, 1e-9, f_in)
+    assert delay == pytest.approx(140e-12, abs=3e-12)
+
+
+def test_mmd_bench_with_a_wrong_period_fails(tmp_path):
+    figures = {f"period_n{modulus}_ns": round(modulus / 3.0, 4) for modulus in (16, 20, 24, 28, 31)}
+    figures["period_n24_ns"] = 8.3333
+    (tmp_path / "main.json").write_text(json.dumps(figures))
+    with pytest.raises(settle.SettleError, match="modulus 24"):
+        settle.read_mmd_bench(tmp_path)
+    with pytest.raises(settle.SettleError):
+        settle.read_mmd_bench(tmp_path / "missing")
+    (tmp_path / "main.json").write_text("{ period_n16")
+    with pytest.raises(settle.SettleError):
+        settle.read_mmd_bench(tmp_path)
+
+
+# LOCK WINDOW
+
+def test_lock_window_reads_cycles_30_to_40_with_sign():
+    t0 = 10e-9
+
+    def frequency(t, inside):
+        cycle = (t - t0) / T_REF
+        return F_TARGET * (1 + np.where((cycle >= 30) & (cycle <= 40), inside, 1000e-6))
+
+    for inside in (+80e-6, -80e-6):
+        t, vp, vn = sine(lambda t: frequency(t, inside), t0 + 45 * T_REF)
+        ppm = settle.window_freq_error_ppm(t, vp, vn, t0, F_TARGET)
+        assert ppm == pytest.approx(inside * 1e6, abs=2)
+
+
+def test_slips_are_found():
+    ref = 10e-9 + np.arange(12) * T_REF
+    div = ref + 0.8e-9
+    assert settle.slipped_cycles(ref, div) == []
+    assert settle.slipped_cycles(ref, np.delete(div, 5)) == [5]
+    assert settle.slipped_cycles(ref, np.sort(np.append(div, div[7] + 2e-9))) == [7]
+
+
+def test_lock_check_limits():
+    error = np.zeros(60)
+    error[29] = 80e-12                     # outside the window
+    error[35] = 49e-12
+    assert settle.check_lock(error, []) == pytest.approx(49e-12)
+    error[35] = -51e-12
+    with pytest.raises(settle.SettleError, match="51.0 ps"):
+        settle.check_lock(error, [])
+    error[35] = 0
+    with pytest.raises(settle.SettleError, match="slip"):
+        settle.check_lock(error, [12])
+    error[33] = np.nan
+    with pytest.raises(settle.SettleError):
+        settle.check_lock(error, [])
+    with pytest.raises(settle.SettleError):
+        settle.check_lock(error[:35], [])
+
+
+def test_expected_error_is_lead_plus_swing():
+    t0, lead = 9e-9, 0.8e-9
+    swing = np.array([0.1, -0.2, 0.3, 0.0]) * 1e-9
+    div = t0 + np.arange(4) * T_REF + lead + swing
+    assert np.allclose(settle.expected_errors(div, t0, 4), lead + swing)
+    with pytest.raises(settle.SettleError):
+        settle.expected_errors(div, t0, 5)
+
+
+# MODEL ERROR
+
+def test_model_error_known_answer_in_both_orders():
+    settled = np.zeros(100)
+    model = np.zeros(100)
+    settled[40:] = -300e-12 * np.exp(-np.arange(60) / 20)
+    model[40:] = -300e-12 * np.exp(-np.arange(60) / 25)
+    expected = np.max(np.abs(settled - model)) / 300e-12 * 100
+    assert settle.model_error_pct(settled, model) == pytest.approx(expected)
+    assert settle.model_error_pct(model, settled) == pytest.approx(expected)
+    model[39] = 1e-9                       # before the step, not compared
+    assert settle.model_error_pct(settled, model) == pytest.approx(expected)
+
+
+def test_model_error_missing_cycles_fail():
+    with pytest.raises(settle.SettleError):
+        settle.model_error_pct(np.zeros(99), np.zeros(100))
+    broken = np.zeros(100)
+    broken[70] = np.nan
+    with pytest.raises(settle.SettleError):
+        settle.model_error_pct(np.zeros(100), broken)
+
+
+def test_stored_tables_same_model_passes_half_and_twice_gain_fail():
+    settled, settle_moduli = settle.read_table(CASES / "settle_tt_settling.csv")
+    for name, passes in (("model", True), ("model_gain_0.5", False), ("model_gain_2", False)):
+        model, moduli = settle.read_table(CASES / f"settle_tt_{name}.csv")
+        assert moduli == settle_moduli
+        assert (settle.model_error_pct(settled, model) < 20) == passes, name
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    with pytest.raises(settle.SettleError):
+        settle.read_table(tmp_path / "missing.csv")
+    text = (CASES / "settle_tt_settling.csv").read_text().splitlines()
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(text[:10] + [text[10].replace(",", ";")] + text[11:]) + "\n")
+    with pytest.raises(settle.SettleError):
+        settle.read_table(garbled)
+    header = tmp_path / "header.csv"
+    header.write_text("\n".join([text[0].replace("loop_error_ps", "error")] + text[1:]) + "\n")
+    with pytest.raises(settle.SettleError):
+        settle.read_table(header)
+    skipped = tmp_path / "skipped.csv"
+    skipped.write_text("\n".join(text[:5] + text[6:]) + "\n")
+    with pytest.raises(settle.SettleError):
+        settle.read_table(skipped)
+
+
+# BEHAVIOURAL MODEL
+
+def test_model_starts_without_uic(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "bqs.model_loop", "--corner", "tt", "--cycles", "4", "--step-cycle", "0",
+                           "--offset-ps", "100", "--dir", str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr + done.stdout
+    assert "uic" not in (tmp_path / "loop.sp").read_text()
+    rows = (tmp_path / "phase_error.csv").read_text().splitlines()
+    assert len(rows) == 5
+    start = float(rows[1].split(",")[4])
+    assert start == pytest.approx(100, abs=10)

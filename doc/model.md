@@ -16,10 +16,10 @@ with Kvco in Hz/V, Z(s) the transimpedance of the third-order passive filter fro
 
 | Block | Model | Parameters and their future source |
 |---|---|---|
-| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode. Fitted from the qvco bench table |
-| mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays. From the divider benches |
+| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by bqs.settle from a settled tuning run |
+| mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays, extra output delay (delay) and p latency (latency, 0 or 1, default 1). Fitted by bqs.settle from the mmd benches |
 | pfd | two XSPICE flip-flops and a reset AND | 200 ps reset path (160 ps AND, 10 ps OR, 30 ps flip-flop). From the pfd bench |
-| chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. From the pump bench |
+| chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. Fitted by bqs.settle from the locked lead |
 | loopfilter | ideal R C, or the real block | R1 6.8 kohm, C1 130 pF, C2 5.5 pF, R3 14.5 kohm, C3 1 pF (11 MHz). Replaced by blocks/loopfilter.sp |
 | refbuf | tanh limiter at vdd/2, no delay | none |
 | quadbuf | four tanh limiters | none |
@@ -40,7 +40,9 @@ The band code is band0 + 2 band1 + 4 band2, and a set bit switches capacitance i
 
 We did not use the quadrature harmonic oscillator (dx/dt = -w y, dy/dt = w x with amplitude control) because trapezoidal integration shortens the period of any resonator by about (w h)^2/12. An ideal LC tank at 3.00 GHz run with trap at 50 and 200 steps a cycle (one ngspice run, not kept) came out 1314 and 81 ppm low. A phase integrator has no such error, since trap integrates a slowly varying frequency exactly. Note that the same error applies to the transistor QVCO: its f(vtune) table must be taken at the same maximum step as the loop it presets, or the preset vtune is off by about 1300 ppm (some 28 mV) at 50 steps a cycle.
 
-A running phase has no operating point. The deck therefore starts with uic, with the phase at zero (I at its positive peak) and C1, C2 and C3 at the preset vtune through .ic. The first step is backward Euler, which integrates the constant frequency exactly. OpenVAF's analysis() and $abstime were tried for pinning the phase during the operating point, and neither gave a usable operating point in ngspice.
+The phase node carries a leak of 1e-3 per second besides its integrator, and the frequency term is multiplied by the oscillator's run input. While run is low the node's DC solution is zero, so every deck has an operating point with I at its positive peak, and no run uses uic. Over a microsecond the leak moves the phase by less than 1e-6 cycles. model/blocks/qvco.sp drives run from 0 to vdd in 20 ps at its parameter start (0.1 ns unless the deck gives one). The deck holds C1, C2 and C3 at the preset vtune with .ic, which ngspice applies during the operating point, so the kit capacitors' internal nodes start consistent with it. With uic they started at 0 V and the run stopped in its pre-run. OpenVAF's analysis() and $abstime were tried earlier for pinning the phase during the operating point, and neither gave a usable operating point in ngspice.
+
+The oscillator's .model card (bqs_vco_model) is written by the deck, so one run can carry the parameters fitted at its corner. model/loop.sp gives the file's defaults when bqs.model_loop fills it.
 
 ## Start near lock
 
