@@ -117,6 +117,7 @@ def test_slips_are_found():
 def test_lock_check_limits():
     error = np.zeros(60)
     error[29] = 80e-12                     # outside the window
+    error[40] = -300e-12                   # the step
     error[35] = 49e-12
     assert settle.check_lock(error, []) == pytest.approx(49e-12)
     error[35] = -51e-12
@@ -130,6 +131,10 @@ def test_lock_check_limits():
         settle.check_lock(error, [])
     with pytest.raises(settle.SettleError):
         settle.check_lock(error[:35], [])
+    error[33] = 0
+    error[39] = 50e-12
+    with pytest.raises(settle.SettleError, match="50.0 ps"):
+        settle.check_lock(error, [])
 
 
 def test_expected_error_is_lead_plus_swing():
@@ -175,7 +180,7 @@ def test_stored_tables_same_model_passes_half_and_twice_gain_fail():
 def test_garbled_and_missing_tables_fail(tmp_path):
     with pytest.raises(settle.SettleError):
         settle.read_table(tmp_path / "missing.csv")
-    text = (CASES / "settle_tt_settling.csv").read_text().splitlines()
+    text = [line for line in (CASES / "settle_tt_settling.csv").read_text().splitlines() if not line.startswith("#")]
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("\n".join(text[:10] + [text[10].replace(",", ";")] + text[11:]) + "\n")
     with pytest.raises(settle.SettleError):

@@ -96,6 +96,10 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The transistor loop was slow in ngspice.** With the sparse solver a 6 ns slice of the loaded oscillator took 72 s of CPU, 47 s with KLU. The loop decks' transients use KLU (no .noise analysis runs in them).
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **The loop bench printed the signed frequency error.** signoff judges a lone maximum on the figure as printed, so a large negative error would read as met. freq_error_ppm is now the magnitude, and the signed value is printed beside it as freq_error_signed_ppm.
-- **The behavioural loop stopped starting.** After the bias block gained its idum output, the model loop left that current source unloaded and the pre-run failed with "timestep too small". A stand-in load fixed that, but the run still stops: with `uic` the internal nodes of the loop filter's kit capacitors start at 0 V, so vtune starts near 0 V instead of the preset. It is listed as make-model-start.
+- **The behavioural loop stopped starting.** After the bias block gained its idum output, the model loop left that current source unloaded and the pre-run failed with "timestep too small". A stand-in load fixed that, but the run still stopped: with `uic` the internal nodes of the loop filter's kit capacitors start at 0 V, so vtune started near 0 V instead of the preset. The oscillator model now has an operating point (its phase node has a small leak and runs only once its run input is high), so the decks drop `uic` and .ic sets the filter through the operating point. `make model CORNER=tt` runs its 70 cycles again (29 s of CPU).
 - **A band run read a half-written cell netlist.** Every deck rewrote its run folder's cells.spice, so with three band runs started at once one ngspice read the file while another thread had just truncated it and stopped on an unmatched .subckt. The shared includes are now replaced whole, and only when their text changes.
 - **ngspice runs had a wall-clock limit.** Each run was stopped after 60 to 120 minutes of wall time, so a slow or shared machine could fail a run that a faster one passed. Runs are now bounded by their stop time and step alone.
+- **The settling run's PFD started with a flip-flop set.** With the PFD enabled through the operating point and the reference buffer resting at mid supply, the pump charged cp from 0.646 to 0.750 V in the first 5 ns, and the loop phase error reached -388 ps at cycle 12 and 323 ps over cycles 30 to 40 (a trial settling run at tt with planned pump figures, not kept). The PFD is now held in reset through the operating point and released at t = 0.
+- **The settled tuning run is not settled at 240 ns.** At 0.45 V the loaded oscillator at tt read 2.985362 GHz 100 ns after the running bias, 2.993277 GHz at 170 ns and 2.997462 GHz at 240 ns, so it still moved 1398 ppm over the last 70 ns (bqs.settle, tuning run in build/settle/tune-tt, 40 CPU-minutes). The gate bias settles with a time constant of about 110 ns, so 200 ns after the running bias leaves more than a tenth of its step. The settling run and the model both use this fit, so the comparison is unaffected, but the fitted band is some 1000 ppm below the settled oscillator.
+- **The held run with the whole loop cost minutes.** The first held run carried the transistor bias block, pump and PFD although vtune was held, and ran over 3 CPU-minutes before it was stopped. It now holds only the reference buffer, the behavioural oscillator and divider and the modulator (about 40 CPU-seconds).
+

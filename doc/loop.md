@@ -43,3 +43,32 @@ The plot is drawn by `make lock-plot` from the run folder above. Its phase error
 The QVCO needs 50 time steps a cycle, so the 66-cycle run is about 80,000 time points on about 650 transistors. The transients use KLU, which took a 6 ns slice of the loaded oscillator from 72 to 47 CPU-seconds against the sparse solver. The tt run took 76 CPU-minutes in all (tuning point, lead, pre-run and the 66-cycle main run), most of it the main run.
 
 Because the whole deck takes far over the 30 minutes a corner of the specification, CI runs it at tt alone. At ss and ff the bench stops after the tuning point and the locked lead, and lock_corners stays pending until the two-run method of the specification (a settling run with the fitted behavioural oscillator and dividers, and ten cycles on transistors started in lock) is built.
+
+## Settling run and model comparison
+
+The lock rows are judged by two runs at each corner. The first is the settling run of `bqs/settle.py` (`make settle CORNER=tt`), in which refbuf, pfd, chargepump, loopfilter and bias are transistors from blocks/, the oscillator and the divider are the behavioural blocks of model/ fitted at that corner, and the modulator is rtl/mash111.sv through d_cosim. The same script runs the behavioural loop of model/ beside it with the same fitted oscillator and divider, the same reference and the same modulator sequence, and compares the two after a reference step.
+
+The script works through these steps:
+
+1. **Fit.** A tuning run of `synth_vco` with every loop load, from loop_bench's tuning deck at the loop's time step, holds vtune at 0.45 V until 240 ns after the running bias and then steps to 0.60 and 0.75 V for 12 ns each. A quadratic through the three frequencies gives the band's frequency, Kvco and curvature, and the locked vtune of (NINT + FRAC) times 125 MHz. The locked-lead run of loop_bench at that vtune gives the lead and Icp, and the divider's delay and p latency come from the mmd benches (see Behavioural loop model, section Fit at a corner).
+2. **Held run.** The fitted oscillator and divider run with the modulator for the whole run with vtune held at the locked vtune, and the reference buffer is driven by the planned reference. This gives every divider edge of the locked loop and the buffer's delay for every edge.
+3. **Settling run.** The PFD is held in reset through the operating point and released at t = 0, so the sink and the pump start together. C1, C2 and C3 start at the locked vtune through .ic, with no uic. The oscillator starts at a time chosen so that reference edge 0 comes 8 ns after t = 0, and the reference edges are placed so that their mean lead over the run equals the locked lead. The reference steps by 300 ps at cycle 40, and the run ends after reference edge 100.
+4. **Model run.** model/loop.sp with the fitted oscillator card, divider parameters, Icp and sink (Icp times the lead over 8 ns), the same oscillator start and the same reference edges.
+
+The phase error of a cycle is the divider edge minus the reference edge at the PFD inputs. The loop phase error is that less the held run's value for the cycle (the locked lead and the modulator's swing), so it reads zero in lock and -300 ps just after the step. Both runs' tables (settle_phase_error.csv and model_phase_error.csv, one row a cycle with the modulus) go in the run folder. The run fails when the start is more than 10 ps from the locked lead, when a reference edge does not have exactly one divider edge within half a period, when the loop phase error reaches 50 ps over cycles 30 to 40, or when the three runs divide by different moduli.
+
+| Figure | Definition | Run |
+|---|---|---|
+| settle_freq_error_ppm | mean frequency of ip - in over reference cycles 30 to 40 against (NINT + FRAC) times 125 MHz, magnitude (the signed value is printed as settle_freq_error_signed_ppm) | settling run |
+| model_error_pct | largest difference between the two runs' loop phase errors over cycles 40 to 99, as a share of the 300 ps step | model run against the settling run |
+
+The settling run hands its state to the ten transistor cycles through `bqs.settle.locked_state`, which run() writes to locked_state.json in the run folder, at cycle 40 before the step (key before_step) and at cycle 100 (key end). Each is sampled half a period before that reference edge.
+
+| Key | Value |
+|---|---|
+| cycle, time_s | reference cycle and sample time in the settling run |
+| n1_v, cp_v, vtune_v | C1 node (xlf.n1), C2 node (pump output cp) and C3 node (vtune) |
+| band, amp_code | band and amplitude code of the run |
+| lead_s | mean divider minus reference edge at the PFD over the ten cycles up to this one, less the modulator's swing |
+| ref_edge_s | time of this reference edge at the PFD |
+| ref_phase_cycles | phase of the differential I output at that edge, in cycles after its last rising zero crossing |

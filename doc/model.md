@@ -84,8 +84,23 @@ Loop budget with the model's ideal filter (build/model/budget-tt-modelfilter, `p
 
 The margin at +20 % is 57.9 degrees, below the plan's 59, because C3 loads C2 here. The real filter's R3 and C3 will set this.
 
+## Fit at a corner
+
+bqs.settle fits the model at a corner from the loop bench's own runs, and the settling run uses the same oscillator and divider (see Closed loop on transistors, section Settling run and model comparison).
+
+| Parameter | Source |
+|---|---|
+| f_band, kvco, kcurve of the loop's band, vcentre 0.60 V | quadratic through the settled tuning run's plateaus at 0.45, 0.60 and 0.75 V |
+| f of the other bands | the corner's band table at 0.60 V, moved by the fitted band's shift from it |
+| amplitude, vcm | peak and mean of ip at the end of the first plateau |
+| icp, isink of the pump | Icp from the slope of the locked-lead run, sink Icp times the locked lead over 8 ns, since the model's flip-flops reset together |
+| divider delay | the mmd bench's delay from the input's rising zero crossing to out at modulus 24, less the model's own delay under the same drive, modulo one input period |
+| divider latency | two mmd_ptiming runs: modulus 23 held, then 23 to 24 changed 3 ns after an out edge. One cycle at tt |
+
+The mmd bench's periods for moduli 16, 20, 24, 28 and 31 must be whole input cycles, otherwise the fit fails. Only the chosen band is measured at the corner. The divider's delay only moves every divider edge alike, so the reference placement takes it up, and it matters for the model only through the loop delay.
+
 ## Not yet done
 
-- No block parameter is fitted yet. The oscillator table, Icp, sink, PFD and divider delays are the planned values.
+- The fitted model has been run at tt only (see Closed loop on transistors, section Settling run and model comparison). make model still runs the file's default parameters.
 - The model's step response has not been compared with the linear loop of bqs/loop.py.
 - Only tt was run.
