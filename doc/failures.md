@@ -103,3 +103,5 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The settled tuning run is not settled at 240 ns.** At 0.45 V the loaded oscillator at tt read 2.985362 GHz 100 ns after the running bias, 2.993277 GHz at 170 ns and 2.997462 GHz at 240 ns, so it still moved 1398 ppm over the last 70 ns (bqs.settle, tuning run in build/settle/tune-tt, 40 CPU-minutes). The gate bias settles with a time constant of about 110 ns, so 200 ns after the running bias leaves more than a tenth of its step. The settling run and the model both use this fit, so the comparison is unaffected, but the fitted band is some 1000 ppm below the settled oscillator.
 - **The held run with the whole loop cost minutes.** The first held run carried the transistor bias block, pump and PFD although vtune was held, and ran over 3 CPU-minutes before it was stopped. It now holds only the reference buffer, the behavioural oscillator and divider and the modulator (about 40 CPU-seconds).
 
+- **The settling run's lock window first took in the step.** The 50 ps check read the loop phase error of cycles 30 to 40, and the reference edge of cycle 40 already carries the 300 ps step, so the first tt settling run stopped at 288.1 ps. The check now reads cycles 30 to 39, and a test puts the step at cycle 40 to hold it there.
+- **The settling run costs about 26 CPU-minutes at tt, not a few.** With the transistor bias block, pump, PFD and reference buffer at the loop's 6.6 ps step, 101 reference cycles ran at about 1.8 CPU-seconds a nanosecond against 0.05 for the held run without them. KLU was tried on an 80 ns slice and took 164 s (2.0 s a nanosecond), so it gave nothing here; it is kept only because the loop decks use it. Not solved: the fit and the two runs together take about 76 CPU-minutes at tt against 35.

@@ -72,3 +72,34 @@ The settling run hands its state to the ten transistor cycles through `bqs.settl
 | lead_s | mean divider minus reference edge at the PFD over the ten cycles up to this one, less the modulator's swing |
 | ref_edge_s | time of this reference edge at the PFD |
 | ref_phase_cycles | phase of the differential I output at that edge, in cycles after its last rising zero crossing |
+
+### Results at tt, FRAC 0.371
+
+These figures are from `python3 -m bqs.settle --corner tt --amp-code 8 --tuning-dir build/settle/tune-tt --mmd-dir build/settle/mmd-tt` on commit e5d1338, with the tuning run and the mmd bench (`tools/mmd.py main`) run separately on the same deck and code. The settling run's waveforms were simulated once and read again after the lock window was corrected to end before the step. The settling run is schematic transistors with the behavioural oscillator and divider, and the model run is the behavioural model. The amplitude code 8 is the qvco bench's figure at tt and was not counted in this run.
+
+| Figure | Value |
+|---|---|
+| Tuning run, band 2, at 0.45, 0.60, 0.75 V | 2.997462, 3.033496, 3.069057 GHz |
+| Drift on the first plateau, 170 to 240 ns after the running bias | +1398 ppm (2.985362 GHz at 100 ns, 2.993277 GHz at 170 ns) |
+| Fitted locked vtune, Kvco at 0.60 V | 0.6541 V, 238.6 MHz/V |
+| Locked lead, Icp | 0.746 ns, 149.0 uA |
+| mmd periods, delay from input to out (modulo 333 ps), p latency | whole cycles at 16 to 31, 58 ps, one cycle |
+| refbuf delay | 208 ps |
+| Start, loop phase error at cycle 0 | -2.7 ps |
+| Loop phase error, cycles 30 to 39 | +19.5 to +19.6 ps, no slip |
+| settle_freq_error_ppm, cycles 30 to 40 | +43.8 ppm |
+| model_error_pct, cycles 40 to 99 | 6.2 % |
+| model_error_pct of the model with 0.5 and 2 times the loop gain | 44.2 % and 42.8 % |
+
+The loop phase error less the lead and swing, every tenth cycle:
+
+| Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Settling run, ps | -2.7 | 21.6 | 20.0 | 19.6 | -288.1 | -195.0 | -50.7 | 41.1 | 67.4 | 67.4 | 47.7 |
+| Model, ps | -2.1 | 13.2 | 9.1 | 4.8 | -303.4 | -208.8 | -62.3 | 33.3 | 60.5 | 57.2 | 36.9 |
+
+- The settling run holds about 20 ps above the lead of the locked-lead run before the step, where the model holds 2 to 15 ps, so the largest difference after the step (18.5 ps) is mostly that offset.
+- The step overshoots by about 67 ps (22 % of the step) at cycles 80 to 90 and has not settled at cycle 100, so the end state in locked_state.json still carries a lead of 0.800 ns against 0.746 ns.
+- The fitted band comes from an oscillator still drifting by 1400 ppm in 70 ns, so the settled transistor oscillator is faster than the fit (see Design failures, section Loop and model).
+
+CPU at tt, one thread: tuning run 40.0 minutes (284 ns, 8.5 s a nanosecond on the shared machine), mmd bench 5.2 minutes, locked lead 2.4 minutes, divider fit 0.8 minutes, held run about 0.7 minutes, settling run about 26 minutes (read from the process list, since the script's own count was lost when the first reading stopped on the lock window), model run 0.9 minutes, about 76 minutes in all against the 35 planned for the whole loop bench at a corner. ss and ff have not been run to the end.
