@@ -16,7 +16,7 @@ from tools import mmd as tools_mmd
 
 T_REF = 8e-9
 TUNE_POINTS = (0.45, 0.60, 0.75)
-TUNE_SETTLE = 240e-9          # first plateau after the running bias, so the gate bias has settled
+TUNE_SETTLE = 240e-9          # first plateau, counted from the running bias
 TUNE_PLATEAU = 12e-9
 TUNE_MEASURE = 6e-9
 SETTLE_CHECKS = (100e-9, 170e-9)   # earlier windows on the first plateau, for its drift
@@ -392,8 +392,9 @@ def locked_state(t, data, ref_edges, div_edges, expected, cycle, band, code, lea
 
 # RUNS
 
-PRE_START = 2e-9              # oscillator start of the held run
-EARLIEST_START = 1.5e-9       # the modulator leaves reset at 1.05 ns, before the first divider edge
+# The oscillator starts after the modulator leaves reset at 1.05 ns, so moving its start moves every divider
+# edge alike and keeps the modulator's sequence.
+PRE_START = 2e-9
 BUFFER_GUESS = 0.2e-9
 
 
@@ -416,7 +417,7 @@ def moduli_of(div_edges, count, f_target):
     return [0] + [int(round(gap)) for gap in gaps]
 
 
-def follow(t, data, ref_seen, div_seen, expected, count):
+def follow(ref_seen, div_seen, expected, count):
     """Phase error, loop phase error and slipped cycles of one run."""
     ref_seen = ref_seen[:count]
     if ref_seen.size < count:
@@ -522,8 +523,6 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     t0 = float(np.mean(div_held[:count] - np.arange(count) * T_REF)) - lead
     shift = max(T_REF - t0, 0.0)
     start = PRE_START + shift
-    if start < EARLIEST_START:
-        raise SettleError(f"oscillator start {start * 1e9:.2f} ns comes before the modulator leaves reset")
     div_locked, t0 = div_held + shift, t0 + shift
     expected = expected_errors(div_locked, t0, count)
     held_moduli = moduli_of(div_locked, count, f_target)
@@ -539,7 +538,7 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     t = data["time"]
     ref_seen, div_seen = edges_of(data, vdd)
     ref_seen = ref_seen[ref_seen > t0 - T_REF / 4]
-    error, settled, slipped = follow(t, data, ref_seen, div_seen, expected, count)
+    error, settled, slipped = follow(ref_seen, div_seen, expected, count)
     moduli = moduli_of(div_seen[div_seen > t0 - T_REF / 2], count, f_target)
     write_table(folder / "settle_phase_error.csv", ref_seen[:count], error, expected, moduli,
                 f"settling run at {corner}, FRAC {frac}")
@@ -588,7 +587,7 @@ def model_run(folder, saved, gain=1.0, name="model"):
     waves, cpu = model_loop.simulate(folder, f"{name}.sp", fields, f"{name}.log")
     ref_seen, div_seen = edges_of(waves, vdd)
     ref_seen = ref_seen[ref_seen > saved["t0"] - T_REF / 4]
-    error, modelled, slipped = follow(waves["time"], waves, ref_seen, div_seen, expected, count)
+    error, modelled, slipped = follow(ref_seen, div_seen, expected, count)
     moduli = moduli_of(div_seen[div_seen > saved["t0"] - T_REF / 2], count, f_target)
     write_table(folder / f"{name}_phase_error.csv", ref_seen[:count], error, expected, moduli,
                 f"model run at {saved['corner']}, FRAC {saved['frac']}, loop gain {gain:g} times the fitted one")
