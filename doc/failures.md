@@ -100,7 +100,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **A band run read a half-written cell netlist.** Every deck rewrote its run folder's cells.spice, so with three band runs started at once one ngspice read the file while another thread had just truncated it and stopped on an unmatched .subckt. The shared includes are now replaced whole, and only when their text changes.
 - **ngspice runs had a wall-clock limit.** Each run was stopped after 60 to 120 minutes of wall time, so a slow or shared machine could fail a run that a faster one passed. Runs are now bounded by their stop time and step alone.
 - **The settling run's PFD started with a flip-flop set.** With the PFD enabled through the operating point and the reference buffer resting at mid supply, the pump charged cp from 0.646 to 0.750 V in the first 5 ns, and the loop phase error reached -388 ps at cycle 12 and 323 ps over cycles 30 to 40 (a trial settling run at tt with planned pump figures, not kept). The PFD is now held in reset through the operating point and released at t = 0.
-- **The settled tuning run is not settled at 240 ns.** At 0.45 V the loaded oscillator at tt read 2.985362 GHz 100 ns after the running bias, 2.993277 GHz at 170 ns and 2.997462 GHz at 240 ns, so it still moved 1398 ppm over the last 70 ns (bqs.settle, tuning run in build/settle/tune-tt, 40 CPU-minutes). The gate bias settles with a time constant of about 110 ns, so 200 ns after the running bias leaves more than a tenth of its step. The settling run and the model both use this fit, so the comparison is unaffected, but the fitted band is some 1000 ppm below the settled oscillator.
+- **The settled tuning run is not settled at 240 ns.** At 0.45 V the loaded oscillator at tt read 2.985362 GHz 100 ns after the running bias, 2.993277 GHz at 170 ns and 2.997462 GHz at 240 ns, so it still moved 1398 ppm over the last 70 ns (bqs.settle, tuning run in build/settle/tune-tt, 40 CPU-minutes). At ss it moved 2406 ppm over the same 70 ns. The gate bias settles with a time constant of about 110 ns, so 200 ns after the running bias leaves more than a tenth of its step. The settling run and the model both use this fit, so the comparison is unaffected, but the fitted band is some 1000 ppm below the settled oscillator.
 - **The held run with the whole loop cost minutes.** The first held run carried the transistor bias block, pump and PFD although vtune was held, and ran over 3 CPU-minutes before it was stopped. It now holds only the reference buffer, the behavioural oscillator and divider and the modulator (about 40 CPU-seconds).
 
 - **The settling run's lock window first took in the step.** The 50 ps check read the loop phase error of cycles 30 to 40, and the reference edge of cycle 40 already carries the 300 ps step, so the first tt settling run stopped at 288.1 ps. The check now reads cycles 30 to 39, and a test puts the step at cycle 40 to hold it there.

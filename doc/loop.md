@@ -102,4 +102,6 @@ The loop phase error less the lead and swing, every tenth cycle:
 - The step overshoots by about 67 ps (22 % of the step) at cycles 80 to 90 and has not settled at cycle 100, so the end state in locked_state.json still carries a lead of 0.800 ns against 0.746 ns.
 - The fitted band comes from an oscillator still drifting by 1400 ppm in 70 ns, so the settled transistor oscillator is faster than the fit (see Design failures, section Loop and model).
 
-CPU at tt, one thread: tuning run 40.0 minutes (284 ns, 8.5 s a nanosecond on the shared machine), mmd bench 5.2 minutes, locked lead 2.4 minutes, divider fit 0.8 minutes, held run about 0.7 minutes, settling run about 26 minutes (read from the process list, since the script's own count was lost when the first reading stopped on the lock window), model run 0.9 minutes, about 76 minutes in all against the 35 planned for the whole loop bench at a corner. ss and ff have not been run to the end.
+CPU at tt, one thread: tuning run 40.0 minutes (284 ns, 8.5 s a nanosecond on the shared machine), mmd bench 5.2 minutes, locked lead 2.4 minutes, divider fit 0.8 minutes, held run about 0.7 minutes, settling run about 26 minutes (read from the process list, since the script's own count was lost when the first reading stopped on the lock window), model run 0.9 minutes, about 76 minutes in all against the 35 planned for the whole loop bench at a corner.
+
+At ss the same command (amplitude code 12, the qvco bench's figure) was stopped during the mmd bench, after the fit of the oscillator and the pump: band 1 read 3.009455, 3.042467 and 3.072308 GHz at 0.45, 0.60 and 0.75 V, the first plateau still moved 2406 ppm from 170 to 240 ns, and the fit gave a locked vtune of 0.6188 V, Kvco 209.5 MHz/V, a locked lead of 0.730 ns and Icp 120.6 uA. Its tuning run took about 34 CPU-minutes. ff has not been run.
