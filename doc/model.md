@@ -16,10 +16,10 @@ with Kvco in Hz/V, Z(s) the transimpedance of the third-order passive filter fro
 
 | Block | Model | Parameters and their future source |
 |---|---|---|
-| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode. Fitted from the qvco bench table |
-| mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays. From the divider benches |
+| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by bqs.settle from a settled tuning run |
+| mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays, extra output delay (delay) and p latency (latency, 0 or 1, default 1). Fitted by bqs.settle from the mmd benches |
 | pfd | two XSPICE flip-flops and a reset AND | 200 ps reset path (160 ps AND, 10 ps OR, 30 ps flip-flop). From the pfd bench |
-| chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. From the pump bench |
+| chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. Fitted by bqs.settle from the locked lead |
 | loopfilter | ideal R C, or the real block | R1 6.8 kohm, C1 130 pF, C2 5.5 pF, R3 14.5 kohm, C3 1 pF (11 MHz). Replaced by blocks/loopfilter.sp |
 | refbuf | tanh limiter at vdd/2, no delay | none |
 | quadbuf | four tanh limiters | none |
@@ -40,7 +40,9 @@ The band code is band0 + 2 band1 + 4 band2, and a set bit switches capacitance i
 
 We did not use the quadrature harmonic oscillator (dx/dt = -w y, dy/dt = w x with amplitude control) because trapezoidal integration shortens the period of any resonator by about (w h)^2/12. An ideal LC tank at 3.00 GHz run with trap at 50 and 200 steps a cycle (one ngspice run, not kept) came out 1314 and 81 ppm low. A phase integrator has no such error, since trap integrates a slowly varying frequency exactly. Note that the same error applies to the transistor QVCO: its f(vtune) table must be taken at the same maximum step as the loop it presets, or the preset vtune is off by about 1300 ppm (some 28 mV) at 50 steps a cycle.
 
-A running phase has no operating point. The deck therefore starts with uic, with the phase at zero (I at its positive peak) and C1, C2 and C3 at the preset vtune through .ic. The first step is backward Euler, which integrates the constant frequency exactly. OpenVAF's analysis() and $abstime were tried for pinning the phase during the operating point, and neither gave a usable operating point in ngspice.
+The phase node carries a leak of 1e-3 per second besides its integrator, and the frequency term is multiplied by the oscillator's run input. While run is low the node's DC solution is zero, so every deck has an operating point with I at its positive peak, and no run uses uic. Over a microsecond the leak moves the phase by less than 1e-6 cycles. model/blocks/qvco.sp drives run from 0 to vdd in 20 ps at its parameter start (0.1 ns unless the deck gives one). The deck holds C1, C2 and C3 at the preset vtune with .ic, which ngspice applies during the operating point, so the kit capacitors' internal nodes start consistent with it. With uic they started at 0 V and the run stopped in its pre-run. OpenVAF's analysis() and $abstime were tried earlier for pinning the phase during the operating point, and neither gave a usable operating point in ngspice.
+
+The oscillator's .model card (bqs_vco_model) is written by the deck, so one run can carry the parameters fitted at its corner. model/loop.sp gives the file's defaults when bqs.model_loop fills it.
 
 ## Start near lock
 
@@ -82,8 +84,23 @@ Loop budget with the model's ideal filter (build/model/budget-tt-modelfilter, `p
 
 The margin at +20 % is 57.9 degrees, below the plan's 59, because C3 loads C2 here. The real filter's R3 and C3 will set this.
 
+## Fit at a corner
+
+bqs.settle fits the model at a corner from the loop bench's own runs, and the settling run uses the same oscillator and divider (see Closed loop on transistors, section Settling run and model comparison).
+
+| Parameter | Source |
+|---|---|
+| f_band, kvco, kcurve of the loop's band, vcentre 0.60 V | quadratic through the settled tuning run's plateaus at 0.45, 0.60 and 0.75 V |
+| f of the other bands | the corner's band table at 0.60 V, moved by the fitted band's shift from it |
+| amplitude, vcm | peak and mean of ip at the end of the first plateau |
+| icp, isink of the pump | Icp from the slope of the locked-lead run, sink Icp times the locked lead over 8 ns, since the model's flip-flops reset together |
+| divider delay | the mmd bench's delay from the input's rising zero crossing to out at modulus 24, less the model's own delay under the same drive, modulo one input period |
+| divider latency | two mmd_ptiming runs: modulus 23 held, then 23 to 24 changed 3 ns after an out edge. One cycle at tt |
+
+The mmd bench's periods for moduli 16, 20, 24, 28 and 31 must be whole input cycles, otherwise the fit fails. Only the chosen band is measured at the corner. The divider's delay only moves every divider edge alike, so the reference placement takes it up, and it matters for the model only through the loop delay.
+
 ## Not yet done
 
-- No block parameter is fitted yet. The oscillator table, Icp, sink, PFD and divider delays are the planned values.
+- The fitted model has been run at tt only (see Closed loop on transistors, section Settling run and model comparison). make model still runs the file's default parameters.
 - The model's step response has not been compared with the linear loop of bqs/loop.py.
 - Only tt was run.
