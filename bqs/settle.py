@@ -12,7 +12,7 @@ import numpy as np
 
 from bqs import loop_bench, mash, measure, model_loop, presets, qvco_bench, spice
 from bqs.decks import cells_file, digital, header_file, run_deck, supply, word_sources
-from bqs import mmd as divider
+from bqs import mmd as mmd_bench
 
 T_REF = 8e-9
 TUNE_POINTS = (0.45, 0.60, 0.75)
@@ -126,7 +126,7 @@ def input_to_output_delay(t, ckp, ckn, out, vdd, after, f_in):
     return float(np.mean(delays))
 
 
-def read_mmd_bench(folder, moduli=divider.MODULI, f_in=divider.F_IN):
+def read_mmd_bench(folder, moduli=mmd_bench.MODULI, f_in=mmd_bench.F_IN):
     """Periods of the mmd bench's figures, checked against the moduli, and its input to output delay at 24."""
     folder = Path(folder)
     path = folder / "main.json"
@@ -142,23 +142,23 @@ def read_mmd_bench(folder, moduli=divider.MODULI, f_in=divider.F_IN):
             raise SettleError(f"{path}: modulus {modulus} has a period of {period * f_in:.3f} input cycles")
     data = measure.read_wrdata(folder / "mmd_n24", ["v(out)", "i(vdd)", "i(vckp)", "v(ckp)", "v(ckn)", "i(vckn)"])
     delay = input_to_output_delay(data["time"], data["v(ckp)"], data["v(ckn)"], data["v(out)"], 1.2,
-                                  divider.SETTLE, f_in)
+                                  mmd_bench.SETTLE, f_in)
     return periods, delay
 
 
-def p_latency(folder, corner, period=24 / divider.F_IN):
+def p_latency(folder, corner, period=24 / mmd_bench.F_IN):
     """Cycles of p latency from two mmd_ptiming runs: 23 held, then 23 to 24 changed 3 ns after an out edge."""
-    base, cpu = divider.timing_case(folder, corner, 23, 23, 1.0, 4 * period)
-    t_edge = base[divider.TIMING_EDGE]
-    edges, used = divider.timing_case(folder, corner, 23, 24, t_edge + 3e-9, t_edge + 2 * period + 1e-9)
-    counts = divider.cycle_counts(edges[edges > t_edge - period / 2], divider.F_IN).tolist()
-    outcome = divider.classify(counts, 23, 24)
+    base, cpu = mmd_bench.timing_case(folder, corner, 23, 23, 1.0, 4 * period)
+    t_edge = base[mmd_bench.TIMING_EDGE]
+    edges, used = mmd_bench.timing_case(folder, corner, 23, 24, t_edge + 3e-9, t_edge + 2 * period + 1e-9)
+    counts = mmd_bench.cycle_counts(edges[edges > t_edge - period / 2], mmd_bench.F_IN).tolist()
+    outcome = mmd_bench.classify(counts, 23, 24)
     if outcome == "wrong":
         raise SettleError(f"p changed 3 ns after the out edge gave counts {counts}")
     return (0 if outcome == "new" else 1), cpu + used
 
 
-def model_divider_delay(folder, corner, f_in=divider.F_IN):
+def model_divider_delay(folder, corner, f_in=mmd_bench.F_IN):
     """Input to output delay of the behavioural divider with no extra delay, driven as the mmd bench drives."""
     vdd = spice.corners()[corner]["vdd"]
     text = f"""bitquadsynth behavioural divider delay
@@ -190,7 +190,7 @@ def divider_fit(folder, corner, mmd_folder):
     timing = Path(folder) / "ptiming"
     timing.mkdir(exist_ok=True)
     latency, used = p_latency(timing, corner)
-    extra = (bench_delay - intrinsic) % (1 / divider.F_IN)
+    extra = (bench_delay - intrinsic) % (1 / mmd_bench.F_IN)
     return {"delay": max(extra, 1e-12), "latency": latency, "bench_delay": bench_delay, "periods": periods}, cpu + used
 
 
@@ -483,7 +483,7 @@ def run(arguments):
     if not arguments.mmd_dir:
         mmd_folder.mkdir(parents=True, exist_ok=True)
         started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures = divider.main_bench(mmd_folder, corner)
+        figures = mmd_bench.main_bench(mmd_folder, corner)
         (mmd_folder / "main.json").write_text(json.dumps(figures, indent=1) + "\n")
         ended = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu["mmd bench"] = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
