@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import mash, measure, model_loop, plots, presets, qvco_bench, spice
+from bqs import mash, measure, model_loop, oscillator, plots, presets, qvco_bench, spice
 from bqs.decks import digital, preamble, pwl_lines, run_deck, supply, word_sources
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,6 +68,14 @@ def solve_vtune(volts, frequencies, target):
     return (min(inside, key=lambda root: abs(root - volts[1])) if inside else None), kvco
 
 
+def oscillator_controls(band, code):
+    """Static controls of the oscillator decks: bias enable, trim, band, amplitude code, the divider's word for
+    modulus 24 and the detector held off."""
+    return "\n".join([digital("en", "en", 1), word_sources("trim", TRIM_MID, 5), word_sources("bb", band, 3),
+                      word_sources("amp", code, 4), word_sources("pb", NINT - 16, 4)]
+                     + [digital(name, name, 0) for name in ("qen", "qclk", "qchop", "qsel")])
+
+
 def tuning_deck(folder, corner, band, code, f_target, divider=True):
     """The oscillator with every load it has in the loop, vtune stepped through plateaus after the start sequence."""
     level = "synth_vco" if divider else "synth_tank"
@@ -85,16 +93,8 @@ def tuning_deck(folder, corner, band, code, f_target, divider=True):
     text = preamble(folder, corner, f"bitquadsynth tuning point, {'loop loads' if divider else 'no divider load'}")
     text += f"""
 {supply()}
-{digital('en', 'en', 1)}
-{word_sources('trim', TRIM_MID, 5)}
-{word_sources('bb', band, 3)}
-{word_sources('amp', code, 4)}
+{oscillator_controls(band, code)}
 {qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
-{word_sources('pb', NINT - 16, 4)}
-{digital('qen', 'qen', 0)}
-{digital('qclk', 'qclk', 0)}
-{digital('qchop', 'qchop', 0)}
-{digital('qsel', 'qsel', 0)}
 vtune vtune 0 pwl({pwl})
 xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
 + iqbuf idiv idum bias
@@ -129,6 +129,85 @@ def tuning_point(folder, corner, band, code, f_target, divider=True):
     if vtune is None and not np.all(np.diff(frequencies) > 0):
         raise LoopBenchError(f"band {band}: frequency {np.array(frequencies) / 1e9} GHz does not rise with vtune")
     return vtune, frequencies, kvco, cpu
+
+
+# SETTLED STATE
+
+# Nodes that settle over tens to hundreds of ns once the cores run, named inside the core (CORE_NODES) or at the
+# oscillator's ports (PORT_NODES). A start at the running bias takes them from a settled run through .ic.
+CORE_NODES = ("gip", "gin", "gqp", "gqn", "ti", "tq", "mt", "vo2", "vo3", "vg", "pk", "pkq",
+              *(f"v{tap}{tank}" for tank in ("ip", "in", "qp", "qn") for tap in (1, 2, 3)))
+VCO_NODES = ("ctapi", "ctapq")
+PORT_NODES = ("vb2", "vb3")
+SETTLED_AFTER = 200e-9       # settled run length after the running bias
+STATE_MEAN = 4e-9            # end of the settled run averaged for each node
+KICK = 3e-3                  # drive on each tank at the running start, A
+KICK_CYCLES = 3              # oscillator cycles of that drive
+
+
+def slow_nodes(top):
+    """The slow nodes as the deck names them, top the path of the level that holds synth_vco ('' or 'xtop.')."""
+    vco = f"{top}xsynth.xtank.xvco."
+    return {**{name: f"{vco}xcore.{name}" for name in CORE_NODES}, **{name: f"{vco}{name}" for name in VCO_NODES},
+            **{name: f"{top}{name}" for name in PORT_NODES}}
+
+
+def running_start(state, f_target, top=""):
+    """.ic lines for the slow nodes from a settled state, and a short drive on both tanks in the right sequence.
+
+    No uic: the operating point is solved with these nodes held, so the kit capacitors' internal nodes and every
+    node that is not held start consistent with them.
+    """
+    nodes = slow_nodes(top)
+    missing = [name for name in nodes if name not in state]
+    if missing:
+        raise LoopBenchError(f"settled state has no {', '.join(missing)}")
+    pairs = [f"v({nodes[name]})={state[name]:.5f}" for name in nodes]
+    lines = [".ic " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
+    stop = KICK_CYCLES / f_target
+    ip, in_, qp, qn = (f"{top}{node}" for node in ("ip", "in", "qp", "qn"))
+    lines += [f"bkick_i {ip} {in_} i = {KICK:g}*cos(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)",
+              f"bkick_q {qp} {qn} i = {KICK:g}*sin(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)"]
+    return "\n".join(lines)
+
+
+def settle_deck(folder, corner, band, code, vtune, f_target, stop, state=None):
+    """The oscillator with the loop's loads at a fixed vtune. Without state it goes through the start sequence,
+    with state it starts at the running bias with seq low from that state."""
+    nodes = slow_nodes("")
+    step = max_step(f_target)
+    if state is None:
+        start = f"{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}\n{qvco_bench.kicks('right')}"
+    else:
+        start = f"{digital('run', 'run', 1)}\n{digital('seq', 'seq', 0)}\n{running_start(state, f_target)}"
+    text = preamble(folder, corner, "bitquadsynth oscillator settling, loop loads")
+    text += f"""
+{supply()}
+{oscillator_controls(band, code)}
+vvtune vtune 0 {vtune:.5f}
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
++ iqbuf idiv idum bias
+xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div oip oin oqp oqn
++ vtune vlow vhigh qclk qchop qsel qen qout qseqok vdd 0 synth_vco
+cload_div div 0 10f
+{start}
+.option method=trap klu
+.control
+tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
+set wr_singlescale
+set wr_vecnames
+wrdata {'settle' if state is None else 'restart'}.txt v(ip) v(in) v(qp) v(qn) v(oip) v(oin) i(vsupply) {' '.join(f'v({node})' for node in nodes.values())}
+.endc
+.end
+"""
+    return text, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(oip)", "v(oin)", "i(vsupply)"] + [f"v({node})" for node in nodes.values()]
+
+
+def state_from(data, top, stop, length=STATE_MEAN):
+    """Each slow node's mean over the last length of a run, by the node's short name."""
+    t = data["time"]
+    return {name: oscillator.mean_over(t, data[f"v({node})"], stop - length, stop)
+            for name, node in slow_nodes(top).items()}
 
 
 # LOCKED LEAD
@@ -236,8 +315,17 @@ def divider_source(edges, name, stop):
 
 # LOOP
 
-def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves):
+def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves,
+              state=None, filter_nodes=None, saved=None):
+    """The whole deck. Without state it goes through the start sequence with a kick. With the oscillator's settled
+    state it starts at the running bias with seq low from it, and filter_nodes (n1, cpout, vtune) start the filter."""
     step = max_step(f_target)
+    if state is None:
+        start = f"{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}\n{qvco_bench.kicks('right', prefix='xtop.')}"
+    else:
+        start = f"{digital('run', 'run', 1)}\n{digital('seq', 'seq', 0)}\n{running_start(state, f_target, 'xtop.')}"
+    nodes = filter_nodes or {"n1": vtune, "cpout": vtune, "vtune": vtune}
+    saved = saved or WAVES
     text = preamble(folder, corner, "bitquadsynth closed loop on transistors")
     text += f"""
 {supply()}
@@ -249,7 +337,6 @@ vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('band', band, 3)}
 {word_sources('amp', code, 4)}
-{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
 {digital('qd_en', 'qd_en', 0)}
 {digital('qd_clk', 'qd_clk', 0)}
 {digital('qd_chop', 'qd_chop', 0)}
@@ -261,14 +348,14 @@ ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
-{qvco_bench.kicks("right", prefix="xtop.")}
-.ic v(xtop.xlf.n1)={vtune:.5f} v(xtop.cpout)={vtune:.5f} v(xtop.vtune)={vtune:.5f}
+{start}
+.ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
 .option method=trap klu
 .control
 tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
 set wr_singlescale
 set wr_vecnames
-wrdata {waves}.txt v(xtop.ip) v(xtop.in) v(xtop.ref) v(xtop.div) v(xtop.vtune) i(vsupply) v(ref_source)
+wrdata {waves}.txt {' '.join(saved)}
 .endc
 .end
 """
@@ -279,6 +366,212 @@ WAVES = ["v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(xtop.vtune
          "v(ref_source)"]
 
 
+# TEN CYCLES IN LOCK
+
+LOCK_PRE = 3                 # reference cycles from the running start to cycle 0
+LOCK_CYCLES = 10
+PROBE_CYCLES = 5             # open-loop run for the divider's edges
+WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
+FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
+LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(div)", "i(vsupply)",
+               "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
+FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
+
+
+def present_lock(vtune, lead, band, code):
+    """The locked state as this bench finds it on its own: the filter at the tuning point and the pump's lead."""
+    return {"n1": vtune, "cpout": vtune, "vtune": vtune, "band": band, "amp_code": code, "lead": lead}
+
+
+def filter_capacitors(text):
+    """Capacitors of the loop filter's netlist as {node: [(kind, value)]}, kind 'cmim' with (w, l) in m or 'c' in F,
+    the other terminal being vss."""
+    found = {}
+    for line in text.splitlines():
+        tokens = line.split(";")[0].split()
+        if len(tokens) < 4 or tokens[0][0].lower() not in "cx":
+            continue
+        if tokens[0][0].lower() == "x" and tokens[3] == "cap_cmim":
+            sizes = dict(token.split("=") for token in tokens[4:] if "=" in token)
+            value = (spice_number(sizes["w"]), spice_number(sizes["l"]))
+            kind = "cmim"
+        elif tokens[0][0].lower() == "c":
+            kind, value = "c", spice_number(tokens[3])
+        else:
+            continue
+        if tokens[2] != "vss":
+            raise LoopBenchError(f"filter capacitor {tokens[0]} is not to vss")
+        found.setdefault(tokens[1], []).append((kind, value))
+    if set(found) != set(FILTER_PORTS):
+        raise LoopBenchError(f"filter capacitors on {sorted(found)}, expected {sorted(FILTER_PORTS)}")
+    return found
+
+
+def spice_number(token):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    token = token.lower()
+    try:
+        return float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
+    except ValueError:
+        raise LoopBenchError(f"{token!r} is not a value") from None
+
+
+def filter_capacitance(folder, corner):
+    """Capacitance on n1, cpout and vtune at the corner: the kit's MIM capacitors charged by 1 uA for 1 ns in a
+    small deck, plus the filter's own wire capacitors."""
+    capacitors = filter_capacitors((ROOT / "blocks" / "loopfilter.sp").read_text())
+    sizes = sorted({value for parts in capacitors.values() for kind, value in parts if kind == "cmim"})
+    lines = [preamble(folder, corner, "bitquadsynth loop filter capacitors at the corner")]
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"xc{index} c{index} 0 cap_cmim w={width * 1e6:.4g}u l={length * 1e6:.4g}u", f"i{index} 0 c{index} 1u"]
+    lines += [".control", "tran 10p 1n 0 10p uic", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata caps.txt {' '.join(f'v(c{index})' for index in range(len(sizes)))}", ".endc", ".end"]
+    data, _ = run_deck(folder, "caps.sp", "\n".join(lines) + "\n", [f"v(c{index})" for index in range(len(sizes))])
+    each = {size: 1e-6 * 1e-9 / data[f"v(c{index})"][-1] for index, size in enumerate(sizes)}
+    return {FILTER_PORTS[node]: sum(each[value] if kind == "cmim" else value for kind, value in parts)
+            for node, parts in capacitors.items()}
+
+
+def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
+    """Divider edges of an open-loop run from the running start, matched to the modulator's sequence.
+
+    Returns the dropped first edge, the first kept edge, the moduli from it on, the refbuf delay and the CPU time.
+    """
+    stop = PROBE_CYCLES * T_REF
+    saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)"]
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"],
+                     T_REF + np.arange(PROBE_CYCLES) * T_REF, stop + 1e-9, stop, f_target, frac_code, "probe",
+                     state=state, filter_nodes=lock, saved=saved)
+    data, cpu = run_deck(folder, "probe.sp", text, saved)
+    t = data["time"]
+    edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
+    # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
+    kept = edges[1:]
+    if kept.size < 5:
+        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 5")
+    gaps = np.diff(kept) * f_target
+    if np.max(np.abs(gaps - np.round(gaps))) > 0.25:
+        raise LoopBenchError(f"probe divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
+    moduli = model_loop.moduli_sequence(NINT, frac_code, None, [int(round(gap)) for gap in gaps],
+                                        LOCK_PRE + LOCK_CYCLES + 24, first_cycle=1)
+    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
+    falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
+    delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
+    return edges[0], kept[0], moduli, delay, cpu
+
+
+def lock_edges(dropped, first, moduli, lead, f_target, count):
+    """Reference edges of the lock run, whose mean lead over the run is the locked lead.
+
+    Cycle 0 pairs with the first predicted divider edge whose PFD enable, half a period before, comes after the
+    dropped edge, so the PFD never sees that edge.
+    """
+    predicted = first + np.concatenate([[0], np.cumsum(moduli)]) / f_target
+    for skip in range(predicted.size - count - 1):
+        edges = predicted[skip:skip + count + 1]
+        start = np.mean(edges - np.arange(count + 1) * T_REF) - lead
+        if start - T_REF / 2 > dropped + 0.2e-9:
+            return start + np.arange(count + 1) * T_REF, edges
+    raise LoopBenchError(f"{predicted.size} predicted divider edges do not cover {count} cycles")
+
+
+def lock_window(ref_edges, pre):
+    """The ten cycles that the lock rows read: from half a period before reference edge pre, for ten periods."""
+    if len(ref_edges) < pre + LOCK_CYCLES:
+        raise LoopBenchError(f"{len(ref_edges)} reference edges, need {pre + LOCK_CYCLES}")
+    low = ref_edges[pre] - T_REF / 2
+    return low, low + LOCK_CYCLES * T_REF
+
+
+def lock_figures(data, window, lead, icp, f_target, capacitance, vdd):
+    """The lock rows' figures over the window: frequency error on the outputs, divider counts against the applied
+    word, correction ratio and power."""
+    t = data["time"]
+    low, high = window
+    ppm = measure.freq_error_ppm(t, data["v(oip)"], data["v(oin)"], low, high, f_target)
+
+    divider = measure.edge_times(t, data["v(div)"], vdd / 2)
+    divider = divider[(divider >= low) & (divider <= high)]
+    counts = measure.divider_counts(t, data["v(xtop.ip)"], data["v(xtop.in)"], divider)
+    commanded = measure.commanded_moduli(t, [data[name] for name in WORD], divider, vdd)
+    errors_counted = measure.count_errors(counts, commanded)
+
+    ref = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
+    ref = ref[(ref >= low - T_REF / 4) & (ref < high - T_REF / 4)]
+    if ref.size != LOCK_CYCLES:
+        raise LoopBenchError(f"{ref.size} reference edges in the ten cycles, expected {LOCK_CYCLES}")
+    phase = measure.phase_error(ref, measure.edge_times(t, data["v(xtop.div)"], vdd / 2), T_REF)
+    if not np.all(np.isfinite(phase)):
+        raise LoopBenchError("a reference edge of the ten cycles has no divider edge within half a period")
+    stored = sum(capacitance[node] * data[wave] for node, wave in FILTER_NODES.items())
+    charges = measure.charge_per_cycle(t, stored, ref, T_REF)
+    ratio = measure.correction_ratio(charges, icp, phase)
+    power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
+    return {"freq_error_ppm": abs(ppm), "freq_error_signed_ppm": ppm, "count_errors": errors_counted,
+            "correction_ratio": ratio, "power_mw": power * 1e3, "lock_start_error_ps": (phase[0] - lead) * 1e12,
+            "periods_counted": counts.size}, {"counts": counts, "commanded": commanded, "phase": phase,
+                                              "charges": charges, "ref": ref}
+
+
+def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE):
+    """Ten cycles of the whole deck started in lock, after pre cycles of its own from the running start.
+
+    lock holds the locked state (filter nodes n1, cpout and vtune, band, amplitude code, lead at the PFD) and state
+    the oscillator's settled slow nodes.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    capacitance = filter_capacitance(folder, corner)
+    dropped, first, moduli, delay, probe_cpu = probe_edges(folder, corner, lock, state, f_target, frac_code, vdd)
+    count = pre + LOCK_CYCLES
+    ref_edges, _ = lock_edges(dropped, first, moduli, lock["lead"], f_target, count)
+    low, high = lock_window(ref_edges, pre)
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], ref_edges - delay,
+                     ref_edges[0] - T_REF / 2, high + 0.3e-9, f_target, frac_code, "lock",
+                     state=state, filter_nodes=lock, saved=LOCK_WAVES)
+    data, cpu = run_deck(folder, "lock.sp", text, LOCK_WAVES)
+    figures, detail = lock_figures(data, (low, high), lock["lead"], icp, f_target, capacitance, vdd)
+    figures["refbuf_delay_ps"] = delay * 1e12
+    return figures, detail, data, probe_cpu, cpu
+
+
+def settled_state(folder, corner, band, code, vtune, f_target):
+    """Slow nodes of the oscillator with the loop's loads, SETTLED_AFTER past the running bias, by name."""
+    stop = qvco_bench.T_RUN + SETTLED_AFTER
+    text, waves = settle_deck(folder, corner, band, code, vtune, f_target, stop)
+    data, cpu = run_deck(folder, "settle.sp", text, waves)
+    return state_from(data, "", stop), cpu
+
+
+def lock_bench(folder, corner, lock, icp, f_target, frac_code, pre, state=None):
+    """The lock rows from the settled state (run here unless given) and the ten cycles, printed; returns CPU s."""
+    cpu_total = 0.0
+    if state is None:
+        state, cpu = settled_state(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], f_target)
+        cpu_total += cpu
+        note(f"settled state in {cpu / 60:.1f} CPU-minutes")
+    figures, detail, _, probe_cpu, cpu = lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre)
+    cpu_total += probe_cpu + cpu
+    write_lock_table(folder, detail)
+    for name in ("freq_error_ppm", "freq_error_signed_ppm", "count_errors", "correction_ratio", "power_mw",
+                 "lock_start_error_ps", "periods_counted", "refbuf_delay_ps"):
+        figure(name, figures[name])
+    figure("lock_probe_cpu_minutes", probe_cpu / 60)
+    figure("lock_run_cpu_minutes", cpu / 60)
+    return cpu_total
+
+
+def write_lock_table(folder, detail):
+    """lock_cycles.csv: each reference cycle's phase error and filter charge, each divider period's counts."""
+    with (Path(folder) / "lock_cycles.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "charge_fc", "counted", "commanded"])
+        for cycle, (edge, phase, charge) in enumerate(zip(detail["ref"], detail["phase"], detail["charges"])):
+            counted = detail["counts"][cycle] if cycle < len(detail["counts"]) else ""
+            commanded = detail["commanded"][cycle] if cycle < len(detail["commanded"]) else ""
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{phase * 1e12:.2f}", f"{charge * 1e15:.3f}", counted,
+                             commanded])
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -287,7 +580,7 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def run(arguments):
+def run(arguments, lock=None, state=None):
     corner = arguments.corner
     folder = Path(arguments.dir).resolve()
     spice.prepare(folder, corner)
@@ -357,6 +650,11 @@ def run(arguments):
     cpu_total += cpu
     figure("locked_lead_ns", lead * 1e9)
     figure("icp_ua", icp * 1e6)
+    if not arguments.from_start:
+        cpu_total += lock_bench(folder, corner, lock or present_lock(vtune, lead, band, code), icp, f_target, frac_code,
+                                arguments.pre_cycles, state)
+        figure("cpu_minutes", cpu_total / 60)
+        return
 
     # PRE-RUN, pfd disabled, for the divider's edges
     pre_edges = T_REF + np.arange(PRE_CYCLES) * T_REF
@@ -460,6 +758,10 @@ def main():
                         help="find the tuning point with and without the divider load, and stop")
     parser.add_argument("--loop-corners", default="tt,ss,ff",
                         help="corners at which the whole-deck loop runs after the tuning point and lead")
+    parser.add_argument("--from-start", action="store_true",
+                        help="the whole deck from the start sequence with a step, in place of the ten cycles in lock")
+    parser.add_argument("--pre-cycles", type=int, default=LOCK_PRE,
+                        help="reference cycles from the running start to the ten cycles in lock")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--replot", metavar="FOLDER", help="only redraw --plot from an earlier run folder")

@@ -201,3 +201,91 @@ def locked_lead(i_sink, i_cp, t_ref, reset_skew):
     if i_cp <= 0 or i_sink < 0:
         raise ValueError(f"currents must be given as magnitudes, got i_sink {i_sink:g} A and i_cp {i_cp:g} A")
     return i_sink / i_cp * t_ref + reset_skew
+
+
+# LOCKED LOOP
+
+def oscillator_cycles(t, vp, vn, times):
+    """Oscillator cycles of vp - vn elapsed at each of times, counted on rising zero crossings and interpolated
+    linearly between them, from the first crossing on."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    rising = crossings(t, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float), 0.0, "rise")
+    if rising.size < 2 or times.size == 0 or times[0] < rising[0] or times[-1] > rising[-1]:
+        raise MeasureError(f"times {times[0] if times.size else 'none'} to {times[-1] if times.size else 'none'} s "
+                           f"are not inside the oscillator's crossings")
+    return np.interp(times, rising, np.arange(rising.size, dtype=float))
+
+
+def divider_counts(t, vp, vn, edges, tolerance=0.25):
+    """Oscillator cycles in each divider period from edges[k] to edges[k + 1], as whole numbers.
+
+    A period whose count lies more than tolerance from a whole number raises, because its edges do not follow
+    the oscillator and no count can be read.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} divider edges, need two or more")
+    counts = np.diff(oscillator_cycles(t, vp, vn, edges))
+    whole = np.round(counts)
+    off = np.flatnonzero(np.abs(counts - whole) > tolerance)
+    if off.size:
+        raise MeasureError(f"divider period {off[0]} holds {counts[off[0]]:.3f} oscillator cycles, not a whole number")
+    return whole.astype(int)
+
+
+def word_at(t, bits, times, vdd, settle=0.2):
+    """Value of a word (bits listed from bit 0 up) at each of times. A bit within settle * vdd of mid supply raises."""
+    t = np.asarray(t, dtype=float)
+    word = np.zeros(np.size(times), dtype=int)
+    for bit, wave in enumerate(bits):
+        levels = np.interp(times, t, np.asarray(wave, dtype=float))
+        unsure = np.flatnonzero(np.abs(levels - vdd / 2) < settle * vdd)
+        if unsure.size:
+            raise MeasureError(f"bit {bit} is at {levels[unsure[0]]:.3f} V at {np.asarray(times)[unsure[0]]:g} s")
+        word += (levels > vdd / 2).astype(int) << bit
+    return word
+
+
+def commanded_moduli(t, bits, edges, vdd, offset=16, before=0.5e-9):
+    """Modulus the word commands for each divider period from edges[k] to edges[k + 1].
+
+    The divider samples its word in the last nanosecond before an output edge, and that word sets the period
+    that starts at the edge, so each period's word is read before from its first edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    return offset + word_at(t, bits, edges[:-1] - before, vdd)
+
+
+def count_errors(counts, commanded):
+    """Divider periods whose count of oscillator cycles differs from the commanded modulus."""
+    counts, commanded = np.asarray(counts), np.asarray(commanded)
+    if counts.shape != commanded.shape or counts.size == 0:
+        raise MeasureError(f"{counts.size} counts against {commanded.size} commanded moduli")
+    return int(np.count_nonzero(counts != commanded))
+
+
+def charge_per_cycle(t, charge, edges, t_ref):
+    """Change of a stored charge over each reference cycle, from half a period before each edge to half after."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    _window(t, edges[0] - t_ref / 2, edges[-1] + t_ref / 2)
+    charge = np.asarray(charge, dtype=float)
+    return np.interp(edges + t_ref / 2, t, charge) - np.interp(edges - t_ref / 2, t, charge)
+
+
+def correction_ratio(charges, icp, errors, spread=20e-12):
+    """Slope of the net charge per cycle against icp times the phase error, by least squares with an intercept.
+
+    The phase error is positive while the reference leads. Its range must reach spread, or the slope is not
+    decided.
+    """
+    charges, errors = np.asarray(charges, dtype=float), np.asarray(errors, dtype=float)
+    if charges.shape != errors.shape or charges.size < 3:
+        raise MeasureError(f"{charges.size} charges against {errors.size} phase errors, need three or more of each")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors)) and np.isfinite(icp) and icp > 0):
+        raise MeasureError("charges, phase errors and Icp must be finite, Icp above zero")
+    if np.ptp(errors) < spread:
+        raise MeasureError(f"phase errors span {np.ptp(errors) * 1e12:.1f} ps, under {spread * 1e12:.0f} ps")
+    slope, _ = np.polyfit(icp * errors, charges, 1)
+    return float(slope)

@@ -1,4 +1,8 @@
+import importlib.util
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -119,3 +123,159 @@ def test_tables_round_trip_into_the_plot(tmp_path):
     assert (tmp_path / "freq_error.csv").read_text().splitlines()[1] == "0,10,12.50"
     loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# TEN CYCLES IN LOCK
+
+T_REF = loop_bench.T_REF
+F_TARGET = 24.371 / T_REF
+VDD = 1.2
+ICP = 150e-6
+LEAD = 0.8e-9
+CAPACITANCE = {"n1": 130e-12, "cpout": 5.5e-12, "vtune": 3e-12}
+SEQUENCE = [24, 25, 23, 26, 24, 22, 27, 24, 25, 24, 23, 25, 26, 24, 22, 25, 24, 23]
+
+
+def ramps(t, times, steps, rise=40e-12):
+    """A sum of steps, each rising over rise from its time."""
+    return sum(step * np.clip((t - time) / rise, 0, 1) for time, step in zip(times, steps))
+
+
+def pulses(t, rises, width=T_REF / 2):
+    rises = np.asarray(rises)
+    return ramps(t, rises - 20e-12, np.full(rises.size, VDD)) - ramps(t, rises + width - 20e-12, np.full(rises.size, VDD))
+
+
+def word_bits(t, edges, words, lag=150e-12):
+    """The applied word, which changes to words[k + 1] a short lag after edges[k], from bit 0 up."""
+    words = np.asarray(words)
+    return [((words[0] >> bit) & 1) * VDD + ramps(t - lag, edges[:-1], np.diff((words >> bit) & 1) * VDD, 30e-12)
+            for bit in range(4)]
+
+
+def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0, dead_buffer=False):
+    """A locked run as the lock deck's waves: oscillator, divider on the modulator's moduli, the applied word,
+    reference edges at the locked lead less the swing, and filter nodes that take Icp times the phase error."""
+    count = pre + 11
+    t = np.arange(0, (count + 1) * T_REF, 8e-12)
+    change = T_REF * (pre + 0.5) - 1e-9
+    early = F_TARGET * (1 + (ppm if before_ppm is None else before_ppm) * 1e-6)
+    late = F_TARGET * (1 + ppm * 1e-6)
+    cycles = np.where(t < change, early * t, early * change + late * (t - change))
+    crossings = np.interp(np.arange(int(cycles[-1])), cycles, t)
+    divider = crossings[30 + np.concatenate([[0], np.cumsum(SEQUENCE)])[:count]] + 180e-12
+    ref = np.mean(divider - np.arange(count) * T_REF) - LEAD + np.arange(count) * T_REF
+    stored = ramps(t, ref, charge_sign * ICP * (divider - ref - LEAD))
+    words = [modulus - 16 for modulus in SEQUENCE[:count]]
+    if wrong_word is not None:
+        words[wrong_word] ^= 1
+    oscillator = 0.5 * np.sin(2 * np.pi * cycles)
+    output = (0 if dead_buffer else 0.3) * np.sin(2 * np.pi * cycles - 0.4)
+    data = {"time": t, "v(xtop.ip)": 0.7 + oscillator, "v(xtop.in)": 0.7 - oscillator,
+            "v(oip)": 0.6 + output, "v(oin)": 0.6 - output,
+            "v(div)": pulses(t, divider), "v(xtop.div)": pulses(t, divider + 30e-12), "v(xtop.ref)": pulses(t, ref),
+            "i(vsupply)": np.full_like(t, -10e-3)}
+    data.update({f"v(xtop.pb{bit})": wave for bit, wave in enumerate(word_bits(t, divider, words))})
+    data.update({wave: 0.64 + stored / sum(CAPACITANCE.values()) for wave in loop_bench.FILTER_NODES.values()})
+    return data, ref
+
+
+def figures_of(data, ref, pre=3):
+    window = loop_bench.lock_window(ref, pre)
+    return loop_bench.lock_figures(data, window, LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+
+
+def test_lock_window_starts_half_a_period_before_cycle_pre():
+    ref = 3e-9 + np.arange(14) * T_REF
+    low, high = loop_bench.lock_window(ref, 3)
+    assert low == pytest.approx(ref[3] - T_REF / 2)
+    assert high - low == pytest.approx(10 * T_REF)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.lock_window(ref[:12], 3)
+
+
+def test_locked_run_reads_right():
+    figures, detail = figures_of(*locked_run())
+    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=3)
+    assert figures["count_errors"] == 0
+    assert figures["periods_counted"] >= 9
+    assert figures["correction_ratio"] == pytest.approx(1.0, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
+    assert abs(figures["lock_start_error_ps"]) < 300
+
+
+@pytest.mark.parametrize("ppm", [150.0, -150.0])
+def test_frequency_error_on_the_outputs_is_a_magnitude_with_its_sign_beside(ppm):
+    figures, _ = figures_of(*locked_run(ppm=ppm))
+    assert figures["freq_error_ppm"] == pytest.approx(abs(ppm), abs=3)
+    assert figures["freq_error_signed_ppm"] == pytest.approx(ppm, abs=3)
+
+
+def test_frequency_error_reads_only_the_window():
+    figures, _ = figures_of(*locked_run(ppm=0.0, before_ppm=3000.0))
+    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=5)
+
+
+def test_dead_buffer_fails():
+    with pytest.raises(loop_bench.measure.MeasureError):
+        figures_of(*locked_run(dead_buffer=True))
+
+
+def test_a_word_the_divider_did_not_count_is_an_error():
+    figures, _ = figures_of(*locked_run(wrong_word=6))
+    assert figures["count_errors"] == 1
+
+
+def test_wrong_pump_sign_reads_negative():
+    figures, _ = figures_of(*locked_run(charge_sign=-1.0))
+    assert figures["correction_ratio"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_pump_of_half_the_current_reads_half():
+    figures, _ = figures_of(*locked_run(charge_sign=0.5))
+    assert figures["correction_ratio"] == pytest.approx(0.5, abs=0.02)
+
+
+# PLANTED BUGS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def planted(name, tmp_path):
+    """A copy of loop_bench with one deliberate test bug applied from tests/cases, imported under its own name."""
+    copy = tmp_path / "bqs" / "loop_bench.py"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(Path(loop_bench.__file__), copy)
+    patch = CASES / f"loop_bug_{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    spec = importlib.util.spec_from_file_location(f"loop_bench_bug_{name}", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reads_only_the_window(module):
+    data, ref = locked_run(before_ppm=3000.0)
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return figures["freq_error_ppm"] < 5
+
+
+def reads_a_slow_loop_as_its_magnitude(module):
+    data, ref = locked_run(ppm=-150.0)
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return abs(figures["freq_error_ppm"] - 150) < 3
+
+
+def reads_a_right_pump_as_one(module):
+    data, ref = locked_run()
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return abs(figures["correction_ratio"] - 1) < 0.02
+
+
+@pytest.mark.parametrize("name, check", [("window", reads_only_the_window),
+                                         ("signed", reads_a_slow_loop_as_its_magnitude),
+                                         ("charge", reads_a_right_pump_as_one)])
+def test_planted_bug_fails_its_check(name, check, tmp_path):
+    assert check(loop_bench)
+    assert not check(planted(name, tmp_path))

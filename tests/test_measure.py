@@ -272,3 +272,134 @@ def test_real_wrdata_from_ngspice(tmp_path):
     assert peak == pytest.approx(amplitude / math.hypot(1, omega * r * c), rel=2e-3)
     power = amplitude**2 / 2 * r / (r**2 + 1 / (omega * c) ** 2)
     assert measure.mean_power(t, data["v(in)"], data["i(vin)"], 20e-9, 40e-9) == pytest.approx(power, rel=1e-2)
+
+
+# LOCKED LOOP
+
+F_OSC = 3.0464e9
+
+
+def tank(t, frequency=F_OSC, phase=0.1):
+    return 0.5 * np.sin(2 * np.pi * frequency * t + phase), -0.5 * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def divider_edges(moduli, frequency=F_OSC, phase=0.1, delay=180e-12, first=3):
+    """Edges a fixed delay after the rising crossing that ends each count, from crossing number first on."""
+    crossings = (np.arange(first + sum(moduli) + 2) - phase / (2 * np.pi)) / frequency
+    ends = first + np.concatenate([[0], np.cumsum(moduli)])
+    return crossings[ends] + delay
+
+
+MODULI = [24, 25, 23, 26, 24, 22, 27, 24, 25]
+
+
+def test_divider_counts_read_each_modulus():
+    t = jittered_time(80e-9, 6e-12)
+    vp, vn = tank(t)
+    counts = measure.divider_counts(t, vp, vn, divider_edges(MODULI))
+    assert list(counts) == MODULI
+    assert measure.count_errors(counts, MODULI) == 0
+
+
+def test_one_miscount_is_one_error():
+    t = jittered_time(80e-9, 6e-12)
+    vp, vn = tank(t)
+    wrong = list(MODULI)
+    wrong[4] += 1
+    counts = measure.divider_counts(t, vp, vn, divider_edges(wrong))
+    assert measure.count_errors(counts, MODULI) == 1
+    assert measure.count_errors(MODULI, counts) == 1
+
+
+def test_counts_shifted_by_one_period_are_errors():
+    assert measure.count_errors(MODULI[1:], MODULI[:-1]) >= len(MODULI) - 2
+
+
+def test_count_needs_edges_that_follow_the_oscillator():
+    t = jittered_time(80e-9, 6e-12)
+    vp, vn = tank(t)
+    edges = divider_edges(MODULI)
+    edges[3] += 0.5 / F_OSC
+    with pytest.raises(measure.MeasureError):
+        measure.divider_counts(t, vp, vn, edges)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_counts(t, vp, vn, edges[:1])
+    with pytest.raises(measure.MeasureError):
+        measure.divider_counts(t, vp, vn, [edges[0], t[-1] + 1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([24, 25], [24])
+
+
+def word_waves(t, edges, words, vdd=1.2, lag=150e-12):
+    """Bits that change to words[k + 1] a short lag after edges[k], as the modulator drives them."""
+    bits = []
+    for bit in range(4):
+        levels = [(word >> bit) & 1 for word in words]
+        times, values = [t[0]], [levels[0] * vdd]
+        for edge, before, after in zip(edges, levels[:-1], levels[1:]):
+            times += [edge + lag, edge + lag + 30e-12]
+            values += [before * vdd, after * vdd]
+        times.append(t[-1])
+        values.append(values[-1])
+        bits.append(np.interp(t, times, values))
+    return bits
+
+
+def test_commanded_moduli_read_the_word_before_each_edge():
+    t = jittered_time(80e-9, 6e-12)
+    edges = divider_edges(MODULI)
+    words = [modulus - 16 for modulus in MODULI] + [8]
+    bits = word_waves(t, edges[:-1], words)
+    assert list(measure.commanded_moduli(t, bits, edges, 1.2)) == MODULI
+    # read after each edge, the word is the next period's, one cycle off
+    shifted = measure.commanded_moduli(t, bits, edges, 1.2, before=-1e-9)
+    assert list(shifted[:-1]) == MODULI[1:]
+    assert measure.count_errors(shifted, MODULI) > 4
+
+
+def test_word_mid_supply_fails():
+    t = np.linspace(0, 10e-9, 101)
+    bits = [np.full_like(t, 1.2), np.full_like(t, 0.6), np.zeros_like(t), np.zeros_like(t)]
+    with pytest.raises(measure.MeasureError):
+        measure.word_at(t, bits, [5e-9], 1.2)
+
+
+# CORRECTION RATIO
+
+ICP = 150e-6
+LEAD = 0.8e-9
+PHASES = LEAD + np.array([120, -80, 260, 30, -150, 90, 210, -40, 10, 170]) * 1e-12
+
+
+def test_correction_ratio_of_a_right_pump_is_one():
+    charges = ICP * (PHASES - LEAD) + np.linspace(-1, 1, PHASES.size) * 0.2e-15
+    assert measure.correction_ratio(charges, ICP, PHASES) == pytest.approx(1.0, abs=0.01)
+
+
+def test_correction_ratio_of_a_wrong_sign_is_negative():
+    assert measure.correction_ratio(-ICP * (PHASES - LEAD), ICP, PHASES) == pytest.approx(-1.0)
+
+
+def test_correction_ratio_of_a_factor_of_two():
+    assert measure.correction_ratio(2 * ICP * (PHASES - LEAD), ICP, PHASES) == pytest.approx(2.0)
+    assert measure.correction_ratio(ICP * (PHASES - LEAD), 2 * ICP, PHASES) == pytest.approx(0.5)
+
+
+def test_correction_ratio_needs_a_swing_and_clean_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(np.zeros(5), ICP, LEAD + np.arange(5) * 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(ICP * PHASES[:4], ICP, PHASES)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(np.where(PHASES > 1e-9, np.nan, PHASES), ICP, PHASES)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_ratio(ICP * PHASES, 0.0, PHASES)
+
+
+def test_charge_per_cycle_from_half_before_to_half_after():
+    t = np.linspace(0, 40e-9, 4001)
+    edges = np.array([8e-9, 16e-9, 24e-9])
+    charge = 1e-15 * np.floor(t / 8e-9) * 3 + 1e-16 * t / 1e-9
+    assert measure.charge_per_cycle(t, charge, edges, 8e-9) == pytest.approx([3.8e-15] * 3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_cycle(t, charge, np.array([2e-9]), 8e-9)
