@@ -24,7 +24,7 @@ test: build
 
 # CLOSED LOOP ON TRANSISTORS
 loop: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) \
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --from-start \
 		--dir build/loop/$(CORNER)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
 
 # LOCK TRANSIENT PLOT OF AN EARLIER RUN

@@ -131,83 +131,69 @@ def tuning_point(folder, corner, band, code, f_target, divider=True):
     return vtune, frequencies, kvco, cpu
 
 
-# SETTLED STATE
+# RUNNING START
 
-# Nodes that settle over tens to hundreds of ns once the cores run, named inside the core (CORE_NODES) or at the
-# oscillator's ports (PORT_NODES). A start at the running bias takes them from a settled run through .ic.
-CORE_NODES = ("gip", "gin", "gqp", "gqn", "ti", "tq", "mt", "vo2", "vo3", "vg", "pk", "pkq",
-              *(f"v{tap}{tank}" for tank in ("ip", "in", "qp", "qn") for tap in (1, 2, 3)))
-VCO_NODES = ("ctapi", "ctapq")
-PORT_NODES = ("vb2", "vb3")
-SETTLED_AFTER = 200e-9       # settled run length after the running bias
-STATE_MEAN = 4e-9            # end of the settled run averaged for each node
+# Nodes biased through a resistor and AC-coupled to a tank, with the node that biases each. Once the tanks swing,
+# each settles back to its bias node's mean, because no mean current flows in the resistor, but that takes 20 ns
+# (varactor gates) to 2.4 us (the tail mirror's filter).
+TANKS = ("ip", "in", "qp", "qn")
+SLOW_NODES = {"gip": "vb2", "gin": "vb2", "gqp": "vb3", "gqn": "vb3", "mt": "itail",
+              **{f"v{tap}{tank}": bias for tank in TANKS for tap, bias in ((1, "vdd"), (2, "vo2"), (3, "vo3"))}}
+START_RUN = 8e-9             # open-loop run from the operating point that measures each slow node's offset
+# The offsets are read once the tank amplitude has settled (about 3 ns) and before the varactor gates' 20 to 46 ns
+# recovery has taken much of them back.
+START_WINDOW = (3e-9, 7e-9)
 KICK = 3e-3                  # drive on each tank at the running start, A
 KICK_CYCLES = 3              # oscillator cycles of that drive
 
 
-def slow_nodes(top):
-    """The slow nodes as the deck names them, top the path of the level that holds synth_vco ('' or 'xtop.')."""
-    vco = f"{top}xsynth.xtank.xvco."
-    return {**{name: f"{vco}xcore.{name}" for name in CORE_NODES}, **{name: f"{vco}{name}" for name in VCO_NODES},
-            **{name: f"{top}{name}" for name in PORT_NODES}}
+def node_path(name, top):
+    """A slow node or bias node as the deck names it, top the path of the synthesiser's level ('' or 'xtop.')."""
+    ports = {"vb2": f"{top}vb2", "vb3": f"{top}vb3", "itail": f"{top}itail", "vdd": "vdd"}
+    return ports.get(name, f"{top}xsynth.xtank.xvco.xcore.{name}")
+
+
+def start_waves(top):
+    names = sorted(set(SLOW_NODES) | set(SLOW_NODES.values()))
+    return [f"v({top}{tank})" for tank in TANKS] + [f"v({node_path(name, top)})" for name in names]
 
 
 def running_start(state, f_target, top=""):
-    """.ic lines for the slow nodes from a settled state, and a short drive on both tanks in the right sequence.
+    """.ic lines for the slow nodes (none for an empty state), and a short drive on both tanks in the right
+    sequence.
 
     No uic: the operating point is solved with these nodes held, so the kit capacitors' internal nodes and every
     node that is not held start consistent with them.
     """
-    nodes = slow_nodes(top)
-    missing = [name for name in nodes if name not in state]
-    if missing:
-        raise LoopBenchError(f"settled state has no {', '.join(missing)}")
-    pairs = [f"v({nodes[name]})={state[name]:.5f}" for name in nodes]
-    lines = [".ic " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[k:k + 6]) for k in range(6, len(pairs), 6)]
+    missing = [name for name in SLOW_NODES if name not in state]
+    if state and missing:
+        raise LoopBenchError(f"running start has no {', '.join(missing)}")
+    pairs = [f"v({node_path(name, top)})={state[name]:.5f}" for name in SLOW_NODES] if state else []
+    lines = [(".ic " if k == 0 else "+ ") + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
     stop = KICK_CYCLES / f_target
-    ip, in_, qp, qn = (f"{top}{node}" for node in ("ip", "in", "qp", "qn"))
+    ip, in_, qp, qn = (f"{top}{node}" for node in TANKS)
     lines += [f"bkick_i {ip} {in_} i = {KICK:g}*cos(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)",
               f"bkick_q {qp} {qn} i = {KICK:g}*sin(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)"]
     return "\n".join(lines)
 
 
-def settle_deck(folder, corner, band, code, vtune, f_target, stop, state=None):
-    """The oscillator with the loop's loads at a fixed vtune. Without state it goes through the start sequence,
-    with state it starts at the running bias with seq low from that state."""
-    nodes = slow_nodes("")
-    step = max_step(f_target)
-    if state is None:
-        start = f"{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}\n{qvco_bench.kicks('right')}"
-    else:
-        start = f"{digital('run', 'run', 1)}\n{digital('seq', 'seq', 0)}\n{running_start(state, f_target)}"
-    text = preamble(folder, corner, "bitquadsynth oscillator settling, loop loads")
-    text += f"""
-{supply()}
-{oscillator_controls(band, code)}
-vvtune vtune 0 {vtune:.5f}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
-+ iqbuf idiv idum bias
-xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div oip oin oqp oqn
-+ vtune vlow vhigh qclk qchop qsel qen qout qseqok vdd 0 synth_vco
-cload_div div 0 10f
-{start}
-.option method=trap klu
-.control
-tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
-set wr_singlescale
-set wr_vecnames
-wrdata {'settle' if state is None else 'restart'}.txt v(ip) v(in) v(qp) v(qn) v(oip) v(oin) i(vsupply) {' '.join(f'v({node})' for node in nodes.values())}
-.endc
-.end
-"""
-    return text, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(oip)", "v(oin)", "i(vsupply)"] + [f"v({node})" for node in nodes.values()]
+def start_state(data, top, start, stop):
+    """.ic values that start each slow node with the charge it settles to.
 
-
-def state_from(data, top, stop, length=STATE_MEAN):
-    """Each slow node's mean over the last length of a run, by the node's short name."""
+    A run from the operating point gives each node's offset from its bias node over whole I cycles from start to
+    stop. Held at its operating point less that offset, the node starts with the charge that it lacked.
+    """
     t = data["time"]
-    return {name: oscillator.mean_over(t, data[f"v({node})"], stop - length, stop)
-            for name, node in slow_nodes(top).items()}
+    edges = measure.crossings(t, data[f"v({top}ip)"] - data[f"v({top}in)"], 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise LoopBenchError(f"{edges.size} oscillator cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    state = {}
+    for name, bias in SLOW_NODES.items():
+        node, source = data[f"v({node_path(name, top)})"], data[f"v({node_path(bias, top)})"]
+        offset = oscillator.mean_over(t, node - source, edges[0], edges[-1])
+        state[name] = float(node[0] - offset)
+    return state
 
 
 # LOCKED LEAD
@@ -370,7 +356,7 @@ WAVES = ["v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(xtop.vtune
 
 LOCK_PRE = 3                 # reference cycles from the running start to cycle 0
 LOCK_CYCLES = 10
-PROBE_CYCLES = 5             # open-loop run for the divider's edges
+PROBE_CYCLES = 4.5           # open-loop run for the divider's edges, four whole periods after the dropped edge
 WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
 FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
 LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(div)", "i(vsupply)",
@@ -378,9 +364,16 @@ LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v
 FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
 
 
-def present_lock(vtune, lead, band, code):
-    """The locked state as this bench finds it on its own: the filter at the tuning point and the pump's lead."""
-    return {"n1": vtune, "cpout": vtune, "vtune": vtune, "band": band, "amp_code": code, "lead": lead}
+def present_lock(vtune, lead, band, code, kvco):
+    """The locked state as this bench finds it on its own: the filter at the tuning point and the pump's lead. With
+    kvco the lock run moves the filter onto the target by the probe run's own frequency."""
+    return {"n1": vtune, "cpout": vtune, "vtune": vtune, "band": band, "amp_code": code, "lead": lead, "kvco": kvco}
+
+
+def retuned(lock, error_ppm, f_target):
+    """The locked state with every filter node moved by the vtune step that takes out error_ppm at the lock's kvco."""
+    step = -error_ppm * 1e-6 * f_target / lock["kvco"]
+    return {**lock, **{node: lock[node] + step for node in ("n1", "cpout", "vtune")}}
 
 
 def filter_capacitors(text):
@@ -432,10 +425,21 @@ def filter_capacitance(folder, corner):
             for node, parts in capacitors.items()}
 
 
+def measured_start(folder, corner, lock, f_target, frac_code):
+    """The slow nodes' .ic values from an open-loop run of the whole deck from its operating point, and its CPU."""
+    saved = start_waves("xtop.")
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], [START_RUN + T_REF],
+                     START_RUN + 1e-9, START_RUN, f_target, frac_code, "start", state={}, filter_nodes=lock,
+                     saved=saved)
+    data, cpu = run_deck(folder, "start.sp", text, saved)
+    return start_state(data, "xtop.", *START_WINDOW), cpu
+
+
 def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
     """Divider edges of an open-loop run from the running start, matched to the modulator's sequence.
 
-    Returns the dropped first edge, the first kept edge, the moduli from it on, the refbuf delay and the CPU time.
+    Returns the dropped first edge, the first kept edge, the moduli from it on, the refbuf delay, the oscillator's
+    mean error in ppm over the kept periods and the CPU time.
     """
     stop = PROBE_CYCLES * T_REF
     saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)"]
@@ -443,12 +447,16 @@ def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
                      T_REF + np.arange(PROBE_CYCLES) * T_REF, stop + 1e-9, stop, f_target, frac_code, "probe",
                      state=state, filter_nodes=lock, saved=saved)
     data, cpu = run_deck(folder, "probe.sp", text, saved)
+    return (*probe_result(data, f_target, frac_code, vdd), cpu)
+
+
+def probe_result(data, f_target, frac_code, vdd):
     t = data["time"]
     edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
     # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
     kept = edges[1:]
-    if kept.size < 5:
-        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 5")
+    if kept.size < 4:
+        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
     gaps = np.diff(kept) * f_target
     if np.max(np.abs(gaps - np.round(gaps))) > 0.25:
         raise LoopBenchError(f"probe divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
@@ -457,7 +465,8 @@ def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
     ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
     falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
     delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
-    return edges[0], kept[0], moduli, delay, cpu
+    error_ppm = float(np.mean(np.round(gaps) / gaps - 1) * 1e6)
+    return edges[0], kept[0], moduli, delay, error_ppm
 
 
 def lock_edges(dropped, first, moduli, lead, f_target, count):
@@ -513,7 +522,12 @@ def lock_figures(data, window, lead, icp, f_target, capacitance, vdd):
                                               "charges": charges, "ref": ref}
 
 
-def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE):
+def read_lock(folder):
+    """The lock run's waves from its run folder."""
+    return measure.read_wrdata(Path(folder) / "lock.txt", LOCK_WAVES)
+
+
+def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE, probe=None):
     """Ten cycles of the whole deck started in lock, after pre cycles of its own from the running start.
 
     lock holds the locked state (filter nodes n1, cpout and vtune, band, amplitude code, lead at the PFD) and state
@@ -521,43 +535,60 @@ def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE
     """
     vdd = spice.corners()[corner]["vdd"]
     capacitance = filter_capacitance(folder, corner)
-    dropped, first, moduli, delay, probe_cpu = probe_edges(folder, corner, lock, state, f_target, frac_code, vdd)
+    start_cpu = 0.0
+    if state is None:
+        state, start_cpu = measured_start(folder, corner, lock, f_target, frac_code)
+        note("running start: " + ", ".join(f"{name} {value:.4f}" for name, value in state.items()) + " V")
+    dropped, first, moduli, delay, probe_ppm, probe_cpu = probe or probe_edges(folder, corner, lock, state, f_target,
+                                                                               frac_code, vdd)
+    note(f"probe run: {probe_ppm:+.0f} ppm over its divider periods")
+    # The edges are predicted at the target frequency from the first kept edge on, so a retuned filter moves only
+    # that edge, by the error times its time from the start (about 15 ps for 1300 ppm).
+    if lock.get("kvco"):
+        lock = retuned(lock, probe_ppm, f_target)
+        note(f"filter started at {lock['vtune']:.4f} V, retuned by the probe run")
     count = pre + LOCK_CYCLES
     ref_edges, _ = lock_edges(dropped, first, moduli, lock["lead"], f_target, count)
     low, high = lock_window(ref_edges, pre)
     text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], ref_edges - delay,
                      ref_edges[0] - T_REF / 2, high + 0.3e-9, f_target, frac_code, "lock",
                      state=state, filter_nodes=lock, saved=LOCK_WAVES)
-    data, cpu = run_deck(folder, "lock.sp", text, LOCK_WAVES)
+    _, cpu = run_deck(folder, "lock.sp", text, LOCK_WAVES)
+    data = read_lock(folder)
     figures, detail = lock_figures(data, (low, high), lock["lead"], icp, f_target, capacitance, vdd)
     figures["refbuf_delay_ps"] = delay * 1e12
-    return figures, detail, data, probe_cpu, cpu
+    figures["probe_error_ppm"] = probe_ppm
+    figures["vtune_start_v"] = lock["vtune"]
+    return figures, detail, data, start_cpu + probe_cpu, cpu
 
 
-def settled_state(folder, corner, band, code, vtune, f_target):
-    """Slow nodes of the oscillator with the loop's loads, SETTLED_AFTER past the running bias, by name."""
-    stop = qvco_bench.T_RUN + SETTLED_AFTER
-    text, waves = settle_deck(folder, corner, band, code, vtune, f_target, stop)
-    data, cpu = run_deck(folder, "settle.sp", text, waves)
-    return state_from(data, "", stop), cpu
-
-
-def lock_bench(folder, corner, lock, icp, f_target, frac_code, pre, state=None):
-    """The lock rows from the settled state (run here unless given) and the ten cycles, printed; returns CPU s."""
-    cpu_total = 0.0
-    if state is None:
-        state, cpu = settled_state(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], f_target)
-        cpu_total += cpu
-        note(f"settled state in {cpu / 60:.1f} CPU-minutes")
-    figures, detail, _, probe_cpu, cpu = lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre)
-    cpu_total += probe_cpu + cpu
+def lock_bench(folder, corner, lock, icp, f_target, frac_code, pre, state):
+    """The lock rows from the oscillator's settled state and the locked state, printed; returns the CPU seconds."""
+    figures, detail, data, probe_cpu, cpu = lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre)
     write_lock_table(folder, detail)
+    settling = settling_track(data["time"], data["v(oip)"], data["v(oin)"], f_target)
+    write_settling(folder, settling)
+    note("output frequency error by reference cycle from the start: "
+         + " ".join(f"{ppm:+.0f}" for _, ppm in settling) + " ppm")
     for name in ("freq_error_ppm", "freq_error_signed_ppm", "count_errors", "correction_ratio", "power_mw",
-                 "lock_start_error_ps", "periods_counted", "refbuf_delay_ps"):
+                 "lock_start_error_ps", "periods_counted", "refbuf_delay_ps", "probe_error_ppm", "vtune_start_v"):
         figure(name, figures[name])
     figure("lock_probe_cpu_minutes", probe_cpu / 60)
     figure("lock_run_cpu_minutes", cpu / 60)
-    return cpu_total
+    return probe_cpu + cpu
+
+
+def settling_track(t, vp, vn, f_target, length=T_REF):
+    """Frequency error in ppm over each whole window of length from the start of a run, as (start, ppm)."""
+    return [(start, measure.freq_error_ppm(t, vp, vn, start, start + length, f_target))
+            for start in np.arange(0, t[-1] - length + 1e-15, length)]
+
+
+def write_settling(folder, settling, name="lock_settling.csv"):
+    with (Path(folder) / name).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["start_ns", "freq_error_ppm"])
+        writer.writerows([f"{start * 1e9:.3f}", f"{ppm:.1f}"] for start, ppm in settling)
 
 
 def write_lock_table(folder, detail):
@@ -651,8 +682,8 @@ def run(arguments, lock=None, state=None):
     figure("locked_lead_ns", lead * 1e9)
     figure("icp_ua", icp * 1e6)
     if not arguments.from_start:
-        cpu_total += lock_bench(folder, corner, lock or present_lock(vtune, lead, band, code), icp, f_target, frac_code,
-                                arguments.pre_cycles, state)
+        lock = lock or present_lock(vtune, lead, band, code, kvco)
+        cpu_total += lock_bench(folder, corner, lock, icp, f_target, frac_code, arguments.pre_cycles, state)
         figure("cpu_minutes", cpu_total / 60)
         return
 
