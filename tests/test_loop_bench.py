@@ -279,3 +279,97 @@ def reads_a_right_pump_as_one(module):
 def test_planted_bug_fails_its_check(name, check, tmp_path):
     assert check(loop_bench)
     assert not check(planted(name, tmp_path))
+
+
+# RUNNING START
+
+def start_run(offsets, top="xtop."):
+    """A run whose slow nodes swing with the tank about their bias node plus an offset, from t = 0."""
+    t = np.arange(0, 16e-9, 5e-12)
+    swing = 0.5 * np.sin(2 * np.pi * F_TARGET * t)
+    biases = {"vb2": 0.43, "vb3": 0.425, "itail": 0.455, "vdd": 1.2, "vo2": 0.62, "vo3": 0.48}
+    data = {"time": t, f"v({top}ip)": 0.9 + swing, f"v({top}in)": 0.9 - swing,
+            f"v({top}qp)": 0.9 + swing, f"v({top}qn)": 0.9 - swing}
+    for name, level in biases.items():
+        data[f"v({loop_bench.node_path(name, top)})"] = np.full_like(t, level)
+    for name, bias in loop_bench.SLOW_NODES.items():
+        settled = biases[bias] + offsets.get(name, 0.0)
+        # at t = 0 the node sits at its bias, as the operating point leaves it
+        data[f"v({loop_bench.node_path(name, top)})"] = np.where(t > 0, settled + 0.4 * swing, biases[bias])
+    return data, biases
+
+
+def test_start_state_takes_each_offset_off_the_operating_point():
+    data, biases = start_run({"gip": -0.040, "mt": 0.008, "v2qn": 0.015})
+    state = loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
+    assert set(state) == set(loop_bench.SLOW_NODES)
+    assert state["gip"] == pytest.approx(0.43 + 0.040, abs=1e-3)
+    assert state["mt"] == pytest.approx(0.455 - 0.008, abs=1e-3)
+    assert state["v2qn"] == pytest.approx(0.62 - 0.015, abs=1e-3)
+    assert state["gqn"] == pytest.approx(0.425, abs=1e-3)
+
+
+def test_start_state_needs_oscillation():
+    data, _ = start_run({})
+    data["v(xtop.ip)"] = data["v(xtop.in)"]
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
+
+
+def test_running_start_holds_every_slow_node_and_drives_in_sequence():
+    state = {name: 0.5 for name in loop_bench.SLOW_NODES}
+    text = loop_bench.running_start(state, F_TARGET, "xtop.")
+    held = re.findall(r"v\((\S+)\)=0\.50000", text)
+    assert len(held) == len(loop_bench.SLOW_NODES)
+    assert "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.50000" in text and "v(xtop.itail)" not in text
+    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos", text, re.M)
+    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin", text, re.M)
+    assert ".ic" not in loop_bench.running_start({}, F_TARGET, "xtop.")
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.running_start({"gip": 0.5}, F_TARGET, "xtop.")
+
+
+def test_lock_edges_hold_the_mean_lead_and_skip_the_dropped_edge():
+    moduli = SEQUENCE * 2
+    first = 6e-9
+    ref, divider = loop_bench.lock_edges(0.5e-9, first, moduli, LEAD, F_TARGET, 12)
+    assert ref.size == 13 and np.allclose(np.diff(ref), T_REF)
+    assert divider[0] == pytest.approx(first)
+    assert np.mean(divider - ref) == pytest.approx(LEAD, abs=1e-15)
+    later, divider = loop_bench.lock_edges(ref[0] - T_REF / 2, first, moduli, LEAD, F_TARGET, 12)
+    assert divider[0] == pytest.approx(first + moduli[0] / F_TARGET)
+    assert later[0] - T_REF / 2 > ref[0] - T_REF / 2 + 0.2e-9
+
+
+# STORED RUN
+
+RUN = CASES / "loop_lock_run"
+
+
+def test_stored_lock_run_is_read():
+    data = loop_bench.read_lock(RUN)
+    assert set(data) == {"time", *(name.lower() for name in loop_bench.LOCK_WAVES)}
+    assert np.all(np.diff(data["time"]) > 0)
+    for bit in range(4):
+        levels = data[f"v(xtop.pb{bit})"]
+        assert np.all((levels < 0.1) | (levels > 1.1))
+    assert 0.3 < np.mean(data["v(xtop.vtune)"]) < 0.9
+    word = loop_bench.measure.word_at(data["time"], [data[name] for name in loop_bench.WORD], data["time"][[0, -1]], 1.2)
+    assert np.all((word >= 4) & (word <= 12))
+    assert np.ptp(data["v(oip)"]) > 0.2 and np.ptp(data["v(xtop.ip)"]) > 0.5
+
+
+def test_stored_lock_run_garbled_or_cut_fails(tmp_path):
+    lines = (RUN / "lock.txt").read_text().splitlines()
+    (tmp_path / "lock.txt").write_text("\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").write_text("\n".join([lines[0].replace("v(xtop.pb2)", "v(xtop.pb9)")] + lines[1:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").write_text("\n".join(lines[:3] + [" ".join(lines[3].split()[:-1])] + lines[4:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").unlink()
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
