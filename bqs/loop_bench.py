@@ -356,7 +356,7 @@ WAVES = ["v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(xtop.vtune
 
 LOCK_PRE = 3                 # reference cycles from the running start to cycle 0
 LOCK_CYCLES = 10
-PROBE_CYCLES = 4.5           # open-loop run for the divider's edges, four whole periods after the dropped edge
+PROBE_CYCLES = 5             # open-loop run for the divider's edges, four whole periods after the dropped edge
 WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
 FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
 LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(div)", "i(vsupply)",

@@ -1,10 +1,81 @@
 # Closed loop on transistors
 
-The loop bench (`bqs/loop_bench.py`) runs the whole synthesiser of `blocks/top.sp` in ngspice at one corner: every analog block is transistors and kit passives, the modulator is `rtl/mash111.sv` co-simulated through d_cosim, and its word reaches the divider through `sg13g2_buf_1` cells. Under `signoff run` it is bench `loop`, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `make loop CORNER=tt FRAC=0.371` runs the same script outside sign-off.
+The loop bench (`bqs/loop_bench.py`) runs the whole synthesiser of `blocks/top.sp` in ngspice at one corner: every analog block is transistors and kit passives, the modulator is `rtl/mash111.sv` co-simulated through d_cosim, and its word reaches the divider through `sg13g2_buf_1` cells. Under `signoff run` it is bench `loop`, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. By default it runs the ten cycles started in lock that the lock rows read (`make lock CORNER=tt FRAC=0.371`). `make loop` runs the older whole-deck run from the start sequence, with a reference step, which prints its own error as whole_deck_freq_error_ppm.
 
-## How a run starts
+## Ten cycles started in lock
 
-The loop starts near lock, as the specification allows, from presets the bench measures at that corner itself. Every deck with the whole oscillator starts at the start-up gate bias with 2 ns of drive on both tanks in the I-leading sequence, moves to the running bias at 20 ns and releases the cross pair at 30 ns, because the whole deck's operating point converges only at the start-up bias. The cores' gates then settle for about another 100 ns.
+The lock rows read ten reference cycles of the whole deck started in lock, with no step. The locked state is a small table that `lock_run` takes: the filter nodes (n1, the pump output cpout and vtune), the band, the amplitude code and the locked lead at the PFD. The settling run hands it over. Until then the bench builds it from its own tuning point and locked lead, and retunes the filter by the frequency error of its probe run (below), because the 36 ns tuning run does not see a settled oscillator.
+
+### Start
+
+Every deck of the lock run starts at the running bias with seq low, so neither the start-up level nor the release of the cross pair has to settle. The operating point is solved without `uic`, with `.ic` holding the three filter nodes at the locked state and 17 slow oscillator nodes at the values described below. With `uic` every node without an `.ic` would start at 0 V, among them the internal node behind the 55 mohm series resistor of every `cap_cmim`, so C1 and every coupling capacitor would start empty. Without it, ngspice solves the operating point with the held nodes forced, and every other node, the kit capacitors' internal nodes included, starts consistent with them. The whole deck's operating point converges at the running bias (vb2 0.4297 V at tt). A drive of 3 mA at the target frequency for three cycles on each tank, cosine on I and sine on Q, starts the tanks in the I-leading sequence, and their amplitude settles within 3 ns.
+
+The slow nodes are those biased through a resistor and AC-coupled to a tank. Because no mean current flows in the resistor, each one settles to its bias node's mean, but once the tanks swing it starts away from it and takes tens of ns to microseconds to return. Started plainly from the operating point at tt, they sat these distances from their bias nodes 3 to 7 ns after the start:
+
+| Nodes | Bias node | Time constant | Offset after a plain start |
+|---|---|---|---|
+| Core gates gip, gin, gqp, gqn | vb2, vb3 | about 110 ns | -77 to -95 mV |
+| Varactor gates v1 | vdd | 46 ns | about -84 mV on v1ip |
+| Varactor gates v2, v3 | vo2, vo3 | 24 ns, 22 ns | about -63 and -52 mV on v2ip and v3ip |
+| Tail mirror filter mt | itail | 2.4 us | +20 mV |
+
+The 20 mV on mt is charge that the tail devices' gate-drain capacitance couples in as the tail nodes rise with the swing, and it would take microseconds to leak away through the 300 kohm. A short open-loop start run of the whole deck (8 ns, PFD disabled, the 17 nodes free) therefore measures each node's offset from its bias node over whole I cycles from 3 to 7 ns. Every later deck holds each node at its operating-point value less that offset, so the node starts with the charge it lacked. These values come from the bench's own run of the same deck, not from a long settled run, and the means of a settled run would not do: a core gate's settled mean is vb2 itself, which is where the operating point already puts it.
+
+### Runs
+
+| Run | Length | PFD | Gives |
+|---|---|---|---|
+| Start | 8 ns | disabled | the 17 `.ic` values |
+| Probe | 4.5 reference cycles | disabled | the divider's edges (the first, from the flip-flops' start state, dropped), the moduli matched against the modulator's sequence, the refbuf delay, and the oscillator's mean error over the kept periods |
+| Lock | 3 + 10 reference cycles | enabled half a period before cycle 0 | the figures, read over cycles 3 to 13 |
+
+The lock run's reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the probe's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose PFD enable comes after the dropped edge, so the PFD never sees that edge. With the stand-in state, the filter nodes start retuned by the probe's error at the tuning run's Kvco. The edges are still predicted from the probe's first kept edge, which the retuned filter moves by the error times its time from the start (about 15 ps at tt).
+
+### Figures
+
+- freq_error_ppm is the magnitude of the mean frequency error of the differential output oip - oin over the ten cycles, against (NINT + FRAC) times 125 MHz. The signed value is printed beside it as freq_error_signed_ppm.
+- count_errors counts the divider periods in the ten cycles (edges of the divider output) whose number of oscillator cycles of ip - in, interpolated at the edges, differs from 16 plus the word on the divider's own inputs (pb0 to pb3, after the standard-cell buffers) 0.5 ns before the period's first edge. The divider samples its word in the last nanosecond before an output edge, and that word sets the period that starts there (Multi-modulus divider, section Modulus bit timing). A period whose count is more than a quarter cycle from a whole number fails the run.
+- correction_ratio is the least-squares slope of the pump's net charge per cycle against Icp times the phase error (divider edge less reference edge at the PFD inputs), over the ten cycles. The charge is the change of C1 v(n1) + C2 v(cpout) + C3 v(vtune) from half a period before each reference edge to half a period after, so nothing is added between the pump and the filter. C1, C2 and C3 are the filter netlist's `cap_cmim` instances charged by 1 uA for 1 ns in a small deck at the corner, plus its wire capacitor (130.06, 5.498 and 3.004 pF at tt). The varactors' charge on vtune (about 0.6 pF, 0.4 % of the total) is left out. Icp comes from the locked-lead run. A phase-error range under 20 ps leaves the slope undecided, and the run fails.
+- power_mw is the mean supply power over the ten cycles.
+
+The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle) and `lock_settling.csv` (the output's frequency error over each reference cycle from the start).
+
+### Results at tt
+
+Both runs are schematic, at tt, NINT 24 and FRAC 0.371, from one-off scripts under build/ that called the bench's own functions with the locked state given: band 2 and vtune 0.646 V from the tt band table, amplitude code 8 as the qvco bench finds at tt, and the locked lead (0.745 ns) and Icp (149.0 uA) of the bench's locked-lead run at 0.646 V. The held start is commit c3d626c (lock run with the probe run's edges, the filter retuned at 230 MHz/V). The plain start, with no slow node held and no retune, is the working tree after commit 3f9ea8f and is kept only for comparison. The bench's amplitude-code and tuning-point runs, and so `make lock` end to end, were not run.
+
+| Figure | Held start, retuned | Plain start | Limit |
+|---|---|---|---|
+| freq_error_ppm (signed) | 1966 (+1966) | 969 (-969) | 100: **unmet** |
+| count_errors, over 9 divider periods | 0 | 0 | 0 |
+| correction_ratio | 1.027 | 0.932 | 0.7 to 1.4 |
+| power_mw | 22.5 | 26.3 | 40 |
+| Probe error over its divider periods | -1367 ppm (filter at 0.646 V) | | |
+| Filter start | 0.6641 V | 0.646 V | |
+| Lead at cycle 3 less the locked lead | -55 ps | -114 ps | |
+| refbuf delay | 204 ps | 204 ps | |
+| CPU: start, probe, lock run | 3, about 12, 34.6 minutes | none, 13.8, 38.2 minutes | |
+
+The frequency error of the tank and of the outputs over each reference cycle from the start (the first cycle holds the drive):
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Held start, ppm | +432 | +677 | +917 | +1191 | +1447 | +1699 | +1837 | +2072 | +2249 | +2279 | +2363 | +2365 |
+| Plain start, ppm | +5466 | +4075 | +2842 | +1809 | +934 | +180 | -562 | -1087 | -1578 | -2119 | -2511 | -2911 |
+
+The held start removes the plain start's fall of about 1000 ppm a cycle, and its amplitude (1.03 V differential, against 1.06 V in the qvco bench) and supply current (18.8 mA) sit near the settled oscillator's, where the plain start's tail filter, 20 mV high, gave 1.18 to 1.20 V and 21.3 to 22.2 mA. But it still rises by about 250 ppm a cycle for the first eight cycles and levels off near +2400 ppm by cycle 11, while vtune falls about 8 mV in the first three cycles and then holds. So the rows are unmet at tt with the held start too, and a pre-run of three cycles is too short for this start. The cause of the rise is not found. The likeliest is the varactor gates, whose offsets are read from 3 to 7 ns while they already recover with 22 to 46 ns, so part of each offset stays in. A second start run from the held state, which reads what is left, and the slow nodes saved in the lock run would show it.
+
+count_errors and correction_ratio read as intended on both runs: every divider period held the commanded modulus, and the filter's charge per cycle followed Icp times the phase error to within 3 % (held start) and 7 % (plain start).
+
+At ss the locked-lead run (0.721 ns, 119.4 uA at 0.502 V) and the start run ran (2.9 and 2.6 CPU-minutes), and the held start ran -6000 to -7000 ppm over the probe's periods at the ss band table's 0.502 V. That probe of 4.5 cycles caught only three whole divider periods, so the probe run is now five cycles. The lock run at ss and every run at ff were not run.
+
+### Cost
+
+The whole deck runs at about 22 CPU-seconds a nanosecond at tt, because ngspice's step follows the divider's and the PFD's CMOS edges (1.8 ps on average against the 6.6 ps limit). The start run, the probe and a lock run of 3 + 10 cycles come to about 50 CPU-minutes a corner, over the 35 CPU-minutes aimed at for the whole loop bench with the settling run.
+
+## Run from the start sequence
+
+`make loop` (`--from-start`) starts near lock from presets the bench measures at that corner itself. Every deck with the whole oscillator starts at the start-up gate bias with 2 ns of drive on both tanks in the I-leading sequence, moves to the running bias at 20 ns and releases the cross pair at 30 ns, as the first loop had to when the whole deck's operating point converged only at the start-up bias. The cores' gates then settle for about another 100 ns.
 
 1. **Amplitude code.** The qvco bench's sequencer stand-in counts the tail code up from the running bias until amphi is high, with the loop's tank loads and band 4 at mid-window, as the sequencer does before the band search.
 2. **Tuning point.** `synth_vco` (the QVCO with the quadrature buffers and their wires, the divider and its dummy on Q, and the detector inputs) runs with vtune stepped through 0.45, 0.60 and 0.75 V at the loop run's own time step. A quadratic through the three frequencies gives the vtune of the target, (NINT + FRAC) times 125 MHz. The band comes from the tt tuning table, moved by the measured shift at other corners.
@@ -16,7 +87,7 @@ freq_error_ppm is the mean frequency of the differential I output (the tank node
 
 We read lock over cycles 50 to 60, not 25 to 35, because the behavioural loop showed that a start 100 ps from the locked lead still reads +333 ppm (early) or -228 ppm (late) over cycles 25 to 35. The offset decays over about 25 reference cycles at the 0.9 MHz crossover, and over cycles 50 to 60 the late start reads -43 ppm in the model.
 
-## Results at tt, first oscillator
+### Results at tt, first oscillator
 
 These figures are from the first oscillator (shared centre tap, class-AB cores, unbuffered gate bias), in the CI run of the first loop's landing, `signoff run` of bench loop at tt with the 66-cycle main run, except the point without the divider load, which is `make tuning-point`. They were not rerun on the present oscillator.
 
@@ -38,8 +109,8 @@ The loop did not settle. The oscillator ran about 850 ppm fast over the first 15
 
 The plot is drawn by `make lock-plot` from the run folder above. Its phase error is the loop's own, with the modulator's swing and the locked lead taken out.
 
-## Simulation cost
+### Simulation cost
 
 The QVCO needs 50 time steps a cycle, so the 66-cycle run is about 80,000 time points on about 650 transistors. The transients use KLU, which took a 6 ns slice of the loaded oscillator from 72 to 47 CPU-seconds against the sparse solver. The tt run took 76 CPU-minutes in all (tuning point, lead, pre-run and the 66-cycle main run), most of it the main run.
 
-Because the whole deck takes far over the 30 minutes a corner of the specification, CI runs it at tt alone. At ss and ff the bench stops after the tuning point and the locked lead, and lock_corners stays pending until the two-run method of the specification (a settling run with the fitted behavioural oscillator and dividers, and ten cycles on transistors started in lock) is built.
+Because the whole deck takes far over the 30 minutes a corner of the specification, CI runs the loop bench's whole-deck runs at tt alone (`--loop-corners tt`). At ss and ff the bench stops after the locked lead.
