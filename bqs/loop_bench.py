@@ -177,22 +177,39 @@ def running_start(state, f_target, top=""):
     return "\n".join(lines)
 
 
-def start_state(data, top, start, stop):
-    """.ic values that start each slow node with the charge it settles to.
-
-    A run from the operating point gives each node's offset from its bias node over whole I cycles from start to
-    stop. Held at its operating point less that offset, the node starts with the charge that it lacked.
-    """
+def start_offsets(data, top, start, stop):
+    """Each slow node's value at the start and its mean offset from its bias node over whole I cycles from start to
+    stop, as {name: (value, offset)}."""
     t = data["time"]
     edges = measure.crossings(t, data[f"v({top}ip)"] - data[f"v({top}in)"], 0.0, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
         raise LoopBenchError(f"{edges.size} oscillator cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    state = {}
+    found = {}
     for name, bias in SLOW_NODES.items():
         node, source = data[f"v({node_path(name, top)})"], data[f"v({node_path(bias, top)})"]
-        offset = oscillator.mean_over(t, node - source, edges[0], edges[-1])
-        state[name] = float(node[0] - offset)
+        found[name] = (float(node[0]), oscillator.mean_over(t, node - source, edges[0], edges[-1]))
+    return found
+
+
+def start_state(data, top, start, stop):
+    """.ic values from a run from the operating point: each node at its operating point less its offset."""
+    return {name: value - offset for name, (value, offset) in start_offsets(data, top, start, stop).items()}
+
+
+def refined_state(free, held):
+    """.ic values where a line through each node's (value, offset) pairs of a free and a held start run crosses zero.
+
+    A node held away from its operating point moves its own offset by 1.0 to 1.6 times the step at tt, so a single
+    step from the free run alone overshoots.
+    """
+    state = {}
+    for name, (value, offset) in free.items():
+        held_value, held_offset = held[name]
+        slope = (held_offset - offset) / (held_value - value) if held_value != value else float("nan")
+        if not 0.3 < slope < 3:
+            raise LoopBenchError(f"{name}: offset moves {slope:.3g} times the step of its held value")
+        state[name] = held_value - held_offset / slope
     return state
 
 
@@ -425,14 +442,24 @@ def filter_capacitance(folder, corner):
             for node, parts in capacitors.items()}
 
 
-def measured_start(folder, corner, lock, f_target, frac_code):
-    """The slow nodes' .ic values from an open-loop run of the whole deck from its operating point, and its CPU."""
+def start_run(folder, corner, lock, f_target, frac_code, state, name):
+    """An open-loop start of the whole deck, free (empty state) or with the slow nodes held, as each node's value
+    and offset, and its CPU seconds."""
     saved = start_waves("xtop.")
     text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], [START_RUN + T_REF],
-                     START_RUN + 1e-9, START_RUN, f_target, frac_code, "start", state={}, filter_nodes=lock,
+                     START_RUN + 1e-9, START_RUN, f_target, frac_code, name, state=state, filter_nodes=lock,
                      saved=saved)
-    data, cpu = run_deck(folder, "start.sp", text, saved)
-    return start_state(data, "xtop.", *START_WINDOW), cpu
+    data, cpu = run_deck(folder, f"{name}.sp", text, saved)
+    return start_offsets(data, "xtop.", *START_WINDOW), cpu
+
+
+def measured_start(folder, corner, lock, f_target, frac_code):
+    """The slow nodes' .ic values from two open-loop starts of the whole deck, one from its operating point and one
+    held at that run's offsets, and their CPU seconds."""
+    free, cpu = start_run(folder, corner, lock, f_target, frac_code, {}, "start")
+    held, more = start_run(folder, corner, lock, f_target, frac_code,
+                           {name: value - offset for name, (value, offset) in free.items()}, "start_held")
+    return refined_state(free, held), cpu + more
 
 
 def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):

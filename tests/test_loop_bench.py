@@ -309,6 +309,20 @@ def test_start_state_takes_each_offset_off_the_operating_point():
     assert state["gqn"] == pytest.approx(0.425, abs=1e-3)
 
 
+def test_refined_state_crosses_zero_on_the_line_through_two_runs():
+    free = {name: (0.43, -0.090) for name in loop_bench.SLOW_NODES}
+    # held 90 mV up, each node's offset moves 1.5 times as far
+    held = {name: (0.52, -0.090 + 1.5 * 0.090) for name in loop_bench.SLOW_NODES}
+    state = loop_bench.refined_state(free, held)
+    assert state["gip"] == pytest.approx(0.43 + 0.090 / 1.5, abs=1e-9)
+    held["mt"] = (0.52, -0.090 - 0.045)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.refined_state(free, held)
+    held["mt"] = (0.43, -0.090)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.refined_state(free, held)
+
+
 def test_start_state_needs_oscillation():
     data, _ = start_run({})
     data["v(xtop.ip)"] = data["v(xtop.in)"]

@@ -19,13 +19,13 @@ The slow nodes are those biased through a resistor and AC-coupled to a tank. Bec
 | Varactor gates v2, v3 | vo2, vo3 | 24 ns, 22 ns | about -63 and -52 mV on v2ip and v3ip |
 | Tail mirror filter mt | itail | 2.4 us | +20 mV |
 
-The 20 mV on mt is charge that the tail devices' gate-drain capacitance couples in as the tail nodes rise with the swing, and it would take microseconds to leak away through the 300 kohm. A short open-loop start run of the whole deck (8 ns, PFD disabled, the 17 nodes free) therefore measures each node's offset from its bias node over whole I cycles from 3 to 7 ns. Every later deck holds each node at its operating-point value less that offset, so the node starts with the charge it lacked. These values come from the bench's own run of the same deck, not from a long settled run, and the means of a settled run would not do: a core gate's settled mean is vb2 itself, which is where the operating point already puts it.
+The 20 mV on mt is charge coupled in as the tail nodes rise with the swing (most likely through the tail devices' gate-drain capacitance, which was not checked), and it would take microseconds to leak away through the 300 kohm. Two short open-loop start runs of the whole deck (8 ns each, PFD disabled) therefore measure each node's offset from its bias node over whole I cycles from 3 to 7 ns. The first starts with the 17 nodes free, the second with each held at its operating-point value less that offset. A held node moves its own offset by 1.0 to 1.6 times the step at tt (the core gates 1.5, mt 1.3, the v3 taps 1.0), so the one step overshoots, and every later deck holds each node where a line through its two (value, offset) pairs crosses zero. At tt a third start run from those values left the core gates 1.6 to 3.2 mV, mt 0.9 mV, the v1 and v2 taps within 2 mV and the v3 taps about -7.5 mV from their bias nodes, against -77 to -95 mV, +20 mV and -50 to -85 mV after a plain start, and +40 to +47 mV, -6.3 mV and up to +41 mV after the single step. These values come from the bench's own run of the same deck, not from a long settled run, and the means of a settled run would not do: a core gate's settled mean is vb2 itself, which is where the operating point already puts it.
 
 ### Runs
 
 | Run | Length | PFD | Gives |
 |---|---|---|---|
-| Start | 8 ns | disabled | the 17 `.ic` values |
+| Start, free and held | 8 ns each | disabled | the 17 `.ic` values |
 | Probe | 4.5 reference cycles | disabled | the divider's edges (the first, from the flip-flops' start state, dropped), the moduli matched against the modulator's sequence, the refbuf delay, and the oscillator's mean error over the kept periods |
 | Lock | 3 + 10 reference cycles | enabled half a period before cycle 0 | the figures, read over cycles 3 to 13 |
 
@@ -42,7 +42,7 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ### Results at tt
 
-Both runs are schematic, at tt, NINT 24 and FRAC 0.371, from one-off scripts under build/ that called the bench's own functions with the locked state given: band 2 and vtune 0.646 V from the tt band table, amplitude code 8 as the qvco bench finds at tt, and the locked lead (0.745 ns) and Icp (149.0 uA) of the bench's locked-lead run at 0.646 V. The held start is commit c3d626c (lock run with the probe run's edges, the filter retuned at 230 MHz/V). The plain start, with no slow node held and no retune, is the working tree after commit 3f9ea8f and is kept only for comparison. The bench's amplitude-code and tuning-point runs, and so `make lock` end to end, were not run.
+These runs came before the second start run was added. The held start here is the single step, which overshoots. Both runs are schematic, at tt, NINT 24 and FRAC 0.371, from one-off scripts under build/ that called the bench's own functions with the locked state given: band 2 and vtune 0.646 V from the tt band table, amplitude code 8 as the qvco bench finds at tt, and the locked lead (0.745 ns) and Icp (149.0 uA) of the bench's locked-lead run at 0.646 V. The held start is commit c3d626c (lock run with the probe run's edges, the filter retuned at 230 MHz/V). The plain start, with no slow node held and no retune, is the working tree after commit 3f9ea8f and is kept only for comparison. The bench's amplitude-code and tuning-point runs, and so `make lock` end to end, were not run.
 
 | Figure | Held start, retuned | Plain start | Limit |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The frequency error of the tank and of the outputs over each reference cycle fro
 | Held start, ppm | +432 | +677 | +917 | +1191 | +1447 | +1699 | +1837 | +2072 | +2249 | +2279 | +2363 | +2365 |
 | Plain start, ppm | +5466 | +4075 | +2842 | +1809 | +934 | +180 | -562 | -1087 | -1578 | -2119 | -2511 | -2911 |
 
-The held start removes the plain start's fall of about 1000 ppm a cycle, and its amplitude (1.03 V differential, against 1.06 V in the qvco bench) and supply current (18.8 mA) sit near the settled oscillator's, where the plain start's tail filter, 20 mV high, gave 1.18 to 1.20 V and 21.3 to 22.2 mA. But it still rises by about 250 ppm a cycle for the first eight cycles and levels off near +2400 ppm by cycle 11, while vtune falls about 8 mV in the first three cycles and then holds. So the rows are unmet at tt with the held start too, and a pre-run of three cycles is too short for this start. The cause of the rise is not found. The likeliest is the varactor gates, whose offsets are read from 3 to 7 ns while they already recover with 22 to 46 ns, so part of each offset stays in. A second start run from the held state, which reads what is left, and the slow nodes saved in the lock run would show it.
+The held start removes the plain start's fall of about 1000 ppm a cycle, and its amplitude (1.03 V differential, against 1.06 V in the qvco bench) and supply current (18.8 mA) sit near the settled oscillator's, where the plain start's tail filter, 20 mV high, gave 1.18 to 1.20 V and 21.3 to 22.2 mA. But it still rises by about 250 ppm a cycle for the first eight cycles and levels off near +2400 ppm by cycle 11, while vtune falls about 8 mV in the first three cycles and then holds. So the rows are unmet at tt with this start too. The third start run above shows why: the single step left the core gates about 45 mV and the v1 taps about 38 mV above their bias nodes, and as they relaxed the oscillator climbed. It ran +2522 to +2558 ppm from 3 to 7 ns at 0.6641 V once the nodes were held by the two-run line, so the probe's -1367 ppm at 0.646 V, read from the overshot start, also sent the retune the wrong way. The lock run with the two-run start has not been run, so the pre-run length of three cycles is not yet shown to be enough.
 
 count_errors and correction_ratio read as intended on both runs: every divider period held the commanded modulus, and the filter's charge per cycle followed Icp times the phase error to within 3 % (held start) and 7 % (plain start).
 
@@ -71,7 +71,7 @@ At ss the locked-lead run (0.721 ns, 119.4 uA at 0.502 V) and the start run ran 
 
 ### Cost
 
-The whole deck runs at about 22 CPU-seconds a nanosecond at tt, because ngspice's step follows the divider's and the PFD's CMOS edges (1.8 ps on average against the 6.6 ps limit). The start run, the probe and a lock run of 3 + 10 cycles come to about 50 CPU-minutes a corner, over the 35 CPU-minutes aimed at for the whole loop bench with the settling run.
+The whole deck runs at about 22 CPU-seconds a nanosecond at tt, because ngspice's step follows the divider's and the PFD's CMOS edges (1.8 ps on average against the 6.6 ps limit). The two start runs (about 3 CPU-minutes each), the probe (about 13) and a lock run of 3 + 10 cycles (about 35) come to about 55 CPU-minutes a corner, over the 35 CPU-minutes aimed at for the whole loop bench with the settling run.
 
 ## Run from the start sequence
 
