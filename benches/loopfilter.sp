@@ -13,12 +13,16 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
+vicp0 icp0 0 0
+vicp1 icp1 0 {vdd}
+vicp2 icp2 0 {vdd}
+vicp3 icp3 0 0
 vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
 vamp3 amp3 0 {vdd}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv
-+ idum bias
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow
++ vhigh icp itail iqbuf idiv idum bias
 xlt itail itail 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xlq iqbuf iqbuf 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
 xld idiv idiv 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u

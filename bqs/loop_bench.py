@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import mash, measure, model_loop, plots, presets, qvco_bench, spice
+from bqs import mash, measure, model_loop, oscillator, plots, presets, qvco_bench, spice
 from bqs.decks import digital, preamble, pwl_lines, run_deck, supply, word_sources
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +69,15 @@ def solve_vtune(volts, frequencies, target):
     return (min(inside, key=lambda root: abs(root - volts[1])) if inside else None), kvco
 
 
+def oscillator_controls(band, code):
+    """Static controls of the oscillator decks: bias enable, trim, band, amplitude code, the divider's word for
+    modulus 24 and the detector held off."""
+    return "\n".join([digital("en", "en", 1), word_sources("trim", TRIM_MID, 5), word_sources("icp", ICP_CODE, 4),
+                      word_sources("bb", band, 3),
+                      word_sources("amp", code, 4), word_sources("pb", NINT - 16, 4)]
+                     + [digital(name, name, 0) for name in ("qen", "qclk", "qchop", "qsel")])
+
+
 def tuning_deck(folder, corner, band, code, f_target, divider=True):
     """The oscillator with every load it has in the loop, vtune stepped through plateaus after the start sequence."""
     level = "synth_vco" if divider else "synth_tank"
@@ -86,17 +95,8 @@ def tuning_deck(folder, corner, band, code, f_target, divider=True):
     text = preamble(folder, corner, f"bitquadsynth tuning point, {'loop loads' if divider else 'no divider load'}")
     text += f"""
 {supply()}
-{digital('en', 'en', 1)}
-{word_sources('trim', TRIM_MID, 5)}
-{word_sources('icp', ICP_CODE, 4)}
-{word_sources('bb', band, 3)}
-{word_sources('amp', code, 4)}
+{oscillator_controls(band, code)}
 {qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
-{word_sources('pb', NINT - 16, 4)}
-{digital('qen', 'qen', 0)}
-{digital('qclk', 'qclk', 0)}
-{digital('qchop', 'qchop', 0)}
-{digital('qsel', 'qsel', 0)}
 vtune vtune 0 pwl({pwl})
 xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
 + iref_cp itail iqbuf idiv idum bias
@@ -131,6 +131,88 @@ def tuning_point(folder, corner, band, code, f_target, divider=True):
     if vtune is None and not np.all(np.diff(frequencies) > 0):
         raise LoopBenchError(f"band {band}: frequency {np.array(frequencies) / 1e9} GHz does not rise with vtune")
     return vtune, frequencies, kvco, cpu
+
+
+# RUNNING START
+
+# Nodes biased through a resistor and AC-coupled to a tank, with the node that biases each. Once the tanks swing,
+# each settles back to its bias node's mean, because no mean current flows in the resistor, but that takes 20 ns
+# (varactor gates) to 2.4 us (the tail mirror's filter).
+TANKS = ("ip", "in", "qp", "qn")
+SLOW_NODES = {"gip": "vb2", "gin": "vb2", "gqp": "vb3", "gqn": "vb3", "mt": "itail",
+              **{f"v{tap}{tank}": bias for tank in TANKS for tap, bias in ((1, "vdd"), (2, "vo2"), (3, "vo3"))}}
+START_RUN = 8e-9             # open-loop run from the operating point that measures each slow node's offset
+# The offsets are read once the tank amplitude has settled (about 3 ns) and before the varactor gates' 20 to 46 ns
+# recovery has taken much of them back.
+START_WINDOW = (3e-9, 7e-9)
+KICK = 3e-3                  # drive on each tank at the running start, A
+KICK_CYCLES = 3              # oscillator cycles of that drive
+
+
+def node_path(name, top):
+    """A slow node or bias node as the deck names it, top the path of the synthesiser's level ('' or 'xtop.')."""
+    ports = {"vb2": f"{top}vb2", "vb3": f"{top}vb3", "itail": f"{top}itail", "vdd": "vdd"}
+    return ports.get(name, f"{top}xsynth.xtank.xvco.xcore.{name}")
+
+
+def start_waves(top):
+    names = sorted(set(SLOW_NODES) | set(SLOW_NODES.values()))
+    return [f"v({top}{tank})" for tank in TANKS] + [f"v({node_path(name, top)})" for name in names]
+
+
+def running_start(state, f_target, top=""):
+    """.ic lines for the slow nodes (none for an empty state), and a short drive on both tanks in the right
+    sequence.
+
+    No uic: the operating point is solved with these nodes held, so the kit capacitors' internal nodes and every
+    node that is not held start consistent with them.
+    """
+    missing = [name for name in SLOW_NODES if name not in state]
+    if state and missing:
+        raise LoopBenchError(f"running start has no {', '.join(missing)}")
+    pairs = [f"v({node_path(name, top)})={state[name]:.5f}" for name in SLOW_NODES] if state else []
+    lines = [(".ic " if k == 0 else "+ ") + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    stop = KICK_CYCLES / f_target
+    ip, in_, qp, qn = (f"{top}{node}" for node in TANKS)
+    lines += [f"bkick_i {ip} {in_} i = {KICK:g}*cos(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)",
+              f"bkick_q {qp} {qn} i = {KICK:g}*sin(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)"]
+    return "\n".join(lines)
+
+
+def start_offsets(data, top, start, stop):
+    """Each slow node's value at the start and its mean offset from its bias node over whole I cycles from start to
+    stop, as {name: (value, offset)}."""
+    t = data["time"]
+    edges = measure.crossings(t, data[f"v({top}ip)"] - data[f"v({top}in)"], 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise LoopBenchError(f"{edges.size} oscillator cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    found = {}
+    for name, bias in SLOW_NODES.items():
+        node, source = data[f"v({node_path(name, top)})"], data[f"v({node_path(bias, top)})"]
+        found[name] = (float(node[0]), oscillator.mean_over(t, node - source, edges[0], edges[-1]))
+    return found
+
+
+def start_state(data, top, start, stop):
+    """.ic values from a run from the operating point: each node at its operating point less its offset."""
+    return {name: value - offset for name, (value, offset) in start_offsets(data, top, start, stop).items()}
+
+
+def refined_state(free, held):
+    """.ic values where a line through each node's (value, offset) pairs of a free and a held start run crosses zero.
+
+    A node held away from its operating point moves its own offset by 1.0 to 1.6 times the step at tt, so a single
+    step from the free run alone overshoots.
+    """
+    state = {}
+    for name, (value, offset) in free.items():
+        held_value, held_offset = held[name]
+        slope = (held_offset - offset) / (held_value - value) if held_value != value else float("nan")
+        if not 0.3 < slope < 3:
+            raise LoopBenchError(f"{name}: offset moves {slope:.3g} times the step of its held value")
+        state[name] = held_value - held_offset / slope
+    return state
 
 
 # LOCKED LEAD
@@ -239,8 +321,17 @@ def divider_source(edges, name, stop):
 
 # LOOP
 
-def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves):
+def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves,
+              state=None, filter_nodes=None, saved=None):
+    """The whole deck. Without state it goes through the start sequence with a kick. With the oscillator's settled
+    state it starts at the running bias with seq low from it, and filter_nodes (n1, cpout, vtune) start the filter."""
     step = max_step(f_target)
+    if state is None:
+        start = f"{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}\n{qvco_bench.kicks('right', prefix='xtop.')}"
+    else:
+        start = f"{digital('run', 'run', 1)}\n{digital('seq', 'seq', 0)}\n{running_start(state, f_target, 'xtop.')}"
+    nodes = filter_nodes or {"n1": vtune, "cpout": vtune, "vtune": vtune}
+    saved = saved or WAVES
     text = preamble(folder, corner, "bitquadsynth closed loop on transistors")
     text += f"""
 {supply()}
@@ -253,7 +344,6 @@ vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0
 {word_sources('icp', ICP_CODE, 4)}
 {word_sources('band', band, 3)}
 {word_sources('amp', code, 4)}
-{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
 {digital('qd_en', 'qd_en', 0)}
 {digital('qd_clk', 'qd_clk', 0)}
 {digital('qd_chop', 'qd_chop', 0)}
@@ -265,14 +355,14 @@ ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
-{qvco_bench.kicks("right", prefix="xtop.")}
-.ic v(xtop.xlf.n1)={vtune:.5f} v(xtop.cpout)={vtune:.5f} v(xtop.vtune)={vtune:.5f}
+{start}
+.ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
 .option method=trap klu
 .control
 tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
 set wr_singlescale
 set wr_vecnames
-wrdata {waves}.txt v(xtop.ip) v(xtop.in) v(xtop.ref) v(xtop.div) v(xtop.vtune) i(vsupply) v(ref_source)
+wrdata {waves}.txt {' '.join(saved)}
 .endc
 .end
 """
@@ -283,6 +373,267 @@ WAVES = ["v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(xtop.vtune
          "v(ref_source)"]
 
 
+# TEN CYCLES IN LOCK
+
+LOCK_PRE = 3                 # reference cycles from the running start to cycle 0
+LOCK_CYCLES = 10
+PROBE_CYCLES = 5             # open-loop run for the divider's edges, four whole periods after the dropped edge
+WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
+FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
+LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(div)", "i(vsupply)",
+               "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
+FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
+
+
+def present_lock(vtune, lead, band, code, kvco):
+    """The locked state as this bench finds it on its own: the filter at the tuning point and the pump's lead. With
+    kvco the lock run moves the filter onto the target by the probe run's own frequency."""
+    return {"n1": vtune, "cpout": vtune, "vtune": vtune, "band": band, "amp_code": code, "lead": lead, "kvco": kvco}
+
+
+def retuned(lock, error_ppm, f_target):
+    """The locked state with every filter node moved by the vtune step that takes out error_ppm at the lock's kvco."""
+    step = -error_ppm * 1e-6 * f_target / lock["kvco"]
+    return {**lock, **{node: lock[node] + step for node in ("n1", "cpout", "vtune")}}
+
+
+def filter_capacitors(text):
+    """Capacitors of the loop filter's netlist as {node: [(kind, value)]}, kind 'cmim' with (w, l) in m or 'c' in F,
+    the other terminal being vss."""
+    found = {}
+    for line in text.splitlines():
+        tokens = line.split(";")[0].split()
+        if len(tokens) < 4 or tokens[0][0].lower() not in "cx":
+            continue
+        if tokens[0][0].lower() == "x" and tokens[3] == "cap_cmim":
+            sizes = dict(token.split("=") for token in tokens[4:] if "=" in token)
+            value = (spice_number(sizes["w"]), spice_number(sizes["l"]))
+            kind = "cmim"
+        elif tokens[0][0].lower() == "c":
+            kind, value = "c", spice_number(tokens[3])
+        else:
+            continue
+        if tokens[2] != "vss":
+            raise LoopBenchError(f"filter capacitor {tokens[0]} is not to vss")
+        found.setdefault(tokens[1], []).append((kind, value))
+    if set(found) != set(FILTER_PORTS):
+        raise LoopBenchError(f"filter capacitors on {sorted(found)}, expected {sorted(FILTER_PORTS)}")
+    return found
+
+
+def spice_number(token):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    token = token.lower()
+    try:
+        return float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
+    except ValueError:
+        raise LoopBenchError(f"{token!r} is not a value") from None
+
+
+def filter_capacitance(folder, corner):
+    """Capacitance on n1, cpout and vtune at the corner: the kit's MIM capacitors charged by 1 uA for 1 ns in a
+    small deck, plus the filter's own wire capacitors."""
+    capacitors = filter_capacitors((ROOT / "blocks" / "loopfilter.sp").read_text())
+    sizes = sorted({value for parts in capacitors.values() for kind, value in parts if kind == "cmim"})
+    lines = [preamble(folder, corner, "bitquadsynth loop filter capacitors at the corner")]
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"xc{index} c{index} 0 cap_cmim w={width * 1e6:.4g}u l={length * 1e6:.4g}u", f"i{index} 0 c{index} 1u"]
+    lines += [".control", "tran 10p 1n 0 10p uic", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata caps.txt {' '.join(f'v(c{index})' for index in range(len(sizes)))}", ".endc", ".end"]
+    data, _ = run_deck(folder, "caps.sp", "\n".join(lines) + "\n", [f"v(c{index})" for index in range(len(sizes))])
+    each = {size: 1e-6 * 1e-9 / data[f"v(c{index})"][-1] for index, size in enumerate(sizes)}
+    return {FILTER_PORTS[node]: sum(each[value] if kind == "cmim" else value for kind, value in parts)
+            for node, parts in capacitors.items()}
+
+
+def start_run(folder, corner, lock, f_target, frac_code, state, name):
+    """An open-loop start of the whole deck, free (empty state) or with the slow nodes held, as each node's value
+    and offset, and its CPU seconds."""
+    saved = start_waves("xtop.")
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], [START_RUN + T_REF],
+                     START_RUN + 1e-9, START_RUN, f_target, frac_code, name, state=state, filter_nodes=lock,
+                     saved=saved)
+    data, cpu = run_deck(folder, f"{name}.sp", text, saved)
+    return start_offsets(data, "xtop.", *START_WINDOW), cpu
+
+
+def measured_start(folder, corner, lock, f_target, frac_code):
+    """The slow nodes' .ic values from two open-loop starts of the whole deck, one from its operating point and one
+    held at that run's offsets, and their CPU seconds."""
+    free, cpu = start_run(folder, corner, lock, f_target, frac_code, {}, "start")
+    held, more = start_run(folder, corner, lock, f_target, frac_code,
+                           {name: value - offset for name, (value, offset) in free.items()}, "start_held")
+    return refined_state(free, held), cpu + more
+
+
+def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
+    """Divider edges of an open-loop run from the running start, matched to the modulator's sequence.
+
+    Returns the dropped first edge, the first kept edge, the moduli from it on, the refbuf delay, the oscillator's
+    mean error in ppm over the kept periods and the CPU time.
+    """
+    stop = PROBE_CYCLES * T_REF
+    saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)"]
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"],
+                     T_REF + np.arange(PROBE_CYCLES) * T_REF, stop + 1e-9, stop, f_target, frac_code, "probe",
+                     state=state, filter_nodes=lock, saved=saved)
+    data, cpu = run_deck(folder, "probe.sp", text, saved)
+    return (*probe_result(data, f_target, frac_code, vdd), cpu)
+
+
+def probe_result(data, f_target, frac_code, vdd):
+    t = data["time"]
+    edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
+    # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
+    kept = edges[1:]
+    if kept.size < 4:
+        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
+    gaps = np.diff(kept) * f_target
+    if np.max(np.abs(gaps - np.round(gaps))) > 0.25:
+        raise LoopBenchError(f"probe divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
+    moduli = model_loop.moduli_sequence(NINT, frac_code, None, [int(round(gap)) for gap in gaps],
+                                        LOCK_PRE + LOCK_CYCLES + 24, first_cycle=1)
+    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
+    falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
+    delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
+    error_ppm = float(np.mean(np.round(gaps) / gaps - 1) * 1e6)
+    return edges[0], kept[0], moduli, delay, error_ppm
+
+
+def lock_edges(dropped, first, moduli, lead, f_target, count):
+    """Reference edges of the lock run, whose mean lead over the run is the locked lead.
+
+    Cycle 0 pairs with the first predicted divider edge whose PFD enable, half a period before, comes after the
+    dropped edge, so the PFD never sees that edge.
+    """
+    predicted = first + np.concatenate([[0], np.cumsum(moduli)]) / f_target
+    for skip in range(predicted.size - count - 1):
+        edges = predicted[skip:skip + count + 1]
+        start = np.mean(edges - np.arange(count + 1) * T_REF) - lead
+        if start - T_REF / 2 > dropped + 0.2e-9:
+            return start + np.arange(count + 1) * T_REF, edges
+    raise LoopBenchError(f"{predicted.size} predicted divider edges do not cover {count} cycles")
+
+
+def lock_window(ref_edges, pre):
+    """The ten cycles that the lock rows read: from half a period before reference edge pre, for ten periods."""
+    if len(ref_edges) < pre + LOCK_CYCLES:
+        raise LoopBenchError(f"{len(ref_edges)} reference edges, need {pre + LOCK_CYCLES}")
+    low = ref_edges[pre] - T_REF / 2
+    return low, low + LOCK_CYCLES * T_REF
+
+
+def lock_figures(data, window, lead, icp, f_target, capacitance, vdd):
+    """The lock rows' figures over the window: frequency error on the outputs, divider counts against the applied
+    word, correction ratio and power."""
+    t = data["time"]
+    low, high = window
+    ppm = measure.freq_error_ppm(t, data["v(oip)"], data["v(oin)"], low, high, f_target)
+
+    divider = measure.edge_times(t, data["v(div)"], vdd / 2)
+    divider = divider[(divider >= low) & (divider <= high)]
+    counts = measure.divider_counts(t, data["v(xtop.ip)"], data["v(xtop.in)"], divider)
+    commanded = measure.commanded_moduli(t, [data[name] for name in WORD], divider, vdd)
+    errors_counted = measure.count_errors(counts, commanded)
+
+    ref = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
+    ref = ref[(ref >= low - T_REF / 4) & (ref < high - T_REF / 4)]
+    if ref.size != LOCK_CYCLES:
+        raise LoopBenchError(f"{ref.size} reference edges in the ten cycles, expected {LOCK_CYCLES}")
+    phase = measure.phase_error(ref, measure.edge_times(t, data["v(xtop.div)"], vdd / 2), T_REF)
+    if not np.all(np.isfinite(phase)):
+        raise LoopBenchError("a reference edge of the ten cycles has no divider edge within half a period")
+    stored = sum(capacitance[node] * data[wave] for node, wave in FILTER_NODES.items())
+    charges = measure.charge_per_cycle(t, stored, ref, T_REF)
+    ratio = measure.correction_ratio(charges, icp, phase)
+    power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
+    return {"freq_error_ppm": abs(ppm), "freq_error_signed_ppm": ppm, "count_errors": errors_counted,
+            "correction_ratio": ratio, "power_mw": power * 1e3, "lock_start_error_ps": (phase[0] - lead) * 1e12,
+            "periods_counted": counts.size}, {"counts": counts, "commanded": commanded, "phase": phase,
+                                              "charges": charges, "ref": ref}
+
+
+def read_lock(folder):
+    """The lock run's waves from its run folder."""
+    return measure.read_wrdata(Path(folder) / "lock.txt", LOCK_WAVES)
+
+
+def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE, probe=None):
+    """Ten cycles of the whole deck started in lock, after pre cycles of its own from the running start.
+
+    lock holds the locked state (filter nodes n1, cpout and vtune, band, amplitude code, lead at the PFD) and state
+    the oscillator's settled slow nodes.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    capacitance = filter_capacitance(folder, corner)
+    start_cpu = 0.0
+    if state is None:
+        state, start_cpu = measured_start(folder, corner, lock, f_target, frac_code)
+        note("running start: " + ", ".join(f"{name} {value:.4f}" for name, value in state.items()) + " V")
+    dropped, first, moduli, delay, probe_ppm, probe_cpu = probe or probe_edges(folder, corner, lock, state, f_target,
+                                                                               frac_code, vdd)
+    note(f"probe run: {probe_ppm:+.0f} ppm over its divider periods")
+    # The edges are predicted at the target frequency from the first kept edge on, so a retuned filter moves only
+    # that edge, by the error times its time from the start (about 15 ps for 1300 ppm).
+    if lock.get("kvco"):
+        lock = retuned(lock, probe_ppm, f_target)
+        note(f"filter started at {lock['vtune']:.4f} V, retuned by the probe run")
+    count = pre + LOCK_CYCLES
+    ref_edges, _ = lock_edges(dropped, first, moduli, lock["lead"], f_target, count)
+    low, high = lock_window(ref_edges, pre)
+    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], ref_edges - delay,
+                     ref_edges[0] - T_REF / 2, high + 0.3e-9, f_target, frac_code, "lock",
+                     state=state, filter_nodes=lock, saved=LOCK_WAVES)
+    _, cpu = run_deck(folder, "lock.sp", text, LOCK_WAVES)
+    data = read_lock(folder)
+    figures, detail = lock_figures(data, (low, high), lock["lead"], icp, f_target, capacitance, vdd)
+    figures["refbuf_delay_ps"] = delay * 1e12
+    figures["probe_error_ppm"] = probe_ppm
+    figures["vtune_start_v"] = lock["vtune"]
+    return figures, detail, data, start_cpu + probe_cpu, cpu
+
+
+def lock_bench(folder, corner, lock, icp, f_target, frac_code, pre, state):
+    """The lock rows from the oscillator's settled state and the locked state, printed; returns the CPU seconds."""
+    figures, detail, data, probe_cpu, cpu = lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre)
+    write_lock_table(folder, detail)
+    settling = settling_track(data["time"], data["v(oip)"], data["v(oin)"], f_target)
+    write_settling(folder, settling)
+    note("output frequency error by reference cycle from the start: "
+         + " ".join(f"{ppm:+.0f}" for _, ppm in settling) + " ppm")
+    for name in ("freq_error_ppm", "freq_error_signed_ppm", "count_errors", "correction_ratio", "power_mw",
+                 "lock_start_error_ps", "periods_counted", "refbuf_delay_ps", "probe_error_ppm", "vtune_start_v"):
+        figure(name, figures[name])
+    figure("lock_probe_cpu_minutes", probe_cpu / 60)
+    figure("lock_run_cpu_minutes", cpu / 60)
+    return probe_cpu + cpu
+
+
+def settling_track(t, vp, vn, f_target, length=T_REF):
+    """Frequency error in ppm over each whole window of length from the start of a run, as (start, ppm)."""
+    return [(start, measure.freq_error_ppm(t, vp, vn, start, start + length, f_target))
+            for start in np.arange(0, t[-1] - length + 1e-15, length)]
+
+
+def write_settling(folder, settling, name="lock_settling.csv"):
+    with (Path(folder) / name).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["start_ns", "freq_error_ppm"])
+        writer.writerows([f"{start * 1e9:.3f}", f"{ppm:.1f}"] for start, ppm in settling)
+
+
+def write_lock_table(folder, detail):
+    """lock_cycles.csv: each reference cycle's phase error and filter charge, each divider period's counts."""
+    with (Path(folder) / "lock_cycles.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "charge_fc", "counted", "commanded"])
+        for cycle, (edge, phase, charge) in enumerate(zip(detail["ref"], detail["phase"], detail["charges"])):
+            counted = detail["counts"][cycle] if cycle < len(detail["counts"]) else ""
+            commanded = detail["commanded"][cycle] if cycle < len(detail["commanded"]) else ""
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{phase * 1e12:.2f}", f"{charge * 1e15:.3f}", counted,
+                             commanded])
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -291,7 +642,7 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def run(arguments):
+def run(arguments, lock=None, state=None):
     corner = arguments.corner
     folder = Path(arguments.dir).resolve()
     spice.prepare(folder, corner)
@@ -361,6 +712,11 @@ def run(arguments):
     cpu_total += cpu
     figure("locked_lead_ns", lead * 1e9)
     figure("icp_ua", icp * 1e6)
+    if not arguments.from_start:
+        lock = lock or present_lock(vtune, lead, band, code, kvco)
+        cpu_total += lock_bench(folder, corner, lock, icp, f_target, frac_code, arguments.pre_cycles, state)
+        figure("cpu_minutes", cpu_total / 60)
+        return
 
     # PRE-RUN, pfd disabled, for the divider's edges
     pre_edges = T_REF + np.arange(PRE_CYCLES) * T_REF
@@ -464,6 +820,10 @@ def main():
                         help="find the tuning point with and without the divider load, and stop")
     parser.add_argument("--loop-corners", default="tt,ss,ff",
                         help="corners at which the whole-deck loop runs after the tuning point and lead")
+    parser.add_argument("--from-start", action="store_true",
+                        help="the whole deck from the start sequence with a step, in place of the ten cycles in lock")
+    parser.add_argument("--pre-cycles", type=int, default=LOCK_PRE,
+                        help="reference cycles from the running start to the ten cycles in lock")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--replot", metavar="FOLDER", help="only redraw --plot from an earlier run folder")

@@ -204,6 +204,7 @@ LOCK_FIRST, LOCK_LAST = 30, 40
 LOCK_LIMIT = 50e-12
 START_LIMIT = 10e-12
 TRIM_MID = 16
+ICP_CODE = loop_bench.ICP_CODE
 RAMP = 100e-12
 WAVES = ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)", "v(cp)", "v(xlf.n1)"]
 LOOP_WAVES = WAVES + ["v(up)", "v(dn)"]
@@ -249,9 +250,10 @@ vpfd_en pfd_en_drive 0 pwl(0 0 10p {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
+{word_sources('icp', ICP_CODE, 4)}
 {word_sources('amp', code, 4)}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh iref_cp itail
-+ iqbuf idiv idum bias
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
++ iref_cp itail iqbuf idiv idum bias
 {chr(10).join(f"v{output}_load {output} 0 0" for output in ("itail", "iqbuf", "idiv", "idum"))}
 xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb iref_cp cp vdd 0 chargepump

@@ -1,4 +1,8 @@
+import importlib.util
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -119,3 +123,267 @@ def test_tables_round_trip_into_the_plot(tmp_path):
     assert (tmp_path / "freq_error.csv").read_text().splitlines()[1] == "0,10,12.50"
     loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
+
+
+# TEN CYCLES IN LOCK
+
+T_REF = loop_bench.T_REF
+F_TARGET = 24.371 / T_REF
+VDD = 1.2
+ICP = 150e-6
+LEAD = 0.8e-9
+CAPACITANCE = {"n1": 130e-12, "cpout": 5.5e-12, "vtune": 3e-12}
+SEQUENCE = [24, 25, 23, 26, 24, 22, 27, 24, 25, 24, 23, 25, 26, 24, 22, 25, 24, 23]
+
+
+def ramps(t, times, steps, rise=40e-12):
+    """A sum of steps, each rising over rise from its time."""
+    return sum(step * np.clip((t - time) / rise, 0, 1) for time, step in zip(times, steps))
+
+
+def pulses(t, rises, width=T_REF / 2):
+    rises = np.asarray(rises)
+    return ramps(t, rises - 20e-12, np.full(rises.size, VDD)) - ramps(t, rises + width - 20e-12, np.full(rises.size, VDD))
+
+
+def word_bits(t, edges, words, lag=150e-12):
+    """The applied word, which changes to words[k + 1] a short lag after edges[k], from bit 0 up."""
+    words = np.asarray(words)
+    return [((words[0] >> bit) & 1) * VDD + ramps(t - lag, edges[:-1], np.diff((words >> bit) & 1) * VDD, 30e-12)
+            for bit in range(4)]
+
+
+def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0, dead_buffer=False):
+    """A locked run as the lock deck's waves: oscillator, divider on the modulator's moduli, the applied word,
+    reference edges at the locked lead less the swing, and filter nodes that take Icp times the phase error."""
+    count = pre + 11
+    t = np.arange(0, (count + 1) * T_REF, 8e-12)
+    change = T_REF * (pre + 0.5) - 1e-9
+    early = F_TARGET * (1 + (ppm if before_ppm is None else before_ppm) * 1e-6)
+    late = F_TARGET * (1 + ppm * 1e-6)
+    cycles = np.where(t < change, early * t, early * change + late * (t - change))
+    crossings = np.interp(np.arange(int(cycles[-1])), cycles, t)
+    divider = crossings[30 + np.concatenate([[0], np.cumsum(SEQUENCE)])[:count]] + 180e-12
+    ref = np.mean(divider - np.arange(count) * T_REF) - LEAD + np.arange(count) * T_REF
+    stored = ramps(t, ref, charge_sign * ICP * (divider - ref - LEAD))
+    words = [modulus - 16 for modulus in SEQUENCE[:count]]
+    if wrong_word is not None:
+        words[wrong_word] ^= 1
+    oscillator = 0.5 * np.sin(2 * np.pi * cycles)
+    output = (0 if dead_buffer else 0.3) * np.sin(2 * np.pi * cycles - 0.4)
+    data = {"time": t, "v(xtop.ip)": 0.7 + oscillator, "v(xtop.in)": 0.7 - oscillator,
+            "v(oip)": 0.6 + output, "v(oin)": 0.6 - output,
+            "v(div)": pulses(t, divider), "v(xtop.div)": pulses(t, divider + 30e-12), "v(xtop.ref)": pulses(t, ref),
+            "i(vsupply)": np.full_like(t, -10e-3)}
+    data.update({f"v(xtop.pb{bit})": wave for bit, wave in enumerate(word_bits(t, divider, words))})
+    data.update({wave: 0.64 + stored / sum(CAPACITANCE.values()) for wave in loop_bench.FILTER_NODES.values()})
+    return data, ref
+
+
+def figures_of(data, ref, pre=3):
+    window = loop_bench.lock_window(ref, pre)
+    return loop_bench.lock_figures(data, window, LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+
+
+def test_lock_window_starts_half_a_period_before_cycle_pre():
+    ref = 3e-9 + np.arange(14) * T_REF
+    low, high = loop_bench.lock_window(ref, 3)
+    assert low == pytest.approx(ref[3] - T_REF / 2)
+    assert high - low == pytest.approx(10 * T_REF)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.lock_window(ref[:12], 3)
+
+
+def test_locked_run_reads_right():
+    figures, detail = figures_of(*locked_run())
+    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=3)
+    assert figures["count_errors"] == 0
+    assert figures["periods_counted"] >= 9
+    assert figures["correction_ratio"] == pytest.approx(1.0, abs=0.02)
+    assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
+    assert abs(figures["lock_start_error_ps"]) < 300
+
+
+@pytest.mark.parametrize("ppm", [150.0, -150.0])
+def test_frequency_error_on_the_outputs_is_a_magnitude_with_its_sign_beside(ppm):
+    figures, _ = figures_of(*locked_run(ppm=ppm))
+    assert figures["freq_error_ppm"] == pytest.approx(abs(ppm), abs=3)
+    assert figures["freq_error_signed_ppm"] == pytest.approx(ppm, abs=3)
+
+
+def test_frequency_error_reads_only_the_window():
+    figures, _ = figures_of(*locked_run(ppm=0.0, before_ppm=3000.0))
+    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=5)
+
+
+def test_dead_buffer_fails():
+    with pytest.raises(loop_bench.measure.MeasureError):
+        figures_of(*locked_run(dead_buffer=True))
+
+
+def test_a_word_the_divider_did_not_count_is_an_error():
+    figures, _ = figures_of(*locked_run(wrong_word=6))
+    assert figures["count_errors"] == 1
+
+
+def test_wrong_pump_sign_reads_negative():
+    figures, _ = figures_of(*locked_run(charge_sign=-1.0))
+    assert figures["correction_ratio"] == pytest.approx(-1.0, abs=0.02)
+
+
+def test_pump_of_half_the_current_reads_half():
+    figures, _ = figures_of(*locked_run(charge_sign=0.5))
+    assert figures["correction_ratio"] == pytest.approx(0.5, abs=0.02)
+
+
+# PLANTED BUGS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def planted(name, tmp_path):
+    """A copy of loop_bench with one deliberate test bug applied from tests/cases, imported under its own name."""
+    copy = tmp_path / "bqs" / "loop_bench.py"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(Path(loop_bench.__file__), copy)
+    patch = CASES / f"loop_bug_{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    spec = importlib.util.spec_from_file_location(f"loop_bench_bug_{name}", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reads_only_the_window(module):
+    data, ref = locked_run(before_ppm=3000.0)
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return figures["freq_error_ppm"] < 5
+
+
+def reads_a_slow_loop_as_its_magnitude(module):
+    data, ref = locked_run(ppm=-150.0)
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return abs(figures["freq_error_ppm"] - 150) < 3
+
+
+def reads_a_right_pump_as_one(module):
+    data, ref = locked_run()
+    figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    return abs(figures["correction_ratio"] - 1) < 0.02
+
+
+@pytest.mark.parametrize("name, check", [("window", reads_only_the_window),
+                                         ("signed", reads_a_slow_loop_as_its_magnitude),
+                                         ("charge", reads_a_right_pump_as_one)])
+def test_planted_bug_fails_its_check(name, check, tmp_path):
+    assert check(loop_bench)
+    assert not check(planted(name, tmp_path))
+
+
+# RUNNING START
+
+def start_run(offsets, top="xtop."):
+    """A run whose slow nodes swing with the tank about their bias node plus an offset, from t = 0."""
+    t = np.arange(0, 16e-9, 5e-12)
+    swing = 0.5 * np.sin(2 * np.pi * F_TARGET * t)
+    biases = {"vb2": 0.43, "vb3": 0.425, "itail": 0.455, "vdd": 1.2, "vo2": 0.62, "vo3": 0.48}
+    data = {"time": t, f"v({top}ip)": 0.9 + swing, f"v({top}in)": 0.9 - swing,
+            f"v({top}qp)": 0.9 + swing, f"v({top}qn)": 0.9 - swing}
+    for name, level in biases.items():
+        data[f"v({loop_bench.node_path(name, top)})"] = np.full_like(t, level)
+    for name, bias in loop_bench.SLOW_NODES.items():
+        settled = biases[bias] + offsets.get(name, 0.0)
+        # at t = 0 the node sits at its bias, as the operating point leaves it
+        data[f"v({loop_bench.node_path(name, top)})"] = np.where(t > 0, settled + 0.4 * swing, biases[bias])
+    return data, biases
+
+
+def test_start_state_takes_each_offset_off_the_operating_point():
+    data, biases = start_run({"gip": -0.040, "mt": 0.008, "v2qn": 0.015})
+    state = loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
+    assert set(state) == set(loop_bench.SLOW_NODES)
+    assert state["gip"] == pytest.approx(0.43 + 0.040, abs=1e-3)
+    assert state["mt"] == pytest.approx(0.455 - 0.008, abs=1e-3)
+    assert state["v2qn"] == pytest.approx(0.62 - 0.015, abs=1e-3)
+    assert state["gqn"] == pytest.approx(0.425, abs=1e-3)
+
+
+def test_refined_state_crosses_zero_on_the_line_through_two_runs():
+    free = {name: (0.43, -0.090) for name in loop_bench.SLOW_NODES}
+    # held 90 mV up, each node's offset moves 1.5 times as far
+    held = {name: (0.52, -0.090 + 1.5 * 0.090) for name in loop_bench.SLOW_NODES}
+    state = loop_bench.refined_state(free, held)
+    assert state["gip"] == pytest.approx(0.43 + 0.090 / 1.5, abs=1e-9)
+    held["mt"] = (0.52, -0.090 - 0.045)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.refined_state(free, held)
+    held["mt"] = (0.43, -0.090)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.refined_state(free, held)
+
+
+def test_start_state_needs_oscillation():
+    data, _ = start_run({})
+    data["v(xtop.ip)"] = data["v(xtop.in)"]
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
+
+
+def test_running_start_holds_every_slow_node_and_drives_in_sequence():
+    state = {name: 0.5 for name in loop_bench.SLOW_NODES}
+    text = loop_bench.running_start(state, F_TARGET, "xtop.")
+    held = re.findall(r"v\((\S+)\)=0\.50000", text)
+    assert len(held) == len(loop_bench.SLOW_NODES)
+    assert "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.50000" in text and "v(xtop.itail)" not in text
+    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos", text, re.M)
+    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin", text, re.M)
+    assert ".ic" not in loop_bench.running_start({}, F_TARGET, "xtop.")
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.running_start({"gip": 0.5}, F_TARGET, "xtop.")
+
+
+def test_lock_edges_hold_the_mean_lead_and_skip_the_dropped_edge():
+    moduli = SEQUENCE * 2
+    first = 6e-9
+    ref, divider = loop_bench.lock_edges(0.5e-9, first, moduli, LEAD, F_TARGET, 12)
+    assert ref.size == 13 and np.allclose(np.diff(ref), T_REF)
+    assert divider[0] == pytest.approx(first)
+    assert np.mean(divider - ref) == pytest.approx(LEAD, abs=1e-15)
+    later, divider = loop_bench.lock_edges(ref[0] - T_REF / 2, first, moduli, LEAD, F_TARGET, 12)
+    assert divider[0] == pytest.approx(first + moduli[0] / F_TARGET)
+    assert later[0] - T_REF / 2 > ref[0] - T_REF / 2 + 0.2e-9
+
+
+# STORED RUN
+
+RUN = CASES / "loop_lock_run"
+
+
+def test_stored_lock_run_is_read():
+    data = loop_bench.read_lock(RUN)
+    assert set(data) == {"time", *(name.lower() for name in loop_bench.LOCK_WAVES)}
+    assert np.all(np.diff(data["time"]) > 0)
+    for bit in range(4):
+        levels = data[f"v(xtop.pb{bit})"]
+        assert np.all((levels < 0.1) | (levels > 1.1))
+    assert 0.3 < np.mean(data["v(xtop.vtune)"]) < 0.9
+    word = loop_bench.measure.word_at(data["time"], [data[name] for name in loop_bench.WORD], data["time"][[0, -1]], 1.2)
+    assert np.all((word >= 4) & (word <= 12))
+    assert np.ptp(data["v(oip)"]) > 0.2 and np.ptp(data["v(xtop.ip)"]) > 0.5
+
+
+def test_stored_lock_run_garbled_or_cut_fails(tmp_path):
+    lines = (RUN / "lock.txt").read_text().splitlines()
+    (tmp_path / "lock.txt").write_text("\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").write_text("\n".join([lines[0].replace("v(xtop.pb2)", "v(xtop.pb9)")] + lines[1:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").write_text("\n".join(lines[:3] + [" ".join(lines[3].split()[:-1])] + lines[4:]) + "\n")
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
+    (tmp_path / "lock.txt").unlink()
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.read_lock(tmp_path)
