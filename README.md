@@ -13,16 +13,21 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, and "loop run" is the loop bench at tt in the same CI run.
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt in the same CI run, "lock run" is the ten cycles of the whole deck started in lock at tt on commit c3d626c, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget` at each corner on the merged pump and filter.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | band run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
-| power at tt | 40 mW | 24.4 mW, **met** | loop run, whole transistor deck, schematic |
-| lock_tt, lock_corners, lock_count, lock_correction | 100 ppm, 0 count errors, correction ratio 0.7 to 1.4 | not judged: the ten transistor cycles started in lock from a settling run are not built | listed in `signoff/pending` |
-| bandwidth, phase_margin, jitter, ref_spur, lock_time, model_agreement, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
+| power at tt | 40 mW | 22.5 mW, **met** (24.4 mW in the loop run from the start sequence) | lock run, whole transistor deck, schematic |
+| lock_tt, ten cycles started in lock | 100 ppm | 1966 ppm at tt, **unmet** | lock run, whole transistor deck, schematic; listed in `signoff/pending` |
+| lock_count, lock_correction | 0 count errors, ratio 0.7 to 1.4 | 0 and 1.027 at tt; ss and ff not run | lock run, schematic; listed in `signoff/pending` |
+| lock_corners | 100 ppm | not run at ss or ff | listed in `signoff/pending` |
+| model_agreement | 20 % | 6.2 % at tt (0.5 and 2 times the loop gain give 44.2 and 42.8 %), not yet in the loop bench | `make settle CORNER=tt`, model against the settling run; listed in `signoff/pending` |
+| divider_count (the project's own row), every modulus 20 to 28 | 0 | 0 at tt, ss, ff and both crossings, **met** | count run and `make mmd_crossings`, schematic |
+| bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.537 to 1.760 (tt), 1.254 to 1.634 (ss), 1.526 to 1.732 MHz (ff), 59.4 deg or more | budget, schematic filter and pump, band tables; listed in `signoff/pending` |
+| jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
 The oscillator at every corner (schematic; the note Quadrature oscillator, section Results, and the note QVCO drift over temperature):
 
@@ -70,7 +75,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 | Target | What it runs |
 |---|---|
-| loop | tuning point with the loop's loads, locked lead, pre-run and the whole transistor loop (CORNER, FRAC), and the lock plot |
+| loop | the whole transistor loop from the start sequence for 66 cycles (CORNER, FRAC), and the lock plot |
 | tuning-point | the tuning point with and without the divider load |
 | lock-plot | redraws the lock plot from a run folder (RUN) |
 | test | pytest over tests/ |
@@ -83,6 +88,10 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | drift | every band at -40 and 125 C at each corner with the code kept, and the band and drift rule with that drift |
 | drift-report | the band and drift rule again over the committed band tables, from the saved drift runs |
 | mmd, mmd_ptiming | divider moduli, and the interval in which p may change |
+| mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends (the sign-off bench), and the same at ss cold and ff hot at 1.14 V |
+| lock | ten cycles of the whole transistor deck started in lock (CORNER, FRAC, LOCK_PRE) |
+| settle | the settling run with the fitted behavioural oscillator and divider, and the model beside it (CORNER, FRAC) |
+| budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv from the band tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
 | cosim, cosim-demo | the Verilator modulator for ngspice, and its demo |
