@@ -117,8 +117,6 @@ Cases raised while building the first loop
 Review of the first schematic loop
 ----------------------------------
 
-Rows 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the loop bench and the CPU budget. Their fixes come with the repaired divider, pump and loop, and until then they are covered by the pending rows named in the first loop's own table above (lock_tt, lock_corners, lock_count, lock_correction, bandwidth, phase_margin, model_agreement).
-
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -158,6 +156,16 @@ Rows 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the lo
      - serious
      - The plan's filter (4.7 kohm, 200 pF, 5.5 pF, 8 kohm, 1.5 pF, with 0.6 pF of varactor on vtune), and the pump code taken from the band's count through a table that holds Icp Kvco on one product.
      - ``make budget`` at tt, ss and ff stacks Kvco at the locked vtune for 2.925, 3.0 and 3.075 GHz, N 23.4 and 24.6, the corner's filter and half a DAC step, with the pump currents measured by ``make chargepump_dc`` for each code: -3 dB 1.254 to 1.760 MHz and 59.4 degrees or more (model, note PFD, loop filter, hold switch and loop budget, section Loop budget). The filter alone keeps 59.2 degrees at +30 % at tt and 55.0 at ss. Icp R1 Kvco runs from 130.2 MHz (ss) to 158.5 MHz (tt) against a target of 145.2 MHz (pending: pump-code-spread). ``tests/test_loop.py`` and ``tests/test_pump_code.py`` hold the known answers. The model bench's rows come later (pending: bandwidth, phase_margin).
+   * - 22
+     - The 15 uA sink ran before the PFD was enabled and its charge was never replaced (+58 to 62 ppm in the model at zero start offset), and the lock figure was read on the tank nodes, so a dead buffer would pass.
+     - serious
+     - The two runs of the plan. The settling run enables the PFD at t = 0 and starts within 10 ps of the locked lead with no uic. The ten cycles of the whole deck start in lock at the running bias, with the slow oscillator nodes held at corrected values through the operating point, and read the frequency on oip and oin.
+     - ``make settle CORNER=tt``: start error -2.7 ps, settle_freq_error_ppm +43.8 (behavioural oscillator and divider, transistor pump and filter). The loop bench at tt (ten cycles in lock) reads freq_error_ppm on the outputs: 1966 ppm on commit c3d626c (pending: lock_tt, lock_corners). ``tests/test_loop_bench.py`` reads a stored cut of a real lock run.
+   * - 23
+     - Planted bugs in the loop bench's lock window, its signed error and the pump charge sign passed every test, and make model stopped in its pre-run with no test running it.
+     - serious
+     - Known-answer tests for the loop bench's figures, the count and the correction ratio, and a short model run in make test.
+     - ``tests/test_loop_bench.py`` applies ``tests/cases/loop_bug_window.patch``, ``loop_bug_signed.patch`` and ``loop_bug_charge.patch`` to a copy of the bench, and a test fails on each. ``tests/test_settle.py`` runs the behavioural loop for a few cycles without uic.
    * - 24
      - At ss and 0.84 V up was 143.2 uA against 148.8 uA down (-3.85 %), and -12 % at 0.90 V, because the replica amplifier's output stopped at 0.477 V.
      - moderate
@@ -183,6 +191,16 @@ Rows 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the lo
      - moderate
      - The bench takes vmid from the bias block's string and reads the switch 10 mV either side of it. The switch is 30 um wide in 10 fingers.
      - ``make loopfilter`` at tt, ss and ff: 321, 504 and 179 ohm (6 % of R3 at ss), leakage 26 pA or less (schematic). The reader rejects a resistance of the wrong sign (``tests/test_pump.py``).
+   * - 29
+     - The first CI ran 80 minutes for one corner of the whole deck, so three corners, trim samples and faults would exceed the time limit.
+     - moderate
+     - The two-run loop bench, and every bench timed on one corner before it is built out.
+     - The ten cycles in lock cost about 55 CPU-minutes at tt and the settling run about 76 (tuning run 40), so CI runs the ten cycles at tt only and the settling run is a make target (pending: lock_corners, settle-cpu). CPU of each bench in the notes Closed loop on transistors and Multi-modulus divider.
+   * - 30
+     - The README said the quadrature error is trimmed at start-up by a detector, but no trim logic or bench existed.
+     - minor
+     - The README says only what was run, and each figure names its run and source.
+     - Read in the README's opening and results table, which state that the trim logic is not built (pending: quad_trimmed, logic-bqs_ctrl).
    * - 31
      - The pump code by band index cannot hold the loop gain across corners, and Icp R1 followed the 5 % of the supply.
      - serious
@@ -198,3 +216,13 @@ Rows 22, 23, 29, 30, 34 and 35 concern the divider, the pump, the filter, the lo
      - serious
      - The regulated amplitude keeps the coupling devices conducting at ss, seq enables the cross pair only at start-up, and quaddet gains seqok from flip-flops clocked by I that sample Q.
      - The qvco bench prints phase_rest_deg after a start from rest and phase_wrong_deg after a start in the wrong sequence with seq high, with seqok, at every corner. A start from rest comes up I leading everywhere, and seqok reads it. A start forced Q leading through the start sequence (phase_wrong_start_deg) flips at every corner, at ff only since the taps follow temperature, and one forced at the final code and the running bias flips only at ss. Coupling gates cut while seq is high flipped every case in scratch runs but weakened the running coupling, so they were not kept (pending: qvco-sequence). seqok reads every Q-leading end as 0, and the sequencer is to restart from reset on it. The logic bench's sequence-flip case comes with the logic (pending: logic_bench).
+   * - 34
+     - The plan's own CPU lines summed to 266 CPU-minutes before faults, and the loaded oscillator costs about 3 CPU-seconds a nanosecond.
+     - serious
+     - Benches timed on one sample first, the qvco bench from vtune plateaus in one run per band, and the rest as recorded make targets within 400 CPU-minutes for CI.
+     - The clean-clone CI runs record their CPU time in the README. The qvco bench costs 61 to 97 CPU-minutes a corner against the plan's 20, the mmd count bench 8 to 12, and the ten cycles in lock about 55 at tt.
+   * - 35
+     - With freq_error_ppm taken from the settling run, a fault only in the top deck passes, and a ten-cycle comparison after a 100 ps step cannot tell half or twice the loop gain from the right one.
+     - serious
+     - The lock rows read the ten transistor cycles started in lock on the outputs, with count_errors and correction_ratio of their own, and the model is compared with the settling run over 60 cycles after a 300 ps step.
+     - ``make settle CORNER=tt``: model_error_pct 6.2 %, and 44.2 and 42.8 % with half and twice the loop gain. ``tests/test_settle.py`` holds those tables and fails both. The loop bench at tt prints count_errors 0 and correction_ratio 1.027 (commit c3d626c). model_agreement stays pending until the loop bench runs the settling run.
