@@ -473,7 +473,7 @@ def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
     mean error in ppm over the kept periods and the CPU time.
     """
     stop = PROBE_CYCLES * T_REF
-    saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)"]
+    saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
     text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"],
                      T_REF + np.arange(PROBE_CYCLES) * T_REF, stop + 1e-9, stop, f_target, frac_code, "probe",
                      state=state, filter_nodes=lock, saved=saved)
@@ -488,16 +488,25 @@ def probe_result(data, f_target, frac_code, vdd):
     kept = edges[1:]
     if kept.size < 4:
         raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
-    gaps = np.diff(kept) * f_target
-    if np.max(np.abs(gaps - np.round(gaps))) > 0.25:
-        raise LoopBenchError(f"probe divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
-    moduli = model_loop.moduli_sequence(NINT, frac_code, None, [int(round(gap)) for gap in gaps],
-                                        LOCK_PRE + LOCK_CYCLES + 24, first_cycle=1)
+    counted, error_ppm = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, f_target)
+    moduli = model_loop.moduli_sequence(NINT, frac_code, None, counted, LOCK_PRE + LOCK_CYCLES + 24, first_cycle=1)
     ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
     falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
     delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
-    error_ppm = float(np.mean(np.round(gaps) / gaps - 1) * 1e6)
     return edges[0], kept[0], moduli, delay, error_ppm
+
+
+def probe_periods(t, vp, vn, edges, f_target):
+    """Oscillator cycles counted on the tank in each divider period, and the oscillator's mean error in ppm over
+    them. The count comes from the tank, not from the target, because before the retune the oscillator can sit
+    a percent or more off it."""
+    # an edge in the run's last oscillator cycle has no tank crossing after it, so it is left out
+    last = measure.crossings(t, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float), 0.0, "rise")
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges <= last[-1]] if last.size else edges
+    counted = measure.divider_counts(t, vp, vn, edges)
+    frequencies = counted / np.diff(edges)
+    return [int(count) for count in counted], float(np.mean(frequencies / f_target - 1) * 1e6)
 
 
 def lock_edges(dropped, first, moduli, lead, f_target, count):

@@ -387,3 +387,28 @@ def test_stored_lock_run_garbled_or_cut_fails(tmp_path):
     (tmp_path / "lock.txt").unlink()
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.read_lock(tmp_path)
+
+
+def _tank_and_divider(f_osc, moduli, steps_per_cycle=40):
+    t = np.arange(0, (sum(moduli) + 4) * steps_per_cycle) / (f_osc * steps_per_cycle)
+    vp = 0.6 + 0.5 * np.sin(2 * np.pi * f_osc * t)
+    edges = (1.3 + np.concatenate([[0], np.cumsum(moduli)])) / f_osc
+    return t, vp, 1.2 - vp, edges
+
+
+def test_probe_periods_count_on_the_tank_a_percent_off_target():
+    f_target = 3.0e9
+    t, vp, vn, edges = _tank_and_divider(f_target * 0.99, [24, 25, 24, 23])
+    counted, error = loop_bench.probe_periods(t, vp, vn, edges, f_target)
+    assert counted == [24, 25, 24, 23]
+    assert error == pytest.approx(-10000, abs=5)
+    t, vp, vn, edges = _tank_and_divider(f_target * 1.002, [24, 23])
+    assert loop_bench.probe_periods(t, vp, vn, edges, f_target)[1] == pytest.approx(2000, abs=5)
+
+
+def test_probe_periods_fail_on_a_period_that_is_not_whole():
+    t, vp, vn, edges = _tank_and_divider(3.0e9, [24, 25, 24])
+    edges = edges.copy()
+    edges[2] += 0.5 / 3.0e9
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.probe_periods(t, vp, vn, edges, 3.0e9)
