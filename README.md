@@ -13,16 +13,16 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt in the same CI run, "lock run" is the ten cycles of the whole deck started in lock at tt on commit c3d626c, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget` at each corner on the merged pump and filter.
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt in the same CI run, "lock run" is the ten cycles of the whole deck started in lock at tt in the clean-clone CI run on commit 2d80c42, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget` at each corner on the merged pump and filter.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | band run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
-| power at tt | 40 mW | 22.5 mW, **met** (24.4 mW in the loop run from the start sequence) | lock run, whole transistor deck, schematic |
-| lock_tt, ten cycles started in lock | 100 ppm | 1966 ppm at tt, **unmet** | lock run, whole transistor deck, schematic; listed in `signoff/pending` |
-| lock_count, lock_correction | 0 count errors, ratio 0.7 to 1.4 | 0 and 1.027 at tt; ss and ff not run | lock run, schematic; listed in `signoff/pending` |
+| power at tt | 40 mW | 24.1 mW, **met** | lock run, whole transistor deck, schematic |
+| lock_tt, ten cycles started in lock | 100 ppm | 1018.6 ppm at tt, **unmet** | lock run, whole transistor deck, schematic; listed in `signoff/pending` |
+| lock_count, lock_correction | 0 count errors, ratio 0.7 to 1.4 | 0 and 0.936 at tt; ss and ff not run | lock run, schematic; listed in `signoff/pending` |
 | lock_corners | 100 ppm | not run at ss or ff | listed in `signoff/pending` |
 | model_agreement | 20 % | 6.2 % at tt (0.5 and 2 times the loop gain give 44.2 and 42.8 %), not yet in the loop bench | `make settle CORNER=tt`, model against the settling run; listed in `signoff/pending` |
 | divider_count (the project's own row), every modulus 20 to 28 | 0 | 0 at tt, ss, ff and both crossings, **met** | count run and `make mmd_crossings`, schematic |
@@ -56,7 +56,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff and power at tt is met in the runs above, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit e483ab3, with 8 cores, took 92 minutes of wall time and 341 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff, power at tt and the divider count are met in the runs above, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 2d80c42, with 8 cores, took 78 minutes of wall time and 293 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400: the qvco bench took 65, 43 and 70 CPU-minutes at tt, ss and ff, the mmd count bench 10 to 11 a corner and the loop bench 76 at tt. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power and divider_count met.
 
 ## Layout of the project
 

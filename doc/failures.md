@@ -123,3 +123,4 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 
 - **The settling run's lock window first took in the step.** The 50 ps check read the loop phase error of cycles 30 to 40, and the reference edge of cycle 40 already carries the 300 ps step, so the first tt settling run stopped at 288.1 ps. The check now reads cycles 30 to 39, and a test puts the step at cycle 40 to hold it there.
 - **The settling run costs about 26 CPU-minutes at tt, not a few.** With the transistor bias block, pump, PFD and reference buffer at the loop's 6.6 ps step, 101 reference cycles ran at about 1.8 CPU-seconds a nanosecond against 0.05 for the held run without them. KLU was tried on an 80 ns slice and took 164 s (2.0 s a nanosecond), so it gave nothing here; it is kept only because the loop decks use it. Not solved: the fit and the two runs together take about 76 CPU-minutes at tt against 35.
+- **CI's ten cycles in lock stopped at the probe run.** In the clean-clone CI run on commit 10f2d1e the tuning point at tt came out at 0.768 V (band 2), and the probe run from the held start read divider periods of 23.678, 24.744 and 23.758 target cycles, so the oscillator ran about 1 % fast (+11372 ppm once counted on the tank) and the probe, which inferred each count from the target frequency, stopped the bench, and power at tt went unjudged (SIGNOFF FAIL after 50 minutes). The probe now counts each period's oscillator cycles on the tank, so a large error is measured and retuned rather than fatal (test_probe_periods_count_on_the_tank_a_percent_off_target). Why the oscillator in the whole deck runs 1 % above its tuning run at 0.768 V is not found; the tuning run is unsettled (see the entry above on the settled tuning run) and the held start may move the varactor gates.

@@ -42,6 +42,8 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ### Results at tt
 
+The clean-clone CI run on commit 2d80c42 ran the bench end to end at tt with the two-run start (schematic, NINT 24, FRAC 0.371). Its own tuning point put band 2 at 0.768 V (Kvco 239 MHz/V), the locked lead was 0.763 ns and Icp 149.7 uA. The probe run from the held start found the oscillator 11372 ppm fast, so the filter was retuned to 0.623 V. Over the ten cycles freq_error_ppm read 1018.6 (signed -1018.6, the error falling from -1323 to -777 ppm a cycle), count_errors 0 over nine divider periods, correction_ratio 0.936 and power_mw 24.06, against 100 ppm: **unmet**. The bench took 75.5 CPU-minutes: 17.5 for the start and probe runs, 35.2 for the lock run, and the rest for the amplitude code, tuning point and locked lead. A tuning point that is 1 % off the oscillator in the whole deck is the first thing to mend.
+
 These runs came before the second start run was added. The held start here is the single step, which overshoots. Both runs are schematic, at tt, NINT 24 and FRAC 0.371, from one-off scripts under build/ that called the bench's own functions with the locked state given: band 2 and vtune 0.646 V from the tt band table, amplitude code 8 as the qvco bench finds at tt, and the locked lead (0.745 ns) and Icp (149.0 uA) of the bench's locked-lead run at 0.646 V. The held start is commit c3d626c (lock run with the probe run's edges, the filter retuned at 230 MHz/V). The plain start, with no slow node held and no retune, is the working tree after commit 3f9ea8f and is kept only for comparison. The bench's amplitude-code and tuning-point runs, and so `make lock` end to end, were not run.
 
 | Figure | Held start, retuned | Plain start | Limit |
