@@ -100,6 +100,19 @@ def pwl_lines(name, points, node=None):
 
 # RUNS
 
+def transient(step, stop, waves, names):
+    """Trap transient at a fixed maximum step that writes names into the wrdata file named by waves, and the deck's end."""
+    return f""".option method=trap klu
+.control
+tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
+set wr_singlescale
+set wr_vecnames
+wrdata {waves}.txt {' '.join(names)}
+.endc
+.end
+"""
+
+
 def run_deck(folder, name, text, waves):
     """Write and run one deck, read its wrdata table, and return it with the CPU seconds it took."""
     folder = Path(folder)

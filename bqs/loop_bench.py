@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bqs import mash, measure, model_loop, oscillator, plots, presets, qvco_bench, spice
-from bqs.decks import digital, preamble, pwl_lines, run_deck, supply, word_sources
+from bqs.decks import digital, preamble, pwl_lines, run_deck, supply, transient, word_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "mash111.so"
@@ -357,15 +357,7 @@ ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
 {start}
 .ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
-.option method=trap klu
-.control
-tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
-set wr_singlescale
-set wr_vecnames
-wrdata {waves}.txt {' '.join(saved)}
-.endc
-.end
-"""
+{transient(step, stop, waves, saved)}"""
     return text
 
 

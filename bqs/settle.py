@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from bqs import loop_bench, mash, measure, model_loop, presets, qvco_bench, spice
-from bqs.decks import cells_file, digital, header_file, run_deck, supply, word_sources
+from bqs.decks import cells_file, digital, header_file, run_deck, supply, transient, word_sources
 from bqs import mmd as mmd_bench
 
 T_REF = 8e-9
@@ -219,18 +219,6 @@ xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail_model vdd 0 qvco start={
 def divider_lines(divider):
     return (f"xmmd ip in p0 p1 p2 p3 div idiv_model vdd 0 mmd delay={divider['delay'] * 1e12:.3f}p "
             f"latency={divider['latency']}")
-
-
-def transient(step, stop, waves, names):
-    return f""".option method=trap klu
-.control
-tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
-set wr_singlescale
-set wr_vecnames
-wrdata {waves}.txt {' '.join(names)}
-.endc
-.end
-"""
 
 
 def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, frac_code, oscillator, divider,
