@@ -5,7 +5,7 @@ FRAC ?= 0.371
 BAND ?= 4
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup build test loop lock-plot tuning-point signoff
+.PHONY: all setup build test loop lock-plot signoff
 
 all: test
 
@@ -23,19 +23,15 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # CLOSED LOOP ON TRANSISTORS
+# The whole deck from its own tuning point with a 50 ps phase error, for 40 cycles.
 loop: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --from-start \
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --runs loop \
 		--dir build/loop/$(CORNER)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
 
 # LOCK TRANSIENT PLOT OF AN EARLIER RUN
 RUN ?= build/loop/$(CORNER)-$(FRAC)
 lock-plot:
 	$(PYTHON) -m bqs.loop_bench --replot $(RUN) --plot doc/plots/lock_$(CORNER).png
-
-# TUNING POINT WITH AND WITHOUT THE DIVIDER LOAD
-tuning-point: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --tuning-only \
-		--dir build/loop/tuning-$(CORNER)-$(FRAC)
 
 # SIGN-OFF
 signoff: build

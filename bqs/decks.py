@@ -1,6 +1,5 @@
 """Pieces shared by the decks that the loop and qvco benches write: models, cells, supply and controls."""
 import os
-import resource
 import threading
 import tomllib
 from pathlib import Path
@@ -100,9 +99,9 @@ def pwl_lines(name, points, node=None):
 
 # RUNS
 
-def transient(step, stop, waves, names):
+def transient(step, stop, waves, names, options=""):
     """Trap transient at a fixed maximum step that writes names into the wrdata file named by waves, and the deck's end."""
-    return f""".option method=trap klu
+    return f""".option method=trap klu{options}
 .control
 tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
 set wr_singlescale
@@ -118,8 +117,5 @@ def run_deck(folder, name, text, waves):
     folder = Path(folder)
     path = folder / name
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(path, folder, log_name=f"{path.stem}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = measure.read_wrdata(folder / f"{path.stem}.txt", waves)
-    return data, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    _, cpu = spice.run_timed(path, folder, log_name=f"{path.stem}.log")
+    return measure.read_wrdata(folder / f"{path.stem}.txt", waves), cpu

@@ -1,8 +1,12 @@
-"""Closed loop on transistors at one corner: tuning point, locked lead, then the whole deck."""
+"""Closed loop at one corner: the whole transistor deck's own tuning point, then the settling run beside ten cycles
+of the whole deck started in lock."""
 import argparse
 import csv
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,24 +20,12 @@ COSIM = ROOT / "build" / "cosim" / "mash111.so"
 T_REF = 8e-9
 NINT = 24
 FRAC = 0.371
-START_OFFSET = -100e-12       # start lead minus locked lead
-STEP = 300e-12                # reference delay from the step cycle on
-WINDOW_FIRST = 50             # first cycle of the ten-cycle window that the figures read
-STEP_CYCLE = 60
-CYCLES = 66
-# The operating point of the whole deck converges only at the start-up bias, so every deck starts there with a kick
-# in the right sequence, moves to the running bias at T_RUN and releases the cross pair at LOOP_SEQ. The gate bias
-# keeps settling for about 100 ns after that (the cores' 10 kohm into 10.5 pF).
-LOOP_SEQ = 30e-9
-PRE_CYCLES = 10               # length of the open-loop pre-run, in reference cycles
-SETTLE = LOOP_SEQ + 10e-9     # cross pair released and quadrature settled before cycle 0
 STEPS_PER_CYCLE = 50
 TRIM_MID = 16
 ICP_CODE = 6
-VTUNE_POINTS = (0.45, 0.60, 0.75)
-PLATEAU = 10e-9
-FIRST_PLATEAU = LOOP_SEQ + 26e-9
-MEASURE = 6e-9               # end of each plateau that is measured
+# Every whole-deck run, the tuning point and the ten cycles alike, steps with these options. The modulator's
+# XSPICE devices would otherwise set trtol to 1, and trap's frequency error follows the step.
+STEP_OPTIONS = " xtrtol=7"
 
 
 class LoopBenchError(RuntimeError):
@@ -44,93 +36,31 @@ def max_step(f_target):
     return 1 / f_target / STEPS_PER_CYCLE
 
 
-# TUNING POINT
-
-# Without the divider, its bias currents still need their diodes, or the operating point fails.
-LOADS_WITHOUT_DIVIDER = """xload_idiv idiv idiv 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xload_idum idum idum 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u"""
-
-def solve_vtune(volts, frequencies, target):
-    """vtune at which a quadratic through the plateaus meets the target, and the mean gain.
-
-    The root is None when the frequency does not rise with vtune or the target lies more than
-    0.3 V beyond the plateaus.
-    """
-    volts, frequencies = np.asarray(volts, dtype=float), np.asarray(frequencies, dtype=float)
-    if volts.size < 3 or volts.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
-        raise LoopBenchError(f"tuning plateaus {frequencies} at {volts} V can't be read")
-    kvco = (frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0])
-    if np.any(np.diff(frequencies) <= 0):
-        return None, kvco
-    fit = np.polyfit(volts, frequencies, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
-    inside = [root for root in roots if volts[0] - 0.3 <= root <= volts[-1] + 0.3]
-    # the quadratic's other root lies far outside, so the nearest one to the middle plateau is the crossing
-    return (min(inside, key=lambda root: abs(root - volts[1])) if inside else None), kvco
+@dataclass
+class Corner:
+    """What the bench knows of its corner: the target, and each step's result as it comes."""
+    name: str
+    folder: Path
+    vdd: float
+    frac: float
+    frac_code: int
+    f_target: float
+    code: int = 0                # amplitude code
+    band: int = 0
+    vtune: float = 0.0           # the filter's start, the tuning point once it is found
+    state: dict = field(default_factory=dict)    # slow oscillator nodes of the running start
+    lead: float = 0.0            # locked lead at the PFD
+    icp: float = 0.0
 
 
-def oscillator_controls(band, code):
-    """Static controls of the oscillator decks: bias enable, trim, band, amplitude code, the divider's word for
-    modulus 24 and the detector held off."""
-    return "\n".join([digital("en", "en", 1), word_sources("trim", TRIM_MID, 5), word_sources("icp", ICP_CODE, 4),
-                      word_sources("bb", band, 3),
-                      word_sources("amp", code, 4), word_sources("pb", NINT - 16, 4)]
-                     + [digital(name, name, 0) for name in ("qen", "qclk", "qchop", "qsel")])
+def corner_of(name, folder, frac):
+    vdd = spice.corners()[name]["vdd"]
+    frac_code = mash.frac_code(frac)
+    return Corner(name, Path(folder), vdd, frac, frac_code, (NINT + frac_code / mash.MODULUS) / T_REF)
 
 
-def tuning_deck(folder, corner, band, code, f_target, divider=True):
-    """The oscillator with every load it has in the loop, vtune stepped through plateaus after the start sequence."""
-    level = "synth_vco" if divider else "synth_tank"
-    ports = ("ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div oip oin oqp oqn "
-             "vtune vlow vhigh qclk qchop qsel qen qout qseqok vdd 0" if divider else
-             "ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf oip oin oqp oqn vtune vlow vhigh qclk qchop qsel "
-             "qen qout qseqok vdd 0")
-    points, time = [], 0.0
-    for index, volts in enumerate(VTUNE_POINTS):
-        length = FIRST_PLATEAU if index == 0 else PLATEAU
-        points += [(time + (0 if index == 0 else 0.5e-9), volts), (time + length, volts)]
-        time += length
-    pwl = " ".join(f"{t * 1e9:.3f}n {v:.4f}" for t, v in points)
-    step = max_step(f_target)
-    text = preamble(folder, corner, f"bitquadsynth tuning point, {'loop loads' if divider else 'no divider load'}")
-    text += f"""
-{supply()}
-{oscillator_controls(band, code)}
-{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}
-vtune vtune 0 pwl({pwl})
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
-+ iref_cp itail iqbuf idiv idum bias
-xsynth {ports} {level}
-{'cload_div div 0 10f' if divider else LOADS_WITHOUT_DIVIDER}
-{qvco_bench.kicks("right")}
-.option method=trap klu
-.control
-tran {step * 1e12:.4f}p {time * 1e9 + 0.2:.3f}n 0 {step * 1e12:.4f}p
-set wr_singlescale
-set wr_vecnames
-wrdata {'tune' if divider else 'tune_nodiv'}.txt v(ip) v(in) v(vtune)
-.endc
-.end
-"""
-    return text
-
-
-def tuning_point(folder, corner, band, code, f_target, divider=True):
-    """vtune that puts the band on the target, from three plateaus at the loop's time step."""
-    name = "tune.sp" if divider else "tune_nodiv.sp"
-    data, cpu = run_deck(folder, name, tuning_deck(folder, corner, band, code, f_target, divider),
-                         ["v(ip)", "v(in)", "v(vtune)"])
-    t = data["time"]
-    frequencies, time = [], 0.0
-    for index, _ in enumerate(VTUNE_POINTS):
-        length = FIRST_PLATEAU if index == 0 else PLATEAU
-        stop = time + length
-        frequencies.append(measure.mean_frequency(t, data["v(ip)"], data["v(in)"], stop - MEASURE, stop))
-        time = stop
-    vtune, kvco = solve_vtune(VTUNE_POINTS, frequencies, f_target)
-    if vtune is None and not np.all(np.diff(frequencies) > 0):
-        raise LoopBenchError(f"band {band}: frequency {np.array(frequencies) / 1e9} GHz does not rise with vtune")
-    return vtune, frequencies, kvco, cpu
+def window_of(corner):
+    return presets.WINDOW_LOW, corner.vdd - presets.WINDOW_HEADROOM
 
 
 # RUNNING START
@@ -319,74 +249,209 @@ def divider_source(edges, name, stop):
     return pwl_lines(name, [point for point in points if point[0] <= stop + T_REF])
 
 
-# LOOP
+# WHOLE DECK
 
-def loop_deck(folder, corner, band, code, vtune, ref_edges, enable_time, stop, f_target, frac_code, waves,
-              state=None, filter_nodes=None, saved=None):
-    """The whole deck. Without state it goes through the start sequence with a kick. With the oscillator's settled
-    state it starts at the running bias with seq low from it, and filter_nodes (n1, cpout, vtune) start the filter."""
-    step = max_step(f_target)
-    if state is None:
-        start = f"{qvco_bench.start_sequence(qvco_bench.T_RUN, LOOP_SEQ)}\n{qvco_bench.kicks('right', prefix='xtop.')}"
-    else:
-        start = f"{digital('run', 'run', 1)}\n{digital('seq', 'seq', 0)}\n{running_start(state, f_target, 'xtop.')}"
-    nodes = filter_nodes or {"n1": vtune, "cpout": vtune, "vtune": vtune}
-    saved = saved or WAVES
-    text = preamble(folder, corner, "bitquadsynth closed loop on transistors")
+def loop_deck(corner, name, ref_edges, release, stop, saved, filter_nodes=None, state=None):
+    """The whole deck from the running start at corner.vtune: seq low at the running bias, the slow oscillator nodes
+    held at state (corner.state unless given; none for an empty one), the filter at filter_nodes, and the pump
+    output held by a bench source until the PFD is released."""
+    state = corner.state if state is None else state
+    nodes = filter_nodes or {"n1": corner.vtune, "cpout": corner.vtune, "vtune": corner.vtune}
+    on, off = release * 1e9, release * 1e9 + 0.05
+    text = preamble(corner.folder, corner.name, "bitquadsynth closed loop on transistors")
     text += f"""
 {supply()}
 {reference_source(ref_edges, 'ref_source', stop)}
 rref ref_source ref_in 50
 {digital('bias_en', 'bias_en', 1)}
-vpfd_en pfd_en_drive 0 pwl(0 0 {enable_time * 1e9:.4f}n 0 {enable_time * 1e9 + 0.05:.4f}n {{vdd}})\nrpfd_en pfd_en_drive pfd_en 1k
+{digital('run', 'run', 1)}
+{digital('seq', 'seq', 0)}
+vpfd_en pfd_en_drive 0 pwl(0 0 {on:.4f}n 0 {off:.4f}n {{vdd}})
+rpfd_en pfd_en_drive pfd_en 1k
+* The bench holds the pump output until the PFD is released, so the pump's sink does not droop the open filter.
+vbench_hold bench_hold_level 0 {nodes['cpout']:.5f}
+sbench_hold bench_hold_level xtop.cpout bench_hold_on 0 bench_hold
+vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {on:.4f}n {{vdd}} {off:.4f}n 0)
+.model bench_hold sw vt=0.6 vh=0 ron=1 roff=1e12
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('icp', ICP_CODE, 4)}
-{word_sources('band', band, 3)}
-{word_sources('amp', code, 4)}
+{word_sources('band', corner.band, 3)}
+{word_sources('amp', corner.code, 4)}
 {digital('qd_en', 'qd_en', 0)}
 {digital('qd_clk', 'qd_clk', 0)}
 {digital('qd_chop', 'qd_chop', 0)}
 {digital('qd_sel', 'qd_sel', 0)}
-{model_loop.modulator(NINT, frac_code, None)}
+{model_loop.modulator(NINT, corner.frac_code, None)}
 xtop ref_in oip oin oqp oqn div p0 p1 p2 p3 band0 band1 band2 trim0 trim1 trim2 trim3 trim4
 + icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
 ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
-{start}
+{running_start(state, corner.f_target, 'xtop.')}
 .ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
-{transient(step, stop, waves, saved)}"""
+{transient(max_step(corner.f_target), stop, name, saved, STEP_OPTIONS)}"""
     return text
 
 
-WAVES = ["v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(xtop.vtune)", "i(vsupply)",
-         "v(ref_source)"]
+def side_by_side(*calls):
+    """Run independent steps at once, one thread each, and return their results in order."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call, *arguments) for call, *arguments in calls]
+        return [future.result() for future in futures]
+
+
+# START RUNS
+
+def start_run(corner, state, name):
+    """An open-loop start of the whole deck, free (empty state) or with the slow nodes held, as each node's value
+    and offset, and its CPU seconds."""
+    saved = start_waves("xtop.")
+    text = loop_deck(corner, name, [START_RUN + T_REF], START_RUN + 1e-9, START_RUN, saved, state=state)
+    data, cpu = run_deck(corner.folder, f"{name}.sp", text, saved)
+    return start_offsets(data, "xtop.", *START_WINDOW), cpu
+
+
+def measured_start(corner):
+    """The slow nodes' .ic values from two open-loop starts of the whole deck, one from its operating point and one
+    held at that run's offsets, and their CPU seconds."""
+    free, cpu = start_run(corner, {}, "start")
+    held, more = start_run(corner, {name: value - offset for name, (value, offset) in free.items()}, "start_held")
+    return refined_state(free, held), cpu + more
+
+
+# TUNING POINT
+
+POINT_SPREAD = 0.06          # the two points lie this far either side of the band table's vtune, V
+TUNE_CYCLES = 4              # reference cycles of a tuning point: the dropped edge, then two whole periods
+PROBE_CYCLES = 5             # the check run: four whole periods after the dropped edge, for the modulator's alignment
+CHECK_LIMIT = 300            # ppm
+OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
+
+
+def open_run(corner, name, vtune, cycles):
+    """The whole deck with the PFD disabled and its pump output held at vtune, the modulator running: the
+    oscillator's mean error in ppm over the kept divider periods, the waves and the CPU seconds."""
+    stop = cycles * T_REF
+    text = loop_deck(replace(corner, vtune=vtune), name, T_REF + np.arange(cycles) * T_REF, stop + 1e-9, stop,
+                     OPEN_WAVES)
+    data, cpu = run_deck(corner.folder, f"{name}.sp", text, OPEN_WAVES)
+    edges = measure.edge_times(data["time"], data["v(xtop.div)"], corner.vdd / 2)
+    # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
+    if edges.size < 3:
+        raise LoopBenchError(f"{name}: {edges.size} divider edges, need a dropped one and two kept")
+    _, error = probe_periods(data["time"], data["v(xtop.ip)"], data["v(xtop.in)"], edges[1:], corner.f_target)
+    return error, data, cpu
+
+
+def secant(points, target=0.0):
+    """vtune at which the line through two (vtune, error) points meets the target error."""
+    (low, error_low), (high, error_high) = sorted(points)
+    if not error_high > error_low:
+        raise LoopBenchError(f"frequency error {error_low:+.0f} ppm at {low:.3f} V and {error_high:+.0f} ppm at "
+                             f"{high:.3f} V does not rise with vtune")
+    return low + (target - error_low) * (high - low) / (error_high - error_low)
+
+
+def check_tuning(error_ppm, limit=CHECK_LIMIT):
+    if not np.isfinite(error_ppm) or abs(error_ppm) > limit:
+        raise LoopBenchError(f"the check run at the tuning point reads {error_ppm:+.1f} ppm, against {limit} ppm")
+    return error_ppm
+
+
+def oscillator_fit(points, centre):
+    """Band frequency at centre, gain there and curvature, from a quadratic through three (vtune, Hz) points."""
+    volts, frequencies = (np.array(column, dtype=float) for column in zip(*sorted(points)))
+    if volts.size != 3 or not np.all(np.isfinite(frequencies)) or np.any(np.diff(volts) <= 0):
+        raise LoopBenchError(f"tuning points {frequencies} Hz at {volts} V can't be fitted")
+    if np.any(np.diff(frequencies) <= 0):
+        raise LoopBenchError(f"frequency {frequencies / 1e9} GHz does not rise with vtune {volts} V")
+    curve, slope, value = np.polyfit(volts - centre, frequencies, 2)
+    return {"vcentre": float(centre), "fband": float(value), "kvco": float(slope), "kcurve": float(curve)}
+
+
+def output_swing(t, ip, start, stop):
+    """Single-ended peak amplitude and common mode of a tank node over a window."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise LoopBenchError(f"no samples of the tank between {start:g} and {stop:g} s")
+    return float((ip[keep].max() - ip[keep].min()) / 2), float((ip[keep].max() + ip[keep].min()) / 2)
+
+
+def tuning_point(corner, bands):
+    """The whole deck's own tuning point: two held points either side of the band table's vtune, their secant, and a
+    check run there. Returns the corner at the point, the oscillator fit, and the check run's probe of the divider."""
+    low_end, high_end = window_of(corner)
+    for _ in range(3):
+        points = [corner.vtune - POINT_SPREAD, corner.vtune + POINT_SPREAD]
+        runs = side_by_side((open_run, corner, "tune_low", points[0], TUNE_CYCLES),
+                            (open_run, corner, "tune_high", points[1], TUNE_CYCLES))
+        errors = [error for error, _, _ in runs]
+        note(f"band {corner.band}: {errors[0]:+.0f} ppm at {points[0]:.4f} V, {errors[1]:+.0f} ppm at {points[1]:.4f} V "
+             f"(CPU {runs[0][2]:.0f} and {runs[1][2]:.0f} s)")
+        vtune = secant(list(zip(points, errors)))
+        if low_end <= vtune <= high_end:
+            break
+        # The corner shifts every band alike, so the table less the measured shift picks the next band.
+        shift = corner.f_target * np.mean(errors) * 1e-6 + corner.f_target - float(
+            np.interp(corner.vtune, *bands[corner.band]))
+        following, preset = presets.preset(corner.f_target - shift, bands, corner.vdd)
+        if following == corner.band:
+            raise LoopBenchError(f"band {corner.band} meets the target at {vtune:.3f} V, outside the window, "
+                                 "and no other band is nearer")
+        note(f"band {corner.band} meets the target at {vtune:.3f} V, outside the window: band {following} next")
+        corner = replace(corner, band=following, vtune=preset)
+        corner.state, cpu = measured_start(corner)
+        note(f"start runs again for band {following}, CPU {cpu:.0f} s")
+    else:
+        raise LoopBenchError(f"no band puts {corner.f_target / 1e9:.6f} GHz inside the tuning window")
+
+    corner = replace(corner, vtune=vtune)
+    probe, data, cpu = probe_run(corner)
+    error = probe[-1]
+    figure("tuning_check_ppm", error)
+    note(f"check run at {vtune:.4f} V: {error:+.1f} ppm over its kept divider periods, CPU {cpu:.0f} s")
+    check_tuning(error)
+    fit = oscillator_fit([(volts, corner.f_target * (1 + ppm * 1e-6))
+                          for volts, ppm in zip(points + [vtune], errors + [error])], vtune)
+    t = data["time"]
+    fit["amplitude"], fit["vcm"] = output_swing(t, data["v(xtop.ip)"], t[-1] - 3e-9, t[-1])
+    return corner, fit, probe
+
+
+def probe_run(corner):
+    """The check run at the tuning point, which is also the divider's probe for the ten cycles: the dropped first
+    edge, the first kept edge, the moduli from it on, the refbuf delay and the error in ppm; the waves; the CPU."""
+    error, data, cpu = open_run(corner, "probe", corner.vtune, PROBE_CYCLES)
+    return probe_result(data, corner.f_target, corner.frac_code, corner.vdd), data, cpu
+
+
+def probe_result(data, f_target, frac_code, vdd):
+    t = data["time"]
+    edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
+    kept = edges[1:]
+    if kept.size < 4:
+        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
+    counted, error_ppm = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, f_target)
+    moduli = model_loop.moduli_sequence(NINT, frac_code, None, counted, LOCK_PRE + LOOP_CYCLES + 24, first_cycle=1)
+    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
+    falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
+    delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
+    return edges[0], kept[0], moduli, delay, error_ppm
 
 
 # TEN CYCLES IN LOCK
 
-LOCK_PRE = 3                 # reference cycles from the running start to cycle 0
+LOCK_PRE = 3                 # reference cycles from the PFD's release to the ten cycles
 LOCK_CYCLES = 10
-PROBE_CYCLES = 5             # open-loop run for the divider's edges, four whole periods after the dropped edge
+LOOP_CYCLES = 40             # make loop: cycles after the release, the last ten read
 WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
 FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
-LOCK_WAVES = (["v(oip)", "v(oin)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)", "v(div)", "i(vsupply)",
-               "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
+OUTPUT_PAIRS = (("v(xtop.ip)", "v(xtop.in)"), ("v(oip)", "v(oin)"), ("v(oqp)", "v(oqn)"))
+LOCK_WAVES = (["v(oip)", "v(oin)", "v(oqp)", "v(oqn)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)",
+               "v(div)", "i(vsupply)", "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
 FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
-
-
-def present_lock(vtune, lead, band, code, kvco):
-    """The locked state as this bench finds it on its own: the filter at the tuning point and the pump's lead. With
-    kvco the lock run moves the filter onto the target by the probe run's own frequency."""
-    return {"n1": vtune, "cpout": vtune, "vtune": vtune, "band": band, "amp_code": code, "lead": lead, "kvco": kvco}
-
-
-def retuned(lock, error_ppm, f_target):
-    """The locked state with every filter node moved by the vtune step that takes out error_ppm at the lock's kvco."""
-    step = -error_ppm * 1e-6 * f_target / lock["kvco"]
-    return {**lock, **{node: lock[node] + step for node in ("n1", "cpout", "vtune")}}
 
 
 def filter_capacitors(text):
@@ -438,56 +503,6 @@ def filter_capacitance(folder, corner):
             for node, parts in capacitors.items()}
 
 
-def start_run(folder, corner, lock, f_target, frac_code, state, name):
-    """An open-loop start of the whole deck, free (empty state) or with the slow nodes held, as each node's value
-    and offset, and its CPU seconds."""
-    saved = start_waves("xtop.")
-    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], [START_RUN + T_REF],
-                     START_RUN + 1e-9, START_RUN, f_target, frac_code, name, state=state, filter_nodes=lock,
-                     saved=saved)
-    data, cpu = run_deck(folder, f"{name}.sp", text, saved)
-    return start_offsets(data, "xtop.", *START_WINDOW), cpu
-
-
-def measured_start(folder, corner, lock, f_target, frac_code):
-    """The slow nodes' .ic values from two open-loop starts of the whole deck, one from its operating point and one
-    held at that run's offsets, and their CPU seconds."""
-    free, cpu = start_run(folder, corner, lock, f_target, frac_code, {}, "start")
-    held, more = start_run(folder, corner, lock, f_target, frac_code,
-                           {name: value - offset for name, (value, offset) in free.items()}, "start_held")
-    return refined_state(free, held), cpu + more
-
-
-def probe_edges(folder, corner, lock, state, f_target, frac_code, vdd):
-    """Divider edges of an open-loop run from the running start, matched to the modulator's sequence.
-
-    Returns the dropped first edge, the first kept edge, the moduli from it on, the refbuf delay, the oscillator's
-    mean error in ppm over the kept periods and the CPU time.
-    """
-    stop = PROBE_CYCLES * T_REF
-    saved = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
-    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"],
-                     T_REF + np.arange(PROBE_CYCLES) * T_REF, stop + 1e-9, stop, f_target, frac_code, "probe",
-                     state=state, filter_nodes=lock, saved=saved)
-    data, cpu = run_deck(folder, "probe.sp", text, saved)
-    return (*probe_result(data, f_target, frac_code, vdd), cpu)
-
-
-def probe_result(data, f_target, frac_code, vdd):
-    t = data["time"]
-    edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
-    # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
-    kept = edges[1:]
-    if kept.size < 4:
-        raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
-    counted, error_ppm = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, f_target)
-    moduli = model_loop.moduli_sequence(NINT, frac_code, None, counted, LOCK_PRE + LOCK_CYCLES + 24, first_cycle=1)
-    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
-    falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
-    delay = float(np.mean([ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in falls[-3:]]))
-    return edges[0], kept[0], moduli, delay, error_ppm
-
-
 def probe_periods(t, vp, vn, edges, f_target):
     """Oscillator cycles counted on the tank in each divider period, and the oscillator's mean error in ppm over
     them. The count comes from the tank, not from the target, because before the retune the oscillator can sit
@@ -516,31 +531,46 @@ def lock_edges(dropped, first, moduli, lead, f_target, count):
     raise LoopBenchError(f"{predicted.size} predicted divider edges do not cover {count} cycles")
 
 
-def lock_window(ref_edges, pre):
-    """The ten cycles that the lock rows read: from half a period before reference edge pre, for ten periods."""
-    if len(ref_edges) < pre + LOCK_CYCLES:
-        raise LoopBenchError(f"{len(ref_edges)} reference edges, need {pre + LOCK_CYCLES}")
+def lock_window(ref_edges, pre, cycles=LOCK_CYCLES):
+    """The cycles that the lock rows read: from half a period before reference edge pre, for ten periods."""
+    if len(ref_edges) < pre + cycles:
+        raise LoopBenchError(f"{len(ref_edges)} reference edges, need {pre + cycles}")
     low = ref_edges[pre] - T_REF / 2
-    return low, low + LOCK_CYCLES * T_REF
+    return low, low + cycles * T_REF
 
 
-def lock_figures(data, window, lead, icp, f_target, capacitance, vdd):
-    """The lock rows' figures over the window: frequency error on the outputs, divider counts against the applied
-    word, correction ratio and power."""
+def pair_counts(data, divider, tolerance=0.25):
+    """Cycles of the tank and of each output pair in each divider period, one row a pair. A period that holds no
+    whole count on a pair (a dropped or added edge) counts as -1 there."""
+    rows = []
+    for plus, minus in OUTPUT_PAIRS:
+        cycles = np.diff(measure.oscillator_cycles(data["time"], data[plus], data[minus], divider))
+        whole = np.round(cycles)
+        rows.append(np.where(np.abs(cycles - whole) <= tolerance, whole, -1).astype(int))
+    return np.array(rows)
+
+
+def lock_figures(data, window, lead, icp, f_target, capacitance, vdd, cycles=LOCK_CYCLES):
+    """The lock rows' figures over the window: frequency error on the outputs, divider counts of the tank and both
+    output pairs against the applied word, correction ratio and power."""
     t = data["time"]
     low, high = window
     ppm = measure.freq_error_ppm(t, data["v(oip)"], data["v(oin)"], low, high, f_target)
 
     divider = measure.edge_times(t, data["v(div)"], vdd / 2)
     divider = divider[(divider >= low) & (divider <= high)]
-    counts = measure.divider_counts(t, data["v(xtop.ip)"], data["v(xtop.in)"], divider)
+    if divider.size < 2:
+        raise LoopBenchError(f"{divider.size} divider edges in the window, need two or more")
+    counts = pair_counts(data, divider)
     commanded = measure.commanded_moduli(t, [data[name] for name in WORD], divider, vdd)
-    errors_counted = measure.count_errors(counts, commanded)
+    # a period counts once, however many of the three disagree with its word
+    wrong = np.any(counts != commanded, axis=0)
+    errors_counted = measure.count_errors(wrong.astype(int), np.zeros(wrong.size, dtype=int))
 
     ref = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
     ref = ref[(ref >= low - T_REF / 4) & (ref < high - T_REF / 4)]
-    if ref.size != LOCK_CYCLES:
-        raise LoopBenchError(f"{ref.size} reference edges in the ten cycles, expected {LOCK_CYCLES}")
+    if ref.size != cycles:
+        raise LoopBenchError(f"{ref.size} reference edges in the window, expected {cycles}")
     phase = measure.phase_error(ref, measure.edge_times(t, data["v(xtop.div)"], vdd / 2), T_REF)
     if not np.all(np.isfinite(phase)):
         raise LoopBenchError("a reference edge of the ten cycles has no divider edge within half a period")
@@ -548,66 +578,75 @@ def lock_figures(data, window, lead, icp, f_target, capacitance, vdd):
     charges = measure.charge_per_cycle(t, stored, ref, T_REF)
     ratio = measure.correction_ratio(charges, icp, phase)
     power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
-    return {"freq_error_ppm": abs(ppm), "freq_error_signed_ppm": ppm, "count_errors": errors_counted,
+    return {"cycles_freq_error_ppm": abs(ppm), "cycles_freq_error_signed_ppm": ppm, "count_errors": errors_counted,
             "correction_ratio": ratio, "power_mw": power * 1e3, "lock_start_error_ps": (phase[0] - lead) * 1e12,
-            "periods_counted": counts.size}, {"counts": counts, "commanded": commanded, "phase": phase,
-                                              "charges": charges, "ref": ref}
+            "periods_counted": commanded.size}, {"counts": counts[0], "pairs": counts, "commanded": commanded,
+                                                 "phase": phase, "charges": charges, "ref": ref}
 
 
-def read_lock(folder):
-    """The lock run's waves from its run folder."""
-    return measure.read_wrdata(Path(folder) / "lock.txt", LOCK_WAVES)
+def read_lock(folder, name="lock"):
+    """A lock run's waves from its run folder."""
+    return measure.read_wrdata(Path(folder) / f"{name}.txt", LOCK_WAVES)
 
 
-def lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre=LOCK_PRE, probe=None):
-    """Ten cycles of the whole deck started in lock, after pre cycles of its own from the running start.
-
-    lock holds the locked state (filter nodes n1, cpout and vtune, band, amplitude code, lead at the PFD) and state
-    the oscillator's settled slow nodes.
-    """
-    vdd = spice.corners()[corner]["vdd"]
-    capacitance = filter_capacitance(folder, corner)
-    start_cpu = 0.0
-    if state is None:
-        state, start_cpu = measured_start(folder, corner, lock, f_target, frac_code)
-        note("running start: " + ", ".join(f"{name} {value:.4f}" for name, value in state.items()) + " V")
-    dropped, first, moduli, delay, probe_ppm, probe_cpu = probe or probe_edges(folder, corner, lock, state, f_target,
-                                                                               frac_code, vdd)
-    note(f"probe run: {probe_ppm:+.0f} ppm over its divider periods")
-    # The edges are predicted at the target frequency from the first kept edge on, so a retuned filter moves only
-    # that edge, by the error times its time from the start (about 15 ps for 1300 ppm).
-    if lock.get("kvco"):
-        lock = retuned(lock, probe_ppm, f_target)
-        note(f"filter started at {lock['vtune']:.4f} V, retuned by the probe run")
-    count = pre + LOCK_CYCLES
-    ref_edges, _ = lock_edges(dropped, first, moduli, lock["lead"], f_target, count)
-    low, high = lock_window(ref_edges, pre)
-    text = loop_deck(folder, corner, lock["band"], lock["amp_code"], lock["vtune"], ref_edges - delay,
-                     ref_edges[0] - T_REF / 2, high + 0.3e-9, f_target, frac_code, "lock",
-                     state=state, filter_nodes=lock, saved=LOCK_WAVES)
-    _, cpu = run_deck(folder, "lock.sp", text, LOCK_WAVES)
-    data = read_lock(folder)
-    figures, detail = lock_figures(data, (low, high), lock["lead"], icp, f_target, capacitance, vdd)
+def lock_run(corner, probe, pre=LOCK_PRE, cycles=LOCK_CYCLES, offset=0.0, name="lock"):
+    """The whole deck started in lock at the tuning point: pre cycles from the PFD's release, then cycles that the
+    figures read, with the reference offset from the locked lead (a phase error, positive while the reference
+    leads further)."""
+    capacitance = filter_capacitance(corner.folder, corner.name)
+    dropped, first, moduli, delay, _ = probe
+    ref_edges, predicted = lock_edges(dropped, first, moduli, corner.lead + offset, corner.f_target, pre + cycles)
+    low = lock_window(ref_edges, pre)[0]
+    high = low + cycles * T_REF
+    text = loop_deck(corner, name, ref_edges - delay, ref_edges[0] - T_REF / 2, high + 0.3e-9, LOCK_WAVES)
+    data, cpu = run_deck(corner.folder, f"{name}.sp", text, LOCK_WAVES)
+    figures, detail = lock_figures(data, (low, high), corner.lead, corner.icp, corner.f_target, capacitance,
+                                   corner.vdd, cycles)
     figures["refbuf_delay_ps"] = delay * 1e12
-    figures["probe_error_ppm"] = probe_ppm
-    figures["vtune_start_v"] = lock["vtune"]
-    return figures, detail, data, start_cpu + probe_cpu, cpu
+    write_lock_table(corner.folder, detail)
+    return figures, detail, data, (ref_edges, predicted), cpu
 
 
-def lock_bench(folder, corner, lock, icp, f_target, frac_code, pre, state):
-    """The lock rows from the oscillator's settled state and the locked state, printed; returns the CPU seconds."""
-    figures, detail, data, probe_cpu, cpu = lock_run(folder, corner, lock, state, icp, f_target, frac_code, pre)
-    write_lock_table(folder, detail)
-    settling = settling_track(data["time"], data["v(oip)"], data["v(oin)"], f_target)
-    write_settling(folder, settling)
+def ten_cycles(corner, probe):
+    """The ten cycles' figures, printed."""
+    figures, detail, data, _, cpu = lock_run(corner, probe)
+    settling = settling_track(data["time"], data["v(oip)"], data["v(oin)"], corner.f_target)
+    write_settling(corner.folder, settling)
     note("output frequency error by reference cycle from the start: "
          + " ".join(f"{ppm:+.0f}" for _, ppm in settling) + " ppm")
-    for name in ("freq_error_ppm", "freq_error_signed_ppm", "count_errors", "correction_ratio", "power_mw",
-                 "lock_start_error_ps", "periods_counted", "refbuf_delay_ps", "probe_error_ppm", "vtune_start_v"):
+    for name in ("cycles_freq_error_ppm", "cycles_freq_error_signed_ppm", "count_errors", "correction_ratio",
+                 "power_mw", "lock_start_error_ps", "periods_counted", "refbuf_delay_ps"):
         figure(name, figures[name])
-    figure("lock_probe_cpu_minutes", probe_cpu / 60)
     figure("lock_run_cpu_minutes", cpu / 60)
-    return probe_cpu + cpu
+    return cpu
+
+
+def long_run(corner, probe, offset, plot=None):
+    """make loop: the whole deck from the tuning point with a phase error for LOOP_CYCLES cycles; the frequency
+    error of the last ten, the phase error table and the lock plot."""
+    figures, detail, data, (ref_edges, predicted), cpu = lock_run(corner, probe, 0, LOOP_CYCLES, offset, "loop")
+    t = data["time"]
+    ref = detail["ref"]
+    loop_error = detail["phase"] - (predicted[:ref.size] - ref_edges[:ref.size])
+    vtune = np.interp(ref, t, data["v(xtop.vtune)"])
+    t0 = ref_edges[0] - T_REF / 2
+    windows = model_loop.window_errors(t, data["v(oip)"], data["v(oin)"], t0, LOOP_CYCLES, corner.f_target)
+    moduli = predicted_moduli(predicted, corner.f_target)[:ref.size]
+    model_loop.write_tables(corner.folder, ref, detail["phase"], moduli, loop_error, windows, vtune)
+    last = measure.freq_error_ppm(t, data["v(oip)"], data["v(oin)"], t0 + (LOOP_CYCLES - 10) * T_REF,
+                                  t0 + LOOP_CYCLES * T_REF, corner.f_target)
+    figure("start_error_ps", (loop_error[0]) * 1e12)
+    figure("last_ten_freq_error_ppm", last)
+    figure("count_errors", figures["count_errors"])
+    figure("power_mw", figures["power_mw"])
+    figure("loop_run_cpu_minutes", cpu / 60)
+    if plot:
+        plot_run(corner.folder, plot)
+    return cpu
+
+
+def predicted_moduli(predicted, f_target):
+    return [int(round(gap)) for gap in np.diff(predicted) * f_target]
 
 
 def settling_track(t, vp, vn, f_target, length=T_REF):
@@ -643,150 +682,80 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def run(arguments, lock=None, state=None):
-    corner = arguments.corner
-    folder = Path(arguments.dir).resolve()
-    spice.prepare(folder, corner)
-    vdd = spice.corners()[corner]["vdd"]
-    if not COSIM.is_file():
-        raise FileNotFoundError(f"{COSIM}: build it with make cosim")
-    frac_code = mash.frac_code(arguments.frac)
-    n = NINT + frac_code / mash.MODULUS
-    f_target = n / T_REF
-    cpu_total = 0.0
-    if arguments.window_first + arguments.window_cycles > arguments.cycles:
-        raise LoopBenchError(f"window from cycle {arguments.window_first} runs past the {arguments.cycles} cycles "
-                             "of the run")
 
-    middle = sum(qvco_bench.window(vdd)) / 2
-    if corner not in arguments.loop_corners.split(","):
-        # Only the pump's locked lead at mid-window; the tuning point and the loop come with the loop at this corner.
-        lead, icp, _ = locked_lead(folder, corner, middle)
-        figure("locked_lead_ns", lead * 1e9)
-        figure("icp_ua", icp * 1e6)
-        note(f"the loop is not run at {corner}: it is asked for at {arguments.loop_corners} only")
-        return
 
-    # AMPLITUDE CODE, chosen as the sequencer does before the band search
-    code, cpu = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND, middle)
-    cpu_total += cpu
-    figure("amp_code", code)
+# SETTLING RUN
 
-    # TUNING POINT with the loop's loads
-    bands, source = presets.table("tt", vdd)
-    band, _ = presets.preset(f_target, bands, vdd)
-    for _ in range(3):
-        vtune, frequencies, kvco, cpu = tuning_point(folder, corner, band, code, f_target)
-        cpu_total += cpu
-        note(f"band {band}: {' '.join(f'{f / 1e9:.5f}' for f in frequencies)} GHz at vtune "
-             f"{' '.join(f'{v:.2f}' for v in VTUNE_POINTS)} V")
-        if vtune is not None and presets.WINDOW_LOW <= vtune <= vdd - presets.WINDOW_HEADROOM:
-            break
-        # The corner shifts every band alike, so the tt table less the measured shift picks the next band.
-        shift = frequencies[1] - float(np.interp(VTUNE_POINTS[1], *bands[band]))
-        try:
-            following, _ = presets.preset(f_target - shift, bands, vdd)
-        except presets.PresetError:
-            following = band
-        if following == band:
-            higher = min(bands, key=lambda code: -np.mean(bands[code][1]))
-            following = band + (1 if higher == max(bands) else -1) * (1 if f_target > frequencies[1] else -1)
-        band = following
-        if band not in bands:
-            raise LoopBenchError(f"no band reaches {f_target / 1e9:.6f} GHz at {corner}")
+def settling(corner, fit, divider):
+    """The settling run around the oscillator and divider fitted at the corner, and the model beside it."""
+    from bqs import settle
+    bands, _ = presets.table(corner.name, corner.vdd)
+    fitted = {"band": corner.band, "code": corner.code, "vtune": corner.vtune, "lead": corner.lead,
+              "oscillator": settle.oscillator_model(fit, corner.band, bands, fit["amplitude"], fit["vcm"]),
+              "pump": {"icp": corner.icp, "isink": corner.icp * corner.lead / T_REF}, "divider": divider}
+    cpu = {}
+    settle.loop_runs(corner.folder, corner.name, corner.frac, fitted, cpu)
+    figure("settling_cpu_minutes", sum(cpu.values()) / 60)
+
+
+def oscillator_side(corner, bands):
+    """Start runs, the whole deck's tuning point and the locked lead there."""
+    corner.state, cpu = measured_start(corner)
+    note(f"running start, CPU {cpu:.0f} s: " + ", ".join(f"{name} {value:.4f}" for name, value in corner.state.items())
+         + " V")
+    corner, fit, probe = tuning_point(corner, bands)
+    figure("band", corner.band)
+    figure("vtune_lock_v", corner.vtune)
+    figure("kvco_mhz_per_v", fit["kvco"] / 1e6)
+    figure("kcurve_mhz_per_v2", fit["kcurve"] / 1e6)
+    corner.lead, corner.icp, cpu = locked_lead(corner.folder, corner.name, corner.vtune, corner.code)
+    figure("locked_lead_ns", corner.lead * 1e9)
+    figure("icp_ua", corner.icp * 1e6)
+    return corner, fit, probe
+
+
+RUNS = ("settle", "cycles")
+
+
+def run(arguments):
+    from bqs import settle
+    corner = corner_of(arguments.corner, Path(arguments.dir).resolve(), arguments.frac)
+    spice.prepare(corner.folder, corner.name, osdi=[model_loop.OSDI])
+    for path in (COSIM, model_loop.OSDI):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: build it with make build")
+    runs = arguments.runs.split(",")
+    unknown = set(runs) - {*RUNS, "loop"}
+    if unknown:
+        raise LoopBenchError(f"unknown runs {', '.join(sorted(unknown))}")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # AMPLITUDE CODE, as the sequencer chooses it before the band search
+    middle = sum(qvco_bench.window(corner.vdd)) / 2
+    corner.code, cpu = qvco_bench.amplitude_code(corner.folder, corner.name, qvco_bench.RESET_BAND, middle)
+    figure("amp_code", corner.code)
+
+    # BAND from the corner's band table
+    bands, source = presets.table(corner.name, corner.vdd)
+    corner.band, corner.vtune = presets.preset(corner.f_target, bands, corner.vdd)
+    note(f"band {corner.band} at {corner.vtune:.4f} V from {source}")
+
+    # TUNING POINT beside the divider's fit
+    if "settle" in runs:
+        (corner, fit, probe), divider = side_by_side((oscillator_side, corner, bands),
+                                                     (settle.divider_side, corner.folder, corner.name))
     else:
-        raise LoopBenchError(f"no band puts {f_target / 1e9:.6f} GHz inside the tuning window at {corner}")
-    figure("band", band)
-    figure("vtune_lock_v", vtune)
-    figure("kvco_mhz_per_v", kvco / 1e6)
-    if arguments.tuning_only:
-        bare, _, _, cpu = tuning_point(folder, corner, band, code, f_target, divider=False)
-        cpu_total += cpu
-        if bare is None:
-            raise LoopBenchError(f"band {band} does not reach the target without the divider load")
-        figure("vtune_lock_no_divider_v", bare)
-        figure("cpu_minutes", cpu_total / 60)
-        return
+        corner, fit, probe = oscillator_side(corner, bands)
 
-    # LOCKED LEAD from pfd and pump
-    lead, icp, cpu = locked_lead(folder, corner, vtune, code)
-    cpu_total += cpu
-    figure("locked_lead_ns", lead * 1e9)
-    figure("icp_ua", icp * 1e6)
-    if not arguments.from_start:
-        lock = lock or present_lock(vtune, lead, band, code, kvco)
-        cpu_total += lock_bench(folder, corner, lock, icp, f_target, frac_code, arguments.pre_cycles, state)
-        figure("cpu_minutes", cpu_total / 60)
-        return
-
-    # PRE-RUN, pfd disabled, for the divider's edges
-    pre_edges = T_REF + np.arange(PRE_CYCLES) * T_REF
-    pre_stop = (PRE_CYCLES + 0.5) * T_REF
-    text = loop_deck(folder, corner, band, code, vtune, pre_edges, pre_stop + 1e-9, pre_stop, f_target, frac_code, "prerun")
-    data, cpu = run_deck(folder, "prerun.sp", text, WAVES)
-    cpu_total += cpu
-    t = data["time"]
-    div_edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
-    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
-    source_falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")
-    # The first divider edge comes from the flip-flops' start state, so it is dropped, and cycle 0 waits
-    # until the oscillator has settled. The pump's sink droops the open filter until the PFD is enabled
-    # half a period before cycle 0, so cycle 0 is kept early.
-    skipped = 1 + int(np.count_nonzero(div_edges[1:] < SETTLE))
-    kept = div_edges[skipped:]
-    if kept.size < 4:
-        raise LoopBenchError(f"pre-run gave {kept.size} divider edges after {SETTLE * 1e9:.0f} ns, need 4")
-    gaps = np.diff(kept) * f_target
-    measured = [int(round(gap)) for gap in gaps]
-    if np.max(np.abs(gaps - np.round(gaps))) > 0.25:
-        raise LoopBenchError(f"pre-run divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
-    delays = [ref_seen[np.argmin(np.abs(ref_seen - fall))] - fall for fall in source_falls[-3:]]
-    buffer_delay = float(np.mean(delays))
-    figure("refbuf_delay_ps", buffer_delay * 1e12)
-
-    # REFERENCE EDGES for the main run
-    count = arguments.cycles
-    moduli = model_loop.moduli_sequence(NINT, frac_code, None, measured, count + 8, first_cycle=skipped)
-    predicted = kept[0] + np.concatenate([[0], np.cumsum(moduli)])[:count] / f_target
-    start = lead + arguments.offset_ps * 1e-12
-    t0 = np.mean(predicted - np.arange(count) * T_REF) - start
-    ref_edges = t0 + np.arange(count + 1) * T_REF
-    if arguments.step_cycle > 0:
-        ref_edges[arguments.step_cycle:] += STEP
-    stop = t0 + (count + 0.5) * T_REF
-
-    # MAIN RUN
-    text = loop_deck(folder, corner, band, code, vtune, ref_edges - buffer_delay, t0 - T_REF / 2, stop, f_target,
-                     frac_code, "loop")
-    data, cpu = run_deck(folder, "loop.sp", text, WAVES)
-    cpu_total += cpu
-    t = data["time"]
-    ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
-    ref_seen = ref_seen[ref_seen >= t0 - T_REF / 4]
-    div_seen = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
-    if ref_seen.size < count:
-        raise LoopBenchError(f"{ref_seen.size} reference edges in the run, expected {count}")
-    error = measure.phase_error(ref_seen[:count], div_seen, T_REF)
-    swing = predicted - np.arange(count) * T_REF
-    loop_error = error - (swing - np.mean(swing)) - lead
-    vtune_at = np.interp(ref_seen[:count], t, data["v(xtop.vtune)"])
-    windows = model_loop.window_errors(t, data["v(xtop.ip)"], data["v(xtop.in)"], t0, count, f_target)
-    model_loop.write_tables(folder, ref_seen[:count], error, moduli, loop_error, windows, vtune_at)
-
-    # FIGURES
-    first = arguments.window_first
-    low, high = t0 + first * T_REF, t0 + (first + arguments.window_cycles) * T_REF
-    ppm = measure.freq_error_ppm(t, data["v(xtop.ip)"], data["v(xtop.in)"], low, high, f_target)
-    power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
-    figure("start_error_ps", loop_error[0] * 1e12)
-    # The lock rows read ten cycles started in lock from a settling run, which this whole-deck run is not,
-    # so its error goes under a name of its own, as a magnitude with the sign beside it.
-    figure("whole_deck_freq_error_ppm", abs(ppm))
-    figure("whole_deck_freq_error_signed_ppm", ppm)
-    figure("power_mw", power * 1e3)
-    figure("cpu_minutes", cpu_total / 60)
-    if arguments.plot:
-        plot_run(folder, arguments.plot)
+    # SETTLING RUN beside the TEN CYCLES
+    steps = {"settle": (settling, corner, fit, divider) if "settle" in runs else None,
+             "cycles": (ten_cycles, corner, probe),
+             "loop": (long_run, corner, probe, arguments.offset_ps * 1e-12, arguments.plot)}
+    try:
+        side_by_side(*(steps[name] for name in runs))
+    finally:
+        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figure("cpu_minutes", (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60)
 
 
 def plot_run(folder, path):
@@ -811,21 +780,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--frac", type=float, default=float(os.environ.get("FRAC", FRAC)))
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--offset-ps", type=float, default=START_OFFSET * 1e12)
-    parser.add_argument("--step-cycle", type=int, default=STEP_CYCLE, help="cycle of the reference step, 0 for none")
-    parser.add_argument("--window-first", type=int, default=WINDOW_FIRST,
-                        help="first cycle of the window for the frequency error and power")
-    parser.add_argument("--window-cycles", type=int, default=model_loop.WINDOW, help="length of that window")
-    parser.add_argument("--tuning-only", action="store_true",
-                        help="find the tuning point with and without the divider load, and stop")
-    parser.add_argument("--loop-corners", default="tt,ss,ff",
-                        help="corners at which the whole-deck loop runs after the tuning point and lead")
-    parser.add_argument("--from-start", action="store_true",
-                        help="the whole deck from the start sequence with a step, in place of the ten cycles in lock")
-    parser.add_argument("--pre-cycles", type=int, default=LOCK_PRE,
-                        help="reference cycles from the running start to the ten cycles in lock")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--runs", default=",".join(RUNS),
+                        help="after the tuning point: settle (settling and model runs), cycles (ten cycles in lock), "
+                             "loop (the whole deck for 40 cycles from a phase error)")
+    parser.add_argument("--offset-ps", type=float, default=50.0, help="start phase error of the loop run")
+    parser.add_argument("--plot", help="write the loop run's lock transient to this PNG")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--replot", metavar="FOLDER", help="only redraw --plot from an earlier run folder")
     arguments = parser.parse_args()
@@ -837,9 +796,10 @@ def main():
         return
     if not arguments.dir:
         arguments.dir = str(ROOT / "build" / "loop" / f"{arguments.corner}-{arguments.frac}")
+    from bqs import settle
     try:
         run(arguments)
-    except (LoopBenchError, spice.SimulationError, measure.MeasureError, presets.PresetError,
+    except (LoopBenchError, settle.SettleError, spice.SimulationError, measure.MeasureError, presets.PresetError,
             model_loop.LoopRunError, FileNotFoundError) as error:
         sys.exit(f"loop bench: {error}")
 

@@ -2,94 +2,23 @@
 import argparse
 import csv
 import json
-import os
-import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bqs import loop_bench, mash, measure, model_loop, presets, qvco_bench, spice
+from bqs import loop_bench, mash, measure, model_loop, spice
 from bqs.decks import cells_file, digital, header_file, run_deck, supply, transient, word_sources
 from bqs import mmd as mmd_bench
 
 T_REF = 8e-9
-TUNE_POINTS = (0.45, 0.60, 0.75)
-TUNE_SETTLE = 240e-9          # first plateau, counted from the running bias
-TUNE_PLATEAU = 12e-9
-TUNE_MEASURE = 6e-9
-SETTLE_CHECKS = (100e-9, 170e-9)   # earlier windows on the first plateau, for its drift
 
 
 class SettleError(RuntimeError):
     pass
 
 
-# TUNING RUN
-
-def plateaus():
-    """(start, stop) of each vtune plateau of the settled tuning run."""
-    first = qvco_bench.T_RUN + TUNE_SETTLE
-    bounds = [(0.0, first)]
-    for _ in TUNE_POINTS[1:]:
-        bounds.append((bounds[-1][1], bounds[-1][1] + TUNE_PLATEAU))
-    return bounds
-
-
-def settled_tuning_deck(folder, corner, band, code, f_target):
-    """loop_bench's tuning deck with a first plateau long enough for the gate bias to settle."""
-    text = loop_bench.tuning_deck(folder, corner, band, code, f_target)
-    points = []
-    for index, ((start, stop), volts) in enumerate(zip(plateaus(), TUNE_POINTS)):
-        points += [(start + (0 if index == 0 else 0.5e-9), volts), (stop, volts)]
-    pwl = " ".join(f"{t * 1e9:.3f}n {v:.4f}" for t, v in points)
-    text, swaps = re.subn(r"^vtune vtune 0 pwl\(.*\)$", f"vtune vtune 0 pwl({pwl})", text, flags=re.M)
-    stop = plateaus()[-1][1] + 0.2e-9
-    text, stops = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop * 1e9:.3f}n 0 \2", text, flags=re.M)
-    if swaps != 1 or stops != 1:
-        raise SettleError(f"tuning deck has {swaps} vtune sources and {stops} tran lines, need one of each")
-    return text
-
-
-def tuning_run(folder, corner, band, code, f_target):
-    data, cpu = run_deck(folder, "tune.sp", settled_tuning_deck(folder, corner, band, code, f_target),
-                         ["v(ip)", "v(in)", "v(vtune)"])
-    return data, cpu
-
-
-def tuning_frequencies(data):
-    """Frequency at the end of each plateau, and on the first plateau at the earlier check times."""
-    t = data["time"]
-    at_end = [measure.mean_frequency(t, data["v(ip)"], data["v(in)"], stop - TUNE_MEASURE, stop)
-              for _, stop in plateaus()]
-    early = [measure.mean_frequency(t, data["v(ip)"], data["v(in)"], qvco_bench.T_RUN + check - TUNE_MEASURE,
-                                    qvco_bench.T_RUN + check) for check in SETTLE_CHECKS]
-    return at_end, early
-
-
-# OSCILLATOR FIT
-
-def oscillator_fit(frequencies, volts=TUNE_POINTS):
-    """Band frequency at the middle plateau, gain there and curvature, from a quadratic through the plateaus."""
-    volts, frequencies = np.asarray(volts, dtype=float), np.asarray(frequencies, dtype=float)
-    if volts.size != 3 or frequencies.shape != volts.shape or not np.all(np.isfinite(frequencies)):
-        raise SettleError(f"tuning plateaus {frequencies} at {volts} V can't be read")
-    if np.any(np.diff(frequencies) <= 0):
-        raise SettleError(f"frequency {frequencies / 1e9} GHz does not rise with vtune {volts} V")
-    centre = float(volts[1])
-    curve, slope, value = np.polyfit(volts - centre, frequencies, 2)
-    return {"vcentre": centre, "fband": float(value), "kvco": float(slope), "kcurve": float(curve)}
-
-
-def fitted_vtune(fit, target):
-    """vtune at which the fitted band meets the target, the root nearest the middle plateau."""
-    roots = np.roots([fit["kcurve"], fit["kvco"], fit["fband"] - target])
-    real = [root.real + fit["vcentre"] for root in roots if abs(root.imag) < 1e-9]
-    if not real:
-        raise SettleError(f"the fitted band never reaches {target / 1e9:.6f} GHz")
-    return min(real, key=lambda volts: abs(volts - fit["vcentre"]))
-
+# OSCILLATOR MODEL
 
 def oscillator_model(fit, band, bands, amplitude, vcm):
     """.model card of the behavioural oscillator: the fitted band, and the table's other bands moved by the
@@ -99,17 +28,9 @@ def oscillator_model(fit, band, bands, amplitude, vcm):
     values = {f"f{code}": (fit["fband"] if code == band else float(np.interp(centre, *bands[code])) + shift)
               for code in range(8)}
     values.update(kvco=fit["kvco"], kcurve=fit["kcurve"], vcentre=centre, amplitude=amplitude, vcm=vcm)
+    # C(vtune) about vcentre, where the fit carries it
+    values.update({name: fit[name] for name in ("cv0", "cv1", "cv2") if name in fit})
     return ".model bqs_vco_model bqs_vco " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
-
-
-def output_swing(data, start, stop):
-    """Single-ended peak amplitude and common mode of ip over a window."""
-    t = data["time"]
-    keep = (t >= start) & (t <= stop)
-    ip = data["v(ip)"][keep]
-    if ip.size < 10:
-        raise SettleError(f"no samples of ip between {start:g} and {stop:g} s")
-    return float((ip.max() - ip.min()) / 2), float((ip.max() + ip.min()) / 2)
 
 
 # DIVIDER FIT
@@ -196,13 +117,15 @@ def divider_fit(folder, corner, mmd_folder):
 
 # LOOP DECKS
 
-STEP_CYCLE = 40
+STEP_CYCLE = 60
 STEP = 300e-12
 FOLLOWED = 60                 # cycles compared after the step
 CYCLES = STEP_CYCLE + FOLLOWED
-LOCK_FIRST, LOCK_LAST = 30, 40
+LOCK_FIRST, LOCK_LAST = 50, 60
 LOCK_LIMIT = 50e-12
-START_LIMIT = 10e-12
+START_OFFSET = 50e-12         # the reference starts this much further ahead of the divider than the locked lead
+START_RANGE = (40e-12, 60e-12)
+LEAD_IN = 2                   # clean reference cycles through the buffer before the PFD is released
 TRIM_MID = 16
 ICP_CODE = loop_bench.ICP_CODE
 RAMP = 100e-12
@@ -222,19 +145,21 @@ def divider_lines(divider):
 
 
 def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, frac_code, oscillator, divider,
-                start, waves, held=False):
-    """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider.
+                start, waves, release=None):
+    """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider, the PFD released
+    at release.
 
-    held replaces the loop by a source at vtune, for the divider's locked edges and the buffer's delay.
+    Without release the loop is replaced by a source at vtune, for the divider's locked edges and the buffer's delay.
     """
+    held = release is None
     if held:
         loop = f"vheld vtune 0 {vtune:.6f}\nvcp cp 0 {vtune:.6f}\nvn1 xlf.n1 0 {vtune:.6f}"
     else:
         loop = f"""{digital('en', 'en', 1)}
 {digital('run', 'run', 1)}
-* The PFD is held in reset through the operating point and released at t = 0, because with the reference
-* buffer resting at mid supply the operating point can leave a flip-flop set.
-vpfd_en pfd_en_drive 0 pwl(0 0 10p {{vdd}})
+* The PFD is held in reset until the reference buffer has passed clean cycles, because a buffer resting at its
+* trip point can set a flip-flop.
+vpfd_en pfd_en_drive 0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.01:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
@@ -416,87 +341,59 @@ def follow(ref_seen, div_seen, expected, count):
     return error, error - expected, slipped_cycles(ref_seen, div_seen)
 
 
-def run(arguments):
-    corner = arguments.corner
-    folder = Path(arguments.dir).resolve()
-    spice.prepare(folder, corner, osdi=[model_loop.OSDI])
-    vdd = spice.corners()[corner]["vdd"]
-    for path in (model_loop.OSDI, model_loop.COSIM):
-        if not path.is_file():
-            raise FileNotFoundError(f"{path}: build it with make build")
-    frac_code = mash.frac_code(arguments.frac)
-    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
-    cpu = {}
-
-    # AMPLITUDE CODE AND BAND
-    middle = sum(qvco_bench.window(vdd)) / 2
-    if arguments.amp_code is None:
-        code, cpu["amplitude code"] = qvco_bench.amplitude_code(folder, corner, qvco_bench.RESET_BAND, middle)
-    else:
-        code = arguments.amp_code
-    bands, source = presets.table(corner, vdd)
-    band, _ = presets.preset(f_target, bands, vdd)
-    figure("amp_code", code)
-    figure("band", band)
-
-    # OSCILLATOR from the settled tuning run
-    if arguments.tuning_dir:
-        # an earlier settled tuning run of the same deck at this corner, band and code
-        data = measure.read_wrdata(Path(arguments.tuning_dir) / "tune.txt", ["v(ip)", "v(in)", "v(vtune)"])
-        note(f"tuning run read from {arguments.tuning_dir}")
-    else:
-        data, cpu["tuning run"] = tuning_run(folder, corner, band, code, f_target)
-    frequencies, early = tuning_frequencies(data)
-    note(f"tuning run, band {band}: {' '.join(f'{f / 1e9:.6f}' for f in frequencies)} GHz at vtune "
-         f"{' '.join(f'{v:.2f}' for v in TUNE_POINTS)} V; at {TUNE_POINTS[0]:.2f} V "
-         + ", ".join(f"{f / 1e9:.6f} GHz {check * 1e9:.0f} ns" for f, check in zip(early, SETTLE_CHECKS))
-         + f" after the running bias (band table {source})")
-    fit = oscillator_fit(frequencies)
-    vtune = fitted_vtune(fit, f_target)
-    if not presets.WINDOW_LOW <= vtune <= vdd - presets.WINDOW_HEADROOM:
-        raise SettleError(f"band {band} meets the target at {vtune:.3f} V, outside the tuning window")
-    first_stop = plateaus()[0][1]
-    amplitude, vcm = output_swing(data, first_stop - TUNE_MEASURE, first_stop)
-    oscillator = oscillator_model(fit, band, bands, amplitude, vcm)
-    figure("vtune_lock_v", vtune)
-    figure("kvco_mhz_per_v", fit["kvco"] / 1e6)
-    figure("tuning_drift_ppm", (frequencies[0] / early[-1] - 1) * 1e6)
-
-    # PUMP from the locked lead
-    lead, icp, cpu["locked lead"] = loop_bench.locked_lead(folder, corner, vtune, code)
-    pump = {"icp": icp, "isink": icp * lead / T_REF}
-    figure("locked_lead_ns", lead * 1e9)
-    figure("icp_ua", icp * 1e6)
-
-    # DIVIDER from the mmd bench
-    mmd_folder = Path(arguments.mmd_dir) if arguments.mmd_dir else folder / "mmd"
-    if not arguments.mmd_dir:
-        mmd_folder.mkdir(parents=True, exist_ok=True)
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures = mmd_bench.main_bench(mmd_folder, corner)
-        (mmd_folder / "main.json").write_text(json.dumps(figures, indent=1) + "\n")
-        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu["mmd bench"] = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
-    divider, cpu["divider fit"] = divider_fit(folder, corner, mmd_folder)
+def divider_side(folder, corner):
+    """The mmd bench at the corner in a folder of its own, and the behavioural divider fitted to it."""
+    mmd_folder = Path(folder) / "mmd"
+    mmd_folder.mkdir(parents=True, exist_ok=True)
+    figures = mmd_bench.main_bench(mmd_folder, corner)
+    (mmd_folder / "main.json").write_text(json.dumps(figures, indent=1) + "\n")
+    divider, cpu = divider_fit(folder, corner, mmd_folder)
     figure("mmd_delay_ps", divider["bench_delay"] * 1e12)
     figure("mmd_latency_cycles", divider["latency"])
+    return divider
 
-    fitted = {"band": band, "code": code, "vtune": vtune, "oscillator": oscillator, "lead": lead, "pump": pump,
-              "divider": divider}
-    state = loop_runs(folder, corner, arguments.frac, fitted, cpu)
-    for name, seconds in cpu.items():
-        note(f"CPU {name} {seconds:.1f} s")
-    figure("cpu_minutes", sum(cpu.values()) / 60)
-    return state
+
+def first_period_widths(t, up, dn, release, vdd):
+    """Time that UP and DN are high in the reference period after the PFD's release."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or t[0] > release or t[-1] < release + T_REF:
+        raise SettleError(f"the run does not cover the period after the release at {release * 1e9:.2f} ns")
+    keep = (t >= release) & (t <= release + T_REF)
+    times = t[keep]
+    return tuple(float(np.trapezoid((np.asarray(wave)[keep] > vdd / 2).astype(float), times)) for wave in (up, dn))
+
+
+def check_first_period(widths, lead):
+    """The widths of the first period after the release, each at most twice the locked lead."""
+    for name, width in zip(("UP", "DN"), widths):
+        if width > 2 * lead:
+            raise SettleError(f"{name} is high {width * 1e9:.3f} ns in the first period after the PFD's release, "
+                              f"against twice the locked lead, {2 * lead * 1e9:.3f} ns")
+
+
+def check_start(start_error, bounds=START_RANGE):
+    """The settling run's start error, which must lie within bounds of the locked lead."""
+    low, high = bounds
+    if not low <= abs(start_error) <= high:
+        raise SettleError(f"the run started {start_error * 1e12:+.1f} ps from the locked lead, against "
+                          f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    return start_error
+
+
+def source_edges(reference, buffer_delay):
+    """Reference source edges: LEAD_IN clean cycles before cycle 0, then the run's, each less the buffer's delay."""
+    lead_in = reference[0] - np.arange(LEAD_IN, 0, -1) * T_REF
+    return np.concatenate([lead_in - buffer_delay[0], reference - buffer_delay])
 
 
 def loop_runs(folder, corner, frac, fitted, cpu):
     """Held run, settling run and model run from the fitted parameters; prints the figures."""
+    folder = Path(folder)
     vdd = spice.corners()[corner]["vdd"]
     frac_code = mash.frac_code(frac)
     f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
     band, code, vtune, oscillator = fitted["band"], fitted["code"], fitted["vtune"], fitted["oscillator"]
-    lead, pump, divider = fitted["lead"], fitted["pump"], fitted["divider"]
+    lead, divider = fitted["lead"], fitted["divider"]
 
     # HELD RUN for the divider's locked edges and the buffer delay
     count = CYCLES + 1
@@ -504,40 +401,48 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     nominal[STEP_CYCLE:] += STEP
     stop = nominal[-1] + T_REF / 2
     text = settle_deck(folder, corner, band, code, vtune, nominal - BUFFER_GUESS, stop, f_target, frac_code,
-                       oscillator, divider, PRE_START, "held", held=True)
+                       oscillator, divider, PRE_START, "held")
     data, cpu["held run"] = run_deck(folder, "held.sp", text, WAVES)
     ref_held, div_held = edges_of(data, vdd)
     if ref_held.size < count or div_held.size < count:
         raise SettleError(f"held run gave {ref_held.size} reference and {div_held.size} divider edges, need {count}")
     buffer_delay = ref_held[:count] - (nominal - BUFFER_GUESS)
     t0 = float(np.mean(div_held[:count] - np.arange(count) * T_REF)) - lead
-    shift = max(T_REF - t0, 0.0)
+    # room for the clean cycles before cycle 0, with the source resting half a period before the first
+    shift = max((LEAD_IN + 1) * T_REF - t0, 0.0)
     start = PRE_START + shift
     div_locked, t0 = div_held + shift, t0 + shift
     expected = expected_errors(div_locked, t0, count)
     held_moduli = moduli_of(div_locked, count, f_target)
     figure("refbuf_delay_ps", float(np.mean(buffer_delay[-10:])) * 1e12)
 
-    # SETTLING RUN
-    reference = t0 + np.arange(count) * T_REF
+    # SETTLING RUN from the phase error of the start
+    reference = t0 - START_OFFSET + np.arange(count) * T_REF
     reference[STEP_CYCLE:] += STEP
+    release = reference[0] - T_REF / 2
     stop = reference[-1] + T_REF / 2
-    text = settle_deck(folder, corner, band, code, vtune, reference - buffer_delay, stop, f_target, frac_code,
-                       oscillator, divider, start, "settle")
+    text = settle_deck(folder, corner, band, code, vtune, source_edges(reference, buffer_delay), stop, f_target,
+                       frac_code, oscillator, divider, start, "settle", release)
     data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
     t = data["time"]
+    widths = first_period_widths(t, data["v(up)"], data["v(dn)"], release, vdd)
+    figure("release_up_width_ns", widths[0] * 1e9)
+    figure("release_dn_width_ns", widths[1] * 1e9)
     ref_seen, div_seen = edges_of(data, vdd)
-    ref_seen = ref_seen[ref_seen > t0 - T_REF / 4]
+    ref_seen = ref_seen[ref_seen > release]
     error, settled, slipped = follow(ref_seen, div_seen, expected, count)
     moduli = moduli_of(div_seen[div_seen > t0 - T_REF / 2], count, f_target)
     write_table(folder / "settle_phase_error.csv", ref_seen[:count], error, expected, moduli,
                 f"settling run at {corner}, FRAC {frac}")
     figure("start_error_ps", settled[0] * 1e12)
     ppm = window_freq_error_ppm(t, data["v(ip)"], data["v(in)"], t0, f_target)
+    figure("freq_error_ppm", abs(ppm))
+    figure("freq_error_signed_ppm", ppm)
+    check_first_period(widths, lead)
+    check_start(settled[0])
     worst = check_lock(settled, slipped)
-    if abs(settled[0]) > START_LIMIT:
-        raise SettleError(f"the run started {settled[0] * 1e12:.1f} ps from the locked lead, against "
-                          f"{START_LIMIT * 1e12:.0f} ps")
+    note(f"freq_error_ppm from the settling run at {corner}, cycles {LOCK_FIRST} to {LOCK_LAST}, "
+         f"signed {ppm:+.2f} ppm, largest loop phase error there {worst * 1e12:.1f} ps, no slip")
     state = {"before_step": locked_state(t, data, ref_seen, div_seen, expected, STEP_CYCLE, band, code, lead),
              "end": locked_state(t, data, ref_seen, div_seen, expected, CYCLES, band, code, lead)}
     (folder / "locked_state.json").write_text(json.dumps(state, indent=1) + "\n")
@@ -549,12 +454,6 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     modelled, cpu["model run"] = model_run(folder, saved)
     if moduli[1:] != held_moduli[1:]:
         raise SettleError("the settling run and the held run divided by different moduli")
-
-    # FIGURES
-    figure("settle_freq_error_ppm", abs(ppm))
-    note(f"settle_freq_error_ppm from the settling run at {corner}, cycles {LOCK_FIRST} to {LOCK_LAST}, "
-         f"signed {ppm:+.2f} ppm, largest loop phase error there {worst * 1e12:.1f} ps, no slip")
-    figure("settle_freq_error_signed_ppm", ppm)
     figure("model_error_pct", model_error_pct(settled, modelled))
     note(f"model_error_pct from the model run against the settling run at {corner}, cycles {STEP_CYCLE} to "
          f"{STEP_CYCLE + FOLLOWED - 1} after the {STEP * 1e12:.0f} ps step, tables settle_phase_error.csv and "
@@ -603,25 +502,15 @@ def gain_case(folder, gain):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--frac", type=float, default=float(os.environ.get("FRAC", loop_bench.FRAC)))
-    parser.add_argument("--amp-code", type=int, help="amplitude code, instead of counting it as the sequencer does")
-    parser.add_argument("--mmd-dir", help="folder of an mmd bench run at this corner, instead of running it")
-    parser.add_argument("--tuning-dir", help="folder of an earlier settled tuning run at this corner, band and code")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--model-gain", type=float,
-                        help="only rerun the model of the settling run in --dir with its loop gain scaled")
+    parser = argparse.ArgumentParser(description="model runs beside an earlier settling run of the loop bench")
+    parser.add_argument("--dir", required=True, help="the loop bench's run folder")
+    parser.add_argument("--model-gain", type=float, required=True, help="loop gain of the model, times the fitted")
     arguments = parser.parse_args()
-    arguments.dir = arguments.dir or str(model_loop.ROOT / "build" / "settle" / f"{arguments.corner}-{arguments.frac}")
     try:
-        if arguments.model_gain is None:
-            run(arguments)
-        else:
-            gain_case(arguments.dir, arguments.model_gain)
-    except (SettleError, loop_bench.LoopBenchError, spice.SimulationError, measure.MeasureError,
-            presets.PresetError, FileNotFoundError) as error:
+        gain_case(arguments.dir, arguments.model_gain)
+    except (SettleError, spice.SimulationError, measure.MeasureError, FileNotFoundError) as error:
         sys.exit(f"settle: {error}")
+
 
 if __name__ == "__main__":
     main()

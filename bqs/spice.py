@@ -65,6 +65,11 @@ def prepare(folder, corner_name, seed=None, osdi=(), temp=None):
 
 def run(deck, folder, log_name="ngspice.log"):
     """Run one deck in batch mode in its folder. Any error line in the log raises."""
+    return run_timed(deck, folder, log_name)[0]
+
+
+def run_timed(deck, folder, log_name="ngspice.log"):
+    """run, returning the output and the run's own CPU seconds."""
     folder = Path(folder)
     deck = Path(deck)
     if deck.parent.resolve() != folder.resolve():
@@ -72,14 +77,19 @@ def run(deck, folder, log_name="ngspice.log"):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / log_name
     # Runs are bounded by their stop time and step, not by the clock, so a slow or shared machine only takes longer.
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    bad = ERRORS.search(done.stdout)
-    if done.returncode != 0 or bad:
-        where = bad.group(0).strip() if bad else f"exit {done.returncode}"
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    process.stdout.close()
+    # wait4 gives this run's own CPU time, which the children's total can't while runs go side by side
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.write_text(output)
+    bad = ERRORS.search(output)
+    if process.returncode != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit {process.returncode}"
         raise SimulationError(f"{deck.name}: {where}; see {log}")
-    return done.stdout
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def main():

@@ -1,8 +1,5 @@
-# TEN CYCLES OF THE WHOLE DECK STARTED IN LOCK
+# LOOP BENCH AT ONE CORNER, AS SIGN-OFF RUNS IT
 .PHONY: lock
 
-LOCK_PRE ?= 3
-
 lock: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --pre-cycles $(LOCK_PRE) \
-		--dir build/loop/lock-$(CORNER)-$(FRAC)
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --dir build/loop/lock-$(CORNER)-$(FRAC)

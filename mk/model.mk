@@ -32,7 +32,6 @@ test-model:
 	$(PYTHON) -m pytest -q tests/test_loop.py tests/test_presets.py tests/test_settle.py
 
 # SETTLING RUN AND MODEL COMPARISON
-# MMD_DIR names an earlier mmd bench run at the corner (make mmd) to reuse its periods and delay.
+# The loop bench's tuning point and fits, then the settling run and the model, without the ten cycles.
 settle: $(MODEL_DIR)/vco.osdi
-	$(PYTHON) -m bqs.settle --corner $(CORNER) --frac $(FRAC) $(if $(MMD_DIR),--mmd-dir $(MMD_DIR)) \
-		--dir build/settle/$(CORNER)-$(FRAC)
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --runs settle --dir build/settle/$(CORNER)-$(FRAC)

@@ -12,39 +12,85 @@ from bqs import loop_bench
 
 # TUNING POINT
 
+def test_secant_meets_the_target_in_either_order():
+    points = [(0.58, -1200.0), (0.70, 2400.0)]
+    assert loop_bench.secant(points) == pytest.approx(0.62, abs=1e-12)
+    assert loop_bench.secant(points[::-1]) == pytest.approx(0.62, abs=1e-12)
+    assert loop_bench.secant([(0.58, 300.0), (0.70, 900.0)]) == pytest.approx(0.52, abs=1e-12)
+
+
+def test_secant_of_a_falling_or_flat_pair_fails():
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.secant([(0.58, 2400.0), (0.70, -1200.0)])
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.secant([(0.58, 100.0), (0.70, 100.0)])
+
+
+@pytest.mark.parametrize("error, passes", [(11.0, True), (-299.0, True), (300.0, True), (301.0, False),
+                                           (-350.0, False), (float("nan"), False)])
+def test_check_run_gate_at_300_ppm(error, passes):
+    if passes:
+        assert loop_bench.check_tuning(error) == error
+    else:
+        with pytest.raises(loop_bench.LoopBenchError):
+            loop_bench.check_tuning(error)
+
+
 def curve(volts):
     volts = np.asarray(volts)
     return 3.0e9 + 160e6 * (volts - 0.6) + 20e6 * (volts - 0.6) ** 2
 
 
-def test_vtune_on_a_known_curve():
-    target = float(curve(0.637))
-    vtune, kvco = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), target)
-    assert vtune == pytest.approx(0.637, abs=1e-6)
-    assert kvco == pytest.approx(160e6, rel=1e-9)
+def test_fit_of_a_known_quadratic_about_the_tuning_point():
+    volts = [0.70, 0.58, 0.634]
+    fit = loop_bench.oscillator_fit(list(zip(volts, curve(volts))), 0.634)
+    assert fit["vcentre"] == 0.634
+    assert fit["fband"] == pytest.approx(float(curve(0.634)), rel=1e-12)
+    assert fit["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.034, rel=1e-9)
+    assert fit["kcurve"] == pytest.approx(20e6, rel=1e-6)
 
 
-def test_vtune_below_the_middle_plateau():
-    vtune, _ = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), float(curve(0.52)))
-    assert vtune == pytest.approx(0.52, abs=1e-6)
-
-
-def test_falling_curve_has_no_tuning_point():
-    vtune, kvco = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.75, 0.6, 0.45]), 3.0e9)
-    assert vtune is None
-    assert kvco < 0
-
-
-def test_target_far_outside_has_no_tuning_point():
-    vtune, _ = loop_bench.solve_vtune([0.45, 0.6, 0.75], curve([0.45, 0.6, 0.75]), 3.3e9)
-    assert vtune is None
-
-
-def test_unreadable_plateaus_fail():
+def test_fit_of_falling_or_garbled_points_fails():
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.solve_vtune([0.45, 0.6, 0.75], [3.0e9, float("nan"), 3.1e9], 3.05e9)
+        loop_bench.oscillator_fit([(0.58, 3.02e9), (0.64, 3.0e9), (0.70, 2.98e9)], 0.64)
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.solve_vtune([0.45, 0.6], [3.0e9, 3.1e9], 3.05e9)
+        loop_bench.oscillator_fit([(0.58, 3.0e9), (0.64, np.nan), (0.70, 3.02e9)], 0.64)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.oscillator_fit([(0.58, 3.0e9), (0.70, 3.02e9)], 0.64)
+
+
+def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkeypatch):
+    decks = {}
+
+    def captured(folder, name, text, waves):
+        decks[name] = text
+        raise RuntimeError("captured")
+
+    monkeypatch.setattr(loop_bench, "run_deck", captured)
+    monkeypatch.setattr(loop_bench, "filter_capacitance", lambda folder, corner: {})
+    corner = loop_bench.corner_of("tt", tmp_path, 0.371)
+    corner.band, corner.code, corner.vtune, corner.lead = 2, 8, 0.64, 0.8e-9
+    corner.state = {name: 0.5 for name in loop_bench.SLOW_NODES}
+    for call in (lambda: loop_bench.open_run(corner, "tune_low", 0.58, loop_bench.TUNE_CYCLES),
+                 lambda: loop_bench.lock_run(corner, (1e-9, 6e-9, SEQUENCE * 3, 0.1e-9, 0.0))):
+        with pytest.raises(RuntimeError, match="captured"):
+            call()
+    tuning, lock = decks["tune_low.sp"], decks["lock.sp"]
+
+    def lines(text, start):
+        return [line for line in text.splitlines() if line.lower().startswith(start)]
+
+    assert lines(tuning, ".option") == lines(lock, ".option") == [".option method=trap klu xtrtol=7"]
+    xspice = lines(tuning, "a")
+    assert xspice and xspice == lines(lock, "a")
+    assert lines(tuning, ".model") == lines(lock, ".model")
+    steps = [line.split()[1] for line in tuning.splitlines() + lock.splitlines() if line.startswith("tran ")]
+    assert len(steps) == 2 and steps[0] == steps[1]
+    # the tuning point holds vtune through its run; the ten cycles release it with the PFD
+    assert "vbench_hold bench_hold_level 0 0.58000" in tuning and "vbench_hold bench_hold_level 0 0.64000" in lock
+    netlist = lock.split(".control")[0].splitlines()
+    names = [line.split()[0].lower() for line in netlist if line.strip() and line[0].lower() in "vrcsbax"]
+    assert len(names) == len(set(names))
 
 
 # LOCKED LEAD
@@ -153,9 +199,12 @@ def word_bits(t, edges, words, lag=150e-12):
             for bit in range(4)]
 
 
-def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0, dead_buffer=False):
-    """A locked run as the lock deck's waves: oscillator, divider on the modulator's moduli, the applied word,
-    reference edges at the locked lead less the swing, and filter nodes that take Icp times the phase error."""
+def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0, dead_buffer=False, dead_q=False,
+               dropped_q=None):
+    """A locked run as the lock deck's waves: oscillator, both output pairs, divider on the modulator's moduli, the
+    applied word, reference edges at the locked lead less the swing, and filter nodes that take Icp times the phase
+    error. dropped_q slides the Q outputs back one cycle inside that divider period, as a channel that drops an
+    edge."""
     count = pre + 11
     t = np.arange(0, (count + 1) * T_REF, 8e-12)
     change = T_REF * (pre + 0.5) - 1e-9
@@ -171,8 +220,10 @@ def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0
         words[wrong_word] ^= 1
     oscillator = 0.5 * np.sin(2 * np.pi * cycles)
     output = (0 if dead_buffer else 0.3) * np.sin(2 * np.pi * cycles - 0.4)
+    slip = 0.0 if dropped_q is None else np.clip((t - divider[dropped_q] - 2e-9) / 1e-9, 0, 1)
+    quadrature = (0 if dead_q else 0.3) * np.sin(2 * np.pi * (cycles - slip) - 0.4 - np.pi / 2)
     data = {"time": t, "v(xtop.ip)": 0.7 + oscillator, "v(xtop.in)": 0.7 - oscillator,
-            "v(oip)": 0.6 + output, "v(oin)": 0.6 - output,
+            "v(oip)": 0.6 + output, "v(oin)": 0.6 - output, "v(oqp)": 0.6 + quadrature, "v(oqn)": 0.6 - quadrature,
             "v(div)": pulses(t, divider), "v(xtop.div)": pulses(t, divider + 30e-12), "v(xtop.ref)": pulses(t, ref),
             "i(vsupply)": np.full_like(t, -10e-3)}
     data.update({f"v(xtop.pb{bit})": wave for bit, wave in enumerate(word_bits(t, divider, words))})
@@ -196,7 +247,7 @@ def test_lock_window_starts_half_a_period_before_cycle_pre():
 
 def test_locked_run_reads_right():
     figures, detail = figures_of(*locked_run())
-    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=3)
+    assert figures["cycles_freq_error_ppm"] == pytest.approx(0.0, abs=3)
     assert figures["count_errors"] == 0
     assert figures["periods_counted"] >= 9
     assert figures["correction_ratio"] == pytest.approx(1.0, abs=0.02)
@@ -207,18 +258,28 @@ def test_locked_run_reads_right():
 @pytest.mark.parametrize("ppm", [150.0, -150.0])
 def test_frequency_error_on_the_outputs_is_a_magnitude_with_its_sign_beside(ppm):
     figures, _ = figures_of(*locked_run(ppm=ppm))
-    assert figures["freq_error_ppm"] == pytest.approx(abs(ppm), abs=3)
-    assert figures["freq_error_signed_ppm"] == pytest.approx(ppm, abs=3)
+    assert figures["cycles_freq_error_ppm"] == pytest.approx(abs(ppm), abs=3)
+    assert figures["cycles_freq_error_signed_ppm"] == pytest.approx(ppm, abs=3)
 
 
 def test_frequency_error_reads_only_the_window():
     figures, _ = figures_of(*locked_run(ppm=0.0, before_ppm=3000.0))
-    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=5)
+    assert figures["cycles_freq_error_ppm"] == pytest.approx(0.0, abs=5)
 
 
-def test_dead_buffer_fails():
+@pytest.mark.parametrize("dead", ["dead_buffer", "dead_q"])
+def test_silent_outputs_fail(dead):
     with pytest.raises(loop_bench.measure.MeasureError):
-        figures_of(*locked_run(dead_buffer=True))
+        figures_of(*locked_run(**{dead: True}))
+
+
+def test_an_output_edge_dropped_is_a_count_error():
+    figures, detail = figures_of(*locked_run(dropped_q=6))
+    assert figures["count_errors"] == 1
+    tank, in_phase, quadrature = detail["pairs"]
+    assert np.array_equal(tank, detail["commanded"]) and np.array_equal(in_phase, detail["commanded"])
+    wrong = np.flatnonzero(quadrature != detail["commanded"])
+    assert wrong.size == 1 and quadrature[wrong[0]] in (detail["commanded"][wrong[0]] - 1, -1)
 
 
 def test_a_word_the_divider_did_not_count_is_an_error():
@@ -258,13 +319,13 @@ def planted(name, tmp_path):
 def reads_only_the_window(module):
     data, ref = locked_run(before_ppm=3000.0)
     figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
-    return figures["freq_error_ppm"] < 5
+    return figures["cycles_freq_error_ppm"] < 5
 
 
 def reads_a_slow_loop_as_its_magnitude(module):
     data, ref = locked_run(ppm=-150.0)
     figures, _ = module.lock_figures(data, module.lock_window(ref, 3), LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
-    return abs(figures["freq_error_ppm"] - 150) < 3
+    return abs(figures["cycles_freq_error_ppm"] - 150) < 3
 
 
 def reads_a_right_pump_as_one(module):

@@ -23,27 +23,7 @@ def sine(frequency_of, stop, step=5e-12):
     return t, 0.9 + 0.3 * v, 0.9 - 0.3 * v
 
 
-# OSCILLATOR FIT
-
-def test_fit_of_a_known_quadratic():
-    volts = np.array(settle.TUNE_POINTS)
-    frequencies = 3.0e9 + 230e6 * (volts - 0.6) - 40e6 * (volts - 0.6) ** 2
-    fit = settle.oscillator_fit(frequencies)
-    assert fit["fband"] == pytest.approx(3.0e9, rel=1e-12)
-    assert fit["kvco"] == pytest.approx(230e6, rel=1e-9)
-    assert fit["kcurve"] == pytest.approx(-40e6, rel=1e-6)
-    assert settle.fitted_vtune(fit, 3.0e9 + 230e6 * 0.05 - 40e6 * 0.05 ** 2) == pytest.approx(0.65, abs=1e-9)
-    assert settle.fitted_vtune(fit, 3.0e9 - 230e6 * 0.1 - 40e6 * 0.01) == pytest.approx(0.5, abs=1e-9)
-
-
-def test_falling_or_garbled_plateaus_fail():
-    with pytest.raises(settle.SettleError):
-        settle.oscillator_fit([3.02e9, 3.0e9, 2.98e9])
-    with pytest.raises(settle.SettleError):
-        settle.oscillator_fit([3.0e9, np.nan, 3.02e9])
-    with pytest.raises(settle.SettleError):
-        settle.oscillator_fit([3.0e9, 3.01e9])
-
+# OSCILLATOR MODEL
 
 def test_other_bands_move_with_the_fitted_band():
     vtune = np.array([0.3, 0.9])
@@ -55,15 +35,6 @@ def test_other_bands_move_with_the_fitted_band():
     assert float(values["f0"]) == pytest.approx(3.23e9)
     assert float(values["f7"]) == pytest.approx(2.88e9)
     assert float(values["kvco"]) == pytest.approx(160e6)
-
-
-def test_tuning_run_settles_before_it_is_read(tmp_path):
-    text = settle.settled_tuning_deck(tmp_path, "tt", 2, 8, F_TARGET)
-    line = next(line for line in text.splitlines() if line.startswith("vtune vtune 0 pwl("))
-    times = [float(token[:-1]) * 1e-9 for token in line[len("vtune vtune 0 pwl("):-1].split()[::2]]
-    assert times[1] - settle.qvco_bench.T_RUN >= 200e-9
-    stop = next(line for line in text.splitlines() if line.startswith("tran ")).split()[2]
-    assert float(stop[:-1]) * 1e-9 == pytest.approx(settle.plateaus()[-1][1] + 0.2e-9)
 
 
 # DIVIDER FIT
@@ -93,15 +64,15 @@ def test_mmd_bench_with_a_wrong_period_fails(tmp_path):
 
 # LOCK WINDOW
 
-def test_lock_window_reads_cycles_30_to_40_with_sign():
+def test_lock_window_reads_cycles_50_to_60_with_sign():
     t0 = 10e-9
 
     def frequency(t, inside):
         cycle = (t - t0) / T_REF
-        return F_TARGET * (1 + np.where((cycle >= 30) & (cycle <= 40), inside, 1000e-6))
+        return F_TARGET * (1 + np.where((cycle >= 50) & (cycle <= 60), inside, 1000e-6))
 
     for inside in (+80e-6, -80e-6):
-        t, vp, vn = sine(lambda t: frequency(t, inside), t0 + 45 * T_REF)
+        t, vp, vn = sine(lambda t: frequency(t, inside), t0 + 65 * T_REF)
         ppm = settle.window_freq_error_ppm(t, vp, vn, t0, F_TARGET)
         assert ppm == pytest.approx(inside * 1e6, abs=2)
 
@@ -115,26 +86,76 @@ def test_slips_are_found():
 
 
 def test_lock_check_limits():
-    error = np.zeros(60)
-    error[29] = 80e-12                     # outside the window
-    error[40] = -300e-12                   # the step
-    error[35] = 49e-12
+    error = np.zeros(80)
+    error[49] = 80e-12                     # outside the window
+    error[60] = -300e-12                   # the step
+    error[55] = 49e-12
     assert settle.check_lock(error, []) == pytest.approx(49e-12)
-    error[35] = -51e-12
+    error[55] = -51e-12
     with pytest.raises(settle.SettleError, match="51.0 ps"):
         settle.check_lock(error, [])
-    error[35] = 0
+    error[55] = 0
     with pytest.raises(settle.SettleError, match="slip"):
         settle.check_lock(error, [12])
-    error[33] = np.nan
+    error[53] = np.nan
     with pytest.raises(settle.SettleError):
         settle.check_lock(error, [])
     with pytest.raises(settle.SettleError):
-        settle.check_lock(error[:35], [])
-    error[33] = 0
-    error[39] = 50e-12
+        settle.check_lock(error[:55], [])
+    error[53] = 0
+    error[59] = 50e-12
     with pytest.raises(settle.SettleError, match="50.0 ps"):
         settle.check_lock(error, [])
+
+
+@pytest.mark.parametrize("start, passes", [(50e-12, True), (-47.4e-12, True), (40e-12, True), (60e-12, True),
+                                           (39e-12, False), (-61e-12, False), (3.5e-12, False), (np.nan, False)])
+def test_start_error_must_lie_40_to_60_ps_from_the_lead(start, passes):
+    if passes:
+        assert settle.check_start(start) == start
+    else:
+        with pytest.raises(settle.SettleError):
+            settle.check_start(start)
+
+
+def test_reference_passes_clean_cycles_before_cycle_0():
+    reference = 30e-9 + np.arange(4) * T_REF
+    delay = np.array([0.21e-9, 0.2e-9, 0.2e-9, 0.2e-9])
+    edges = settle.source_edges(reference, delay)
+    assert edges.size == 4 + settle.LEAD_IN
+    assert np.allclose(edges[:settle.LEAD_IN], reference[0] - np.arange(settle.LEAD_IN, 0, -1) * T_REF - 0.21e-9)
+    assert np.allclose(edges[settle.LEAD_IN:], reference - delay)
+
+
+def first_period(up_width, dn_width, release=20e-9, step=1e-12):
+    """UP and DN after a release at release: one pulse each, rising 1 ns after it, and a spurious UP before it."""
+    t = np.arange(0, 40e-9, step)
+    up = np.where(((t > release + 1e-9) & (t < release + 1e-9 + up_width)) | ((t > 5e-9) & (t < 9e-9)), 1.2, 0.0)
+    dn = np.where((t > release + 1e-9 + up_width - dn_width) & (t < release + 1e-9 + up_width), 1.2, 0.0)
+    return t, up, dn
+
+
+def test_first_period_widths_known_answer_and_order():
+    t, up, dn = first_period(1.05e-9, 0.2e-9)
+    widths = settle.first_period_widths(t, up, dn, 20e-9, 1.2)
+    assert widths[0] == pytest.approx(1.05e-9, abs=3e-12) and widths[1] == pytest.approx(0.2e-9, abs=3e-12)
+    assert settle.first_period_widths(t, dn, up, 20e-9, 1.2) == pytest.approx(widths[::-1], abs=1e-15)
+    settle.check_first_period(widths, 0.8e-9)
+
+
+def test_first_period_wider_than_twice_the_lead_fails():
+    t, up, dn = first_period(4.9e-9, 0.2e-9)
+    with pytest.raises(settle.SettleError, match="UP"):
+        settle.check_first_period(settle.first_period_widths(t, up, dn, 20e-9, 1.2), 0.8e-9)
+    t, up, dn = first_period(1.7e-9, 1.7e-9)
+    with pytest.raises(settle.SettleError, match="DN"):
+        settle.check_first_period(settle.first_period_widths(t, dn * 0, dn, 20e-9, 1.2), 0.8e-9)
+
+
+def test_first_period_outside_the_run_fails():
+    t, up, dn = first_period(1.05e-9, 0.2e-9)
+    with pytest.raises(settle.SettleError):
+        settle.first_period_widths(t, up, dn, 35e-9, 1.2)
 
 
 def test_expected_error_is_lead_plus_swing():
@@ -149,24 +170,24 @@ def test_expected_error_is_lead_plus_swing():
 # MODEL ERROR
 
 def test_model_error_known_answer_in_both_orders():
-    settled = np.zeros(100)
-    model = np.zeros(100)
-    settled[40:] = -300e-12 * np.exp(-np.arange(60) / 20)
-    model[40:] = -300e-12 * np.exp(-np.arange(60) / 25)
+    settled = np.zeros(120)
+    model = np.zeros(120)
+    settled[60:] = -300e-12 * np.exp(-np.arange(60) / 20)
+    model[60:] = -300e-12 * np.exp(-np.arange(60) / 25)
     expected = np.max(np.abs(settled - model)) / 300e-12 * 100
     assert settle.model_error_pct(settled, model) == pytest.approx(expected)
     assert settle.model_error_pct(model, settled) == pytest.approx(expected)
-    model[39] = 1e-9                       # before the step, not compared
+    model[59] = 1e-9                       # before the step, not compared
     assert settle.model_error_pct(settled, model) == pytest.approx(expected)
 
 
 def test_model_error_missing_cycles_fail():
     with pytest.raises(settle.SettleError):
-        settle.model_error_pct(np.zeros(99), np.zeros(100))
-    broken = np.zeros(100)
-    broken[70] = np.nan
+        settle.model_error_pct(np.zeros(119), np.zeros(120))
+    broken = np.zeros(120)
+    broken[90] = np.nan
     with pytest.raises(settle.SettleError):
-        settle.model_error_pct(np.zeros(100), broken)
+        settle.model_error_pct(np.zeros(120), broken)
 
 
 def test_stored_tables_same_model_passes_half_and_twice_gain_fail():
