@@ -5,10 +5,14 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from bqs import measure
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PERIOD = 8e-9
+LOCKED_LEAD = 0.8e-9
+RELEASE_WAVES = ["v(vdd)", "v(en_rel)", "v(ref_rel)", "v(div_rel)", "v(up_rel)", "v(dn_rel)"]
 
 
 class MeasureError(ValueError):
@@ -58,6 +62,66 @@ def pfd(found):
         "dnb_lag_ps": (found["dnb_fall_zero"] - found["dn_rise_zero"]) * 1e12,
         "disabled_max_mv": max(found["up_max_disabled"], found["dn_max_disabled"]) * 1e3,
     }
+
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level between start and stop, with the crossings interpolated."""
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    above = np.interp(grid, t, v) - level
+    left, right, step = above[:-1], above[1:], np.diff(grid)
+    both = (left >= 0) & (right >= 0)
+    crossing = (left >= 0) != (right >= 0)
+    share = np.where(crossing, np.maximum(left, right) / np.where(crossing, np.abs(right - left), 1), 0)
+    return float(np.sum(step * both) + np.sum(step * share))
+
+
+def first_period(t, vdd, enable, ref, div, up, dn, lead_limit=2 * LOCKED_LEAD):
+    """UP and DN high time in the first period after the PFD's enable rises, from arrays over time t.
+
+    The first period runs from the release to half a period after the first reference edge that follows it.
+    A width over lead_limit, or UP or DN above a tenth of vdd before that edge, fails.
+    """
+    half = vdd / 2
+    if not half > 0.3:
+        raise MeasureError(f"supply of {vdd:.3f} V in the release record")
+    rises = measure.edge_times(t, enable, half)
+    if rises.size != 1:
+        raise MeasureError(f"{rises.size} rising edges of en in the release record, need 1")
+    released = rises[0]
+    ref_edges = measure.edge_times(t, ref, half)
+    ref_edges = ref_edges[ref_edges > released]
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edge after the release")
+    end = ref_edges[0] + PERIOD / 2
+    div_edges = measure.edge_times(t, div, half)
+    div_edges = div_edges[(div_edges > ref_edges[0] - PERIOD / 2) & (div_edges < end)]
+    if div_edges.size == 0:
+        raise MeasureError("no divider edge in the first period after the release")
+    if end > t[-1]:
+        raise MeasureError(f"the record ends at {t[-1]:.3e} s, before the first period does at {end:.3e} s")
+    waiting = (t >= released) & (t <= ref_edges[0])
+    values = {
+        "release_up_ps": high_time(t, up, half, released, end) * 1e12,
+        "release_dn_ps": high_time(t, dn, half, released, end) * 1e12,
+        "release_lead_ps": (div_edges[0] - ref_edges[0]) * 1e12,
+        "release_to_ref_ns": (ref_edges[0] - released) * 1e9,
+        "release_ref_v": float(np.interp(released, t, ref)),
+        "release_up_max_mv": float(np.max(up[waiting])) * 1e3,
+        "release_dn_max_mv": float(np.max(dn[waiting])) * 1e3,
+    }
+    if max(values["release_up_ps"], values["release_dn_ps"]) > lead_limit * 1e12:
+        raise MeasureError(f"first period after the release: UP {values['release_up_ps']:.0f} ps, DN "
+                           f"{values['release_dn_ps']:.0f} ps, over {lead_limit * 1e12:.0f} ps")
+    highest = max(values["release_up_max_mv"], values["release_dn_max_mv"])
+    if highest > 0.1 * vdd * 1e3:
+        raise MeasureError(f"UP or DN rose to {highest:.0f} mV between the release and the first reference edge")
+    return values
+
+
+def release(data):
+    """first_period on the pfd bench's release record."""
+    return first_period(data["time"], float(np.median(data["v(vdd)"])), data["v(en_rel)"], data["v(ref_rel)"],
+                        data["v(div_rel)"], data["v(up_rel)"], data["v(dn_rel)"])
 
 
 def small_leads(text):
@@ -343,10 +407,11 @@ def main(argv=None):
         if arguments.bench == "pump_lead":
             report(pump_lead(found, points(text)))
         elif arguments.bench == "pfd":
-            report(pfd(found) | dead_zone(small_leads(text)))
+            report(pfd(found) | dead_zone(small_leads(text))
+                   | release(measure.read_wrdata(run / "pfd_release.txt", RELEASE_WAVES)))
         else:
             report({"pfd": pfd, "refbuf": refbuf, "loopfilter": loopfilter}[arguments.bench](found))
-    except (MeasureError, OSError) as error:
+    except (MeasureError, measure.MeasureError, OSError) as error:
         sys.exit(f"{arguments.bench}: {error}")
 
 

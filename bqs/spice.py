@@ -29,7 +29,7 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def header(corner_name, seed=None, temp=None):
+def header(corner_name, seed=None, temp=None, vdd=None):
     corner = corners()[corner_name]
     process = corner["process"]
     end = "_mismatch" if seed else ""
@@ -42,7 +42,8 @@ def header(corner_name, seed=None, temp=None):
     lines = [f"* {corner_name}"]
     lines += [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed or 1}",
-              f".temp {corner['temp'] if temp is None else temp}", f".param vdd={corner['vdd']}"]
+              f".temp {corner['temp'] if temp is None else temp}",
+              f".param vdd={corner['vdd'] if vdd is None else vdd}"]
     return "\n".join(lines) + "\n"
 
 
@@ -54,11 +55,11 @@ def spiceinit(extra=()):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, corner_name, seed=None, osdi=(), temp=None):
+def prepare(folder, corner_name, seed=None, osdi=(), temp=None, vdd=None):
     """Write header.spice and .spiceinit into a run folder of its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner_name, seed, temp))
+    (folder / "header.spice").write_text(header(corner_name, seed, temp, vdd))
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     return folder
 
@@ -89,10 +90,11 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/run/DECK-CORNER)")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
     arguments = parser.parse_args()
     deck = Path(arguments.deck)
     folder = Path(arguments.dir or ROOT / "build" / "run" / f"{deck.stem}-{arguments.corner}")
-    prepare(folder, arguments.corner, arguments.seed, temp=arguments.temp)
+    prepare(folder, arguments.corner, arguments.seed, temp=arguments.temp, vdd=arguments.vdd)
     try:
         output = run(deck.resolve(), folder)
     except SimulationError as error:

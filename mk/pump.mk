@@ -1,14 +1,21 @@
 # REFBUF, PFD, CHARGEPUMP, LOOPFILTER
 PUMP_RUN = build/pump
 PUMP_BENCHES = refbuf pfd chargepump_dc pump_lead loopfilter
+PUMP_CASE = $(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(SUPPLY),-$(SUPPLY)V)
 
-.PHONY: pump $(PUMP_BENCHES)
+.PHONY: pump pfd_crossings $(PUMP_BENCHES)
 
 pump: $(PUMP_BENCHES)
 
+# at a corner, or with its temperature and supply overridden
 refbuf pfd pump_lead loopfilter:
-	$(PYTHON) -m bqs.spice benches/$@.sp --corner $(CORNER) --dir $(PUMP_RUN)/$@-$(CORNER) > /dev/null
-	$(PYTHON) -m bqs.pump $@ $(PUMP_RUN)/$@-$(CORNER)
+	$(PYTHON) -m bqs.spice benches/$@.sp --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(SUPPLY),--vdd $(SUPPLY)) \
+		--dir $(PUMP_RUN)/$@-$(PUMP_CASE) > /dev/null
+	$(PYTHON) -m bqs.pump $@ $(PUMP_RUN)/$@-$(PUMP_CASE)
+
+pfd_crossings:
+	$(MAKE) pfd CORNER=ss TEMP=-40
+	$(MAKE) pfd CORNER=ff TEMP=125 SUPPLY=1.14
 
 chargepump_dc:
 	$(PYTHON) -m bqs.spice benches/$@.sp --corner $(CORNER) --dir $(PUMP_RUN)/$@-$(CORNER) > /dev/null

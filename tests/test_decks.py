@@ -1,6 +1,6 @@
 import threading
 
-from bqs import decks
+from bqs import decks, spice
 
 
 def test_write_once_leaves_an_unchanged_file_alone(tmp_path):
@@ -31,3 +31,11 @@ def test_write_once_never_shows_a_reader_a_partial_file(tmp_path):
     reader.join()
     assert seen and all(text in texts for text in seen)
     assert not [name for name in tmp_path.iterdir() if name.name.startswith(".")]
+
+
+def test_header_overrides_temperature_and_supply():
+    text = spice.header("ff", temp=125, vdd=1.14)
+    assert ".temp 125" in text and ".param vdd=1.14\n" in text and "mos_ff" in text
+    plain = spice.header("ss")
+    assert ".temp 125\n" in plain and ".param vdd=1.14\n" in plain
+    assert ".param vdd=1.26\n" in spice.header("ff")

@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from bqs import pump
+from bqs import measure, pump
 
 
 def pfd_log(up_rise=18.10e-9, up_width=200e-12, dn_rise=18.10e-9, dn_width=205e-12):
@@ -41,6 +42,82 @@ def test_pfd_missing_or_garbled_fails():
         pump.figures(text + "\npfd figure up_rise_zero", "pfd")
     with pytest.raises(pump.MeasureError):
         pump.figures(text + "\npfd figure up_rise_zero 1.2e-8x", "pfd")
+
+
+def square(t, pulses, vdd=1.2, edge=20e-12):
+    """A record of pulses (start, width) with linear edges centred on the given times."""
+    v = np.zeros_like(t)
+    for start, width in pulses:
+        rising = np.clip((t - start) / edge + 0.5, 0, 1)
+        falling = np.clip((t - start - width) / edge + 0.5, 0, 1)
+        v += vdd * (rising - falling)
+    return v
+
+
+def release_record(up=((14.1e-9, 1.0e-9),), dn=((14.9e-9, 0.2e-9),), vdd=1.2):
+    t = np.arange(0, 24e-9, 5e-12)
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(en_rel)": square(t, [(10.1e-9, 1)], vdd),
+            "v(ref_rel)": square(t, [(5.9e-9, 4e-9), (13.9e-9, 4e-9), (21.9e-9, 4e-9)], vdd),
+            "v(div_rel)": square(t, [(6.7e-9, 4e-9), (14.7e-9, 4e-9), (22.7e-9, 4e-9)], vdd),
+            "v(up_rel)": square(t, up, vdd), "v(dn_rel)": square(t, dn, vdd)}
+
+
+def test_release_known_answer():
+    values = pump.release(release_record())
+    assert values["release_up_ps"] == pytest.approx(1000, abs=0.5)
+    assert values["release_dn_ps"] == pytest.approx(200, abs=0.5)
+    assert values["release_lead_ps"] == pytest.approx(800, abs=0.5)
+    assert values["release_to_ref_ns"] == pytest.approx(3.8, abs=1e-3)
+    assert values["release_up_max_mv"] < 1
+
+
+@pytest.mark.parametrize("up, dn", [(1.5e-9, 0.3e-9), (0.3e-9, 1.5e-9)])
+def test_release_keeps_up_and_dn_apart(up, dn):
+    values = pump.release(release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)]))
+    assert values["release_up_ps"] == pytest.approx(up * 1e12, abs=0.5)
+    assert values["release_dn_ps"] == pytest.approx(dn * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("up, dn", [(1.7e-9, 0.2e-9), (0.2e-9, 1.7e-9)])
+def test_release_over_twice_the_lead_fails(up, dn):
+    with pytest.raises(pump.MeasureError, match="first period"):
+        pump.release(release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)]))
+
+
+def test_release_counts_an_up_pulse_before_the_reference_edge():
+    with pytest.raises(pump.MeasureError, match="UP 4400 ps"):
+        pump.release(release_record(up=[(10.5e-9, 4.4e-9)]))
+    with pytest.raises(pump.MeasureError, match="rose to"):
+        pump.release(release_record(up=[(11e-9, 0.01e-9), (14.1e-9, 1e-9)]))
+
+
+def test_release_missing_or_garbled_fails(tmp_path):
+    record = release_record()
+    path = tmp_path / "pfd_release.txt"
+    rows = np.column_stack([record[name] for name in ["time"] + pump.RELEASE_WAVES])
+    lines = ["time " + " ".join(pump.RELEASE_WAVES)] + [" ".join(f"{x:.6e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    assert pump.release(measure.read_wrdata(path, pump.RELEASE_WAVES))["release_dn_ps"] == pytest.approx(200, abs=0.5)
+    lines[100] = lines[100].replace(lines[100].split()[5], "garbled", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, pump.RELEASE_WAVES)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", pump.RELEASE_WAVES)
+    for name, broken in (("v(en_rel)", 0.0), ("v(ref_rel)", 0.0), ("v(div_rel)", 0.0), ("v(vdd)", 0.0)):
+        with pytest.raises(pump.MeasureError):
+            pump.release(dict(record, **{name: np.full_like(record["time"], broken)}))
+    short = {name: values[record["time"] < 16e-9] for name, values in record.items()}
+    with pytest.raises(pump.MeasureError, match="record ends"):
+        pump.release(short)
+
+
+def test_pfd_main_fails_without_the_release_record(tmp_path):
+    text = pfd_log() + "\n" + "\n".join(f"pfd small {lead:.1e} 2.1e-10 2.0e-10" for lead in (-2e-11, -5e-12, 5e-12, 2e-11))
+    (tmp_path / "ngspice.log").write_text(text)
+    with pytest.raises(SystemExit) as stop:
+        pump.main(["pfd", str(tmp_path)])
+    assert "pfd_release.txt" in str(stop.value.code)
 
 
 def refbuf_log(high=3.6e-9, rise=40e-12, fall=30e-12):
