@@ -69,6 +69,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **One pump-code table holds Icp R1 Kvco only to -10.3 % at ss.** At 3.075 GHz, ss band 1 locks at 0.640 V in its upper half, where Kvco is 198 MHz/V against the 218 MHz/V that the cube law gives for its count, and code 5 leaves Icp R1 Kvco 10.3 % below the target (make budget CORNER=ss, loop formula, planned Icp). At the same count ss Kvco is about 10 % below tt and ff, and one table serves every corner. Not fixed. The budget's -3 dB point there is 1.256 MHz, inside the row, and the case stands as pump-code-spread.
 - **Up fell short of down at the top of the window at ss.** With iref at 50 uA, up was 143.2 uA against 148.8 uA down at 0.84 V (-3.85 %) and 131.9 against 148.9 uA at 0.90 V (-12.1 %). The replica amplifier's NMOS and PMOS pairs each drove vbp from their own mirror load, and near the top of the window only the NMOS pair conducts, so vbp could not fall below its tail node plus a saturation voltage (0.477 V), above the gate level that the up source needs at ss. Both pairs now fold through mirrors onto one PMOS and one NMOS output device, which take vbp to within 11 to 42 mV of either rail, and the worst mismatch over the window is 0.20 % at ss (0.31 % at ff and 125 C with 1.14 V).
 - **The down switch starved the down source at 240 uA.** At ss with 80 uA of iref the 3.6 um NMOS steering switch dropped 0.28 V with out at 0.57 V, the down cascode lost its headroom, and the down current fell 4.4 % below three times iref (Icp 185 uA at 0.30 V against 207 uA at 0.60 V at code 15). The switches are 10.8 um (NMOS) and 14.4 um (PMOS), with the replica's always-on switches a third of them, and the ratio now falls 1.9 % from 30 to 80 uA.
+- **At ss the PFD raised up with no reference edge.** The settling run released the PFD at 10 ps while its reference source rested at mid supply, and the buffer left ref at 0.67 V (0.81 V at ff, 125 C and 1.14 V), where the ref flip-flop's clock PMOS and evaluate NMOS both conduct, so it set by itself at 3.12 ns and held up high for 6.3 ns. Released after one clean reference cycle, half a period before the counted edge, the PFD gives a first period equal to the next at every corner and crossing, and the pfd bench now checks this.
 
 ## Bias and quadrature detector
 

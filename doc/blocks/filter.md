@@ -45,6 +45,46 @@ The net width is the up pulse less the dn pulse, for div delayed behind ref by -
 
 The loopfilter bench includes the bias block, so vmid is the value its resistor string sets at the corner. The bench forces vtune 10 mV above and 10 mV below that vmid and takes the switch resistance from the node voltages, because the switch current also moves vmid through the string's 5 kohm.
 
+### Release of the PFD
+
+With the reference source resting at mid supply, refbuf's first two inverters sit at their common trip point and its output inverter, whose trip point differs, leaves ref partway between the rails. The settling run released the PFD 10 ps into that state. At the hot corners the ref flip-flop then sets with no edge at all. With ref in the middle both its clock PMOS (xmr2) and its evaluate NMOS (xmr5) conduct, so rx charges through the precharge and clock PMOS, and once rx turns on xmr6, ry discharges and up rises. The operating point holds rx at 0, ry at vdd and rq at 0, so this is neither a spurious edge nor a wrong start state.
+
+We showed this in a scratch deck with the settling run's start: the reference source at mid supply until 3.52 ns, a 50 ohm source resistance, refbuf, the PFD enabled at 10 ps, div from a PWL through sg13g2_buf_2, and the pump, filter and bias block as in the settling deck with cp starting at 0.625 V. These are schematic figures on the netlists of commit 95883d1 (unchanged in 66c4fed), from 26 ns runs of about 20 CPU-seconds each. The deck is not kept.
+
+| case | ref at rest (V) | rx at 3.1 ns (V) | first rise of up (ns) | cp at 10 ns (V) |
+|---|---|---|---|---|
+| tt | 0.946 | -0.08 | 7.96, after the first ref edge | 0.632 |
+| ss | 0.669 | 0.757 | 3.12, no ref edge | 0.717 |
+| ff | 1.066 | -0.09 | 7.87, after the first ref edge | 0.633 |
+| ss, -40 C | 0.763 | -0.09 | 8.04, after the first ref edge | 0.631 |
+| ff, 125 C, 1.14 V | 0.811 | 0.835 | 2.50, no ref edge | 0.761 |
+
+At ss rx reads 0.08, 0.26, 0.55 and 0.70 V at 0.5, 1, 2 and 2.8 ns, and ry falls from 1.12 V at 2 ns to 0.35 V at 3.1 ns. up crosses vdd/2 at 3.12 ns and falls at 9.42 ns, in the reset that follows the first divider edge. This matches the settling run (up at 3.12 ns, cp 0.715 V by 10 ns).
+
+The blocks behave as designed with the reference running, so the fix is in the start and no netlist changed. In the same deck the source leaves mid supply at 3.62 ns, ref rises at about 7.9 ns and falls at about 11.9 ns, and en rises at 12.13 ns, half a period before the counted edge. The first period after the release then equals the next one at every corner and crossing.
+
+| case | lead at the pins (ps) | up, first / next period (ps) | dn, first / next period (ps) | highest up / dn before the first ref edge (mV) |
+|---|---|---|---|---|
+| tt | 863 | 1071.4 / 1070.9 | 200.2 / 200.2 | 1.2 / 0.8 |
+| ss | 805 | 1098.9 / 1098.9 | 282.0 / 282.0 | 1.1 / 0.8 |
+| ff | 898 | 1050.1 / 1049.4 | 147.7 / 147.6 | 1.4 / 1.1 |
+| ss, -40 C | 855 | 1140.7 / 1140.7 | 267.5 / 267.5 | 1.1 / 0.9 |
+| ff, 125 C, 1.14 V | 845 | 1035.4 / 1034.8 | 188.2 / 188.1 | 1.2 / 0.9 |
+
+Each up pulse is the lead plus the reset pulse, and dn is the reset pulse alone. The release time matters even with the reference running. At ss, en at 9.31, 10.51, 12.13, 14.01 and 15.31 ns gave the same first period. en at 8.21 ns, after a ref edge but before its divider edge, caught the divider edge alone and held dn high for 7.48 ns. en at 15.86 ns, 50 ps before the counted ref edge, missed that edge with the same result. So en must rise after the reset that follows a divider edge and well before the next ref edge. Half a period before the counted edge leaves 3 ns either side.
+
+The pfd bench now carries a second PFD behind refbuf and a pump load. Its source rests at mid supply until 1.5 ns, runs one clean cycle, and en rises at 10.1 ns, 0.5 ns after the source's rising edge and 3.5 ns before the counted source edge. bqs/pump.py takes the time that up and dn spend above vdd/2 from the release to half a period after the first ref edge, and fails when either exceeds twice the 0.8 ns locked lead (1.6 ns) or when up or dn pass a tenth of vdd before that edge. These figures are from `make pfd CORNER=c` and `make pfd_crossings` on commit 66c4fed, about 1.5 CPU-minutes a case.
+
+| case | reset pulse (ps) | lead at the pins (ps) | first period up / dn (ps) | highest up / dn before the first ref edge (mV) |
+|---|---|---|---|---|
+| tt | 206.1 | 857.0 | 1066 / 199.8 | 1.29 / 0.86 |
+| ss | 290.1 | 773.9 | 1060 / 281.6 | 1.16 / 0.80 |
+| ff | 151.5 | 908.9 | 1067 / 147.3 | 1.40 / 1.11 |
+| ss, -40 C, 1.14 V | 276.7 | 826.6 | 1107 / 266.8 | 1.10 / 0.94 |
+| ff, 125 C, 1.14 V | 192.4 | 843.9 | 1036 / 187.9 | 1.23 / 0.95 |
+
+A copy of the bench with the settling run's start (en at 10 ps, the source at mid supply until 3.5 ns) fails at ss with up high for 6030 ps in the first period.
+
 ## Loop budget
 
 `make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The filter comes from an AC run of blocks/loopfilter.sp at the corner, with 0.6 pF on vtune for the varactors. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in the corner's band table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points. The pump code comes from the table above, using the band's frequency at vmid. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. Icp is taken from the pump DAC's table doc/icp_code_c.csv (up current at mid-window) when that file exists. Until then it is planned, with the reference matched to R1, so that Icp R1 = (90 uA + 10 uA x code) x 4.7 kohm at every corner. R1 is read from a copy of R1's rppd in the same run.
@@ -73,4 +113,5 @@ At ss the higher rppd and cap_cmim values lengthen every time constant by about 
 
 - The pump DAC table (doc/icp_code_c.csv) is not written yet, so Icp in the budget is planned.
 - The bandwidth and phase-margin rows are judged by the model bench, which is not built. The budget is the loop formula, not a simulation of the loop.
-- The PFD and filter were run at tt, ss and ff only, not at the crossings.
+- The filter was run at tt, ss and ff only, not at the crossings. The PFD bench was run at the crossings only on 66c4fed (section Release of the PFD).
+- A reference that stops while the loop runs lets refbuf relax to its trip point through 60 kohm and 1 pF, and at ss and ff hot the PFD would then raise up with no edge. This was not simulated.

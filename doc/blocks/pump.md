@@ -4,7 +4,7 @@ These four blocks turn the reference and divider edges into the tuning voltage. 
 
 ## Design
 
-**refbuf.** The input is AC-coupled through 1 pF into an inverter that is self-biased at its trip point by a 60 kohm rppd feedback resistor (2.7 MHz high-pass corner). A second inverter of the same P/N ratio and length squares the signal, so its trip point sits at the bias of the first, and a third inverter drives the PFD, 20 fF of wire and a cell buffer. The three inversions make out the complement of in, so the PFD acts on the falling edge of the reference source. There is no 50 ohm termination inside the block.
+**refbuf.** The input is AC-coupled through 1 pF into an inverter that is self-biased at its trip point by a 60 kohm rppd feedback resistor (2.7 MHz high-pass corner). A second inverter of the same P/N ratio and length squares the signal, so its trip point sits at the bias of the first, and a third inverter drives the PFD, 20 fF of wire and a cell buffer. The three inversions make out the complement of in, so the PFD acts on the falling edge of the reference source. There is no 50 ohm termination inside the block. With the source resting at mid supply, out rests between the rails (0.67 V at ss, 0.95 V at tt), so the PFD must stay in reset until the reference runs (the note PFD, loop filter, hold switch and loop budget, section Release of the PFD).
 
 **pfd.** Each input has a TSPC flip-flop with a reset (precharge PMOS in series with the clock PMOS, reset NMOS on the first node, evaluate stack on the second node). The reset is nand(nand(up, dn), en) driven straight onto the four reset gates, so the reset path is the loop nand, nand, flip-flop first node, flip-flop second node, output inverter. Its devices were sized for a reset pulse of about 200 ps at tt, and the pulse stays inside the plan's 140 to 300 ps at ss and ff (note PFD, loop filter, hold switch and loop budget, section Results). en low forces the reset, so up and dn stay low. upb and dnb come from an inverter after the output stage, and up and dn pass through an always-on transmission gate of about the same delay, so the steering edges of each pair cross within about 20 ps.
 
