@@ -327,6 +327,7 @@ POINT_SPREAD = 0.06          # the two points lie this far either side of the ba
 TUNE_CYCLES = 4              # reference cycles of a tuning point: the dropped edge, then two whole periods
 PROBE_CYCLES = 5             # the check run: four whole periods after the dropped edge, for the modulator's alignment
 CHECK_LIMIT = 300            # ppm
+REFINE = 100                 # ppm: a check run further off is followed by one more at the fitted quadratic's root
 OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
 
 
@@ -371,6 +372,21 @@ def oscillator_fit(points, centre):
     return {"vcentre": float(centre), "fband": float(value), "kvco": float(slope), "kcurve": float(curve)}
 
 
+def fitted_vtune(fit, target):
+    """vtune at which the fitted band meets the target, the root nearest the fit's centre."""
+    roots = np.roots([fit["kcurve"], fit["kvco"], fit["fband"] - target])
+    real = [float(root.real) + fit["vcentre"] for root in roots if abs(root.imag) < 1e-9]
+    if not real:
+        raise LoopBenchError(f"the fitted band never reaches {target / 1e9:.6f} GHz")
+    return min(real, key=lambda volts: abs(volts - fit["vcentre"]))
+
+
+def nearest_fit(points, centre, f_target):
+    """oscillator_fit through the three (vtune, ppm) points nearest centre."""
+    nearest = sorted(points, key=lambda point: abs(point[0] - centre))[:3]
+    return oscillator_fit([(volts, f_target * (1 + ppm * 1e-6)) for volts, ppm in nearest], centre)
+
+
 def output_swing(t, ip, start, stop):
     """Single-ended peak amplitude and common mode of a tank node over a window."""
     keep = (t >= start) & (t <= stop)
@@ -381,7 +397,8 @@ def output_swing(t, ip, start, stop):
 
 def tuning_point(corner, bands):
     """The whole deck's own tuning point: two held points either side of the band table's vtune, their secant, and a
-    check run there. Returns the corner at the point, the oscillator fit, and the check run's probe of the divider."""
+    check run there, with one more at the fitted root if the first is over REFINE off. Returns the corner at the
+    point, the oscillator fit, and the last check run's probe of the divider."""
     low_end, high_end = window_of(corner)
     for _ in range(3):
         points = [corner.vtune - POINT_SPREAD, corner.vtune + POINT_SPREAD]
@@ -408,13 +425,19 @@ def tuning_point(corner, bands):
         raise LoopBenchError(f"no band puts {corner.f_target / 1e9:.6f} GHz inside the tuning window")
 
     corner = replace(corner, vtune=vtune)
-    probe, data, cpu = probe_run(corner)
-    error = probe[-1]
+    points = list(zip(points, errors))
+    for check in range(2):
+        probe, data, cpu = probe_run(corner)
+        error = probe[-1]
+        points.append((corner.vtune, error))
+        note(f"check run at {corner.vtune:.4f} V: {error:+.1f} ppm over its kept divider periods, CPU {cpu:.0f} s")
+        if abs(error) <= REFINE or check == 1:
+            break
+        corner = replace(corner, vtune=fitted_vtune(nearest_fit(points, corner.vtune, corner.f_target),
+                                                    corner.f_target))
     figure("tuning_check_ppm", error)
-    note(f"check run at {vtune:.4f} V: {error:+.1f} ppm over its kept divider periods, CPU {cpu:.0f} s")
     check_tuning(error)
-    fit = oscillator_fit([(volts, corner.f_target * (1 + ppm * 1e-6))
-                          for volts, ppm in zip(points + [vtune], errors + [error])], vtune)
+    fit = nearest_fit(points, corner.vtune, corner.f_target)
     t = data["time"]
     fit["amplitude"], fit["vcm"] = output_swing(t, data["v(xtop.ip)"], t[-1] - 3e-9, t[-1])
     return corner, fit, probe
@@ -799,8 +822,8 @@ def main():
     from bqs import settle
     try:
         run(arguments)
-    except (LoopBenchError, settle.SettleError, spice.SimulationError, measure.MeasureError, presets.PresetError,
-            model_loop.LoopRunError, FileNotFoundError) as error:
+    except (LoopBenchError, settle.SettleError, settle.pump.MeasureError, spice.SimulationError, measure.MeasureError,
+            presets.PresetError, model_loop.LoopRunError, FileNotFoundError) as error:
         sys.exit(f"loop bench: {error}")
 
 

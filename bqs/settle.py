@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import loop_bench, mash, measure, model_loop, spice
+from bqs import loop_bench, mash, measure, model_loop, pump, spice
 from bqs.decks import cells_file, digital, header_file, run_deck, supply, transient, word_sources
 from bqs import mmd as mmd_bench
 
@@ -130,7 +130,7 @@ TRIM_MID = 16
 ICP_CODE = loop_bench.ICP_CODE
 RAMP = 100e-12
 WAVES = ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)", "v(cp)", "v(xlf.n1)"]
-LOOP_WAVES = WAVES + ["v(up)", "v(dn)"]
+LOOP_WAVES = WAVES + ["v(up)", "v(dn)", "v(pfd_en)"]
 
 
 def oscillator_lines(band, start, model_card):
@@ -353,24 +353,6 @@ def divider_side(folder, corner):
     return divider
 
 
-def first_period_widths(t, up, dn, release, vdd):
-    """Time that UP and DN are high in the reference period after the PFD's release."""
-    t = np.asarray(t, dtype=float)
-    if t.size < 2 or t[0] > release or t[-1] < release + T_REF:
-        raise SettleError(f"the run does not cover the period after the release at {release * 1e9:.2f} ns")
-    keep = (t >= release) & (t <= release + T_REF)
-    times = t[keep]
-    return tuple(float(np.trapezoid((np.asarray(wave)[keep] > vdd / 2).astype(float), times)) for wave in (up, dn))
-
-
-def check_first_period(widths, lead):
-    """The widths of the first period after the release, each at most twice the locked lead."""
-    for name, width in zip(("UP", "DN"), widths):
-        if width > 2 * lead:
-            raise SettleError(f"{name} is high {width * 1e9:.3f} ns in the first period after the PFD's release, "
-                              f"against twice the locked lead, {2 * lead * 1e9:.3f} ns")
-
-
 def check_start(start_error, bounds=START_RANGE):
     """The settling run's start error, which must lie within bounds of the locked lead."""
     low, high = bounds
@@ -425,9 +407,10 @@ def loop_runs(folder, corner, frac, fitted, cpu):
                        frac_code, oscillator, divider, start, "settle", release)
     data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
     t = data["time"]
-    widths = first_period_widths(t, data["v(up)"], data["v(dn)"], release, vdd)
-    figure("release_up_width_ns", widths[0] * 1e9)
-    figure("release_dn_width_ns", widths[1] * 1e9)
+    first = pump.first_period(t, vdd, data["v(pfd_en)"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],
+                              2 * lead)
+    for name in ("release_up_ps", "release_dn_ps", "release_lead_ps"):
+        figure(name, first[name])
     ref_seen, div_seen = edges_of(data, vdd)
     ref_seen = ref_seen[ref_seen > release]
     error, settled, slipped = follow(ref_seen, div_seen, expected, count)
@@ -438,7 +421,6 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     ppm = window_freq_error_ppm(t, data["v(ip)"], data["v(in)"], t0, f_target)
     figure("freq_error_ppm", abs(ppm))
     figure("freq_error_signed_ppm", ppm)
-    check_first_period(widths, lead)
     check_start(settled[0])
     worst = check_lock(settled, slipped)
     note(f"freq_error_ppm from the settling run at {corner}, cycles {LOCK_FIRST} to {LOCK_LAST}, "

@@ -50,6 +50,20 @@ def test_fit_of_a_known_quadratic_about_the_tuning_point():
     assert fit["kcurve"] == pytest.approx(20e6, rel=1e-6)
 
 
+def test_fitted_root_and_nearest_points():
+    fit = loop_bench.oscillator_fit([(volts, float(curve(volts))) for volts in (0.58, 0.62, 0.70)], 0.62)
+    assert loop_bench.fitted_vtune(fit, float(curve(0.64))) == pytest.approx(0.64, abs=1e-9)
+    assert loop_bench.fitted_vtune(fit, float(curve(0.55))) == pytest.approx(0.55, abs=1e-9)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.fitted_vtune(fit, 1e9)
+    target = 3.0e9
+    points = [(volts, (float(curve(volts)) / target - 1) * 1e6) for volts in (0.40, 0.58, 0.62, 0.70)]
+    points[0] = (0.40, 99999.0)            # far off the curve, so a fit that took it would move
+    near = loop_bench.nearest_fit(points, 0.62, target)
+    assert near["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.02, rel=1e-6)
+    assert loop_bench.nearest_fit(points[::-1], 0.62, target)["fband"] == pytest.approx(near["fband"], rel=1e-12)
+
+
 def test_fit_of_falling_or_garbled_points_fails():
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.oscillator_fit([(0.58, 3.02e9), (0.64, 3.0e9), (0.70, 2.98e9)], 0.64)

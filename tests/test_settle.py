@@ -127,37 +127,6 @@ def test_reference_passes_clean_cycles_before_cycle_0():
     assert np.allclose(edges[settle.LEAD_IN:], reference - delay)
 
 
-def first_period(up_width, dn_width, release=20e-9, step=1e-12):
-    """UP and DN after a release at release: one pulse each, rising 1 ns after it, and a spurious UP before it."""
-    t = np.arange(0, 40e-9, step)
-    up = np.where(((t > release + 1e-9) & (t < release + 1e-9 + up_width)) | ((t > 5e-9) & (t < 9e-9)), 1.2, 0.0)
-    dn = np.where((t > release + 1e-9 + up_width - dn_width) & (t < release + 1e-9 + up_width), 1.2, 0.0)
-    return t, up, dn
-
-
-def test_first_period_widths_known_answer_and_order():
-    t, up, dn = first_period(1.05e-9, 0.2e-9)
-    widths = settle.first_period_widths(t, up, dn, 20e-9, 1.2)
-    assert widths[0] == pytest.approx(1.05e-9, abs=3e-12) and widths[1] == pytest.approx(0.2e-9, abs=3e-12)
-    assert settle.first_period_widths(t, dn, up, 20e-9, 1.2) == pytest.approx(widths[::-1], abs=1e-15)
-    settle.check_first_period(widths, 0.8e-9)
-
-
-def test_first_period_wider_than_twice_the_lead_fails():
-    t, up, dn = first_period(4.9e-9, 0.2e-9)
-    with pytest.raises(settle.SettleError, match="UP"):
-        settle.check_first_period(settle.first_period_widths(t, up, dn, 20e-9, 1.2), 0.8e-9)
-    t, up, dn = first_period(1.7e-9, 1.7e-9)
-    with pytest.raises(settle.SettleError, match="DN"):
-        settle.check_first_period(settle.first_period_widths(t, dn * 0, dn, 20e-9, 1.2), 0.8e-9)
-
-
-def test_first_period_outside_the_run_fails():
-    t, up, dn = first_period(1.05e-9, 0.2e-9)
-    with pytest.raises(settle.SettleError):
-        settle.first_period_widths(t, up, dn, 35e-9, 1.2)
-
-
 def test_expected_error_is_lead_plus_swing():
     t0, lead = 9e-9, 0.8e-9
     swing = np.array([0.1, -0.2, 0.3, 0.0]) * 1e-9
