@@ -527,16 +527,22 @@ def filter_capacitance(folder, corner):
 
 
 def probe_periods(t, vp, vn, edges, f_target):
-    """Oscillator cycles counted on the tank in each divider period, and the oscillator's mean error in ppm over
-    them. The count comes from the tank, not from the target, because before the retune the oscillator can sit
-    a percent or more off it."""
+    """Oscillator cycles counted on the tank in each divider period, and the tank's mean error in ppm from the first
+    edge to the last.
+
+    The error counts the tank's cycles between the two edges, interpolated between its crossings, and not whole
+    counts over the edges' span, because the divider's delay still drifts early in a run (about 33 ps over three
+    periods at tt). The count comes from the tank, not from the target, because the oscillator can sit a percent
+    or more off it.
+    """
     # an edge in the run's last oscillator cycle has no tank crossing after it, so it is left out
     last = measure.crossings(t, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float), 0.0, "rise")
     edges = np.asarray(edges, dtype=float)
     edges = edges[edges <= last[-1]] if last.size else edges
     counted = measure.divider_counts(t, vp, vn, edges)
-    frequencies = counted / np.diff(edges)
-    return [int(count) for count in counted], float(np.mean(frequencies / f_target - 1) * 1e6)
+    cycles = measure.oscillator_cycles(t, vp, vn, edges[[0, -1]])
+    frequency = (cycles[1] - cycles[0]) / (edges[-1] - edges[0])
+    return [int(count) for count in counted], float((frequency / f_target - 1) * 1e6)
 
 
 def lock_edges(dropped, first, moduli, lead, f_target, count):
@@ -713,7 +719,10 @@ def settling(corner, fit, divider):
     """The settling run around the oscillator and divider fitted at the corner, and the model beside it."""
     from bqs import settle
     bands, _ = presets.table(corner.name, corner.vdd)
-    fitted = {"band": corner.band, "code": corner.code, "vtune": corner.vtune, "lead": corner.lead,
+    # the settling run starts where its own fitted oscillator meets the target
+    vtune = fitted_vtune(fit, corner.f_target)
+    figure("settle_vtune_v", vtune)
+    fitted = {"band": corner.band, "code": corner.code, "vtune": vtune, "lead": corner.lead,
               "oscillator": settle.oscillator_model(fit, corner.band, bands, fit["amplitude"], fit["vcm"]),
               "pump": {"icp": corner.icp, "isink": corner.icp * corner.lead / T_REF}, "divider": divider}
     cpu = {}

@@ -481,6 +481,16 @@ def test_probe_periods_count_on_the_tank_a_percent_off_target():
     assert loop_bench.probe_periods(t, vp, vn, edges, f_target)[1] == pytest.approx(2000, abs=5)
 
 
+def test_probe_periods_read_the_tank_while_the_divider_delay_drifts():
+    f_target = 3.0e9
+    t, vp, vn, edges = _tank_and_divider(f_target * 0.9985, [24, 25, 24, 23])
+    # each edge 11 ps later than the one before, as the divider's delay settles
+    drifting = edges + np.arange(edges.size) * 11e-12
+    counted, error = loop_bench.probe_periods(t, vp, vn, drifting, f_target)
+    assert counted == [24, 25, 24, 23]
+    assert error == pytest.approx(-1500, abs=5)
+
+
 def test_probe_periods_fail_on_a_period_that_is_not_whole():
     t, vp, vn, edges = _tank_and_divider(3.0e9, [24, 25, 24])
     edges = edges.copy()
