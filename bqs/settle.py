@@ -396,7 +396,7 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     div_locked, t0 = div_held + shift, t0 + shift
     expected = expected_errors(div_locked, t0, count)
     held_moduli = moduli_of(div_locked, count, f_target)
-    figure("refbuf_delay_ps", float(np.mean(buffer_delay[-10:])) * 1e12)
+    figure("settle_refbuf_delay_ps", float(np.mean(buffer_delay[-10:])) * 1e12)
 
     # SETTLING RUN from the phase error of the start
     reference = t0 - START_OFFSET + np.arange(count) * T_REF
