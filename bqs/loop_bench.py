@@ -325,7 +325,7 @@ def measured_start(corner):
 
 POINT_SPREAD = 0.06          # the two points lie this far either side of the band table's vtune, V
 TUNE_CYCLES = 4              # reference cycles of a tuning point: the dropped edge, then two whole periods
-PROBE_CYCLES = 5             # the check run: four whole periods after the dropped edge, for the modulator's alignment
+PROBE_CYCLES = 6             # the check run: four whole periods after the dropped edge at ss, for the alignment
 CHECK_LIMIT = 300            # ppm
 REFINE = 100                 # ppm: a check run further off is followed by one more at the fitted quadratic's root
 OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]

@@ -226,3 +226,96 @@ Review of the first schematic loop
      - serious
      - The lock rows read the ten transistor cycles started in lock on the outputs, with count_errors and correction_ratio of their own, and the model is compared with the settling run over 60 cycles after a 300 ps step.
      - ``make settle CORNER=tt``: model_error_pct 6.2 %, and 44.2 and 42.8 % with half and twice the loop gain. ``tests/test_settle.py`` holds those tables and fails both. The loop bench at tt prints count_errors 0 and correction_ratio 1.027 (commit c3d626c). model_agreement stays pending until the loop bench runs the settling run.
+
+Review of the oscillator landing and of the revised plan
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 36
+     - The loop bench's tuning run went through the start-up gate bias and read its plateaus while the core gates were still 150 to 175 mV high, so it put band 2 about 9300 ppm slow at tt.
+     - serious
+     - The tuning point comes from the whole deck itself, from the held running start that the ten cycles use, with the modulator running, the PFD disabled and the pump output held: two points 0.12 V apart, their secant, and a check run there, with one more check at the fitted root when the first is over 100 ppm off. The bench fails when the last check is over 300 ppm.
+     - ``tests/test_loop_bench.py`` (the secant in either order, the 300 ppm gate, the root through the nearest three points). The loop bench at tt put band 2 at 0.6444 V with the check at +30.7 ppm (``signoff sim ... loop --corner tt`` on commit e285079).
+   * - 37
+     - The modulator's XSPICE devices set trtol to 1, so a frequency read in one deck is hundreds of ppm off in another with other devices or options.
+     - serious
+     - One deck builder (``loop_deck``) writes the start runs, the tuning and check runs, the ten cycles and ``make loop``, with the same modulator, bridges and ``xtrtol=7``.
+     - ``test_tuning_point_and_ten_cycles_come_from_one_deck_builder`` compares the option, XSPICE and model lines of a tuning deck and a lock deck.
+   * - 38
+     - Ten cycles started in lock read about 70 % of whatever error the start has, because the loop takes out a start error with a time constant of about 21 reference cycles.
+     - serious
+     - lock_tt and lock_corners read the settling run over cycles 50 to 60. The ten cycles gate count_errors and correction_ratio and print their own error as the stretch row lock_cycles_freq.
+     - The loop bench at tt: freq_error_ppm +29.2 (settling run), cycles_freq_error_ppm 406 (ten cycles, signed -406). Tests for the error's sign and size and for silent outputs in ``tests/test_loop_bench.py``.
+   * - 39
+     - The varactors put 1 to 3 pF on vtune, which the budget, the filter and the behavioural oscillator left out.
+     - serious
+     - C(vtune) measured on the oscillating core at each corner, in the budget, the behavioural oscillator and the filter's sizing.
+     - See the filter note, section on C(vtune) (pending: cvtune-loop where it is not yet in the loop bench).
+   * - 40
+     - The core devices' drain-gate peak stays under 1.6 V only while the tap sits at most about 0.60 V above vb2, and the tap less vb2 spreads 0.44 to 0.73 V over the corners.
+     - serious
+     - Not yet repaired.
+     - Pending: qvco-overstress, qvco-repairs.
+   * - 41
+     - Off bank-switch nodes, the released sequence pairs and the top varactor gates reach 1.64 to 1.9 V in steady state, and the bench reads only the core and coupling devices.
+     - serious
+     - Not yet repaired.
+     - Pending: qvco-overstress, qvco-repairs.
+   * - 42
+     - The core gates settle in about 110 ns, the varactor gates in 22 to 46 ns and the tail filter in microseconds, and seq opens the tail filter's bypass.
+     - serious
+     - The loop bench starts every whole-deck run with the slow nodes held where two start runs put them. The coupling capacitors and the bypass control are not yet changed.
+     - The loop bench prints the held values at each corner. Pending: qvco-repairs.
+   * - 43
+     - The trim sensitivity that sized the trim step was read 60 to 110 ns after a start, before the gates settled.
+     - serious
+     - Not yet remeasured.
+     - Pending: qvco-repairs, and the trim bench (bitquadsynth:spec:quad_trimmed).
+   * - 44
+     - The loop notes quoted the first filter's capacitances.
+     - moderate
+     - The loop note quotes the bench's own ``filter_capacitance`` figures from the run it names.
+     - The loop note.
+   * - 45
+     - The whole deck's cost depends on the machine's load, 5 to 9 CPU-seconds a nanosecond quiet and about 20 in CI.
+     - moderate
+     - The loop bench runs its independent runs side by side, and its costs are taken from the clean-clone CI run.
+     - The README records each bench's CPU and the CI run's wall time.
+   * - 46
+     - The settling run started within 10 ps of the locked lead, so it never showed a phase error settling.
+     - serious
+     - The settling run starts 50 ps from the locked lead, reads lock over cycles 50 to 60 and takes its 300 ps step at cycle 60, and fails when its start error is outside 40 to 60 ps.
+     - ``test_start_error_must_lie_40_to_60_ps_from_the_lead``. The loop bench at tt started 45.5 ps from the lead and read +29.2 ppm.
+   * - 47
+     - A behavioural oscillator fitted near one target cannot give the bandwidth and lock-time rows over every band.
+     - serious
+     - The model bench is to fit every band's shape from the band runs with the whole deck's offset at the target.
+     - Pending: bitquadsynth:spec:bandwidth, phase_margin, lock_time and make-model-fit (the model bench is not built).
+   * - 48
+     - count_errors counted tank cycles alone, so a buffer channel that drops an edge passed every gated row.
+     - serious
+     - count_errors counts the tank and both output pairs in each divider period, and a period counts once however many disagree.
+     - ``test_an_output_edge_dropped_is_a_count_error`` and ``test_silent_outputs_fail``. The loop bench at tt: 0 errors over 9 periods.
+   * - 49
+     - The oscillator repairs will move Kvco and C(vtune) after the filter and the pump-code table were sized on them.
+     - serious
+     - C(vtune), ``make pump-code`` and ``make budget`` are to be rerun at every corner after the repairs.
+     - Pending: qvco-repairs.
+   * - 50
+     - From CI's own figures the plan's lines sum to about 650 CPU-minutes, far over 400.
+     - serious
+     - Wall time is the budget: 100 minutes on 8 cores, with independent runs side by side.
+     - The README records the clean-clone CI run's wall and CPU time.
+   * - 51
+     - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
+     - serious
+     - No block changed. The settling run passes two clean reference cycles through the buffer and releases the PFD half a period before the first counted edge, and the PFD bench checks the first period after such a release.
+     - ``make pfd`` at tt, ss and ff and ``make pfd_crossings`` (first-period UP 1036 to 1107 ps, DN 147 to 282 ps, against 1600 ps), ``tests/test_pump.py``. The settling run prints the first period's widths and fails above twice the locked lead: UP 1108 ps and DN 200 ps at tt.

@@ -125,3 +125,8 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The settling run's lock window first took in the step.** The 50 ps check read the loop phase error of cycles 30 to 40, and the reference edge of cycle 40 already carries the 300 ps step, so the first tt settling run stopped at 288.1 ps. The check now reads cycles 30 to 39, and a test puts the step at cycle 40 to hold it there.
 - **The settling run costs about 26 CPU-minutes at tt, not a few.** With the transistor bias block, pump, PFD and reference buffer at the loop's 6.6 ps step, 101 reference cycles ran at about 1.8 CPU-seconds a nanosecond against 0.05 for the held run without them. KLU was tried on an 80 ns slice and took 164 s (2.0 s a nanosecond), so it gave nothing here; it is kept only because the loop decks use it. Not solved: the fit and the two runs together take about 76 CPU-minutes at tt against 35.
 - **CI's ten cycles in lock stopped at the probe run.** In the clean-clone CI run on commit 10f2d1e the tuning point at tt came out at 0.768 V (band 2), and the probe run from the held start read divider periods of 23.678, 24.744 and 23.758 target cycles, so the oscillator ran about 1 % fast (+11372 ppm once counted on the tank) and the probe, which inferred each count from the target frequency, stopped the bench, and power at tt went unjudged (SIGNOFF FAIL after 50 minutes). The probe now counts each period's oscillator cycles on the tank, so a large error is measured and retuned rather than fatal (test_probe_periods_count_on_the_tank_a_percent_off_target). Why the oscillator in the whole deck runs 1 % above its tuning run at 0.768 V is not found; the tuning run is unsettled (see the entry above on the settled tuning run) and the held start may move the varactor gates.
+- **The check run read divider periods, not the tank.** The first whole-deck tuning point at tt put band 2 at 0.6244 V, where the check run read -258 ppm from whole counts over the divider edges' span, but the tank itself ran -1665 ppm over the same span: the divider's edges drifted about 33 ps against the tank over the three kept periods (counts of 23.93, 24.99 and 23.98 tank cycles). The ten cycles started there ran -1490 to -1985 ppm. Tuning and check runs now count the tank's cycles between the first and last kept edge, interpolated between its crossings (test_probe_periods_read_the_tank_while_the_divider_delay_drifts), and the point moved to 0.6444 V, where the check reads +30.7 ppm.
+- **The settling run started off its own fitted oscillator.** Started at the check point (0.6244 V, where its fitted oscillator sat 258 ppm slow) rather than at the fit's root, the settling run still carried 77.5 ps of loop phase error over cycles 50 to 60 against the bench's 50 ps check, though its frequency error there was +33.9 ppm. The settling run now starts at the fitted oscillator's root.
+- **A single secant missed by 258 ppm at tt.** Points 0.12 V apart straddle the varactors' C-V steps, so the line through them misses by the curve's bow (250 MHz/V^2 in that fit). A check run more than 100 ppm off is now followed by one more at the root of the quadratic through the three nearest points, and the 300 ppm gate reads the last.
+- **The bench's hold source had the filter hold's name.** The source that holds the pump output until the PFD's release was named vhold, as is the filter's own hold control, and ngspice stopped the start run on the duplicate device. It is now vbench_hold, and a test checks the deck for repeated element names.
+- **The held start still drifts about 14 ppm a nanosecond.** At tt and 0.6244 V the open whole deck with its slow nodes held ran -1436, -1520, -1650 and -1808 ppm over 6 ns windows from 3, 10, 20 and 30 ns, while the v2 varactor taps moved from +0.8 to -7.2 mV off their bias node and every other held node stayed within about 3.5 mV (a scratch run of the bench's deck, 3.6 CPU-minutes). The ten cycles in lock at tt then read -406 ppm on the outputs (the stretch row lock_cycles_freq), their error falling from +211 to -592 ppm by cycle. The cause is not found. The count and correction rows are not affected.
