@@ -656,7 +656,8 @@ def long_run(corner, probe, offset, plot=None):
     figures, detail, data, (ref_edges, predicted), cpu = lock_run(corner, probe, 0, LOOP_CYCLES, offset, "loop")
     t = data["time"]
     ref = detail["ref"]
-    loop_error = detail["phase"] - (predicted[:ref.size] - ref_edges[:ref.size])
+    # the predicted lead carries the offset, which is the loop's phase error at the start
+    loop_error = detail["phase"] - (predicted[:ref.size] - ref_edges[:ref.size]) + offset
     vtune = np.interp(ref, t, data["v(xtop.vtune)"])
     t0 = ref_edges[0] - T_REF / 2
     windows = model_loop.window_errors(t, data["v(oip)"], data["v(oin)"], t0, LOOP_CYCLES, corner.f_target)
