@@ -75,8 +75,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 | Target | What it runs |
 |---|---|
-| loop | the whole transistor loop from the start sequence for 66 cycles (CORNER, FRAC), and the lock plot |
-| tuning-point | the tuning point with and without the divider load |
+| loop | the whole transistor deck from its own tuning point with a 50 ps phase error for 40 cycles (CORNER, FRAC), and the lock plot |
 | lock-plot | redraws the lock plot from a run folder (RUN) |
 | test | pytest over tests/ |
 | budget | loop crossover, phase margin and -3 dB bandwidth from an AC run of the loop filter |
@@ -89,8 +88,8 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | drift-report | the band and drift rule again over the committed band tables, from the saved drift runs |
 | mmd, mmd_ptiming | divider moduli, and the interval in which p may change |
 | mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends (the sign-off bench), and the same at ss cold and ff hot at 1.14 V |
-| lock | ten cycles of the whole transistor deck started in lock (CORNER, FRAC, LOCK_PRE) |
-| settle | the settling run with the fitted behavioural oscillator and divider, and the model beside it (CORNER, FRAC) |
+| lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, FRAC) |
+| settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, FRAC) |
 | budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv from the band tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
