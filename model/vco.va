@@ -21,11 +21,16 @@ module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, run, phase, vdd, vss)
     parameter real kcurve = 0;             // Hz/V^2
     parameter real vcentre = 0.6;
 
+    // VTUNE LOAD, C(v) = cv0 + cv1 (v - vcentre) + cv2 (v - vcentre)^2
+    parameter real cv0 = 0;                // F
+    parameter real cv1 = 0;                // F/V
+    parameter real cv2 = 0;                // F/V^2
+
     // OUTPUT
     parameter real amplitude = 0.3;        // single-ended peak
     parameter real vcm = 0.9;
 
-    real threshold, code, fband, freq, running, angle;
+    real threshold, code, fband, freq, running, angle, offset;
 
     analog begin
         threshold = V(vdd, vss) / 2;
@@ -40,7 +45,11 @@ module bqs_vco(ip, in, qp, qn, vtune, band0, band1, band2, run, phase, vdd, vss)
             6: fband = f6;
             default: fband = f7;
         endcase
-        freq = fband + kvco * (V(vtune, vss) - vcentre) + kcurve * pow(V(vtune, vss) - vcentre, 2);
+        offset = V(vtune, vss) - vcentre;
+        freq = fband + kvco * offset + kcurve * offset * offset;
+
+        // varactor charge, the integral of C(v) from vcentre
+        I(vtune, vss) <+ ddt(cv0 * offset + cv1 * offset * offset / 2 + cv2 * offset * offset * offset / 3);
 
         // Phase in cycles on its own node, held at zero while run is low. The small leak gives the node a DC
         // solution, so the oscillator has an operating point with I at its positive peak. Its effect on the
