@@ -20,7 +20,6 @@ KVCO = 161e6
 N = 24
 DELAY = 4e-9                  # half the 8 ns reference period
 R1 = 4.7e3
-VARACTOR = 0.6e-12            # oscillator varactors on vtune
 
 # PUMP DAC
 ICP_ZERO = 90e-6
@@ -205,8 +204,10 @@ def read_r1(text):
     return value
 
 
-def simulated_filter(folder, corner="tt", netlist=FILTER, varactor=VARACTOR, start=1e3, stop=1e9, per_decade=200):
-    """Z(s) of the loopfilter subcircuit with the varactor on vtune, and R1, from ngspice runs at a corner."""
+def simulated_filter(folder, corner, varactor, netlist=FILTER, start=1e3, stop=1e9, per_decade=200):
+    """Z(s) of the loopfilter subcircuit with varactor farads on vtune, and R1, from ngspice runs at a corner."""
+    if not 0 < varactor < 1e-9:
+        raise LoopError(f"varactor capacitance {varactor!r} F is not a capacitance on vtune")
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise LoopError(f"{netlist} does not exist yet, so there is no filter to read")
@@ -233,6 +234,34 @@ def scaled_to_bandwidth(f, g, target=BANDWIDTH):
     if not 0.06 < scale < 19:
         raise LoopError(f"no gain within 0.05 to 20 of the given one reaches {target / 1e6:g} MHz")
     return scale
+
+
+# OSCILLATOR LOAD ON VTUNE
+
+def cvtune_csv(corner):
+    return ROOT / "doc" / f"cvtune_{corner}.csv"
+
+
+def read_cvtune(path):
+    """vtune (V) and capacitance (F) of the oscillating core from a table written by make cvtune."""
+    points = []
+    for number, fields in _columns(path, "C(vtune) table (make cvtune CORNER=...)", ("vtune_v", "c_pf")):
+        vtune, picofarads = (_number(path, number, field) for field in fields)
+        if not (math.isfinite(vtune) and math.isfinite(picofarads) and 0 < picofarads < 100):
+            raise LoopError(f"{path}: row {number}: {picofarads!r} pF at {vtune!r} V")
+        points.append((vtune, picofarads * 1e-12))
+    table = np.array(points)
+    if table.shape[0] < 5 or np.any(np.diff(table[:, 0]) <= 0):
+        raise LoopError(f"{path}: needs five or more rows at rising vtune")
+    return table[:, 0], table[:, 1]
+
+
+def cvtune_at(table, vtune):
+    """The table's capacitance at vtune, linear between its points. Outside them nothing was measured."""
+    volts, farads = table
+    if not volts[0] - 1e-6 <= vtune <= volts[-1] + 1e-6:
+        raise LoopError(f"vtune {vtune:.3f} V lies outside the C(vtune) table, {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return float(np.interp(vtune, volts, farads))
 
 
 # OSCILLATOR GAIN FROM THE BAND TABLES
@@ -286,6 +315,20 @@ def _rows(path, what):
     return [name.strip().lower() for name in rows[0]], rows[1:]
 
 
+def _columns(path, what, names):
+    """(row number, fields of the named columns) for each data row of a CSV table."""
+    header, rows = _rows(path, what)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise LoopError(f"{path}: header {','.join(header)} lacks {', '.join(missing)}")
+    found = []
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(header):
+            raise LoopError(f"{path}: row {number} has {len(row)} fields for {len(header)} columns")
+        found.append((number, [row[header.index(name)] for name in names]))
+    return found
+
+
 def _number(path, number, text, kind=float):
     try:
         return kind(text)
@@ -295,17 +338,10 @@ def _number(path, number, text, kind=float):
 
 def read_pump_codes(path=PUMP_CODES):
     """Sorted (from Hz, to Hz, code) rows of the table from a band's counted frequency to its pump code."""
-    header, rows = _rows(path, "pump-code table")
-    try:
-        columns = [header.index(name) for name in ("f_from_mhz", "f_to_mhz", "code")]
-    except ValueError:
-        raise LoopError(f"{path}: header {','.join(header)} lacks f_from_mhz, f_to_mhz or code") from None
     table = []
-    for number, row in enumerate(rows, 1):
-        if len(row) != len(header):
-            raise LoopError(f"{path}: row {number} has {len(row)} fields for {len(header)} columns")
-        low, high = (_number(path, number, row[column]) * 1e6 for column in columns[:2])
-        code = _number(path, number, row[columns[2]], int)
+    for number, fields in _columns(path, "pump-code table", ("f_from_mhz", "f_to_mhz", "code")):
+        low, high = (_number(path, number, field) * 1e6 for field in fields[:2])
+        code = _number(path, number, fields[2], int)
         if code not in CODES or not low < high:
             raise LoopError(f"{path}: row {number}: code {code} from {low:g} to {high:g} Hz")
         table.append((low, high, code))
@@ -325,17 +361,10 @@ def pump_code(table, count_hz):
 
 def read_icp_codes(path):
     """code -> up current (A) at mid-window from the pump DAC's table."""
-    header, rows = _rows(path, "pump DAC table")
-    try:
-        code_at, up_at = header.index("code"), header.index("icp_up_ua")
-    except ValueError:
-        raise LoopError(f"{path}: header {','.join(header)} lacks code or icp_up_ua") from None
     table = {}
-    for number, row in enumerate(rows, 1):
-        if len(row) != len(header):
-            raise LoopError(f"{path}: row {number} has {len(row)} fields for {len(header)} columns")
-        code = _number(path, number, row[code_at], int)
-        current = _number(path, number, row[up_at]) * 1e-6
+    for number, (code, current) in _columns(path, "pump DAC table", ("code", "icp_up_ua")):
+        code = _number(path, number, code, int)
+        current = _number(path, number, current) * 1e-6
         if code not in CODES or not current > 0:
             raise LoopError(f"{path}: row {number}: code {code}, {current * 1e6:g} uA")
         table[code] = current
@@ -377,27 +406,36 @@ def spread(f, z, kvco, icp, n=N, delay=DELAY, scales=(0.7, 1.0, 1.3)):
 
 
 def describe(row):
-    return (f"{row['target_hz'] / 1e9:>6.3f} {row['band']:>4d} {row['vtune_v']:>6.3f} {row['kvco'] / 1e6:>7.1f} "
+    return (f"{row['target_hz'] / 1e9:>6.3f} {row['band']:>4d} {row['vtune_v']:>6.3f} {row['cvtune'] * 1e12:>6.3f} "
+            f"{row['kvco'] / 1e6:>7.1f} "
             f"{row['count_hz'] / 1e6:>8.1f} {row['code']:>4d} {row['icp'] * 1e6:>6.1f} {row['n']:>5.1f} "
             f"{row['step']:>+5.1f} {row['crossover_mhz']:>7.3f} {row['phase_margin_deg']:>7.1f} "
             f"{row['bandwidth_mhz']:>7.3f} {row['peaking_db']:>6.2f}")
 
 
-HEADING = (f"{'GHz':>6} {'band':>4} {'vtune':>6} {'Kvco':>7} {'count':>8} {'code':>4} {'Icp':>6} {'N':>5} "
+HEADING = (f"{'GHz':>6} {'band':>4} {'vtune':>6} {'Cv pF':>6} {'Kvco':>7} {'count':>8} {'code':>4} {'Icp':>6} {'N':>5} "
            f"{'step':>5} {'fc MHz':>7} {'PM deg':>7} {'f3 MHz':>7} {'pk dB':>6}")
 
 
 def corner_budget(corner, folder, netlist=FILTER, tuning=None, pump_codes=PUMP_CODES, icp_codes=None,
-                  delay=DELAY):
+                  delay=DELAY, cvtune=None):
     vdd = spice.corners()[corner]["vdd"]
+    cvtune = Path(cvtune or cvtune_csv(corner))
+    load = read_cvtune(cvtune)
     bands = read_bands(tuning or presets.tuning_csv(corner))
     table = read_pump_codes(pump_codes)
-    f, z, r1 = simulated_filter(folder, corner, netlist)
     gains = []
     for target in TARGETS:
         gain = band_gain(bands, target, vdd)
         gain["code"] = pump_code(table, gain["count_hz"])
+        gain["cvtune"] = cvtune_at(load, gain["vtune_v"])
         gains.append(gain)
+
+    # one AC run for each capacitance on vtune, the table's ends among them
+    filters = {}
+    for farads in sorted({gain["cvtune"] for gain in gains} | {float(load[1].min()), float(load[1].max())}):
+        filters[farads] = simulated_filter(Path(folder) / f"c{farads * 1e15:.0f}f", corner, farads, netlist)
+    f, _, r1 = filters[gains[0]["cvtune"]]
     icp_codes = Path(icp_codes or ROOT / "doc" / f"icp_code_{corner}.csv")
     if icp_codes.is_file():
         measured = read_icp_codes(icp_codes)
@@ -407,13 +445,19 @@ def corner_budget(corner, folder, netlist=FILTER, tuning=None, pump_codes=PUMP_C
         # The pump reference is a fixed voltage across an rppd matched to R1, so Icp R1 holds the plan's product.
         source = f"planned, Icp R1 = (90 uA + 10 uA x code) x {R1 / 1e3:g} kohm, R1 {r1:.0f} ohm at {corner}"
         icp_of_code = lambda code: icp_law(code) * R1 / r1
-    return {"vdd": vdd, "r1": r1, "f": f, "z": z, "source": source,
-            "rows": stack(f, z, gains, icp_of_code, delay=delay)}
+    rows = []
+    for gain in gains:
+        rows += stack(f, filters[gain["cvtune"]][1], [gain], icp_of_code, delay=delay)
+    ends = {"low": filters[float(load[1].min())][1], "high": filters[float(load[1].max())][1]}
+    return {"vdd": vdd, "r1": r1, "f": f, "ends": ends, "load": load, "cvtune_source": cvtune.name,
+            "source": source, "rows": rows}
 
 
 def print_budget(corner, result):
-    print(f"budget at {corner} (vdd {result['vdd']:g} V), filter blocks/loopfilter.sp with {VARACTOR * 1e12:g} pF "
-          f"of varactor, AC run at {corner}")
+    volts, farads = result["load"]
+    print(f"budget at {corner} (vdd {result['vdd']:g} V), filter blocks/loopfilter.sp, AC runs at {corner}, with the "
+          f"oscillator's C(vtune) from {result['cvtune_source']} at each row's locked vtune "
+          f"({farads.min() * 1e12:.3f} to {farads.max() * 1e12:.3f} pF over {volts[0]:.2f} to {volts[-1]:.2f} V)")
     print(f"Icp {result['source']}")
     print(f"delay {DELAY * 1e9:g} ns, DAC steps {', '.join(f'{step:+g}' for step in DAC_STEPS)} of "
           f"{ICP_STEP * 1e6:g} uA, N {', '.join(f'{n:g}' for n in N_ENDS)}")
@@ -431,10 +475,12 @@ def print_budget(corner, result):
           f"{found['bandwidth_high']['bandwidth_mhz']:.3f} MHz")
     for name in ("margin", "bandwidth_low", "bandwidth_high"):
         print(f"worst {name.replace('_', ' ')}: {describe(found[name]).strip()}")
-    print(f"filter alone, the plan's Icp Kvco ({ICP * 1e6:g} uA x {KVCO / 1e6:g} MHz/V) at N {N} scaled:")
-    for scale, row in spread(result["f"], result["z"], KVCO, ICP):
-        print(f"  x{scale:.1f}: crossover {row['crossover_mhz']:.3f} MHz, margin {row['phase_margin_deg']:.1f} deg, "
-              f"-3 dB {row['bandwidth_mhz']:.3f} MHz")
+    for end, load in (("low", farads.min()), ("high", farads.max())):
+        print(f"filter alone with the table's {end}est C(vtune), {load * 1e12:.3f} pF, the plan's Icp Kvco "
+              f"({ICP * 1e6:g} uA x {KVCO / 1e6:g} MHz/V) at N {N} scaled:")
+        for scale, row in spread(result["f"], result["ends"][end], KVCO, ICP):
+            print(f"  x{scale:.1f}: crossover {row['crossover_mhz']:.3f} MHz, margin {row['phase_margin_deg']:.1f} "
+                  f"deg, -3 dB {row['bandwidth_mhz']:.3f} MHz")
 
 
 def main():
@@ -445,10 +491,11 @@ def main():
     parser.add_argument("--tuning", help="band table, doc/qvco_tuning_CORNER.csv by default")
     parser.add_argument("--pump-codes", default=str(PUMP_CODES), help="table from counted frequency to pump code")
     parser.add_argument("--icp-codes", help="pump DAC table, doc/icp_code_CORNER.csv by default")
+    parser.add_argument("--cvtune", help="oscillator's C(vtune) table, doc/cvtune_CORNER.csv by default")
     arguments = parser.parse_args()
     try:
         result = corner_budget(arguments.corner, arguments.dir, arguments.filter, arguments.tuning,
-                               arguments.pump_codes, arguments.icp_codes)
+                               arguments.pump_codes, arguments.icp_codes, cvtune=arguments.cvtune)
     except (LoopError, spice.SimulationError, OSError) as error:
         sys.exit(f"budget: {error}")
     print_budget(arguments.corner, result)

@@ -7,6 +7,7 @@ import pytest
 from bqs import loop
 
 CASES = Path(__file__).parent / "cases"
+CVTUNE = CASES / "cvtune_falling.csv"
 
 
 def planned(icp, r1, c1, c2, pole, kvco):
@@ -185,12 +186,12 @@ def test_band_gain_from_a_table():
 
 
 def test_missing_or_garbled_band_table_fails(tmp_path):
-    with pytest.raises(loop.LoopError):
-        loop.corner_budget("tt", tmp_path / "run", tuning=tmp_path / "absent.csv")
+    with pytest.raises(loop.LoopError, match="absent"):
+        loop.corner_budget("tt", tmp_path / "run", tuning=tmp_path / "absent.csv", cvtune=CVTUNE)
     bad = tmp_path / "garbled.csv"
     bad.write_text((CASES / "qvco_tuning_two_bands.csv").read_text().replace("0,0.6,3.032", "0,0.6,3.O32"))
-    with pytest.raises(loop.LoopError):
-        loop.corner_budget("tt", tmp_path / "run", tuning=bad)
+    with pytest.raises(loop.LoopError, match="3.O32"):
+        loop.corner_budget("tt", tmp_path / "run", tuning=bad, cvtune=CVTUNE)
 
 
 # PUMP CODE AND DAC TABLES
@@ -233,15 +234,15 @@ def test_r1_from_the_netlist_and_the_log():
 
 
 def fake_filter(r1):
-    def simulated(folder, corner, netlist=None):
+    def simulated(folder, corner, varactor, netlist=None):
         f = loop.frequencies(1e3, 1e9, 200)
-        return f, loop.filter_impedance(f, 4.7e3, 200e-12, 5.5e-12, 8e3, 2.1e-12), r1
+        return f, loop.filter_impedance(f, 4.7e3, 200e-12, 5.5e-12, 8e3, 1.5e-12 + varactor), r1
     return simulated
 
 
 def test_planned_icp_follows_r1_and_measured_icp_is_read(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(loop, "simulated_filter", fake_filter(1.1 * loop.R1))
-    result = loop.corner_budget("tt", tmp_path / "run", icp_codes=tmp_path / "absent.csv")
+    result = loop.corner_budget("tt", tmp_path / "run", icp_codes=tmp_path / "absent.csv", cvtune=CVTUNE)
     for row in result["rows"]:
         assert row["icp"] == pytest.approx(loop.icp_law(row["code"]) / 1.1 + row["step"] * loop.ICP_STEP)
     loop.print_budget("tt", result)
@@ -250,7 +251,58 @@ def test_planned_icp_follows_r1_and_measured_icp_is_read(tmp_path, monkeypatch, 
     path = tmp_path / "icp.csv"
     rows = [f"{code},{2 * (90 + 10 * code)},{90 + 10 * code},{9 + code}" for code in range(16)]
     path.write_text("code,icp_up_ua,icp_down_ua,sink_ua\n" + "\n".join(rows) + "\n")
-    measured = loop.corner_budget("tt", tmp_path / "run", icp_codes=path)["rows"]
+    measured = loop.corner_budget("tt", tmp_path / "run", icp_codes=path, cvtune=CVTUNE)["rows"]
     for planned_row, row in zip(result["rows"], measured):
         assert row["icp"] == pytest.approx(2 * loop.icp_law(row["code"]) + row["step"] * loop.ICP_STEP)
         assert row["crossover_mhz"] > 1.5 * planned_row["crossover_mhz"]
+
+
+# OSCILLATOR LOAD ON VTUNE
+
+def test_cvtune_table_is_read_and_interpolated():
+    table = loop.read_cvtune(CVTUNE)
+    assert table[0][0] == pytest.approx(0.3) and table[1][-1] == pytest.approx(1.2e-12)
+    assert loop.cvtune_at(table, 0.55) == pytest.approx(2.25e-12)
+    for outside in (0.29, 0.91):
+        with pytest.raises(loop.LoopError):
+            loop.cvtune_at(table, outside)
+
+
+@pytest.mark.parametrize("change", [("0.500,2.400", "0.500,2.4OO"), ("0.500,2.400", "0.500,-2.400"),
+                                    ("0.500,2.400", "0.500,nan"), ("0.500,2.400,2.300", "0.500,2.400"),
+                                    ("0.500,", "0.350,"), ("vtune_v,c_pf", "vtune,c")])
+def test_garbled_cvtune_table_fails(tmp_path, change):
+    path = tmp_path / "cvtune.csv"
+    text = CVTUNE.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(*change))
+    with pytest.raises(loop.LoopError):
+        loop.read_cvtune(path)
+
+
+def test_short_or_missing_cvtune_table_fails_the_budget(tmp_path, monkeypatch):
+    path = tmp_path / "short.csv"
+    path.write_text("\n".join(CVTUNE.read_text().splitlines()[:6]) + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_cvtune(path)
+    monkeypatch.setattr(loop, "simulated_filter", fake_filter(loop.R1))
+    with pytest.raises(loop.LoopError, match="make cvtune"):
+        loop.corner_budget("tt", tmp_path / "run", cvtune=tmp_path / "absent.csv")
+
+
+def test_each_row_carries_its_locked_capacitance(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "simulated_filter", fake_filter(loop.R1))
+    result = loop.corner_budget("tt", tmp_path / "run", cvtune=CVTUNE)
+    table = loop.read_cvtune(CVTUNE)
+    for row in result["rows"]:
+        assert row["cvtune"] == pytest.approx(loop.cvtune_at(table, row["vtune_v"]))
+    loop.print_budget("tt", result)
+    out = capsys.readouterr().out
+    assert "cvtune_falling.csv" in out and "1.200 to 3.000 pF" in out
+
+    # the same rows with a tenth of the load keep more margin
+    light = tmp_path / "light.csv"
+    light.write_text("vtune_v,c_pf\n" + "".join(f"{0.3 + 0.1 * k:.1f},{(3.0 - 0.3 * k) / 10:.3f}\n" for k in range(7)))
+    lighter = loop.corner_budget("tt", tmp_path / "run", cvtune=light)["rows"]
+    for heavy, row in zip(result["rows"], lighter):
+        assert row["phase_margin_deg"] > heavy["phase_margin_deg"] + 1
