@@ -30,11 +30,11 @@ xlu idum idum 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
 xlc icp icp 0 0 sg13_lv_nmos w=12u l=1u ng=10 as=2.3p ad=2.3p ps=26u pd=26u
 
 * FILTER
-* cvar stands for the oscillator's varactors on vtune.
+* cvar stands for the oscillator's C(vtune) at mid-window, 2.05 pF at tt.
 iin 0 in dc 0 ac 1
 vhold hold 0 0
 xlf in vtune hold vmid 0 loopfilter
-cvar vtune 0 0.6p
+cvar vtune 0 2.05p
 
 * SWITCH COPY
 vtune vtune2 0 0.3

@@ -29,14 +29,15 @@ xc1y n1 vss cap_cmim w=73u l=73u
 xr1 in n1 vss rppd w=2u l=36.1u b=0 ; R1 4.7 kohm
 
 * POLES
-xc2 in vss cap_cmim w=60.5u l=60.5u ; C2 5.5 pF
-xr3 in vtune vss rppd w=1u l=30.9u b=0 ; R3 8 kohm
-xc3 vtune vss cap_cmim w=31.6u l=31.6u ; C3 1.5 pF, 9.5 MHz with R3 and 0.6 pF of varactor
+* The oscillator holds 1.4 to 3.2 pF on vtune while it runs, so C3 is the smaller part of the last pole.
+xc2 in vss cap_cmim w=54.8u l=54.8u ; C2 4.5 pF, pole with R1 at 7.7 MHz
+xr3 in vtune vss rppd w=1u l=19.3u b=0 ; R3 5 kohm, pole at 8.0 to 12.6 MHz with C3 and the varactors at tt
+xc3 vtune vss cap_cmim w=25.8u l=25.8u ; C3 1.0 pF, holds the pole near 12 MHz where the varactors fall to 1.5 pF
 
 * HOLD
 * nmos only, because the block has no vdd or hold complement. At ss its gate drive is vdd/2 less a threshold
 * with body effect, so the width is set there.
-xmh vtune hold vmid vss sg13_lv_nmos w=30u l=0.13u ng=10 as=6.1p ad=5.1p ps=38u pd=34u ; about 500 ohm at ss, 6 % of R3
+xmh vtune hold vmid vss sg13_lv_nmos w=30u l=0.13u ng=10 as=6.1p ad=5.1p ps=38u pd=34u ; about 500 ohm at ss, 10 % of R3
 
 * WIRES
 cw_n1 n1 vss 60f ; est. 400 um across the C1 array
