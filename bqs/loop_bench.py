@@ -718,8 +718,11 @@ def note(text):
 
 def settling(corner, fit, divider):
     """The settling run around the oscillator and divider fitted at the corner, and the model beside it."""
-    from bqs import settle
+    from bqs import cvtune, loop, settle
     bands, _ = presets.table(corner.name, corner.vdd)
+    # the oscillator's load on vtune, from the corner's table of make cvtune
+    fit = dict(fit, **cvtune.fit(np.transpose(loop.read_cvtune(loop.cvtune_csv(corner.name))), fit["vcentre"]))
+    figure("settle_cvtune_pf", (fit["cv0"]) * 1e12)
     # the settling run starts where its own fitted oscillator meets the target
     vtune = fitted_vtune(fit, corner.f_target)
     figure("settle_vtune_v", vtune)
@@ -829,11 +832,11 @@ def main():
         return
     if not arguments.dir:
         arguments.dir = str(ROOT / "build" / "loop" / f"{arguments.corner}-{arguments.frac}")
-    from bqs import settle
+    from bqs import cvtune, loop, settle
     try:
         run(arguments)
     except (LoopBenchError, settle.SettleError, settle.pump.MeasureError, spice.SimulationError, measure.MeasureError,
-            presets.PresetError, model_loop.LoopRunError, FileNotFoundError) as error:
+            presets.PresetError, model_loop.LoopRunError, loop.LoopError, cvtune.CvtuneError, FileNotFoundError) as error:
         sys.exit(f"loop bench: {error}")
 
 

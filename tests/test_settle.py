@@ -35,6 +35,10 @@ def test_other_bands_move_with_the_fitted_band():
     assert float(values["f0"]) == pytest.approx(3.23e9)
     assert float(values["f7"]) == pytest.approx(2.88e9)
     assert float(values["kvco"]) == pytest.approx(160e6)
+    assert "cv0" not in values
+    loaded = dict(item.split("=") for item in settle.oscillator_model(dict(fit, cv0=2e-12, cv1=-2.3e-12, cv2=1.8e-12),
+                                                                      2, bands, 0.5, 0.9).split()[3:])
+    assert float(loaded["cv0"]) == pytest.approx(2e-12) and float(loaded["cv1"]) == pytest.approx(-2.3e-12)
 
 
 # DIVIDER FIT
