@@ -257,8 +257,8 @@ Review of the oscillator landing and of the revised plan
    * - 39
      - The varactors put 1 to 3 pF on vtune, which the budget, the filter and the behavioural oscillator left out.
      - serious
-     - C(vtune) measured on the oscillating core at each corner, in the budget, the behavioural oscillator and the filter's sizing.
-     - See the filter note, section on C(vtune) (pending: cvtune-loop where it is not yet in the loop bench).
+     - C(vtune) measured on the oscillating core at each corner (``make cvtune``), in ``make budget`` at each row's locked vtune, in the behavioural oscillator as a charge on its vtune pin, and in the filter: C2 4.5 pF, R3 5 kohm and C3 1.0 pF.
+     - ``make cvtune`` at tt, ss and ff (2.95 to 1.48 pF over 0.30 to 0.90 V at tt) and ``make budget-all`` on the resized filter: worst margin 60.7, 60.5 and 60.8 degrees and -3 dB points of 1.512 to 1.733, 1.222 to 1.603 and 1.517 to 1.713 MHz at tt, ss and ff. ``tests/test_cvtune.py`` and ``tests/test_loop.py``. The loop bench takes C(vtune) from the committed tables (pending: cvtune-ci).
    * - 40
      - The core devices' drain-gate peak stays under 1.6 V only while the tap sits at most about 0.60 V above vb2, and the tap less vb2 spreads 0.44 to 0.73 V over the corners.
      - serious
