@@ -69,6 +69,10 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **One pump-code table holds Icp R1 Kvco only to -10.3 % at ss.** At 3.075 GHz, ss band 1 locks at 0.640 V in its upper half, where Kvco is 198 MHz/V against the 218 MHz/V that the cube law gives for its count, and code 5 leaves Icp R1 Kvco 10.3 % below the target (make budget CORNER=ss, loop formula, planned Icp). At the same count ss Kvco is about 10 % below tt and ff, and one table serves every corner. Not fixed. The budget's -3 dB point there is 1.256 MHz, inside the row, and the case stands as pump-code-spread.
 - **Up fell short of down at the top of the window at ss.** With iref at 50 uA, up was 143.2 uA against 148.8 uA down at 0.84 V (-3.85 %) and 131.9 against 148.9 uA at 0.90 V (-12.1 %). The replica amplifier's NMOS and PMOS pairs each drove vbp from their own mirror load, and near the top of the window only the NMOS pair conducts, so vbp could not fall below its tail node plus a saturation voltage (0.477 V), above the gate level that the up source needs at ss. Both pairs now fold through mirrors onto one PMOS and one NMOS output device, which take vbp to within 11 to 42 mV of either rail, and the worst mismatch over the window is 0.20 % at ss (0.31 % at ff and 125 C with 1.14 V).
 - **The down switch starved the down source at 240 uA.** At ss with 80 uA of iref the 3.6 um NMOS steering switch dropped 0.28 V with out at 0.57 V, the down cascode lost its headroom, and the down current fell 4.4 % below three times iref (Icp 185 uA at 0.30 V against 207 uA at 0.60 V at code 15). The switches are 10.8 um (NMOS) and 14.4 um (PMOS), with the replica's always-on switches a third of them, and the ratio now falls 1.9 % from 30 to 80 uA.
+- **The filter sized for 0.6 pF on vtune lost its margin.** The running oscillator holds 1.4 to 3.2 pF on vtune, so with C2 5.5 pF, R3 8 kohm and C3 1.5 pF the last pole fell and the budget kept 54.4, 53.8 and 55.2 degrees at tt, ss and ff. C2 4.5 pF, R3 5 kohm and C3 1.0 pF bring every row to 60.5 degrees or more, at about 7 dB more reference spur by hand.
+- **The varactor's operating-point capacitances were unusable.** PSP's cdd, cds, csd and css of the rfmode varactor (the NQS model) read 36 aF with the gate 0.2 V above vtune, where an AC run of the same device gives 0.13 pF, so C(vtune) could not be read from the devices' outputs in the oscillator's own run. Copies of the varactors driven by the recorded gate waveforms now give the charge.
+- **A held-gate capacitance averaged over the swing read high.** The first method averaged an AC table of each varactor copy, gate held, over its recorded gate swing at each vtune, and gave 1.73 pF at 0.80 V and tt where a direct vtune step read 1.59 pF once the gates had settled. The tank amplitude rises with vtune at a fixed code (0.507 to 0.575 V over the window) and the varactor charge follows it, which a fixed-swing average leaves out. The method now replays the recorded waveforms at every point and takes the slope of the charge (1.65 pF there).
+- **A direct vtune step gave no settled figure.** After a 20 mV step the charge rose with the gates' time constants and then kept drifting by about 0.65 pF a microsecond (up at 0.60 V, down at 0.80 V) until the end of the 230 ns runs, and its source was not found. The step serves as a check between 60 and 110 ns, and the budget is shown to hold with C(vtune) scaled by 0.85 and 1.15.
 
 ## Bias and quadrature detector
 

@@ -16,7 +16,7 @@ with Kvco in Hz/V, Z(s) the transimpedance of the third-order passive filter fro
 
 | Block | Model | Parameters and their future source |
 |---|---|---|
-| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by bqs.settle from a settled tuning run |
+| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by bqs.settle from a settled tuning run. C(vtune) as cv0, cv1 and cv2 (0 by default), for bqs.cvtune.fit of the corner's C(vtune) table |
 | mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays, extra output delay (delay) and p latency (latency, 0 or 1, default 1). Fitted by bqs.settle from the mmd benches |
 | pfd | two XSPICE flip-flops and a reset AND | 200 ps reset path (160 ps AND, 10 ps OR, 30 ps flip-flop). From the pfd bench |
 | chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. Fitted by bqs.settle from the locked lead |
@@ -35,6 +35,7 @@ The oscillator integrates its phase in cycles on an internal node and drives sin
 
 - d(phase)/dt = f(vtune, band), with f = f_band + kvco (vtune - vcentre) + kcurve (vtune - vcentre)^2
 - I = vcm +- A cos(2 pi phase), Q = vcm +- A sin(2 pi phase), so I leads Q by 90 degrees
+- the vtune pin draws d/dt of the charge cv0 x + cv1 x^2 / 2 + cv2 x^3 / 3, with x = vtune - vcentre, so C(vtune) = cv0 + cv1 x + cv2 x^2
 
 The band code is band0 + 2 band1 + 4 band2, and a set bit switches capacitance in, so f0 is the highest band. The defaults span 2.80 to 3.28 GHz over the 0.30 to 0.90 V window at 140 MHz/V, with band centres 56.6 MHz apart (33 % overlap).
 

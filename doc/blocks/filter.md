@@ -2,9 +2,11 @@
 
 ## Design
 
-**loopfilter.** R1 (4.7 kohm rppd, 2 um wide) in series with C1 (200 pF, 25 cap_cmim of 8 pF each) from in to vss, C2 (5.5 pF) on in, then R3 (8 kohm rppd, 1 um wide) to vtune and C3 (1.5 pF) on vtune. With the 0.6 pF of varactor that the oscillator adds on vtune, the R3 C3 pole is at 9.3 MHz at tt. We estimated wire loads of 60 fF on n1 (the C1 array is about 370 um on a side), 15 fF on in and 8 fF on vtune.
+**loopfilter.** R1 (4.7 kohm rppd, 2 um wide) in series with C1 (200 pF, 25 cap_cmim of 8 pF each) from in to vss, C2 (4.5 pF, 54.8 um square) on in, then R3 (5 kohm rppd, 1 um wide and 19.3 um long) to vtune and C3 (1.0 pF, 25.8 um square) on vtune. The running oscillator holds 1.4 to 3.2 pF on vtune (section Oscillator load on vtune), more than C3, so the last pole is set mostly by R3 and the varactors. Over the tt window it lies at 8.0 to 12.6 MHz, and C2 with R1 puts a pole at 7.7 MHz. We estimated wire loads of 60 fF on n1 (the C1 array is about 370 um on a side), 15 fF on in and 8 fF on vtune.
 
-**Hold switch.** When hold is high, a single NMOS (30 um in 10 fingers, L = 0.13 um) ties vtune to vmid. The port list has neither vdd nor the complement of hold, so a transmission gate can't be built here. Its gate drive at ss is 0.57 V less a threshold raised by body effect, so we sized it for ss. At ss it is 504 ohm, or 6 % of R3. When hold is low its gate sits at least 0.3 V below both terminals, and its leakage into vtune stays below 26 pA at the window ends.
+The first values (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) were sized for 0.6 pF of varactor. With the measured C(vtune) they keep only 54.4, 53.8 and 55.2 degrees at tt, ss and ff (`make budget-all` at commit cf2bb57). A lower R3 moves the last pole back up, and smaller C2 and C3 keep the -3 dB point where the pump codes put it. R1 and C1 are unchanged, because Icp R1 Kvco sets the crossover and the pump codes were made for that R1. A sweep of C2 (3.5 to 5.5 pF), R3 (3 to 6 kohm) and C3 (0.5 to 1.25 pF) with the loop formula found up to 5 degrees more margin at R3 = 3 kohm, but only with the ss -3 dB point 0.5 to 4 % above 1.125 MHz and 4 to 9 dB more reference spur. The sweep was a scratch script (not kept) on the tt C(vtune) table at every corner, with the kit's corner factors for rppd and cap_cmim. We kept C2 4.5 pF, R3 5 kohm and C3 1.0 pF, which leave the -3 dB range 7.6 % or more inside both limits.
+
+**Hold switch.** When hold is high, a single NMOS (30 um in 10 fingers, L = 0.13 um) ties vtune to vmid. The port list has neither vdd nor the complement of hold, so a transmission gate can't be built here. Its gate drive at ss is 0.57 V less a threshold raised by body effect, so we sized it for ss. At ss it is 504 ohm, or 10 % of R3. When hold is low its gate sits at least 0.3 V below both terminals, and its leakage into vtune stays below 26 pA at the window ends.
 
 **pfd.** The netlist is as described in the note Reference buffer, PFD, charge pump and loop filter, section Design. We did not change it. Its reset pulse is 147 to 284 ps over the corners, which lies inside the plan's 140 to 300 ps. The ratio between ss and ff is 1.93 against the 2.14 the range allows, and the tt pulse (202 ps) is close to the range's geometric centre (205 ps). Resizing would therefore only move margin from one end of the range to the other.
 
@@ -20,11 +22,53 @@
 | 3040.8 to 3114.2 | 5 | 140 |
 | 3114.2 to 3184.3 | 4 | 130 |
 
-The table serves every corner. At the same counted frequency, ss Kvco is about 10 % below that of tt and ff, and in every ss band the upper half's Kvco is 14 to 17 % below the lower half's. Over the half-window Kvco of every band, Icp Kvco therefore lies between -14.1 % (ss, band 1, upper half) and +16.3 % (tt, band 6, lower half) of the target. The table is regenerated with `make pump-code` whenever the band tables change.
+The table serves every corner. At the same counted frequency, ss Kvco is about 10 % below that of tt and ff, and in every ss band the upper half's Kvco is 14 to 17 % below the lower half's. Over the half-window Kvco of every band, Icp Kvco therefore lies between -14.1 % (ss, band 1, upper half) and +16.3 % (tt, band 6, lower half) of the target. The table is regenerated with `make pump-code` whenever the band tables change. The table in use was made with the first filter and 0.6 pF on vtune, and the budget below takes it as it stands. `make pump-code` now puts the tt C(vtune) at vmid on the filter, so a new table would aim at a slightly different product.
+
+## Oscillator load on vtune
+
+The varactors' drains and sources sit on vtune, and their gates are AC-coupled to the tanks and biased through 20 kohm from vdd and the two taps. The gates settle in 22 to 46 ns, so at the loop's frequencies each gate's mean stays on its bias node while vtune moves, and the filter sees the change of the varactors' mean charge per volt of vtune with those means held. The gates swing about 0.45 V each way with the tanks, so this is not the capacitance at rest. The tank amplitude also rises with vtune at a fixed code (0.507 to 0.575 V single-ended over the tt window), and the charge follows it.
+
+`make cvtune CORNER=c` (bqs/cvtune.py) measures it in four steps:
+
+1. The loaded oscillator of the qvco bench (every tank load, the bias block, the corner's amplitude code, seq low) is started at mid-window from its operating point, and again held at the first run's offsets, as the loop bench's running start does. The slow nodes (core gates, tail filter, varactor gates) are set where a line through the two runs puts each offset at zero.
+2. From that state, one 6.2 ns run at each of seven vtune points from 0.30 V to vdd - 0.30 V records the twelve gate waveforms over the whole cycles from 3 to 6 ns. Each waveform's mean is moved onto its bias node's mean, because in steady state no mean current flows in a gate resistor. The core gates (about 110 ns) and the tail filter (about 4 us) keep the mid-window state at every point, as they do at the loop's frequencies.
+3. Copies of the twelve varactors, each gate driven by its recorded waveform, go through the seven points in one short run while a source steps vtune from point to point. The mean charge that source has delivered over each point's cycles is the varactors' charge there, and its slope over vtune (second-order differences) is their capacitance. The copies see the core's own terminal voltages, so no capacitance table or quasi-static average enters.
+4. The whole oscillator at rest gives its capacitance on vtune from an AC run at 1 kHz, and the same copies at their rest gate levels give the varactors' share. The rest (5 to 8 fF, mostly the detector's follower gates) is added to the slope.
+
+No run reads anything within five time constants of a step it made. The oscillator runs start from held slow nodes, the gate means are taken from their bias nodes, and the copies have no slow node. The runs go two at a time.
+
+The tables below are schematic figures from `make cvtune CORNER=c` at commit 5abe95a, committed as doc/cvtune_c.csv in cf2bb57. The band is the one that serves 3.0 GHz (3 at tt, 2 at ss, 4 at ff) and the amplitude code is the qvco run's (8, 12, 6). A run took 4.25, 3.39 and 4.54 CPU-minutes at tt, ss and ff. Band 2 at tt gives the same figures within 0.3 % (`python -m bqs.cvtune --corner tt --band 2 --code 8` at commit 09451fd).
+
+| point | tt vtune (V) | tt C (pF) | tt at rest (pF) | ss vtune (V) | ss C (pF) | ss at rest (pF) | ff vtune (V) | ff C (pF) | ff at rest (pF) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.300 | 2.952 | 3.057 | 0.300 | 2.623 | 2.625 | 0.300 | 3.216 | 3.423 |
+| 2 | 0.400 | 2.616 | 2.709 | 0.390 | 2.360 | 2.318 | 0.410 | 2.878 | 2.974 |
+| 3 | 0.500 | 2.309 | 2.328 | 0.480 | 2.119 | 2.157 | 0.520 | 2.523 | 2.556 |
+| 4 | 0.600 | 2.054 | 2.155 | 0.570 | 1.912 | 2.029 | 0.630 | 2.201 | 2.294 |
+| 5 | 0.700 | 1.838 | 1.926 | 0.660 | 1.731 | 1.808 | 0.740 | 1.946 | 2.121 |
+| 6 | 0.800 | 1.652 | 1.363 | 0.750 | 1.581 | 1.391 | 0.850 | 1.730 | 1.543 |
+| 7 | 0.900 | 1.481 | 1.036 | 0.840 | 1.447 | 1.070 | 0.960 | 1.534 | 1.041 |
+
+The swing smooths the rest curve, whose step near vdd - 0.4 V is where the top group's gates, biased at vdd, leave inversion. `bqs.cvtune.fit` gives C(v) = cv0 + cv1 (v - vc) + cv2 (v - vc)^2 about mid-window for the behavioural oscillator's vtune pin:
+
+| corner | vc (V) | cv0 (pF) | cv1 (pF/V) | cv2 (pF/V^2) | largest residual (fF) |
+|---|---|---|---|---|---|
+| tt | 0.60 | 2.057 | -2.434 | 1.790 | 9.5 |
+| ss | 0.57 | 1.913 | -2.172 | 1.691 | 4.0 |
+| ff | 0.63 | 2.216 | -2.571 | 1.512 | 22.8 |
+
+**Direct check.** `python -m bqs.cvtune --corner tt --band 2 --code 8 --direct V` starts two runs from the held state at V, steps vtune by 20 mV at 5 ns in one of them, and follows the difference of the charge the vtune source has delivered. It ran at V = 0.59 and 0.79 at commit 09451fd, about 30 CPU-minutes each. The method gives 2.059 and 1.655 pF at 0.60 and 0.80 V for the same band.
+
+| after the step (ns) | 1.5 | 61.5 | 111.5 | 221.5 | end, 230 to 240 |
+|---|---|---|---|---|---|
+| C from 0.59 to 0.61 V (pF) | 1.858 | 2.010 | 2.059 | 2.130 | 2.141 |
+| C from 0.79 to 0.81 V (pF) | 1.511 | 1.590 | 1.556 | 1.484 | 1.474 |
+
+Right after the step the gates still float and share the charge with their coupling capacitors. The charge then rises with the gates' time constants, and after they have settled it goes on drifting, by about +0.65 pF a microsecond at 0.60 V and -0.65 pF a microsecond at 0.80 V, still at the end of the runs. We did not find the source of the drift. In a scratch pair of 125 ns runs at 0.79 V with the slow nodes saved (not kept), the tail filter moved 0.07 mV after the step, and the quadrature phase was still settling from -92.0 to -90.5 degrees over the first 120 ns in both runs. A 14 mV offset on the core gates moved the varactors' charge by only 1.8 fC in another scratch run. Against the step, the method reads 2 and 4 % high at 60 ns, 0 and 6 % high at 110 ns, and 4 % low and 12 % high at the end. At the crossover (0.8 to 1.1 MHz) a radian lasts 145 to 200 ns, where the step reads 2.08 to 2.10 pF at 0.60 V and 1.51 to 1.53 pF at 0.80 V, so the table overstates the load there by up to 10 %, which lowers the margin. The budget below keeps 59.6 degrees or more with the whole table scaled by 0.85 or 1.15.
 
 ## Results
 
-Every figure is from the schematic (mos, rppd and cap_cmim of the kit at the corner, 1 ngspice thread). The PFD and filter figures are from `make pfd CORNER=c` and `make loopfilter CORNER=c` at commit 49011a9 (the filter is unchanged since 2cd566b). Each PFD run took about 60 CPU-seconds, and each filter run about 4.
+Every figure is from the schematic (mos, rppd and cap_cmim of the kit at the corner, 1 ngspice thread). The PFD figures are from `make pfd CORNER=c` at commit 49011a9, and the filter figures from `make loopfilter CORNER=c` at commit 09451fd, with 2.05 pF on vtune for the oscillator (tt at mid-window). Each PFD run took about 60 CPU-seconds, and each filter run 4 to 5.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -35,9 +79,9 @@ Every figure is from the schematic (mos, rppd and cap_cmim of the kit at the cor
 | net width gain over leads of -20 to +20 ps | 1.031 | 1.035 | 1.026 |
 | lowest net width gain between neighbouring leads | 1.017 | 1.017 | 1.015 |
 | highest up or dn with en low (mV) | 0.34 | 0.41 | 0.27 |
-| total capacitance at in, from the impedance at 10 kHz (pF) | 207.5 | 228.0 | 186.9 |
-| R3 C3 pole with 0.6 pF on vtune (MHz) | 9.33 | 7.77 | 11.24 |
-| vmid from the bias block's string (V) | 0.600 | 0.569 | 0.630 |
+| total capacitance at in, from the impedance at 10 kHz (pF) | 207.4 | 227.8 | 187.0 |
+| R3 C3 pole with 2.05 pF on vtune (MHz) | 10.28 | 8.89 | 11.88 |
+| vmid from the bias block's string (V) | 0.600 | 0.569 | 0.631 |
 | hold switch on resistance, worse of vmid +-10 mV (ohm) | 321 | 504 | 179 |
 | hold switch leakage, hold low, vtune at 0.3 V or vdd - 0.3 V (pA) | 10.3 | 14.5 | 25.7 |
 
@@ -47,30 +91,47 @@ The loopfilter bench includes the bias block, so vmid is the value its resistor 
 
 ## Loop budget
 
-`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The filter comes from an AC run of blocks/loopfilter.sp at the corner, with 0.6 pF on vtune for the varactors. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in the corner's band table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points. The pump code comes from the table above, using the band's frequency at vmid. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. Icp is taken from the pump DAC's table doc/icp_code_c.csv (up current at mid-window) when that file exists. Until then it is planned, with the reference matched to R1, so that Icp R1 = (90 uA + 10 uA x code) x 4.7 kohm at every corner. R1 is read from a copy of R1's rppd in the same run.
+`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in the corner's band table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) table stops the budget.
 
-These are model figures (loop formula on the schematic filter and the schematic band tables) with planned Icp, from `make budget-all` at commit d4bfd6b. Each corner takes under a CPU-second.
+These are model figures (loop formula on the schematic filter, the schematic band and pump tables and the measured C(vtune)) from `make budget-all` at commit 09451fd. The three corners took 5.6 CPU-seconds together.
 
-| corner | Icp R1 Kvco (MHz) | crossover (MHz) | worst margin (deg) | -3 dB (MHz) |
-|---|---|---|---|---|
-| tt | 155.8 to 157.2 | 0.925 to 1.037 | 60.4 | 1.518 to 1.745 |
-| ss | 130.3 to 146.6 | 0.769 to 0.959 | 59.3 | 1.256 to 1.642 |
-| ff | 153.6 to 154.0 | 0.932 to 1.036 | 61.5 | 1.482 to 1.681 |
+| corner | C(vtune) at the rows (pF) | Icp R1 Kvco (MHz) | crossover (MHz) | worst margin (deg) | -3 dB (MHz) |
+|---|---|---|---|---|---|
+| tt | 2.021 to 2.130 | 157.3 to 158.5 | 0.934 to 1.043 | 60.7 | 1.512 to 1.733 |
+| ss | 1.771 to 2.075 | 130.2 to 145.9 | 0.772 to 0.956 | 60.5 | 1.222 to 1.603 |
+| ff | 2.043 to 2.327 | 157.5 to 158.4 | 0.951 to 1.060 | 60.8 | 1.517 to 1.713 |
 
-Over the three corners, Icp R1 Kvco at the chosen codes runs from -10.3 % (ss, 3.075 GHz, band 1 locked at 0.640 V) to +8.3 % (tt, 2.925 GHz) of the target. The -3 dB point stays inside 1.5 MHz +-25 %, and the margin stays at 55 degrees or more. The lowest margin is at ss, 2.925 GHz, N 23.4, half a step up.
+| corner | worst margin | lowest -3 dB | highest -3 dB |
+|---|---|---|---|
+| tt | 2.925 GHz, band 5 at 0.570 V, N 23.4, half a step up | 3.0 GHz, band 3 at 0.615 V, N 24.6, half a step down | as the worst margin |
+| ss | 2.925 GHz, band 4 at 0.499 V, N 23.4, half a step up | 3.075 GHz, band 1 at 0.640 V, N 24.6, half a step down | as the worst margin |
+| ff | 2.925 GHz, band 6 at 0.587 V, N 23.4, half a step up | 3.075 GHz, band 2 at 0.698 V, N 24.6, half a step down | 3.075 GHz, band 2, N 23.4, half a step up |
 
-The budget also prints the filter alone at 0.7, 1.0 and 1.3 times the plan's loop gain (188 uA x 161 MHz/V at N 24), so that R1 moves with the corner.
+Every row holds 60.5 degrees or more and a -3 dB point between 1.222 and 1.733 MHz, 8.6 % above the lower limit and 7.6 % below the upper one. The first filter with the same tables and codes keeps 54.4, 53.8 and 55.2 degrees (`make budget-all` at commit cf2bb57). With every C(vtune) table scaled by 0.85 or 1.15 (the same budget with `--cvtune` on scaled copies, not kept), the worst margin is 59.6 to 61.8 degrees and the -3 dB range 1.212 to 1.741 MHz.
 
-| corner | margin at x0.7 / x1.0 / x1.3 (deg) | -3 dB at x0.7 / x1.3 (MHz) |
-|---|---|---|
-| tt | 62.5 / 61.6 / 59.2 | 0.997 / 1.959 |
-| ss | 62.3 / 59.0 / 55.0 | 1.138 / 2.201 |
-| ff | 60.7 / 62.1 / 61.5 | 0.899 / 1.705 |
+The budget also prints the filter alone at 0.7, 1.0 and 1.3 times the plan's loop gain (188 uA x 161 MHz/V at N 24), with the lowest and the highest C(vtune) of the corner's table, so that R1 moves with the corner.
 
-At ss the higher rppd and cap_cmim values lengthen every time constant by about 22 %, and the +30 % case falls to 55.0 degrees. In the stacked budget above, the matched pump reference takes the rppd part of that gain out again, because Icp falls as R1 rises.
+| corner | C(vtune) (pF) | margin at x0.7 / x1.0 / x1.3 (deg) | -3 dB at x0.7 / x1.3 (MHz) |
+|---|---|---|---|
+| tt | 1.481 | 64.1 / 63.8 / 61.9 | 0.972 / 1.904 |
+| tt | 2.952 | 61.1 / 59.8 / 57.2 | 1.008 / 1.933 |
+| ss | 1.447 | 64.7 / 62.2 / 58.8 | 1.098 / 2.170 |
+| ss | 2.623 | 61.7 / 58.5 / 54.6 | 1.133 / 2.147 |
+| ff | 1.534 | 61.7 / 63.5 / 63.2 | 0.885 / 1.661 |
+| ff | 3.216 | 58.7 / 59.5 / 58.4 | 0.915 / 1.722 |
+
+At ss the higher rppd and cap_cmim values lengthen every time constant by about 22 %, and the +30 % case with the largest C(vtune) falls to 54.6 degrees. In the stacked budget the matched pump reference takes the rppd part of that gain out again, because Icp falls as R1 rises.
+
+## Reference spur
+
+The pump's sink draws Isink (0.1 Icp) all the time, and at lock a net up pulse of about Isink T / Icp (0.8 ns) puts the same charge back once a reference period T. The fundamental of that current at 125 MHz is about 2 Isink, and it flows mostly into C2, whose 283 ohm at tt is far below R1 and R3. R3 and C3 with the varactors divide it again by 1 + j w R3 (C3 + C(vtune)), about 12 at 125 MHz. The ripple of amplitude Vr on vtune frequency-modulates the oscillator with index Kvco Vr / fref, and each first sideband sits at 20 log(Kvco Vr / 2 fref) dBc.
+
+By this formula (evaluated in a scratch script, not kept), with each corner's rppd and cap_cmim factors, the sink and Kvco of each budget row and its C(vtune), the worst row gives -64.2 dBc at tt (3.0 GHz, 15.0 uA, 221 MHz/V, 0.70 mV of ripple), -67.8 dBc at ss and -61.2 dBc at ff (3.075 GHz, 15.9 uA, 234 MHz/V, 0.93 mV). The first filter gives -71.2, -75.0 and -68.1 dBc by the same estimate, so the new values cost about 7 dB and leave 19 dB against the -42 dBc limit. The estimate leaves out the pump's up and down mismatch, the PFD's reset pulses and any leakage, so the ref_spur row still needs its PFD and pump bench.
 
 ## Not done yet
 
-- The pump DAC table (doc/icp_code_c.csv) is not written yet, so Icp in the budget is planned.
 - The bandwidth and phase-margin rows are judged by the model bench, which is not built. The budget is the loop formula, not a simulation of the loop.
+- The reference spur is a hand estimate. The ref_spur row's PFD and pump bench is not built.
+- C(vtune) is measured at one band a corner, from the schematic. The drift that the direct check shows after the gates settle is not explained, and the direct check ran at tt only.
+- The pump-code table was not regenerated for the new filter and the measured C(vtune).
 - The PFD and filter were run at tt, ss and ff only, not at the crossings.
