@@ -197,7 +197,7 @@ def settled_swing(t, gate, bias, span):
     the gate resistor, so the gate's mean sits on its bias node whatever the run's start left on it."""
     start, stop = span
     offset = mean_over(t, np.asarray(gate) - np.asarray(bias), start, stop)
-    # samples closer than a femtosecond would print as one PWL time
+    # samples closer than two femtoseconds could print as one PWL time
     inside = (t > start + 2e-15) & (t < stop - 2e-15)
     times = np.concatenate([[start], t[inside], [stop]])
     times = times[np.concatenate([[True], np.diff(times) > 2e-15])]

@@ -154,7 +154,7 @@ def test_model_carries_the_charge_on_vtune(tmp_path):
     if not model_loop.OSDI.is_file():
         pytest.fail(f"{model_loop.OSDI} is missing: make model-osdi")
     folder = spice.prepare(tmp_path, "tt", osdi=[model_loop.OSDI])
-    (folder / "model.sp").write_text(f"""vco vtune load
+    (folder / "model.sp").write_text("""vco vtune load
 vdd vdd 0 1.2
 vrun run 0 0
 vtune vtune 0 pwl(0 0.3 1n 0.3 7n 0.9 8n 0.9)
