@@ -22,13 +22,13 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | band run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
-| power at tt | 40 mW | SLOT_POWER mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
-| lock_tt, settling run over cycles 50 to 60 | 100 ppm | SLOT_FREQ ppm at tt (start SLOT_START ps from the lead), **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | SLOT_FREQ ppm at tt; no figure at ss, where the whole deck's tuning point misses its 300 ppm check, or at ff, where the whole deck's operating point does not converge | loop run; `signoff sim ... loop` at ss on commit 1074f10; listed in `signoff/pending` |
-| lock_count, over the tank and both output pairs | 0 | SLOT_COUNT at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
-| lock_correction | 0.7 to 1.4 | SLOT_RATIO at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
-| lock_cycles_freq (stretch) | 100 ppm | SLOT_CYCLES ppm at tt, **unmet** | loop run, ten cycles, schematic |
-| model_agreement | 20 % | SLOT_MODEL % at tt; no figure at ss or ff | loop run, model against the settling run; listed in `signoff/pending` |
+| power at tt | 40 mW | 24.18 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
+| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 33.7 ppm at tt (start 45.5 ps from the lead), **met** | loop run, settling run, schematic transistors and fitted blocks |
+| lock_corners | 100 ppm at every corner | 33.7 ppm at tt; no figure at ss, where the whole deck's tuning point misses its 300 ppm check, or at ff, where the whole deck's operating point does not converge | loop run; `signoff sim ... loop` at ss on commit 1074f10; listed in `signoff/pending` |
+| lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
+| lock_correction | 0.7 to 1.4 | 0.842 at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
+| lock_cycles_freq (stretch) | 100 ppm | 338 (signed -338) ppm at tt, **unmet** | loop run, ten cycles, schematic |
+| model_agreement | 20 % | 5.62 (0.5 and 2 times the loop gain give 39.5 and 37.8) % at tt; no figure at ss or ff | loop run, model against the settling run; listed in `signoff/pending` |
 | divider_count (the project's own row), every modulus 20 to 28 | 0 | 0 at tt, ss, ff and both crossings, **met** | count run and `make mmd_crossings`, schematic |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.512 to 1.733 (tt), 1.222 to 1.603 (ss), 1.517 to 1.713 MHz (ff), 60.5 deg or more | budget, schematic filter and pump, measured C(vtune), band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
@@ -60,7 +60,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows are met at tt, ss and ff, power at tt and the divider count are met in the runs above, and everything that is not met yet, lock_tt among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 2d80c42, with 8 cores, took 78 minutes of wall time and 293 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400: the qvco bench took 65, 43 and 70 CPU-minutes at tt, ss and ff, the mmd count bench 10 to 11 a corner and the loop bench 76 at tt. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power and divider_count met.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows and the divider count are met at tt, ss and ff, and power, lock_tt and the loop's count, correction and model rows are met at tt in the runs above. Everything that is not met yet, the loop rows at ss and ff among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 2d80c42, with 8 cores, took 78 minutes of wall time and 293 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400: the qvco bench took 65, 43 and 70 CPU-minutes at tt, ss and ff, the mmd count bench 10 to 11 a corner and the loop bench 76 at tt. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power and divider_count met.
 
 ## Layout of the project
 
@@ -94,6 +94,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends (the sign-off bench), and the same at ss cold and ff hot at 1.14 V |
 | lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, FRAC) |
 | settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, FRAC) |
+| cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes |
 | budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv from the band tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |

@@ -71,7 +71,7 @@ The lock run starts at the tuning point with the filter's three nodes there and 
 
 - cycles_freq_error_ppm is the magnitude of the mean frequency error of the differential output oip - oin over the ten cycles, against the target, with the signed value beside it. It is the stretch row lock_cycles_freq, which shows how well the fit predicts the transistor oscillator in the loop. Outputs that give no frequency fail the bench.
 - count_errors counts the divider periods in the ten cycles whose number of cycles on the tank (ip - in) or on either output pair (oip - oin, oqp - oqn), interpolated at the divider's edges, differs from 16 plus the word on the divider's own inputs (pb0 to pb3, after the standard-cell buffers) 0.5 ns before the period's first edge. A period counts once however many of the three disagree, and a pair whose count is more than a quarter cycle from a whole number disagrees.
-- correction_ratio is the least-squares slope of the pump's net charge per cycle against Icp times the phase error (divider edge less reference edge at the PFD inputs), over the ten cycles. The charge is the change of C1 v(n1) + C2 v(cpout) + C3 v(vtune) from half a period before each reference edge to half a period after. C1, C2 and C3 are the filter netlist's `cap_cmim` instances charged by 1 uA for 1 ns in a small deck at the corner, plus its wire capacitors. Icp comes from the locked-lead run. A phase-error range under 20 ps leaves the slope undecided, and the run fails.
+- correction_ratio is the least-squares slope of the pump's net charge per cycle against Icp times the phase error (divider edge less reference edge at the PFD inputs), over the ten cycles. The charge is the change of C1 v(n1) + C2 v(cpout) + C3 v(vtune) from half a period before each reference edge to half a period after. C1, C2 and C3 are the filter netlist's `cap_cmim` instances charged by 1 uA for 1 ns in a small deck at the corner, plus its wire capacitors (200.1, 4.527 and 1.011 pF at tt, from the bench's own `filter_capacitance` on commit e42cd8d). The varactors' charge on vtune (about 2 pF, about 1 % of the total) is left out. Icp comes from the locked-lead run. A phase-error range under 20 ps leaves the slope undecided, and the run fails.
 - power_mw is the mean supply power over the ten cycles.
 
 The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle) and `lock_settling.csv` (the output's frequency error over each reference cycle from the start).
@@ -80,3 +80,38 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 `make loop CORNER=tt FRAC=0.371` runs the same steps up to the locked lead, then the whole deck from the tuning point for 40 reference cycles with the reference 50 ps from the locked lead, and prints the frequency error of its last ten cycles, its CPU time and the lock plot (`doc/plots/lock_CORNER.png`, redrawn by `make lock-plot`). It is not part of CI.
 
+## Results
+
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371.
+
+### tt
+
+From `signoff sim signoff/bitquadsynth.toml loop --corner tt` on commit e42cd8d (the filter resized for the measured C(vtune)):
+
+| Step | Figure |
+|---|---|
+| Amplitude code, band | 8, band 2 (table vtune 0.6460 V) |
+| Tuning points | -5004 ppm at 0.5860 V, +4997 ppm at 0.7060 V |
+| Check run at the secant's 0.6460 V | -26.1 ppm, so no second check |
+| Fit at 0.6460 V | Kvco 253.9 MHz/V, curvature 22.0 MHz/V^2, C(vtune) 1.95 pF |
+| Locked lead, Icp | 0.746 ns, 149.0 uA |
+| Settling run, first period after the release | UP 1108 ps, DN 200 ps (the lead there 912 ps) |
+| Settling run, start error | +45.5 ps |
+| freq_error_ppm, cycles 50 to 60 | +33.7 ppm, largest loop phase error there 11.1 ps, no slip: lock_tt **met** |
+| model_error_pct, cycles 60 to 119 | 5.62 % (0.5 and 2 times the loop gain: 39.5 and 37.8 %): model_agreement **met** at tt |
+| Ten cycles: count_errors, correction_ratio, power_mw | 0 over 9 periods, 0.842, 24.18 mW: **met** |
+| Ten cycles: cycles_freq_error_ppm | 338 (signed -338), against the stretch row's 100: **unmet** |
+
+The ten cycles' error by reference cycle from the start ran +227, +70, -63, -135, -199, -243, -398, -299, -293, -446, -465 and -544 ppm. The held start still drifts down by about 14 ppm a nanosecond at tt (see Design failures, section Loop and model), and the loop takes it out with a time constant of about 21 cycles, so the stretch row reads the drift.
+
+CPU, one thread a run and up to three at once on a shared machine: start runs 1.6 minutes, tuning points 2.9 and 2.8, check 4.1, ten cycles 9.9, settling side (held, settling and model runs) 13.5, and the amplitude code, the divider's fit and the locked lead 8.3 together, 43.1 CPU-minutes in all and about 28 minutes of wall time.
+
+### make loop at tt
+
+`make loop CORNER=tt FRAC=0.371` on commit e285079, before the filter was resized, started the whole deck from its own tuning point (0.6444 V) with the reference 50 ps from the locked lead. The loop phase error fell from 51.6 ps to 15 ps by cycle 3 and then rose to about 100 ps by cycle 40 as the loop followed the held start's drift, with vtune rising about 3 mV. Over its last ten cycles the outputs ran -151 ppm, with count_errors 0 and 24.18 mW. The 40-cycle run took 32.2 CPU-minutes and the bench 47.2 in all. The code of that commit wrote the phase-error table without the start offset; the table was corrected by that offset (50 ps on every cycle) before the plot below was drawn, and later commits write it with the offset.
+
+![lock transient at tt](plots/lock_tt.png)
+
+### ss and ff
+
+At ss (`signoff sim ... loop --corner ss` on commit 1074f10, before the filter was resized) the bench stopped at its tuning point: -7993 ppm at 0.4421 V, +1161 ppm at 0.5621 V, then +1049.6 ppm at the secant's 0.5468 V and -1047.8 ppm at the quadratic's 0.5180 V, against 300 ppm. The held start there climbs about 100 ppm a nanosecond within each run. At ff (`signoff sim ... loop --corner ff` on commit 2a632cc) the whole deck's operating point at the running bias does not converge, and the bench stops at its first start run. Neither corner reaches the settling run or the ten cycles, so lock_corners, lock_count, lock_correction and model_agreement stay pending (see Design failures, section Loop and model).

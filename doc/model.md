@@ -16,7 +16,7 @@ with Kvco in Hz/V, Z(s) the transimpedance of the third-order passive filter fro
 
 | Block | Model | Parameters and their future source |
 |---|---|---|
-| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by bqs.settle from a settled tuning run. C(vtune) as cv0, cv1 and cv2 (0 by default), for bqs.cvtune.fit of the corner's C(vtune) table |
+| qvco | model/vco.va (OpenVAF) in model/blocks/qvco.sp | band frequencies f0 to f7 at vcentre, kvco, kcurve, swing and common mode, start time. Fitted by the loop bench from the whole deck's own tuning point (Closed loop on transistors, section Whole-deck tuning point). C(vtune) as cv0, cv1 and cv2 (0 by default), from bqs.cvtune.fit of the corner's C(vtune) table |
 | mmd | four XSPICE 2/3 cells, modulus 16 + p | gate 10 ps and flip-flop 20 ps delays, extra output delay (delay) and p latency (latency, 0 or 1, default 1). Fitted by bqs.settle from the mmd benches |
 | pfd | two XSPICE flip-flops and a reset AND | 200 ps reset path (160 ps AND, 10 ps OR, 30 ps flip-flop). From the pfd bench |
 | chargepump | B source | Icp 150 uA, sink 15 uA, each fading over the last 0.1 V to its rail. Fitted by bqs.settle from the locked lead |
