@@ -63,6 +63,14 @@ def window_of(corner):
     return presets.WINDOW_LOW, corner.vdd - presets.WINDOW_HEADROOM
 
 
+def inside_window(corner, vtune, what):
+    """vtune, which must lie inside the corner's tuning window."""
+    low, high = window_of(corner)
+    if not low - 1e-9 <= vtune <= high + 1e-9:
+        raise LoopBenchError(f"{what} at {vtune:.3f} V lies outside the tuning window, {low:.2f} to {high:.2f} V")
+    return vtune
+
+
 # RUNNING START
 
 # Nodes biased through a resistor and AC-coupled to a tank, with the node that biases each. Once the tanks swing,
@@ -433,8 +441,8 @@ def tuning_point(corner, bands):
         note(f"check run at {corner.vtune:.4f} V: {error:+.1f} ppm over its kept divider periods, CPU {cpu:.0f} s")
         if abs(error) <= REFINE or check == 1:
             break
-        corner = replace(corner, vtune=fitted_vtune(nearest_fit(points, corner.vtune, corner.f_target),
-                                                    corner.f_target))
+        root = fitted_vtune(nearest_fit(points, corner.vtune, corner.f_target), corner.f_target)
+        corner = replace(corner, vtune=inside_window(corner, root, f"band {corner.band}'s fitted tuning point"))
     figure("tuning_check_ppm", error)
     check_tuning(error)
     fit = nearest_fit(points, corner.vtune, corner.f_target)
@@ -724,7 +732,7 @@ def settling(corner, fit, divider):
     fit = dict(fit, **cvtune.fit(np.transpose(loop.read_cvtune(loop.cvtune_csv(corner.name))), fit["vcentre"]))
     figure("settle_cvtune_pf", (fit["cv0"]) * 1e12)
     # the settling run starts where its own fitted oscillator meets the target
-    vtune = fitted_vtune(fit, corner.f_target)
+    vtune = inside_window(corner, fitted_vtune(fit, corner.f_target), "the settling run's fitted oscillator's root")
     figure("settle_vtune_v", vtune)
     fitted = {"band": corner.band, "code": corner.code, "vtune": vtune, "lead": corner.lead,
               "oscillator": settle.oscillator_model(fit, corner.band, bands, fit["amplitude"], fit["vcm"]),

@@ -64,6 +64,17 @@ def test_fitted_root_and_nearest_points():
     assert loop_bench.nearest_fit(points[::-1], 0.62, target)["fband"] == pytest.approx(near["fband"], rel=1e-12)
 
 
+@pytest.mark.parametrize("corner, vtune, inside", [("tt", 0.30, True), ("tt", 0.90, True), ("tt", 0.29, False),
+                                                   ("tt", 0.91, False), ("ss", 0.85, False), ("ff", 0.95, True)])
+def test_tuning_points_outside_the_window_fail(tmp_path, corner, vtune, inside):
+    record = loop_bench.corner_of(corner, tmp_path, 0.371)
+    if inside:
+        assert loop_bench.inside_window(record, vtune, "point") == vtune
+    else:
+        with pytest.raises(loop_bench.LoopBenchError, match="outside the tuning window"):
+            loop_bench.inside_window(record, vtune, "point")
+
+
 def test_fit_of_falling_or_garbled_points_fails():
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.oscillator_fit([(0.58, 3.02e9), (0.64, 3.0e9), (0.70, 2.98e9)], 0.64)
