@@ -33,7 +33,7 @@ The 20 mV on mt is charge coupled in as the tail nodes rise with the swing (most
 
 The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs of four reference cycles at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run of six cycles at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the root of the quadratic through the three nearest points, and the gate reads that one. The frequency of each run is the tank's mean over its kept divider periods: the tank's cycles between the first and last kept divider edge, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt).
 
-The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the three nearest points, and the tank's amplitude and common mode from the check run's last 3 ns. The other bands follow the band table, moved by the fitted band's shift. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
+The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the three nearest points, the tank's amplitude and common mode from the check run's last 3 ns, and C(vtune) as a quadratic about the tuning point through the corner's table of `make cvtune` (doc/cvtune_CORNER.csv). The other bands follow the band table, moved by the fitted band's shift. A refined check point, and the fitted oscillator's own root where the settling run starts, must lie inside the tuning window. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
 
 ## Settling run and model comparison
 
