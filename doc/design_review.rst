@@ -313,7 +313,7 @@ Review of the oscillator landing and of the revised plan
      - From CI's own figures the plan's lines sum to about 650 CPU-minutes, far over 400.
      - serious
      - Wall time is the budget: 100 minutes on 8 cores, with independent runs side by side.
-     - The README records the clean-clone CI run's wall and CPU time.
+     - The clean-clone CI run on commit 5f3711e took 38 minutes of wall time and 227 CPU-minutes, with the loop bench at ss and ff stopping before its settling run and ten cycles, so the budget with every corner through is not yet shown. The README records each bench's CPU.
    * - 51
      - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
      - serious

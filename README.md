@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt (`signoff sim signoff/bitquadsynth.toml loop --corner tt` on commit e42cd8d, the filter resized for the measured C(vtune)), "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt in the clean-clone CI run on commit 5f3711e (the filter resized for the measured C(vtune)), whose figures are the same as those of `signoff sim signoff/bitquadsynth.toml loop --corner tt` on commit e42cd8d, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -24,7 +24,7 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
 | power at tt | 40 mW | 24.18 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
 | lock_tt, settling run over cycles 50 to 60 | 100 ppm | 33.7 ppm at tt (start 45.5 ps from the lead), **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | 33.7 ppm at tt; no figure at ss, where the whole deck's tuning point misses its 300 ppm check, or at ff, where the whole deck's operating point does not converge | loop run; `signoff sim ... loop` at ss on commit 1074f10; listed in `signoff/pending` |
+| lock_corners | 100 ppm at every corner | 33.7 ppm at tt; no figure at ss, where the whole deck's tuning point misses its 300 ppm check (-307.6 ppm), or at ff, where the whole deck's operating point failed at the check run | loop run; the clean-clone CI run on commit 5f3711e at ss and ff; listed in `signoff/pending` |
 | lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
 | lock_correction | 0.7 to 1.4 | 0.842 at tt; no figure at ss or ff | loop run, ten cycles, schematic; listed in `signoff/pending` |
 | lock_cycles_freq (stretch) | 100 ppm | 338 (signed -338) ppm at tt, **unmet** | loop run, ten cycles, schematic |
@@ -60,7 +60,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows and the divider count are met at tt, ss and ff, and power, lock_tt and the loop's count, correction and model rows are met at tt in the runs above. Everything that is not met yet, the loop rows at ss and ff among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 2d80c42, with 8 cores, took 78 minutes of wall time and 293 CPU-minutes (user and system time of .ci/run and its children), against the budget of 400: the qvco bench took 65, 43 and 70 CPU-minutes at tt, ss and ff, the mmd count bench 10 to 11 a corner and the loop bench 76 at tt. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power and divider_count met.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows and the divider count are met at tt, ss and ff, and power, lock_tt and the loop's count, correction and model rows are met at tt in the runs above. Everything that is not met yet, the loop rows at ss and ff among it, stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 5f3711e, with 8 cores and an empty HOME, took 38 minutes of wall time and 227 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 434 tests, the qvco bench took 38, 26 and 42 CPU-minutes at tt, ss and ff, the mmd count bench 6 a corner, and the loop bench 54.5 at tt, where it ran every step (its ten cycles 11.9 and its settling side 15.8). At ss and ff the loop bench stopped before its settling run and ten cycles (ss on its 300 ppm tuning check, ff on the check run's operating point), so a run in which both corners go through will take longer, about as long as the tt loop bench's 54.5 CPU-minutes a corner beside the qvco benches. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power, lock_tt and divider_count met.
 
 ## Layout of the project
 

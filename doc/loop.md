@@ -114,4 +114,13 @@ CPU, one thread a run and up to three at once on a shared machine: start runs 1.
 
 ### ss and ff
 
-At ss (`signoff sim ... loop --corner ss` on commit 1074f10, before the filter was resized) the bench stopped at its tuning point: -7993 ppm at 0.4421 V, +1161 ppm at 0.5621 V, then +1049.6 ppm at the secant's 0.5468 V and -1047.8 ppm at the quadratic's 0.5180 V, against 300 ppm. The held start there climbs about 100 ppm a nanosecond within each run. At ff (`signoff sim ... loop --corner ff` on commit 2a632cc) the whole deck's operating point at the running bias does not converge, and the bench stops at its first start run. Neither corner reaches the settling run or the ten cycles, so lock_corners, lock_count, lock_correction and model_agreement stay pending (see Design failures, section Loop and model).
+Neither corner reaches the settling run or the ten cycles yet, so lock_corners, lock_count, lock_correction and model_agreement stay pending (see Design failures, section Loop and model).
+
+| Corner | Run | Tuning points | Check runs | Stopped at |
+|---|---|---|---|---|
+| ss | clean-clone CI run on commit 5f3711e | -6787 ppm at 0.4421 V, +2467 ppm at 0.5621 V | +842.1 ppm at 0.5301 V, -307.6 ppm at 0.5170 V | the 300 ppm gate |
+| ss | `signoff sim ... loop --corner ss` on commit 1074f10, before the filter was resized | -7993 ppm at 0.4421 V, +1161 ppm at 0.5621 V | +1049.6 ppm at 0.5468 V, -1047.8 ppm at 0.5180 V | the 300 ppm gate |
+| ff | clean-clone CI run on commit 5f3711e | -5681 ppm at 0.5137 V, +4708 ppm at 0.6337 V | none | the check run's operating point at 0.5793 V |
+| ff | `signoff sim ... loop --corner ff` on commit 2a632cc | none | none | the first start run's operating point |
+
+At ss the held start climbs about 100 ppm a nanosecond within each run, so the reading depends on where in the run it is taken and the secant and the quadratic both miss. At ff the whole deck's operating point at the running bias converges for some runs and not for others.
