@@ -601,8 +601,7 @@ def lock_figures(data, window, lead, icp, f_target, capacitance, vdd, cycles=LOC
     counts = pair_counts(data, divider)
     commanded = measure.commanded_moduli(t, [data[name] for name in WORD], divider, vdd)
     # a period counts once, however many of the three disagree with its word
-    wrong = np.any(counts != commanded, axis=0)
-    errors_counted = measure.count_errors(wrong.astype(int), np.zeros(wrong.size, dtype=int))
+    errors_counted = int(np.count_nonzero(np.any(counts != commanded, axis=0)))
 
     ref = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
     ref = ref[(ref >= low - T_REF / 4) & (ref < high - T_REF / 4)]
