@@ -332,8 +332,10 @@ def measured_start(corner):
 # TUNING POINT
 
 POINT_SPREAD = 0.06          # the two points lie this far either side of the band table's vtune, V
-TUNE_CYCLES = 4              # reference cycles of a tuning point: the dropped edge, then two whole periods
-PROBE_CYCLES = 6             # the check run: four whole periods after the dropped edge at ss, for the alignment
+TUNE_CYCLES = 6              # reference cycles of a tuning point or check run, so both read the same span
+# The frequency is read from the fourth divider edge on. The first comes from the flip-flops' start state, and over
+# the next two periods the held start still settles (about 3500 ppm upward over the first 25 ns at ss).
+READ_FROM_EDGE = 3
 CHECK_LIMIT = 300            # ppm
 REFINE = 100                 # ppm: a check run further off is followed by one more at the fitted quadratic's root
 OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
@@ -341,17 +343,20 @@ OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xt
 
 def open_run(corner, name, vtune, cycles):
     """The whole deck with the PFD disabled and its pump output held at vtune, the modulator running: the
-    oscillator's mean error in ppm over the kept divider periods, the waves and the CPU seconds."""
+    oscillator's mean error in ppm over the divider periods it reads, the waves and the CPU seconds."""
     stop = cycles * T_REF
     text = loop_deck(replace(corner, vtune=vtune), name, T_REF + np.arange(cycles) * T_REF, stop + 1e-9, stop,
                      OPEN_WAVES)
     data, cpu = run_deck(corner.folder, f"{name}.sp", text, OPEN_WAVES)
     edges = measure.edge_times(data["time"], data["v(xtop.div)"], corner.vdd / 2)
-    # The first divider edge comes from the flip-flops' start state, not from a whole count, so it is dropped.
-    if edges.size < 3:
-        raise LoopBenchError(f"{name}: {edges.size} divider edges, need a dropped one and two kept")
-    _, error = probe_periods(data["time"], data["v(xtop.ip)"], data["v(xtop.in)"], edges[1:], corner.f_target)
-    return error, data, cpu
+    return settled_error(data, edges, corner.f_target, name), data, cpu
+
+
+def settled_error(data, edges, f_target, name):
+    """The tank's mean error in ppm over the divider periods from edge READ_FROM_EDGE on."""
+    if edges.size < READ_FROM_EDGE + 2:
+        raise LoopBenchError(f"{name}: {edges.size} divider edges, need {READ_FROM_EDGE} left out and two read")
+    return probe_periods(data["time"], data["v(xtop.ip)"], data["v(xtop.in)"], edges[READ_FROM_EDGE:], f_target)[1]
 
 
 def secant(points, target=0.0):
@@ -387,6 +392,18 @@ def fitted_vtune(fit, target):
     if not real:
         raise LoopBenchError(f"the fitted band never reaches {target / 1e9:.6f} GHz")
     return min(real, key=lambda volts: abs(volts - fit["vcentre"]))
+
+
+def spread_fit(points, f_target):
+    """oscillator_fit through the two tuning points and the last check, (vtune, ppm) in that order, about the check.
+
+    Two checks a few mV apart would make a steep quadratic out of their reading noise (414 MHz/V at ss where the
+    tuning points' span gives 255).
+    """
+    if len(points) < 3:
+        raise LoopBenchError(f"{len(points)} tuning points, need two and a check")
+    centre = points[-1][0]
+    return nearest_fit([*points[:2], points[-1]], centre, f_target)
 
 
 def nearest_fit(points, centre, f_target):
@@ -438,14 +455,14 @@ def tuning_point(corner, bands):
         probe, data, cpu = probe_run(corner)
         error = probe[-1]
         points.append((corner.vtune, error))
-        note(f"check run at {corner.vtune:.4f} V: {error:+.1f} ppm over its kept divider periods, CPU {cpu:.0f} s")
+        note(f"check run at {corner.vtune:.4f} V: {error:+.1f} ppm over its read divider periods, CPU {cpu:.0f} s")
         if abs(error) <= REFINE or check == 1:
             break
         root = fitted_vtune(nearest_fit(points, corner.vtune, corner.f_target), corner.f_target)
         corner = replace(corner, vtune=inside_window(corner, root, f"band {corner.band}'s fitted tuning point"))
     figure("tuning_check_ppm", error)
     check_tuning(error)
-    fit = nearest_fit(points, corner.vtune, corner.f_target)
+    fit = spread_fit(points, corner.f_target)
     t = data["time"]
     fit["amplitude"], fit["vcm"] = output_swing(t, data["v(xtop.ip)"], t[-1] - 3e-9, t[-1])
     return corner, fit, probe
@@ -454,7 +471,7 @@ def tuning_point(corner, bands):
 def probe_run(corner):
     """The check run at the tuning point, which is also the divider's probe for the ten cycles: the dropped first
     edge, the first kept edge, the moduli from it on, the refbuf delay and the error in ppm; the waves; the CPU."""
-    error, data, cpu = open_run(corner, "probe", corner.vtune, PROBE_CYCLES)
+    error, data, cpu = open_run(corner, "probe", corner.vtune, TUNE_CYCLES)
     return probe_result(data, corner.f_target, corner.frac_code, corner.vdd), data, cpu
 
 
@@ -464,7 +481,8 @@ def probe_result(data, f_target, frac_code, vdd):
     kept = edges[1:]
     if kept.size < 4:
         raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
-    counted, error_ppm = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, f_target)
+    counted, _ = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, f_target)
+    error_ppm = settled_error(data, edges, f_target, "probe run")
     moduli = model_loop.moduli_sequence(NINT, frac_code, None, counted, LOCK_PRE + LOOP_CYCLES + 24, first_cycle=1)
     ref_seen = measure.edge_times(t, data["v(xtop.ref)"], vdd / 2)
     falls = measure.edge_times(t, data["v(ref_source)"], vdd / 2, edge="fall")

@@ -64,6 +64,18 @@ def test_fitted_root_and_nearest_points():
     assert loop_bench.nearest_fit(points[::-1], 0.62, target)["fband"] == pytest.approx(near["fband"], rel=1e-12)
 
 
+def test_spread_fit_spans_the_tuning_points_and_the_last_check():
+    target = 3.0e9
+    points = [(volts, (float(curve(volts)) / target - 1) * 1e6) for volts in (0.56, 0.68, 0.6212, 0.6227)]
+    points[2] = (0.6212, points[2][1] - 60)     # a noisy first check, which the fit must leave out
+    fit = loop_bench.spread_fit(points, target)
+    assert fit["vcentre"] == 0.6227
+    assert fit["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.0227, rel=1e-6)
+    assert fit["fband"] == pytest.approx(float(curve(0.6227)), rel=1e-12)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.spread_fit(points[:2], target)
+
+
 @pytest.mark.parametrize("corner, vtune, inside", [("tt", 0.30, True), ("tt", 0.90, True), ("tt", 0.29, False),
                                                    ("tt", 0.91, False), ("ss", 0.85, False), ("ff", 0.95, True)])
 def test_tuning_points_outside_the_window_fail(tmp_path, corner, vtune, inside):
@@ -508,3 +520,36 @@ def test_probe_periods_fail_on_a_period_that_is_not_whole():
     edges[2] += 0.5 / 3.0e9
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.probe_periods(t, vp, vn, edges, 3.0e9)
+
+
+def _settling_tank(f_early, f_late, switch, stop, steps=200000):
+    """A tank at f_early until switch and at f_late after it, with its phase continuous."""
+    t = np.linspace(0, stop, steps)
+    phase = 2 * np.pi * np.where(t < switch, f_early * t, f_early * switch + f_late * (t - switch))
+    vp = 0.6 + 0.5 * np.sin(phase)
+    return {"time": t, "v(xtop.ip)": vp, "v(xtop.in)": 1.2 - vp}
+
+
+def test_settled_error_leaves_out_the_first_three_divider_edges():
+    f_target = 3.0e9
+    # 3000 ppm slow until 20 ns, 500 ppm fast after it, divider edges every 8 ns from 3.5 ns
+    data = _settling_tank(f_target * 0.997, f_target * 1.0005, 20e-9, 48e-9)
+    edges = 3.5e-9 + np.arange(6) * 8e-9
+    # edges on the tank's rising crossings, so each period counts whole cycles
+    crossings = loop_bench.measure.crossings(data["time"], data["v(xtop.ip)"] - data["v(xtop.in)"], 0.0, "rise")
+    edges = np.array([crossings[np.argmin(np.abs(crossings - edge))] + 10e-12 for edge in edges])
+    assert loop_bench.READ_FROM_EDGE == 3
+    assert loop_bench.settled_error(data, edges, f_target, "run") == pytest.approx(500, abs=20)
+    # read from the first kept edge, 8.5 ns of the slow start pull the figure to about -430 ppm
+    assert loop_bench.probe_periods(data["time"], data["v(xtop.ip)"], data["v(xtop.in)"], edges[1:],
+                                    f_target)[1] == pytest.approx(-430, abs=30)
+
+
+def test_settled_error_needs_two_periods_after_the_edges_left_out():
+    data = _settling_tank(3.0e9, 3.0e9, 0.0, 48e-9)
+    crossings = loop_bench.measure.crossings(data["time"], data["v(xtop.ip)"] - data["v(xtop.in)"], 0.0, "rise")
+    edges = crossings[[10, 34, 58, 82]] + 10e-12
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.settled_error(data, edges, 3.0e9, "run")
+    edges = crossings[[10, 34, 58, 82, 106]] + 10e-12
+    assert loop_bench.settled_error(data, edges, 3.0e9, "run") == pytest.approx(0, abs=20)

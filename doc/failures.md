@@ -135,4 +135,6 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The bench's hold source had the filter hold's name.** The source that holds the pump output until the PFD's release was named vhold, as is the filter's own hold control, and ngspice stopped the start run on the duplicate device. It is now vbench_hold, and a test checks the deck for repeated element names.
 - **The held start still drifts about 14 ppm a nanosecond.** At tt and 0.6244 V the open whole deck with its slow nodes held ran -1436, -1520, -1650 and -1808 ppm over 6 ns windows from 3, 10, 20 and 30 ns, while the v2 varactor taps moved from +0.8 to -7.2 mV off their bias node and every other held node stayed within about 3.5 mV (a scratch run of the bench's deck, 3.6 CPU-minutes). The ten cycles in lock at tt then read -406 ppm on the outputs (the stretch row lock_cycles_freq), their error falling from +211 to -592 ppm by cycle. The cause is not found. The count and correction rows are not affected.
 - **At ss the tuning point does not pass its 300 ppm gate, because the held start is not settled.** The loop bench at ss (band 1, code 12) read -7993 ppm at 0.4421 V and +1161 ppm at 0.5621 V, then +1049.6 ppm at the secant's 0.5468 V and -1047.8 ppm at the quadratic's 0.5180 V, and stopped on the gate (`signoff sim ... loop --corner ss` on commit 1074f10; the run on 2a632cc before it read the same two points and stopped because its five-cycle check held only three whole divider periods). With the filter resized, the clean-clone CI run on commit 5f3711e read -6787 and +2467 ppm at the same points, +842.1 ppm at the secant's 0.5301 V and -307.6 ppm at the quadratic's 0.5170 V, and stopped on the gate again. Within each run the tank climbs about 100 ppm a nanosecond (the check at 0.5180 V read -3541, -2486, -891 and -221 ppm over 6 ns windows from 3, 15, 27 and 39 ns). A scratch run of the same deck with the slow nodes saved showed vb2 itself, which is not held, rising 6 mV in the first 10 ns and the varactor taps wandering 5 to 10 mV off their bias nodes, with the frequency still moving about 10 ppm a nanosecond at 40 ns. A better-settled start at ss (the offsets read later, or a third start run) is the next step; the ss loop rows stay pending.
+- **Holding more nodes did not settle the ss start.** Scratch runs of the held start at ss (band 1, 0.517 V, 32 ns each) showed vo3 pulled 26 mV by the held taps in the operating point and recovering over 20 ns, the bank switches' nodes 45 to 70 mV and the amplitude detector's gates 16 to 24 mV off their bias nodes, and the detector's hold node still charging. Holding vo2 and vo3 at the free start's operating point, then the bank nodes of bits 1 and 2, then the detector's gates, pdb and rfg, and a guess at the detector's hold nodes each left the climb of about 3500 ppm over 25 ns unchanged within 50 ppm, so none of them is the cause and none was kept. The tuning and check runs were made equal in length and read from the fourth divider edge instead, and the check at ss read -121.0 and then +76.4 ppm (the loop bench at ss on the working tree of commit dc5bb81).
+- **Two close checks made a steep fit at ss.** The quadratic through the three points nearest the tuning point took both checks, 1.5 mV apart, and gave 414 MHz/V and -3563 MHz/V^2 where the two tuning points' span gives 255 MHz/V. The fit now goes through both tuning points and the last check.
 - **The whole deck's operating point does not converge at ff.** At ff and -40 C the first start run stopped before its first time point on the bias block's PNP (`signoff sim ... loop --corner ff` on commit 2a632cc), with or without the bench's hold switch, with rshunt 1e12 and with more gmin and source steps. Trial decks showed that the bias block alone has one operating point there, that the tanks' drive was on at t = 0 and so entered the operating point, and that the divider and the detector's output latch (which has three dc solutions) make the solve from scratch fail; a dc sweep of run from low to high reaches the running point, and that point as .nodeset converged in 7 of 8 settings, but one hung in its own operating point. The remedy is not in the bench yet, and ff's loop rows stay pending. In the clean-clone CI run on commit 5f3711e, with the resized filter, the start and tuning runs at ff converged and the check run at 0.5793 V failed the same way, so the operating point is marginal rather than absent.

@@ -31,9 +31,11 @@ The 20 mV on mt is charge coupled in as the tail nodes rise with the swing (most
 
 ### Tuning point
 
-The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs of four reference cycles at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run of six cycles at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the root of the quadratic through the three nearest points, and the gate reads that one. The frequency of each run is the tank's mean over its kept divider periods: the tank's cycles between the first and last kept divider edge, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt).
+The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs of six reference cycles at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run of six cycles at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the root of the quadratic through the three nearest points, and the gate reads that one. The frequency of each run is the tank's mean over the divider periods from the fourth divider edge to the last: the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt).
 
-The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the three nearest points, the tank's amplitude and common mode from the check run's last 3 ns, and C(vtune) as a quadratic about the tuning point through the corner's table of `make cvtune` (doc/cvtune_CORNER.csv). The other bands follow the band table, moved by the fitted band's shift. A refined check point, and the fitted oscillator's own root where the settling run starts, must lie inside the tuning window. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
+The first three edges are left out because the held start is not settled at ss. There the tank climbs about 3500 ppm over the first 25 ns and a few hundred ppm more by 40 ns, so runs of four cycles read from the second edge put the secant and the check on different parts of that climb, and the check missed the gate by 8 ppm in the clean-clone CI run on commit 5f3711e. Tuning and check runs now have the same length and read the same span. The cause of the climb is not found. Holding vo2 and vo3 at their free start's operating point (the held taps had pulled vo3 26 mV), the bank switches' nodes and the amplitude detector's gates as further slow nodes each left it unchanged within 50 ppm (scratch runs at ss, band 1, 0.517 V).
+
+The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the two tuning points and the last check (two checks a few mV apart would make the fit's slope out of their reading noise), the tank's amplitude and common mode from the check run's last 3 ns, and C(vtune) as a quadratic about the tuning point through the corner's table of `make cvtune` (doc/cvtune_CORNER.csv). The other bands follow the band table, moved by the fitted band's shift. A refined check point, and the fitted oscillator's own root where the settling run starts, must lie inside the tuning window. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
 
 ## Settling run and model comparison
 
@@ -61,8 +63,8 @@ The loop phase error of a cycle is the divider edge less the reference edge at t
 | Run | Length | PFD | Gives |
 |---|---|---|---|
 | Start, free and held | 8 ns each | disabled | the 17 `.ic` values |
-| Tuning points | 4 reference cycles each, two side by side | disabled, pump output held | the secant |
-| Check | 6 reference cycles | disabled, pump output held | the 300 ppm gate, the fit's third point and the divider's probe |
+| Tuning points | 6 reference cycles each, two side by side | disabled, pump output held | the secant |
+| Check | 6 reference cycles, once or twice | disabled, pump output held | the 300 ppm gate, the fit's third point and the divider's probe |
 | Lock | 3 + 10 reference cycles | released half a period before cycle 0 | the figures, read over cycles 3 to 13 |
 
 The lock run starts at the tuning point with the filter's three nodes there and the pump output held until the PFD is released. Its reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the check run's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose release, half a period before, comes after the dropped edge, so the PFD never sees that edge.
