@@ -49,6 +49,7 @@ class Corner:
     band: int = 0
     vtune: float = 0.0           # the filter's start, the tuning point once it is found
     state: dict = field(default_factory=dict)    # slow oscillator nodes of the running start
+    nodeset: dict = field(default_factory=dict)  # the whole deck's operating point reached from run low, V
     lead: float = 0.0            # locked lead at the PFD
     icp: float = 0.0
 
@@ -100,10 +101,11 @@ def start_waves(top):
 
 def running_start(state, f_target, top=""):
     """.ic lines for the slow nodes (none for an empty state), and a short drive on both tanks in the right
-    sequence.
+    sequence, off at t = 0.
 
     No uic: the operating point is solved with these nodes held, so the kit capacitors' internal nodes and every
-    node that is not held start consistent with them.
+    node that is not held start consistent with them. The drive starts after the operating point, because its
+    3 mA at t = 0 unbalanced the I tank there and made the ff solve fail.
     """
     missing = [name for name in SLOW_NODES if name not in state]
     if state and missing:
@@ -112,8 +114,9 @@ def running_start(state, f_target, top=""):
     lines = [(".ic " if k == 0 else "+ ") + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
     stop = KICK_CYCLES / f_target
     ip, in_, qp, qn = (f"{top}{node}" for node in TANKS)
-    lines += [f"bkick_i {ip} {in_} i = {KICK:g}*cos(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)",
-              f"bkick_q {qp} {qn} i = {KICK:g}*sin(2*pi*{f_target:.6g}*time)*(time < {stop:.4g} ? 1 : 0)"]
+    on = f"(time > 0 && time < {stop:.4g} ? 1 : 0)"
+    lines += [f"bkick_i {ip} {in_} i = {KICK:g}*cos(2*pi*{f_target:.6g}*time)*{on}",
+              f"bkick_q {qp} {qn} i = {KICK:g}*sin(2*pi*{f_target:.6g}*time)*{on}"]
     return "\n".join(lines)
 
 
@@ -259,12 +262,15 @@ def divider_source(edges, name, stop):
 
 # WHOLE DECK
 
-def loop_deck(corner, name, ref_edges, release, stop, saved, filter_nodes=None, state=None):
+def loop_deck(corner, name, ref_edges, release, stop, saved, filter_nodes=None, state=None, analysis=None):
     """The whole deck from the running start at corner.vtune: seq low at the running bias, the slow oscillator nodes
-    held at state (corner.state unless given; none for an empty one), the filter at filter_nodes, and the pump
-    output held by a bench source until the PFD is released."""
+    held at state (corner.state unless given; none for an empty one), the filter at filter_nodes, the pump output
+    held by a bench source until the PFD is released, and every other node's first guess at corner.nodeset. The
+    transient is replaced by analysis when given."""
     state = corner.state if state is None else state
     nodes = filter_nodes or {"n1": corner.vtune, "cpout": corner.vtune, "vtune": corner.vtune}
+    held = {f"xtop.{node}" for node in ("xlf.n1", "cpout", "vtune")}
+    held |= {node_path(node, "xtop.") for node in SLOW_NODES} if state else set()
     on, off = release * 1e9, release * 1e9 + 0.05
     text = preamble(corner.folder, corner.name, "bitquadsynth closed loop on transistors")
     text += f"""
@@ -299,8 +305,83 @@ ctx_qp oqp 0 1f
 ctx_qn oqn 0 1f
 {running_start(state, corner.f_target, 'xtop.')}
 .ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
-{transient(max_step(corner.f_target), stop, name, saved, STEP_OPTIONS)}"""
+{nodeset_lines(corner.nodeset, held)}
+{analysis or transient(max_step(corner.f_target), stop, name, saved, STEP_OPTIONS)}"""
     return text
+
+
+# OPERATING POINT
+
+# At ff every method ngspice has failed on the whole deck's operating point from scratch, while a dc sweep of run
+# from low to high reached it in small steps. Each band's runs start from that swept point.
+SWEEP_STEPS = 30
+# The quadrature detector's output latch keeps no state while en is low, and the sweep leaves it at its metastable
+# point, where both gates draw current. Every run starts it with dec low, as the tt and ss solves from scratch did.
+DETECTOR_LATCH = ("xtop.xsynth.xtank.xdet.dec", "xtop.xsynth.xtank.xdet.decb")
+
+
+def nodeset_lines(nodeset, held=()):
+    """.nodeset lines for every node of nodeset not in held, six to a line."""
+    pairs = [f"v({node})={value:.5f}" for node, value in nodeset.items() if node not in held]
+    return "\n".join((".nodeset " if k == 0 else "+ ") + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+
+
+def sweep_deck(corner):
+    """The whole deck at dc with run swept from low to high, every vector written to sweep.raw."""
+    analysis = f""".option klu
+.control
+dc vrun 0 {corner.vdd:.4f} {corner.vdd / SWEEP_STEPS:.6f}
+set filetype=ascii
+write sweep.raw
+.endc
+.end
+"""
+    return loop_deck(replace(corner, nodeset={}), "sweep", [START_RUN + T_REF], START_RUN + 1e-9, START_RUN, [],
+                     state={}, analysis=analysis)
+
+
+def read_sweep_point(path, end, top="xtop."):
+    """Node voltages under top at the last point of an ASCII raw file of a dc sweep, which must have reached end."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopBenchError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if not values or len(values) % (count + 1):
+            raise ValueError(f"{len(values)} values for {count} vectors")
+        point = [float(value) for value in values[-count:]]
+    except (StopIteration, IndexError, ValueError) as problem:
+        raise LoopBenchError(f"{path}: not an ASCII raw file ({problem})") from None
+    if not np.all(np.isfinite(point)) or abs(point[0] - end) > 1e-6:
+        raise LoopBenchError(f"{path}: the sweep ends at {point[0]:.6g}, not {end:.6g}")
+    found = {name[2:-1]: value for name, value in zip(names, point)
+             if name.startswith(f"v({top}") and name.endswith(")")}
+    if not found:
+        raise LoopBenchError(f"{path}: no node under {top}")
+    return found
+
+
+def swept_nodeset(corner):
+    """The whole deck's operating point at run high, reached by the dc sweep from run low, and its CPU seconds."""
+    raw = corner.folder / "sweep.raw"
+    raw.unlink(missing_ok=True)
+    deck = corner.folder / "sweep.sp"
+    deck.write_text(sweep_deck(corner))
+    _, cpu = spice.run_timed(deck, corner.folder, log_name="sweep.log")
+    nodeset = read_sweep_point(raw, corner.vdd)
+    return {**nodeset, **latched(nodeset, corner.vdd)}, cpu
+
+
+def latched(nodeset, vdd):
+    """The detector latch's nodes with dec low."""
+    low, high = DETECTOR_LATCH
+    if low not in nodeset or high not in nodeset:
+        raise LoopBenchError(f"the sweep has no {low} or {high}")
+    return {low: 0.0, high: vdd}
 
 
 def side_by_side(*calls):
@@ -427,7 +508,9 @@ def tuning_point(corner, bands):
                                  "and no other band is nearer")
         note(f"band {corner.band} meets the target at {vtune:.3f} V, outside the window: band {following} next")
         corner = replace(corner, band=following, vtune=preset)
-        corner.state, cpu = measured_start(corner)
+        corner.nodeset, cpu = swept_nodeset(corner)
+        corner.state, more = measured_start(corner)
+        cpu += more
         note(f"start runs again for band {following}, CPU {cpu:.0f} s")
     else:
         raise LoopBenchError(f"no band puts {corner.f_target / 1e9:.6f} GHz inside the tuning window")
@@ -742,7 +825,9 @@ def settling(corner, fit, divider):
 
 
 def oscillator_side(corner, bands):
-    """Start runs, the whole deck's tuning point and the locked lead there."""
+    """The operating point, start runs, the whole deck's tuning point and the locked lead there."""
+    corner.nodeset, cpu = swept_nodeset(corner)
+    note(f"operating point from the run sweep, {len(corner.nodeset)} nodes, CPU {cpu:.0f} s")
     corner.state, cpu = measured_start(corner)
     note(f"running start, CPU {cpu:.0f} s: " + ", ".join(f"{name} {value:.4f}" for name, value in corner.state.items())
          + " V")

@@ -422,8 +422,8 @@ def test_running_start_holds_every_slow_node_and_drives_in_sequence():
     held = re.findall(r"v\((\S+)\)=0\.50000", text)
     assert len(held) == len(loop_bench.SLOW_NODES)
     assert "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.50000" in text and "v(xtop.itail)" not in text
-    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos", text, re.M)
-    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin", text, re.M)
+    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
+    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
     assert ".ic" not in loop_bench.running_start({}, F_TARGET, "xtop.")
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.running_start({"gip": 0.5}, F_TARGET, "xtop.")
@@ -508,3 +508,68 @@ def test_probe_periods_fail_on_a_period_that_is_not_whole():
     edges[2] += 0.5 / 3.0e9
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.probe_periods(t, vp, vn, edges, 3.0e9)
+
+
+# OPERATING POINT
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_sweep_point_is_the_last_point_under_top():
+    found = loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2)
+    assert found == {"xtop.vb2": pytest.approx(0.42970127591, abs=1e-12),
+                     "xtop.xbias.vgcp": pytest.approx(0.72274918805, abs=1e-12)}
+
+
+def test_sweep_point_cut_short_or_missing_fails(tmp_path):
+    with pytest.raises(loop_bench.LoopBenchError, match="ends at 1.2, not 1.26"):
+        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.26)
+    with pytest.raises(loop_bench.LoopBenchError, match="not an ASCII raw file"):
+        loop_bench.read_sweep_point(CASES / "sweep_cut.txt", 1.2)
+    with pytest.raises(loop_bench.LoopBenchError, match="no such file"):
+        loop_bench.read_sweep_point(tmp_path / "sweep.raw", 1.2)
+    with pytest.raises(loop_bench.LoopBenchError, match="no node under"):
+        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2, top="xbias.")
+
+
+def test_every_whole_deck_run_starts_from_the_swept_point(tmp_path):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune = 0.57
+    corner.nodeset = {"xtop.vb2": 0.40619, "xtop.xbias.vgcp": 0.80521, "xtop.cpout": 0.57369,
+                      "xtop.xsynth.xtank.xvco.xcore.gip": 0.40619}
+
+    def deck(state):
+        return loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state=state)
+
+    free = deck({})
+    assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521 "
+                     r"v\(xtop\.xsynth\.xtank\.xvco\.xcore\.gip\)=0\.40619$", free, re.M)
+    assert free.index(".nodeset") < free.index(".control") and "tran " in free
+    # a node held by .ic takes no first guess
+    held = deck({name: 0.45 for name in loop_bench.SLOW_NODES})
+    assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521$", held, re.M)
+    assert "v(xtop.cpout)=0.57369" not in free + held
+    corner.nodeset = {}
+    assert ".nodeset" not in deck({})
+
+
+def test_sweep_deck_takes_run_from_low_to_the_supply(tmp_path):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune, corner.nodeset = 0.57, {"xtop.vb2": 0.40619}
+    text = loop_bench.sweep_deck(corner)
+    assert re.search(r"^dc vrun 0 1\.2600 0\.042000$", text, re.M)
+    assert re.search(r"^vrun run_drive 0 ", text, re.M)
+    assert "write sweep.raw" in text and "tran " not in text and ".nodeset" not in text
+
+
+def test_nodeset_lines_are_continued():
+    lines = loop_bench.nodeset_lines({f"xtop.n{k}": 0.1 * k for k in range(13)}).splitlines()
+    assert len(lines) == 3 and lines[0].startswith(".nodeset v(xtop.n0)=0.00000 ")
+    assert lines[1].startswith("+ v(xtop.n6)=0.60000 ") and lines[2] == "+ v(xtop.n12)=1.20000"
+
+
+def test_detector_latch_starts_with_dec_low():
+    dec, decb = loop_bench.DETECTOR_LATCH
+    assert loop_bench.latched({dec: 0.642, decb: 0.642, "xtop.vb2": 0.41}, 1.26) == {dec: 0.0, decb: 1.26}
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.latched({dec: 0.642, "xtop.vb2": 0.41}, 1.26)

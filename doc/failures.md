@@ -114,6 +114,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **A plain start at the running bias drifts by thousands of ppm.** Started from the operating point at the running bias with seq low (whole deck, tt, vtune 0.646 V), the core gates sat 77 to 95 mV below vb2, the varactor gates 50 to 85 mV below their bias nodes and the tail mirror's filter 20 mV high once the tanks swung, because each node's charge was set for a tank at rest. The frequency fell from +7421 to +1613 ppm over the probe run's four divider periods. Holding the 17 nodes at their operating point less the offsets that an 8 ns start run measures (the running start in the ten cycles in lock) fixed it.
 - **lock_tt missed with the held start: 1966 ppm over the ten cycles at tt.** Started at the running bias with the 17 slow nodes held and the filter retuned by the probe, the oscillator still rose by about 250 ppm a reference cycle for eight cycles and levelled off near +2400 ppm, while vtune fell 8 mV and then held; count_errors read 0 and correction_ratio 1.027. The plain start read 969 ppm, falling through the window. A start run from the held values showed the cause: a held node moves its own offset by 1.0 to 1.6 times the step, so the single step overshot and left the core gates about 45 mV and the v1 taps about 38 mV high, and the oscillator climbed as they relaxed. The start now takes a second, held start run and holds each node where the line through the two runs crosses zero, which left the gates within 3.2 mV; the lock run with it has not been run. lock_tt stays pending with this figure.
+- **The whole deck's operating point failed at ff.** The first start run at ff stopped before its first point, after gmin stepping, source stepping and the transient operating point had all failed and ngspice named the bandgap's xqa, although the bias block alone has one operating point there and a dc sweep of run from low to high reaches the whole deck's point smoothly (vb2 0.4062 V). The solve from scratch failed on the bench's 3 mA tank drive, which was already on at t = 0 and so entered the operating point, and on the divider's dc point (the sweep without the divider converges in 3 CPU-seconds). The drive now starts after t = 0 and every whole-deck run takes the swept point as .nodeset, but the sweep's own start at run low still needs source stepping and hung in one of eight settings tried (ff, band 2, amplitude code 15, vtune 0.6 V).
 - **The probe run was too short at ss.** Four and a half reference cycles held only three whole divider periods at ss (first edge at 3.48 ns, the fourth kept edge past 36 ns). The probe is now five cycles.
 - **Offsets read late took back too little.** The first start run read the offsets over 8 to 16 ns, by when the varactor gates (22 to 46 ns) had recovered about half of theirs (v3ip -56 mV at 3 ns, -28 mV at 13 ns). The offsets are now read over 3 to 7 ns, once the amplitude has settled. The run with the late window was stopped after its start run and not kept.
 - **A settled run of the oscillator alone was too costly and would not give the charge.** A 240 ns run of the oscillator with the loop's loads and the bias block through the start sequence, as a source of `.ic` values, runs at about 12 CPU-seconds a nanosecond, so about 48 CPU-minutes a corner. Its means would not serve anyway: a core gate's settled mean is vb2, which the operating point already gives, and the error is in the node's charge. The run was stopped and not kept.
