@@ -99,11 +99,13 @@ def pwl_lines(name, points, node=None):
 
 # RUNS
 
-def transient(step, stop, waves, names, options=""):
-    """Trap transient at a fixed maximum step that writes names into the wrdata file named by waves, and the deck's end."""
+def transient(step, stop, waves, names, options="", commands=()):
+    """Trap transient at a fixed maximum step that writes names into the wrdata file named by waves, and the deck's end.
+    commands are control lines run before it."""
+    before = "".join(f"{command}\n" for command in commands)
     return f""".option method=trap klu{options}
 .control
-tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
+{before}tran {step * 1e12:.4f}p {stop * 1e9:.3f}n 0 {step * 1e12:.4f}p
 set wr_singlescale
 set wr_vecnames
 wrdata {waves}.txt {' '.join(names)}

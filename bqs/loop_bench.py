@@ -306,16 +306,20 @@ ctx_qn oqn 0 1f
 {running_start(state, corner.f_target, 'xtop.')}
 .ic v(xtop.xlf.n1)={nodes['n1']:.5f} v(xtop.cpout)={nodes['cpout']:.5f} v(xtop.vtune)={nodes['vtune']:.5f}
 {nodeset_lines(corner.nodeset, held)}
-{analysis or transient(max_step(corner.f_target), stop, name, saved, STEP_OPTIONS)}"""
+{analysis or transient(max_step(corner.f_target), stop, name, saved, STEP_OPTIONS + OP_OPTIONS, [OP_SEARCH])}"""
     return text
 
 
 # OPERATING POINT
 
-# At ff every method ngspice has failed on the whole deck's operating point from scratch, while a dc sweep of run
-# from low to high reached it in small steps. Each band's runs start from that swept point.
+# The divider's TSPC cells, the detector and the PFD hold nodes that only leakage defines while their clocks stand
+# still, which makes the whole deck's dc point hard for ngspice. Once gmin and source stepping have failed, ngspice
+# runs a 10 us transient from t = 0 (optran), and at ff that one ran for 14 CPU-minutes without ending. It is off,
+# and each Newton solve stops at these counts, which those nodes need.
+OP_OPTIONS = " itl1=400 itl2=200"
+OP_SEARCH = "optran 1 1 1 0 1n 0"    # Newton, then dynamic gmin and source stepping, and no transient
 SWEEP_STEPS = 30
-# The quadrature detector's output latch keeps no state while en is low, and the sweep leaves it at its metastable
+# The quadrature detector's output latch keeps no state while en is low, and a solve can leave it at its metastable
 # point, where both gates draw current. Every run starts it with dec low, as the tt and ss solves from scratch did.
 DETECTOR_LATCH = ("xtop.xsynth.xtank.xdet.dec", "xtop.xsynth.xtank.xdet.decb")
 
@@ -326,13 +330,16 @@ def nodeset_lines(nodeset, held=()):
     return "\n".join((".nodeset " if k == 0 else "+ ") + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
 
 
-def sweep_deck(corner):
-    """The whole deck at dc with run swept from low to high, every vector written to sweep.raw."""
-    analysis = f""".option klu
+def sweep_deck(corner, low, raw):
+    """The whole deck at dc with run swept from low to high, every vector written to raw. With low at the supply it
+    is the running point alone."""
+    step = corner.vdd / SWEEP_STEPS
+    analysis = f""".option klu{OP_OPTIONS}
 .control
-dc vrun 0 {corner.vdd:.4f} {corner.vdd / SWEEP_STEPS:.6f}
+{OP_SEARCH}
+dc vrun {low:.4f} {corner.vdd:.4f} {step:.6f}
 set filetype=ascii
-write sweep.raw
+write {raw}
 .endc
 .end
 """
@@ -365,15 +372,23 @@ def read_sweep_point(path, end, top="xtop."):
     return found
 
 
-def swept_nodeset(corner):
-    """The whole deck's operating point at run high, reached by the dc sweep from run low, and its CPU seconds."""
-    raw = corner.folder / "sweep.raw"
-    raw.unlink(missing_ok=True)
-    deck = corner.folder / "sweep.sp"
-    deck.write_text(sweep_deck(corner))
-    _, cpu = spice.run_timed(deck, corner.folder, log_name="sweep.log")
-    nodeset = read_sweep_point(raw, corner.vdd)
-    return {**nodeset, **latched(nodeset, corner.vdd)}, cpu
+def operating_point(corner):
+    """The whole deck's operating point at run high, as the .nodeset of every later run of the band, and its CPU
+    seconds. It is solved at run high first and, if ngspice gives up there, reached by the sweep of run from low."""
+    for name, low in (("op", corner.vdd), ("sweep", 0.0)):
+        raw = corner.folder / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        deck = corner.folder / f"{name}.sp"
+        deck.write_text(sweep_deck(corner, low, raw.name))
+        try:
+            _, spent = spice.run_timed(deck, corner.folder, log_name=f"{name}.log")
+        except spice.SimulationError as error:
+            if name == "sweep":
+                raise
+            note(f"no operating point at run high ({error}), so run is swept from low")
+            continue
+        nodeset = read_sweep_point(raw, corner.vdd)
+        return {**nodeset, **latched(nodeset, corner.vdd)}, spent
 
 
 def latched(nodeset, vdd):
@@ -508,7 +523,7 @@ def tuning_point(corner, bands):
                                  "and no other band is nearer")
         note(f"band {corner.band} meets the target at {vtune:.3f} V, outside the window: band {following} next")
         corner = replace(corner, band=following, vtune=preset)
-        corner.nodeset, cpu = swept_nodeset(corner)
+        corner.nodeset, cpu = operating_point(corner)
         corner.state, more = measured_start(corner)
         cpu += more
         note(f"start runs again for band {following}, CPU {cpu:.0f} s")
@@ -826,8 +841,8 @@ def settling(corner, fit, divider):
 
 def oscillator_side(corner, bands):
     """The operating point, start runs, the whole deck's tuning point and the locked lead there."""
-    corner.nodeset, cpu = swept_nodeset(corner)
-    note(f"operating point from the run sweep, {len(corner.nodeset)} nodes, CPU {cpu:.0f} s")
+    corner.nodeset, cpu = operating_point(corner)
+    note(f"operating point, {len(corner.nodeset)} nodes, CPU {cpu:.0f} s")
     corner.state, cpu = measured_start(corner)
     note(f"running start, CPU {cpu:.0f} s: " + ", ".join(f"{name} {value:.4f}" for name, value in corner.state.items())
          + " V")

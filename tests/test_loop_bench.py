@@ -105,7 +105,7 @@ def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkey
     def lines(text, start):
         return [line for line in text.splitlines() if line.lower().startswith(start)]
 
-    assert lines(tuning, ".option") == lines(lock, ".option") == [".option method=trap klu xtrtol=7"]
+    assert lines(tuning, ".option") == lines(lock, ".option") == [".option method=trap klu xtrtol=7 itl1=400 itl2=200"]
     xspice = lines(tuning, "a")
     assert xspice and xspice == lines(lock, "a")
     assert lines(tuning, ".model") == lines(lock, ".model")
@@ -532,7 +532,7 @@ def test_sweep_point_cut_short_or_missing_fails(tmp_path):
         loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2, top="xbias.")
 
 
-def test_every_whole_deck_run_starts_from_the_swept_point(tmp_path):
+def test_every_whole_deck_run_starts_from_the_operating_point(tmp_path):
     corner = loop_bench.corner_of("ff", tmp_path, 0.371)
     corner.vtune = 0.57
     corner.nodeset = {"xtop.vb2": 0.40619, "xtop.xbias.vgcp": 0.80521, "xtop.cpout": 0.57369,
@@ -556,10 +556,68 @@ def test_every_whole_deck_run_starts_from_the_swept_point(tmp_path):
 def test_sweep_deck_takes_run_from_low_to_the_supply(tmp_path):
     corner = loop_bench.corner_of("ff", tmp_path, 0.371)
     corner.vtune, corner.nodeset = 0.57, {"xtop.vb2": 0.40619}
-    text = loop_bench.sweep_deck(corner)
-    assert re.search(r"^dc vrun 0 1\.2600 0\.042000$", text, re.M)
+    text = loop_bench.sweep_deck(corner, 0.0, "sweep.raw")
+    assert re.search(r"^dc vrun 0\.0000 1\.2600 0\.042000$", text, re.M)
     assert re.search(r"^vrun run_drive 0 ", text, re.M)
-    assert "write sweep.raw" in text and "tran " not in text and ".nodeset" not in text
+    assert "write sweep.raw" in text and not re.search(r"^tran ", text, re.M) and ".nodeset" not in text
+    alone = loop_bench.sweep_deck(corner, corner.vdd, "op.raw")
+    assert re.search(r"^dc vrun 1\.2600 1\.2600 0\.042000$", alone, re.M) and "write op.raw" in alone
+
+
+def test_every_operating_point_search_is_bounded_by_count(tmp_path):
+    corner = loop_bench.corner_of("tt", tmp_path, 0.371)
+    corner.vtune = 0.62
+    decks = [loop_bench.sweep_deck(corner, 0.0, "sweep.raw"),
+             loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state={})]
+    for text, analysis in zip(decks, ("\ndc vrun", "\ntran ")):
+        # the transient operating point is deselected by its zero step, and each Newton solve has its count
+        assert re.search(r"^optran 1 1 1 0 1n 0$", text, re.M)
+        assert text.index("optran") < text.index(analysis)
+        assert re.search(r"^\.option .*klu.* itl1=400 itl2=200$", text, re.M)
+    assert "xtrtol=7" in decks[1]
+
+
+def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune = 0.57
+    ran = []
+
+    def solve(failing):
+        def run_timed(deck, folder, log_name):
+            name = Path(deck).stem
+            ran.append(name)
+            if name in failing:
+                raise loop_bench.spice.SimulationError(f"{name}.sp: simulation(s) aborted")
+            shutil.copy(CASES / f"op_{'point' if name == 'op' else 'swept'}.txt", Path(folder) / f"{name}.raw")
+            return "", 2.5
+        return run_timed
+
+    dec, decb = loop_bench.DETECTOR_LATCH
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(()))
+    nodeset, cpu = loop_bench.operating_point(corner)
+    assert ran == ["op"] and cpu == 2.5
+    assert nodeset == {"xtop.vb2": pytest.approx(0.40619, abs=1e-9), dec: 0.0, decb: 1.26}
+
+    ran.clear()
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op",)))
+    nodeset, _ = loop_bench.operating_point(corner)
+    assert ran == ["op", "sweep"] and nodeset["xtop.vb2"] == pytest.approx(0.4112, abs=1e-9)
+
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep")))
+    with pytest.raises(loop_bench.spice.SimulationError, match="sweep.sp"):
+        loop_bench.operating_point(corner)
+
+
+def test_operating_point_that_stops_short_of_run_high_fails(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+
+    def run_timed(deck, folder, log_name):
+        shutil.copy(CASES / "sweep_known.txt", Path(folder) / f"{Path(deck).stem}.raw")
+        return "", 1.0
+
+    monkeypatch.setattr(loop_bench.spice, "run_timed", run_timed)
+    with pytest.raises(loop_bench.LoopBenchError, match="ends at 1.2, not 1.26"):
+        loop_bench.operating_point(corner)
 
 
 def test_nodeset_lines_are_continued():
