@@ -114,7 +114,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **A plain start at the running bias drifts by thousands of ppm.** Started from the operating point at the running bias with seq low (whole deck, tt, vtune 0.646 V), the core gates sat 77 to 95 mV below vb2, the varactor gates 50 to 85 mV below their bias nodes and the tail mirror's filter 20 mV high once the tanks swung, because each node's charge was set for a tank at rest. The frequency fell from +7421 to +1613 ppm over the probe run's four divider periods. Holding the 17 nodes at their operating point less the offsets that an 8 ns start run measures (the running start in the ten cycles in lock) fixed it.
 - **lock_tt missed with the held start: 1966 ppm over the ten cycles at tt.** Started at the running bias with the 17 slow nodes held and the filter retuned by the probe, the oscillator still rose by about 250 ppm a reference cycle for eight cycles and levelled off near +2400 ppm, while vtune fell 8 mV and then held; count_errors read 0 and correction_ratio 1.027. The plain start read 969 ppm, falling through the window. A start run from the held values showed the cause: a held node moves its own offset by 1.0 to 1.6 times the step, so the single step overshot and left the core gates about 45 mV and the v1 taps about 38 mV high, and the oscillator climbed as they relaxed. The start now takes a second, held start run and holds each node where the line through the two runs crosses zero, which left the gates within 3.2 mV; the lock run with it has not been run. lock_tt stays pending with this figure.
-- **The whole deck's operating point failed at ff.** The first start run at ff stopped before its first point, after gmin stepping, source stepping and the transient operating point had all failed and ngspice named the bandgap's xqa, although the bias block alone has one operating point there and a dc sweep of run from low to high reaches the whole deck's point smoothly (vb2 0.4062 V). The solve from scratch failed on the bench's 3 mA tank drive, which was already on at t = 0 and so entered the operating point, and on the divider's dc point (the sweep without the divider converges in 3 CPU-seconds). The drive now starts after t = 0 and every whole-deck run takes the swept point as .nodeset, but the sweep's own start at run low still needs source stepping and hung in one of eight settings tried (ff, band 2, amplitude code 15, vtune 0.6 V).
+- **The whole deck's operating point failed at ff.** The first start run at ff stopped before its first point, after gmin stepping, source stepping and the transient operating point had all failed and ngspice named the bandgap's xqa, although the bias block alone has one operating point there and a dc sweep of run from low to high reaches the whole deck's point smoothly (vb2 0.4062 V). The solve from scratch failed on the bench's 3 mA tank drive, which was already on at t = 0 and so entered the operating point, and on the divider's dc point (the sweep without the divider converges in 3 CPU-seconds). The drive now starts after t = 0, and every whole-deck run of a band takes the band's operating point as .nodeset. The sweep's own start at run low still needed source stepping and hung in one of eight settings tried (ff, band 2, amplitude code 15, vtune 0.6 V), and how the operating point is found now is in the last three notes of this section.
 - **The probe run was too short at ss.** Four and a half reference cycles held only three whole divider periods at ss (first edge at 3.48 ns, the fourth kept edge past 36 ns). The probe is now five cycles.
 - **Offsets read late took back too little.** The first start run read the offsets over 8 to 16 ns, by when the varactor gates (22 to 46 ns) had recovered about half of theirs (v3ip -56 mV at 3 ns, -28 mV at 13 ns). The offsets are now read over 3 to 7 ns, once the amplitude has settled. The run with the late window was stopped after its start run and not kept.
 - **A settled run of the oscillator alone was too costly and would not give the charge.** A 240 ns run of the oscillator with the loop's loads and the bias block through the start sequence, as a source of `.ic` values, runs at about 12 CPU-seconds a nanosecond, so about 48 CPU-minutes a corner. Its means would not serve anyway: a core gate's settled mean is vb2, which the operating point already gives, and the error is in the node's charge. The run was stopped and not kept.
@@ -136,4 +136,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The bench's hold source had the filter hold's name.** The source that holds the pump output until the PFD's release was named vhold, as is the filter's own hold control, and ngspice stopped the start run on the duplicate device. It is now vbench_hold, and a test checks the deck for repeated element names.
 - **The held start still drifts about 14 ppm a nanosecond.** At tt and 0.6244 V the open whole deck with its slow nodes held ran -1436, -1520, -1650 and -1808 ppm over 6 ns windows from 3, 10, 20 and 30 ns, while the v2 varactor taps moved from +0.8 to -7.2 mV off their bias node and every other held node stayed within about 3.5 mV (a scratch run of the bench's deck, 3.6 CPU-minutes). The ten cycles in lock at tt then read -406 ppm on the outputs (the stretch row lock_cycles_freq), their error falling from +211 to -592 ppm by cycle. The cause is not found. The count and correction rows are not affected.
 - **At ss the tuning point does not pass its 300 ppm gate, because the held start is not settled.** The loop bench at ss (band 1, code 12) read -7993 ppm at 0.4421 V and +1161 ppm at 0.5621 V, then +1049.6 ppm at the secant's 0.5468 V and -1047.8 ppm at the quadratic's 0.5180 V, and stopped on the gate (`signoff sim ... loop --corner ss` on commit 1074f10; the run on 2a632cc before it read the same two points and stopped because its five-cycle check held only three whole divider periods). With the filter resized, the clean-clone CI run on commit 5f3711e read -6787 and +2467 ppm at the same points, +842.1 ppm at the secant's 0.5301 V and -307.6 ppm at the quadratic's 0.5170 V, and stopped on the gate again. Within each run the tank climbs about 100 ppm a nanosecond (the check at 0.5180 V read -3541, -2486, -891 and -221 ppm over 6 ns windows from 3, 15, 27 and 39 ns). A scratch run of the same deck with the slow nodes saved showed vb2 itself, which is not held, rising 6 mV in the first 10 ns and the varactor taps wandering 5 to 10 mV off their bias nodes, with the frequency still moving about 10 ppm a nanosecond at 40 ns. A better-settled start at ss (the offsets read later, or a third start run) is the next step; the ss loop rows stay pending.
-- **The whole deck's operating point does not converge at ff.** At ff and -40 C the first start run stopped before its first time point on the bias block's PNP (`signoff sim ... loop --corner ff` on commit 2a632cc), with or without the bench's hold switch, with rshunt 1e12 and with more gmin and source steps. Trial decks showed that the bias block alone has one operating point there, that the tanks' drive was on at t = 0 and so entered the operating point, and that the divider and the detector's output latch (which has three dc solutions) make the solve from scratch fail; a dc sweep of run from low to high reaches the running point, and that point as .nodeset converged in 7 of 8 settings, but one hung in its own operating point. The remedy is not in the bench yet, and ff's loop rows stay pending. In the clean-clone CI run on commit 5f3711e, with the resized filter, the start and tuning runs at ff converged and the check run at 0.5793 V failed the same way, so the operating point is marginal rather than absent.
+- **The whole deck's operating point does not converge at ff.** At ff and -40 C the first start run stopped before its first time point on the bias block's PNP (`signoff sim ... loop --corner ff` on commit 2a632cc), with or without the bench's hold switch, with rshunt 1e12 and with more gmin and source steps. Trial decks showed that the bias block alone has one operating point there, that the tanks' drive was on at t = 0 and so entered the operating point, and that the divider and the detector's output latch (which has three dc solutions) make the solve from scratch fail; a dc sweep of run from low to high reaches the running point, and that point as .nodeset converged in 7 of 8 settings, but one hung in its own operating point. The remedy is now in the bench, as the last three notes of this section describe, and with it the loop bench ran whole at ff (`python3 -m bqs.loop_bench --corner ff` on commit 1884c6d, 55 CPU-minutes), every operating point converging. In the clean-clone CI run on commit 5f3711e, with the resized filter, the start and tuning runs at ff converged and the check run at 0.5793 V failed the same way, so the operating point is marginal rather than absent.
+- **The run sweep's own operating point hung at ff.** With the filter of that time (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) at ff, band 2, amplitude code 15 and 0.6 V, gmin and source stepping failed at run low and ngspice went on to its last resort, a transient from t = 0 to 10 us (optran), which was stopped after 14 CPU-minutes without an end (one cut to 100 ns was stopped after 12). So the hang was a slow search in time and not an endless loop. With optran off (`optran 1 1 1 0 1n 0` before the analysis) the same deck fails in 18 CPU-seconds after 3056 iterations, and with the resized filter the same setting converges by source stepping in 20 CPU-seconds.
+- **Without optran neither the sweep nor the solve from scratch was reliable.** At ngspice's default counts (itl1 100, itl2 50) the sweep failed at run low at tt in bands 4, 5 and 7, and the solve at run high failed in four of eight bands at ff, because the divider's TSPC cells and level converter hold nodes that only leakage defines at dc (without them the run-low point at tt, band 4 converged in 522 iterations). With itl1 400 and itl2 200 the solve at run high converged in all 24 settings tried (ff, tt and ss, bands 0 to 7, amplitude codes 6, 8 and 12) in 2789 to 4627 iterations and 14 to 23 CPU-seconds, while the sweep with the same counts failed at tt in bands 3 and 6. The bench now solves at run high first, keeps the sweep as the fallback, and gives the point as .nodeset to every later run of the band, and the 120 start, held start, tuning and check decks of those settings then converged in 68 to 151 iterations each.
+- **A shunted first solve made a poor .nodeset.** With rshunt 1e10 the solve from scratch converged in all 24 settings in 38 runs (164 to 590 iterations), but the unshunted solve from it as .nodeset failed in 8 of 13, because the divider's leakage-held nodes settle in another logic state once the shunt is gone (at ff, band 2 mod2 and mod3 came out high where the unshunted point has them low). Stepping the shunt through 3e10, 1e11, 3e11 and 1e12 failed past 1e11 in the same way, so no shunt is used.
