@@ -117,7 +117,7 @@ def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkey
     def lines(text, start):
         return [line for line in text.splitlines() if line.lower().startswith(start)]
 
-    assert lines(tuning, ".option") == lines(lock, ".option") == [".option method=trap klu xtrtol=7"]
+    assert lines(tuning, ".option") == lines(lock, ".option") == [".option method=trap klu xtrtol=7 itl1=400 itl2=200"]
     xspice = lines(tuning, "a")
     assert xspice and xspice == lines(lock, "a")
     assert lines(tuning, ".model") == lines(lock, ".model")
@@ -434,8 +434,8 @@ def test_running_start_holds_every_slow_node_and_drives_in_sequence():
     held = re.findall(r"v\((\S+)\)=0\.50000", text)
     assert len(held) == len(loop_bench.SLOW_NODES)
     assert "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.50000" in text and "v(xtop.itail)" not in text
-    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos", text, re.M)
-    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin", text, re.M)
+    assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
+    assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
     assert ".ic" not in loop_bench.running_start({}, F_TARGET, "xtop.")
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.running_start({"gip": 0.5}, F_TARGET, "xtop.")
@@ -553,3 +553,125 @@ def test_settled_error_needs_two_periods_after_the_edges_left_out():
         loop_bench.settled_error(data, edges, 3.0e9, "run")
     edges = crossings[[10, 34, 58, 82, 106]] + 10e-12
     assert loop_bench.settled_error(data, edges, 3.0e9, "run") == pytest.approx(0, abs=20)
+
+# OPERATING POINT
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_sweep_point_is_the_last_point_under_top():
+    found = loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2)
+    assert found == {"xtop.vb2": pytest.approx(0.42970127591, abs=1e-12),
+                     "xtop.xbias.vgcp": pytest.approx(0.72274918805, abs=1e-12)}
+
+
+def test_sweep_point_cut_short_or_missing_fails(tmp_path):
+    with pytest.raises(loop_bench.LoopBenchError, match="ends at 1.2, not 1.26"):
+        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.26)
+    with pytest.raises(loop_bench.LoopBenchError, match="not an ASCII raw file"):
+        loop_bench.read_sweep_point(CASES / "sweep_cut.txt", 1.2)
+    with pytest.raises(loop_bench.LoopBenchError, match="no such file"):
+        loop_bench.read_sweep_point(tmp_path / "sweep.raw", 1.2)
+    with pytest.raises(loop_bench.LoopBenchError, match="no node under"):
+        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2, top="xbias.")
+
+
+def test_every_whole_deck_run_starts_from_the_operating_point(tmp_path):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune = 0.57
+    corner.nodeset = {"xtop.vb2": 0.40619, "xtop.xbias.vgcp": 0.80521, "xtop.cpout": 0.57369,
+                      "xtop.xsynth.xtank.xvco.xcore.gip": 0.40619}
+
+    def deck(state):
+        return loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state=state)
+
+    free = deck({})
+    assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521 "
+                     r"v\(xtop\.xsynth\.xtank\.xvco\.xcore\.gip\)=0\.40619$", free, re.M)
+    assert free.index(".nodeset") < free.index(".control") and "tran " in free
+    # a node held by .ic takes no first guess
+    held = deck({name: 0.45 for name in loop_bench.SLOW_NODES})
+    assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521$", held, re.M)
+    assert "v(xtop.cpout)=0.57369" not in free + held
+    corner.nodeset = {}
+    assert ".nodeset" not in deck({})
+
+
+def test_sweep_deck_takes_run_from_low_to_the_supply(tmp_path):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune, corner.nodeset = 0.57, {"xtop.vb2": 0.40619}
+    text = loop_bench.sweep_deck(corner, 0.0, "sweep.raw")
+    assert re.search(r"^dc vrun 0\.0000 1\.2600 0\.042000$", text, re.M)
+    assert re.search(r"^vrun run_drive 0 ", text, re.M)
+    assert "write sweep.raw" in text and not re.search(r"^tran ", text, re.M) and ".nodeset" not in text
+    alone = loop_bench.sweep_deck(corner, corner.vdd, "op.raw")
+    assert re.search(r"^dc vrun 1\.2600 1\.2600 0\.042000$", alone, re.M) and "write op.raw" in alone
+
+
+def test_every_operating_point_search_is_bounded_by_count(tmp_path):
+    corner = loop_bench.corner_of("tt", tmp_path, 0.371)
+    corner.vtune = 0.62
+    decks = [loop_bench.sweep_deck(corner, 0.0, "sweep.raw"),
+             loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state={})]
+    for text, analysis in zip(decks, ("\ndc vrun", "\ntran ")):
+        # the transient operating point is deselected by its zero step, and each Newton solve has its count
+        assert re.search(r"^optran 1 1 1 0 1n 0$", text, re.M)
+        assert text.index("optran") < text.index(analysis)
+        assert re.search(r"^\.option .*klu.* itl1=400 itl2=200$", text, re.M)
+    assert "xtrtol=7" in decks[1]
+
+
+def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner.vtune = 0.57
+    ran = []
+
+    def solve(failing):
+        def run_timed(deck, folder, log_name):
+            name = Path(deck).stem
+            ran.append(name)
+            if name in failing:
+                raise loop_bench.spice.SimulationError(f"{name}.sp: simulation(s) aborted")
+            shutil.copy(CASES / f"op_{'point' if name == 'op' else 'swept'}.txt", Path(folder) / f"{name}.raw")
+            return "", 2.5
+        return run_timed
+
+    dec, decb = loop_bench.DETECTOR_LATCH
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(()))
+    nodeset, cpu = loop_bench.operating_point(corner)
+    assert ran == ["op"] and cpu == 2.5
+    assert nodeset == {"xtop.vb2": pytest.approx(0.40619, abs=1e-9), dec: 0.0, decb: 1.26}
+
+    ran.clear()
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op",)))
+    nodeset, _ = loop_bench.operating_point(corner)
+    assert ran == ["op", "sweep"] and nodeset["xtop.vb2"] == pytest.approx(0.4112, abs=1e-9)
+
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep")))
+    with pytest.raises(loop_bench.spice.SimulationError, match="sweep.sp"):
+        loop_bench.operating_point(corner)
+
+
+def test_operating_point_that_stops_short_of_run_high_fails(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+
+    def run_timed(deck, folder, log_name):
+        shutil.copy(CASES / "sweep_known.txt", Path(folder) / f"{Path(deck).stem}.raw")
+        return "", 1.0
+
+    monkeypatch.setattr(loop_bench.spice, "run_timed", run_timed)
+    with pytest.raises(loop_bench.LoopBenchError, match="ends at 1.2, not 1.26"):
+        loop_bench.operating_point(corner)
+
+
+def test_nodeset_lines_are_continued():
+    lines = loop_bench.nodeset_lines({f"xtop.n{k}": 0.1 * k for k in range(13)}).splitlines()
+    assert len(lines) == 3 and lines[0].startswith(".nodeset v(xtop.n0)=0.00000 ")
+    assert lines[1].startswith("+ v(xtop.n6)=0.60000 ") and lines[2] == "+ v(xtop.n12)=1.20000"
+
+
+def test_detector_latch_starts_with_dec_low():
+    dec, decb = loop_bench.DETECTOR_LATCH
+    assert loop_bench.latched({dec: 0.642, decb: 0.642, "xtop.vb2": 0.41}, 1.26) == {dec: 0.0, decb: 1.26}
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.latched({dec: 0.642, "xtop.vb2": 0.41}, 1.26)
