@@ -201,8 +201,9 @@ vidum_load idum 0 0
 xpfd ref div en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb iref_cp out vdd 0 chargepump
 vout out 0 {vtune:.5f}
-.option method=trap klu
+.option method=trap klu{OP_OPTIONS}
 .control
+{OP_SEARCH}
 tran 2p {stop * 1e9:.3f}n 0 5p
 set wr_singlescale
 set wr_vecnames
@@ -315,7 +316,9 @@ ctx_qn oqn 0 1f
 # The divider's TSPC cells, the detector and the PFD hold nodes that only leakage defines while their clocks stand
 # still, which makes the whole deck's dc point hard for ngspice. Once gmin and source stepping have failed, ngspice
 # runs a 10 us transient from t = 0 (optran), and at ff that one ran for 14 CPU-minutes without ending. It is off,
-# and each Newton solve stops at these counts, which those nodes need.
+# and each Newton solve stops at these counts, which those nodes need. The lead deck and the settling run's decks
+# take the same search: at tt and 0.6476 V the lead deck failed every default search on the bias block's PNP, and
+# source stepping completes with these counts.
 OP_OPTIONS = " itl1=400 itl2=200"
 OP_SEARCH = "optran 1 1 1 0 1n 0"    # Newton, then dynamic gmin and source stepping, and no transient
 SWEEP_STEPS = 30

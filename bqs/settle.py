@@ -189,7 +189,8 @@ cw_ref ref 0 10f
 {divider_lines(divider)}
 cw_div div 0 10f
 {model_loop.modulator(loop_bench.NINT, frac_code, None)}
-{transient(1 / f_target / loop_bench.STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES)}"""
+{transient(1 / f_target / loop_bench.STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES,
+           loop_bench.OP_OPTIONS, [loop_bench.OP_SEARCH])}"""
 
 
 def model_fields(band, vtune, ref_edges, stop, f_target, frac_code, oscillator, divider, pump, start, vdd):

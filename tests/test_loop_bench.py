@@ -675,3 +675,17 @@ def test_detector_latch_starts_with_dec_low():
     assert loop_bench.latched({dec: 0.642, decb: 0.642, "xtop.vb2": 0.41}, 1.26) == {dec: 0.0, decb: 1.26}
     with pytest.raises(loop_bench.LoopBenchError):
         loop_bench.latched({dec: 0.642, "xtop.vb2": 0.41}, 1.26)
+
+
+def test_lead_and_settling_decks_take_the_bounded_operating_point_search(tmp_path):
+    from bqs import settle
+    lead = loop_bench.lead_deck(tmp_path, "tt", 0.6476, (0.5e-9, 1.1e-9))
+    oscillator = ".model bqs_vco_model bqs_vco f0=3e9 f1=3e9 f2=3e9 f3=3e9 f4=3e9 f5=3e9 f6=3e9 f7=3e9 kvco=2.5e8"
+    divider = {"delay": 50e-12, "latency": 1, "bench_delay": 50e-12, "periods": []}
+    edges = 24e-9 + np.arange(4) * loop_bench.T_REF
+    for text in (lead, settle.settle_deck(tmp_path, "tt", 2, 8, 0.6476, edges, 60e-9, 3.046e9, 24316, oscillator,
+                                          divider, 0.0, "settle", release=20e-9)):
+        lines = text.splitlines()
+        assert any(line.startswith(".option") and line.endswith(loop_bench.OP_OPTIONS) for line in lines)
+        search = lines.index(loop_bench.OP_SEARCH)
+        assert lines[search + 1].startswith("tran ")
