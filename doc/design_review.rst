@@ -195,7 +195,7 @@ Review of the first schematic loop
      - The first CI ran 80 minutes for one corner of the whole deck, so three corners, trim samples and faults would exceed the time limit.
      - moderate
      - The two-run loop bench, and every bench timed on one corner before it is built out.
-     - The ten cycles in lock cost about 55 CPU-minutes at tt and the settling run about 76 (tuning run 40), so CI runs the ten cycles at tt only and the settling run is a make target (pending: lock_corners, settle-cpu). CPU of each bench in the notes Closed loop on transistors and Multi-modulus divider.
+     - The ten cycles in lock cost about 55 CPU-minutes at tt and the settling run about 76 (tuning run 40), as first built. CI now runs the loop bench with its settling run and ten cycles at tt, ss and ff (59.0, 49.2 and 56.3 CPU-minutes in the clean-clone CI run on commit 1297511). CPU of each bench in the notes Closed loop on transistors and Multi-modulus divider.
    * - 30
      - The README said the quadrature error is trimmed at start-up by a detector, but no trim logic or bench existed.
      - minor
@@ -243,7 +243,7 @@ Review of the oscillator landing and of the revised plan
      - The loop bench's tuning run went through the start-up gate bias and read its plateaus while the core gates were still 150 to 175 mV high, so it put band 2 about 9300 ppm slow at tt.
      - serious
      - The tuning point comes from the whole deck itself, from the held running start that the ten cycles use, with the modulator running, the PFD disabled and the pump output held: two points 0.12 V apart, their secant, and a check run there, with one more check at the fitted root when the first is over 100 ppm off. The bench fails when the last check is over 300 ppm.
-     - ``tests/test_loop_bench.py`` (the secant in either order, the 300 ppm gate, the root through the nearest three points). The loop bench at tt put band 2 at 0.6444 V with the check at +30.7 ppm (``signoff sim ... loop --corner tt`` on commit e285079).
+     - ``tests/test_loop_bench.py`` (the secant in either order, the 300 ppm gate, the root through the nearest three points). Tuning and check runs are six cycles, read from the fourth divider edge, and the fit goes through both tuning points and the last check (``test_settled_error_leaves_out_the_first_three_divider_edges``, ``test_spread_fit_spans_the_tuning_points_and_the_last_check``). Clean-clone CI run on commit 1297511: checks -11.5, +11.7 and -83.2 ppm at tt, ss and ff.
    * - 37
      - The modulator's XSPICE devices set trtol to 1, so a frequency read in one deck is hundreds of ppm off in another with other devices or options.
      - serious
@@ -253,7 +253,7 @@ Review of the oscillator landing and of the revised plan
      - Ten cycles started in lock read about 70 % of whatever error the start has, because the loop takes out a start error with a time constant of about 21 reference cycles.
      - serious
      - lock_tt and lock_corners read the settling run over cycles 50 to 60. The ten cycles gate count_errors and correction_ratio and print their own error as the stretch row lock_cycles_freq.
-     - The loop bench at tt: freq_error_ppm +29.2 (settling run), cycles_freq_error_ppm 406 (ten cycles, signed -406). Tests for the error's sign and size and for silent outputs in ``tests/test_loop_bench.py``.
+     - Clean-clone CI run on commit 1297511: freq_error_ppm 38.8, 63.1 and 30.2 at tt, ss and ff (settling run), cycles_freq_error_ppm 234.9, 1932.1 and 264.6 (ten cycles, pending: lock-cycles-freq, held-start-drift). Tests for the error's sign and size and for silent outputs in ``tests/test_loop_bench.py``.
    * - 39
      - The varactors put 1 to 3 pF on vtune, which the budget, the filter and the behavioural oscillator left out.
      - serious
@@ -313,7 +313,7 @@ Review of the oscillator landing and of the revised plan
      - From CI's own figures the plan's lines sum to about 650 CPU-minutes, far over 400.
      - serious
      - Wall time is the budget: 100 minutes on 8 cores, with independent runs side by side.
-     - The clean-clone CI run on commit 5f3711e took 38 minutes of wall time and 227 CPU-minutes, with the loop bench at ss and ff stopping before its settling run and ten cycles, so the budget with every corner through is not yet shown. The README records each bench's CPU.
+     - The clean-clone CI run on commit 1297511, with every corner of the loop bench through, took 52 minutes of wall time and 301 CPU-minutes. The README records each bench's CPU.
    * - 51
      - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
      - serious

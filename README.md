@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is `python3 -m bqs.loop_bench` at tt and ss on the working tree of commit 89f696f (at ss its settling step run again with that commit's fit, see the note Closed loop on transistors, section Results) and at ff on commit 1884c6d, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt, ss and ff in the clean-clone CI run on commit 1297511, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -23,12 +23,12 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
 | power at tt | 40 mW | 24.18 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
-| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 38.7 ppm at tt (start 45.4 ps from the lead), **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | 38.7 (tt), 37.2 (ss), 27.8 ppm (ff), **met** | loop run, settling run |
+| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 38.8 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
+| lock_corners | 100 ppm at every corner | 38.8 (tt), 63.1 (ss), 30.2 ppm (ff), **met** | loop run, settling run |
 | lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt, ss and ff, **met** | loop run, ten cycles, schematic |
-| lock_correction | 0.7 to 1.4 | 1.032 (tt), 0.919 (ss), 0.766 (ff), **met** | loop run, ten cycles, schematic |
-| lock_cycles_freq (stretch) | 100 ppm | 129.7 (tt), 405.0 (ss), 327.8 ppm (ff), all signed negative, **unmet** | loop run, ten cycles, schematic |
-| model_agreement | 20 % | 5.87 (tt), 7.84 (ss), 6.54 % (ff), **met** | loop run, model against the settling run |
+| lock_correction | 0.7 to 1.4 | 0.946 (tt), 0.981 (ss), 0.841 (ff), **met** | loop run, ten cycles, schematic |
+| lock_cycles_freq (stretch) | 100 ppm | 234.9 (tt), 1932.1 (ss), 264.6 ppm (ff), **unmet** | loop run, ten cycles, schematic |
+| model_agreement | 20 % | 5.89 (tt), 7.70 (ss), 6.43 % (ff), **met** | loop run, model against the settling run |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.512 to 1.733 (tt), 1.222 to 1.603 (ss), 1.517 to 1.713 MHz (ff), 60.5 deg or more | budget, schematic filter and pump, measured C(vtune), band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
@@ -59,7 +59,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 5f3711e, with 8 cores and an empty HOME, took 38 minutes of wall time and 227 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 434 tests, the qvco bench took 38, 26 and 42 CPU-minutes at tt, ss and ff, the mmd count bench 6 a corner, and the loop bench 54.5 at tt, where it ran every step (its ten cycles 11.9 and its settling side 15.8). At ss and ff the loop bench stopped before its settling run and ten cycles (ss on its 300 ppm tuning check, ff on the check run's operating point), so a run in which both corners go through will take longer, about as long as the tt loop bench's 54.5 CPU-minutes a corner beside the qvco benches. It ended SIGNOFF OPEN with band_low, band_high, band_overlap, power, lock_tt and divider_count met.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 1297511, with 8 cores and an empty HOME, took 52 minutes of wall time and 301 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 453 tests and the loop bench took 59.0, 49.2 and 56.3 CPU-minutes at tt, ss and ff (its ten cycles 8.6, 7.7 and 9.0, its settling runs 13.0, 13.9 and 13.0). It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
 
 ## Layout of the project
 

@@ -138,6 +138,8 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **At ss the tuning point does not pass its 300 ppm gate, because the held start is not settled.** The loop bench at ss (band 1, code 12) read -7993 ppm at 0.4421 V and +1161 ppm at 0.5621 V, then +1049.6 ppm at the secant's 0.5468 V and -1047.8 ppm at the quadratic's 0.5180 V, and stopped on the gate (`signoff sim ... loop --corner ss` on commit 1074f10; the run on 2a632cc before it read the same two points and stopped because its five-cycle check held only three whole divider periods). With the filter resized, the clean-clone CI run on commit 5f3711e read -6787 and +2467 ppm at the same points, +842.1 ppm at the secant's 0.5301 V and -307.6 ppm at the quadratic's 0.5170 V, and stopped on the gate again. Within each run the tank climbs about 100 ppm a nanosecond (the check at 0.5180 V read -3541, -2486, -891 and -221 ppm over 6 ns windows from 3, 15, 27 and 39 ns). A scratch run of the same deck with the slow nodes saved showed vb2 itself, which is not held, rising 6 mV in the first 10 ns and the varactor taps wandering 5 to 10 mV off their bias nodes, with the frequency still moving about 10 ppm a nanosecond at 40 ns. A better-settled start at ss (the offsets read later, or a third start run) is the next step; the ss loop rows stay pending.
 - **Holding more nodes did not settle the ss start.** Scratch runs of the held start at ss (band 1, 0.517 V, 32 ns each) showed vo3 pulled 26 mV by the held taps in the operating point and recovering over 20 ns, the bank switches' nodes 45 to 70 mV and the amplitude detector's gates 16 to 24 mV off their bias nodes, and the detector's hold node still charging. Holding vo2 and vo3 at the free start's operating point, then the bank nodes of bits 1 and 2, then the detector's gates, pdb and rfg, and a guess at the detector's hold nodes each left the climb of about 3500 ppm over 25 ns unchanged within 50 ppm, so none of them is the cause and none was kept. The tuning and check runs were made equal in length and read from the fourth divider edge instead, and the check at ss read -121.0 and then +76.4 ppm (the loop bench at ss on the working tree of commit dc5bb81).
 - **Two close checks made a steep fit at ss.** The quadratic through the three points nearest the tuning point took both checks, 1.5 mV apart, and gave 414 MHz/V and -3563 MHz/V^2 where the two tuning points' span gives 255 MHz/V. The fit now goes through both tuning points and the last check.
+- **The ss tuning point moved 41 mV with the start's drive.** With the tanks' drive on at t = 0, and so inside the operating point, the held start at ss put gip and gin 16 mV apart, the tuning runs read -6198 and +3803 ppm at 0.4421 and 0.5621 V and the check passed at 0.5179 V. With the drive starting after t = 0, as the bounded operating point search needs, the gates start within 0.2 mV of each other and the same runs read -9379 and +230 ppm, so the check passed at 0.5592 V (clean-clone CI run on commit df6b007), while tt and ff moved by under 350 ppm. The whole deck's frequency 25 to 48 ns after the start therefore still depends on the start by about 3500 ppm at ss, and the ten cycles started there read 1932 ppm. The settled frequency is not known; the slow gate settling (design review, row 42) is the likely cause, and its repair is part of the oscillator's repairs.
+- **The lead deck's operating point failed at tt.** In the clean-clone CI run on commit df6b007 the locked-lead deck (reference buffer, PFD, pump and bias) at 0.6476 V failed gmin stepping, source stepping and the transient operating point on the bias block's PNP, where 0.6460 and 0.6490 V had converged, and the loop bench stopped at tt. With the whole deck's counts (itl1 400, itl2 200) source stepping completes, so the lead deck and the settling run's decks now take the same bounded search.
 - **The whole deck's operating point does not converge at ff.** At ff and -40 C the first start run stopped before its first time point on the bias block's PNP (`signoff sim ... loop --corner ff` on commit 2a632cc), with or without the bench's hold switch, with rshunt 1e12 and with more gmin and source steps. Trial decks showed that the bias block alone has one operating point there, that the tanks' drive was on at t = 0 and so entered the operating point, and that the divider and the detector's output latch (which has three dc solutions) make the solve from scratch fail; a dc sweep of run from low to high reaches the running point, and that point as .nodeset converged in 7 of 8 settings, but one hung in its own operating point. The remedy is now in the bench, as the last three notes of this section describe, and with it the loop bench ran whole at ff (`python3 -m bqs.loop_bench --corner ff` on commit 1884c6d, 55 CPU-minutes), every operating point converging. In the clean-clone CI run on commit 5f3711e, with the resized filter, the start and tuning runs at ff converged and the check run at 0.5793 V failed the same way, so the operating point is marginal rather than absent.
 - **The run sweep's own operating point hung at ff.** With the filter of that time (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) at ff, band 2, amplitude code 15 and 0.6 V, gmin and source stepping failed at run low and ngspice went on to its last resort, a transient from t = 0 to 10 us (optran), which was stopped after 14 CPU-minutes without an end (one cut to 100 ns was stopped after 12). So the hang was a slow search in time and not an endless loop. With optran off (`optran 1 1 1 0 1n 0` before the analysis) the same deck fails in 18 CPU-seconds after 3056 iterations, and with the resized filter the same setting converges by source stepping in 20 CPU-seconds.
 - **Without optran neither the sweep nor the solve from scratch was reliable.** At ngspice's default counts (itl1 100, itl2 50) the sweep failed at run low at tt in bands 4, 5 and 7, and the solve at run high failed in four of eight bands at ff, because the divider's TSPC cells and level converter hold nodes that only leakage defines at dc (without them the run-low point at tt, band 4 converged in 522 iterations). With itl1 400 and itl2 200 the solve at run high converged in all 24 settings tried (ff, tt and ss, bands 0 to 7, amplitude codes 6, 8 and 12) in 2789 to 4627 iterations and 14 to 23 CPU-seconds, while the sweep with the same counts failed at tt in bands 3 and 6. The bench now solves at run high first, keeps the sweep as the fallback, and gives the point as .nodeset to every later run of the band, and the 120 start, held start, tuning and check decks of those settings then converged in 68 to 151 iterations each.

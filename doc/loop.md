@@ -84,26 +84,23 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## Results
 
-All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371. tt and ss come from `python3 -m bqs.loop_bench` on the working tree of commit 89f696f. At ss the bench's settling run used the quadratic through the three nearest points, which took both checks, and read -102.3 ppm and 8.26 %; the settling step was then run again on the same tuning point with the fit of that commit, through the two tuning points and the last check (a scratch script calling the bench's `settling`), and the table gives that run. ff comes from the same bench on commit 1884c6d, before the tuning and check runs were lengthened (its checks read from the second divider edge).
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 1297511.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| Amplitude code, band (table vtune) | 8, band 2 (0.6460 V) | 12, band 1 (0.5021 V) | 6, band 2 (0.5737 V) |
-| Tuning points | -5206 ppm at 0.5860 V, +4712 ppm at 0.7060 V | -6198 ppm at 0.4421 V, +3803 ppm at 0.5621 V | -5666 ppm at 0.5137 V, +4722 ppm at 0.6337 V |
-| Check runs | +99.1 ppm at 0.6490 V | -121.0 ppm at 0.5164 V, +76.4 ppm at 0.5179 V | -225.7 ppm at 0.5792 V, -2.9 ppm at 0.5817 V |
-| Fit: Kvco, C(vtune) | 251.3 MHz/V, 1.94 pF | 255.1 MHz/V, 2.03 pF | 263.6 MHz/V, 2.34 pF |
-| Locked lead, Icp | 0.746 ns, 149.0 uA | 0.722 ns, 129.1 uA | 0.759 ns, 171.3 uA |
-| First period after the release, UP and DN | 1108 and 200 ps | 1161 and 284 ps | 1069 and 148 ps |
-| Settling run, start error | +45.4 ps | +44.4 ps | +43.3 ps |
-| freq_error_ppm, cycles 50 to 60 | +38.7 ppm, **met** | +37.2 ppm, **met** | +27.8 ppm, **met** |
-| model_error_pct, cycles 60 to 119 | 5.87 %, **met** | 7.84 %, **met** | 6.54 %, **met** |
-| Ten cycles: count_errors | 0 over 9 periods, **met** | 0 over 9 periods, **met** | 0 over 9 periods, **met** |
-| Ten cycles: correction_ratio | 1.032, **met** | 0.919, **met** | 0.766, **met** |
-| Ten cycles: power_mw | 24.18 mW | 25.07 mW | 25.47 mW |
-| Ten cycles: cycles_freq_error_ppm (stretch) | 129.7 (signed -129.7), **unmet** | 405.0 (signed -405.0), **unmet** | 327.8 (signed -327.8), **unmet** |
-| Bench CPU | 57.0 minutes | 52.6 minutes | 55.1 minutes |
+| Check runs (the 300 ppm gate) | +126.6 ppm at 0.6491 V, -11.5 ppm at 0.6476 V | +11.7 ppm at 0.5592 V | -83.2 ppm at 0.5827 V |
+| Locked lead | 0.746 ns | 0.723 ns | 0.759 ns |
+| freq_error_ppm, cycles 50 to 60 | 38.8 ppm, **met** | 63.1 ppm, **met** | 30.2 ppm, **met** |
+| model_error_pct, cycles 60 to 119 | 5.89 %, **met** | 7.70 %, **met** | 6.43 %, **met** |
+| Ten cycles: count_errors | 0 over 9 periods, **met** | 0, **met** | 0, **met** |
+| Ten cycles: correction_ratio | 0.946, **met** | 0.981, **met** | 0.841, **met** |
+| Ten cycles: power_mw | 24.18 mW | 25.17 mW | 25.47 mW |
+| Ten cycles: cycles_freq_error_ppm (stretch) | 234.9, **unmet** | 1932.1, **unmet** | 264.6, **unmet** |
+| Bench CPU | 59.0 minutes | 49.2 minutes | 56.3 minutes |
 
-The largest loop phase error over cycles 50 to 60 is 17.4, 13.4 and 15.5 ps. It moves in steps of 6.6 ps, the maximum time step, because the behavioural divider's edges fall on time points. The ten cycles' output error by reference cycle from the start ran +470, +316, +176, +108, +30, +10, -161, -96, -90, -260, -283 and -365 ppm at tt, and from +104 to -536 ppm at ss. The held start still drifts (see Design failures, section Loop and model), and the loop takes it out with a time constant of about 21 cycles, so the stretch row reads the drift. At ff the correction ratio of 0.766 is the least margin of the loop rows.
+Before the tanks' drive left the operating point, the same bench on the working tree of commit 89f696f put the ss tuning point at 0.5179 V instead of 0.5592 V and read 37.2 ppm and 7.84 % there (its settling step run again with the fit through both tuning points), and ff on commit 1884c6d read 27.8 ppm, 6.54 %, correction 0.766 (see Design failures, section Loop and model, on the start's drive).
+
+In the runs on 89f696f the largest loop phase error over cycles 50 to 60 was 17.4, 13.4 and 15.5 ps. It moves in steps of 6.6 ps, the maximum time step, because the behavioural divider's edges fall on time points. The held start still drifts (see Design failures, section Loop and model), and the loop takes it out with a time constant of about 21 cycles, so the stretch row reads the drift.
 
 ### Earlier runs at ss and ff
 
