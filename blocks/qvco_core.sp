@@ -1,6 +1,6 @@
 * Two class-C cores with in-phase coupling after An In-Phase-Coupled Class-C Quadrature VCO
 * with Tunable Phase Error (section II). Band code 0 is the highest frequency.
-.subckt qvco_core ip in qp qn lip lin lqp lqn ctapi ctapq vtune band0 band1 band2 vb2 vb3 seq itail amphi vdd vss
+.subckt qvco_core ip in qp qn lip lin lqp lqn ctapi ctapq vtune band0 band1 band2 vb2 vb3 seq byp itail amphi vdd vss
 
 * COIL STRAPS
 * Wide top-metal straps from the coil pins to the tank nodes, estimated, so plain resistors.
@@ -16,17 +16,14 @@ xmdec_ctapi vss ctapi vss vss sg13_lv_nmos w=900u l=2u ng=180 as=172.5p ad=171p 
 xr2_q vdd ctapq vss rppd w=30u l=3u b=0
 xmdec_ctapq vss ctapq vss vss sg13_lv_nmos w=900u l=2u ng=180 as=172.5p ad=171p ps=979u pd=968.4u
 
-* SEQUENCE CONTROL
-xseqinv seqb seq vdd vss sg13g2_inv_1
-cw_seqb seqb vss 3f ; est. 20 um
-
 * TAIL MIRROR
 xmdiode itail itail vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 80 to 230 uA from the amplitude code
 cw_itail itail vss 5f ; est. 30 um
-* The bypass is closed while seq is high, so the code and start-up settle in tens of ns. When seq
-* falls the filter holds the settled gate and cuts the reference noise above 40 kHz.
+* The bypass is closed until the band search ends, so the code and start-up settle in tens of ns. Once byp
+* falls the filter holds the settled gate and cuts the reference noise above 40 kHz. Opening it with seq, as the
+* cross pairs' tails turned off, pulled mt by 5 mV for microseconds.
 xrmf itail mt vss rppd w=0.5u l=577u b=0 ; 300 kohm
-xmbyp itail seq mt vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; filter bypass, 10 ns settling
+xmbyp itail byp mt vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; filter bypass, 10 ns settling
 xmcf vss mt vss vss sg13_lv_nmos w=270u l=2u ng=54 as=52.8p ad=51.3p ps=301.1u pd=290.5u ; 8 pF, gate sits above vth
 cw_mt mt vss 20f ; est. 120 um
 
@@ -70,44 +67,39 @@ xmc8 vdd qn in vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u p
 
 * SEQUENCE PAIRS
 * A weak cross pair per core gives the Q core +I and the I core -Q while seq is high. The lag
-* of the 4 kohm gate resistor makes the Q-leading mode unstable. With seq low the tail opens
-* and the AC-coupled gates are held at vss, so the pair neither conducts nor couples.
+* of the 4 kohm gate resistor makes the Q-leading mode unstable. With seq low the tail switch opens
+* and the sources float, so the pair carries no current. The gates stay at the tail diode's level,
+* because held at vss they put 1.5 to 1.8 V from drain to gate.
 xrs_qp ip hqp vss rppd w=0.5u l=7.7u b=0 ; 4 kohm, lag sets the sequence
 xrs_qn in hqn vss rppd w=0.5u l=7.7u b=0
 xcs_qp hqp kqp cap_cmim w=12u l=12u
 xcs_qn hqn kqn cap_cmim w=12u l=12u
-xrk_qp kqp sbq vss rppd w=0.5u l=40u b=0
-xrk_qn kqn sbq vss rppd w=0.5u l=40u b=0
+xrk_qp kqp itail vss rppd w=0.5u l=40u b=0
+xrk_qn kqn itail vss rppd w=0.5u l=40u b=0
 xms_qp qn kqp sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; sequence coupling
 xms_qn qp kqn sq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xmse_q sq seq uq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; tail switch
 xmst_q uq mt vss vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 8x
-xmsb_q itail seq sbq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate bias on
-xmsz_q sbq seqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gates to vss
 cw_hqp hqp vss 1f ; est. 5 um
 cw_hqn hqn vss 1f ; est. 5 um
 cw_kqp kqp vss 1f ; est. 5 um
 cw_kqn kqn vss 1f ; est. 5 um
-cw_sbq sbq vss 2f ; est. 10 um
 cw_sq sq vss 2f ; est. 10 um
 cw_uq uq vss 2f ; est. 10 um
 xrs_ip qp hip vss rppd w=0.5u l=7.7u b=0
 xrs_in qn hin vss rppd w=0.5u l=7.7u b=0
 xcs_ip hip kip cap_cmim w=12u l=12u
 xcs_in hin kin cap_cmim w=12u l=12u
-xrk_ip kip sbi vss rppd w=0.5u l=40u b=0
-xrk_in kin sbi vss rppd w=0.5u l=40u b=0
+xrk_ip kip itail vss rppd w=0.5u l=40u b=0
+xrk_in kin itail vss rppd w=0.5u l=40u b=0
 xms_ip ip kip si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xms_in in kin si vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xmse_i si seq ui vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xmst_i ui mt vss vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-xmsb_i itail seq sbi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsz_i sbi seqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_hip hip vss 1f ; est. 5 um
 cw_hin hin vss 1f ; est. 5 um
 cw_kip kip vss 1f ; est. 5 um
 cw_kin kin vss 1f ; est. 5 um
-cw_sbi sbi vss 2f ; est. 10 um
 cw_si si vss 2f ; est. 10 um
 cw_ui ui vss 2f ; est. 10 um
 
@@ -239,35 +231,41 @@ xrv3_qn vo3 v3qn vss rppd w=0.5u l=38u b=0 ; 20 kohm, 22 ns
 cw_v3qn v3qn vss 2f ; est. 10 um
 
 * BAND CONTROL
+* The inverters hold an off switch's nodes at half the supply, not at vdd, so with the tank's swing on them they
+* stay about 1.1 V from the grounded gate and the bulk. At vdd they reached 1.6 to 1.7 V.
+xrsw_a vdd vsw vss rppd w=0.5u l=100u b=0 ; 51 kohm, 12 uA
+xrsw_b vsw vss vss rppd w=0.5u l=100u b=0
+xcsw vsw vss cap_cmim w=20u l=20u ; 0.6 pF
+cw_vsw vsw vss 5f ; est. 30 um
 xminvn0 bandb0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvp0 bandb0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvp0 bandb0 band0 vsw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_bandb0 bandb0 vss 5f ; est. 30 um
 xminvn1 bandb1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvp1 bandb1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvp1 bandb1 band1 vsw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_bandb1 bandb1 vss 5f ; est. 30 um
 xminvn2 bandb2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvp2 bandb2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvp2 bandb2 band2 vsw vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cw_bandb2 bandb2 vss 5f ; est. 30 um
 
 * BANK I
 xcb0_ip ip x0i cap_cmim w=7.19u l=7.19u ; bit 0, 1x, 34 to 42 MHz steps
 xcb0_in in y0i cap_cmim w=7.19u l=7.19u
 xmsw0_i x0i band0 y0i vss sg13_lv_nmos w=11.6u l=0.13u ng=4 as=3.07p ad=2.2p ps=19.5u pd=13.1u ; switch Q above 30, scaled with cap
-xrbx0_i bandb0 x0i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx0_i bandb0 x0i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby0_i bandb0 y0i vss rppd w=0.4u l=60u b=0
 cw_x0i x0i vss 2f ; est. 10 um
 cw_y0i y0i vss 2f ; est. 10 um
 xcb1_ip ip x1i cap_cmim w=10.17u l=10.17u ; bit 1, 2x
 xcb1_in in y1i cap_cmim w=10.17u l=10.17u
 xmsw1_i x1i band1 y1i vss sg13_lv_nmos w=23.2u l=0.13u ng=8 as=5.28p ad=4.41p ps=32.6u pd=26.2u ; switch Q above 30, scaled with cap
-xrbx1_i bandb1 x1i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx1_i bandb1 x1i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby1_i bandb1 y1i vss rppd w=0.4u l=60u b=0
 cw_x1i x1i vss 2f ; est. 10 um
 cw_y1i y1i vss 2f ; est. 10 um
 xcb2_ip ip x2i cap_cmim w=14.23u l=14.23u ; bit 2, 4x net of node parasitics
 xcb2_in in y2i cap_cmim w=14.23u l=14.23u
 xmsw2_i x2i band2 y2i vss sg13_lv_nmos w=46.4u l=0.13u ng=16 as=9.69p ad=8.82p ps=58.9u pd=52.5u ; switch Q above 30, scaled with cap
-xrbx2_i bandb2 x2i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx2_i bandb2 x2i vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby2_i bandb2 y2i vss rppd w=0.4u l=60u b=0
 cw_x2i x2i vss 2f ; est. 10 um
 cw_y2i y2i vss 2f ; est. 10 um
@@ -278,21 +276,21 @@ xcfix_in in vss cap_cmim w=18.5u l=18.5u
 xcb0_qp qp x0q cap_cmim w=7.19u l=7.19u ; bit 0, 1x, 34 to 42 MHz steps
 xcb0_qn qn y0q cap_cmim w=7.19u l=7.19u
 xmsw0_q x0q band0 y0q vss sg13_lv_nmos w=11.6u l=0.13u ng=4 as=3.07p ad=2.2p ps=19.5u pd=13.1u ; switch Q above 30, scaled with cap
-xrbx0_q bandb0 x0q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx0_q bandb0 x0q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby0_q bandb0 y0q vss rppd w=0.4u l=60u b=0
 cw_x0q x0q vss 2f ; est. 10 um
 cw_y0q y0q vss 2f ; est. 10 um
 xcb1_qp qp x1q cap_cmim w=10.17u l=10.17u ; bit 1, 2x
 xcb1_qn qn y1q cap_cmim w=10.17u l=10.17u
 xmsw1_q x1q band1 y1q vss sg13_lv_nmos w=23.2u l=0.13u ng=8 as=5.28p ad=4.41p ps=32.6u pd=26.2u ; switch Q above 30, scaled with cap
-xrbx1_q bandb1 x1q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx1_q bandb1 x1q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby1_q bandb1 y1q vss rppd w=0.4u l=60u b=0
 cw_x1q x1q vss 2f ; est. 10 um
 cw_y1q y1q vss 2f ; est. 10 um
 xcb2_qp qp x2q cap_cmim w=14.23u l=14.23u ; bit 2, 4x net of node parasitics
 xcb2_qn qn y2q cap_cmim w=14.23u l=14.23u
 xmsw2_q x2q band2 y2q vss sg13_lv_nmos w=46.4u l=0.13u ng=16 as=9.69p ad=8.82p ps=58.9u pd=52.5u ; switch Q above 30, scaled with cap
-xrbx2_q bandb2 x2q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vdd
+xrbx2_q bandb2 x2q vss rppd w=0.4u l=60u b=0 ; holds the off switch at vsw
 xrby2_q bandb2 y2q vss rppd w=0.4u l=60u b=0
 cw_x2q x2q vss 2f ; est. 10 um
 cw_y2q y2q vss 2f ; est. 10 um

@@ -1,9 +1,9 @@
 * The synthesiser's analog top, included by the loop decks and never listed as a cell.
 
 * OSCILLATOR WITH BUFFERS AND DETECTOR
-.subckt synth_tank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf
+.subckt synth_tank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf
 + oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss
-xvco ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi vdd vss qvco
+xvco ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi vdd vss qvco
 xbuf ip in qp qn bip bin bqp bqn iqbuf vdd vss quadbuf
 xwip bip oip vss txwire
 xwin bin oin vss txwire
@@ -23,9 +23,9 @@ cw_bqn bqn vss 2f ; est. 10 um
 
 * OSCILLATOR WITH EVERY LOAD
 * Everything that loads the two tanks, so the tuning bench sees exactly the loop's loads.
-.subckt synth_vco ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf idiv idum p0 p1 p2 p3 div
+.subckt synth_vco ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf idiv idum p0 p1 p2 p3 div
 + oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss
-xtank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf
+xtank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf
 + oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss synth_tank
 xdiv ip in p0 p1 p2 p3 div idiv vdd vss mmd
 
@@ -40,9 +40,9 @@ cw_don don vss 3f ; est. 20 um
 * OSCILLATOR WITH ITS TANK LOADS
 * The loads the loop puts on both tanks, less the divider's TSPC cells, which do not load a tank. The
 * divider's input cell has its modulus input held, and the Q core sees the same dummy as in the loop.
-.subckt synth_load ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf idiv idum
+.subckt synth_load ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf idiv idum
 + oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss
-xtank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf
+xtank ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf
 + oip oin oqp oqn qd_vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss synth_tank
 xdivin ip in vss vss dip din idiv vdd vss div23_cml
 xdivinc din dip dck vdd vss cml2cmos
@@ -58,7 +58,7 @@ cw_dqk dqk vss 2f ; est. 10 um
 
 * SYNTHESISER
 .subckt bitquadsynth refin oip oin oqp oqn div_out p0 p1 p2 p3 band0 band1 band2
-+ trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold
++ trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq byp pfd_en hold
 + qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd vss
 
 * LOGIC INTERFACE
@@ -79,7 +79,7 @@ xref refin ref vdd vss refbuf
 xpfd ref div pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb iref_cp cpout vdd vss chargepump
 xlf cpout vtune hold vmid vss loopfilter
-xsynth ip in qp qn vtune band0 band1 band2 vb2 vb3 seq itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div
+xsynth ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div
 + oip oin oqp oqn vtune vlow vhigh qd_clk qd_chop qd_sel qd_en qd_out qd_seqok vdd vss synth_vco
 
 * WIRE LOADS
@@ -103,6 +103,7 @@ cw_idum idum vss 17f ; est. 100 um
 cw_iref_cp iref_cp vss 10f ; est. 60 um
 cw_run run vss 10f ; est. 60 um
 cw_seq seq vss 17f ; est. 100 um to both cores
+cw_byp byp vss 17f ; est. 100 um to both cores
 cw_amp0 amp0 vss 10f ; est. 60 um
 cw_amp1 amp1 vss 10f ; est. 60 um
 cw_amp2 amp2 vss 10f ; est. 60 um

@@ -85,9 +85,10 @@ def oscillator_lines(folder, corner, band, code, title):
     """The oscillator with every tank load, the bias block, the running bias, seq low and a fixed amplitude code."""
     return [preamble(folder, corner, title), supply(), digital("en", "en", 1),
             word_sources("trim", qvco_bench.TRIM_MID, 5), digital("run", "run", 1), digital("seq", "seq", 0),
+            digital("byp", "byp", 0),
             *[digital(name, name, 0) for name in ("qen", "qclk", "qchop", "qsel")],
             word_sources("bb", band, 3), word_sources("amp", code, 4), qvco_bench.bias_lines(None),
-            "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum",
+            "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq byp itail amphi iqbuf idiv idum",
             "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load"]
 
 

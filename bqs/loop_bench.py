@@ -281,6 +281,7 @@ rref ref_source ref_in 50
 {digital('bias_en', 'bias_en', 1)}
 {digital('run', 'run', 1)}
 {digital('seq', 'seq', 0)}
+{digital('byp', 'byp', 0)}
 vpfd_en pfd_en_drive 0 pwl(0 0 {on:.4f}n 0 {off:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
 * The bench holds the pump output until the PFD is released, so the pump's sink does not droop the open filter.
@@ -299,7 +300,7 @@ vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {on:.4f}n {{vdd}} {off:.4f}n 0)
 {digital('qd_sel', 'qd_sel', 0)}
 {model_loop.modulator(NINT, corner.frac_code, None)}
 xtop ref_in oip oin oqp oqn div p0 p1 p2 p3 band0 band1 band2 trim0 trim1 trim2 trim3 trim4
-+ icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
++ icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq byp pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
 ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f

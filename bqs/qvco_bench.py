@@ -148,16 +148,18 @@ def tail_source(unit):
 
 def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=RESET_BAND, band_steps=None,
          kick="rest", probes=False, run_at=T_RUN, seq_at=T_SEQ, count_from=None, detector=True, trim=TRIM_MID,
-         operating_point=False, temp=None, stop_on_amphi=False, startup=None, tail_unit=None):
+         operating_point=False, temp=None, stop_on_amphi=False, startup=None, tail_unit=None, bypass=True):
     """The oscillator with its tank loads and the bias block (or sources standing in for its measured outputs).
 
-    The amplitude code is fixed (code) or counted by the sequencer stand-in from count_from.
+    The amplitude code is fixed (code) or counted by the sequencer stand-in from count_from. The tail filter's
+    bypass is closed unless bypass is false, as the sequencer holds it until the band search ends.
     """
     lines = [preamble(folder, corner, title, temp), supply(),
              digital("en", "en", 1), word_sources("trim", trim, 5),
              digital("run", "run", 1) + "\n" + digital("seq", "seq", 0) if operating_point
              else start_sequence(run_at, seq_at),
-             digital("qen", "qen", int(detector)), digital("qclk", "qclk", 0), digital("qchop", "qchop", 0),
+             digital("byp", "byp", int(bypass)), digital("qen", "qen", int(detector)), digital("qclk", "qclk", 0),
+             digital("qchop", "qchop", 0),
              digital("qsel", "qsel", 0),
              f"vvtune vtune_src 0 {vtune:.4f}", "rvtune vtune_src vtune 1k", "cvtune vtune 0 20p"]
     for bit in range(3):
@@ -167,7 +169,7 @@ def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=R
             lines.append(digital(f"bb{bit}", f"bb{bit}", (band >> bit) & 1))
     lines.append(code_counter(count_from) if count_from is not None else word_sources("amp", code, 4))
     lines += [bias_lines(bias, startup, tail_unit, run_at),
-              "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum",
+              "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq byp itail amphi iqbuf idiv idum",
               "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load",
               kicks(kick)]
     name = Path(title).stem
@@ -507,7 +509,8 @@ def trim_sensitivity(corner, folder, band=RESET_BAND, codes=(12, 16, 20), jobs=J
 
     def one(trim):
         data, _ = simulate(folder, corner, f"trim{trim}.sp", vtune=middle, stop=QUICK_SEQ + 2 * SETTLE, waves=WAVES,
-                           band=band, code=code, kick="right", run_at=0, seq_at=QUICK_SEQ, trim=trim)
+                           band=band, code=code, kick="right", run_at=0, seq_at=QUICK_SEQ, trim=trim,
+                           bypass=False)
         t = data["time"]
         vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
         f, phase, _ = quadrature(t, vi, vq, CYCLES)
