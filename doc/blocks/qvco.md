@@ -6,13 +6,14 @@ The eight 16/0.13 um coupling devices carry the running coupling. Their gate-sou
 
 ## Start-up and sequence
 
-A weak cross pair per core (16 um, tail 8:1 from the same mirror) sets the I-leading sequence while seq is high. A 4 kohm rppd ahead of each of its AC-coupled gates adds the lag that makes the Q-leading mode decay. With seq low the pair's tail switch opens and its gates are held at vss through 20 kohm, so the pair neither conducts nor couples.
+A weak cross pair per core (16 um, tail 8:1 from the same mirror) sets the I-leading sequence while seq is high. A 4 kohm rppd ahead of each of its AC-coupled gates adds the lag that makes the Q-leading mode decay. With seq low the pair's tail switch opens and its sources float, so it carries no current. Its gates stay at the tail diode's level through 20 kohm, because held at vss they put 1.5 to 1.8 V from drain to gate.
 
 The sequencer drives the block as follows:
 
 1. seq high, code 0, vb2 and vb3 at the start-up level (0.65 V at tt). The cores start from rest in about 3 ns.
 2. vb2 and vb3 move to the running level (0.43 V at tt), and the code counts up from 0, one step every 8 ns, until amphi rises.
-3. seq falls once the count has ended and the gates have mostly settled (150 ns after reset in the qvco bench). The tail filter then holds the settled mirror gate, and the coupling devices alone hold quadrature.
+3. seq falls once the count has ended and the gates have mostly settled (150 ns after reset in the qvco bench). The coupling devices alone then hold quadrature.
+4. byp falls when the band search ends, and the tail filter then holds the settled mirror gate. Opening the bypass with seq, as the cross pairs' tails turned off, pulled the mirror gate by about 5 mV (about 6 % of the tail current) for microseconds.
 
 The gates settle to the running level through 10 kohm into about 10.5 pF, a time constant near 110 ns, so the sequencer gives the running bias state about 150 ns.
 
@@ -20,9 +21,17 @@ A start from rest comes up I leading at every corner. A start in the Q-leading s
 
 ## Tail current and amplitude
 
-itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 40 times, 3.2 to 9.2 mA a core, which leaves ss a few codes of headroom (at 34 times it needed code 15 of 15). The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by seq bypasses the resistor while the code is counted, so the tails follow each step with a time constant of about 7 ns.
+itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 40 times, 3.2 to 9.2 mA a core, which leaves ss a few codes of headroom (at 34 times it needed code 15 of 15). The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by byp bypasses the resistor while the code is counted and the band searched, so the tails follow each step with a time constant of about 7 ns.
 
 A peak detector on the I tank compares the tank swing with a reference follower. The detector followers are AC-coupled through 100 fF and biased from a tap of a resistor string, and the reference follower sits on a higher tap of the same string, so vdd and Vgs cancel to first order. A five-transistor comparator and an inverter drive amphi high when the single-ended amplitude is above about 0.5 V. The Q tank carries an identical dummy detector, because the detector load on I alone left the quadrature 10 degrees off.
+
+## Voltage window
+
+The tank DC is the centre tap, vdd less the core current through R2, so it sits 0.95 V at ss, 1.05 V at tt and 1.14 V at ff, while vb2 follows the devices' threshold (0.45, 0.43 and 0.41 V). With the gate driven by a fraction k of the opposite swing A, a core device sees its drain at tap + A when its gate is at vb2 - kA, and it stays out of triode at the swing's peak only while the tap less A stays above the gate's top less a threshold. Both ends are set by the tap less vb2, and its present spread (0.49 V at ss to 0.74 V at ff in the scratch runs below) is wider than the window between them. The tank at ff also reaches 1.66 V to bulk, so the tap itself must come down there.
+
+Scratch runs on copies of the core (band 4 mid-window, fixed codes 8, 12 and 6, 200 ns from the running bias, bias block in place; see Design failures, section Oscillator) give the window's ends. With 4 pF gate capacitors, the top varactor group on the tank DC and an ideal 1.0 V tap, the drain-gate peak is 1.53 to 1.56 V and the tank at most 1.50 V to bulk, but ss reaches triode by 0.03 V. Read at each corner, a tap near 1.03 V (0.58 to 0.62 V above vb2) with a trip fixed near 0.53 V leaves about 0.04 V on both sides everywhere.
+
+A series regulator for that tap is bound by noise and by the code count. A PMOS pass device in saturation feeds the tap as a current source, so its own channel noise sees the tap's 27 pF (about 6 kohm at 1 MHz) and only a fast loop holds the tap near the 10 nV/sqrt(Hz) that its budget allows at 1 MHz, while a fast loop passes its error amplifier's noise. A loop slow enough to filter that leaves each 0.4 mA code step to the pass device's output resistance, tens of mV a step. A resistive path keeps both small: R2 gives about 0.7 nV/sqrt(Hz). The repair we are building is therefore a fixed rppd from vdd (about 46 ohm, which puts the ff tap near 1.0 V on its own) with a PMOS in parallel that works only in triode, its gate held by a slow error amplifier against a bandgap-derived reference from the bias block, so the tap's impedance stays resistive (11 to 46 ohm) at every frequency and the amplifier's noise is filtered at the gate. The detector's trip is to come from the same reference. It is not built, and the window stays listed as qvco-overstress.
 
 ## Tuning
 
@@ -30,7 +39,7 @@ Tuning is by sg13_lv_nmos varactors (rfmode=1) with their source and drain on vt
 
 The gate bias resistors are 20 kohm. Through its coupling capacitor each one sits across the tank, so the three on a node load it by 6.7 kohm (under 3 % of the tank loss) and add little noise current, while their noise voltage on the gates is about -123 dBc/Hz at 1 MHz by hand. A gate resettles in 20 to 50 ns after a vtune step. A lower value loads the tank and a higher one adds noise voltage.
 
-The band bank is a binary set of differential MIM pairs (7.19, 10.17 and 14.23 um square) with NMOS switches of 11.6, 23.2 and 46.4 um, for steps near 40 MHz. band0 to band2 close the switches, so code 0 is the highest frequency and code 7 the lowest. A closed switch's nodes fall through 39 kohm, so a band change that closes a switch settles over 4 to 13 ns. A 17.1 um square MIM on each tank node centres the bands, most of the earlier fixed MIM having gone to the larger core devices, the detectors and the varactors.
+The band bank is a binary set of differential MIM pairs (7.19, 10.17 and 14.23 um square) with NMOS switches of 11.6, 23.2 and 46.4 um, for steps near 40 MHz. band0 to band2 close the switches, so code 0 is the highest frequency and code 7 the lowest. The band inverters hold an open switch's nodes at half the supply (vsw, a 51 kohm divider), so with the swing on them they stay about 1.1 V from the grounded gate and the bulk. A closed switch's nodes fall from half the supply through 39 kohm, so a band change that closes a switch settles over 4 to 13 ns. A 17.1 um square MIM on each tank node centres the bands, most of the earlier fixed MIM having gone to the larger core devices, the detectors and the varactors.
 
 The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the halves, and 40 fF with 100 ohm to substrate at each end. It gives 2.03 nH and a Q of 9.9 at 3 GHz.
 
@@ -45,7 +54,8 @@ The coil is a pi model: 0.667 nH and 1.85 ohm per half with k = 0.5 between the 
 | vtune | in | tuning voltage, 0.30 to 0.90 V window, no DC load |
 | band0, band1, band2 | in | band code, CMOS levels, code 0 is the highest frequency |
 | vb2, vb3 | in | class-C gate bias of the I and Q core, 0.65 V at start-up, 0.43 V running at tt |
-| seq | in | CMOS, high enables the sequence pairs and bypasses the tail filter |
+| seq | in | CMOS, high enables the sequence pairs |
+| byp | in | CMOS, high bypasses the tail filter (held high until the band search ends) |
 | itail | in | (8 + code) x 10 uA sourced in |
 | amphi | out | CMOS, high when the I amplitude is above the target |
 | vdd, vss | supply | 1.2 V |
