@@ -281,13 +281,106 @@ def peak_difference(t, high, low, start, stop):
     return float(values.max())
 
 
-def largest_difference(t, pairs, start, stop):
-    """The largest peak_difference over named (high, low) pairs, as (peak, name of the pair that gave it)."""
-    if not pairs:
-        raise MeasureError("no terminal pairs given")
-    peaks = {name: peak_difference(t, high, low, start, stop) for name, (high, low) in pairs.items()}
-    worst = max(peaks, key=peaks.get)
-    return peaks[worst], worst
+def peak_magnitude(t, first, second, start, stop):
+    """Largest magnitude of first - second from start to stop, of either sign."""
+    return max(peak_difference(t, first, second, start, stop), peak_difference(t, second, first, start, stop))
+
+
+def saturation_margin(t, vds, vdsat, current, edges, share=0.01):
+    """Smallest vds - vdsat over the samples at which current exceeds share of its cycle's peak, as (margin, time).
+
+    Each cycle's peak includes the interpolated values at its edges, as in conduction_angle.
+    """
+    if not 0 < share < 1:
+        raise ValueError(f"share must lie between 0 and 1, not {share}")
+    t, vds, vdsat, current = _series(t, vds, vdsat, current)
+    edges = _edges(t, edges)
+    margin = vds - vdsat
+    worst = (math.inf, math.nan)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        _, values = _segment(t, current, start, stop)
+        peak = values.max()
+        if not peak > 0:
+            raise MeasureError(f"no positive current in the cycle from {start:g} s")
+        inside = np.flatnonzero((t >= start) & (t < stop) & (current > share * peak))
+        if inside.size == 0:
+            raise MeasureError(f"no sample above {share:g} of the peak current in the cycle from {start:g} s")
+        lowest = inside[np.argmin(margin[inside])]
+        if margin[lowest] < worst[0]:
+            worst = (float(margin[lowest]), float(t[lowest]))
+    return worst
+
+
+# SETTLING
+
+class Unsettled(MeasureError):
+    """A record from which no time constant can be read: too short, no decay, or a decay too slow for it."""
+
+
+def cycle_means(t, x, edges):
+    """Mean of x over each cycle between edges, as (the cycles' middle times, means). Exact for the piecewise
+    linear wave through the samples."""
+    t, x = _series(t, x)
+    edges = _edges(t, edges)
+    area = np.concatenate([[0.0], np.cumsum((x[1:] + x[:-1]) * np.diff(t) / 2)])
+    index = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    fraction = (edges - t[index]) / (t[index + 1] - t[index])
+    level = x[index] + fraction * (x[index + 1] - x[index])
+    # area up to each edge: the samples' area to t[index] and the trapezoid from there to the edge
+    reached = area[index] + (x[index] + level) * (edges - t[index]) / 2
+    return (edges[1:] + edges[:-1]) / 2, np.diff(reached) / np.diff(edges)
+
+
+def decay_fit(times, values, longest=2.0, smallest=1e-3, fewest=8):
+    """Time constant tau of values = a + b exp(-t/tau) by least squares, as (tau, a, b) with b at times[0].
+
+    Unsettled is raised for fewer than fewest values, for a fitted decay over the record under smallest or under
+    ten times the fit's rms residual, for tau above longest times the record, and for tau under two sample
+    spacings, where the record holds no more than the decay's end.
+    """
+    times, values = _series(times, values)
+    longest, smallest = _number("longest", longest), _number("smallest", smallest)
+    if times.size < fewest:
+        raise Unsettled(f"{times.size} values, need {fewest} or more for a time constant")
+    x = times - times[0]
+    span = x[-1]
+    spacing = np.max(np.diff(x))
+
+    def fit(tau):
+        # exp(-x/tau) - 1 scaled by tau/span tends to -x/span for a slow decay, so the basis stays well conditioned
+        shape = np.expm1(-x / tau) * (tau / span)
+        basis = np.column_stack([np.ones_like(x), shape])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        error = values - basis @ coefficients
+        return float(error @ error), coefficients
+
+    grid = np.geomspace(spacing / 10, span * longest * 50, 400)
+    errors = np.array([fit(tau)[0] for tau in grid])
+    best = int(np.argmin(errors))
+    if best == grid.size - 1:
+        raise Unsettled("no decay: the record fits a straight line as well as any exponential")
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if fit(math.exp(left))[0] <= fit(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    error, (offset, scaled) = fit(tau)
+    b = scaled * tau / span
+    a = offset - b
+    change = abs(b) * -math.expm1(-span / tau)
+    rms = math.sqrt(error / x.size)
+    if change < smallest or change < 10 * rms:
+        raise Unsettled(f"no decay: {change:.3g} over the record against {smallest:.3g} and a residual of "
+                        f"{rms:.3g} rms")
+    if tau > longest * span:
+        raise Unsettled(f"tau {tau:.3g} s is over {longest:g} times the record of {span:.3g} s")
+    if tau < 2 * spacing:
+        raise Unsettled(f"tau {tau:.3g} s is under two sample spacings of {spacing:.3g} s")
+    return tau, float(a), float(b)
 
 
 # BANDS

@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import measure, plots, presets, spice
-from bqs.decks import digital, preamble, pwl_lines, run_deck, stepped, supply, word_sources
+from bqs import measure, netlist, plots, presets, spice
+from bqs.decks import LEVELS, cells_file, digital, preamble, pwl_lines, run_deck, stepped, supply, word_sources
 from bqs.measure import MeasureError
-from bqs.oscillator import (amplitude_single_ended, band_cover, conduction_angle, coupling_factor, kvco_ends,
-                            largest_difference, mean_over, phase_track, quadrature, rule_margin, settled_after,
-                            startup_time)
+from bqs.netlist import GROUND, NetlistError
+from bqs.oscillator import (Unsettled, amplitude_single_ended, band_cover, conduction_angle, coupling_factor,
+                            cycle_means, decay_fit, kvco_ends, mean_over, peak_magnitude, phase_track,
+                            quadrature, rule_margin, saturation_margin, settled_after, startup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 6e-12                 # at least 50 points a cycle up to 3.3 GHz, as in the loop
@@ -41,20 +42,34 @@ BAND_MEASURE = 4e-9          # the end of each dwell that is measured
 DRIFT = 26e6                 # largest drift of a fixed band from -40 to 125 C (QVCO drift over temperature)
 COUNT_ERROR = 6e6            # band search counting error
 
+# THE CORE IN THE DECK
+SYNTH = ("xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum\n"
+         "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load")
 CORE = "xsynth.xtank.xvco.xcore"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim")
+CORE_DEVICES = ("xmn_ip", "xmn_in", "xmn_qp", "xmn_qn")
 COUPLING = [f"xmc{k}" for k in range(1, 9)]
 ON_IP = ["xmc5", "xmc6"]     # the coupling devices whose sources sit on ip
 BIAS_PROBES = ("itail", "iqbuf", "idiv", "idum")
 
-# TERMINALS as (drain, gate, source), bulk at vss
-TANK = ("ip", "in", "qp", "qn")
-CORE_DEVICES = {"xmn_ip": ("ip", f"{CORE}.gip", f"{CORE}.ti"), "xmn_in": ("in", f"{CORE}.gin", f"{CORE}.ti"),
-                "xmn_qp": ("qp", f"{CORE}.gqp", f"{CORE}.tq"), "xmn_qn": ("qn", f"{CORE}.gqn", f"{CORE}.tq")}
-COUPLING_DEVICES = {"xmc1": ("vdd", "ip", "qp"), "xmc2": ("vdd", "in", "qp"), "xmc3": ("vdd", "in", "qn"),
-                    "xmc4": ("vdd", "ip", "qn"), "xmc5": ("vdd", "qn", "ip"), "xmc6": ("vdd", "qp", "ip"),
-                    "xmc7": ("vdd", "qp", "in"), "xmc8": ("vdd", "qn", "in")}
-TERMINAL_NODES = sorted({node for terminals in (*CORE_DEVICES.values(), *COUPLING_DEVICES.values())
-                         for node in terminals})
+# TERMINAL PAIRS
+PAIRS = {"dg": ("d", "g"), "ds": ("d", "s"), "gs": ("g", "s"), "db": ("d", "b"), "gb": ("g", "b"),
+         "sb": ("s", "b")}
+PAIR_NAMES = {"dg": "drain-gate", "ds": "drain-source", "gs": "gate-source", "db": "drain-bulk",
+              "gb": "gate-bulk", "sb": "source-bulk"}
+CLASS_FIGURES = {"core_vdg_max_v": (CORE_DEVICES, "dg"), "core_vds_max_v": (CORE_DEVICES, "ds"),
+                 "core_vgs_max_v": (CORE_DEVICES, "gs"), "coupling_vdg_max_v": (COUPLING, "dg"),
+                 "coupling_vds_max_v": (COUPLING, "ds"), "coupling_vgs_max_v": (COUPLING, "gs"),
+                 "tank_vbulk_max_v": (CORE_DEVICES, "db")}
+LISTED_WORST = 5             # devices named in the note of the largest terminal voltages
+
+# SETTLING
+SETTLE_NODES = ("mt", "vo2", "vo3")  # read besides the gates of the core devices and of the varactors
+FIT_SKIP = 5                 # cycles after T_RUN left out of the fit
+FIT_LONGEST = 2.0            # a tau over this many times the fitted record is not read
+FIT_SMALLEST = 1e-3          # a decay under this many volts over the record is not read
+SATURATION_SHARE = 0.01      # share of the cycle's peak channel current above which a core device conducts
 
 
 class QvcoBenchError(RuntimeError):
@@ -167,21 +182,19 @@ def deck(folder, corner, title, vtune, stop, waves, code=None, bias=None, band=R
             lines.append(digital(f"bb{bit}", f"bb{bit}", (band >> bit) & 1))
     lines.append(code_counter(count_from) if count_from is not None else word_sources("amp", code, 4))
     lines += [bias_lines(bias, startup, tail_unit, run_at),
-              "xsynth ip in qp qn vtune bb0 bb1 bb2 vb2 vb3 seq itail amphi iqbuf idiv idum",
-              "+ oip oin oqp oqn vtune vlow vhigh qclk qchop qsel qen qout seqok vdd 0 synth_load",
-              kicks(kick)]
+              SYNTH, kicks(kick)]
     name = Path(title).stem
     if operating_point:
         lines += [".control", "op", "print v(vb2) v(vb3)", ".endc", ".end"]
         return "\n".join(lines) + "\n", []
-    saved, lets = list(waves), []
-    saves = " ".join(waves)
+    saved, lets, saves = list(waves), [], list(waves)
     if probes:
         lets = [f"let ids_core = {channel('xmn_ip')}",
                 "let ids_couple = " + " + ".join(channel(device) for device in ON_IP),
                 "let ids_all = " + " + ".join(channel(device) for device in COUPLING)]
         saved += ["ids_core", "ids_couple", "ids_all"]
-        saves += " " + " ".join(channel(device) for device in ["xmn_ip"] + COUPLING)
+        saves += [channel(device) for device in ["xmn_ip"] + COUPLING]
+    saves = " ".join(dict.fromkeys(saves))
     # The search ends where the sequencer's would, once amphi is high.
     halt = [f"stop when v(amphi) > {spice.corners()[corner]['vdd'] / 2:.3f}"] if stop_on_amphi else []
     lines += [".option method=trap klu", ".control", f"save {saves}", *halt,
@@ -196,8 +209,6 @@ def simulate(folder, corner, name, **settings):
 
 
 WAVES = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vb2)", "v(vb3)", "v(amphi)", "v(seqok)", "i(vsupply)"]
-START_WAVES = (WAVES + ["v(count)", "v(vlow)", "v(vhigh)"] + [f"i(v{name}_probe)" for name in BIAS_PROBES]
-               + [f"v({node})" for node in TERMINAL_NODES if f"v({node})" not in WAVES])
 
 
 def printed(log, names):
@@ -261,24 +272,149 @@ def note(text):
     print(text.replace("=", ":"), flush=True)
 
 
-def terminal_peaks(data, start, stop):
-    """Largest drain-gate, drain-source and gate-source voltage of the core and the coupling devices, and the
-    tank's largest voltage to bulk, from start to stop, as (figures, the device or node that gave each)."""
-    try:
-        t = data["time"]
-        wave = {node: data[f"v({node})"] for node in TERMINAL_NODES}
-    except KeyError as error:
-        raise QvcoBenchError(f"no wave {error} for the terminal voltages") from None
+def terminal_peaks(data, devices, start, stop):
+    """Largest magnitude of each terminal pair of every device from start to stop, as {(device, pair): volts}."""
+    if "time" not in data:
+        raise QvcoBenchError("no time wave for the terminal voltages")
+    t = data["time"]
+    waves = {GROUND: np.zeros(len(t))}
+    for device in devices.values():
+        for vector in device.vectors.values():
+            if vector not in waves:
+                name = f"v({vector})"
+                if name not in data:
+                    raise QvcoBenchError(f"no wave {name} for the terminal voltages of {device.name}")
+                waves[vector] = data[name]
+    peaks = {}
+    for device in devices.values():
+        for pair, (first, second) in PAIRS.items():
+            first, second = device.vectors[first], device.vectors[second]
+            peaks[device.name, pair] = (0.0 if first == second
+                                        else peak_magnitude(t, waves[first], waves[second], start, stop))
+    return peaks
+
+
+def stress_figures(peaks):
+    """worst_terminal_v and the figures of CLASS_FIGURES from terminal_peaks, and the (device, pair) of each."""
     figures, worst = {}, {}
-    for kind, devices in (("core", CORE_DEVICES), ("coupling", COUPLING_DEVICES)):
-        for name, (high, low) in {"vdg": (0, 1), "vds": (0, 2), "vgs": (1, 2)}.items():
-            pairs = {device: (wave[terminals[high]], wave[terminals[low]]) for device, terminals in devices.items()}
-            figure_name = f"{kind}_{name}_max_v"
-            figures[figure_name], worst[figure_name] = largest_difference(t, pairs, start, stop)
-    bulk = np.zeros_like(t)
-    figures["tank_vbulk_max_v"], worst["tank_vbulk_max_v"] = largest_difference(
-        t, {node: (wave[node], bulk) for node in TANK}, start, stop)
+    groups = {"worst_terminal_v": peaks}
+    groups.update({name: {(device, pair): peaks[device, pair] for device in members}
+                   for name, (members, pair) in CLASS_FIGURES.items()})
+    for name, group in groups.items():
+        worst[name] = max(group, key=group.get)
+        figures[name] = group[worst[name]]
     return figures, worst
+
+
+def worst_devices(peaks, count):
+    """The count devices with the largest terminal voltages, each as (device, its worst pair, volts)."""
+    largest = {}
+    for (device, pair), value in peaks.items():
+        if device not in largest or value > largest[device][1]:
+            largest[device] = (pair, value)
+    ranked = sorted(largest.items(), key=lambda item: item[1][1], reverse=True)
+    return [(device, pair, value) for device, (pair, value) in ranked[:count]]
+
+
+def saturation_margins(data, hierarchy, devices, edges):
+    """Smallest Vds - Vdsat of each core device while it conducts, as {device: (volts, time)}."""
+    margins = {}
+    for name in CORE_DEVICES:
+        vectors = operating_vectors(hierarchy, devices[name])
+        missing = [vector for vector in vectors.values() if vector not in data]
+        if missing:
+            raise QvcoBenchError(f"no wave {missing[0]} for the saturation margin of {name}")
+        margins[name] = saturation_margin(data["time"], data[vectors["vds"]], data[vectors["vdss"]],
+                                          data[vectors["ids"]], edges, SATURATION_SHARE)
+    return margins
+
+
+def settling(data, nodes, start, stop):
+    """Time constant of each node's cycle means from FIT_SKIP cycles after start to the last cycle that ends by
+    stop, as {node: tau in s, or the Unsettled error that says why none was read}."""
+    missing = [f"v({vector})" for vector in ("ip", "in", *nodes.values()) if f"v({vector})" not in data]
+    if missing or "time" not in data:
+        raise QvcoBenchError(f"no wave {missing[0] if missing else 'time'} for the settling")
+    t = data["time"]
+    edges = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)][FIT_SKIP:]
+    found = {}
+    for node, vector in nodes.items():
+        times, means = cycle_means(t, data[f"v({vector})"], edges)
+        try:
+            found[node] = decay_fit(times, means, FIT_LONGEST, FIT_SMALLEST)[0]
+        except Unsettled as error:
+            found[node] = error
+    return found
+
+
+def settling_figures(found, gates):
+    """tau_<node>_ns of each node read, notes for the others, and tau_gate_max_ns over gates if all were read."""
+    figures = {}
+    for node, tau in found.items():
+        if isinstance(tau, Unsettled):
+            note(f"tau_{node}_ns not read: {tau}")
+        else:
+            figures[f"tau_{node}_ns"] = tau * 1e9
+    unread = [gate for gate in gates if isinstance(found[gate], Unsettled)]
+    if unread:
+        note(f"tau_gate_max_ns not read, as no time constant was read on {', '.join(unread)}")
+    else:
+        slowest = max(gates, key=lambda gate: found[gate])
+        figures["tau_gate_max_ns"] = found[slowest] * 1e9
+        note(f"slowest core gate {slowest}")
+    return figures
+
+
+# THE CORE'S DEVICES
+
+def netlist_texts(folder):
+    """The deck's netlists that hold qvco_core and the levels above it."""
+    return [cells_file(folder).read_text(), *(level.read_text() for level in LEVELS)]
+
+
+def core_netlist(texts, top=SYNTH, path=CORE):
+    """qvco_core as the deck places it through the X lines of top and the instance path: the hierarchy, its MOS
+    devices by name, and the instances not read."""
+    try:
+        hierarchy = netlist.Hierarchy(netlist.read_subcircuits(*texts), top, path.split("."))
+        devices, unread = hierarchy.devices(MOS_MODELS, PASSIVE_MODELS)
+    except NetlistError as error:
+        raise QvcoBenchError(f"netlist: {error}") from None
+    named = {device.name: device for device in devices}
+    missing = [name for name in (*CORE_DEVICES, *COUPLING) if name not in named]
+    if missing:
+        raise QvcoBenchError(f"no device {', '.join(missing)} in qvco_core")
+    return hierarchy, named, unread
+
+
+def settle_nodes(hierarchy, devices):
+    """The nodes whose settling is read, as {node: deck name}: the core devices' gates, the varactors' gates (a MOS
+    with rfmode=1 and its drain on its source), then SETTLE_NODES."""
+    nodes = [devices[name].terminals["g"] for name in CORE_DEVICES]
+    nodes += [device.terminals["g"] for device in devices.values() if "." not in device.name
+              and device.terminals["d"] == device.terminals["s"] and device.parameters.get("rfmode") == "1"]
+    try:
+        return {node: hierarchy.vector(node) for node in dict.fromkeys(nodes + list(SETTLE_NODES))}
+    except NetlistError as error:
+        raise QvcoBenchError(f"netlist: {error}") from None
+
+
+def operating_vectors(hierarchy, device):
+    """The PSP model's Vds, Vdsat and channel current of a device, by the deck's vector names."""
+    base = f"@n.{hierarchy.path}.{device.name}.n{device.model}"
+    return {name: f"{base}[{name}]" for name in ("vds", "vdss", "ids")}
+
+
+def start_waves(hierarchy, devices, nodes):
+    """The start run's waves: the tanks, bias and controls, every device terminal and settling node off ground,
+    and the core devices' operating variables."""
+    terminals = {vector for device in devices.values() for vector in device.vectors.values()}
+    terminals = sorted((terminals | set(nodes.values())) - {GROUND})
+    waves = WAVES + ["v(count)", "v(vlow)", "v(vhigh)"] + [f"i(v{name}_probe)" for name in BIAS_PROBES]
+    waves += [f"v({node})" for node in terminals]
+    waves += [vector for name in CORE_DEVICES for vector in operating_vectors(hierarchy, devices[name]).values()]
+    return list(dict.fromkeys(waves))
 
 
 # RUNS
@@ -287,8 +423,10 @@ def start_run(folder, corner, vtune, band):
     """From rest through the start sequence, with the code counted as the sequencer does; returns the figures and
     the bias block's measured outputs for the runs that follow."""
     vdd = spice.corners()[corner]["vdd"]
-    data, cpu = simulate(folder, corner, "start.sp", vtune=vtune, stop=T_SEQ + SETTLE, waves=START_WAVES, band=band,
-                         count_from=T_RUN, probes=True)
+    hierarchy, devices, unread = core_netlist(netlist_texts(folder))
+    nodes = settle_nodes(hierarchy, devices)
+    data, cpu = simulate(folder, corner, "start.sp", vtune=vtune, stop=T_SEQ + SETTLE,
+                         waves=start_waves(hierarchy, devices, nodes), band=band, count_from=T_RUN, probes=True)
     t = data["time"]
     vi, vq = data["v(ip)"] - data["v(in)"], data["v(qp)"] - data["v(qn)"]
     code = final_code(t, data["v(count)"], data["v(amphi)"], vdd)
@@ -310,9 +448,28 @@ def start_run(folder, corner, vtune, band):
         "seqok_rest": float(data["v(seqok)"][-1] > vdd / 2),
         "supply_ma": -mean_over(t, data["i(vsupply)"], edges[0], edges[-1]) * 1e3,
     }
-    stress, worst = terminal_peaks(data, edges[0], edges[-1])
+
+    # STRESS AND SATURATION over the cycles read
+    peaks = terminal_peaks(data, devices, edges[0], edges[-1])
+    stress, worst = stress_figures(peaks)
     figures.update(stress)
-    note("largest terminal voltages at " + ", ".join(f"{name} {device}" for name, device in worst.items()))
+    note("largest terminal voltages: " + ", ".join(f"{device} {PAIR_NAMES[pair]} {value:.3f} V"
+                                                   for device, pair, value in worst_devices(peaks, LISTED_WORST)))
+    note("terminal figures from " + ", ".join(f"{name} {device} {PAIR_NAMES[pair]}"
+                                              for name, (device, pair) in worst.items()))
+    if unread:
+        note("not read, as they hold no MOS instance of ours: "
+             + ", ".join(f"{name} ({model})" for name, model in unread))
+    margins = saturation_margins(data, hierarchy, devices, edges)
+    tightest = min(margins, key=lambda name: margins[name][0])
+    figures["core_vds_margin_min_v"] = margins[tightest][0]
+    note(f"smallest Vds - Vdsat while conducting on {tightest}, of " + ", ".join(
+        f"{name} {margin:.3f} V at {time * 1e9:.3f} ns" for name, (margin, time) in margins.items()))
+
+    # SETTLING after the run step, up to the release of seq, which steps the tails again
+    gates = [devices[name].terminals["g"] for name in CORE_DEVICES]
+    figures.update(settling_figures(settling(data, nodes, T_RUN, T_SEQ), gates))
+
     # gate bias at rest against oscillating, at the start-up level (the operating point is the rest)
     for name in ("vb2", "vb3"):
         figures[f"{name}_startup_v"] = data[f"v({name})"][0]

@@ -285,12 +285,13 @@ def test_peak_difference_reads_only_its_window():
     assert oscillator.peak_difference(t, drain, gate, start, 0.45 / F) == pytest.approx(expected, abs=1e-6)
 
 
-def test_largest_difference_in_either_order():
+def test_peak_magnitude_takes_either_sign_in_either_order():
     t, drain, gate = tank_and_gate()
-    low = {"small": (drain - 0.2, gate), "large": (drain, gate)}
-    assert oscillator.largest_difference(t, low, 0.0, t[-1]) == (pytest.approx(1.25, abs=1e-4), "large")
-    high = {"large": (drain, gate), "small": (drain - 0.2, gate)}
-    assert oscillator.largest_difference(t, high, 0.0, t[-1]) == (pytest.approx(1.25, abs=1e-4), "large")
+    assert oscillator.peak_magnitude(t, drain, gate, 0.0, t[-1]) == pytest.approx(1.25, abs=1e-4)
+    assert oscillator.peak_magnitude(t, gate, drain, 0.0, t[-1]) == pytest.approx(1.25, abs=1e-4)
+    # the gate far above the drain gives the larger magnitude below zero
+    assert oscillator.peak_magnitude(t, drain, gate + 1.5, 0.0, t[-1]) == pytest.approx(2.15, abs=1e-4)
+    assert oscillator.peak_magnitude(t, gate + 1.5, drain, 0.0, t[-1]) == pytest.approx(2.15, abs=1e-4)
 
 
 @pytest.mark.parametrize("change", ["nan", "inf", "short", "text", "none"])
@@ -311,13 +312,148 @@ def test_peak_difference_rejects_bad_windows(start, stop):
         oscillator.peak_difference(t, drain, gate, start, stop)
 
 
-def test_largest_difference_needs_pairs():
+def test_peak_magnitude_rejects_a_bad_wave():
     t, drain, gate = tank_and_gate()
     with pytest.raises(MeasureError):
-        oscillator.largest_difference(t, {}, 0.0, t[-1])
+        oscillator.peak_magnitude(t, drain, np.full(t.size, np.nan), 0.0, t[-1])
     with pytest.raises(MeasureError):
-        oscillator.largest_difference(t, {"good": (drain, gate), "bad": (drain, np.full(t.size, np.nan))},
-                                      0.0, t[-1])
+        oscillator.peak_magnitude(t, drain[:-1], gate, 0.0, t[-1])
+
+
+# SATURATION MARGIN
+
+def saturation_waves(dips=(), points=3600, width=140.0):
+    """Pulses of 4 mA centred in each cycle, where Vds falls to Vdsat, and dips as (cycle, angle from the pulse's
+    centre in degrees, depth in V) on Vds."""
+    t, edges = cycle_time(points=points)
+    current = 4e-3 * cosine_pulses(t, [width] * 10)
+    vds = 0.7 + 0.5 * np.cos(2 * np.pi * F * t)
+    vdsat = 0.15 + 0.05 * current / 4e-3
+    cycle = np.floor(t * F)
+    angle = 360.0 * (t * F - cycle) - 180.0
+    for where, at, depth in dips:
+        vds = vds - np.where((cycle == where) & (np.abs(angle - at) < 0.05), depth, 0.0)
+    return t, vds, vdsat, current, edges
+
+
+def test_saturation_margin_known_answer():
+    t, vds, vdsat, current, edges = saturation_waves()
+    margin, _ = oscillator.saturation_margin(t, vds, vdsat, current, edges)
+    assert margin == pytest.approx(0.0, abs=1e-6)
+    # a device in triode at the peak reads negative, at the pulse's centre
+    t, vds, vdsat, current, edges = saturation_waves([(2, 0.0, 0.05)])
+    margin, when = oscillator.saturation_margin(t, vds, vdsat, current, edges)
+    assert margin == pytest.approx(-0.05, abs=1e-6)
+    assert when == pytest.approx(2.5 / F, abs=1e-13)
+
+
+def test_saturation_margin_worst_cycle_in_either_order():
+    for first, second in ((0.05, 0.08), (0.08, 0.05)):
+        t, vds, vdsat, current, edges = saturation_waves([(3, 0.0, first), (7, 0.0, second)])
+        margin, when = oscillator.saturation_margin(t, vds, vdsat, current, edges)
+        assert margin == pytest.approx(-0.08, abs=1e-6)
+        assert when == pytest.approx((3.5 if first > second else 7.5) / F, abs=1e-13)
+
+
+def test_saturation_margin_ignores_a_dip_below_the_share():
+    # 69.8 degrees from the centre of a 140 degree pulse the current is 0.45 % of its peak, and at 120 it is off
+    t, vds, vdsat, current, edges = saturation_waves([(6, 69.8, 0.5), (4, 120.0, 0.9), (2, 0.0, 0.05)])
+    assert oscillator.saturation_margin(t, vds, vdsat, current, edges)[0] == pytest.approx(-0.05, abs=1e-6)
+    # at 69 degrees it is 2.3 %, so the dip counts
+    t, vds, vdsat, current, edges = saturation_waves([(6, 69.0, 0.5), (2, 0.0, 0.05)])
+    margin, when = oscillator.saturation_margin(t, vds, vdsat, current, edges)
+    assert margin < -0.05 and when == pytest.approx(6.5 / F + 69.0 / 360 / F, abs=1e-13)
+
+
+def test_saturation_margin_rejects_bad_input():
+    t, vds, vdsat, current, edges = saturation_waves()
+    with pytest.raises(MeasureError, match="not finite"):
+        oscillator.saturation_margin(t, vds, np.where(t > 3e-9, np.nan, vdsat), current, edges)
+    with pytest.raises(MeasureError):
+        oscillator.saturation_margin(t, vds[:-1], vdsat, current, edges)
+    with pytest.raises(MeasureError, match="no positive current"):
+        oscillator.saturation_margin(t, vds, vdsat, np.where(t < 5 / F, current, 0.0), edges)
+    with pytest.raises(ValueError):
+        oscillator.saturation_margin(t, vds, vdsat, current, edges, 0.0)
+
+
+# SETTLING FIT
+
+def riding(tau, stop=150e-9, points=60, offset=0.45, step=0.12, ripple=0.0):
+    """A 0.3 V oscillation on offset + step exp(-t/tau), sampled unevenly, with the zero crossings of its own
+    differential pair and, given ripple, seeded noise of that rms on the cycle means."""
+    t = jittered_time(stop, 1 / (points * F))
+    slow = offset + step * np.exp(-t / tau) if tau else np.full(t.size, offset)
+    v = slow + 0.3 * np.sin(2 * np.pi * F * t + 0.7)
+    edges = crossings(t, np.sin(2 * np.pi * F * t), 0.0, "rise")
+    times, means = oscillator.cycle_means(t, v, edges)
+    return times, means + ripple * np.random.default_rng(3).standard_normal(means.size)
+
+
+def test_cycle_means_of_a_ramp_are_its_middle_values():
+    t = jittered_time(10 / F, 1 / (50 * F))
+    v = 0.2 + 1e7 * t + 0.3 * np.sin(2 * np.pi * F * t)
+    edges = crossings(t, np.sin(2 * np.pi * F * t), 0.0, "rise")
+    times, means = oscillator.cycle_means(t, v, edges)
+    assert times == pytest.approx((edges[1:] + edges[:-1]) / 2)
+    assert means == pytest.approx(0.2 + 1e7 * times, abs=1e-4)
+
+
+def test_decay_fit_reads_tau():
+    tau, a, b = oscillator.decay_fit(*riding(47e-9))
+    assert tau == pytest.approx(47e-9, rel=0.01)
+    assert a == pytest.approx(0.45, abs=1e-3)
+    tau, _, b = oscillator.decay_fit(*riding(94e-9, step=-0.12))
+    assert tau == pytest.approx(94e-9, rel=0.01)
+    assert b < 0
+    tau, _, _ = oscillator.decay_fit(*riding(47e-9, ripple=0.5e-3))
+    assert tau == pytest.approx(47e-9, rel=0.05)
+
+
+def test_decay_fit_on_a_late_record():
+    times, means = riding(47e-9)
+    late = times > 40e-9
+    tau, a, b = oscillator.decay_fit(times[late], means[late])
+    assert tau == pytest.approx(47e-9, rel=0.01)
+    assert b == pytest.approx(0.12 * np.exp(-times[late][0] / 47e-9), rel=0.02)
+
+
+@pytest.mark.parametrize("tau, why", [(None, "no decay"), (500e-9, "over 2 times the record"),
+                                      (0.2e-9, "no decay|under two sample")])
+def test_decay_fit_unsettled(tau, why):
+    with pytest.raises(oscillator.Unsettled, match=why):
+        oscillator.decay_fit(*riding(tau))
+
+
+def test_decay_fit_unsettled_on_a_ramp_a_small_step_or_a_short_record():
+    times = np.linspace(0, 150e-9, 400)
+    with pytest.raises(oscillator.Unsettled, match="no decay"):
+        oscillator.decay_fit(times, 0.4 + 3e5 * times)
+    with pytest.raises(oscillator.Unsettled, match="no decay"):
+        oscillator.decay_fit(*riding(47e-9, step=0.5e-3))
+    with pytest.raises(oscillator.Unsettled, match="no decay"):
+        oscillator.decay_fit(*riding(47e-9, ripple=30e-3))
+    with pytest.raises(oscillator.Unsettled, match="7 values"):
+        oscillator.decay_fit(times[:7], np.exp(-times[:7] / 1e-9))
+
+
+@pytest.mark.parametrize("change", ["nan", "text", "short", "backwards"])
+def test_decay_fit_fails_on_garbled_input(change):
+    times, means = riding(47e-9)
+    bad = {"nan": (times, np.where(times > 50e-9, np.nan, means)), "text": (times, ["x"] * times.size),
+           "short": (times, means[:-1]), "backwards": (times[::-1], means)}[change]
+    with pytest.raises(MeasureError) as caught:
+        oscillator.decay_fit(*bad)
+    assert not isinstance(caught.value, oscillator.Unsettled)
+
+
+def test_cycle_means_fail_on_bad_input():
+    t, edges = cycle_time()
+    v = np.sin(2 * np.pi * F * t)
+    with pytest.raises(MeasureError):
+        oscillator.cycle_means(t, np.where(t > 2e-9, np.nan, v), edges)
+    with pytest.raises(MeasureError):
+        oscillator.cycle_means(t, v, edges[:1])
 
 
 # BANDS

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from bqs import measure
 from bqs import qvco_bench as bench
 from bqs.measure import MeasureError
+from bqs.netlist import NetlistError
 
 VDD = 1.2
 STEP = 6e-9
@@ -180,67 +184,315 @@ def test_wrong_start_run_fails_without_amphi_or_q(monkeypatch):
         bench.wrong_start_run("unused", "tt", 0.6, 4, 11, {"itail": 190e-6}, {"vb2": 0.65, "vb3": 0.65})
 
 
+# THE CORE'S DEVICES
+
+CASES = Path(__file__).resolve().parent / "cases"
+TOP = "xdut ip in qp qn vtune bb0 vb2 seq amphi vdd 0 case_top"
+PATH = "xdut.xosc.xcore"
+INNER = f"{PATH}."
+
+
+def case_netlist(text=None):
+    return bench.core_netlist([text or (CASES / "stress_cells.sp").read_text()], TOP, PATH)
+
+
+def test_devices_read_from_the_netlist():
+    hierarchy, devices, unread = case_netlist()
+    assert hierarchy.path == PATH
+    assert list(devices) == [*bench.CORE_DEVICES, "xmt_i", "xmt_q", *bench.COUPLING, "xmsw0", "xmv1_ip", "xmdec",
+                             "xmlo", "xsw.xm"]
+    assert devices["xmlo"].model == "sg13_lv_pmos"
+    assert devices["xmn_qn"].vectors == {"d": "qn", "g": f"{INNER}gqn", "s": f"{INNER}tq", "b": "0"}
+    assert devices["xmc8"].vectors == {"d": "vdd", "g": "qn", "s": "in", "b": "0"}
+    assert unread == [("xampinv", "sg13g2_inv_1")]
+
+
+def test_node_mapping():
+    hierarchy, devices, _ = case_netlist()
+    assert hierarchy.vector("band0") == "bb0"            # a port renamed at the top
+    assert hierarchy.vector("ip") == "ip"
+    assert hierarchy.vector("ctap") == "xdut.xosc.tap"   # a port that is internal one level up
+    assert hierarchy.vector("gip") == f"{INNER}gip"
+    assert hierarchy.vector("vss") == hierarchy.vector("0") == "0"
+    assert devices["xsw.xm"].vectors == {"d": f"{INNER}x1", "g": "bb0", "s": f"{INNER}xsw.mid", "b": "0"}
+    assert devices["xmdec"].vectors == {"d": "0", "g": "xdut.xosc.tap", "s": "0", "b": "0"}
+    with pytest.raises(NetlistError, match="no node"):
+        hierarchy.vector("nowhere")
+
+
+@pytest.mark.parametrize("line", [
+    "xmsw0 x0 band0 y0 sg13_lv_nmos w=11.6u l=0.13u ng=4",          # no bulk
+    "xmsw0 x0 band0 y0 vss sg13_lv_nmos w=11.6u l 0.13u ng=4",      # a node after the parameters
+    "xmsw0 x0 band0 sg13_lv_nmos y0 vss w=11.6u",                    # the model among the nodes
+    "xmsw0 x0 band0 y0 vss sg13_lv_nmos w= l=0.13u",                 # an empty parameter
+    "xmsw0 sg13_lv_nmos",                                             # no nodes
+    "mmsw0 x0 band0 y0 vss sg13_lv_nmos w=11.6u",                    # a bare device line
+    "xmsw0 x0 band0 y0 vss case_missing w=11.6u\n.subckt case_missing a b c d\n.ends\n.subckt x",
+])
+def test_malformed_netlist_fails(line):
+    text = (CASES / "stress_cells.sp").read_text()
+    text = text.replace("xmsw0 x0 band0 y0 vss sg13_lv_nmos w=11.6u l=0.13u ng=4", line)
+    with pytest.raises(bench.QvcoBenchError, match="netlist"):
+        case_netlist(text)
+
+
+def test_hierarchy_fails_on_a_wrong_path_or_port_count():
+    text = (CASES / "stress_cells.sp").read_text()
+    with pytest.raises(bench.QvcoBenchError, match="no subcircuit case_nothing"):
+        bench.core_netlist([text], TOP.replace("case_top", "case_nothing"), PATH)
+    with pytest.raises(bench.QvcoBenchError, match="0 lines for instance xother"):
+        bench.core_netlist([text], TOP, "xdut.xother.xcore")
+    with pytest.raises(bench.QvcoBenchError, match="11 ports"):
+        bench.core_netlist([text], TOP.replace(" vdd 0 ", " 0 "), PATH)
+    with pytest.raises(bench.QvcoBenchError, match="defined twice"):
+        bench.core_netlist([text, text], TOP, PATH)
+    with pytest.raises(bench.QvcoBenchError, match="xmc3"):
+        bench.core_netlist([text.replace("xmc3 ", "xmx3 ")], TOP, PATH)
+
+
+def test_the_present_core_reads_whole():
+    from bqs.decks import LEVELS
+    texts = [(bench.ROOT / "blocks" / "qvco_core.sp").read_text(), *(level.read_text() for level in LEVELS)]
+    hierarchy, devices, unread = bench.core_netlist(texts)
+    assert devices["xmn_ip"].vectors == {"d": "ip", "g": f"{bench.CORE}.gip", "s": f"{bench.CORE}.ti", "b": "0"}
+    assert unread and all(model.startswith("sg13g2_") for _, model in unread)
+    nodes = bench.settle_nodes(hierarchy, devices)
+    assert list(nodes)[:4] == ["gip", "gin", "gqp", "gqn"] and {"v1ip", "mt", "vo2", "vo3"} <= set(nodes)
+    waves = bench.start_waves(hierarchy, devices, nodes)
+    assert len(waves) == len(set(waves))
+    for device in devices.values():
+        assert all(vector == "0" or f"v({vector})" in waves for vector in device.vectors.values())
+    assert f"@n.{bench.CORE}.xmn_qn.nsg13_lv_nmos[vdss]" in waves
+
+
 # TERMINAL VOLTAGES
 
-def terminal_waves(cycles=10, points=400):
-    """Tanks about 0.9 V with qp swinging 0.55 V and the rest 0.5 V, each gate at 0.9 of the opposite tank."""
+def terminal_waves(cycles=10, points=400, devices=None):
+    """Tanks about 0.9 V with qp swinging 0.55 V and the rest 0.5 V, each gate at 0.9 of the opposite tank, and
+    every other node a 0.1 V swing on 0.6 V."""
     f = 3e9
     t = np.arange(cycles * points + 1) / (points * f)
     s, c = np.sin(2 * np.pi * f * t), np.cos(2 * np.pi * f * t)
     tank = {"ip": 0.9 + 0.5 * s, "in": 0.9 - 0.5 * s, "qp": 0.9 - 0.55 * c, "qn": 0.9 + 0.5 * c}
-    core = bench.CORE
-    data = {"time": t, "v(vdd)": np.full(t.size, 1.26), f"v({core}.ti)": np.full(t.size, 0.2),
-            f"v({core}.tq)": np.full(t.size, 0.15)}
+    data = {"time": t, "v(vdd)": np.full(t.size, 1.26), f"v({INNER}ti)": np.full(t.size, 0.2),
+            f"v({INNER}tq)": np.full(t.size, 0.15)}
     data.update({f"v({node})": wave for node, wave in tank.items()})
     for gate, opposite in (("gip", "in"), ("gin", "ip"), ("gqp", "qn"), ("gqn", "qp")):
-        data[f"v({core}.{gate})"] = 0.5 + 0.9 * (tank[opposite] - 0.9)
+        data[f"v({INNER}{gate})"] = 0.5 + 0.9 * (tank[opposite] - 0.9)
+    for device in (devices or case_netlist()[1]).values():
+        for vector in device.vectors.values():
+            data.setdefault(f"v({vector})", 0.6 + 0.1 * s)
+    data.pop("v(0)", None)
     return data
 
 
-def test_terminal_peaks_known_answer():
+def test_terminal_class_figures_known_answer():
+    _, devices, _ = case_netlist()
     data = terminal_waves()
-    figures, worst = bench.terminal_peaks(data, 0.0, data["time"][-1])
-    expected = {"core_vdg_max_v": (1.40, "xmn_qp"), "core_vds_max_v": (1.30, "xmn_qp"),
-                "core_vgs_max_v": (0.845, "xmn_qn"), "coupling_vdg_max_v": (0.91, ("xmc6", "xmc7")),
-                "coupling_vds_max_v": (0.91, ("xmc1", "xmc2")),
-                "coupling_vgs_max_v": (np.hypot(0.5, 0.55), ("xmc1", "xmc2", "xmc6", "xmc7")),
-                "tank_vbulk_max_v": (1.45, "qp")}
+    peaks = bench.terminal_peaks(data, devices, 0.0, data["time"][-1])
+    assert len(peaks) == 6 * len(devices)
+    figures, worst = bench.stress_figures(peaks)
+    expected = {"core_vdg_max_v": (1.40, ["xmn_qp"], "dg"), "core_vds_max_v": (1.30, ["xmn_qp"], "ds"),
+                "core_vgs_max_v": (0.845, ["xmn_qn"], "gs"), "coupling_vdg_max_v": (0.91, ["xmc6", "xmc7"], "dg"),
+                "coupling_vds_max_v": (0.91, ["xmc1", "xmc2"], "ds"),
+                "coupling_vgs_max_v": (np.hypot(0.5, 0.55), ["xmc1", "xmc2", "xmc6", "xmc7"], "gs"),
+                "tank_vbulk_max_v": (1.45, ["xmn_qp"], "db"), "worst_terminal_v": (1.45, ["xmn_qp"], "db")}
     assert set(figures) == set(expected)
-    for name, (value, devices) in expected.items():
+    for name, (value, names, pair) in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
-        assert worst[name] in devices, name
+        assert worst[name][0] in names and worst[name][1] == pair, name
+
+
+@pytest.mark.parametrize("switch_peak, varactor_peak, device, pair, value", [
+    (1.9, 1.7, "xmsw0", "dg", 2.0),      # x0 to 1.9 V against bb0 at -0.1 V
+    (1.6, 2.0, "xmv1_ip", "gb", 2.0),    # the larger now on the varactor's gate to bulk
+])
+def test_worst_terminal_follows_the_larger(switch_peak, varactor_peak, device, pair, value):
+    _, devices, _ = case_netlist()
+    data = terminal_waves()
+    s = np.sin(2 * np.pi * 3e9 * data["time"])
+    data[f"v({INNER}x0)"] = switch_peak / 2 + switch_peak / 2 * s
+    data["v(bb0)"] = np.full(s.size, -0.1)
+    data[f"v({INNER}v1ip)"] = varactor_peak / 2 + varactor_peak / 2 * s
+    figures, worst = bench.stress_figures(bench.terminal_peaks(data, devices, 0.0, data["time"][-1]))
+    assert worst["worst_terminal_v"] == (device, pair)
+    assert figures["worst_terminal_v"] == pytest.approx(value, abs=1e-3)
+    listed = bench.worst_devices(bench.terminal_peaks(data, devices, 0.0, data["time"][-1]), 2)
+    assert [name for name, _, _ in listed] == ([device, "xmv1_ip"] if device == "xmsw0" else [device, "xmsw0"])
+
+
+def test_worst_terminal_reaches_a_nested_device_and_either_sign():
+    _, devices, _ = case_netlist()
+    data = terminal_waves()
+    data[f"v({INNER}x1)"] = np.full(data["time"].size, 0.1)
+    data[f"v({INNER}xsw.mid)"] = np.full(data["time"].size, -2.2)
+    data["v(bb0)"] = np.zeros(data["time"].size)
+    figures, worst = bench.stress_figures(bench.terminal_peaks(data, devices, 0.0, data["time"][-1]))
+    assert worst["worst_terminal_v"] == ("xsw.xm", "ds") and figures["worst_terminal_v"] == pytest.approx(2.3)
 
 
 def test_terminal_peaks_read_the_window():
+    _, devices, _ = case_netlist()
     data = terminal_waves()
     t = data["time"]
     # qp a volt higher for one sample before the window, where only the window's start interpolates it
     data["v(qp)"] = data["v(qp)"] + np.where(np.abs(t - 0.5e-9) < 1e-13, 1.0, 0.0)
-    figures, worst = bench.terminal_peaks(data, 1e-9, t[-1])
+    figures, _ = bench.stress_figures(bench.terminal_peaks(data, devices, 1e-9, t[-1]))
     assert figures["tank_vbulk_max_v"] == pytest.approx(1.45, abs=1e-3)
-    figures, worst = bench.terminal_peaks(data, 0.0, t[-1])
-    assert figures["tank_vbulk_max_v"] > 2.0 and worst["tank_vbulk_max_v"] == "qp"
+    figures, worst = bench.stress_figures(bench.terminal_peaks(data, devices, 0.0, t[-1]))
+    assert figures["tank_vbulk_max_v"] > 2.0 and worst["tank_vbulk_max_v"] == ("xmn_qp", "db")
 
 
-@pytest.mark.parametrize("node", ["v(vdd)", f"v({bench.CORE}.gqn)", f"v({bench.CORE}.ti)", "v(in)", "time"])
+@pytest.mark.parametrize("node", ["v(vdd)", f"v({INNER}gqn)", f"v({INNER}xsw.mid)", f"v({INNER}x0)", "v(in)",
+                                  "time"])
 def test_terminal_peaks_fail_on_a_missing_wave(node):
+    _, devices, _ = case_netlist()
     data = terminal_waves()
     del data[node]
     with pytest.raises(bench.QvcoBenchError, match="terminal"):
-        bench.terminal_peaks(data, 0.0, 1e-9)
+        bench.terminal_peaks(data, devices, 0.0, 1e-9)
 
 
 def test_terminal_peaks_fail_on_a_wave_that_is_not_finite():
+    _, devices, _ = case_netlist()
     data = terminal_waves()
-    data[f"v({bench.CORE}.gip)"] = np.where(data["time"] > 1e-9, np.nan, 0.5)
+    data[f"v({INNER}y0)"] = np.where(data["time"] > 1e-9, np.nan, 0.5)
     with pytest.raises(MeasureError, match="not finite"):
-        bench.terminal_peaks(data, 0.0, data["time"][-1])
+        bench.terminal_peaks(data, devices, 0.0, data["time"][-1])
 
 
-def test_start_waves_hold_every_terminal():
-    for terminals in (*bench.CORE_DEVICES.values(), *bench.COUPLING_DEVICES.values()):
-        for node in terminals:
-            assert f"v({node})" in bench.START_WAVES
+# SATURATION MARGIN
+
+def margin_run(path, dips, cycles=8, points=720):
+    """A stored run of the core devices' operating variables, each with a 4 mA half-sine pulse in every cycle
+    during which Vds falls to 0.05 V above Vdsat, and dips as {device: (cycle, phase in degrees, depth in V)}."""
+    _, devices, _ = case_netlist()
+    hierarchy = case_netlist()[0]
+    f = 3e9
+    t = np.arange(cycles * points + 1) / (points * f)
+    phase = np.degrees(2 * np.pi * f * t) % 360
+    cycle = np.floor(t * f)
+    columns = {"v(ip)": 0.5 * np.sin(2 * np.pi * f * t), "v(in)": -0.5 * np.sin(2 * np.pi * f * t)}
+    for name in bench.CORE_DEVICES:
+        vectors = bench.operating_vectors(hierarchy, devices[name])
+        current = 4e-3 * np.maximum(np.sin(2 * np.pi * f * t), 0.0)
+        vds = 0.75 - 0.45 * np.sin(2 * np.pi * f * t)
+        if name in dips:
+            where, at, depth = dips[name]
+            vds = vds - np.where((cycle == where) & (np.abs(phase - at) < 0.3), depth, 0.0)
+        columns[vectors["vds"]] = vds
+        columns[vectors["vdss"]] = np.full(t.size, 0.25)
+        columns[vectors["ids"]] = current
+    with open(path, "w") as out:
+        out.write(" ".join(["time", *columns]) + "\n")
+        for row in np.column_stack([t, *columns.values()]):
+            out.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return hierarchy, devices, measure.read_wrdata(path, list(columns))
+
+
+def test_saturation_margins_from_a_stored_run(tmp_path):
+    dips = {"xmn_qn": (3, 90.0, 0.08), "xmn_in": (5, 90.0, 0.03)}
+    hierarchy, devices, data = margin_run(tmp_path / "start.txt", dips)
+    edges = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    margins = bench.saturation_margins(data, hierarchy, devices, edges)
+    assert margins["xmn_ip"][0] == pytest.approx(0.05, abs=1e-4)
+    assert margins["xmn_in"][0] == pytest.approx(0.02, abs=1e-4)
+    assert margins["xmn_qn"] == (pytest.approx(-0.03, abs=1e-4), pytest.approx(3.25 / 3e9, abs=1e-13))
+    # swapped, the deeper dip moves to the other device
+    hierarchy, devices, data = margin_run(tmp_path / "swapped.txt", {"xmn_in": (3, 90.0, 0.08),
+                                                                     "xmn_qn": (5, 90.0, 0.03)})
+    margins = bench.saturation_margins(data, hierarchy, devices, edges)
+    assert margins["xmn_in"][0] == pytest.approx(-0.03, abs=1e-4)
+    assert margins["xmn_qn"][0] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_saturation_margins_ignore_a_dip_without_current(tmp_path):
+    # at 270 degrees the half sine is off, at 179.5 it is at 0.9 % of its peak and at 175 at 8.7 %
+    hierarchy, devices, data = margin_run(tmp_path / "start.txt", {"xmn_qp": (2, 270.0, 1.5),
+                                                                   "xmn_ip": (4, 179.7, 0.6),
+                                                                   "xmn_in": (4, 175.0, 0.6)})
+    edges = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    margins = bench.saturation_margins(data, hierarchy, devices, edges)
+    assert margins["xmn_qp"][0] == pytest.approx(0.05, abs=1e-4)
+    assert margins["xmn_ip"][0] == pytest.approx(0.05, abs=1e-4)
+    assert margins["xmn_in"] == (pytest.approx(0.75 - 0.45 * np.sin(np.radians(175.0)) - 0.25 - 0.6, abs=1e-4),
+                                 pytest.approx((4 + 175.0 / 360) / 3e9, abs=1e-13))
+
+
+def test_saturation_margins_fail_on_a_missing_or_garbled_wave(tmp_path):
+    hierarchy, devices, data = margin_run(tmp_path / "start.txt", {})
+    edges = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    name = bench.operating_vectors(hierarchy, devices["xmn_qp"])["vdss"]
+    broken = dict(data)
+    del broken[name]
+    with pytest.raises(bench.QvcoBenchError, match="xmn_qp"):
+        bench.saturation_margins(broken, hierarchy, devices, edges)
+    broken[name] = np.where(data["time"] > 1e-9, np.nan, 0.25)
+    with pytest.raises(MeasureError, match="not finite"):
+        bench.saturation_margins(broken, hierarchy, devices, edges)
+
+
+# SETTLING
+
+def settling_waves(taus, f=3e9, points=60, stop=150e-9):
+    """Each node steps by 0.1 V at T_RUN and decays with its tau (None: no step), under a 0.3 V oscillation."""
+    t = np.arange(int(stop * f * points) + 1) / (f * points)
+    s = np.sin(2 * np.pi * f * t)
+    data = {"time": t, "v(ip)": 0.9 + 0.3 * s, "v(in)": 0.9 - 0.3 * s}
+    after = np.maximum(t - bench.T_RUN, 0.0)
+    for node, tau in taus.items():
+        slow = 0.45 + (0.1 * np.exp(-after / tau) if tau else 0.0)
+        data[f"v({INNER}{node})"] = slow + 0.2 * np.sin(2 * np.pi * f * t + 1.0)
+    return data
+
+
+GATES = ["gip", "gin", "gqp", "gqn"]
+
+
+def case_nodes(taus):
+    return {node: f"{INNER}{node}" for node in taus}
+
+
+@pytest.mark.parametrize("slowest, tau", [("gqn", 80e-9), ("gip", 80e-9)])
+def test_settling_reads_each_tau_and_the_slowest_gate(slowest, tau, capsys):
+    taus = {"gip": 47e-9, "gin": 60e-9, "gqp": 30e-9, "gqn": 47e-9, "v1ip": None, "mt": 600e-9, "vo2": 20e-9}
+    taus[slowest] = tau
+    found = bench.settling(settling_waves(taus), case_nodes(taus), bench.T_RUN, bench.T_SEQ)
+    figures = bench.settling_figures(found, GATES)
+    for node in ("gip", "gin", "gqp", "gqn", "vo2"):
+        assert figures[f"tau_{node}_ns"] == pytest.approx(taus[node] * 1e9, rel=0.02), node
+    assert figures["tau_gate_max_ns"] == pytest.approx(80.0, rel=0.02)
+    assert "tau_v1ip_ns" not in figures and "tau_mt_ns" not in figures
+    printed = capsys.readouterr().out
+    assert f"slowest core gate {slowest}" in printed
+    assert "tau_v1ip_ns not read: no decay" in printed and "tau_mt_ns not read: tau" in printed
+
+
+def test_settling_without_a_gate_has_no_slowest(capsys):
+    taus = {"gip": 47e-9, "gin": None, "gqp": 30e-9, "gqn": 47e-9}
+    figures = bench.settling_figures(bench.settling(settling_waves(taus), case_nodes(taus), bench.T_RUN,
+                                                    bench.T_SEQ), GATES)
+    assert "tau_gate_max_ns" not in figures and "tau_gin_ns" not in figures
+    assert "tau_gate_max_ns not read" in capsys.readouterr().out
+
+
+def test_settling_fails_on_a_missing_or_garbled_wave():
+    taus = {"gip": 47e-9, "gin": 60e-9}
+    data = settling_waves(taus)
+    nodes = case_nodes(taus)
+    broken = dict(data)
+    del broken[f"v({INNER}gin)"]
+    with pytest.raises(bench.QvcoBenchError, match="gin"):
+        bench.settling(broken, nodes, bench.T_RUN, bench.T_SEQ)
+    broken[f"v({INNER}gin)"] = np.where(data["time"] > 60e-9, np.nan, data[f"v({INNER}gin)"])
+    with pytest.raises(MeasureError, match="not finite"):
+        bench.settling(broken, nodes, bench.T_RUN, bench.T_SEQ)
+
+
+def test_settle_nodes_are_the_gates_of_the_core_and_varactors():
+    hierarchy, devices, _ = case_netlist()
+    assert bench.settle_nodes(hierarchy, devices) == {node: f"{INNER}{node}" for node in
+                                                      ["gip", "gin", "gqp", "gqn", "v1ip", "mt", "vo2", "vo3"]}
 
 
 class Done:
