@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -317,6 +318,14 @@ class Unsettled(MeasureError):
     """A record from which no time constant can be read: too short, no decay, or a decay too slow for it."""
 
 
+class Decay(NamedTuple):
+    tau: float               # s
+    offset: float            # the final value a
+    step: float              # b, at the first time
+    change: float            # the fitted decay over the record, magnitude
+    rms: float               # residual of the fit
+
+
 def cycle_means(t, x, edges):
     """Mean of x over each cycle between edges, as (the cycles' middle times, means). Exact for the piecewise
     linear wave through the samples."""
@@ -332,7 +341,7 @@ def cycle_means(t, x, edges):
 
 
 def decay_fit(times, values, longest=2.0, smallest=1e-3, fewest=8):
-    """Time constant tau of values = a + b exp(-t/tau) by least squares, as (tau, a, b) with b at times[0].
+    """Time constant tau of values = a + b exp(-t/tau) by least squares, as a Decay with b at times[0].
 
     Unsettled is raised for fewer than fewest values, for a fitted decay over the record under smallest or under
     ten times the fit's rms residual, for tau above longest times the record, and for tau under two sample
@@ -374,13 +383,13 @@ def decay_fit(times, values, longest=2.0, smallest=1e-3, fewest=8):
     change = abs(b) * -math.expm1(-span / tau)
     rms = math.sqrt(error / x.size)
     if change < smallest or change < 10 * rms:
-        raise Unsettled(f"no decay: {change:.3g} over the record against {smallest:.3g} and a residual of "
-                        f"{rms:.3g} rms")
+        raise Unsettled(f"no decay that one exponential fits, {change:.3g} over the record against a residual of "
+                        f"{rms:.3g} rms and a least decay of {smallest:.3g}")
     if tau > longest * span:
         raise Unsettled(f"tau {tau:.3g} s is over {longest:g} times the record of {span:.3g} s")
     if tau < 2 * spacing:
         raise Unsettled(f"tau {tau:.3g} s is under two sample spacings of {spacing:.3g} s")
-    return tau, float(a), float(b)
+    return Decay(tau, float(a), float(b), change, rms)
 
 
 # BANDS

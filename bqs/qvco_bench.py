@@ -331,7 +331,7 @@ def saturation_margins(data, hierarchy, devices, edges):
 
 def settling(data, nodes, start, stop):
     """Time constant of each node's cycle means from FIT_SKIP cycles after start to the last cycle that ends by
-    stop, as {node: tau in s, or the Unsettled error that says why none was read}."""
+    stop, as {node: Decay, or the Unsettled error that says why none was read}."""
     missing = [f"v({vector})" for vector in ("ip", "in", *nodes.values()) if f"v({vector})" not in data]
     if missing or "time" not in data:
         raise QvcoBenchError(f"no wave {missing[0] if missing else 'time'} for the settling")
@@ -342,7 +342,7 @@ def settling(data, nodes, start, stop):
     for node, vector in nodes.items():
         times, means = cycle_means(t, data[f"v({vector})"], edges)
         try:
-            found[node] = decay_fit(times, means, FIT_LONGEST, FIT_SMALLEST)[0]
+            found[node] = decay_fit(times, means, FIT_LONGEST, FIT_SMALLEST)
         except Unsettled as error:
             found[node] = error
     return found
@@ -350,18 +350,21 @@ def settling(data, nodes, start, stop):
 
 def settling_figures(found, gates):
     """tau_<node>_ns of each node read, notes for the others, and tau_gate_max_ns over gates if all were read."""
-    figures = {}
-    for node, tau in found.items():
-        if isinstance(tau, Unsettled):
-            note(f"tau_{node}_ns not read: {tau}")
+    figures, fits = {}, []
+    for node, decay in found.items():
+        if isinstance(decay, Unsettled):
+            note(f"tau_{node}_ns not read: {decay}")
         else:
-            figures[f"tau_{node}_ns"] = tau * 1e9
+            figures[f"tau_{node}_ns"] = decay.tau * 1e9
+            fits.append(f"{node} {decay.change * 1e3:.1f} mV with {decay.rms * 1e3:.2f} mV rms")
+    if fits:
+        note("settling decays and fit residuals: " + ", ".join(fits))
     unread = [gate for gate in gates if isinstance(found[gate], Unsettled)]
     if unread:
         note(f"tau_gate_max_ns not read, as no time constant was read on {', '.join(unread)}")
     else:
-        slowest = max(gates, key=lambda gate: found[gate])
-        figures["tau_gate_max_ns"] = found[slowest] * 1e9
+        slowest = max(gates, key=lambda gate: found[gate].tau)
+        figures["tau_gate_max_ns"] = found[slowest].tau * 1e9
         note(f"slowest core gate {slowest}")
     return figures
 

@@ -400,22 +400,27 @@ def test_cycle_means_of_a_ramp_are_its_middle_values():
 
 
 def test_decay_fit_reads_tau():
-    tau, a, b = oscillator.decay_fit(*riding(47e-9))
-    assert tau == pytest.approx(47e-9, rel=0.01)
-    assert a == pytest.approx(0.45, abs=1e-3)
-    tau, _, b = oscillator.decay_fit(*riding(94e-9, step=-0.12))
-    assert tau == pytest.approx(94e-9, rel=0.01)
-    assert b < 0
-    tau, _, _ = oscillator.decay_fit(*riding(47e-9, ripple=0.5e-3))
-    assert tau == pytest.approx(47e-9, rel=0.05)
+    decay = oscillator.decay_fit(*riding(47e-9))
+    assert decay.tau == pytest.approx(47e-9, rel=0.01)
+    assert decay.offset == pytest.approx(0.45, abs=1e-3)
+    assert decay.rms < 1e-4
+    decay = oscillator.decay_fit(*riding(94e-9, step=-0.12))
+    assert decay.tau == pytest.approx(94e-9, rel=0.01)
+    assert decay.step < 0
+    decay = oscillator.decay_fit(*riding(47e-9, ripple=0.5e-3))
+    assert decay.tau == pytest.approx(47e-9, rel=0.05)
+    assert decay.rms == pytest.approx(0.5e-3, rel=0.2)
 
 
 def test_decay_fit_on_a_late_record():
     times, means = riding(47e-9)
     late = times > 40e-9
-    tau, a, b = oscillator.decay_fit(times[late], means[late])
-    assert tau == pytest.approx(47e-9, rel=0.01)
-    assert b == pytest.approx(0.12 * np.exp(-times[late][0] / 47e-9), rel=0.02)
+    decay = oscillator.decay_fit(times[late], means[late])
+    assert decay.tau == pytest.approx(47e-9, rel=0.01)
+    step = 0.12 * np.exp(-times[late][0] / 47e-9)
+    assert decay.step == pytest.approx(step, rel=0.02)
+    span = times[late][-1] - times[late][0]
+    assert decay.change == pytest.approx(step * (1 - np.exp(-span / 47e-9)), rel=0.02)
 
 
 @pytest.mark.parametrize("tau, why", [(None, "no decay"), (500e-9, "over 2 times the record"),

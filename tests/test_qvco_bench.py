@@ -466,6 +466,7 @@ def test_settling_reads_each_tau_and_the_slowest_gate(slowest, tau, capsys):
     printed = capsys.readouterr().out
     assert f"slowest core gate {slowest}" in printed
     assert "tau_v1ip_ns not read: no decay" in printed and "tau_mt_ns not read: tau" in printed
+    assert "gip " in printed.split("settling decays and fit residuals: ")[1]
 
 
 def test_settling_without_a_gate_has_no_slowest(capsys):
