@@ -262,18 +262,18 @@ Review of the oscillator landing and of the revised plan
    * - 40
      - The core devices' drain-gate peak stays under 1.6 V only while the tap sits at most about 0.60 V above vb2, and the tap less vb2 spreads 0.44 to 0.73 V over the corners.
      - serious
-     - Not yet repaired.
-     - Pending: qvco-overstress, qvco-repairs.
+     - Not yet repaired. Scratch runs on copies of the core put the window at a tap near 1.03 V (0.58 to 0.62 V above vb2) with a fixed trip, and an ideal 1.0 V tap cleared the drain-gate peak at every corner but left ss in triode by 0.03 V. A series regulator cannot hold the tap both quiet and through the code count, so a resistive tap with a triode PMOS trimmed by a slow loop is being designed (the note Quadrature oscillator, section Voltage window).
+     - The qvco bench prints core_vds_margin_min_v (Vds less Vdsat while conducting) and the terminal peaks of every device. Pending: qvco-overstress, qvco-repairs.
    * - 41
      - Off bank-switch nodes, the released sequence pairs and the top varactor gates reach 1.64 to 1.9 V in steady state, and the bench reads only the core and coupling devices.
      - serious
-     - Not yet repaired.
-     - Pending: qvco-overstress, qvco-repairs.
+     - The band inverters hold an off switch's nodes at half the supply, and the sequence pairs' gates sit at the tail diode's level (scratch runs at fixed codes: at most 1.07 and 1.33 V, from 1.71 and 1.76 V). The top varactor gates wait for the regulated tap, because on the unregulated tap they move the bands 46 to 57 MHz by corner.
+     - The qvco bench reads every MOS device of qvco_core from the netlist and prints worst_terminal_v with its device and pair (tested in ``tests/test_qvco_bench.py`` on a stored netlist). Pending: qvco-overstress.
    * - 42
      - The core gates settle in about 110 ns, the varactor gates in 22 to 46 ns and the tail filter in microseconds, and seq opens the tail filter's bypass.
      - serious
-     - The loop bench starts every whole-deck run with the slow nodes held where two start runs put them. The coupling capacitors and the bypass control are not yet changed.
-     - The loop bench prints the held values at each corner. Pending: qvco-repairs.
+     - The loop bench starts every whole-deck run with the slow nodes held where two start runs put them. The tail filter's bypass has its own control, byp, held closed until the band search ends. The 4 pF coupling capacitors wait for the regulated tap, because on the present tap they took ss out of Class-C (181.5 degrees).
+     - The loop bench prints the held values at each corner, and the qvco bench prints each gate's settling time constant from the end of the count (tests on a stored decay). Pending: qvco-repairs.
    * - 43
      - The trim sensitivity that sized the trim step was read 60 to 110 ns after a start, before the gates settled.
      - serious
