@@ -117,20 +117,24 @@ The varactor taps changed after the run above (commit 8186d63), so the band tabl
 
 Kvco at 3.0 GHz is about 229 MHz/V at tt (bands 1 to 3, 220 to 239 MHz/V over the two window halves). The taps sit lower at 125 C, so each ss band starts about 12 MHz higher at the window's bottom, which narrows it and raises its Kvco spread. The committed band tables and doc/plots/tuning.png come from these runs.
 
-### Terminal voltages
+### Terminal voltages and settling
 
-Schematic figures from the qvco bench's start run alone (band 4, mid-window, seq low, read over the last 20 cycles) on commit 886ab21's bench with the oscillator of commit a73507e, run at ff and tt by a driver that called the bench's functions (31.5 and 28.6 CPU-minutes). The kit's lv MOS models set 1.6 V as the limit of every terminal pair.
+The qvco bench reads every MOS device of qvco_core from the netlist that the deck includes, follows each terminal up to the deck's node, and prints the largest of its six terminal pairs (drain-gate, drain-source, gate-source and each terminal to bulk) over the last 20 cycles with seq low, naming the device and the pair. It also prints the core devices' smallest Vds less Vdsat while each conducts (the PSP model's vds and vdss, above 1 % of the cycle's peak current), and each gate node's settling time constant, fitted as one exponential to the node's cycle means from five cycles after the count ends to the release of seq. The kit's lv MOS models set 1.6 V as the limit of every terminal pair.
 
-| Figure (bench name) | tt | ff |
-|---|---|---|
-| Core device, drain to gate (core_vdg_max_v) | 1.589 V | 1.741 V |
-| Core device, drain to source (core_vds_max_v) | 1.288 V | 1.383 V |
-| Core device, gate to source (core_vgs_max_v) | 0.654 V | 0.619 V |
-| Coupling device, drain to gate and drain to source (coupling_vdg_max_v, coupling_vds_max_v) | 0.714 V | 0.695 V |
-| Coupling device, gate to source (coupling_vgs_max_v) | 0.876 V | 0.904 V |
-| Tank to bulk (tank_vbulk_max_v) | 1.539 V | 1.651 V |
+Schematic figures from the start run alone at tt (band 4, mid-window), on commit 5cba91a, run by a driver that called the bench's start run (13.0 CPU-minutes):
 
-The core gates are still settling from the start-up level when the run reads them, 26 to 32 mV above vb2 and falling with a time constant of about 110 ns, so the settled drain-gate peak is about 1.62 V at tt and 1.77 V at ff. The off bank-switch nodes and the top varactor gates, which sit at vdd plus about 0.85 of the swing, and the released sequence pairs also pass 1.6 V in scratch runs (1.62 to 1.72 V). This is listed as qvco-overstress.
+| Figure (bench name) | tt |
+|---|---|
+| Worst terminal pair over every device (worst_terminal_v) | 1.622 V, xmv1_in gate to bulk |
+| Core device, drain to gate (core_vdg_max_v) | 1.603 V, xmn_ip |
+| Core device, drain to source and gate to source (core_vds_max_v, core_vgs_max_v) | 1.291, 0.657 V |
+| Core device drain to bulk (tank_vbulk_max_v) | 1.543 V |
+| Core device, smallest Vds less Vdsat while conducting (core_vds_margin_min_v) | 0.032 V, xmn_ip |
+| Core gates' settling time constant (tau_gip_ns to tau_gqn_ns) | 45.6 to 47.2 ns |
+| Middle and bottom varactor groups' gates (tau_v2ip_ns, tau_v3ip_ns and the other nodes') | 37.8 to 38.4, 87.5 to 91.4 ns |
+| Tail mirror gate, bypass closed (tau_mt_ns) | 11.6 ns |
+
+The four top varactor gates are the worst devices (1.621 to 1.622 V), because their gates sit at vdd with the swing on them; their settling is not read, as it is slower than twice the record. The off bank switches and the released sequence pairs are no longer among the worst five. The core gates settle with about 47 ns in oscillation, shorter than the 99 ns of their 10.3 kohm and 9.6 pF alone. The cause has not been isolated.
 
 ### Core alone, before the final bands
 
