@@ -75,7 +75,9 @@ def logical_lines(text):
 
 
 def read_subcircuits(*texts):
-    """Every subcircuit of the texts by name. A name defined twice, a nested or unclosed subcircuit fails."""
+    """Every subcircuit of the texts by name. A name defined twice with different ports or lines, a nested or
+    unclosed subcircuit fails. Sign-off's netlist repeats each standard cell once for every block that uses it, and
+    ngspice takes such repeats, so a repeat of the same text is read once."""
     cells, current = {}, None
     for text in texts:
         for line in logical_lines(text):
@@ -94,9 +96,9 @@ def read_subcircuits(*texts):
             elif tokens[0] == ".ends":
                 if current is None:
                     raise NetlistError(".ends outside a subcircuit")
-                if current.name in cells:
-                    raise NetlistError(f"subcircuit {current.name} is defined twice")
-                cells[current.name] = current
+                known = cells.setdefault(current.name, current)
+                if (known.ports, known.lines) != (current.ports, current.lines):
+                    raise NetlistError(f"subcircuit {current.name} is defined twice, differently")
                 current = None
             elif current is not None and not tokens[0].startswith("."):
                 current.lines.append(line)

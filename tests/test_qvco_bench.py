@@ -236,6 +236,14 @@ def test_malformed_netlist_fails(line):
         case_netlist(text)
 
 
+def test_a_repeated_identical_subcircuit_is_read_once():
+    # sign-off's netlist repeats each standard cell once for every block that uses it
+    text = (CASES / "stress_cells.sp").read_text()
+    _, once, _ = bench.core_netlist([text], TOP, PATH)
+    _, twice, _ = bench.core_netlist([text, text], TOP, PATH)
+    assert sorted(twice) == sorted(once)
+
+
 def test_hierarchy_fails_on_a_wrong_path_or_port_count():
     text = (CASES / "stress_cells.sp").read_text()
     with pytest.raises(bench.QvcoBenchError, match="no subcircuit case_nothing"):
@@ -244,8 +252,8 @@ def test_hierarchy_fails_on_a_wrong_path_or_port_count():
         bench.core_netlist([text], TOP, "xdut.xother.xcore")
     with pytest.raises(bench.QvcoBenchError, match="11 ports"):
         bench.core_netlist([text], TOP.replace(" vdd 0 ", " 0 "), PATH)
-    with pytest.raises(bench.QvcoBenchError, match="defined twice"):
-        bench.core_netlist([text, text], TOP, PATH)
+    with pytest.raises(bench.QvcoBenchError, match="defined twice, differently"):
+        bench.core_netlist([text, text.replace("xmc3 ", "xmx3 ")], TOP, PATH)
     with pytest.raises(bench.QvcoBenchError, match="xmc3"):
         bench.core_netlist([text.replace("xmc3 ", "xmx3 ")], TOP, PATH)
 
