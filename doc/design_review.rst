@@ -313,7 +313,7 @@ Review of the oscillator landing and of the revised plan
      - From CI's own figures the plan's lines sum to about 650 CPU-minutes, far over 400.
      - serious
      - Wall time is the budget: 100 minutes on 8 cores, with independent runs side by side.
-     - The clean-clone CI run on commit 1297511, with every corner of the loop bench through, took 52 minutes of wall time and 301 CPU-minutes. The README records each bench's CPU.
+     - The clean-clone CI run on commit 6bc0b4f, with every corner of the loop and qvco benches through, took 52 minutes of wall time and 289 CPU-minutes (1297511: 52 minutes, 301 CPU-minutes). The README records each bench's CPU.
    * - 51
      - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
      - serious

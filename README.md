@@ -13,22 +13,22 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit e483ab3, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt, ss and ff in the clean-clone CI run on commit 1297511, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit 6bc0b4f, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt, ss and ff in the same CI run on commit 6bc0b4f, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
 | Row | Limit | Figure | Run, source |
 |---|---|---|---|
-| band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | band run, schematic |
-| band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.195 (tt), 3.160 (ss), 3.220 GHz (ff), **met** | band run, schematic |
-| band_overlap, smallest overlap of adjacent bands | 25 % or more | 70.3 (tt), 56.0 (ss), 76.9 % (ff), **met** | band run, schematic |
-| power at tt | 40 mW | 24.18 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
-| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 38.8 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | 38.8 (tt), 63.1 (ss), 30.2 ppm (ff), **met** | loop run, settling run |
+| band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | qvco run, schematic |
+| band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.181 (tt), 3.155 (ss), 3.190 GHz (ff), **met** | qvco run, schematic |
+| band_overlap, smallest overlap of adjacent bands | 25 % or more | 71.2 (tt), 57.1 (ss), 78.0 % (ff), **met** | qvco run, schematic |
+| power at tt | 40 mW | 23.73 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
+| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 34.7 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
+| lock_corners | 100 ppm at every corner | 34.7 (tt), 38.0 (ss), 28.2 ppm (ff), **met** | loop run, settling run |
 | lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt, ss and ff, **met** | loop run, ten cycles, schematic |
-| lock_correction | 0.7 to 1.4 | 0.946 (tt), 0.981 (ss), 0.841 (ff), **met** | loop run, ten cycles, schematic |
-| lock_cycles_freq (stretch) | 100 ppm | 234.9 (tt), 1932.1 (ss), 264.6 ppm (ff), **unmet** | loop run, ten cycles, schematic |
-| model_agreement | 20 % | 5.89 (tt), 7.70 (ss), 6.43 % (ff), **met** | loop run, model against the settling run |
+| lock_correction | 0.7 to 1.4 | 0.963 (tt), 1.029 (ss), 0.843 (ff), **met** | loop run, ten cycles, schematic |
+| lock_cycles_freq (stretch) | 100 ppm | 211.3 (tt), 2052.8 (ss), 255.2 ppm (ff), **unmet** | loop run, ten cycles, schematic |
+| model_agreement | 20 % | 6.05 (tt), 8.04 (ss), 6.76 % (ff), **met** | loop run, model against the settling run |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.512 to 1.733 (tt), 1.222 to 1.603 (ss), 1.517 to 1.713 MHz (ff), 60.5 deg or more | budget, schematic filter and pump, measured C(vtune), band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
@@ -36,17 +36,23 @@ The oscillator at every corner (schematic; the note Quadrature oscillator, secti
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Amplitude code and single-ended amplitude | 8, 0.528 V | 12, 0.528 V | 6, 0.542 V | qvco run |
-| Conduction angle of a core device, channel current | 154 deg | 174 deg | 142 deg | qvco run |
-| Mean current of a coupling device | 139 uA | 132 uA | 187 uA | qvco run |
-| Phase of Q relative to I with seq low, from rest | -89.6 deg | -87.7 deg | -89.8 deg | qvco run |
-| Same, after a start forced Q leading through the start sequence | -89.8 deg | -89.9 deg | -90.0 deg | qvco run |
-| Same, after a start forced Q leading at the final code | +89.6 deg, **not flipped** | -92.5 deg | +90.0 deg, **not flipped** | qvco run |
-| vb2 oscillating less at rest, running level, against 1 mV | -0.32 mV | -0.64 mV | -0.26 mV | qvco run |
-| Kvco spread between the window's halves, against 8 % | 10.8 %, **unmet** | 18.7 %, **unmet** | 11.0 %, **unmet** | band run |
+| Amplitude code and single-ended amplitude | 8, 0.536 V | 12, 0.537 V | 6, 0.551 V | qvco run |
+| Conduction angle of a core device, channel current | 154 deg | 174 deg | 141 deg | qvco run |
+| Mean current of a coupling device | 152 uA | 145 uA | 208 uA | qvco run |
+| Phase of Q relative to I with seq low, from rest | -89.5 deg | -87.7 deg | -90.0 deg | qvco run |
+| Same, after a start forced Q leading through the start sequence | -89.9 deg | -89.9 deg | -90.1 deg | qvco run |
+| Same, after a start forced Q leading at the final code | +89.5 deg, **not flipped** | -92.5 deg | +90.0 deg, **not flipped** | qvco run |
+| vb2 oscillating less at rest, running level, against 1 mV | -0.33 mV | -0.67 mV | -0.27 mV | qvco run |
+| Kvco spread between the window's halves, against 8 % | 11.5 %, **unmet** | 15.7 %, **unmet** | 5.9 % | qvco run |
 | Band drift from -40 to 125 C, code kept | -5 to -22 MHz | -5 to -22 MHz | -1 to -18 MHz | drift run |
 | Band and drift rule, worst margin with that drift | +13.7 MHz | -3.1 MHz, **unmet** | +28.7 MHz | drift and band runs |
-| Core device drain to gate, against the kit's 1.6 V | 1.589 V (about 1.62 V settled) | 1.442 V | 1.735 V, **over** | qvco run |
+| Band and drift rule with 26 MHz of drift, on the qvco bench's bands | +10.8 MHz | -5.5 MHz, **unmet** | +22.4 MHz | qvco run |
+| Worst terminal pair over every MOS device of the core, against the kit's 1.6 V | 1.622 V, top varactor gate to bulk, **over** | 1.559 V, the same | 1.752 V, core drain to gate, **over** | qvco run |
+| Core device drain to gate | 1.603 V, **over** | 1.456 V | 1.752 V, **over** | qvco run |
+| Core device, smallest Vds less Vdsat while conducting | +0.032 V | -0.112 V, **triode** | +0.111 V | qvco run |
+| Core gates' settling time constant from the end of the count | 47 ns | 21 ns | 61 ns | qvco run |
+
+The band and drift runs were made before the off bank-switch nodes moved from vdd to half the supply, which lowered band 0 by about 15 MHz at tt in the qvco bench. They are to be made again once the centre tap is regulated (`signoff/pending`, qvco-repairs).
 
 ## Getting started
 
@@ -59,7 +65,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 1297511, with 8 cores and an empty HOME, took 52 minutes of wall time and 301 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 453 tests and the loop bench took 59.0, 49.2 and 56.3 CPU-minutes at tt, ss and ff (its ten cycles 8.6, 7.7 and 9.0, its settling runs 13.0, 13.9 and 13.0). It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 6bc0b4f, with 8 cores and an empty HOME, took 52 minutes of wall time and 289 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time, while two other jobs of about two cores each ran on the same machine: `make test` passed 492 tests, the loop bench took 58.9, 48.6 and 56.2 CPU-minutes at tt, ss and ff, and the qvco bench 36.7, 27.7 and 41.7 (the finished ngspice runs it counts). It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count. The run before it, on commit 490fed0, was stopped after the qvco bench failed at every corner on sign-off's netlist, which repeats the standard inverter (see Design failures, section Oscillator).
 
 ## Layout of the project
 

@@ -40,6 +40,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **Coupling gates cut while seq is high flip every wrong start but weaken the running coupling.** With each tank node driving its two coupling gates through 1 pF and the gates biased through 8 kohm from vss while seq is high and from the centre tap once it falls, a Q-leading start ended I leading at tt and ff, through the start sequence and forced at the final code. With seq low the gates see only about 0.9 of the swing, so the coupling factor fell to 0.062, 0.041 and 0.069 at tt, ss and ff (from 0.097, 0.071 and 0.146), and the gates took 30 to 40 ns to reach their bias after the cross pairs had switched off, during which the ss cores drifted to -75.6 deg. The count also stopped one code early with the coupling devices off, and at ff the amplitude fell from 0.578 to 0.482 V after release, below the comparator's trip. Not kept. A later release of the cross pairs than of the coupling gates, a count after release and a restored coupling strength are still to try.
 - **4 pF gate capacitors with the top varactor gates on the centre tap lost Class-C at ss.** On a copy of the core in scratch runs (band 4 mid-window, fixed codes 8, 12 and 6 at tt, ss and ff, 200 ns from the running bias with the bias block in place, the off switches at half supply and the sequence pairs at the diode level), the drain-gate peak fell to 1.61 V at tt but stayed at 1.73 V at ff and the tank at 1.67 V to bulk. At ss the tap sat at 0.93 V, the core devices reached triode at the swing's peak (Vds less Vdsat -0.072 V) and conducted for 181.5 degrees. The bands rose 46 to 57 MHz with the top group's gates off vdd. Not kept. The gate capacitors and the top group's tie wait for the regulated tap.
 - **An ideal 1.0 V centre tap cleared the drain-gate peak but not ss.** The same copy with both taps on an ideal 1.0 V source through 2 ohm, and the peak detector's string fed from it so that the trip no longer follows vdd, read a drain-gate peak of 1.53, 1.52 and 1.56 V, the tank at most 1.50 V to bulk and the top varactor gates at most 1.43 V. But ss still reached triode (-0.031 V) and conducted for 184 degrees at code 12 (0.551 V single-ended), and tt kept only +0.024 V. Reading the margins at the three corners, a tap about 0.58 to 0.60 V above vb2, with the amplitude at a fixed trip near 0.53 V, leaves about 0.04 V on both sides at every corner, which a tap near 1.03 V gives. A plain series regulator cannot hold it quietly (see the note Quadrature oscillator, section Voltage window), so the window stays listed as qvco-overstress.
+- **The qvco bench stopped on sign-off's netlist.** Its netlist reader refused a subcircuit defined twice, and sign-off's netlist repeats sg13g2_inv_1 for every block that uses it, so the bench failed at every corner in the clean-clone CI run on commit 490fed0, which was stopped. ngspice takes such repeats. The reader now keeps one copy of a repeat with the same text and still fails on two different definitions of one name.
 
 ## Buffers and gm/ID tables
 

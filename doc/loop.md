@@ -84,19 +84,21 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## Results
 
-All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 1297511.
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 6bc0b4f, whose oscillator has the tail filter's bypass on its own control, the off bank-switch nodes at half the supply and the released sequence pairs' gates at the tail diode's level.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| Check runs (the 300 ppm gate) | +126.6 ppm at 0.6491 V, -11.5 ppm at 0.6476 V | +11.7 ppm at 0.5592 V | -83.2 ppm at 0.5827 V |
+| Check runs (the 300 ppm gate) | +138.7 ppm at 0.6472 V, +2.3 ppm at 0.6455 V | +9.8 ppm at 0.5624 V | -82.0 ppm at 0.5827 V |
 | Locked lead | 0.746 ns | 0.723 ns | 0.759 ns |
-| freq_error_ppm, cycles 50 to 60 | 38.8 ppm, **met** | 63.1 ppm, **met** | 30.2 ppm, **met** |
-| model_error_pct, cycles 60 to 119 | 5.89 %, **met** | 7.70 %, **met** | 6.43 %, **met** |
+| freq_error_ppm, cycles 50 to 60 | 34.7 ppm, **met** | 38.0 ppm, **met** | 28.2 ppm, **met** |
+| model_error_pct, cycles 60 to 119 | 6.05 %, **met** | 8.04 %, **met** | 6.76 %, **met** |
 | Ten cycles: count_errors | 0 over 9 periods, **met** | 0, **met** | 0, **met** |
-| Ten cycles: correction_ratio | 0.946, **met** | 0.981, **met** | 0.841, **met** |
-| Ten cycles: power_mw | 24.18 mW | 25.17 mW | 25.47 mW |
-| Ten cycles: cycles_freq_error_ppm (stretch) | 234.9, **unmet** | 1932.1, **unmet** | 264.6, **unmet** |
-| Bench CPU | 59.0 minutes | 49.2 minutes | 56.3 minutes |
+| Ten cycles: correction_ratio | 0.963, **met** | 1.029, **met** | 0.843, **met** |
+| Ten cycles: power_mw | 23.73 mW | 24.75 mW | 25.07 mW |
+| Ten cycles: cycles_freq_error_ppm (stretch) | 211.3, **unmet** | 2052.8, **unmet** | 255.2, **unmet** |
+| Bench CPU | 58.9 minutes | 48.6 minutes | 56.2 minutes |
+
+The same bench in the clean-clone CI run on commit 1297511, before those repairs, read 38.8, 63.1 and 30.2 ppm, 5.89, 7.70 and 6.43 %, correction 0.946, 0.981 and 0.841, 24.18, 25.17 and 25.47 mW, and 234.9, 1932.1 and 264.6 ppm on the stretch row, at tt, ss and ff.
 
 Before the tanks' drive left the operating point, the same bench on the working tree of commit 89f696f put the ss tuning point at 0.5179 V instead of 0.5592 V and read 37.2 ppm and 7.84 % there (its settling step run again with the fit through both tuning points), and ff on commit 1884c6d read 27.8 ppm, 6.54 %, correction 0.766 (see Design failures, section Loop and model, on the start's drive).
 
