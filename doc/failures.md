@@ -41,6 +41,8 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **4 pF gate capacitors with the top varactor gates on the centre tap lost Class-C at ss.** On a copy of the core in scratch runs (band 4 mid-window, fixed codes 8, 12 and 6 at tt, ss and ff, 200 ns from the running bias with the bias block in place, the off switches at half supply and the sequence pairs at the diode level), the drain-gate peak fell to 1.61 V at tt but stayed at 1.73 V at ff and the tank at 1.67 V to bulk. At ss the tap sat at 0.93 V, the core devices reached triode at the swing's peak (Vds less Vdsat -0.072 V) and conducted for 181.5 degrees. The bands rose 46 to 57 MHz with the top group's gates off vdd. Not kept. The gate capacitors and the top group's tie wait for the regulated tap.
 - **An ideal 1.0 V centre tap cleared the drain-gate peak but not ss.** The same copy with both taps on an ideal 1.0 V source through 2 ohm, and the peak detector's string fed from it so that the trip no longer follows vdd, read a drain-gate peak of 1.53, 1.52 and 1.56 V, the tank at most 1.50 V to bulk and the top varactor gates at most 1.43 V. But ss still reached triode (-0.031 V) and conducted for 184 degrees at code 12 (0.551 V single-ended), and tt kept only +0.024 V. Reading the margins at the three corners, a tap about 0.58 to 0.60 V above vb2, with the amplitude at a fixed trip near 0.53 V, leaves about 0.04 V on both sides at every corner, which a tap near 1.03 V gives. A plain series regulator cannot hold it quietly (see the note Quadrature oscillator, section Voltage window), so the window stays listed as qvco-overstress.
 - **The qvco bench stopped on sign-off's netlist.** Its netlist reader refused a subcircuit defined twice, and sign-off's netlist repeats sg13g2_inv_1 for every block that uses it, so the bench failed at every corner in the clean-clone CI run on commit 490fed0, which was stopped. ngspice takes such repeats. The reader now keeps one copy of a repeat with the same text and still fails on two different definitions of one name.
+- **The trim sensitivity read settled is 0.35, 1.30 and 0.17 degrees a mV at tt, ss and ff, not 0.195.** A trim bench that starts each code with the gates held at their settled charge (branch trimsettled, not yet merged; band 4 mid-window on the oscillator of commit ab793ef) reads 0.94, 4.0 and 0.44 degrees a code at the 2.7 mV step, and at ss quadrature is lost at 8 codes either side of mid. The 5-bit DAC meets the half-step and range budget at no corner; the step must follow the coupling strength or the coupling at ss must rise. It is to be sized on the regulated oscillator.
+- **Held starts pulled the varactor taps.** Forcing the varactor gates at the operating point pulls vo2 and vo3 through the 20 kohm gate resistors (vo3 +24 mV at the start at tt), and offsets referred to the moving taps left the gates wandering 5 to 10 mV in the trim bench's first runs. Starting the taps at their rest level and referring the tap-fed gates to it settled them. The loop bench's held start does not do this yet, which may bear on the ss held-start drift.
 
 ## Buffers and gm/ID tables
 
