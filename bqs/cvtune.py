@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import loop_bench, presets, qvco_bench, spice
+from bqs import loop_bench, netlist, presets, qvco_bench, spice
 from bqs.decks import (cells_file, digital, header_file, preamble, pwl_lines, run_deck, supply, transient,
                        word_sources)
 from bqs.measure import MeasureError, crossings
@@ -43,22 +43,14 @@ class CvtuneError(RuntimeError):
 # NETLIST
 
 def subcircuit(text, name):
-    """Lines of one subcircuit, continuation lines joined and comments dropped."""
-    lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        head = line.split()[0].lower()
-        if head == ".subckt" and line.split()[1].lower() == name:
-            inside = True
-        elif inside and head == ".ends":
-            return lines
-        elif inside and line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        elif inside:
-            lines.append(line.strip())
-    raise CvtuneError(f"no complete subcircuit {name} in the cells netlist")
+    """Lines of one subcircuit, continuation lines joined, comments dropped and case folded."""
+    try:
+        cells = netlist.read_subcircuits(text)
+    except netlist.NetlistError as error:
+        raise CvtuneError(f"cells netlist: {error}") from None
+    if name not in cells:
+        raise CvtuneError(f"no complete subcircuit {name} in the cells netlist")
+    return cells[name].lines
 
 
 def varactors(text):

@@ -188,18 +188,23 @@ def conduction_angle(t, current, edges, share=0.01):
     The threshold crossings are interpolated linearly, so a current with a sharp foot reads wide by up to
     about one sample step. Keep the step fine beside the foot of the pulse.
     """
+    t, current = _series(t, current)
+    angles = [360.0 * _time_above(times, values, share * peak) / (stop - start)
+              for start, stop, times, values, peak in _cycle_peaks(t, current, _edges(t, edges), share)]
+    return float(np.mean(angles))
+
+
+def _cycle_peaks(t, current, edges, share):
+    """Each cycle between edges as (start, stop, its times and values, its peak), the peak including the values
+    interpolated at the edges. A share outside 0 to 1 or a cycle without positive current fails."""
     if not 0 < share < 1:
         raise ValueError(f"share must lie between 0 and 1, not {share}")
-    t, current = _series(t, current)
-    edges = _edges(t, edges)
-    angles = []
     for start, stop in zip(edges[:-1], edges[1:]):
         times, values = _segment(t, current, start, stop)
         peak = values.max()
         if not peak > 0:
             raise MeasureError(f"no positive current in the cycle from {start:g} s")
-        angles.append(360.0 * _time_above(times, values, share * peak) / (stop - start))
-    return float(np.mean(angles))
+        yield start, stop, times, values, peak
 
 
 def amplitude_single_ended(t, v, edges):
@@ -292,17 +297,10 @@ def saturation_margin(t, vds, vdsat, current, edges, share=0.01):
 
     Each cycle's peak includes the interpolated values at its edges, as in conduction_angle.
     """
-    if not 0 < share < 1:
-        raise ValueError(f"share must lie between 0 and 1, not {share}")
     t, vds, vdsat, current = _series(t, vds, vdsat, current)
-    edges = _edges(t, edges)
     margin = vds - vdsat
     worst = (math.inf, math.nan)
-    for start, stop in zip(edges[:-1], edges[1:]):
-        _, values = _segment(t, current, start, stop)
-        peak = values.max()
-        if not peak > 0:
-            raise MeasureError(f"no positive current in the cycle from {start:g} s")
+    for start, stop, _, _, peak in _cycle_peaks(t, current, _edges(t, edges), share):
         inside = np.flatnonzero((t >= start) & (t < stop) & (current > share * peak))
         if inside.size == 0:
             raise MeasureError(f"no sample above {share:g} of the peak current in the cycle from {start:g} s")

@@ -463,7 +463,7 @@ def start_run(folder, corner, vtune, band):
     note("terminal figures from " + ", ".join(f"{name} {device} {PAIR_NAMES[pair]}"
                                               for name, (device, pair) in worst.items()))
     if unread:
-        note("not read, as they hold no MOS instance of ours: "
+        note("not read, as their subcircuits are not in the netlists read: "
              + ", ".join(f"{name} ({model})" for name, model in unread))
     margins = saturation_margins(data, hierarchy, devices, edges)
     tightest = min(margins, key=lambda name: margins[name][0])
