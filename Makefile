@@ -1,6 +1,7 @@
 # bitquadsynth make targets
 PYTHON ?= python3
 CORNER ?= tt
+NINT ?= 24
 FRAC ?= 0.371
 BAND ?= 4
 export PYTHONPATH := $(CURDIR)
@@ -25,13 +26,13 @@ test: build
 # CLOSED LOOP ON TRANSISTORS
 # The whole deck from its own tuning point with a 50 ps phase error, for 40 cycles.
 loop: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --runs loop \
-		--dir build/loop/$(CORNER)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) -m bqs.loop_run --corner $(CORNER) --nint $(NINT) --frac $(FRAC) \
+		--dir build/loop/$(CORNER)-$(NINT)-$(FRAC) --plot doc/plots/lock_$(CORNER).png
 
 # LOCK TRANSIENT PLOT OF AN EARLIER RUN
-RUN ?= build/loop/$(CORNER)-$(FRAC)
+RUN ?= build/loop/$(CORNER)-$(NINT)-$(FRAC)
 lock-plot:
-	$(PYTHON) -m bqs.loop_bench --replot $(RUN) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) -m bqs.loop_run --replot $(RUN) --plot doc/plots/lock_$(CORNER).png
 
 # SIGN-OFF
 signoff: build

@@ -2,6 +2,7 @@
 import os
 import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bqs import measure, spice
@@ -121,3 +122,73 @@ def run_deck(folder, name, text, waves):
     path.write_text(text)
     _, cpu = spice.run_timed(path, folder, log_name=f"{path.stem}.log")
     return measure.read_wrdata(folder / f"{path.stem}.txt", waves), cpu
+
+
+# LOOP DECKS
+
+T_REF = 8e-9
+STEPS_PER_CYCLE = 50
+
+
+# Every whole-deck run, the tuning point and the ten cycles alike, steps with these options. The modulator's
+# XSPICE devices would otherwise set trtol to 1, and trap's frequency error follows the step.
+STEP_OPTIONS = " xtrtol=7"
+
+
+def max_step(f_target):
+    return 1 / f_target / STEPS_PER_CYCLE
+
+
+# SOURCES
+
+def reference_source(edges, name, stop, vdd_name="vdd"):
+    """Reference PWL that rests at mid supply, so the buffer's coupling capacitor starts centred.
+
+    refbuf inverts, so each reference edge at the PFD follows a falling source edge.
+    """
+    ramp = 100e-12
+    first = edges[0] - T_REF / 2
+    points = [(0.0, "{vdd/2}"), (first - ramp, "{vdd/2}"), (first, "{vdd}")]
+    for edge in edges:
+        points += [(edge - ramp / 2, "{vdd}"), (edge + ramp / 2, "0"),
+                   (edge + T_REF / 2 - ramp / 2, "0"), (edge + T_REF / 2 + ramp / 2, "{vdd}")]
+    points = [point for point in points if point[0] <= stop + T_REF]
+    return pwl_lines(name, points)
+
+
+def divider_source(edges, name, stop):
+    ramp = 60e-12
+    points = [(0.0, "0")]
+    for edge in edges:
+        points += [(edge - ramp / 2, "0"), (edge + ramp / 2, "{vdd}"),
+                   (edge + T_REF / 2 - ramp / 2, "{vdd}"), (edge + T_REF / 2 + ramp / 2, "0")]
+    return pwl_lines(name, [point for point in points if point[0] <= stop + T_REF])
+
+
+# OPERATING POINT SEARCH
+
+# The divider's TSPC cells, the detector and the PFD hold nodes that only leakage defines while their clocks stand
+# still, which makes the whole deck's dc point hard for ngspice. Once gmin and source stepping have failed, ngspice
+# runs a 10 us transient from t = 0 (optran), and at ff that one ran for 14 CPU-minutes without ending. It is off,
+# and each Newton solve stops at these counts, which those nodes need. The lead deck and the settling run's decks
+# take the same search: at tt and 0.6476 V the lead deck failed every default search on the bias block's PNP, and
+# source stepping completes with these counts.
+OP_OPTIONS = " itl1=400 itl2=200"
+OP_SEARCH = "optran 1 1 1 0 1n 0"    # Newton, then dynamic gmin and source stepping, and no transient
+
+
+# RUNS SIDE BY SIDE AND FIGURES
+
+def side_by_side(*calls):
+    """Run independent steps at once, one thread each, and return their results in order."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call, *arguments) for call, *arguments in calls]
+        return [future.result() for future in futures]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(text.replace("=", ":"), flush=True)

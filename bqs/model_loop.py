@@ -22,6 +22,7 @@ ICP = 150e-6
 ISINK = 15e-6
 RESET_SKEW = 0.0              # the model's two flip-flops reset together
 PRE_CYCLES = 8
+RESET_RELEASE = 1.05e-9       # the modulator leaves reset here, before any divider edge counts
 WINDOW = 10
 
 
@@ -73,7 +74,7 @@ def modulator(nint, frac_code, p_fixed):
     nint_bits = [f"n{bit}" for bit in range(4, -1, -1)]
     frac_bits = [f"f{bit}" for bit in range(15, -1, -1)]
     lines = [
-        "vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+        f"vreset reset_source 0 pwl(0 {{vdd}} {RESET_RELEASE * 1e9 - 0.05:g}n {{vdd}} {RESET_RELEASE * 1e9:g}n 0)",
         "amash_in [div reset_source] [div_d reset_d] loop_edge_in",
         ".model loop_edge_in adc_bridge in_low={vdd/2 - 0.01} in_high={vdd/2 + 0.01} rise_delay=1p fall_delay=1p",
     ]

@@ -128,6 +128,17 @@ def parse_instance(line):
     return Instance(tokens[0], tuple(positional[:-1]), positional[-1], parameters)
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def value(token):
+    """A SPICE number with its scale suffix (1.5p, 73u, 4.7k, 2meg)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", token.strip().lower())
+    if not found:
+        raise NetlistError(f"{token!r} is not a value")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
 # HIERARCHY
 
 class Hierarchy:

@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import loop_bench, mash, measure, model_loop, pump, spice
-from bqs.decks import cells_file, digital, header_file, run_deck, supply, transient, word_sources
+from bqs import mash, measure, model_loop, pump, spice
+from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, cells_file, digital, figure, header_file,
+                       note, reference_source, run_deck, supply, transient, word_sources)
 from bqs import mmd as mmd_bench
 
-T_REF = 8e-9
 
 
 class SettleError(RuntimeError):
@@ -124,10 +124,11 @@ CYCLES = STEP_CYCLE + FOLLOWED
 LOCK_FIRST, LOCK_LAST = 50, 60
 LOCK_LIMIT = 50e-12
 START_OFFSET = 50e-12         # the reference starts this much further ahead of the divider than the locked lead
-START_RANGE = (40e-12, 60e-12)
+START_RANGE = (40e-12, 60e-12)   # on the reference's leading side
+START_CYCLES = 11             # cycles 0 to 10, over which the start error is the largest
+HOLD_LIMIT = 2e-3             # vtune's move from the preset before the release, V
 LEAD_IN = 2                   # clean reference cycles through the buffer before the PFD is released
 TRIM_MID = 16
-ICP_CODE = loop_bench.ICP_CODE
 RAMP = 100e-12
 WAVES = ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)", "v(cp)", "v(xlf.n1)"]
 LOOP_WAVES = WAVES + ["v(up)", "v(dn)", "v(pfd_en)"]
@@ -144,8 +145,8 @@ def divider_lines(divider):
             f"latency={divider['latency']}")
 
 
-def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, frac_code, oscillator, divider,
-                start, waves, release=None):
+def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, word, oscillator, divider,
+                start, waves, release=None, icp_code=None):
     """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider, the PFD released
     at release.
 
@@ -161,9 +162,14 @@ def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target,
 * trip point can set a flip-flop.
 vpfd_en pfd_en_drive 0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.01:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
+* The bench holds the pump output at the preset until the release, so the pump's sink does not drain the filter.
+vbench_hold bench_hold_level 0 {vtune:.6f}
+sbench_hold bench_hold_level cp bench_hold_on 0 bench_hold
+vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {release * 1e9:.4f}n {{vdd}} {release * 1e9 + 0.05:.4f}n 0)
+.model bench_hold sw vt=0.6 vh=0 ron=1 roff=1e12
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
-{word_sources('icp', ICP_CODE, 4)}
+{word_sources('icp', icp_code, 4)}
 {word_sources('amp', code, 4)}
 xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
 + iref_cp itail iqbuf idiv idum bias
@@ -180,7 +186,7 @@ xlf cp vtune hold vmid 0 loopfilter
 .include {model_loop.ROOT / 'model' / 'blocks' / 'qvco.sp'}
 .include {model_loop.ROOT / 'model' / 'blocks' / 'mmd.sp'}
 {supply()}
-{loop_bench.reference_source(source_edges, 'ref_source', stop)}
+{reference_source(source_edges, 'ref_source', stop)}
 rref ref_source ref_in 50
 xref ref_in ref vdd 0 refbuf
 cw_ref ref 0 10f
@@ -188,17 +194,17 @@ cw_ref ref 0 10f
 {oscillator_lines(band, start, oscillator)}
 {divider_lines(divider)}
 cw_div div 0 10f
-{model_loop.modulator(loop_bench.NINT, frac_code, None)}
-{transient(1 / f_target / loop_bench.STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES,
-           loop_bench.OP_OPTIONS, [loop_bench.OP_SEARCH])}"""
+{model_loop.modulator(*word, None)}
+{transient(1 / f_target / STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES, OP_OPTIONS,
+           [OP_SEARCH])}"""
 
 
-def model_fields(band, vtune, ref_edges, stop, f_target, frac_code, oscillator, divider, pump, start, vdd):
-    return {"includes": model_loop.includes(), "modulator": model_loop.modulator(loop_bench.NINT, frac_code, None),
+def model_fields(band, vtune, ref_edges, stop, f_target, word, oscillator, divider, pump, start, vdd):
+    return {"includes": model_loop.includes(), "modulator": model_loop.modulator(*word, None),
             "oscillator": oscillator, "pump": f"icp={pump['icp'] * 1e6:.4f}u isink={pump['isink'] * 1e6:.4f}u",
             "divider": divider_lines(divider).split(" mmd ", 1)[1], "start": f"{start * 1e9:.4f}n",
             "band0": f"{{vdd*{band & 1}}}", "band1": f"{{vdd*{band >> 1 & 1}}}", "band2": f"{{vdd*{band >> 2 & 1}}}",
-            "vtune": f"{vtune:.6f}", "step": f"{1 / f_target / loop_bench.STEPS_PER_CYCLE * 1e12:.4f}p",
+            "vtune": f"{vtune:.6f}", "step": f"{1 / f_target / STEPS_PER_CYCLE * 1e12:.4f}p",
             "reference": model_loop.reference_source(ref_edges, vdd, stop), "enable": model_loop.enable_source(None, None),
             "stop": f"{stop * 1e9:.3f}n"}
 
@@ -314,14 +320,6 @@ PRE_START = 2e-9
 BUFFER_GUESS = 0.2e-9
 
 
-def figure(name, value):
-    loop_bench.figure(name, value)
-
-
-def note(text):
-    loop_bench.note(text)
-
-
 def edges_of(data, vdd):
     t = data["time"]
     return measure.edge_times(t, data["v(ref)"], vdd / 2), measure.edge_times(t, data["v(div)"], vdd / 2)
@@ -354,13 +352,32 @@ def divider_side(folder, corner):
     return divider
 
 
-def check_start(start_error, bounds=START_RANGE):
-    """The settling run's start error, which must lie within bounds of the locked lead."""
+def start_error(loop_error, cycles=START_CYCLES):
+    """The largest loop phase error over the first cycles, with its sign (positive while the reference leads)."""
+    first = np.asarray(loop_error, dtype=float)[:cycles]
+    if first.size != cycles or not np.all(np.isfinite(first)):
+        raise SettleError(f"loop phase error over cycles 0 to {cycles - 1} is missing")
+    return float(first[np.argmax(np.abs(first))])
+
+
+def check_start(error, bounds=START_RANGE):
+    """The start error, which must lie within bounds of the locked lead on the reference's leading side."""
     low, high = bounds
-    if not low <= abs(start_error) <= high:
-        raise SettleError(f"the run started {start_error * 1e12:+.1f} ps from the locked lead, against "
-                          f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
-    return start_error
+    if not low <= error <= high:
+        raise SettleError(f"the run's largest phase error over cycles 0 to {START_CYCLES - 1} is "
+                          f"{error * 1e12:+.1f} ps, against {low * 1e12:+.0f} to {high * 1e12:+.0f} ps")
+    return error
+
+
+def check_hold(t, vtune, preset, release, limit=HOLD_LIMIT):
+    """vtune's move from the preset at the PFD's release, which must stay within limit."""
+    if not t[0] <= release <= t[-1]:
+        raise SettleError(f"the release at {release * 1e9:.3f} ns lies outside the run")
+    move = float(np.interp(release, t, vtune)) - preset
+    if not abs(move) <= limit:
+        raise SettleError(f"vtune moved {move * 1e3:+.2f} mV from the preset before the release, against "
+                          f"{limit * 1e3:.0f} mV")
+    return move
 
 
 def source_edges(reference, buffer_delay):
@@ -373,8 +390,8 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     """Held run, settling run and model run from the fitted parameters; prints the figures."""
     folder = Path(folder)
     vdd = spice.corners()[corner]["vdd"]
-    frac_code = mash.frac_code(frac)
-    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
+    word = fitted["nint"], mash.frac_code(frac)
+    f_target = (word[0] + word[1] / mash.MODULUS) / T_REF
     band, code, vtune, oscillator = fitted["band"], fitted["code"], fitted["vtune"], fitted["oscillator"]
     lead, divider = fitted["lead"], fitted["divider"]
 
@@ -383,7 +400,7 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     nominal = T_REF + np.arange(count) * T_REF
     nominal[STEP_CYCLE:] += STEP
     stop = nominal[-1] + T_REF / 2
-    text = settle_deck(folder, corner, band, code, vtune, nominal - BUFFER_GUESS, stop, f_target, frac_code,
+    text = settle_deck(folder, corner, band, code, vtune, nominal - BUFFER_GUESS, stop, f_target, word,
                        oscillator, divider, PRE_START, "held")
     data, cpu["held run"] = run_deck(folder, "held.sp", text, WAVES)
     ref_held, div_held = edges_of(data, vdd)
@@ -405,7 +422,7 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     release = reference[0] - T_REF / 2
     stop = reference[-1] + T_REF / 2
     text = settle_deck(folder, corner, band, code, vtune, source_edges(reference, buffer_delay), stop, f_target,
-                       frac_code, oscillator, divider, start, "settle", release)
+                       word, oscillator, divider, start, "settle", release, fitted["icp_code"])
     data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
     t = data["time"]
     first = pump.first_period(t, vdd, data["v(pfd_en)"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],
@@ -418,11 +435,15 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     moduli = moduli_of(div_seen[div_seen > t0 - T_REF / 2], count, f_target)
     write_table(folder / "settle_phase_error.csv", ref_seen[:count], error, expected, moduli,
                 f"settling run at {corner}, FRAC {frac}")
-    figure("start_error_ps", settled[0] * 1e12)
+    move = check_hold(t, data["v(vtune)"], vtune, release)
+    figure("release_vtune_move_mv", move * 1e3)
+    figure("release_cp_move_mv", (float(np.interp(release, t, data["v(cp)"])) - vtune) * 1e3)
+    start_ps = start_error(settled)
+    figure("start_error_ps", start_ps * 1e12)
     ppm = window_freq_error_ppm(t, data["v(ip)"], data["v(in)"], t0, f_target)
     figure("freq_error_ppm", abs(ppm))
     figure("freq_error_signed_ppm", ppm)
-    check_start(settled[0])
+    check_start(start_ps)
     worst = check_lock(settled, slipped)
     note(f"freq_error_ppm from the settling run at {corner}, cycles {LOCK_FIRST} to {LOCK_LAST}, "
          f"signed {ppm:+.2f} ppm, largest loop phase error there {worst * 1e12:.1f} ps, no slip")
@@ -449,12 +470,12 @@ def model_run(folder, saved, gain=1.0, name="model"):
     current scaled by gain; writes NAME_phase_error.csv and returns the loop phase error and CPU seconds."""
     folder = Path(folder)
     vdd = spice.corners()[saved["corner"]]["vdd"]
-    frac_code = mash.frac_code(saved["frac"])
-    f_target = (loop_bench.NINT + frac_code / mash.MODULUS) / T_REF
+    word = saved["nint"], mash.frac_code(saved["frac"])
+    f_target = (word[0] + word[1] / mash.MODULUS) / T_REF
     pump = {key: value * gain for key, value in saved["pump"].items()}
     reference, expected = np.array(saved["reference"]), np.array(saved["expected"])
     count = reference.size
-    fields = model_fields(saved["band"], saved["vtune"], reference, saved["stop"], f_target, frac_code,
+    fields = model_fields(saved["band"], saved["vtune"], reference, saved["stop"], f_target, word,
                           saved["oscillator"], saved["divider"], pump, saved["start"], vdd)
     waves, cpu = model_loop.simulate(folder, f"{name}.sp", fields, f"{name}.log")
     ref_seen, div_seen = edges_of(waves, vdd)

@@ -2,4 +2,4 @@
 .PHONY: lock
 
 lock: build
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --dir build/loop/lock-$(CORNER)-$(FRAC)
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --nint $(NINT) --frac $(FRAC) --dir build/loop/lock-$(CORNER)-$(NINT)-$(FRAC)

@@ -34,4 +34,5 @@ test-model:
 # SETTLING RUN AND MODEL COMPARISON
 # The loop bench's tuning point and fits, then the settling run and the model, without the ten cycles.
 settle: $(MODEL_DIR)/vco.osdi
-	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --frac $(FRAC) --runs settle --dir build/settle/$(CORNER)-$(FRAC)
+	$(PYTHON) -m bqs.loop_bench --corner $(CORNER) --nint $(NINT) --frac $(FRAC) --settle-only \
+		--dir build/settle/$(CORNER)-$(NINT)-$(FRAC)

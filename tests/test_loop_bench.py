@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bqs import loop_bench
+from bqs import decks, lock_cycles, loop_bench, loop_run, whole_deck
 
 
 # TUNING POINT
@@ -41,59 +41,109 @@ def curve(volts):
     return 3.0e9 + 160e6 * (volts - 0.6) + 20e6 * (volts - 0.6) ** 2
 
 
-def test_fit_of_a_known_quadratic_about_the_tuning_point():
-    volts = [0.70, 0.58, 0.634]
-    fit = loop_bench.oscillator_fit(list(zip(volts, curve(volts))), 0.634)
-    assert fit["vcentre"] == 0.634
-    assert fit["fband"] == pytest.approx(float(curve(0.634)), rel=1e-12)
-    assert fit["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.034, rel=1e-9)
-    assert fit["kcurve"] == pytest.approx(20e6, rel=1e-6)
+def ppm_of(volts, target=3.0e9):
+    return (float(curve(volts)) / target - 1) * 1e6
 
 
-def test_fitted_root_and_nearest_points():
-    fit = loop_bench.oscillator_fit([(volts, float(curve(volts))) for volts in (0.58, 0.62, 0.70)], 0.62)
-    assert loop_bench.fitted_vtune(fit, float(curve(0.64))) == pytest.approx(0.64, abs=1e-9)
-    assert loop_bench.fitted_vtune(fit, float(curve(0.55))) == pytest.approx(0.55, abs=1e-9)
-    with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.fitted_vtune(fit, 1e9)
-    target = 3.0e9
-    points = [(volts, (float(curve(volts)) / target - 1) * 1e6) for volts in (0.40, 0.58, 0.62, 0.70)]
-    points[0] = (0.40, 99999.0)            # far off the curve, so a fit that took it would move
-    near = loop_bench.nearest_fit(points, 0.62, target)
-    assert near["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.02, rel=1e-6)
-    assert loop_bench.nearest_fit(points[::-1], 0.62, target)["fband"] == pytest.approx(near["fband"], rel=1e-12)
-
-
-def test_spread_fit_spans_the_tuning_points_and_the_last_check():
-    target = 3.0e9
-    points = [(volts, (float(curve(volts)) / target - 1) * 1e6) for volts in (0.56, 0.68, 0.6212, 0.6227)]
-    points[2] = (0.6212, points[2][1] - 60)     # a noisy first check, which the fit must leave out
-    fit = loop_bench.spread_fit(points, target)
-    assert fit["vcentre"] == 0.6227
-    assert fit["kvco"] == pytest.approx(160e6 + 2 * 20e6 * 0.0227, rel=1e-6)
+def test_linear_fit_takes_the_secant_as_gain_and_the_check_as_offset():
+    tuning = [(0.68, ppm_of(0.68)), (0.56, ppm_of(0.56))]
+    fit = loop_bench.linear_fit(tuning, (0.6227, ppm_of(0.6227)), 3.0e9)
+    assert fit["vcentre"] == 0.6227 and fit["kcurve"] == 0.0
     assert fit["fband"] == pytest.approx(float(curve(0.6227)), rel=1e-12)
+    assert fit["kvco"] == pytest.approx((float(curve(0.68)) - float(curve(0.56))) / 0.12, rel=1e-9)
+    assert loop_bench.fitted_vtune(fit, fit["fband"] + fit["kvco"] * 0.01) == pytest.approx(0.6327, abs=1e-9)
+
+
+def test_two_checks_a_fraction_of_a_millivolt_apart_leave_the_gain_alone():
+    """At ss two runs 0.3 mV apart with a 10 ppm reading error gave 337 MHz/V against a secant of 240."""
+    target = 3.0e9
+    tuning = [(0.4421, -9475.0), (0.5621, -24.0)]
+    secant_gain = target * (-24.0 + 9475.0) * 1e-6 / 0.12
+    fit = loop_bench.linear_fit(tuning, (0.5624, -24.0 + 34.0), target)
+    assert fit["kvco"] == pytest.approx(secant_gain, rel=1e-12)
+    assert abs(fit["kvco"] / secant_gain - 1) < 0.15
+
+
+def test_linear_fit_of_close_falling_or_garbled_points_fails():
+    with pytest.raises(loop_bench.LoopBenchError, match="under 50 mV"):
+        loop_bench.linear_fit([(0.60, -100.0), (0.62, 100.0)], (0.61, 0.0), 3e9)
+    with pytest.raises(loop_bench.LoopBenchError, match="does not rise"):
+        loop_bench.linear_fit([(0.56, 100.0), (0.68, -100.0)], (0.62, 0.0), 3e9)
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.spread_fit(points[:2], target)
+        loop_bench.linear_fit([(0.56, -100.0), (0.68, float("nan"))], (0.62, 0.0), 3e9)
+    with pytest.raises(loop_bench.LoopBenchError):
+        loop_bench.fitted_vtune({"vcentre": 0.6, "fband": 3e9, "kvco": 0.0, "kcurve": 0.0}, 3.1e9)
+
+
+# MODULATOR STATE
+
+def edges_from(moduli, start=3e-9, f=3.0e9):
+    return start + np.concatenate([[0], np.cumsum(moduli)]) / f
+
+
+@pytest.mark.parametrize("nint, frac", [(24, 0.0), (24, 0.02), (23, 0.97), (23, 0.4), (24, 0.6)])
+def test_moduli_from_reset_follow_the_modulator_at_and_near_an_integer(nint, frac):
+    code = loop_bench.mash.frac_code(frac)
+    words = [loop_bench.mash.RESET_WORD] + loop_bench.mash.p_sequence(nint, code, 80)
+    moduli = [16 + word for word in words]
+    edges = edges_from(moduli[:60])
+    # an edge before the release does not clock the modulator
+    early = np.concatenate([[0.4e-9], edges])
+    assert loop_bench.moduli_from_reset(nint, code, edges, 0, 40) == moduli[:40]
+    assert loop_bench.moduli_from_reset(nint, code, edges, 5, 30) == moduli[5:35]
+    assert loop_bench.moduli_from_reset(nint, code, early, 6, 30) == moduli[5:35]
+
+
+def test_moduli_from_reset_refuse_an_edge_at_the_release_or_a_missing_edge():
+    code = loop_bench.mash.frac_code(0.371)
+    with pytest.raises(loop_bench.LoopBenchError, match="release"):
+        loop_bench.moduli_from_reset(24, code, [1.06e-9, 9e-9, 17e-9], 1, 4)
+    with pytest.raises(loop_bench.LoopBenchError, match="no divider edge"):
+        loop_bench.moduli_from_reset(24, code, [3e-9, 11e-9], 2, 4)
+
+
+@pytest.mark.parametrize("nint, frac, passes", [(23, 0.4, True), (24, 0.6, True), (24, 0.0, True), (23, 0.39, False),
+                                                (24, 0.61, False), (25, 0.0, False)])
+def test_corner_takes_every_n_of_the_range(tmp_path, nint, frac, passes):
+    if passes:
+        corner = whole_deck.corner_of("tt", tmp_path, nint, frac)
+        assert corner.f_target == pytest.approx((nint + frac) * 125e6, rel=2e-5)
+    else:
+        with pytest.raises(loop_bench.LoopBenchError, match="outside"):
+            whole_deck.corner_of("tt", tmp_path, nint, frac)
+
+
+# PUMP CODE
+
+TABLE = [(2912.5e6, 2973.9e6, 7), (2973.9e6, 3040.8e6, 6), (3040.8e6, 3114.2e6, 5)]
+
+
+@pytest.mark.parametrize("count, code", [(2912.5e6, 7), (2973.8e6, 7), (2973.9e6, 6), (3040.7e6, 6), (3040.8e6, 5),
+                                         (3114.1e6, 5)])
+def test_pump_code_at_each_edge_of_a_band(tmp_path, count, code):
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    # the fit's centre sits 40 mV above vmid, so the count is read 40 mV down its gain
+    fit = {"vcentre": 0.64, "fband": count + 250e6 * 0.04, "kvco": 250e6, "kcurve": 0.0}
+    found, counted = loop_bench.pump_code(corner, fit, TABLE)
+    assert counted == pytest.approx(count, abs=1.0)
+    assert found == code
+
+
+def test_pump_code_outside_the_table_fails(tmp_path):
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    with pytest.raises(loop_bench.loop.LoopError):
+        loop_bench.pump_code(corner, {"vcentre": 0.6, "fband": 3.2e9, "kvco": 250e6, "kcurve": 0.0}, TABLE)
 
 
 @pytest.mark.parametrize("corner, vtune, inside", [("tt", 0.30, True), ("tt", 0.90, True), ("tt", 0.29, False),
                                                    ("tt", 0.91, False), ("ss", 0.85, False), ("ff", 0.95, True)])
 def test_tuning_points_outside_the_window_fail(tmp_path, corner, vtune, inside):
-    record = loop_bench.corner_of(corner, tmp_path, 0.371)
+    record = loop_bench.corner_of(corner, tmp_path, 24, 0.371)
     if inside:
         assert loop_bench.inside_window(record, vtune, "point") == vtune
     else:
         with pytest.raises(loop_bench.LoopBenchError, match="outside the tuning window"):
             loop_bench.inside_window(record, vtune, "point")
-
-
-def test_fit_of_falling_or_garbled_points_fails():
-    with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.oscillator_fit([(0.58, 3.02e9), (0.64, 3.0e9), (0.70, 2.98e9)], 0.64)
-    with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.oscillator_fit([(0.58, 3.0e9), (0.64, np.nan), (0.70, 3.02e9)], 0.64)
-    with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.oscillator_fit([(0.58, 3.0e9), (0.70, 3.02e9)], 0.64)
 
 
 def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkeypatch):
@@ -103,13 +153,14 @@ def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkey
         decks[name] = text
         raise RuntimeError("captured")
 
-    monkeypatch.setattr(loop_bench, "run_deck", captured)
-    monkeypatch.setattr(loop_bench, "filter_capacitance", lambda folder, corner: {})
-    corner = loop_bench.corner_of("tt", tmp_path, 0.371)
+    monkeypatch.setattr(whole_deck, "run_deck", captured)
+    monkeypatch.setattr(lock_cycles, "run_deck", captured)
+    monkeypatch.setattr(lock_cycles, "filter_capacitance", lambda folder, corner: {})
+    corner = loop_bench.corner_of("tt", tmp_path, 24, 0.371)
     corner.band, corner.code, corner.vtune, corner.lead = 2, 8, 0.64, 0.8e-9
-    corner.state = {name: 0.5 for name in loop_bench.SLOW_NODES}
-    for call in (lambda: loop_bench.open_run(corner, "tune_low", 0.58, loop_bench.TUNE_CYCLES),
-                 lambda: loop_bench.lock_run(corner, (1e-9, 6e-9, SEQUENCE * 3, 0.1e-9, 0.0))):
+    corner.state = {name: 0.5 for name in whole_deck.SLOW_NODES}
+    for call in (lambda: whole_deck.open_run(corner, "tune_low", 0.58, whole_deck.TUNE_CYCLES),
+                 lambda: lock_cycles.lock_run(corner, (1e-9, 6e-9, SEQUENCE * 3, 0.1e-9, 0.0))):
         with pytest.raises(RuntimeError, match="captured"):
             call()
     tuning, lock = decks["tune_low.sp"], decks["lock.sp"]
@@ -171,7 +222,7 @@ def test_reference_falls_through_mid_supply_at_each_edge():
 
 
 def test_pwl_lines_are_continued():
-    text = loop_bench.pwl_lines("src", [(k * 1e-9, "0") for k in range(40)])
+    text = decks.pwl_lines("src", [(k * 1e-9, "0") for k in range(40)])
     lines = text.split("\n")
     assert lines[0].startswith("vsrc src 0 pwl(")
     assert all(line.startswith("+") for line in lines[1:])
@@ -184,16 +235,16 @@ def test_plot_run_reads_a_run_folder(tmp_path):
     (tmp_path / "phase_error.csv").write_text(
         "cycle,ref_edge_ns,div_minus_ref_ps,modulus,less_swing_and_lead_ps,vtune_v\n"
         "0,18.0,650.0,24,-100.0,0.626\n1,26.0,700.0,25,-90.0,0.627\n")
-    path = loop_bench.plot_run(tmp_path, tmp_path / "lock.png") or tmp_path / "lock.png"
+    path = loop_run.plot_run(tmp_path, tmp_path / "lock.png") or tmp_path / "lock.png"
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_plot_run_fails_without_a_run(tmp_path):
     with pytest.raises(FileNotFoundError):
-        loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+        loop_run.plot_run(tmp_path, tmp_path / "lock.png")
     (tmp_path / "phase_error.csv").write_text("cycle,vtune_v\n0,abc\n")
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+        loop_run.plot_run(tmp_path, tmp_path / "lock.png")
 
 
 def test_tables_round_trip_into_the_plot(tmp_path):
@@ -204,7 +255,7 @@ def test_tables_round_trip_into_the_plot(tmp_path):
     rows = (tmp_path / "phase_error.csv").read_text().splitlines()
     assert rows[0].endswith("vtune_v") and rows[1] == "0,18.0000,650.00,24,-100.00,0.62600"
     assert (tmp_path / "freq_error.csv").read_text().splitlines()[1] == "0,10,12.50"
-    loop_bench.plot_run(tmp_path, tmp_path / "lock.png")
+    loop_run.plot_run(tmp_path, tmp_path / "lock.png")
     assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
 
 
@@ -264,22 +315,22 @@ def locked_run(ppm=0.0, before_ppm=None, pre=3, wrong_word=None, charge_sign=1.0
             "v(div)": pulses(t, divider), "v(xtop.div)": pulses(t, divider + 30e-12), "v(xtop.ref)": pulses(t, ref),
             "i(vsupply)": np.full_like(t, -10e-3)}
     data.update({f"v(xtop.pb{bit})": wave for bit, wave in enumerate(word_bits(t, divider, words))})
-    data.update({wave: 0.64 + stored / sum(CAPACITANCE.values()) for wave in loop_bench.FILTER_NODES.values()})
+    data.update({wave: 0.64 + stored / sum(CAPACITANCE.values()) for wave in lock_cycles.FILTER_NODES.values()})
     return data, ref
 
 
 def figures_of(data, ref, pre=3):
-    window = loop_bench.lock_window(ref, pre)
-    return loop_bench.lock_figures(data, window, LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
+    window = lock_cycles.lock_window(ref, pre)
+    return lock_cycles.lock_figures(data, window, LEAD, ICP, F_TARGET, CAPACITANCE, VDD)
 
 
 def test_lock_window_starts_half_a_period_before_cycle_pre():
     ref = 3e-9 + np.arange(14) * T_REF
-    low, high = loop_bench.lock_window(ref, 3)
+    low, high = lock_cycles.lock_window(ref, 3)
     assert low == pytest.approx(ref[3] - T_REF / 2)
     assert high - low == pytest.approx(10 * T_REF)
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.lock_window(ref[:12], 3)
+        lock_cycles.lock_window(ref[:12], 3)
 
 
 def test_locked_run_reads_right():
@@ -340,14 +391,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def planted(name, tmp_path):
-    """A copy of loop_bench with one deliberate test bug applied from tests/cases, imported under its own name."""
-    copy = tmp_path / "bqs" / "loop_bench.py"
+    """A copy of lock_cycles with one deliberate test bug applied from tests/cases, imported under its own name."""
+    copy = tmp_path / "bqs" / "lock_cycles.py"
     copy.parent.mkdir(parents=True)
-    shutil.copy(Path(loop_bench.__file__), copy)
+    shutil.copy(Path(lock_cycles.__file__), copy)
     patch = CASES / f"loop_bug_{name}.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    spec = importlib.util.spec_from_file_location(f"loop_bench_bug_{name}", copy)
+    spec = importlib.util.spec_from_file_location(f"lock_cycles_bug_{name}", copy)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -375,7 +426,7 @@ def reads_a_right_pump_as_one(module):
                                          ("signed", reads_a_slow_loop_as_its_magnitude),
                                          ("charge", reads_a_right_pump_as_one)])
 def test_planted_bug_fails_its_check(name, check, tmp_path):
-    assert check(loop_bench)
+    assert check(lock_cycles)
     assert not check(planted(name, tmp_path))
 
 
@@ -389,18 +440,18 @@ def start_run(offsets, top="xtop."):
     data = {"time": t, f"v({top}ip)": 0.9 + swing, f"v({top}in)": 0.9 - swing,
             f"v({top}qp)": 0.9 + swing, f"v({top}qn)": 0.9 - swing}
     for name, level in biases.items():
-        data[f"v({loop_bench.node_path(name, top)})"] = np.full_like(t, level)
-    for name, bias in loop_bench.SLOW_NODES.items():
+        data[f"v({whole_deck.node_path(name, top)})"] = np.full_like(t, level)
+    for name, bias in whole_deck.SLOW_NODES.items():
         settled = biases[bias] + offsets.get(name, 0.0)
         # at t = 0 the node sits at its bias, as the operating point leaves it
-        data[f"v({loop_bench.node_path(name, top)})"] = np.where(t > 0, settled + 0.4 * swing, biases[bias])
+        data[f"v({whole_deck.node_path(name, top)})"] = np.where(t > 0, settled + 0.4 * swing, biases[bias])
     return data, biases
 
 
 def test_start_state_takes_each_offset_off_the_operating_point():
     data, biases = start_run({"gip": -0.040, "mt": 0.008, "v2qn": 0.015})
-    state = loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
-    assert set(state) == set(loop_bench.SLOW_NODES)
+    state = whole_deck.start_state(data, "xtop.", 8e-9, 16e-9)
+    assert set(state) == set(whole_deck.SLOW_NODES)
     assert state["gip"] == pytest.approx(0.43 + 0.040, abs=1e-3)
     assert state["mt"] == pytest.approx(0.455 - 0.008, abs=1e-3)
     assert state["v2qn"] == pytest.approx(0.62 - 0.015, abs=1e-3)
@@ -408,47 +459,47 @@ def test_start_state_takes_each_offset_off_the_operating_point():
 
 
 def test_refined_state_crosses_zero_on_the_line_through_two_runs():
-    free = {name: (0.43, -0.090) for name in loop_bench.SLOW_NODES}
+    free = {name: (0.43, -0.090) for name in whole_deck.SLOW_NODES}
     # held 90 mV up, each node's offset moves 1.5 times as far
-    held = {name: (0.52, -0.090 + 1.5 * 0.090) for name in loop_bench.SLOW_NODES}
-    state = loop_bench.refined_state(free, held)
+    held = {name: (0.52, -0.090 + 1.5 * 0.090) for name in whole_deck.SLOW_NODES}
+    state = whole_deck.refined_state(free, held)
     assert state["gip"] == pytest.approx(0.43 + 0.090 / 1.5, abs=1e-9)
     held["mt"] = (0.52, -0.090 - 0.045)
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.refined_state(free, held)
+        whole_deck.refined_state(free, held)
     held["mt"] = (0.43, -0.090)
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.refined_state(free, held)
+        whole_deck.refined_state(free, held)
 
 
 def test_start_state_needs_oscillation():
     data, _ = start_run({})
     data["v(xtop.ip)"] = data["v(xtop.in)"]
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.start_state(data, "xtop.", 8e-9, 16e-9)
+        whole_deck.start_state(data, "xtop.", 8e-9, 16e-9)
 
 
 def test_running_start_holds_every_slow_node_and_drives_in_sequence():
-    state = {name: 0.5 for name in loop_bench.SLOW_NODES}
-    text = loop_bench.running_start(state, F_TARGET, "xtop.")
+    state = {name: 0.5 for name in whole_deck.SLOW_NODES}
+    text = whole_deck.running_start(state, F_TARGET, "xtop.")
     held = re.findall(r"v\((\S+)\)=0\.50000", text)
-    assert len(held) == len(loop_bench.SLOW_NODES)
+    assert len(held) == len(whole_deck.SLOW_NODES)
     assert "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.50000" in text and "v(xtop.itail)" not in text
     assert re.search(r"^bkick_i xtop\.ip xtop\.in i = .*cos.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
     assert re.search(r"^bkick_q xtop\.qp xtop\.qn i = .*sin.*\(time > 0 && time < 9\.848e-10 \? 1 : 0\)$", text, re.M)
-    assert ".ic" not in loop_bench.running_start({}, F_TARGET, "xtop.")
+    assert ".ic" not in whole_deck.running_start({}, F_TARGET, "xtop.")
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.running_start({"gip": 0.5}, F_TARGET, "xtop.")
+        whole_deck.running_start({"gip": 0.5}, F_TARGET, "xtop.")
 
 
 def test_lock_edges_hold_the_mean_lead_and_skip_the_dropped_edge():
     moduli = SEQUENCE * 2
     first = 6e-9
-    ref, divider = loop_bench.lock_edges(0.5e-9, first, moduli, LEAD, F_TARGET, 12)
+    ref, divider = lock_cycles.lock_edges(0.5e-9, first, moduli, LEAD, F_TARGET, 12)
     assert ref.size == 13 and np.allclose(np.diff(ref), T_REF)
     assert divider[0] == pytest.approx(first)
     assert np.mean(divider - ref) == pytest.approx(LEAD, abs=1e-15)
-    later, divider = loop_bench.lock_edges(ref[0] - T_REF / 2, first, moduli, LEAD, F_TARGET, 12)
+    later, divider = lock_cycles.lock_edges(ref[0] - T_REF / 2, first, moduli, LEAD, F_TARGET, 12)
     assert divider[0] == pytest.approx(first + moduli[0] / F_TARGET)
     assert later[0] - T_REF / 2 > ref[0] - T_REF / 2 + 0.2e-9
 
@@ -459,14 +510,14 @@ RUN = CASES / "loop_lock_run"
 
 
 def test_stored_lock_run_is_read():
-    data = loop_bench.read_lock(RUN)
-    assert set(data) == {"time", *(name.lower() for name in loop_bench.LOCK_WAVES)}
+    data = lock_cycles.read_lock(RUN)
+    assert set(data) == {"time", *(name.lower() for name in lock_cycles.LOCK_WAVES)}
     assert np.all(np.diff(data["time"]) > 0)
     for bit in range(4):
         levels = data[f"v(xtop.pb{bit})"]
         assert np.all((levels < 0.1) | (levels > 1.1))
     assert 0.3 < np.mean(data["v(xtop.vtune)"]) < 0.9
-    word = loop_bench.measure.word_at(data["time"], [data[name] for name in loop_bench.WORD], data["time"][[0, -1]], 1.2)
+    word = loop_bench.measure.word_at(data["time"], [data[name] for name in lock_cycles.WORD], data["time"][[0, -1]], 1.2)
     assert np.all((word >= 4) & (word <= 12))
     assert np.ptp(data["v(oip)"]) > 0.2 and np.ptp(data["v(xtop.ip)"]) > 0.5
 
@@ -475,16 +526,16 @@ def test_stored_lock_run_garbled_or_cut_fails(tmp_path):
     lines = (RUN / "lock.txt").read_text().splitlines()
     (tmp_path / "lock.txt").write_text("\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]) + "\n")
     with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.read_lock(tmp_path)
+        lock_cycles.read_lock(tmp_path)
     (tmp_path / "lock.txt").write_text("\n".join([lines[0].replace("v(xtop.pb2)", "v(xtop.pb9)")] + lines[1:]) + "\n")
     with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.read_lock(tmp_path)
+        lock_cycles.read_lock(tmp_path)
     (tmp_path / "lock.txt").write_text("\n".join(lines[:3] + [" ".join(lines[3].split()[:-1])] + lines[4:]) + "\n")
     with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.read_lock(tmp_path)
+        lock_cycles.read_lock(tmp_path)
     (tmp_path / "lock.txt").unlink()
     with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.read_lock(tmp_path)
+        lock_cycles.read_lock(tmp_path)
 
 
 def _tank_and_divider(f_osc, moduli, steps_per_cycle=40):
@@ -538,7 +589,7 @@ def test_settled_error_leaves_out_the_first_three_divider_edges():
     # edges on the tank's rising crossings, so each period counts whole cycles
     crossings = loop_bench.measure.crossings(data["time"], data["v(xtop.ip)"] - data["v(xtop.in)"], 0.0, "rise")
     edges = np.array([crossings[np.argmin(np.abs(crossings - edge))] + 10e-12 for edge in edges])
-    assert loop_bench.READ_FROM_EDGE == 3
+    assert whole_deck.READ_FROM_EDGE == 3
     assert loop_bench.settled_error(data, edges, f_target, "run") == pytest.approx(500, abs=20)
     # read from the first kept edge, 8.5 ns of the slow start pull the figure to about -430 ppm
     assert loop_bench.probe_periods(data["time"], data["v(xtop.ip)"], data["v(xtop.in)"], edges[1:],
@@ -560,37 +611,37 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_sweep_point_is_the_last_point_under_top():
-    found = loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2)
+    found = whole_deck.read_sweep_point(CASES / "sweep_known.txt", 1.2)
     assert found == {"xtop.vb2": pytest.approx(0.42970127591, abs=1e-12),
                      "xtop.xbias.vgcp": pytest.approx(0.72274918805, abs=1e-12)}
 
 
 def test_sweep_point_cut_short_or_missing_fails(tmp_path):
     with pytest.raises(loop_bench.LoopBenchError, match="ends at 1.2, not 1.26"):
-        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.26)
+        whole_deck.read_sweep_point(CASES / "sweep_known.txt", 1.26)
     with pytest.raises(loop_bench.LoopBenchError, match="not an ASCII raw file"):
-        loop_bench.read_sweep_point(CASES / "sweep_cut.txt", 1.2)
+        whole_deck.read_sweep_point(CASES / "sweep_cut.txt", 1.2)
     with pytest.raises(loop_bench.LoopBenchError, match="no such file"):
-        loop_bench.read_sweep_point(tmp_path / "sweep.raw", 1.2)
+        whole_deck.read_sweep_point(tmp_path / "sweep.raw", 1.2)
     with pytest.raises(loop_bench.LoopBenchError, match="no node under"):
-        loop_bench.read_sweep_point(CASES / "sweep_known.txt", 1.2, top="xbias.")
+        whole_deck.read_sweep_point(CASES / "sweep_known.txt", 1.2, top="xbias.")
 
 
 def test_every_whole_deck_run_starts_from_the_operating_point(tmp_path):
-    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
     corner.vtune = 0.57
     corner.nodeset = {"xtop.vb2": 0.40619, "xtop.xbias.vgcp": 0.80521, "xtop.cpout": 0.57369,
                       "xtop.xsynth.xtank.xvco.xcore.gip": 0.40619}
 
     def deck(state):
-        return loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state=state)
+        return whole_deck.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state=state)
 
     free = deck({})
     assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521 "
                      r"v\(xtop\.xsynth\.xtank\.xvco\.xcore\.gip\)=0\.40619$", free, re.M)
     assert free.index(".nodeset") < free.index(".control") and "tran " in free
     # a node held by .ic takes no first guess
-    held = deck({name: 0.45 for name in loop_bench.SLOW_NODES})
+    held = deck({name: 0.45 for name in whole_deck.SLOW_NODES})
     assert re.search(r"^\.nodeset v\(xtop\.vb2\)=0\.40619 v\(xtop\.xbias\.vgcp\)=0\.80521$", held, re.M)
     assert "v(xtop.cpout)=0.57369" not in free + held
     corner.nodeset = {}
@@ -598,21 +649,21 @@ def test_every_whole_deck_run_starts_from_the_operating_point(tmp_path):
 
 
 def test_sweep_deck_takes_run_from_low_to_the_supply(tmp_path):
-    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
     corner.vtune, corner.nodeset = 0.57, {"xtop.vb2": 0.40619}
-    text = loop_bench.sweep_deck(corner, 0.0, "sweep.raw")
+    text = whole_deck.sweep_deck(corner, 0.0, "sweep.raw")
     assert re.search(r"^dc vrun 0\.0000 1\.2600 0\.042000$", text, re.M)
     assert re.search(r"^vrun run_drive 0 ", text, re.M)
     assert "write sweep.raw" in text and not re.search(r"^tran ", text, re.M) and ".nodeset" not in text
-    alone = loop_bench.sweep_deck(corner, corner.vdd, "op.raw")
+    alone = whole_deck.sweep_deck(corner, corner.vdd, "op.raw")
     assert re.search(r"^dc vrun 1\.2600 1\.2600 0\.042000$", alone, re.M) and "write op.raw" in alone
 
 
 def test_every_operating_point_search_is_bounded_by_count(tmp_path):
-    corner = loop_bench.corner_of("tt", tmp_path, 0.371)
+    corner = loop_bench.corner_of("tt", tmp_path, 24, 0.371)
     corner.vtune = 0.62
-    decks = [loop_bench.sweep_deck(corner, 0.0, "sweep.raw"),
-             loop_bench.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state={})]
+    decks = [whole_deck.sweep_deck(corner, 0.0, "sweep.raw"),
+             whole_deck.loop_deck(corner, "start", [16e-9], 9e-9, 8e-9, ["v(xtop.ip)"], state={})]
     for text, analysis in zip(decks, ("\ndc vrun", "\ntran ")):
         # the transient operating point is deselected by its zero step, and each Newton solve has its count
         assert re.search(r"^optran 1 1 1 0 1n 0$", text, re.M)
@@ -622,7 +673,7 @@ def test_every_operating_point_search_is_bounded_by_count(tmp_path):
 
 
 def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_path, monkeypatch):
-    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
     corner.vtune = 0.57
     ran = []
 
@@ -636,7 +687,7 @@ def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_
             return "", 2.5
         return run_timed
 
-    dec, decb = loop_bench.DETECTOR_LATCH
+    dec, decb = whole_deck.DETECTOR_LATCH
     monkeypatch.setattr(loop_bench.spice, "run_timed", solve(()))
     nodeset, cpu = loop_bench.operating_point(corner)
     assert ran == ["op"] and cpu == 2.5
@@ -653,7 +704,7 @@ def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_
 
 
 def test_operating_point_that_stops_short_of_run_high_fails(tmp_path, monkeypatch):
-    corner = loop_bench.corner_of("ff", tmp_path, 0.371)
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
 
     def run_timed(deck, folder, log_name):
         shutil.copy(CASES / "sweep_known.txt", Path(folder) / f"{Path(deck).stem}.raw")
@@ -665,26 +716,26 @@ def test_operating_point_that_stops_short_of_run_high_fails(tmp_path, monkeypatc
 
 
 def test_nodeset_lines_are_continued():
-    lines = loop_bench.nodeset_lines({f"xtop.n{k}": 0.1 * k for k in range(13)}).splitlines()
+    lines = whole_deck.nodeset_lines({f"xtop.n{k}": 0.1 * k for k in range(13)}).splitlines()
     assert len(lines) == 3 and lines[0].startswith(".nodeset v(xtop.n0)=0.00000 ")
     assert lines[1].startswith("+ v(xtop.n6)=0.60000 ") and lines[2] == "+ v(xtop.n12)=1.20000"
 
 
 def test_detector_latch_starts_with_dec_low():
-    dec, decb = loop_bench.DETECTOR_LATCH
-    assert loop_bench.latched({dec: 0.642, decb: 0.642, "xtop.vb2": 0.41}, 1.26) == {dec: 0.0, decb: 1.26}
+    dec, decb = whole_deck.DETECTOR_LATCH
+    assert whole_deck.latched({dec: 0.642, decb: 0.642, "xtop.vb2": 0.41}, 1.26) == {dec: 0.0, decb: 1.26}
     with pytest.raises(loop_bench.LoopBenchError):
-        loop_bench.latched({dec: 0.642, "xtop.vb2": 0.41}, 1.26)
+        whole_deck.latched({dec: 0.642, "xtop.vb2": 0.41}, 1.26)
 
 
 def test_lead_and_settling_decks_take_the_bounded_operating_point_search(tmp_path):
     from bqs import settle
-    lead = loop_bench.lead_deck(tmp_path, "tt", 0.6476, (0.5e-9, 1.1e-9))
+    lead = loop_bench.lead_deck(tmp_path, "tt", 0.6476, (0.5e-9, 1.1e-9), 8, 5)
     oscillator = ".model bqs_vco_model bqs_vco f0=3e9 f1=3e9 f2=3e9 f3=3e9 f4=3e9 f5=3e9 f6=3e9 f7=3e9 kvco=2.5e8"
     divider = {"delay": 50e-12, "latency": 1, "bench_delay": 50e-12, "periods": []}
     edges = 24e-9 + np.arange(4) * loop_bench.T_REF
-    for text in (lead, settle.settle_deck(tmp_path, "tt", 2, 8, 0.6476, edges, 60e-9, 3.046e9, 24316, oscillator,
-                                          divider, 0.0, "settle", release=20e-9)):
+    for text in (lead, settle.settle_deck(tmp_path, "tt", 2, 8, 0.6476, edges, 60e-9, 3.046e9, (24, 24316),
+                                          oscillator, divider, 0.0, "settle", release=20e-9, icp_code=5)):
         lines = text.splitlines()
         assert any(line.startswith(".option") and line.endswith(loop_bench.OP_OPTIONS) for line in lines)
         search = lines.index(loop_bench.OP_SEARCH)

@@ -112,14 +112,71 @@ def test_lock_check_limits():
         settle.check_lock(error, [])
 
 
-@pytest.mark.parametrize("start, passes", [(50e-12, True), (-47.4e-12, True), (40e-12, True), (60e-12, True),
+@pytest.mark.parametrize("start, passes", [(50e-12, True), (40e-12, True), (60e-12, True), (-47.4e-12, False),
                                            (39e-12, False), (-61e-12, False), (3.5e-12, False), (np.nan, False)])
-def test_start_error_must_lie_40_to_60_ps_from_the_lead(start, passes):
+def test_start_error_must_lie_40_to_60_ps_on_the_leading_side(start, passes):
     if passes:
         assert settle.check_start(start) == start
     else:
         with pytest.raises(settle.SettleError):
             settle.check_start(start)
+
+
+def test_start_error_is_the_largest_of_cycles_0_to_10_with_its_sign():
+    decaying = 50e-12 * np.exp(-np.arange(120) / 21)
+    assert settle.start_error(decaying) == pytest.approx(50e-12)
+    assert settle.start_error(-decaying) == pytest.approx(-50e-12)
+    # a drained filter grew the 50 ps start to about 109 ps by cycle 10
+    growing = 50e-12 + np.minimum(np.arange(120), 10) * 5.9e-12
+    assert settle.start_error(growing) == pytest.approx(109e-12)
+    with pytest.raises(settle.SettleError):
+        settle.check_start(settle.start_error(growing))
+    # only cycles 0 to 10 count
+    late = decaying.copy()
+    late[11] = 80e-12
+    assert settle.start_error(late) == pytest.approx(50e-12)
+    with pytest.raises(settle.SettleError):
+        settle.start_error(decaying[:8])
+    broken = decaying.copy()
+    broken[4] = np.nan
+    with pytest.raises(settle.SettleError):
+        settle.start_error(broken)
+
+
+def test_hold_check_passes_a_held_filter_and_fails_a_drained_one():
+    t = np.linspace(0, 30e-9, 3001)
+    release = 20e-9
+    held = np.full_like(t, 0.6460) + np.where(t > release, 1e-3 * (t - release) / 1e-8, 0.0)
+    assert settle.check_hold(t, held, 0.6460, release) == pytest.approx(0.0, abs=1e-9)
+    # with the hold removed the pump's sink ran alone: vtune fell 17.6 mV at tt by the release
+    drained = 0.6460 - 17.6e-3 * np.minimum(t, release) / release
+    with pytest.raises(settle.SettleError, match="-17.60 mV"):
+        settle.check_hold(t, drained, 0.6460, release)
+    rising = 0.6460 + 2.5e-3 * np.minimum(t, release) / release
+    with pytest.raises(settle.SettleError, match="[+]2.50 mV"):
+        settle.check_hold(t, rising, 0.6460, release)
+    with pytest.raises(settle.SettleError, match="outside the run"):
+        settle.check_hold(t, held, 0.6460, 40e-9)
+
+
+def test_settling_deck_holds_the_pump_output_until_the_release(tmp_path):
+    oscillator = ".model bqs_vco_model bqs_vco f0=3e9 f1=3e9 f2=3e9 f3=3e9 f4=3e9 f5=3e9 f6=3e9 f7=3e9 kvco=2.5e8"
+    divider = {"delay": 50e-12, "latency": 1, "bench_delay": 50e-12, "periods": []}
+    edges = 24e-9 + np.arange(4) * T_REF
+    text = settle.settle_deck(tmp_path, "tt", 2, 8, 0.6476, edges, 60e-9, 3.046e9, (23, 26214), oscillator, divider,
+                              0.0, "settle", release=20e-9, icp_code=5)
+    lines = text.splitlines()
+    assert "vbench_hold bench_hold_level 0 0.647600" in lines
+    assert "sbench_hold bench_hold_level cp bench_hold_on 0 bench_hold" in lines
+    control = next(line for line in lines if line.startswith("vbench_hold_on"))
+    assert control.split("pwl(")[1].split()[2:4] == ["20.0000n", "{vdd}"]
+    # the product's pump code, not a constant one
+    assert "vicp0 icp0_drive 0 {vdd*1}" in lines and "vicp1 icp1_drive 0 {vdd*0}" in lines
+    assert "vicp2 icp2_drive 0 {vdd*1}" in lines
+    # NINT 23 on the modulator's word
+    assert any(line.startswith("an4 n4 loop_one") for line in lines)
+    assert any(line.startswith("an0 n0 loop_one") for line in lines)
+    assert any(line.startswith("an3 n3 loop_zero") for line in lines)
 
 
 def test_reference_passes_clean_cycles_before_cycle_0():

@@ -4,6 +4,7 @@ set -euo pipefail
 
 need_apt=()
 command -v rsync >/dev/null || need_apt+=(rsync)
+command -v patch >/dev/null || need_apt+=(patch)
 if [ ${#need_apt[@]} -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
