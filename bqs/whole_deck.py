@@ -308,19 +308,18 @@ def measured_start(corner):
 # The frequency is read from the fourth divider edge on. The first comes from the flip-flops' start state, and over
 # the next two periods the held start still settles (about 3500 ppm upward over the first 25 ns at ss).
 READ_FROM_EDGE = 3
-TUNE_CYCLES = 6              # reference cycles of a tuning point or check run, so both read the same span
-
-
+TUNE_CYCLES = 6              # reference cycles of a tuning point
 OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
 
 
-def open_run(corner, name, vtune, cycles):
+def open_run(corner, name, vtune, cycles, more=()):
     """The whole deck with the PFD disabled and its pump output held at vtune, the modulator running: the
-    oscillator's mean error in ppm over the divider periods it reads, the waves and the CPU seconds."""
+    oscillator's mean error in ppm over the divider periods it reads, the waves (OPEN_WAVES and more) and the CPU
+    seconds."""
     stop = cycles * T_REF
-    text = loop_deck(replace(corner, vtune=vtune), name, T_REF + np.arange(cycles) * T_REF, stop + 1e-9, stop,
-                     OPEN_WAVES)
-    data, cpu = run_deck(corner.folder, f"{name}.sp", text, OPEN_WAVES)
+    waves = OPEN_WAVES + [wave for wave in more if wave not in OPEN_WAVES]
+    text = loop_deck(replace(corner, vtune=vtune), name, T_REF + np.arange(cycles) * T_REF, stop + 1e-9, stop, waves)
+    data, cpu = run_deck(corner.folder, f"{name}.sp", text, waves)
     edges = measure.edge_times(data["time"], data["v(xtop.div)"], corner.vdd / 2)
     return settled_error(data, edges, corner.f_target, name), data, cpu
 

@@ -740,3 +740,45 @@ def test_lead_and_settling_decks_take_the_bounded_operating_point_search(tmp_pat
         assert any(line.startswith(".option") and line.endswith(loop_bench.OP_OPTIONS) for line in lines)
         search = lines.index(loop_bench.OP_SEARCH)
         assert lines[search + 1].startswith("tran ")
+
+
+# HELD START OVER THE TEN CYCLES' SPAN
+
+def drifting_check_run(ppm_per_ns, offsets, stop=112e-9, step=5e-12):
+    """A check run whose tank drifts by ppm_per_ns from 20 ns on, with its slow nodes at their bias plus offsets."""
+    t = np.arange(0, stop, step)
+    frequency = F_TARGET * (1 + ppm_per_ns * 1e-6 * np.clip(t - 20e-9, 0, None) * 1e9)
+    phase = np.concatenate([[0], np.cumsum(frequency[:-1] * step)])
+    swing = 0.5 * np.sin(2 * np.pi * phase)
+    biases = {"vb2": 0.43, "vb3": 0.425, "itail": 0.455, "vdd": 1.2, "vo2": 0.62, "vo3": 0.48}
+    data = {"time": t, "v(xtop.ip)": 0.9 + swing, "v(xtop.in)": 0.9 - swing}
+    for name, level in biases.items():
+        data[f"v({whole_deck.node_path(name, 'xtop.')})"] = np.full_like(t, level)
+    for name, bias in whole_deck.SLOW_NODES.items():
+        data[f"v({whole_deck.node_path(name, 'xtop.')})"] = biases[bias] + offsets.get(name, 0.0) + 0.3 * swing
+    return data
+
+
+def printed(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+            if " = " in line}
+
+
+@pytest.mark.parametrize("slope", [10.0, -10.0])
+def test_held_start_drift_reads_each_20_ns_and_the_last_offsets(tmp_path, capsys, slope):
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    loop_bench.held_start_drift(drifting_check_run(slope, {"v2qp": -0.006, "mt": 0.0025}), corner)
+    figures = printed(capsys)
+    # windows from 20 ns to 100 ns: centres 30 and 90 ns, so 60 ns of drift apart
+    assert figures["held_start_drift_ppm"] == pytest.approx(600.0, rel=0.02)
+    assert figures["held_node_offset_max_mv"] == pytest.approx(6.0, abs=0.1)
+
+
+def test_held_start_drift_needs_the_span(tmp_path):
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    with pytest.raises(loop_bench.LoopBenchError, match="20 ns windows"):
+        loop_bench.held_start_drift(drifting_check_run(0.0, {}, stop=45e-9), corner)
+    data = drifting_check_run(0.0, {})
+    del data[f"v({whole_deck.node_path('gip', 'xtop.')})"]
+    with pytest.raises(KeyError):
+        loop_bench.held_start_drift(data, corner)
