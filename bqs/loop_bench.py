@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import cvtune, lock_cycles, loop, mash, measure, model_loop, presets, qvco_bench, settle, spice
+from bqs import cvtune, lock_cycles, loop, measure, model_loop, presets, qvco_bench, settle, spice
 from bqs.decks import (OP_OPTIONS, OP_SEARCH, T_REF, digital, divider_source, figure, note, preamble,
                        reference_source, run_deck, side_by_side, supply, word_sources)
 from bqs.whole_deck import (TUNE_CYCLES, LoopBenchError, corner_of, inside_window, measured_start, open_run,
@@ -228,25 +228,6 @@ def held_start_drift(data, corner):
     note(f"largest held node offset at the check run's end: {worst}")
 
 
-def moduli_from_reset(nint, frac_code, edges, first, count, release=model_loop.RESET_RELEASE):
-    """Moduli that the modulator commands for count divider periods from edges[first] on.
-
-    The modulator is clocked by every divider edge after its reset's release and holds RESET_WORD until the
-    first, and a period divides by the word on the divider's inputs at its first edge. So the word of the period
-    from edges[k] is the modulator's output after the edges between the release and edges[k], which needs no
-    pattern of moduli to be matched.
-    """
-    edges = np.asarray(edges, dtype=float)
-    near = edges[np.abs(edges - release) < 0.1e-9]
-    if near.size:
-        raise LoopBenchError(f"a divider edge at {near[0] * 1e9:.3f} ns meets the modulator's release")
-    if not 0 <= first < edges.size:
-        raise LoopBenchError(f"no divider edge {first} among {edges.size}")
-    clocks = int(np.count_nonzero((edges > release) & (edges < edges[first])))
-    words = [mash.RESET_WORD] + mash.p_sequence(nint, frac_code, clocks + count)
-    return [16 + word for word in words[clocks:clocks + count]]
-
-
 def probe_result(data, corner):
     t, vdd = data["time"], corner.vdd
     edges = measure.edge_times(t, data["v(xtop.div)"], vdd / 2)
@@ -255,8 +236,8 @@ def probe_result(data, corner):
         raise LoopBenchError(f"probe run gave {kept.size} whole divider edges, need 4")
     counted, _ = probe_periods(t, data["v(xtop.ip)"], data["v(xtop.in)"], kept, corner.f_target)
     error_ppm = settled_error(data, edges, corner.f_target, "probe run")
-    moduli = moduli_from_reset(corner.nint, corner.frac_code, edges, 1,
-                               lock_cycles.LOCK_PRE + lock_cycles.LOOP_CYCLES + 24)
+    moduli = model_loop.moduli_from_reset(corner.nint, corner.frac_code, None, edges, 1,
+                                          lock_cycles.LOCK_PRE + lock_cycles.LOOP_CYCLES + 24)
     if counted != moduli[:len(counted)]:
         raise LoopBenchError(f"the probe's divider counted {counted} where the modulator from its reset commands "
                              f"{moduli[:len(counted)]}")

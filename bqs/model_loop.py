@@ -120,23 +120,26 @@ def simulate(folder, name, fields, log_name):
     return waves, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def moduli_sequence(nint, frac_code, p_fixed, measured, count, first_cycle=0):
-    """Divider moduli from the first measured gap on: the modulator's sequence aligned to the measured one.
+def moduli_from_reset(nint, frac_code, p_fixed, edges, first, count, release=RESET_RELEASE):
+    """Moduli that the modulator (or fixed p sources, when p_fixed is given) commands for count divider periods from
+    edges[first] on.
 
-    first_cycle is the pre-run's divider cycle at which the measured gaps begin (edges dropped before it).
+    The modulator is clocked by every divider edge after its reset's release and holds RESET_WORD until the
+    first, and a period divides by the word on the divider's inputs at its first edge. So the word of the period
+    from edges[k] is the modulator's output after the edges between the release and edges[k], which needs no
+    pattern of moduli to be matched.
     """
     if p_fixed is not None:
         return [16 + p_fixed] * count
-    # the modulator leaves reset within the first few divider cycles, so only alignments up to 12 cycles
-    # past the first measured one count
-    latest = first_cycle + 12
-    sequence = [16 + p for p in mash.p_sequence(nint, frac_code, count + latest + 4)]
-    head = [24] * 8 + sequence                      # p holds 8 (modulus 24) while the modulator is in reset
-    shifts = [shift for shift in range(latest) if head[shift:shift + len(measured)] == list(measured)]
-    if len(shifts) != 1:
-        raise LoopRunError(f"pre-run moduli {measured} match the modulator sequence {head[:latest + len(measured)]} "
-                           f"at {len(shifts)} places, need exactly one")
-    return head[shifts[0]:shifts[0] + count]
+    edges = np.asarray(edges, dtype=float)
+    near = edges[np.abs(edges - release) < 0.1e-9]
+    if near.size:
+        raise LoopRunError(f"a divider edge at {near[0] * 1e9:.3f} ns meets the modulator's release")
+    if not 0 <= first < edges.size:
+        raise LoopRunError(f"no divider edge {first} among {edges.size}")
+    clocks = int(np.count_nonzero((edges > release) & (edges < edges[first])))
+    words = [mash.RESET_WORD] + mash.p_sequence(nint, frac_code, clocks + count)
+    return [16 + word for word in words[clocks:clocks + count]]
 
 
 def window_errors(t, ip, in_, t0, cycles, f_target):
@@ -223,7 +226,8 @@ def run(arguments):
     # dropped. Reference cycle 0 is compared with the next one, and later edges are predicted from the
     # modulator's sequence at the target frequency, because the open loop droops as the sink discharges
     # the filter through R1.
-    div_edges = measure.edge_times(waves["time"], waves["v(div)"], vdd / 2)[1:]
+    all_edges = measure.edge_times(waves["time"], waves["v(div)"], vdd / 2)
+    div_edges = all_edges[1:]
     if div_edges.size < 5:
         raise LoopRunError(f"pre-run gave {div_edges.size} whole divider cycles, need 5")
     gaps = np.diff(div_edges) * f_target
@@ -231,7 +235,10 @@ def run(arguments):
         raise LoopRunError(f"pre-run divider periods {np.round(gaps, 3)} are not whole oscillator cycles")
     measured = [int(round(gap)) for gap in gaps]
     count = arguments.cycles
-    moduli = moduli_sequence(arguments.nint, frac_code, p_fixed, measured, count + 2)
+    moduli = moduli_from_reset(arguments.nint, frac_code, p_fixed, all_edges, 1, count + 2)
+    if measured != moduli[:len(measured)]:
+        raise LoopRunError(f"pre-run moduli {measured} differ from the modulator's {moduli[:len(measured)]} counted "
+                           "from its reset")
     predicted = div_edges[0] + np.concatenate([[0], np.cumsum(moduli)]) / f_target
     t0 = np.mean(predicted[:count] - np.arange(count) * T_REF) - (lead + arguments.offset_ps * 1e-12)
 

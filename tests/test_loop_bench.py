@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bqs import decks, lock_cycles, loop_bench, loop_run, whole_deck
+from bqs import decks, lock_cycles, loop_bench, loop_run, model_loop, whole_deck
 
 
 # TUNING POINT
@@ -85,21 +85,22 @@ def edges_from(moduli, start=3e-9, f=3.0e9):
 def test_moduli_from_reset_follow_the_modulator_at_and_near_an_integer(nint, frac):
     code = loop_bench.mash.frac_code(frac)
     words = [loop_bench.mash.RESET_WORD] + loop_bench.mash.p_sequence(nint, code, 80)
+    assert model_loop.moduli_from_reset(nint, code, 4, edges_from([20] * 5), 0, 3) == [20] * 3
     moduli = [16 + word for word in words]
     edges = edges_from(moduli[:60])
     # an edge before the release does not clock the modulator
     early = np.concatenate([[0.4e-9], edges])
-    assert loop_bench.moduli_from_reset(nint, code, edges, 0, 40) == moduli[:40]
-    assert loop_bench.moduli_from_reset(nint, code, edges, 5, 30) == moduli[5:35]
-    assert loop_bench.moduli_from_reset(nint, code, early, 6, 30) == moduli[5:35]
+    assert model_loop.moduli_from_reset(nint, code, None, edges, 0, 40) == moduli[:40]
+    assert model_loop.moduli_from_reset(nint, code, None, edges, 5, 30) == moduli[5:35]
+    assert model_loop.moduli_from_reset(nint, code, None, early, 6, 30) == moduli[5:35]
 
 
 def test_moduli_from_reset_refuse_an_edge_at_the_release_or_a_missing_edge():
     code = loop_bench.mash.frac_code(0.371)
-    with pytest.raises(loop_bench.LoopBenchError, match="release"):
-        loop_bench.moduli_from_reset(24, code, [1.06e-9, 9e-9, 17e-9], 1, 4)
-    with pytest.raises(loop_bench.LoopBenchError, match="no divider edge"):
-        loop_bench.moduli_from_reset(24, code, [3e-9, 11e-9], 2, 4)
+    with pytest.raises(model_loop.LoopRunError, match="release"):
+        model_loop.moduli_from_reset(24, code, None, [1.06e-9, 9e-9, 17e-9], 1, 4)
+    with pytest.raises(model_loop.LoopRunError, match="no divider edge"):
+        model_loop.moduli_from_reset(24, code, None, [3e-9, 11e-9], 2, 4)
 
 
 @pytest.mark.parametrize("nint, frac, passes", [(23, 0.4, True), (24, 0.6, True), (24, 0.0, True), (23, 0.39, False),

@@ -49,28 +49,6 @@ def test_table_units_and_bad_files(tmp_path):
         presets.read_table(tmp_path / "missing.csv")
 
 
-def test_moduli_follow_modulator_after_reset():
-    frac = 24315
-    sequence = [16 + p for p in model_loop.mash.p_sequence(24, frac, 20)]
-    measured = [24, 24] + sequence[:5]
-    moduli = model_loop.moduli_sequence(24, frac, None, measured, 12)
-    assert moduli == ([24, 24] + sequence)[:12]
-    with pytest.raises(model_loop.LoopRunError):
-        model_loop.moduli_sequence(24, frac, None, [30, 30, 30, 30], 12)
-    assert model_loop.moduli_sequence(24, 0, 8, [24, 24, 24], 5) == [24] * 5
-
-
-def test_moduli_found_past_the_dropped_edges():
-    # gaps measured from the pre-run's sixth divider cycle, the modulator already 12 cycles on
-    frac = model_loop.mash.frac_code(0.371)
-    head = [24] * 8 + [16 + p for p in model_loop.mash.p_sequence(24, frac, 40)]
-    measured = head[12:17]
-    moduli = model_loop.moduli_sequence(24, frac, None, measured, 10, first_cycle=6)
-    assert moduli == head[12:22]
-    with pytest.raises(model_loop.LoopRunError):
-        model_loop.moduli_sequence(24, frac, None, measured, 10, first_cycle=0)
-
-
 def test_reference_crosses_half_supply_at_each_edge():
     text = model_loop.reference_source([10e-9, 18e-9], 1.2, 30e-9)
     tokens = text.replace("+", " ").replace("vref ref_source 0 pwl(", " ").replace(")", " ").split()
