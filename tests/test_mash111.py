@@ -37,17 +37,82 @@ def test_rtl_bench_and_model(tmp_path, nint, frac):
     assert words == mash.p_sequence(nint, frac, 1 << 16)
 
 
-# The bench must fail on a flipped sign in the cancellation network and on a
-# synchronous reset.
-@pytest.mark.parametrize("old, new", [
-    ("- $signed({3'b0, carry2_d})", "+ $signed({3'b0, carry2_d})"),
-    ("always_ff @(posedge clk or posedge reset)", "always_ff @(posedge clk)"),
-])
-def test_rtl_bench_catches_faults(tmp_path, old, new):
-    text = SOURCES[0].read_text()
-    assert text.count(old) == 1
+# PLANTED FAULTS
+FAULTS = ["mash111_bug_cancel_sign", "mash111_bug_sync_reset"]
+
+
+class PatchError(ValueError):
+    pass
+
+
+def hunks(patch):
+    """(old lines, new lines) of each hunk of a unified diff, read by the counts in its @@ line."""
+    lines = Path(patch).read_text().splitlines()
+    if not any(line.startswith("--- ") for line in lines):
+        raise PatchError(f"{patch}: no diff")
+    found, index = [], 0
+    while index < len(lines):
+        counts = re.match(r"@@ -\d+(?:,(\d+))? \+\d+(?:,(\d+))? @@", lines[index])
+        index += 1
+        if not counts:
+            continue
+        old_count, new_count = (int(value) if value is not None else 1 for value in counts.groups())
+        old, new = [], []
+        while len(old) < old_count or len(new) < new_count:
+            if index == len(lines):
+                raise PatchError(f"{patch}: hunk ends early")
+            line = lines[index] or " "
+            index += 1
+            if line.startswith("\\"):
+                continue
+            if line[0] not in " -+":
+                raise PatchError(f"{patch}: unexpected line {line!r} in a hunk")
+            if line[0] in " -":
+                old.append(line[1:])
+            if line[0] in " +":
+                new.append(line[1:])
+        found.append((old, new))
+    if not found:
+        raise PatchError(f"{patch}: no hunk")
+    return found
+
+
+def apply_patch(text, patch):
+    """text with each hunk's old lines replaced by its new lines, each found exactly once."""
+    lines = text.splitlines()
+    for old, new in hunks(patch):
+        places = [start for start in range(len(lines) - len(old) + 1) if lines[start:start + len(old)] == old]
+        if len(places) != 1:
+            first = old[0] if old else ""
+            raise PatchError(f"{patch}: the hunk at {first!r} matches {len(places)} places, need exactly one")
+        lines[places[0]:places[0] + len(old)] = new
+    return "\n".join(lines) + "\n"
+
+
+def test_patch_that_no_longer_applies_fails(tmp_path):
+    patch = tmp_path / "stale.patch"
+    text = (CASES / f"{FAULTS[0]}.patch").read_text()
+    patch.write_text(text.replace("     assign p_next", "     assign p_word"))
+    with pytest.raises(PatchError, match="matches 0 places"):
+        apply_patch(SOURCES[0].read_text(), patch)
+    patch.write_text(text.split("@@")[0])
+    with pytest.raises(PatchError):
+        apply_patch(SOURCES[0].read_text(), patch)
+
+
+# The bench must fail on each fault, applied to a copy of the RTL.
+@pytest.mark.parametrize("name", FAULTS)
+def test_rtl_bench_catches_faults(tmp_path, name):
+    patch = CASES / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    source = SOURCES[0].read_text()
+    try:
+        faulty_text = apply_patch(source, patch)
+    except PatchError as error:
+        pytest.fail(f"the planted fault no longer applies to rtl/mash111.sv: {error}")
+    assert faulty_text != source
     faulty = tmp_path / "mash111.sv"
-    faulty.write_text(text.replace(old, new))
+    faulty.write_text(faulty_text)
     done, _ = run_bench(tmp_path, 24, 24314, 1 << 16, [faulty, SOURCES[1]])
     assert "FAIL tb_mash111" in done.stdout
     assert "PASS" not in done.stdout

@@ -66,4 +66,4 @@ Over 2^16 cycles the first accumulator returns to its start, so the mean error i
 
 ## Tests
 
-`make test-mash111` runs tests/test_mash111.py. It compiles rtl/tb_mash111.sv with Icarus Verilog and fails if iverilog or vvp is missing. The bench checks that p is 8 before the first clock edge in reset, that p is never unknown and stays within NINT - 19 to NINT - 12, and that the mean over 2^16 cycles is within 1e-4 of NINT + FRAC/65536. The pytest compares each sequence with the model, and also compiles two faulty copies of the RTL (a flipped sign in the cancellation network, a synchronous reset), each of which the bench must fail.
+`make test-mash111` runs tests/test_mash111.py. It compiles rtl/tb_mash111.sv with Icarus Verilog and fails if iverilog or vvp is missing. The bench checks that p is 8 before the first clock edge in reset, that p is never unknown and stays within NINT - 19 to NINT - 12, and that the mean over 2^16 cycles is within 1e-4 of NINT + FRAC/65536. The pytest compares each sequence with the model, and also compiles two faulty copies of the RTL (a flipped sign in the cancellation network, a synchronous reset), each of which the bench must fail. Each fault is a deliberate-test-bug patch in tests/cases applied to a copy, and a patch that no longer applies fails the test.
