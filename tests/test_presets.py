@@ -6,12 +6,31 @@ from bqs import model_loop, presets
 CASES = presets.ROOT / "tests" / "cases"
 
 
-def test_model_table_matches_gain():
-    bands = presets.model_table(1.2)
-    vtune, frequency = bands[4]
-    slope = np.polyfit(vtune, frequency, 1)[0]
-    assert slope == pytest.approx(140e6, rel=1e-6)
-    assert bands[0][1][0] > bands[7][1][0]
+def oscillator_file(path, **values):
+    lines = [f"    parameter real {name} = {value!r};" for name, value in values.items()]
+    path.write_text("module bqs_vco(vtune);\n" + "\n".join(lines) + "\nendmodule\n")
+    return path
+
+
+def test_model_table_evaluates_the_band_polynomial(tmp_path):
+    bands = {f"f{code}": 3.2e9 - code * 50e6 for code in range(8)}
+    model = oscillator_file(tmp_path / "vco.va", **bands, kvco=200e6, kcurve=-100e6, vcentre=0.5)
+    table = presets.model_table(1.2, model, points=13)
+    vtune, frequency = table[3]
+    assert vtune[2] == pytest.approx(0.2) and vtune[8] == pytest.approx(0.8)
+    # f3 + kvco x + kcurve x^2 with x = -0.3 and +0.3 V
+    assert frequency[2] == pytest.approx(2.981e9, abs=1e3)
+    assert frequency[8] == pytest.approx(3.101e9, abs=1e3)
+    assert table[0][1][5] - table[7][1][5] == pytest.approx(350e6, abs=1e3)
+
+
+def test_model_table_needs_every_parameter(tmp_path):
+    bands = {f"f{code}": 3.2e9 - code * 50e6 for code in range(8)}
+    with pytest.raises(presets.PresetError, match="kcurve"):
+        presets.model_table(1.2, oscillator_file(tmp_path / "vco.va", **bands, kvco=200e6, vcentre=0.5))
+    with pytest.raises(presets.PresetError):
+        presets.model_table(1.2, tmp_path / "missing.va")
+    assert sorted(presets.model_table(1.2)) == list(range(8))
 
 
 def test_preset_solves_vtune():
