@@ -177,6 +177,27 @@ def phase_error(ref_edges, div_edges, t_ref):
     return error
 
 
+def grid_drift(edges, period):
+    """Drift of edges against a grid of the given period: the least-squares slope of edge k less k periods, in s a
+    period, and the largest change of that residual from one edge to the next.
+
+    Every gap must lie within a tenth of a period of the period, so a missing or extra edge raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasureError(f"{edges.size} edges, need three or more")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("edges are not finite")
+    gaps = np.diff(edges)
+    off = np.flatnonzero(np.abs(gaps - period) > period / 10)
+    if off.size:
+        raise MeasureError(f"gap {off[0]} is {gaps[off[0]]:g} s against a period of {period:g} s")
+    count = np.arange(edges.size)
+    residual = edges - count * period
+    slope = np.polyfit(count, residual - residual[0], 1)[0]
+    return float(slope), float(np.max(np.abs(np.diff(residual))))
+
+
 def mean_power(t, v_supply, i_supply, t_start, t_stop):
     """Mean power in W delivered by a supply over the window, by trapezoidal integration.
 

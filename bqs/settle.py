@@ -35,6 +35,8 @@ def oscillator_model(fit, band, bands, amplitude, vcm):
 
 # DIVIDER FIT
 
+MODEL_DELAY_LIMIT = 1e-12      # the behavioural divider's edge from its set delay
+
 def input_to_output_delay(t, ckp, ckn, out, vdd, after, f_in):
     """Mean delay from the last rising input crossing before each rising out edge, modulo the input period."""
     inputs = measure.crossings(t, np.asarray(ckp) - np.asarray(ckn), 0.0, "rise")
@@ -80,16 +82,20 @@ def p_latency(folder, corner, period=24 / mmd_bench.F_IN):
 
 
 def model_divider_delay(folder, corner, f_in=mmd_bench.F_IN):
-    """Input to output delay of the behavioural divider with no extra delay, driven as the mmd bench drives."""
+    """Input to output delay of the behavioural divider less the quarter cycle it is set to, driven as the mmd bench
+    drives, with Q a quarter cycle behind."""
     vdd = spice.corners()[corner]["vdd"]
+    probe = 0.25 / f_in
     text = f"""bitquadsynth behavioural divider delay
 .include header.spice
 .include model/blocks/mmd.sp
 vdd vdd 0 {{vdd}}
 vckp ckp 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 0)
 vckn ckn 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 180)
+vqp qp 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 -90)
+vqn qn 0 sin({{vdd - 0.3}} 0.5 {f_in:g} 0 0 90)
 {word_sources('p', 8, 4)}
-xmmd ckp ckn p0 p1 p2 p3 out ibias vdd 0 mmd delay=1p latency=0
+xmmd ckp ckn qp qn p0 p1 p2 p3 out ibias vdd 0 mmd delay={probe * 1e12:.4f}p latency=0 fin={f_in:.9g}
 .control
 tran 2p 40n 0 2p
 set wr_singlescale
@@ -100,19 +106,22 @@ wrdata mmd_model.txt v(out) v(ckp) v(ckn)
 """
     data, cpu = run_deck(folder, "mmd_model.sp", text, ["v(out)", "v(ckp)", "v(ckn)"])
     delay = input_to_output_delay(data["time"], data["v(ckp)"], data["v(ckn)"], data["v(out)"], vdd, 10e-9, f_in)
-    return delay - 1e-12, cpu
+    error = delay - probe
+    if abs(error) > MODEL_DELAY_LIMIT:
+        raise SettleError(f"the behavioural divider's edge lies {error * 1e12:+.2f} ps from its delay")
+    return error, cpu
 
 
 def divider_fit(folder, corner, mmd_folder):
-    """mmd model parameters: extra delay so the model's delay matches the bench's, and the p latency."""
+    """mmd model parameters: the delay that makes the model's delay the bench's, and the p latency."""
     periods, bench_delay = read_mmd_bench(mmd_folder)
-    intrinsic, cpu = model_divider_delay(folder, corner)
+    error, cpu = model_divider_delay(folder, corner)
     # the mmd bench writes a start-up file of its own, without the oscillator model, so it runs in a folder of its own
     timing = Path(folder) / "ptiming"
     timing.mkdir(exist_ok=True)
     latency, used = p_latency(timing, corner)
-    extra = (bench_delay - intrinsic) % (1 / mmd_bench.F_IN)
-    return {"delay": max(extra, 1e-12), "latency": latency, "bench_delay": bench_delay, "periods": periods}, cpu + used
+    delay = (bench_delay - error) % (1 / mmd_bench.F_IN)
+    return {"delay": delay, "latency": latency, "bench_delay": bench_delay, "periods": periods}, cpu + used
 
 
 # LOOP DECKS
@@ -139,9 +148,9 @@ xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail_model vdd 0 qvco start={
 {model_card}"""
 
 
-def divider_lines(divider):
-    return (f"xmmd ip in p0 p1 p2 p3 div idiv_model vdd 0 mmd delay={divider['delay'] * 1e12:.3f}p "
-            f"latency={divider['latency']}")
+def divider_lines(divider, f_in):
+    return (f"xmmd ip in qp qn p0 p1 p2 p3 div idiv_model vdd 0 mmd delay={divider['delay'] * 1e12:.3f}p "
+            f"latency={divider['latency']} fin={f_in:.9g}")
 
 
 def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, frac_code, oscillator, divider,
@@ -186,7 +195,7 @@ xref ref_in ref vdd 0 refbuf
 cw_ref ref 0 10f
 {loop}
 {oscillator_lines(band, start, oscillator)}
-{divider_lines(divider)}
+{divider_lines(divider, f_target)}
 cw_div div 0 10f
 {model_loop.modulator(loop_bench.NINT, frac_code, None)}
 {transient(1 / f_target / loop_bench.STEPS_PER_CYCLE, stop, waves, WAVES if held else LOOP_WAVES,
@@ -196,7 +205,7 @@ cw_div div 0 10f
 def model_fields(band, vtune, ref_edges, stop, f_target, frac_code, oscillator, divider, pump, start, vdd):
     return {"includes": model_loop.includes(), "modulator": model_loop.modulator(loop_bench.NINT, frac_code, None),
             "oscillator": oscillator, "pump": f"icp={pump['icp'] * 1e6:.4f}u isink={pump['isink'] * 1e6:.4f}u",
-            "divider": divider_lines(divider).split(" mmd ", 1)[1], "start": f"{start * 1e9:.4f}n",
+            "divider": divider_lines(divider, f_target).split(" mmd ", 1)[1], "start": f"{start * 1e9:.4f}n",
             "band0": f"{{vdd*{band & 1}}}", "band1": f"{{vdd*{band >> 1 & 1}}}", "band2": f"{{vdd*{band >> 2 & 1}}}",
             "vtune": f"{vtune:.6f}", "step": f"{1 / f_target / loop_bench.STEPS_PER_CYCLE * 1e12:.4f}p",
             "reference": model_loop.reference_source(ref_edges, vdd, stop), "enable": model_loop.enable_source(None, None),

@@ -33,7 +33,7 @@ xchargepump up upb dn dnb iref_cp cp vdd 0 chargepump ${pump}
 xloopfilter cp vtune hold vmid 0 loopfilter
 xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd 0 qvco start=${start}
 ${oscillator}
-xmmd ip in p0 p1 p2 p3 div idiv vdd 0 mmd ${divider}
+xmmd ip in qp qn p0 p1 p2 p3 div idiv vdd 0 mmd ${divider}
 
 * MODULATOR
 ${modulator}

@@ -208,6 +208,43 @@ def test_phase_error_unmatched_cycle_is_nan():
     assert np.isnan(error[0]) and np.isnan(error[3])
 
 
+def drifting_edges(count=36, drift=-0.24e-12, quantum=0.0, seed=3):
+    """Edges on an 8 ns grid that drift by drift a period, with 0.02 ps of scatter, rounded up to quantum if given."""
+    edges = 10.123e-9 + np.arange(count) * (8e-9 + drift)
+    edges += np.random.default_rng(seed).normal(0, 0.02e-12, count)
+    return np.ceil(edges / quantum) * quantum if quantum else edges
+
+
+def test_grid_drift_reads_the_drift_and_the_largest_step():
+    drift, step = measure.grid_drift(drifting_edges(), 8e-9)
+    assert drift == pytest.approx(-0.24e-12, abs=0.005e-12)
+    assert step == pytest.approx(0.24e-12, abs=0.1e-12)
+    drift, _ = measure.grid_drift(drifting_edges(drift=0.48e-12), 8e-9)
+    assert drift == pytest.approx(0.48e-12, abs=0.005e-12)
+
+
+def test_grid_drift_of_edges_on_time_steps_shows_the_step():
+    quantum = 8e-9 / 1200
+    drift, step = measure.grid_drift(drifting_edges(quantum=quantum), 8e-9)
+    assert drift == pytest.approx(-0.24e-12, abs=0.05e-12)
+    assert step == pytest.approx(quantum, abs=0.01e-12)
+
+
+def test_grid_drift_needs_every_edge():
+    edges = drifting_edges()
+    with pytest.raises(measure.MeasureError, match="gap 4"):
+        measure.grid_drift(np.delete(edges, 5), 8e-9)
+    with pytest.raises(measure.MeasureError, match="gap"):
+        measure.grid_drift(np.sort(np.append(edges, edges[7] + 2e-9)), 8e-9)
+    with pytest.raises(measure.MeasureError, match="gap"):
+        measure.grid_drift(edges, 4e-9)
+    edges[9] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.grid_drift(edges, 8e-9)
+    with pytest.raises(measure.MeasureError, match="2 edges"):
+        measure.grid_drift(edges[:2], 8e-9)
+
+
 # POWER AND LEAD
 
 def test_power_sign():

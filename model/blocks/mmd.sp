@@ -1,27 +1,33 @@
-* Behavioural stand-in for the multi-modulus divider: four 2/3 cells in XSPICE logic, modulus 16 + p.
-* Each cell holds its output low for one extra input cycle when its mod input was high at the
-* output's falling edge and its p bit is set. The last cell's output is the divider output.
-* delay is the extra delay from the last cell to out, fitted so that the input to output delay matches
-* the mmd bench. With latency 1 the p word is registered on the rising edge of out and counts in the
-* cycle after, as in the transistor divider; with latency 0 it goes straight to the cells.
-.subckt mmd ckp ckn p0 p1 p2 p3 out ibias vdd vss delay=1p latency=1
+.subckt mmd ckp ckn qp qn p0 p1 p2 p3 out ibias vdd vss delay=0 latency=1 fin=3e9
+* fin must be the run's own input frequency, because the input to output delay is applied as a phase at fin.
+.param turns={fin * delay}
+
+* ROTATED INPUT
+* qp - qn lags ckp - ckn by a quarter cycle, so rot crosses zero rising delay after ckp - ckn does. Its unit amplitude
+* gives the edge below the same slope at any swing.
+brot rot vss v = (cos(2 * pi * turns) * v(ckp, ckn) + sin(2 * pi * turns) * v(qp, qn))
++ / sqrt(v(ckp, ckn)^2 + v(qp, qn)^2)
 
 * INPUTS
-aclk [%vd(ckp ckn)] [ck0] mmd_clock_in
-.model mmd_clock_in adc_bridge in_low=-1m in_high=1m rise_delay=1p fall_delay=1p
+* The cells count falling crossings of rot. Their four clock delays (84 ps) bring the last cell's edge near the trough
+* of rot, a quarter cycle before the rising crossing that places out, so the gate opens while rot is low.
+aclk [%vd(vss rot)] [ck0] mmd_clock_in
+.model mmd_clock_in adc_bridge in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p
 aprog [p0 p1 p2 p3] [pw0 pw1 pw2 pw3] mmd_word_in
 .model mmd_word_in adc_bridge in_low={vdd/2 - 0.1} in_high={vdd/2 + 0.1} rise_delay=10p fall_delay=10p
 atop mod4 mmd_high
 .model mmd_high d_pullup
 
 * P LATENCY
+* With latency 1 the word is registered just after the rising edge of out and counts in the cycle after, as in the
+* transistor divider. With latency 0 it goes straight to the cells.
 vlatency latency vss {latency * vdd}
 alatency [latency] [registered] mmd_word_in
 adirect registered direct mmd_inv
-areg0 pw0 ck4d null null pr0 null mmd_dff
-areg1 pw1 ck4d null null pr1 null mmd_dff
-areg2 pw2 ck4d null null pr2 null mmd_dff
-areg3 pw3 ck4d null null pr3 null mmd_dff
+areg0 pw0 held null null pr0 null mmd_dff
+areg1 pw1 held null null pr1 null mmd_dff
+areg2 pw2 held null null pr2 null mmd_dff
+areg3 pw3 held null null pr3 null mmd_dff
 asel0r [pr0 registered] pk0r mmd_and
 asel1r [pr1 registered] pk1r mmd_and
 asel2r [pr2 registered] pk2r mmd_and
@@ -68,10 +74,19 @@ adm3 [mod4 ck4] dm3 mmd_and
 am3 dm3 ck3 null null m3 mb3 mmd_dff
 
 * OUTPUT
-adelay ck4 ck4d mmd_delay
-.model mmd_delay d_buffer rise_delay={delay} fall_delay={delay}
-aout [ck4d] [out] mmd_out
-.model mmd_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
+* The rising edge is a smooth function of rot gated by the last cell, so the solver places it, where an edge from a
+* bridge moves in whole time steps. A flip-flop on the next rising crossing of rot holds out high, and out falls on
+* its edge, on a time step, since the PFD and the modulator use the rising edge only.
+aedge [rot] [edge] mmd_edge_in
+.model mmd_edge_in adc_bridge in_low=0.49 in_high=0.5 rise_delay=1p fall_delay=1p
+ahold ck4 edge null null held null mmd_hold
+.model mmd_hold d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p
+aout [ck4 held] [gate hold] mmd_out
+.model mmd_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p
+bout out vss v = v(vdd, vss) * (1 - (1 - v(gate) * (1 + tanh(40 * v(rot, vss))) / 2) * (1 - v(hold)))
+* The capacitor's truncation error makes the solver put time points on the 3 ps edge, which it would otherwise step
+* across at the full step.
+cout out vss 100f
 
 .model mmd_and d_and rise_delay=10p fall_delay=10p
 .model mmd_inv d_inverter rise_delay=10p fall_delay=10p

@@ -149,3 +149,4 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The run sweep's own operating point hung at ff.** With the filter of that time (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) at ff, band 2, amplitude code 15 and 0.6 V, gmin and source stepping failed at run low and ngspice went on to its last resort, a transient from t = 0 to 10 us (optran), which was stopped after 14 CPU-minutes without an end (one cut to 100 ns was stopped after 12). So the hang was a slow search in time and not an endless loop. With optran off (`optran 1 1 1 0 1n 0` before the analysis) the same deck fails in 18 CPU-seconds after 3056 iterations, and with the resized filter the same setting converges by source stepping in 20 CPU-seconds.
 - **Without optran neither the sweep nor the solve from scratch was reliable.** At ngspice's default counts (itl1 100, itl2 50) the sweep failed at run low at tt in bands 4, 5 and 7, and the solve at run high failed in four of eight bands at ff, because the divider's TSPC cells and level converter hold nodes that only leakage defines at dc (without them the run-low point at tt, band 4 converged in 522 iterations). With itl1 400 and itl2 200 the solve at run high converged in all 24 settings tried (ff, tt and ss, bands 0 to 7, amplitude codes 6, 8 and 12) in 2789 to 4627 iterations and 14 to 23 CPU-seconds, while the sweep with the same counts failed at tt in bands 3 and 6. The bench now solves at run high first, keeps the sweep as the fallback, and gives the point as .nodeset to every later run of the band, and the 120 start, held start, tuning and check decks of those settings then converged in 68 to 151 iterations each.
 - **A shunted first solve made a poor .nodeset.** With rshunt 1e10 the solve from scratch converged in all 24 settings in 38 runs (164 to 590 iterations), but the unshunted solve from it as .nodeset failed in 8 of 13, because the divider's leakage-held nodes settle in another logic state once the shunt is gone (at ff, band 2 mod2 and mod3 came out high where the unshunted point has them low). Stepping the shunt through 3e10, 1e11, 3e11 and 1e12 failed past 1e11 in the same way, so no shunt is used.
+- **The behavioural divider's smooth edge was still read on time points.** With nothing but an ideal source on its output, the solver stepped across the 3 ps edge at the full 6.7 ps step, so a run 30 ppm off read period-to-period steps of up to 3.3 ps, and 10 fF on the output still left 0.1 ps of scatter. 100 fF gives the solver a charge to control, puts time points about 0.5 ps apart on the edge and brings the scatter to 0.01 ps.
