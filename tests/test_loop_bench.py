@@ -83,8 +83,8 @@ def edges_from(moduli, start=3e-9, f=3.0e9):
 
 @pytest.mark.parametrize("nint, frac", [(24, 0.0), (24, 0.02), (23, 0.97), (23, 0.4), (24, 0.6)])
 def test_moduli_from_reset_follow_the_modulator_at_and_near_an_integer(nint, frac):
-    code = loop_bench.mash.frac_code(frac)
-    words = [loop_bench.mash.RESET_WORD] + loop_bench.mash.p_sequence(nint, code, 80)
+    code = model_loop.mash.frac_code(frac)
+    words = [model_loop.mash.RESET_WORD] + model_loop.mash.p_sequence(nint, code, 80)
     assert model_loop.moduli_from_reset(nint, code, 4, edges_from([20] * 5), 0, 3) == [20] * 3
     moduli = [16 + word for word in words]
     edges = edges_from(moduli[:60])
@@ -96,7 +96,7 @@ def test_moduli_from_reset_follow_the_modulator_at_and_near_an_integer(nint, fra
 
 
 def test_moduli_from_reset_refuse_an_edge_at_the_release_or_a_missing_edge():
-    code = loop_bench.mash.frac_code(0.371)
+    code = model_loop.mash.frac_code(0.371)
     with pytest.raises(model_loop.LoopRunError, match="release"):
         model_loop.moduli_from_reset(24, code, None, [1.06e-9, 9e-9, 17e-9], 1, 4)
     with pytest.raises(model_loop.LoopRunError, match="no divider edge"):
