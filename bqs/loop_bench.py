@@ -272,8 +272,8 @@ def pump_and_lead(corner, fit, bands):
     figure("locked_lead_ns", corner.lead * 1e9)
     figure("icp_ua", corner.icp * 1e6)
     budget = budget_product(corner, corner.icp_code, bands)
-    figure("icp_kvco_ua_mhz_per_v", corner.icp * fit["kvco"] * 1e12)
-    figure("budget_icp_kvco_ua_mhz_per_v", budget * 1e12)
+    figure("icp_kvco_ua_mhz_per_v", corner.icp * fit["kvco"])
+    figure("budget_icp_kvco_ua_mhz_per_v", budget)
     figure("icp_kvco_over_budget", corner.icp * fit["kvco"] / budget)
     return corner
 

@@ -783,3 +783,15 @@ def test_held_start_drift_needs_the_span(tmp_path):
     del data[f"v({whole_deck.node_path('gip', 'xtop.')})"]
     with pytest.raises(KeyError):
         loop_bench.held_start_drift(data, corner)
+
+
+def test_budget_product_is_the_codes_current_times_the_band_tables_gain(tmp_path):
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    corner.band, corner.vtune = 2, 0.64
+    icp = loop_bench.loop.read_icp_codes(loop_bench.ROOT / "doc" / "icp_code_tt.csv")
+    volts = np.array([0.3, 0.6, 0.9])
+    bands = {2: (volts, 3.0e9 + 250e6 * (volts - 0.6))}
+    assert loop_bench.budget_product(corner, 6, bands) == pytest.approx(icp[6] * 250e6, rel=1e-9)
+    assert loop_bench.budget_product(corner, 5, bands) < loop_bench.budget_product(corner, 6, bands)
+    with pytest.raises(KeyError):
+        loop_bench.budget_product(corner, 6, {1: bands[2]})
