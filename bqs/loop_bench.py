@@ -12,7 +12,7 @@ import numpy as np
 from bqs import cvtune, lock_cycles, loop, measure, model_loop, presets, qvco_bench, settle, spice
 from bqs.decks import (OP_OPTIONS, OP_SEARCH, T_REF, digital, divider_source, figure, note, preamble,
                        reference_source, run_deck, side_by_side, supply, word_sources)
-from bqs.whole_deck import (TUNE_CYCLES, LoopBenchError, corner_of, inside_window, measured_start, open_run,
+from bqs.whole_deck import (LoopBenchError, corner_of, inside_window, measured_start, open_run,
                             operating_point, probe_periods, settled_error, start_offsets, start_waves)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,8 +106,8 @@ def locked_lead(folder, corner, vtune, code, icp_code):
 # TUNING POINT
 
 POINT_SPREAD = 0.06          # the two points lie this far either side of the band table's vtune, V
-# The check run spans the ten cycles' run, so its offset is read over the span that they read.
-CHECK_CYCLES = lock_cycles.LOCK_PRE + lock_cycles.LOCK_CYCLES + 1
+# Tuning and check runs span the ten cycles' run, so the tuning point is read over the span that they read.
+SPAN_CYCLES = lock_cycles.LOCK_PRE + lock_cycles.LOCK_CYCLES + 1
 DRIFT_WINDOW = 20e-9
 CHECK_LIMIT = 300            # ppm
 REFINE = 100                 # ppm: a check run further off is followed by one more at the fit's root
@@ -175,8 +175,8 @@ def tuning_point(corner, bands):
          + " V")
 
     points = [corner.vtune - POINT_SPREAD, corner.vtune + POINT_SPREAD]
-    runs = side_by_side((open_run, corner, "tune_low", points[0], TUNE_CYCLES),
-                        (open_run, corner, "tune_high", points[1], TUNE_CYCLES))
+    runs = side_by_side((open_run, corner, "tune_low", points[0], SPAN_CYCLES),
+                        (open_run, corner, "tune_high", points[1], SPAN_CYCLES))
     tuning = [(volts, error) for volts, (error, _, _) in zip(points, runs)]
     note(f"band {corner.band}: {tuning[0][1]:+.0f} ppm at {points[0]:.4f} V, {tuning[1][1]:+.0f} ppm at "
          f"{points[1]:.4f} V (CPU {runs[0][2]:.0f} and {runs[1][2]:.0f} s)")
@@ -205,7 +205,7 @@ def tuning_point(corner, bands):
 def probe_run(corner):
     """The check run at the tuning point, which is also the divider's probe for the ten cycles: the dropped first
     edge, the first kept edge, the moduli from it on, the refbuf delay and the error in ppm; the waves; the CPU."""
-    error, data, cpu = open_run(corner, "probe", corner.vtune, CHECK_CYCLES, start_waves("xtop."))
+    error, data, cpu = open_run(corner, "probe", corner.vtune, SPAN_CYCLES, start_waves("xtop."))
     return probe_result(data, corner), data, cpu
 
 

@@ -308,7 +308,6 @@ def measured_start(corner):
 # The frequency is read from the fourth divider edge on. The first comes from the flip-flops' start state, and over
 # the next two periods the held start still settles (about 3500 ppm upward over the first 25 ns at ss).
 READ_FROM_EDGE = 3
-TUNE_CYCLES = 6              # reference cycles of a tuning point
 OPEN_WAVES = ["v(xtop.div)", "v(xtop.ref)", "v(ref_source)", "v(xtop.ip)", "v(xtop.in)"]
 
 

@@ -160,7 +160,7 @@ def test_tuning_point_and_ten_cycles_come_from_one_deck_builder(tmp_path, monkey
     corner = loop_bench.corner_of("tt", tmp_path, 24, 0.371)
     corner.band, corner.code, corner.vtune, corner.lead = 2, 8, 0.64, 0.8e-9
     corner.state = {name: 0.5 for name in whole_deck.SLOW_NODES}
-    for call in (lambda: whole_deck.open_run(corner, "tune_low", 0.58, whole_deck.TUNE_CYCLES),
+    for call in (lambda: whole_deck.open_run(corner, "tune_low", 0.58, loop_bench.SPAN_CYCLES),
                  lambda: lock_cycles.lock_run(corner, (1e-9, 6e-9, SEQUENCE * 3, 0.1e-9, 0.0))):
         with pytest.raises(RuntimeError, match="captured"):
             call()

@@ -22,7 +22,7 @@ The filter's three nodes (cp, n1 and vtune) start at the preset vtune through `.
 | reference edges | placed from a pre-run (section make model) | the settling run's edges at the PFD inputs |
 | PFD enable | half a period before reference edge 0 | high from the start |
 | oscillator start | 0.1 ns | the settling run's start |
-| modulator | mash111 at NINT and FRAC, or fixed p with `--fixed` | mash111 at NINT 24 and the run's FRAC |
+| modulator | mash111 at NINT and FRAC, or fixed p with `--fixed` | mash111 at the run's NINT and FRAC |
 
 ## Block models
 
@@ -57,7 +57,11 @@ The phase node carries a leak of 1e-3 per second besides its integrator, and the
 
 ### Divider
 
-The behavioural divider's edge timing is described in the section on the divider.
+The behavioural divider (model/blocks/mmd.sp) counts the moduli in four XSPICE 2/3 cells and places its rising output edge in analog, so that the solver resolves it. Its ports are those of the transistor divider plus the Q inputs (qp, qn), because it builds a copy of the input turned by its fitted delay, cos(theta - 2 pi fin delay), from I and Q. The cells count the falling crossings of that copy, and the rising output edge is a steep tanh of it (about 3 ps wide), gated by the last cell and then held high by a flip-flop on the next rising crossing. The falling edge still moves in whole time steps, which does no harm because the PFD and the modulator use the rising edge only. A 100 fF load on the output makes the solver put time points on the edge, which it stepped across without one (see Design failures, section Loop and model).
+
+- fin must be the run's own input frequency, since the delay is applied as a phase at fin. The run's frequency lies within a few hundred ppm of it, which moves the edge well under 0.1 ps.
+- With the oscillator 30 ppm off, the edges drift 0.240 ps a period against an 8 ns grid, with no step between periods over 0.25 ps (tests/test_divider_model.py). The adc_bridge-timed output that it replaces stepped 5.05 ps in the same run (its planted bug, tests/cases/mmd_bug_bridge_edge.patch).
+- delay is the whole input-to-output delay, fitted so that the model's delay matches the mmd bench's at the corner, and latency is 0 or 1 as two mmd_ptiming runs read it (1 at ss, loop bench on commit ab9fdc5). With latency 1 the word is registered just after the rising output edge and sets the next period.
 
 ## make model
 
@@ -65,9 +69,10 @@ The behavioural divider's edge timing is described in the section on the divider
 
 1. The target is (NINT + FRAC) x 125 MHz with FRAC rounded to 16 bits, and the band and vtune come from the file's default table.
 2. The locked lead is Isink/Icp x 8 ns, 0.80 ns, since the model's flip-flops reset together.
-3. A pre-run of 8 reference cycles with the PFD disabled gives the divider's edges. The first comes from the flip-flops' start state and is dropped. The periods between the rest are rounded to whole oscillator cycles (the run fails when one is more than 0.2 off) and matched against bqs.mash.p_sequence, with p at 8 while the modulator is in reset. Exactly one of the first 12 alignments must match, so near an integer N the run stops here (design review, row 70).
-4. Later divider edges are predicted from the first kept edge and the matched moduli at the target frequency, because the open loop droops as the sink drains the filter through R1.
-5. Reference edge k is placed at t0 + k x 8 ns, with t0 such that the mean predicted lead over the run is the locked lead plus the offset. The PFD is enabled half a period before reference edge 0.
+3. A pre-run of 8 reference cycles with the PFD disabled gives the divider's edges. The first comes from the flip-flops' start state and is dropped. The periods between the rest are rounded to whole oscillator cycles (the run fails when one is more than 0.2 off).
+4. The modulator is clocked by every divider edge after its reset's release at 1.05 ns and holds p at 8 until the first, and a period divides by the word on the divider's inputs at its first edge. So the moduli from any edge on follow from the number of edges between the release and it (model_loop.moduli_from_reset), with no pattern to match, and the pre-run's periods must equal them or the run fails. This holds at an integer N and near one (design review, row 70).
+5. Later divider edges are predicted from the first kept edge and those moduli at the target frequency, because the open loop droops as the sink drains the filter through R1.
+6. Reference edge k is placed at t0 + k x 8 ns, with t0 such that the mean predicted lead over the run is the locked lead plus the offset. The PFD is enabled half a period before reference edge 0.
 
 The reference is a PWL source whose rising ramp has its corner 1 mV above vdd/2 at the edge time, so the PFD's input bridge sees the edge there and not up to a step later.
 
@@ -102,14 +107,14 @@ The loop bench fits the oscillator, the pump and the divider at its corner, and 
 
 | Parameter | Source |
 |---|---|
-| f of the chosen band, kvco and kcurve about vcentre | quadratic through the whole deck's two tuning points (the table's vtune less and plus 0.06 V) and its last check run, with vcentre at the check's vtune |
+| f of the chosen band and kvco about vcentre | a line: kvco is the secant through the whole deck's two tuning points (the table's vtune less and plus 0.06 V), f is the last check run's frequency and vcentre its vtune; kcurve is 0 |
 | f of the other bands | the corner's band table at vcentre, moved by the fitted band's shift from it |
 | amplitude, vcm | half the swing and the mid-level of ip over the check run's last 3 ns |
-| cv0, cv1, cv2 | quadratic about vcentre through the corner's C(vtune) table of `make cvtune` |
+| cv0, cv1, cv2 | quadratic about vcentre through C(vtune) measured by the loop bench itself at the run's band and amplitude code (bqs/cvtune.py, seven points over the window) |
 | icp, isink | Icp from the slope of pump charge against lead in the locked-lead run at the tuning point, and the sink Icp x locked lead / 8 ns |
-| delay, latency | fitted to the mmd bench and two mmd_ptiming runs at the corner |
+| delay, latency, fin | fitted to the mmd bench and two mmd_ptiming runs at the corner; fin is the target frequency |
 
-The settling run and the model start at the fitted oscillator's root, which must lie inside the tuning window. The fit through three points is being replaced by a line (design review, rows 64 and 69).
+The settling run and the model start at the fitted oscillator's root, which must lie inside the tuning window. A check run sets the offset alone, because the slope between two runs a few mV apart is their reading noise: at ss the quadratic through a check 0.3 mV from a tuning point gave 337 MHz/V against the secant's 240 (design review, row 64).
 
 ## Model run beside the settling run
 
