@@ -136,6 +136,7 @@ START_OFFSET = 50e-12         # the reference starts this much further ahead of 
 START_RANGE = (40e-12, 60e-12)   # on the reference's leading side
 START_CYCLES = 11             # cycles 0 to 10, over which the start error is the largest
 HOLD_LIMIT = 2e-3             # vtune's move from the preset before the release, V
+EDGE_STEP_LIMIT = 0.5e-12     # largest step of the held run's divider edges, modulator swing taken out
 LEAD_IN = 2                   # clean reference cycles through the buffer before the PFD is released
 TRIM_MID = 16
 RAMP = 100e-12
@@ -227,6 +228,17 @@ def expected_errors(div_edges, t0, count):
     if div_edges.size < count:
         raise SettleError(f"{div_edges.size} held divider edges, need {count}")
     return div_edges[:count] - (t0 + np.arange(count) * T_REF)
+
+
+def divider_grid(div_edges, moduli, f_target):
+    """Drift a period and largest step of the divider's edges once the modulator's swing is taken out, from edges
+    and their moduli (moduli[k] the cycles from edge k - 1 to k, moduli[0] unused)."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(moduli) != div_edges.size or div_edges.size < 3:
+        raise SettleError(f"{div_edges.size} divider edges against {len(moduli)} moduli")
+    periods = np.arange(div_edges.size)
+    swing = np.concatenate([[0.0], np.cumsum(moduli[1:])]) / f_target - periods * T_REF
+    return measure.grid_drift(div_edges - swing, T_REF)
 
 
 def slipped_cycles(ref_edges, div_edges):
@@ -423,6 +435,11 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     div_locked, t0 = div_held + shift, t0 + shift
     expected = expected_errors(div_locked, t0, count)
     held_moduli = moduli_of(div_locked, count, f_target)
+    drift, step = divider_grid(div_locked[:count], held_moduli, f_target)
+    figure("held_divider_drift_ps", drift * 1e12)
+    figure("held_divider_step_ps", step * 1e12)
+    if step > EDGE_STEP_LIMIT:
+        raise SettleError(f"the held run's divider edges step {step * 1e12:.2f} ps, against {EDGE_STEP_LIMIT * 1e12:g} ps")
     figure("settle_refbuf_delay_ps", float(np.mean(buffer_delay[-10:])) * 1e12)
 
     # SETTLING RUN from the phase error of the start

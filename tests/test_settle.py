@@ -258,3 +258,20 @@ def test_model_starts_without_uic(tmp_path):
     assert len(rows) == 5
     start = float(rows[1].split(",")[4])
     assert start == pytest.approx(100, abs=10)
+
+
+def test_divider_grid_takes_out_the_modulator_and_finds_a_step():
+    f = 3.046375e9
+    moduli = [0] + [20, 27, 24, 23, 26, 22, 25, 28, 21, 24] * 3
+    # the oscillator 30 ppm fast: each edge comes earlier by 30 ppm of its time since the first
+    edges = 10e-9 + np.concatenate([[0.0], np.cumsum(moduli[1:])]) / (f * (1 + 30e-6))
+    drift, step = settle.divider_grid(edges, moduli, f)
+    assert drift == pytest.approx(-0.24e-12, rel=0.05)
+    assert step == pytest.approx(0.24e-12, rel=0.3)
+    stepped = edges.copy()
+    stepped[12:] += 6.5e-12
+    assert settle.divider_grid(stepped, moduli, f)[1] == pytest.approx(6.5e-12, abs=0.5e-12)
+    with pytest.raises(settle.SettleError):
+        settle.divider_grid(edges[:-1], moduli, f)
+    with pytest.raises(settle.measure.MeasureError):
+        settle.divider_grid(np.delete(edges, 5), moduli[:-1], f)

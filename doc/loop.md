@@ -1,14 +1,16 @@
 # Closed loop on transistors
 
-The loop bench (`bqs/loop_bench.py`) judges the loop rows at one corner by the two runs of the specification. Under `signoff run` it is bench `loop`, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and `make lock CORNER=... FRAC=...` runs it the same way outside sign-off. The whole deck is the synthesiser of `blocks/top.sp`: every analog block is transistors and kit passives, the modulator is `rtl/mash111.sv` co-simulated through d_cosim, and its word reaches the divider through `sg13g2_buf_1` cells.
+The loop bench (`bqs/loop_bench.py`) judges the loop rows at one corner by the two runs of the specification. Under `signoff run` it is bench `loop`, reading `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and `make lock CORNER=... NINT=... FRAC=...` runs it the same way outside sign-off, at any N from 23.4 to 24.6. The whole deck is the synthesiser of `blocks/top.sp`: every analog block is transistors and kit passives, the modulator is `rtl/mash111.sv` co-simulated through d_cosim, and its word reaches the divider through `sg13g2_buf_1` cells.
 
-The bench works through these steps, and runs side by side what does not depend on the other:
+The bench's top is its five steps, and it runs side by side what does not depend on the other:
 
 1. **Amplitude code**, counted as the sequencer does before the band search (the qvco bench's start from rest).
-2. **Band** from the corner's band table (`doc/qvco_tuning_CORNER.csv`), with the table's vtune as the first guess.
-3. **Start runs and tuning point**, beside the **divider's fit** (the mmd bench at the corner, its p latency and the behavioural divider's delay; see Behavioural loop model, section Fit at a corner).
-4. **Locked lead** and Icp from refbuf, pfd and the pump with the pump output held at the tuning point.
-5. **Settling run**, with the model run after it, beside the **ten cycles in lock**.
+2. **Preset**: the band and vtune from the corner's band table (`doc/qvco_tuning_CORNER.csv`), and a first pump code from that band's count in the pump-code table.
+3. **Tuning point** of the whole deck (bqs/whole_deck.py), beside the **divider's fit** (the mmd bench at the corner, its p latency and the behavioural divider's delay) and **C(vtune)** measured at the run's own band and amplitude code (bqs/cvtune.py).
+4. **Pump code and locked lead**: the code that the sequencer takes from the band's count, and the locked lead and Icp of refbuf, pfd and the pump at that code with the pump output held at the tuning point.
+5. **Settling run**, with the model run after it (bqs/settle.py), beside the **ten cycles in lock** (bqs/lock_cycles.py).
+
+`make loop` (bqs/loop_run.py) runs steps 1 to 4 and then the whole deck for 40 cycles. The settling and C(vtune) modules import nothing from the bench, and the filter's capacitors are read through the one netlist reader (bqs/netlist.py).
 
 Every whole-deck run (the start runs, the tuning and check runs, the ten cycles and `make loop`) is written by one deck builder, `loop_deck`, with the same modulator and bridges and `.option xtrtol=7`. Any XSPICE device makes ngspice set trtol to 1, and trap's frequency error follows the step, so a frequency read in a deck with other devices or options would be hundreds of ppm off (design review, row 37).
 
@@ -31,30 +33,41 @@ The 20 mV on mt is charge coupled in as the tail nodes rise with the swing (most
 
 ### Tuning point
 
-The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs of six reference cycles at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run of six cycles at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the root of the quadratic through the three nearest points, and the gate reads that one. The frequency of each run is the tank's mean over the divider periods from the fourth divider edge to the last: the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt).
+The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the fit's root (below), and the gate reads that one. A secant outside the tuning window fails the bench; no other band is tried.
 
-The first three edges are left out because the held start is not settled at ss. There the tank climbs about 3500 ppm over the first 25 ns and a few hundred ppm more by 40 ns, so runs of four cycles read from the second edge put the secant and the check on different parts of that climb, and the check missed the gate by 8 ppm in the clean-clone CI run on commit 5f3711e. Tuning and check runs now have the same length and read the same span. The cause of the climb is not found. Holding vo2 and vo3 at their free start's operating point (the held taps had pulled vo3 26 mV), the bank switches' nodes and the amplitude detector's gates as further slow nodes each left it unchanged within 50 ppm (scratch runs at ss, band 1, 0.517 V).
+Tuning and check runs are 14 reference cycles, the length of the ten cycles' run (3 cycles after the release and the 10 that are read, and one more), and each reads the tank's mean frequency over the divider periods from the fourth divider edge to the last. So the tuning point is read over the span that the ten cycles read (design review, row 55). The frequency is the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt). The first three edges are left out because the held start is not settled: at ss the tank climbs about 3500 ppm over the first 25 ns.
 
-The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the two tuning points and the last check (two checks a few mV apart would make the fit's slope out of their reading noise), the tank's amplitude and common mode from the check run's last 3 ns, and C(vtune) as a quadratic about the tuning point through the corner's table of `make cvtune` (doc/cvtune_CORNER.csv). The other bands follow the band table, moved by the fitted band's shift. A refined check point, and the fitted oscillator's own root where the settling run starts, must lie inside the tuning window. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
+The check run prints the tank's frequency error in each 20 ns from its start and the spread of those after the first (held_start_drift_ppm), and every held node's mean offset from its bias node over its last 20 ns (held_node_offset_max_mv, naming the worst node). These show how far the held start is from a settled one over the span.
+
+The behavioural oscillator of the settling run and the model is a line about the check run (design review, rows 64 and 69): its gain is the secant through the two tuning points, 120 mV apart, and its frequency at the check's vtune is the check's. A check only sets the offset, because the slope between two runs a few mV apart is their reading noise (337 MHz/V at ss from a check 0.3 mV from a tuning point, against the secant's 240, in the clean-clone CI run on d5f7d02). The tank's amplitude and common mode come from the check run's last 3 ns, and C(vtune) is the quadratic about the check's vtune through the bench's own C(vtune) points (seven over the window, at the run's band and amplitude code). The other bands follow the band table, moved by the fitted band's shift. The fitted oscillator's root, where the settling run starts, must lie inside the tuning window.
+
+The check run is also the divider's probe for the ten cycles. Its first divider edge comes from the flip-flops' start state and is dropped. The modulator is clocked by every divider edge after its reset's release at 1.05 ns and holds p at 8 until the first, and each period divides by the word on the divider's inputs at its first edge, so the moduli of every period from the first kept edge on follow from the count of edges since the release (`model_loop.moduli_from_reset`). The probe's counted periods must equal them, or the bench fails. No pattern of moduli is matched, so the bench runs at an integer N and near one (design review, row 70). The reference buffer's delay is read there too.
+
+### Pump code
+
+The sequencer takes the pump code from the chosen band's count at vmid (vdd/2) through the pump-code table (doc/pump_code.csv), and so does the bench (design review, row 53). The count is read off the whole deck's own fit at vmid, since the sequencer counts on the oscillator the deck holds. The locked lead, the settling run and the ten cycles all run at that code. The preset takes the band table's frequency at vmid for a first code, which only the tuning and check runs use, and there the PFD is disabled. The bench prints the run's Icp Kvco (the locked-lead run's Icp times the fit's gain) beside the budget's for the same band (the code's up current at mid-window from doc/icp_code_CORNER.csv times the band table's Kvco at the locked vtune) and their ratio.
 
 ## Settling run and model comparison
 
-The settling run (`bqs/settle.py`, `loop_runs`) has refbuf, pfd, chargepump, loopfilter and bias as transistors from blocks/, the oscillator and the divider behavioural and fitted at the corner, and the modulator co-simulated. The model run (model/loop.sp) has the same fitted oscillator and divider, the pump's Icp and sink, the same reference and the same modulator sequence.
+The settling run (`bqs/settle.py`, `loop_runs`) has refbuf, pfd, chargepump, loopfilter and bias as transistors from blocks/, the oscillator and the divider behavioural and fitted at the corner, and the modulator co-simulated at the run's NINT and FRAC. The model run (model/loop.sp) has the same fitted oscillator and divider, the pump's Icp and sink, the same reference and the same modulator sequence.
 
 1. **Held run.** The fitted oscillator and divider run with vtune held at the fitted oscillator's root, which gives every divider edge of the locked loop and the buffer's delay for every edge.
-2. **Settling run.** C1, C2 and C3 start at that vtune through .ic, with no uic. The reference edges are placed so that the mean lead over the run would be the locked lead, then moved 50 ps earlier, so the loop starts with a phase error. The reference buffer passes two clean reference cycles before the PFD is released, half a period before the first counted edge (design review, row 51). A 300 ps reference step comes at cycle 60, and the run ends after reference edge 120.
+2. **Settling run.** C1, C2 and C3 start at that vtune through .ic, with no uic, and a bench switch holds the pump output there until the PFD is released, so the pump's sink does not drain the filter while the reference buffer passes its two clean cycles (design review, row 52). The run fails when vtune at the release is more than 2 mV from the preset. The reference edges are placed so that the mean lead over the run would be the locked lead, then moved 50 ps earlier, so the loop starts with a phase error. The PFD is released half a period before the first counted edge (design review, row 51). A 300 ps reference step comes at cycle 60, and the run ends after reference edge 120.
 3. **Model run**, with the same reference edges.
 
-The loop phase error of a cycle is the divider edge less the reference edge at the PFD inputs, less the held run's value (the locked lead and the modulator's swing). The run fails when the first period after the release holds UP or DN high longer than twice the locked lead (or either rises before the first reference edge), when its start error is outside 40 to 60 ps, when a reference edge does not have exactly one divider edge within half a period, when the loop phase error reaches 50 ps over cycles 50 to 59, or when the runs divide by different moduli.
+The behavioural divider places its rising edges by the solver, not on time points, so the loop sees phase errors well under one time step (design review, row 71; Behavioural loop model, section Divider).
+
+The loop phase error of a cycle is the divider edge less the reference edge at the PFD inputs, less the held run's value (the locked lead and the modulator's swing). The run fails when the first period after the release holds UP or DN high longer than twice the locked lead (or either rises before the first reference edge), when vtune moved more than 2 mV before the release, when the largest loop phase error over cycles 0 to 10 (with its sign, positive while the reference leads) lies outside +40 to +60 ps, when a reference edge does not have exactly one divider edge within half a period, when the loop phase error reaches 50 ps over cycles 50 to 59, or when the runs divide by different moduli.
 
 | Figure | Definition | Run |
 |---|---|---|
 | freq_error_ppm | magnitude of the mean frequency error of ip - in over reference cycles 50 to 60 against the target (signed beside it as freq_error_signed_ppm); rows lock_tt and lock_corners | settling run |
 | model_error_pct | largest difference between the two runs' loop phase errors over cycles 60 to 119, as a share of the 300 ps step; row model_agreement | model run against the settling run |
 | release_up_ps, release_dn_ps | UP and DN high time in the first period after the PFD's release | settling run |
-| start_error_ps | loop phase error at cycle 0 | settling run |
+| release_vtune_move_mv, release_cp_move_mv | vtune and the pump output at the release less the preset | settling run |
+| start_error_ps | largest loop phase error over cycles 0 to 10, signed | settling run |
 
-`python3 -m bqs.settle --dir RUN --model-gain 0.5` runs the model again beside an earlier settling run with the loop gain scaled and prints its model_error_pct.
+`python3 -m bqs.settle --dir RUN --model-gain 0.5` runs the model again beside an earlier settling run with the loop gain scaled and prints its model_error_pct. `make settle CORNER=c NINT=n FRAC=f` runs the bench without the ten cycles.
 
 ## Ten cycles started in lock
 
@@ -63,11 +76,11 @@ The loop phase error of a cycle is the divider edge less the reference edge at t
 | Run | Length | PFD | Gives |
 |---|---|---|---|
 | Start, free and held | 8 ns each | disabled | the 17 `.ic` values |
-| Tuning points | 6 reference cycles each, two side by side | disabled, pump output held | the secant |
-| Check | 6 reference cycles, once or twice | disabled, pump output held | the 300 ppm gate, the fit's third point and the divider's probe |
+| Tuning points | 14 reference cycles each, two side by side | disabled, pump output held | the secant |
+| Check | 14 reference cycles, once or twice | disabled, pump output held | the 300 ppm gate, the fit's offset, the held start's drift and the divider's probe |
 | Lock | 3 + 10 reference cycles | released half a period before cycle 0 | the figures, read over cycles 3 to 13 |
 
-The lock run starts at the tuning point with the filter's three nodes there and the pump output held until the PFD is released. Its reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the check run's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose release, half a period before, comes after the dropped edge, so the PFD never sees that edge.
+The lock run starts at the tuning point with the filter's three nodes there, the pump output held until the PFD is released and the pump at the code of step 4. Its reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the check run's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose release, half a period before, comes after the dropped edge, so the PFD never sees that edge.
 
 ### Figures
 
@@ -80,7 +93,7 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## make loop
 
-`make loop CORNER=tt FRAC=0.371` runs the same steps up to the locked lead, then the whole deck from the tuning point for 40 reference cycles with the reference 50 ps from the locked lead, and prints the frequency error of its last ten cycles, its CPU time and the lock plot (`doc/plots/lock_CORNER.png`, redrawn by `make lock-plot`). It is not part of CI.
+`make loop CORNER=tt NINT=24 FRAC=0.371` (bqs/loop_run.py) runs the same steps up to the locked lead, then the whole deck from the tuning point for 40 reference cycles with the reference 50 ps from the locked lead, and prints the frequency error of its last ten cycles, its CPU time and the lock plot (`doc/plots/lock_CORNER.png`, redrawn by `make lock-plot`). It is not part of CI.
 
 ## Results
 
