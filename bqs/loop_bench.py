@@ -109,8 +109,9 @@ POINT_SPREAD = 0.06          # the two points lie this far either side of the ba
 # Tuning and check runs span the ten cycles' run, so the tuning point is read over the span that they read.
 SPAN_CYCLES = lock_cycles.LOCK_PRE + lock_cycles.LOCK_CYCLES + 1
 DRIFT_WINDOW = 20e-9
+# A check run that misses the gate is followed by one more at the fit's root. Each spans the ten cycles' run, about
+# 20 CPU-minutes of a CI run, so a check inside the gate is not refined further.
 CHECK_LIMIT = 300            # ppm
-REFINE = 100                 # ppm: a check run further off is followed by one more at the fit's root
 
 
 def secant(points, target=0.0):
@@ -166,8 +167,8 @@ def output_swing(t, ip, start, stop):
 
 def tuning_point(corner, bands):
     """The operating point and start runs, then the whole deck's own tuning point: two held points either side of
-    the band table's vtune, their secant, and a check run there, with one more at the fit's root if the first is
-    over REFINE off. Returns the corner at the point, the oscillator fit and the last check run's probe."""
+    the band table's vtune, their secant, and a check run there, with one more at the fit's root if the first misses
+    the gate. Returns the corner at the point, the oscillator fit and the last check run's probe."""
     corner.nodeset, cpu = operating_point(corner)
     note(f"operating point, {len(corner.nodeset)} nodes, CPU {cpu:.0f} s")
     corner.state, cpu = measured_start(corner)
@@ -187,7 +188,7 @@ def tuning_point(corner, bands):
         error = probe[-1]
         note(f"check run at {corner.vtune:.4f} V: {error:+.1f} ppm over its read divider periods, CPU {cpu:.0f} s")
         fit = linear_fit(tuning, (corner.vtune, error), corner.f_target)
-        if abs(error) <= REFINE or check == 1:
+        if abs(error) <= CHECK_LIMIT or check == 1:
             break
         root = fitted_vtune(fit, corner.f_target)
         corner = replace(corner, vtune=inside_window(corner, root, f"band {corner.band}'s fitted tuning point"))

@@ -57,7 +57,7 @@ The band and drift runs were made before the off bank-switch nodes moved from vd
 ## Getting started
 
 ```
-make loop     # closed loop on transistors at tt: CORNER=ss FRAC=0.371 for others
+make loop     # closed loop on transistors at tt: CORNER=ss NINT=23 FRAC=0.4 for others (N 23.4 to 24.6)
 make test     # the project's own tests
 ```
 
@@ -84,7 +84,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 | Target | What it runs |
 |---|---|
-| loop | the whole transistor deck from its own tuning point with a 50 ps phase error for 40 cycles (CORNER, FRAC), and the lock plot |
+| loop | the whole transistor deck from its own tuning point with a 50 ps phase error for 40 cycles (CORNER, NINT, FRAC), and the lock plot |
 | lock-plot | redraws the lock plot from a run folder (RUN) |
 | test | pytest over tests/ |
 | budget | loop crossover, phase margin and -3 dB bandwidth from an AC run of the loop filter |
@@ -97,9 +97,9 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | drift-report | the band and drift rule again over the committed band tables, from the saved drift runs |
 | mmd, mmd_ptiming | divider moduli, and the interval in which p may change |
 | mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends (the sign-off bench), and the same at ss cold and ff hot at 1.14 V |
-| lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, FRAC) |
-| settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, FRAC) |
-| cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes |
+| lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, NINT, FRAC) |
+| settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, NINT, FRAC) |
+| cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes; the loop bench measures its own at the run's band and code, and `make budget` reads these tables |
 | budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv from the band tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |

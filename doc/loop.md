@@ -33,7 +33,7 @@ The 20 mV on mt is charge coupled in as the tail nodes rise with the swing (most
 
 ### Tuning point
 
-The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run at the secant's vtune must read within 300 ppm or the bench fails. When the first check is more than 100 ppm off, one more runs at the fit's root (below), and the gate reads that one. A secant outside the tuning window fails the bench; no other band is tried.
+The tuning point is read in the whole deck itself, from the held running start, with the modulator running, the PFD disabled and the pump output held by a bench source (a switch of 1 ohm to a fixed level, opened when a run releases the PFD). Two runs at the table's vtune less and plus 0.06 V give a secant to the target, (NINT + FRAC) times 125 MHz, and a check run at the secant's vtune must read within 300 ppm or the bench fails. When the first check misses that, one more runs at the fit's root (below), and the gate reads that one. Earlier a check over 100 ppm off was refined too, but each check now spans the ten cycles' run (about 10 CPU-minutes on a quiet machine at ss, twice that in CI), so a check inside the gate stands. A secant outside the tuning window fails the bench; no other band is tried.
 
 Tuning and check runs are 14 reference cycles, the length of the ten cycles' run (3 cycles after the release and the 10 that are read, and one more), and each reads the tank's mean frequency over the divider periods from the fourth divider edge to the last. So the tuning point is read over the span that the ten cycles read (design review, row 55). The frequency is the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt). The first three edges are left out because the held start is not settled: at ss the tank climbs about 3500 ppm over the first 25 ns.
 
