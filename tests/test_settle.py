@@ -275,3 +275,17 @@ def test_divider_grid_takes_out_the_modulator_and_finds_a_step():
         settle.divider_grid(edges[:-1], moduli, f)
     with pytest.raises(settle.measure.MeasureError):
         settle.divider_grid(np.delete(edges, 5), moduli[:-1], f)
+
+
+@pytest.mark.parametrize("name, passes", [("hold_kept", True), ("hold_removed", False)])
+def test_stored_settling_start_with_the_hold_removed_fails(name, passes):
+    data = settle.measure.read_wrdata(CASES / "settle_hold" / f"{name}.txt", ["v(vtune)", "v(cp)", "v(pfd_en)"])
+    t = data["time"]
+    release = settle.measure.edge_times(t, data["v(pfd_en)"], 1.14 / 2)[0]
+    assert release == pytest.approx(19.955e-9, abs=0.01e-9)
+    if passes:
+        assert abs(settle.check_hold(t, data["v(vtune)"], 0.536897, release)) < 0.1e-3
+    else:
+        # vtune fell 12.9 mV and the pump output 28.1 mV before the release at ss
+        with pytest.raises(settle.SettleError, match="-12.[89]. mV"):
+            settle.check_hold(t, data["v(vtune)"], 0.536897, release)
