@@ -22,6 +22,7 @@ OUTPUT_PAIRS = (("v(xtop.ip)", "v(xtop.in)"), ("v(oip)", "v(oin)"), ("v(oqp)", "
 LOCK_WAVES = (["v(oip)", "v(oin)", "v(oqp)", "v(oqn)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)",
                "v(div)", "i(vsupply)", "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
 FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
+RIPPLE_CYCLES = 1           # tank cycles over which each end of a cycle's charge is averaged
 
 
 def filter_capacitors(text):
@@ -135,7 +136,9 @@ def lock_figures(data, window, lead, icp, f_target, capacitance, vdd, cycles=LOC
     if not np.all(np.isfinite(phase)):
         raise LoopBenchError("a reference edge of the ten cycles has no divider edge within half a period")
     stored = sum(capacitance[node] * data[wave] for node, wave in FILTER_NODES.items())
-    charges = measure.charge_per_cycle(t, stored, ref, T_REF)
+    # The varactors couple the tank's swing onto vtune (up to 38 mV apart at the two ends of a cycle at ss), so each end
+    # is a mean over a whole tank cycle.
+    charges = measure.charge_per_cycle(t, stored, ref, T_REF, RIPPLE_CYCLES / f_target)
     ratio = measure.correction_ratio(charges, icp, phase)
     power = measure.mean_power(t, np.full_like(t, vdd), data["i(vsupply)"], low, high)
     return {"cycles_freq_error_ppm": abs(ppm), "cycles_freq_error_signed_ppm": ppm, "count_errors": errors_counted,

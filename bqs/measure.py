@@ -286,13 +286,29 @@ def count_errors(counts, commanded):
     return int(np.count_nonzero(counts != commanded))
 
 
-def charge_per_cycle(t, charge, edges, t_ref):
-    """Change of a stored charge over each reference cycle, from half a period before each edge to half after."""
+def charge_per_cycle(t, charge, edges, t_ref, span=0.0):
+    """Change of a stored charge over each reference cycle, from half a period before each edge to half after.
+
+    With span above zero the charge at each end is its mean over span about that end, which takes out a ripple of
+    that period (the tank's, which the varactors couple onto vtune).
+    """
     t = np.asarray(t, dtype=float)
     edges = np.asarray(edges, dtype=float)
-    _window(t, edges[0] - t_ref / 2, edges[-1] + t_ref / 2)
     charge = np.asarray(charge, dtype=float)
-    return np.interp(edges + t_ref / 2, t, charge) - np.interp(edges - t_ref / 2, t, charge)
+    _window(t, edges[0] - t_ref / 2 - span / 2, edges[-1] + t_ref / 2 + span / 2)
+
+    def level(when):
+        return _mean(t, charge, when - span / 2, when + span / 2) if span > 0 else float(np.interp(when, t, charge))
+
+    return np.array([level(edge + t_ref / 2) - level(edge - t_ref / 2) for edge in edges])
+
+
+def _mean(t, x, start, stop):
+    """Mean of x over start to stop, with x interpolated at both ends."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]])
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def correction_ratio(charges, icp, errors, spread=20e-12):

@@ -440,3 +440,18 @@ def test_charge_per_cycle_from_half_before_to_half_after():
     assert measure.charge_per_cycle(t, charge, edges, 8e-9) == pytest.approx([3.8e-15] * 3, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(t, charge, np.array([2e-9]), 8e-9)
+
+
+def test_charge_per_cycle_averages_out_the_tank_ripple():
+    f = 3.0464e9
+    t = np.arange(0, 60e-9, 2e-12)
+    edges = 12e-9 + np.arange(5) * 8e-9
+    steps = np.array([5e-15, -20e-15, 40e-15, 0.0, -10e-15])
+    charge = sum(step * (t > edge) for step, edge in zip(steps, edges))
+    # 1 pF of C3 under 30 mV of the tank's swing, with a phase that moves from cycle to cycle
+    rippled = charge + 1e-12 * 0.03 * np.sin(2 * np.pi * f * t + 0.7)
+    assert measure.charge_per_cycle(t, rippled, edges, 8e-9, 1 / f) == pytest.approx(steps, abs=0.05e-15)
+    plain = measure.charge_per_cycle(t, rippled, edges, 8e-9)
+    assert np.max(np.abs(plain - steps)) > 10e-15
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_cycle(t, rippled, np.array([edges[0], 57e-9]), 8e-9, 1 / f)

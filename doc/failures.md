@@ -150,3 +150,5 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **Without optran neither the sweep nor the solve from scratch was reliable.** At ngspice's default counts (itl1 100, itl2 50) the sweep failed at run low at tt in bands 4, 5 and 7, and the solve at run high failed in four of eight bands at ff, because the divider's TSPC cells and level converter hold nodes that only leakage defines at dc (without them the run-low point at tt, band 4 converged in 522 iterations). With itl1 400 and itl2 200 the solve at run high converged in all 24 settings tried (ff, tt and ss, bands 0 to 7, amplitude codes 6, 8 and 12) in 2789 to 4627 iterations and 14 to 23 CPU-seconds, while the sweep with the same counts failed at tt in bands 3 and 6. The bench now solves at run high first, keeps the sweep as the fallback, and gives the point as .nodeset to every later run of the band, and the 120 start, held start, tuning and check decks of those settings then converged in 68 to 151 iterations each.
 - **A shunted first solve made a poor .nodeset.** With rshunt 1e10 the solve from scratch converged in all 24 settings in 38 runs (164 to 590 iterations), but the unshunted solve from it as .nodeset failed in 8 of 13, because the divider's leakage-held nodes settle in another logic state once the shunt is gone (at ff, band 2 mod2 and mod3 came out high where the unshunted point has them low). Stepping the shunt through 3e10, 1e11, 3e11 and 1e12 failed past 1e11 in the same way, so no shunt is used.
 - **The behavioural divider's smooth edge was still read on time points.** With nothing but an ideal source on its output, the solver stepped across the 3 ps edge at the full 6.7 ps step, so a run 30 ppm off read period-to-period steps of up to 3.3 ps, and 10 fF on the output still left 0.1 ps of scatter. 100 fF gives the solver a charge to control, puts time points about 0.5 ps apart on the edge and brings the scatter to 0.01 ps.
+- **The correction ratio read the tank's ripple on vtune.** With the tuning point read over the ten cycles' span, the loop bench at ss read correction_ratio 0.556, outside 0.7 to 1.4, where the run before had read 1.037 (`signoff sim ... loop --corner ss` on commits 615e45b and ab9fdc5). The varactors couple the tank's swing onto vtune, and v(vtune) taken at the two ends of a reference cycle differed by up to 38 mV of 3 GHz ripple, about 40 fC on C3 against a pump charge of about 70 fC over the cycles' range, so the charge per cycle correlated with the phase error by only 0.44 and 0.80. Each end is now the charge's mean over one tank cycle, and both runs' own waves then give 0.967 and 0.965 with a correlation of 0.9994 (test_charge_per_cycle_averages_out_the_tank_ripple).
+- **A check spanning the ten cycles was refined at every corner.** With tuning and check runs of 14 reference cycles, the first check at ss read +147.0 ppm at N 24.371 and +222.5 ppm at N 24.6, both over the 100 ppm that then called a second check, so each tuning point cost three 14-cycle runs (about 10 CPU-minutes each on a quiet machine). A second check now runs only when the first misses the 300 ppm gate, since the settling run starts at the fit's root anyway.

@@ -86,7 +86,7 @@ The lock run starts at the tuning point with the filter's three nodes there, the
 
 - cycles_freq_error_ppm is the magnitude of the mean frequency error of the differential output oip - oin over the ten cycles, against the target, with the signed value beside it. It is the stretch row lock_cycles_freq, which shows how well the fit predicts the transistor oscillator in the loop. Outputs that give no frequency fail the bench.
 - count_errors counts the divider periods in the ten cycles whose number of cycles on the tank (ip - in) or on either output pair (oip - oin, oqp - oqn), interpolated at the divider's edges, differs from 16 plus the word on the divider's own inputs (pb0 to pb3, after the standard-cell buffers) 0.5 ns before the period's first edge. A period counts once however many of the three disagree, and a pair whose count is more than a quarter cycle from a whole number disagrees.
-- correction_ratio is the least-squares slope of the pump's net charge per cycle against Icp times the phase error (divider edge less reference edge at the PFD inputs), over the ten cycles. The charge is the change of C1 v(n1) + C2 v(cpout) + C3 v(vtune) from half a period before each reference edge to half a period after. C1, C2 and C3 are the filter netlist's `cap_cmim` instances charged by 1 uA for 1 ns in a small deck at the corner, plus its wire capacitors (200.1, 4.527 and 1.011 pF at tt, from the bench's own `filter_capacitance` on commit e42cd8d). The varactors' charge on vtune (about 2 pF, about 1 % of the total) is left out. Icp comes from the locked-lead run. A phase-error range under 20 ps leaves the slope undecided, and the run fails.
+- correction_ratio is the least-squares slope of the pump's net charge per cycle against Icp times the phase error (divider edge less reference edge at the PFD inputs), over the ten cycles. The charge is the change of C1 v(n1) + C2 v(cpout) + C3 v(vtune) from half a period before each reference edge to half a period after, each end taken as its mean over one tank cycle. The varactors couple the tank's swing onto vtune, and read at an instant the two ends of a cycle differed by up to 38 mV at ss, about 40 fC on C3 (see Design failures, section Loop and model). C1, C2 and C3 are the filter netlist's `cap_cmim` instances charged by 1 uA for 1 ns in a small deck at the corner, plus its wire capacitors (200.1, 4.527 and 1.011 pF at tt, from the bench's own `filter_capacitance` on commit e42cd8d). The varactors' own charge on vtune is left out: their mean moves with mean vtune only, a few fC a cycle. Icp comes from the locked-lead run. A phase-error range under 20 ps leaves the slope undecided, and the run fails.
 - power_mw is the mean supply power over the ten cycles.
 
 The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle) and `lock_settling.csv` (the output's frequency error over each reference cycle from the start).
