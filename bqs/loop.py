@@ -297,6 +297,15 @@ def read_bands(path):
         raise LoopError(str(error)) from None
 
 
+def gain_bands(corner):
+    """The corner's bands for Kvco: the whole deck's table where there is one, otherwise the band table, and the
+    file they came from."""
+    try:
+        return presets.gain_table(corner)
+    except presets.PresetError as error:
+        raise LoopError(str(error)) from None
+
+
 # PUMP CODE
 
 def icp_law(code):
@@ -422,7 +431,7 @@ def corner_budget(corner, folder, netlist=FILTER, tuning=None, pump_codes=PUMP_C
     vdd = spice.corners()[corner]["vdd"]
     cvtune = Path(cvtune or cvtune_csv(corner))
     load = read_cvtune(cvtune)
-    bands = read_bands(tuning or presets.tuning_csv(corner))
+    bands, tuning = (read_bands(tuning), Path(tuning)) if tuning else gain_bands(corner)
     table = read_pump_codes(pump_codes)
     gains = []
     for target in TARGETS:
@@ -450,7 +459,7 @@ def corner_budget(corner, folder, netlist=FILTER, tuning=None, pump_codes=PUMP_C
         rows += stack(f, filters[gain["cvtune"]][1], [gain], icp_of_code, delay=delay)
     ends = {"low": filters[float(load[1].min())][1], "high": filters[float(load[1].max())][1]}
     return {"vdd": vdd, "r1": r1, "f": f, "ends": ends, "load": load, "cvtune_source": cvtune.name,
-            "source": source, "rows": rows}
+            "bands_source": tuning.name, "source": source, "rows": rows}
 
 
 def print_budget(corner, result):
@@ -458,6 +467,7 @@ def print_budget(corner, result):
     print(f"budget at {corner} (vdd {result['vdd']:g} V), filter blocks/loopfilter.sp, AC runs at {corner}, with the "
           f"oscillator's C(vtune) from {result['cvtune_source']} at each row's locked vtune "
           f"({farads.min() * 1e12:.3f} to {farads.max() * 1e12:.3f} pF over {volts[0]:.2f} to {volts[-1]:.2f} V)")
+    print(f"bands, locked vtune, count and Kvco from {result['bands_source']}")
     print(f"Icp {result['source']}")
     print(f"delay {DELAY * 1e9:g} ns, DAC steps {', '.join(f'{step:+g}' for step in DAC_STEPS)} of "
           f"{ICP_STEP * 1e6:g} uA, N {', '.join(f'{n:g}' for n in N_ENDS)}")
@@ -488,7 +498,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "build" / "model" / "budget"))
     parser.add_argument("--filter", default=str(FILTER), help="netlist holding the loopfilter subcircuit")
-    parser.add_argument("--tuning", help="band table, doc/qvco_tuning_CORNER.csv by default")
+    parser.add_argument("--tuning", help="band table, doc/kvco_whole_CORNER.csv if there is one, otherwise "
+                        "doc/qvco_tuning_CORNER.csv")
     parser.add_argument("--pump-codes", default=str(PUMP_CODES), help="table from counted frequency to pump code")
     parser.add_argument("--icp-codes", help="pump DAC table, doc/icp_code_CORNER.csv by default")
     parser.add_argument("--cvtune", help="oscillator's C(vtune) table, doc/cvtune_CORNER.csv by default")

@@ -1,5 +1,5 @@
 # QUADRATURE OSCILLATOR
-.PHONY: qvco tuning tuning-bands tuning-plot qvco_trim
+.PHONY: qvco tuning tuning-bands tuning-plot qvco_trim kvco-bands
 
 qvco: build
 	$(PYTHON) -m bqs.qvco_bench --corner $(CORNER) --band $(BAND) --dir build/qvco/$(CORNER)
@@ -32,6 +32,15 @@ tuning-bands: build
 		cp build/qvco/bands-$$corner/bands.csv doc/qvco_tuning_$$corner.csv; \
 	done
 	$(MAKE) tuning-plot
+
+# The whole deck's band gain at CORNER: the bands that serve 2.925, 3.0 and 3.075 GHz at the window's ends and
+# middle, at the corner's amplitude code in CODES, into the table that make budget and make pump-code read.
+KVCO_CODE = $(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(CODES)))
+
+kvco-bands: build
+	test -n "$(KVCO_CODE)" || { echo "no amplitude code for $(CORNER) in CODES"; exit 1; }
+	$(PYTHON) -m bqs.kvco_bands --corner $(CORNER) --code $(KVCO_CODE) --dir build/kvco/$(CORNER) \
+		--out doc/kvco_whole_$(CORNER).csv --target "make kvco-bands CORNER=$(CORNER)"
 
 # The tuning plot from the committed band tables.
 tuning-plot:
