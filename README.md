@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit 6bc0b4f, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt, ss and ff in the same CI run on commit 6bc0b4f, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune) (commit e42cd8d).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "qvco run" below is the qvco bench at tt, ss and ff inside the clean-clone CI run on commit 6bc0b4f, "band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "loop run" is the loop bench at tt, ss and ff in the same CI run on commit 6bc0b4f, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff), and "budget" is `make budget-all` on the resized filter with the oscillator's measured C(vtune), the whole deck's gain tables and the pump-code table made from them (commit ff1ec2d).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -29,7 +29,7 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | lock_correction | 0.7 to 1.4 | 0.963 (tt), 1.029 (ss), 0.843 (ff), **met** | loop run, ten cycles, schematic |
 | lock_cycles_freq (stretch) | 100 ppm | 211.3 (tt), 2052.8 (ss), 255.2 ppm (ff), **unmet** | loop run, ten cycles, schematic |
 | model_agreement | 20 % | 6.05 (tt), 8.04 (ss), 6.76 % (ff), **met** | loop run, model against the settling run |
-| bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.512 to 1.733 (tt), 1.222 to 1.603 (ss), 1.517 to 1.713 MHz (ff), 60.5 deg or more | budget, schematic filter and pump, measured C(vtune), band tables; listed in `signoff/pending` |
+| bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.538 to 1.856 (tt), 1.248 to 1.626 (ss), 1.532 to 1.736 MHz (ff), 60.3 deg or more | budget, schematic filter and pump, measured C(vtune), the whole deck's gain tables, whose three points a band read the gain at the lock 7 to 13 % low; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
 The oscillator at every corner (schematic; the note Quadrature oscillator, section Results, and the note QVCO drift over temperature):
@@ -100,7 +100,8 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, FRAC) |
 | settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, FRAC) |
 | cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes |
-| budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv from the band tables |
+| kvco-bands | the whole deck's band gain at CORNER for the bands that serve 2.925, 3.0 and 3.075 GHz, at the window's ends and middle, into doc/kvco_whole_CORNER.csv, 44 to 66 CPU-minutes |
+| budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv, both with Kvco from the whole deck's tables where a corner has one |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
 | cosim, cosim-demo | the Verilator modulator for ngspice, and its demo |

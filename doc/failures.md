@@ -149,3 +149,5 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The run sweep's own operating point hung at ff.** With the filter of that time (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) at ff, band 2, amplitude code 15 and 0.6 V, gmin and source stepping failed at run low and ngspice went on to its last resort, a transient from t = 0 to 10 us (optran), which was stopped after 14 CPU-minutes without an end (one cut to 100 ns was stopped after 12). So the hang was a slow search in time and not an endless loop. With optran off (`optran 1 1 1 0 1n 0` before the analysis) the same deck fails in 18 CPU-seconds after 3056 iterations, and with the resized filter the same setting converges by source stepping in 20 CPU-seconds.
 - **Without optran neither the sweep nor the solve from scratch was reliable.** At ngspice's default counts (itl1 100, itl2 50) the sweep failed at run low at tt in bands 4, 5 and 7, and the solve at run high failed in four of eight bands at ff, because the divider's TSPC cells and level converter hold nodes that only leakage defines at dc (without them the run-low point at tt, band 4 converged in 522 iterations). With itl1 400 and itl2 200 the solve at run high converged in all 24 settings tried (ff, tt and ss, bands 0 to 7, amplitude codes 6, 8 and 12) in 2789 to 4627 iterations and 14 to 23 CPU-seconds, while the sweep with the same counts failed at tt in bands 3 and 6. The bench now solves at run high first, keeps the sweep as the fallback, and gives the point as .nodeset to every later run of the band, and the 120 start, held start, tuning and check decks of those settings then converged in 68 to 151 iterations each.
 - **A shunted first solve made a poor .nodeset.** With rshunt 1e10 the solve from scratch converged in all 24 settings in 38 runs (164 to 590 iterations), but the unshunted solve from it as .nodeset failed in 8 of 13, because the divider's leakage-held nodes settle in another logic state once the shunt is gone (at ff, band 2 mod2 and mod3 came out high where the unshunted point has them low). Stepping the shunt through 3e10, 1e11, 3e11 and 1e12 failed past 1e11 in the same way, so no shunt is used.
+- **The band tables read Kvco 11 to 16 % below the whole deck at the lock.** At tt, band 2, the whole deck's secant over 0.586 and 0.706 V read 253 MHz/V against 228.5 from doc/qvco_tuning_tt.csv. The band runs step every band in one run, and a bit opened 27 to 37 ns before its band is read still has its switch nodes near ground, where the tank's swing turns the switch on over part of each cycle (6.5 % at tt, band 2), and a quadratic through points 0.3 V apart misses the S of the tuning curve near mid-window (6.8 %). `make kvco-bands` now takes the band gain from the whole deck, one band at a time (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck).
+- **Three points a band still read the gain at the lock low.** The whole deck's own tables (`make kvco-bands` at 0.30 V, mid-window and vdd - 0.30 V) give 224.3 MHz/V at tt, band 3, 0.615 V, where a secant over 0.555 and 0.675 V reads 253.7, and 224.1 and 229.4 MHz/V at ss and ff against the whole deck's 240 and 263. A quadratic cannot follow the S of the curve. Not fixed: the tables need points near the lock or 0.1 V apart.

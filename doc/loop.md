@@ -37,6 +37,69 @@ The first three edges are left out because the held start is not settled at ss. 
 
 The behavioural oscillator of the settling run and the model is fitted from these runs: frequency, Kvco and curvature at the tuning point from the quadratic through the two tuning points and the last check (two checks a few mV apart would make the fit's slope out of their reading noise), the tank's amplitude and common mode from the check run's last 3 ns, and C(vtune) as a quadratic about the tuning point through the corner's table of `make cvtune` (doc/cvtune_CORNER.csv). The other bands follow the band table, moved by the fitted band's shift. A refined check point, and the fitted oscillator's own root where the settling run starts, must lie inside the tuning window. The check run is also the divider's probe for the ten cycles: its first divider edge comes from the flip-flops' start state and is dropped, the counts of the kept periods are matched against the modulator's sequence, and the reference buffer's delay is read there.
 
+## Kvco of the band tables and of the whole deck
+
+The pump-code table and `make budget` took Kvco from the qvco bench's band tables, three points a band read through a quadratic. In the clean-clone CI run on commit d5f7d02 the whole deck's secant between its two tuning points, 120 mV apart around the lock, read 253, 240 and 263 MHz/V at tt (band 2), ss (band 1) and ff (band 2). The band tables' quadratic over the same spans gives 228.5, 216.2 and 225.5 MHz/V. We looked for the cause at tt, band 2, amplitude code 8, at that run's two tuning points (0.586 and 0.706 V). The runs below are scratch runs on the working tree of commit 668db06, whose schematic is that of d5f7d02, and were not kept. Every figure is schematic, and each secant is over the two tuning points.
+
+| Run | Deck and start | Secant (MHz/V) |
+|---|---|---|
+| 1 | whole deck, held start measured at 0.646 V and used at both points, as the loop bench runs it | 253.2 |
+| 2 | whole deck, each point from its own held start | 257.3 |
+| 3 | the qvco bench's deck (tank loads, bias block, 6 ps fixed step, no XSPICE device), band 2 throughout, each point from run 2's held start | 255.0 to 256.5 in every 4 ns from 4 to 48 ns |
+| 4 | the same deck started as the band runs start (operating point at the running bias, seq released at 10 ns), band 2 throughout | 238 at 4 ns, 250 at 24 ns, 254 to 257 from 48 to 100 ns |
+| 5 | as run 4, band 0 for 40 ns, then band 2 | 227 in the 4 ns after the switch, 254 to 258 from then to 100 ns after it |
+| 6 | as run 4, band 5 for 40 ns, then band 2 | 238 to 240 from 4 to 32 ns after the switch, 244.5 at 56 ns |
+| 7 | the band runs of `make tuning-bands` (bands stepped 7, 6, 4, 5, 1, 0, 2, 3), at the two points | 239.4 |
+| 8 | the same band runs at 0.30, 0.60 and 0.90 V, read through the quadratic as `make budget` reads a band table | 223.2 |
+| 9 | the committed doc/qvco_tuning_tt.csv, made on commit d575af4, through the same quadratic | 228.5 |
+
+Runs 1 and 2 took 28.6 CPU-minutes together with their operating point and start runs, and runs 3 to 8 took 7 (from its wall time), 16, 24, 14, 21 and 26.
+
+- The held start is not the cause. A start measured at each point moves the secant by 1.6 % (runs 1 and 2). Its drift is common to both points: in run 1 both fell by 75 to 260 ppm in each 8 ns, and the secant over each 8 ns window from 8 to 48 ns stayed within 1.3 % of the whole read's.
+- Loads and step options are not the cause. With the same held start the qvco bench's deck reads within 0.5 % of the whole deck (runs 2 and 3), and at 0.586 V the two read 3030.4 and 3030.6 MHz.
+- The band runs' start from the operating point is not the cause. Its secant is low for the first tens of ns but reaches 254 MHz/V by 48 ns and stays there (run 4).
+- Stepping the bands in one run is one cause. When a bank bit opens, its switch nodes sit near ground and rise toward vsw only slowly. In run 6, 50 ns after band 5 gave way to band 2, bit 0's nodes were at 0.16 V and bit 2's at -0.03 V, against 0.57 V for a switch that was never closed. With the tank's swing on nodes near ground those switches turn on over part of each cycle, which is what holding off nodes at half the supply avoids (we did not probe the switch currents). The band runs read band 2 from 21 to 25 ns after it came in, and 27 and 33 ns after bits 0 and 2 had opened, which leaves the secant 6.5 % low (runs 4 to 7) and the band about 10 MHz low.
+- Reading three points 0.3 V apart through a quadratic is the other cause. The tuning curve is an S, steepest near the window's middle, where the top varactor group's C-V step lies, so the quadratic reads the slope there 6.8 % low (runs 7 and 8).
+- The committed table reads 2.4 % above the present band runs (runs 8 and 9). It was made before the off bank-switch nodes moved to half the supply.
+
+Chained, these steps take run 2's 257.3 MHz/V to the committed table's 228.5: 257.3 x 0.995 (deck) x 0.935 (band stepping) x 0.932 (quadratic) x 1.024 (older schematic).
+
+### Band gain from the whole deck
+
+`make kvco-bands CORNER=c` (bqs/kvco_bands.py) takes, for each of 2.925, 3.0 and 3.075 GHz, the band that the presets choose from the band table, and runs the whole deck of `loop_deck` at 0.30 V, mid-window and vdd - 0.30 V in that band. Each point solves its own operating point and measures its own held start (two start runs), then one open run of six reference cycles with the PFD disabled and the pump output held, read from the fourth divider edge as the tuning points are. The divider is set to the band's target (N 23.4, 24.0 or 24.6), so the step is the one a loop at that target would take. The amplitude code is the corner's entry in CODES (8, 12 and 6, as the qvco bench kept them), the pump code is 6, and three ngspice runs go at once. The table, doc/kvco_whole_c.csv, is in the band tables' format with a first line that names the command. `make budget` and `make pump-code` read it in place of the band table wherever a corner has one, and a file whose first line does not start with "# generated by make kvco-bands" or whose band lacks one of its three points stops them.
+
+We ran it on the working tree of commit 668db06 and committed the tables in ff1ec2d. It took 66.1, 44.1 and 61.6 CPU-minutes at tt, ss and ff (23, 17 and 21 minutes of wall time, with two to four ngspice runs of other jobs on the same 8 cores). At tt band 5 at 0.30 V and ff band 2 at 0.96 V the operating point at run high failed, and the run sweep from low found it.
+
+| Corner | Target (GHz) | Band | Locked vtune, whole deck (V) | Kvco, whole deck (MHz/V) | Locked vtune, band table (V) | Kvco, band table (MHz/V) |
+|---|---|---|---|---|---|---|
+| tt | 2.925 | 5 | 0.599 | 210.6 | 0.570 | 209.1 |
+| tt | 3.0 | 3 | 0.615 | 224.3 | 0.615 | 220.9 |
+| tt | 3.075 | 1 | 0.595 | 241.3 | 0.581 | 237.1 |
+| ss | 2.925 | 4 | 0.605 | 187.2 | 0.499 | 195.0 |
+| ss | 3.0 | 2 | 0.567 | 204.9 | 0.517 | 204.8 |
+| ss | 3.075 | 1 | 0.711 | 188.9 | 0.640 | 198.1 |
+| ff | 2.925 | 6 | 0.616 | 205.7 | 0.587 | 204.4 |
+| ff | 3.0 | 4 | 0.667 | 220.9 | 0.649 | 217.8 |
+| ff | 3.075 | 2 | 0.696 | 236.9 | 0.698 | 234.0 |
+
+At ss the whole deck runs 10 to 21 MHz below the band table at every point, as the loop bench's ss tuning point does (section Tuning point), so its locked vtunes sit 50 to 106 mV higher, where ss bands flatten.
+
+### The three points miss the gain at the lock
+
+The whole deck's tables differ from the band tables by -4.6 to +1.8 % at the targets, far less than the secants at the lock differ. The S of the tuning curve is in the whole deck too. At tt we ran band 3 at 0.555 and 0.675 V as kvco-bands runs a point (14.4 CPU-minutes): the secant there is 253.7 MHz/V against 224.3 from the table's quadratic at 0.615 V, and the slopes between the five points from 0.30 to 0.90 V are 222.3, 255.9, 252.4 and 211.7 MHz/V. At ss and ff the tables' quadratic over the CI run's tuning points gives 224.1 and 229.4 MHz/V against the whole deck's 240 and 263. So the three-point tables still read the gain at the lock 7 to 13 % low, and the runs do not agree. With each corner's Kvco scaled by those ratios (1.131, 1.071 and 1.146), the budget's -3 dB point would reach 1.761 to 2.118 MHz at tt, 1.348 to 1.751 at ss and 1.777 to 2.017 at ff (a scratch estimate on ff1ec2d, not kept), over the row's 1.875 MHz at tt and ff. Points 0.1 V apart (seven a band, about 2.3 times the CPU) or a secant at each target's lock would follow the S. Neither is done.
+
+### Budget and pump code
+
+`make pump-code` now fits the cube law to the whole deck's tables and was run again (the note PFD, loop filter, hold switch and loop budget, section Pump code). `make budget-all`, with the same filter, C(vtune) and pump DAC tables:
+
+| Corner | Before: -3 dB (MHz) | Before: worst margin | After: -3 dB (MHz) | After: worst margin |
+|---|---|---|---|---|
+| tt | 1.512 to 1.733 | 60.7 deg | 1.538 to 1.856 | 60.3 deg |
+| ss | 1.222 to 1.603 | 60.5 deg | 1.248 to 1.626 | 61.1 deg |
+| ff | 1.517 to 1.713 | 60.8 deg | 1.532 to 1.736 | 61.0 deg |
+
+"Before" is the band tables and the pump-code table of commit 668db06, "after" the whole deck's tables and the new pump-code table of ff1ec2d. Both are loop-formula figures. The highest point after is tt band 5 at N 23.4 with half a DAC step up, whose count (2925.3 MHz) falls 1.6 MHz below the table's edge between codes 8 and 7 and so takes code 8. ss Kvco runs 9 to 20 % below tt and ff at the same count, so one table leaves ss low and tt high, with the geometric middle of the extremes at 1.522 MHz. Fitting k to the budget's own Kvco at the targets instead of the half-window gains gave 1.248 to 1.867 MHz (geometric centre of the extremes, k 202.2 MHz/V) and 1.155 to 1.764 MHz (log mean, k 214.1 MHz/V), the first wider and the second centred lower (1.427 MHz), so the table keeps the half-window fit.
+
 ## Settling run and model comparison
 
 The settling run (`bqs/settle.py`, `loop_runs`) has refbuf, pfd, chargepump, loopfilter and bias as transistors from blocks/, the oscillator and the divider behavioural and fitted at the corner, and the modulator co-simulated. The model run (model/loop.sp) has the same fitted oscillator and divider, the pump's Icp and sink, the same reference and the same modulator sequence.

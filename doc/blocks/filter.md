@@ -10,19 +10,19 @@ The first values (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) were sized for 0.6 pF of vara
 
 **pfd.** The netlist is as described in the note Reference buffer, PFD, charge pump and loop filter, section Design. We did not change it. Its reset pulse is 147 to 284 ps over the corners, which lies inside the plan's 140 to 300 ps. The ratio between ss and ff is 1.93 against the 2.14 the range allows, and the tt pulse (202 ps) is close to the range's geometric centre (205 ps). Resizing would therefore only move margin from one end of the range to the other.
 
-**Pump code.** The band search counts the chosen band with vtune held at vmid, and the pump code is taken from that count through the table doc/pump_code.csv, written by `make pump-code`. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco of the lower and upper half-window of every band at tt, ss and ff (band tables of the qvco bench). k is set to the geometric centre of the lowest and highest ratio, which gives 204.8 MHz/V. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 30899 uA MHz/V, so Icp R1 Kvco is 145.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio.
+**Pump code.** The band search counts the chosen band with vtune held at vmid, and the pump code is taken from that count through the table doc/pump_code.csv, written by `make pump-code`. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco of the lower and upper half-window of every band in each corner's gain table. That table is the whole deck's (doc/kvco_whole_CORNER.csv, `make kvco-bands`, the bands that serve 2.925, 3.0 and 3.075 GHz) wherever a corner has one, and the qvco bench's band table otherwise. k is set to the geometric centre of the lowest and highest ratio, which gives 204.5 MHz/V from the three whole-deck tables. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, the tt C(vtune) at vmid (2.054 pF), 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 31324 uA MHz/V, so Icp R1 Kvco is 147.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio, and the table reaches 50 MHz past the counts of every band of the band tables and the whole deck's tables, since the band search can choose any band.
 
 | counted frequency (MHz) | code | Icp (uA) |
 |---|---|---|
-| 2780.8 to 2803.4 | 10 | 190 |
-| 2803.4 to 2855.8 | 9 | 180 |
-| 2855.8 to 2912.5 | 8 | 170 |
-| 2912.5 to 2973.9 | 7 | 160 |
-| 2973.9 to 3040.8 | 6 | 150 |
-| 3040.8 to 3114.2 | 5 | 140 |
-| 3114.2 to 3184.3 | 4 | 130 |
+| 2780.8 to 2817.3 | 10 | 190 |
+| 2817.3 to 2870.0 | 9 | 180 |
+| 2870.0 to 2926.9 | 8 | 170 |
+| 2926.9 to 2988.6 | 7 | 160 |
+| 2988.6 to 3055.9 | 6 | 150 |
+| 3055.9 to 3129.7 | 5 | 140 |
+| 3129.7 to 3184.3 | 4 | 130 |
 
-The table serves every corner. At the same counted frequency, ss Kvco is about 10 % below that of tt and ff, and in every ss band the upper half's Kvco is 14 to 17 % below the lower half's. Over the half-window Kvco of every band, Icp Kvco therefore lies between -14.1 % (ss, band 1, upper half) and +16.3 % (tt, band 6, lower half) of the target. The table is regenerated with `make pump-code` whenever the band tables change. The table in use was made with the first filter and 0.6 pF on vtune, and the budget below takes it as it stands. `make pump-code` now puts the tt C(vtune) at vmid on the filter, so a new table would aim at a slightly different product.
+The table serves every corner and is made again whenever a gain table changes. At the same counted frequency, ss Kvco is 9 to 20 % below that of tt and ff, and in every ss band the upper half's Kvco is well below the lower half's. Over the half-window Kvco of the nine whole-deck bands, Icp Kvco therefore lies between -10.3 % (ss, band 2, upper half) and +16.2 % (tt, band 5, lower half) of the target (`make pump-code` on commit ff1ec2d). The three-point tables read the gain at the lock 7 to 13 % low (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck), so the true products sit higher than these.
 
 ## Oscillator load on vtune
 
@@ -131,23 +131,23 @@ A copy of the bench with the settling run's start (en at 10 ps, the source at mi
 
 ## Loop budget
 
-`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in the corner's band table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) table stops the budget.
+`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The bands come from the corner's gain table, the whole deck's (doc/kvco_whole_c.csv) where there is one and the band table otherwise, and the budget prints which. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in that table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) or gain table stops the budget.
 
-These are model figures (loop formula on the schematic filter, the schematic band and pump tables and the measured C(vtune)) from `make budget-all` at commit 09451fd. The three corners took 5.6 CPU-seconds together.
+These are model figures (loop formula on the schematic filter, the whole deck's schematic gain tables, the schematic pump tables and the measured C(vtune)) from `make budget-all` at commit ff1ec2d. The three corners took about 5 CPU-seconds together.
 
 | corner | C(vtune) at the rows (pF) | Icp R1 Kvco (MHz) | crossover (MHz) | worst margin (deg) | -3 dB (MHz) |
 |---|---|---|---|---|---|
-| tt | 2.021 to 2.130 | 157.3 to 158.5 | 0.934 to 1.043 | 60.7 | 1.512 to 1.733 |
-| ss | 1.771 to 2.075 | 130.2 to 145.9 | 0.772 to 0.956 | 60.5 | 1.222 to 1.603 |
-| ff | 2.043 to 2.327 | 157.5 to 158.4 | 0.951 to 1.060 | 60.8 | 1.517 to 1.713 |
+| tt | 2.021 to 2.066 | 159.7 to 169.3 | 0.948 to 1.107 | 60.3 | 1.538 to 1.856 |
+| ss | 1.646 to 1.920 | 132.8 to 148.6 | 0.789 to 0.975 | 61.1 | 1.248 to 1.626 |
+| ff | 2.048 to 2.242 | 158.5 to 160.3 | 0.958 to 1.071 | 61.0 | 1.532 to 1.736 |
 
 | corner | worst margin | lowest -3 dB | highest -3 dB |
 |---|---|---|---|
-| tt | 2.925 GHz, band 5 at 0.570 V, N 23.4, half a step up | 3.0 GHz, band 3 at 0.615 V, N 24.6, half a step down | as the worst margin |
-| ss | 2.925 GHz, band 4 at 0.499 V, N 23.4, half a step up | 3.075 GHz, band 1 at 0.640 V, N 24.6, half a step down | as the worst margin |
-| ff | 2.925 GHz, band 6 at 0.587 V, N 23.4, half a step up | 3.075 GHz, band 2 at 0.698 V, N 24.6, half a step down | 3.075 GHz, band 2, N 23.4, half a step up |
+| tt | 2.925 GHz, band 5 at 0.599 V, N 23.4, half a step up | 3.0 GHz, band 3 at 0.615 V, N 24.6, half a step down | as the worst margin |
+| ss | 2.925 GHz, band 4 at 0.605 V, N 23.4, half a step up | 3.075 GHz, band 1 at 0.711 V, N 24.6, half a step down | as the worst margin |
+| ff | 2.925 GHz, band 6 at 0.616 V, N 23.4, half a step up | 2.925 GHz, band 6, N 24.6, half a step down | 3.075 GHz, band 2 at 0.696 V, N 23.4, half a step up |
 
-Every row holds 60.5 degrees or more and a -3 dB point between 1.222 and 1.733 MHz, 8.6 % above the lower limit and 7.6 % below the upper one. The first filter with the same tables and codes keeps 54.4, 53.8 and 55.2 degrees (`make budget-all` at commit cf2bb57). With every C(vtune) table scaled by 0.85 or 1.15 (the same budget with `--cvtune` on scaled copies, not kept), the worst margin is 59.6 to 61.8 degrees and the -3 dB range 1.212 to 1.741 MHz.
+Every row holds 60.3 degrees or more and a -3 dB point between 1.248 and 1.856 MHz, 10.9 % above the lower limit and 1.0 % below the upper one. tt band 5 takes code 8 because its count lies 1.6 MHz below the table's edge between codes 8 and 7. With the band tables and the earlier pump-code table (commit 668db06) the same budget read 1.512 to 1.733, 1.222 to 1.603 and 1.517 to 1.713 MHz and 60.7, 60.5 and 60.8 degrees at tt, ss and ff. The whole deck's gain at the lock is 7 to 13 % above what the three-point tables give, so these figures are low by about as much (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck). The first filter with the band tables keeps 54.4, 53.8 and 55.2 degrees (`make budget-all` at commit cf2bb57). With every C(vtune) table scaled by 0.85 or 1.15 (the same budget at commit 09451fd with `--cvtune` on scaled copies, not kept), the worst margin was 59.6 to 61.8 degrees and the -3 dB range 1.212 to 1.741 MHz.
 
 The budget also prints the filter alone at 0.7, 1.0 and 1.3 times the plan's loop gain (188 uA x 161 MHz/V at N 24), with the lowest and the highest C(vtune) of the corner's table, so that R1 moves with the corner.
 
@@ -175,4 +175,4 @@ By this formula (evaluated in a scratch script, not kept), with each corner's rp
 - A reference that stops while the loop runs lets refbuf relax to its trip point through 60 kohm and 1 pF, and at ss and ff hot the PFD would then raise up with no edge. This was not simulated.
 - The reference spur is a hand estimate. The ref_spur row's PFD and pump bench is not built.
 - C(vtune) is measured at one band a corner, from the schematic. The drift that the direct check shows after the gates settle is not explained, and the direct check ran at tt only.
-- The pump-code table was not regenerated for the new filter and the measured C(vtune).
+- The gain tables hold three points a band, which read the gain at the lock 7 to 13 % low. The budget and the pump-code table follow them as they are.
