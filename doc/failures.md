@@ -152,3 +152,5 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The behavioural divider's smooth edge was still read on time points.** With nothing but an ideal source on its output, the solver stepped across the 3 ps edge at the full 6.7 ps step, so a run 30 ppm off read period-to-period steps of up to 3.3 ps, and 10 fF on the output still left 0.1 ps of scatter. 100 fF gives the solver a charge to control, puts time points about 0.5 ps apart on the edge and brings the scatter to 0.01 ps.
 - **The correction ratio read the tank's ripple on vtune.** With the tuning point read over the ten cycles' span, the loop bench at ss read correction_ratio 0.556, outside 0.7 to 1.4, where the run before had read 1.037 (`signoff sim ... loop --corner ss` on commits 615e45b and ab9fdc5). The varactors couple the tank's swing onto vtune, and v(vtune) taken at the two ends of a reference cycle differed by up to 38 mV of 3 GHz ripple, about 40 fC on C3 against a pump charge of about 70 fC over the cycles' range, so the charge per cycle correlated with the phase error by only 0.44 and 0.80. Each end is now the charge's mean over one tank cycle, and both runs' own waves then give 0.967 and 0.965 with a correlation of 0.9994 (test_charge_per_cycle_averages_out_the_tank_ripple).
 - **A check spanning the ten cycles was refined at every corner.** With tuning and check runs of 14 reference cycles, the first check at ss read +147.0 ppm at N 24.371 and +222.5 ppm at N 24.6, both over the 100 ppm that then called a second check, so each tuning point cost three 14-cycle runs (about 10 CPU-minutes each on a quiet machine). A second check now runs only when the first misses the 300 ppm gate, since the settling run starts at the fit's root anyway.
+- **The band tables read Kvco 11 to 16 % below the whole deck at the lock.** At tt, band 2, the whole deck's secant over 0.586 and 0.706 V read 253 MHz/V against 228.5 from doc/qvco_tuning_tt.csv. The band runs step every band in one run, and a bit opened 27 to 37 ns before its band is read still has its switch nodes near ground, where the tank's swing turns the switch on over part of each cycle (6.5 % at tt, band 2), and a quadratic through points 0.3 V apart misses the S of the tuning curve near mid-window (6.8 %). `make kvco-bands` now takes the band gain from the whole deck, one band at a time (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck).
+- **Three points a band still read the gain at the lock low.** The whole deck's own tables (`make kvco-bands` at 0.30 V, mid-window and vdd - 0.30 V) give 224.3 MHz/V at tt, band 3, 0.615 V, where a secant over 0.555 and 0.675 V reads 253.7, and 224.1 and 229.4 MHz/V at ss and ff against the whole deck's 240 and 263. A quadratic cannot follow the S of the curve. Not fixed: the tables need points near the lock or 0.1 V apart.
