@@ -272,7 +272,11 @@ def pump_and_lead(corner, fit, bands):
     corner.lead, corner.icp, _ = locked_lead(corner.folder, corner.name, corner.vtune, corner.code, corner.icp_code)
     figure("locked_lead_ns", corner.lead * 1e9)
     figure("icp_ua", corner.icp * 1e6)
-    budget = budget_product(corner, corner.icp_code, bands)
+    gains, source = loop.gain_bands(corner.name)
+    if corner.band not in gains:
+        gains, source = bands, "the band table"
+    note(f"the budget's Kvco for band {corner.band} from {getattr(source, 'name', source)}")
+    budget = budget_product(corner, corner.icp_code, gains)
     figure("icp_kvco_ua_mhz_per_v", corner.icp * fit["kvco"])
     figure("budget_icp_kvco_ua_mhz_per_v", budget)
     figure("icp_kvco_over_budget", corner.icp * fit["kvco"] / budget)
