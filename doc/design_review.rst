@@ -46,7 +46,7 @@ First review
      - The transistor loop started 0.5 to 1.1 ns from equilibrium cannot settle in 40 cycles.
      - serious
      - The specification's two runs replace the single transistor run (rows 35 and 38). The settling run starts 50 ps from the locked lead and reads lock over cycles 50 to 60, with a 300 ps step at cycle 60 (row 46). In the model a 100 ps start still reads +249 ppm over cycles 25 to 35 at tt (model on d5f7d02 with the oscillator file's defaults, the note Behavioural loop model, section Results).
-     - lock_tt and lock_corners in ``signoff run`` (loop bench, settling run), met at 34.7, 38.0 and 28.2 ppm at tt, ss and ff in the CI run on 6bc0b4f. ``test_lock_window_reads_cycles_50_to_60_with_sign`` and ``test_start_error_must_lie_40_to_60_ps_from_the_lead`` in ``tests/test_settle.py``. ``make model-long`` prints every ten-cycle window, and with a 50 ps start it read 44.8, 38.5 and 51.0 ppm over cycles 50 to 60 at tt, ss and ff (model on d5f7d02, same note).
+     - lock_tt and lock_corners in ``signoff run`` (loop bench, settling run), met at 34.7, 38.0 and 28.2 ppm at tt, ss and ff in the CI run on 6bc0b4f. ``test_lock_window_reads_cycles_50_to_60_with_sign`` and ``test_start_error_must_lie_40_to_60_ps_on_the_leading_side`` in ``tests/test_settle.py``. ``make model-long`` prints every ten-cycle window, and with a 50 ps start it read 44.8, 38.5 and 51.0 ppm over cycles 50 to 60 at tt, ss and ff (model on d5f7d02, same note).
    * - 7
      - A 10 us trim transient at 3 GHz takes hours a sample.
      - serious
@@ -244,8 +244,8 @@ Review of the oscillator landing and of the revised plan
    * - 36
      - The loop bench's tuning run went through the start-up gate bias and read its plateaus while the core gates were still 150 to 175 mV high, so it put band 2 about 9300 ppm slow at tt.
      - serious
-     - The tuning point comes from the whole deck itself, from the held running start that the ten cycles use, with the modulator running, the PFD disabled and the pump output held: two points 0.12 V apart, their secant, and a check run there, with one more check at the fitted root when the first is over 100 ppm off. The bench fails when the last check is over 300 ppm.
-     - ``test_secant_meets_the_target_in_either_order``, ``test_check_run_gate_at_300_ppm``, ``test_fitted_root_and_nearest_points``, ``test_settled_error_leaves_out_the_first_three_divider_edges`` and ``test_spread_fit_spans_the_tuning_points_and_the_last_check`` in ``tests/test_loop_bench.py``. CI run on 6bc0b4f: checks of +138.7 then +2.3 ppm at tt, +9.8 ppm at ss and -82.0 ppm at ff. The fit through the points is being changed (rows 64 and 69).
+     - The tuning point comes from the whole deck itself, from the held running start that the ten cycles use, with the modulator running, the PFD disabled and the pump output held: two points 0.12 V apart, their secant, and a check run there, with one more check at the fit's root when the first misses the gate. The bench fails when the last check is over 300 ppm. Tuning and check runs span the ten cycles' run (row 55), and the fit is a line whose gain is the secant (row 64).
+     - ``test_secant_meets_the_target_in_either_order``, ``test_check_run_gate_at_300_ppm``, ``test_linear_fit_takes_the_secant_as_gain_and_the_check_as_offset`` and ``test_settled_error_leaves_out_the_first_three_divider_edges`` in ``tests/test_loop_bench.py``. CI run on 6bc0b4f: checks of +138.7 then +2.3 ppm at tt, +9.8 ppm at ss and -82.0 ppm at ff.
    * - 37
      - The modulator's XSPICE devices set trtol to 1, so a frequency read in one deck is hundreds of ppm off in another with other devices or options.
      - serious
@@ -295,7 +295,7 @@ Review of the oscillator landing and of the revised plan
      - The settling run started within 10 ps of the locked lead, so it never showed a phase error settling.
      - serious
      - The settling run starts 50 ps from the locked lead, reads lock over cycles 50 to 60 and takes its 300 ps step at cycle 60, and fails when its start error is outside 40 to 60 ps.
-     - ``test_start_error_must_lie_40_to_60_ps_from_the_lead`` in ``tests/test_settle.py``. In the CI run on 6bc0b4f the settling run passed its start check and read 34.7, 38.0 and 28.2 ppm at tt, ss and ff. The check reads only cycle 0 and its magnitude (row 52).
+     - ``test_start_error_must_lie_40_to_60_ps_on_the_leading_side`` and ``test_start_error_is_the_largest_of_cycles_0_to_10_with_its_sign`` in ``tests/test_settle.py``. The start error is now signed and the largest over cycles 0 to 10 (row 52).
    * - 47
      - A behavioural oscillator fitted near one target cannot give the bandwidth and lock-time rows over every band.
      - serious
@@ -325,8 +325,6 @@ Review of the oscillator landing and of the revised plan
 Review of the loop and oscillator on commit d5f7d02, and of the revised plan
 -----------------------------------------------------------------------------
 
-.. rows 52 to 71: covers to be completed with the loop bench repair
-
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -340,12 +338,12 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - The settling deck holds no node until the PFD's release about 20 ns in, so the pump's sink drains the filter alone. vtune fell 14.0 mV at ss and 20.3 mV at ff before the release in the CI run on d5f7d02, about 1700 ppm at ff. The start check reads cycle 0 alone and its magnitude, so a start on the wrong side passes.
      - serious
      - cp and vtune are held at the preset until the release, and the run fails when vtune at the release is more than 2 mV from the preset. The start error is signed and the largest over cycles 0 to 10, and must lie 40 to 60 ps on the reference's leading side.
-     - loop bench (repair in progress)
+     - ``test_hold_check_passes_a_held_filter_and_fails_a_drained_one``, ``test_stored_settling_start_with_the_hold_removed_fails`` (two stored 26 ns starts of the settling deck at ss: 0.008 mV held, 12.9 mV with the hold taken out), ``test_settling_deck_holds_the_pump_output_until_the_release``, ``test_start_error_is_the_largest_of_cycles_0_to_10_with_its_sign`` and ``test_start_error_must_lie_40_to_60_ps_on_the_leading_side`` in ``tests/test_settle.py``. The loop bench prints release_vtune_move_mv and the signed start_error_ps at every corner (loop bench at ss on commit 615e45b: 0.009 mV before the release and +44.7 ps; at ff on 3eea1e1: 0.011 mV and +46.3 ps).
    * - 53
      - The loop bench and the settling run use pump code 6 at every corner, while the pump-code table gives 5 for the bands that ss and ff choose at FRAC 0.371, so those corners run about 7 % more Icp than the product would.
      - serious
      - The pump code is the one the sequencer would choose from the band's count through the pump-code table, never a constant, and the run prints its Icp Kvco beside the budget's.
-     - loop bench (repair in progress)
+     - ``test_pump_code_at_each_edge_of_a_band``, ``test_pump_code_outside_the_table_fails`` and ``test_budget_product_is_the_codes_current_times_the_band_tables_gain`` in ``tests/test_loop_bench.py``. The loop bench prints band_count_mhz, icp_code, icp_kvco_ua_mhz_per_v and budget_icp_kvco_ua_mhz_per_v at every corner (code 5 at ss on 615e45b and at ff on 3eea1e1, where the fixed code was 6; Icp Kvco 1.14 and 1.15 times the budget's, pending: pump-code-spread).
    * - 54
      - A reference resting near refbuf's trip point sets the PFD's reference flip-flop (0.673 V at ss), and the mend of row 51 is in the bench alone. A reference lost with the PFD enabled would rail vtune, and a detector clocked by that reference could not flag it.
      - serious
@@ -355,7 +353,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - The tuning and check runs read the whole deck 24 to 48 ns after its start, while the ten cycles span about 30 to 110 ns, so the 2053 ppm at ss comes from a drift that no run measures. vtune behind R3, vb2, vo2 and vo3 are not held.
      - moderate
      - The check is read over the same span as the ten cycles with vtune held, and the held nodes are iterated until each starts within 2 mV of its settled value (row 59).
-     - loop bench (repair in progress)
+     - Tuning and check runs are 14 reference cycles, the ten cycles' span, and the check prints the tank's frequency in each 20 ns and every held node's offset over its last 20 ns (``test_held_start_drift_reads_each_20_ns_and_the_last_offsets``, ``test_held_start_drift_needs_the_span``). At ss on 615e45b the tank read -1715, -2248, -731, +434 and +711 ppm in each 20 ns while every held node ended within 3.4 mV, and the ten cycles read 284.5 ppm against 2052.8 on 6bc0b4f. The iteration to 2 mV is not built (pending: held-start-drift).
    * - 56
      - The window for the tap less vb2 is 1.6 V + Vth - 2 (1 + k) A, about 0.05 V with k 0.9 and A 0.53 V, narrower than one amplitude code, the count's overshoot, the tank's rise in resistance toward band 0 and the trim's 43 mV on vb2. ff read 1.752 V drain to gate and ss -0.112 V of triode margin in the CI run on 6bc0b4f.
      - serious
@@ -390,17 +388,17 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - The loop bench is 973 lines, it imports the settling and C(vtune) modules while they import it, and it keeps a second netlist reader for the filter's capacitors, a probe that computes one error twice, a band-change retry and the 40-cycle make loop.
      - moderate
      - The bench's top reads as its five steps (amplitude code, preset, tuning point beside the divider's fit, locked lead, settling run beside the ten cycles). The settling and C(vtune) modules import nothing from the bench, one netlist reader serves every bench, and make loop has a module of its own.
-     - loop bench (repair in progress)
+     - None beyond the structure: bqs/loop_bench.py is the five steps in 378 lines, with the whole deck in bqs/whole_deck.py, the ten cycles in bqs/lock_cycles.py and make loop in bqs/loop_run.py; bqs/settle.py and bqs/cvtune.py import nothing from the bench; the filter's capacitors are read through bqs/netlist.py; the band-change retry and the probe's second error are gone. Read at the next review.
    * - 63
      - In the CI run on d5f7d02 the whole deck's secant Kvco at the lock read 253, 240 and 263 MHz/V at tt, ss and ff, 9 to 26 % above the band tables that size the pump-code table and make budget. By the loop formula that puts the -3 dB point within 2 to 4 % of the row's 1.875 MHz at tt and ff.
      - serious
      - The pump-code table and make budget take Kvco from decks with the whole deck's loads and step options, and the table aims the -3 dB point near 1.5 MHz at every corner and band.
-     - loop bench (repair in progress)
+     - ``make kvco-bands`` takes the band gain from the whole deck, one band at a time, each point from its own held start, and ``make budget`` and ``make pump-code`` read its tables (``tests/test_kvco_bands.py``; tables of commit ff1ec2d). They still read the gain at the lock 7 to 13 % below the whole deck's secants, because three points through a quadratic miss the S of the tuning curve (pending: pump-code-spread, bitquadsynth:spec:bandwidth).
    * - 64
      - At ss the fit ran through the tuning points at 0.4421 and 0.5621 V and a check at 0.5624 V, so its slope at the lock came from two runs 0.3 mV apart (337 MHz/V against the secant's 240), and the settling run and the model ran about 1.41 times the target loop gain.
      - serious
      - The fit is linear. Its slope is the secant through the two tuning points, 120 mV apart, and its offset comes from the check at the lock.
-     - loop bench (repair in progress)
+     - ``test_linear_fit_takes_the_secant_as_gain_and_the_check_as_offset``, ``test_two_checks_a_fraction_of_a_millivolt_apart_leave_the_gain_alone`` (the ss case of 0.3 mV with a 34 ppm difference) and ``test_linear_fit_of_close_falling_or_garbled_points_fails`` in ``tests/test_loop_bench.py``. The loop bench prints kvco_mhz_per_v, the secant (240.0 MHz/V at ss on ab9fdc5 and 248.7 over the ten cycles' span on 615e45b, against 337 from the old fit).
    * - 65
      - Even at k 0.7 the plan's formulas give a drain-gate peak of 1.62 to 1.66 V at ff one code above the trip and an ss triode margin falling to +0.007 V at A 0.53 V. The window must hold the tap's spread, a code step, 50 mV on either side and the trim's 43 mV, about 0.47 V, and k 0.7 gives about 0.35 V.
      - serious
@@ -425,14 +423,14 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - With the check setting only the offset, the fit's slope is the secant, so a check of that slope against the secant cannot fail.
      - moderate
      - The gate compares the secant with the model bench's band fit at the same vtune, from decks with the whole deck's loads and step options, and fails beyond 15 %.
-     - loop bench (repair in progress)
+     - Not built (pending: loop-slope-gate). The whole deck's band tables lack the loop bench's band at tt and ff and read 7 to 13 % low from their own shape, so a 15 % gate against them would judge the tables, not the oscillator.
    * - 70
      - The bench finds the modulator's place by matching four pre-run moduli, and near an integer N the sequence is mostly one modulus, so ``make settle`` at tt with N just above 24.0 stopped before its settling run on d5f7d02. NINT is fixed at 24, so N 23.4 to 24.0 is never run.
      - serious
      - The bench sets or reads the modulator's state at the start instead of matching a pattern, and takes NINT and FRAC over the whole range, integer N included.
-     - loop bench (repair in progress)
+     - ``test_moduli_from_reset_follow_the_modulator_at_and_near_an_integer`` (N 24.0, 24.02, 23.97, 23.4 and 24.6), ``test_moduli_from_reset_refuse_an_edge_at_the_release_or_a_missing_edge`` and ``test_corner_takes_every_n_of_the_range`` in ``tests/test_loop_bench.py``; the probe fails when its counted periods differ from the modulator's. ``make settle`` at tt and N 23.4 read +8.90 ppm and at tt and N 24.02 -5.66 ppm over cycles 50 to 60 (commit d9502dc, the note Closed loop on transistors, section Settling runs across N).
    * - 71
      - ``make settle`` at ss and N 24.6 on d5f7d02 read 88.3 ppm over cycles 50 to 60, because the behavioural divider's input bridge fires at the first time point after the crossing. Its edges move in whole 6.5 ps steps, so the loop sees no phase error under one step, and the model's divider is the same block.
      - serious
      - The behavioural divider gets an output edge that the solver places, resolved well under 1 ps, and keeps its modulus count, p latency and fitted delay.
-     - loop bench (repair in progress)
+     - ``tests/test_divider_model.py``: the settling deck's oscillator and divider open-loop with the oscillator 30 ppm off drift 0.240 ps a period with no step over 0.25 ps, and the planted bridge-timed edge (``tests/cases/mmd_bug_bridge_edge.patch``) steps 5.05 ps. The settling run fails when its held run's divider edges, the modulator's swing taken out, step more than 0.5 ps (``test_divider_grid_takes_out_the_modulator_and_finds_a_step``; held_divider_step_ps at every corner, 0.002 to 0.010 ps in the runs of that section).. ``make settle`` at ss and N 24.6 now reads +15.49 ppm against 88.3 (commit 615e45b).

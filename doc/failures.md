@@ -114,7 +114,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The whole deck's operating point failed at the running gate bias.** With run high from the start, gmin and source stepping both failed in the tuning deck (the oscillator with the divider's TSPC cells and the bias block). At the start-up bias it converges, so the tuning and loop decks start there with 2 ns of drive in the I-leading sequence and move to the running bias at 20 ns.
 - **A core started at the running bias did not oscillate at code 0.** The first amplitude search started from the operating point at the running bias and only found amphi high at code 15 at tt. The search now starts from rest at the start-up level, as the sequencer does, and counts from the running bias on (code 11 at tt).
 - **CI's loop run went past the 120-minute limit.** With the present blocks the whole deck ran at about 20 CPU-seconds a nanosecond beside the qvco bench, three times the first loop's rate, and the 15-cycle pre-run alone took over 40 CPU-minutes, so the clean-clone CI run, on course for about two hours, was stopped after 75 minutes with the loop bench still in its pre-run. The cross pair is now released at 30 ns, the pre-run is ten cycles from 40 ns, and CI's main run three cycles with power read over them. Why the whole deck got three times slower is not found.
-- **CI's loop bench stopped at the modulus alignment.** With cycle 0 moved past the cross pair's release, the pre-run's first kept divider edge is the sixth, but the search for the measured moduli [23, 26, 24, 23, 26] in the modulator's sequence still only looked at the first 12 alignments, and the match sat at the 13th. The search now runs to 12 cycles past the first kept edge (test_moduli_found_past_the_dropped_edges). The clean-clone CI run on commit 0caea3a ended SIGNOFF FAIL on this, after 55 minutes.
+- **CI's loop bench stopped at the modulus alignment.** With cycle 0 moved past the cross pair's release, the pre-run's first kept divider edge is the sixth, but the search for the measured moduli [23, 26, 24, 23, 26] in the modulator's sequence still only looked at the first 12 alignments, and the match sat at the 13th. The search now runs to 12 cycles past the first kept edge (test_moduli_found_past_the_dropped_edges). The clean-clone CI run on commit 0caea3a ended SIGNOFF FAIL on this, after 55 minutes. The pattern search was later removed, and the moduli now follow from the modulator's count since its reset (design review, row 70).
 - **The transistor loop was slow in ngspice.** With the sparse solver a 6 ns slice of the loaded oscillator took 72 s of CPU, 47 s with KLU. The loop decks' transients use KLU (no .noise analysis runs in them).
 - **lock_tt missed on transistors: 291 ppm over cycles 50 to 60 at tt.** The run started 96 ps late as planned, but the oscillator ran about 850 ppm fast for the first 15 cycles and vtune fell from the 0.626 V preset to 0.579 V by cycle 56 while the phase error grew to -300 ps. So at the same vtune the oscillator in the loop runs about 7 MHz faster than in the 36 ns tuning run that set the preset. A 160 ns run of the same tuning deck held at 0.626 V (a one-off script, not kept) shows why: vb2 rises from its 0.647 V operating point to 0.697 V within about 40 ns once the cores oscillate, because the trim string's tap cannot hold the Class-C gate bias against the gates' swing, and the varactor bias nodes keep settling after that (v1ip falls from 1.29 to 1.20 V over 150 ns). The frequency at 0.626 V is 3.0498 GHz at 20 ns, 3.0488 GHz at 40 ns and still rising at 3.0508 GHz at 150 ns, against 3.0464 GHz intended. The fix is at the cause: a low-impedance vb2 and vb3 (a buffer after the string, which the trim also needs, since a 50 mV shift dwarfs its 9.5 mV step) and shorter varactor bias time constants, then a tuning run long enough to see the settled oscillator. The run is CI's `signoff run` of the loop bench at tt, 76 CPU-minutes. lock_tt stays pending with this figure.
 - **A plain start at the running bias drifts by thousands of ppm.** Started from the operating point at the running bias with seq low (whole deck, tt, vtune 0.646 V), the core gates sat 77 to 95 mV below vb2, the varactor gates 50 to 85 mV below their bias nodes and the tail mirror's filter 20 mV high once the tanks swung, because each node's charge was set for a tank at rest. The frequency fell from +7421 to +1613 ppm over the probe run's four divider periods. Holding the 17 nodes at their operating point less the offsets that an 8 ns start run measures (the running start in the ten cycles in lock) fixed it.
