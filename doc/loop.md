@@ -160,25 +160,35 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## Results
 
-All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 6bc0b4f, whose oscillator has the tail filter's bypass on its own control, the off bank-switch nodes at half the supply and the released sequence pairs' gates at the tail diode's level.
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 623a365.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| Check runs (the 300 ppm gate) | +138.7 ppm at 0.6472 V, +2.3 ppm at 0.6455 V | +9.8 ppm at 0.5624 V | -82.0 ppm at 0.5827 V |
-| Locked lead | 0.746 ns | 0.723 ns | 0.759 ns |
-| freq_error_ppm, cycles 50 to 60 | 34.7 ppm, **met** | 38.0 ppm, **met** | 28.2 ppm, **met** |
-| model_error_pct, cycles 60 to 119 | 6.05 %, **met** | 8.04 %, **met** | 6.76 %, **met** |
+| Amplitude code, band | 8, band 2 | 12, band 1 | 6, band 2 |
+| Tuning points (14 cycles) | -5300 ppm at 0.586 V, +4682 at 0.706 V | -7890 ppm at 0.4421 V, +1908 at 0.5621 V | -6156 ppm at 0.5137 V, +4211 at 0.6337 V |
+| Secant (the fit's gain) | 253.4 MHz/V | 248.7 MHz/V | 263.2 MHz/V |
+| Check run (the 300 ppm gate) | +147.0 ppm at 0.6497 V | +147.0 ppm at 0.5387 V | -95.6 ppm at 0.5850 V |
+| Check's tank error in each 20 ns | +1995, +422, +215, +90, +31 ppm | -1574, -2111, -589, +583, +860 ppm | +1936, +189, -55, -156, -191 ppm |
+| Largest held node offset over the check's last 20 ns | 1.88 mV | 3.38 mV | 1.51 mV |
+| Count at vmid, pump code | 3034.2 MHz, 6 | 3054.6 MHz, 6 | 3057.9 MHz, 5 |
+| Locked lead, Icp | 0.746 ns, 149.0 uA | 0.722 ns, 129.3 uA | 0.760 ns, 159.8 uA |
+| Icp Kvco, run against budget | 37760 against 34610 uA MHz/V (band table), 1.09 | 32167 against 29075 (whole deck's table), 1.11 | 42049 against 37117 (whole deck's table), 1.13 |
+| C(vtune) at the lock | 1.94 pF | 1.98 pF | 2.34 pF |
+| Held run's divider step | 0.011 ps | 0.008 ps | 0.007 ps |
+| vtune's move before the release | -0.011 mV | -0.009 mV | -0.011 mV |
+| First period after the release, UP and DN | 1101 and 200 ps | 1156 and 283 ps | 1066 and 148 ps |
+| Start error, largest of cycles 0 to 10 | +45.7 ps | +44.7 ps | +46.3 ps |
+| freq_error_ppm, cycles 50 to 60 | 11.58 ppm (signed -11.58), **met** | 8.39 ppm (-8.39), **met** | 11.77 ppm (-11.77), **met** |
+| model_error_pct, cycles 60 to 119 | 6.91 %, **met** | 8.89 %, **met** | 7.33 %, **met** |
 | Ten cycles: count_errors | 0 over 9 periods, **met** | 0, **met** | 0, **met** |
-| Ten cycles: correction_ratio | 0.963, **met** | 1.029, **met** | 0.843, **met** |
-| Ten cycles: power_mw | 23.73 mW | 24.75 mW | 25.07 mW |
-| Ten cycles: cycles_freq_error_ppm (stretch) | 211.3, **unmet** | 2052.8, **unmet** | 255.2, **unmet** |
-| Bench CPU | 58.9 minutes | 48.6 minutes | 56.2 minutes |
+| Ten cycles: correction_ratio | 0.931, **met** | 0.974, **met** | 0.886, **met** |
+| Ten cycles: power_mw | 23.73 mW | 24.71 mW | 25.04 mW |
+| Ten cycles: cycles_freq_error_ppm (stretch) | 94.5, **met** | 423.9, **unmet** | 76.2, **met** |
+| Bench CPU | 73.2 minutes | 59.9 minutes | 74.7 minutes |
 
-The same bench in the clean-clone CI run on commit 1297511, before those repairs, read 38.8, 63.1 and 30.2 ppm, 5.89, 7.70 and 6.43 %, correction 0.946, 0.981 and 0.841, 24.18, 25.17 and 25.47 mW, and 234.9, 1932.1 and 264.6 ppm on the stretch row, at tt, ss and ff.
+The whole CI run took 52 minutes 45 seconds of wall time and 314.6 CPU-minutes on 8 cores.
 
-Before the tanks' drive left the operating point, the same bench on the working tree of commit 89f696f put the ss tuning point at 0.5179 V instead of 0.5592 V and read 37.2 ppm and 7.84 % there (its settling step run again with the fit through both tuning points), and ff on commit 1884c6d read 27.8 ppm, 6.54 %, correction 0.766 (see Design failures, section Loop and model, on the start's drive).
-
-In the runs on 89f696f the largest loop phase error over cycles 50 to 60 was 17.4, 13.4 and 15.5 ps. It moves in steps of 6.6 ps, the maximum time step, because the behavioural divider's edges fall on time points. The held start still drifts (see Design failures, section Loop and model), and the loop takes it out with a time constant of about 21 cycles, so the stretch row reads the drift.
+Against the clean-clone CI run on commit 6bc0b4f, the settling run now starts from a held filter, at the pump code of the band's count, with a divider that places its edges and a linear fit, and reads 11.6, 8.4 and 11.8 ppm where that run read 34.7, 38.0 and 28.2 ppm. The stretch row fell from 211.3, 2052.8 and 255.2 ppm to 94.5, 423.9 and 76.2 ppm, because the tuning point is now read over the ten cycles' span. At ss the held start still climbs about 3000 ppm over that span while every held node ends within 3.4 mV of its bias node, so the drift comes from a node that is not held (pending: held-start-drift). The check runs at tt and ss read +147 ppm, inside the gate; the 100 ppm refinement of earlier commits would have added a third 14-cycle run.
 
 ### Settling runs across N
 
