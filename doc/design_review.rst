@@ -382,7 +382,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
    * - 61
      - The records disagreed with the runs. Rows of this table described states that no longer held, the model note described plateaus the code no longer uses, CI's time against 30 minutes and the band rows' judgement on the extracted core stood in no pending row, and the modulator test planted its RTL faults by inline replacement with no deliberate-test-bug header.
      - moderate
-     - This table rewritten to the present state, the note Behavioural loop model rewritten from the code, the pending rows ci-time, band-rows-extracted and layout-extract-targets, and the modulator's RTL faults as patches under ``tests/cases/`` with the header. The README and the block notes are not yet brought to one CI run's figures.
+     - This table rewritten to the present state, the note Behavioural loop model rewritten from the code, the pending rows ci-time, band-rows-extracted and layout-extract-targets, and the modulator's RTL faults as patches under ``tests/cases/`` with the header. The README, the loop note and the pending rows quote the clean-clone CI run on commit 623a365 for the loop and the qvco bench; the other block notes keep the runs they name.
      - The records themselves; read at the next review.
    * - 62
      - The loop bench is 973 lines, it imports the settling and C(vtune) modules while they import it, and it keeps a second netlist reader for the filter's capacitors, a probe that computes one error twice, a band-change retry and the 40-cycle make loop.
