@@ -82,6 +82,16 @@ def stepped(name, node, levels, rise=50e-12):
     return pwl_lines(name, points, f"{node}_drive") + f"\nr{name} {node}_drive {node} 1k"
 
 
+def bench_hold(node, level, release):
+    """A bench switch of 1 ohm that holds node at level (as written in the deck) until release, so the pump's sink
+    does not drain the open filter before the PFD is released."""
+    on, off = release * 1e9, release * 1e9 + 0.05
+    return f"""vbench_hold bench_hold_level 0 {level}
+sbench_hold bench_hold_level {node} bench_hold_on 0 bench_hold
+vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {on:.4f}n {{vdd}} {off:.4f}n 0)
+.model bench_hold sw vt=0.6 vh=0 ron=1 roff=1e12"""
+
+
 def word_sources(prefix, value, bits):
     return "\n".join(digital(f"{prefix}{bit}", f"{prefix}{bit}", (value >> bit) & 1) for bit in range(bits))
 

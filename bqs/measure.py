@@ -208,11 +208,7 @@ def mean_power(t, v_supply, i_supply, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     _window(t, t_start, t_stop)
     power = -np.broadcast_to(np.asarray(v_supply, dtype=float), t.shape) * np.asarray(i_supply, dtype=float)
-
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate([[t_start], t[inside], [t_stop]])
-    values = np.concatenate([[np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]])
-    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t_stop - t_start)
+    return _mean(t, power, t_start, t_stop)
 
 
 # LOOP ESTIMATES

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from bqs import mash, measure, model_loop, pump, spice
-from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, cells_file, digital, figure, header_file,
+from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, bench_hold, cells_file, digital, figure,
+                       header_file,
                        note, reference_source, run_deck, supply, transient, word_sources)
 from bqs import mmd as mmd_bench
 
@@ -172,11 +173,7 @@ def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target,
 * trip point can set a flip-flop.
 vpfd_en pfd_en_drive 0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.01:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
-* The bench holds the pump output at the preset until the release, so the pump's sink does not drain the filter.
-vbench_hold bench_hold_level 0 {vtune:.6f}
-sbench_hold bench_hold_level cp bench_hold_on 0 bench_hold
-vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {release * 1e9:.4f}n {{vdd}} {release * 1e9 + 0.05:.4f}n 0)
-.model bench_hold sw vt=0.6 vh=0 ron=1 roff=1e12
+{bench_hold('cp', f'{vtune:.6f}', release)}
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('icp', icp_code, 4)}

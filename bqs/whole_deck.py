@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from bqs import mash, measure, model_loop, oscillator, presets, spice
-from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEP_OPTIONS, T_REF, digital, max_step, note, preamble, reference_source,
-                       run_deck, supply, transient, word_sources)
+from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEP_OPTIONS, T_REF, bench_hold, digital, max_step, note, preamble,
+                       reference_source, run_deck, supply, transient, word_sources)
 
 TRIM_MID = 16
 N_RANGE = (23.4, 24.6)
@@ -175,11 +175,7 @@ rref ref_source ref_in 50
 {digital('byp', 'byp', 0)}
 vpfd_en pfd_en_drive 0 pwl(0 0 {on:.4f}n 0 {off:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
-* The bench holds the pump output until the PFD is released, so the pump's sink does not droop the open filter.
-vbench_hold bench_hold_level 0 {nodes['cpout']:.5f}
-sbench_hold bench_hold_level xtop.cpout bench_hold_on 0 bench_hold
-vbench_hold_on bench_hold_on 0 pwl(0 {{vdd}} {on:.4f}n {{vdd}} {off:.4f}n 0)
-.model bench_hold sw vt=0.6 vh=0 ron=1 roff=1e12
+{bench_hold('xtop.cpout', f"{nodes['cpout']:.5f}", release)}
 {digital('hold', 'hold', 0)}
 {word_sources('trim', TRIM_MID, 5)}
 {word_sources('icp', corner.icp_code, 4)}
