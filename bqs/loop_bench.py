@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import cvtune, lock_cycles, loop, measure, model_loop, presets, qvco_bench, settle, spice
+from bqs import cvtune, lock_cycles, loop, measure, model_loop, oscillator, presets, qvco_bench, settle, spice
 from bqs.decks import (OP_OPTIONS, OP_SEARCH, T_REF, digital, divider_source, figure, note, preamble,
                        reference_source, run_deck, side_by_side, supply, word_sources)
 from bqs.whole_deck import (LoopBenchError, corner_of, inside_window, measured_start, open_run,
@@ -145,7 +145,45 @@ def linear_fit(tuning, check, f_target):
     kvco = f_target * (error_high - error_low) * 1e-6 / (high - low)
     if not kvco > 0:
         raise LoopBenchError(f"frequency does not rise from {low:.4f} to {high:.4f} V")
-    return {"vcentre": float(volts), "fband": f_target * (1 + error * 1e-6), "kvco": float(kvco), "kcurve": 0.0}
+    return {"vcentre": float(volts), "fband": f_target * (1 + error * 1e-6), "kvco": float(kvco), "kcurve": 0.0,
+            "secant_vtune": float((low + high) / 2)}
+
+
+# SLOPE GATE
+
+SLOPE_LIMIT = 0.15           # largest share by which the secant may differ from the whole deck's band fit
+
+
+def whole_bands(corner):
+    """The corner's whole-deck band table of make kvco-bands, with the preset's band in it."""
+    bands = presets.read_whole_table(presets.whole_csv(corner.name))
+    if corner.band not in bands:
+        raise LoopBenchError(f"{presets.whole_csv(corner.name).name} has no band {corner.band}: run make kvco-bands "
+                             f"CORNER={corner.name}")
+    return bands
+
+
+def band_fit_kvco(whole, band, vtune):
+    """Kvco of the whole deck's band table at vtune, from its local quadratic (Hz/V)."""
+    if band not in whole:
+        raise LoopBenchError(f"the whole deck's table has no band {band}")
+    return loop.kvco_at(*whole[band], vtune)
+
+
+def slope_gate(kvco, band_kvco, limit=SLOPE_LIMIT):
+    """The fit's secant over the band fit at the secant's middle; fails beyond limit either way."""
+    ratio = kvco / band_kvco
+    if not (np.isfinite(ratio) and abs(ratio - 1) <= limit):
+        raise LoopBenchError(f"the tuning points' secant, {kvco / 1e6:.1f} MHz/V, is {ratio - 1:+.1%} from the whole "
+                             f"deck's band fit, {band_kvco / 1e6:.1f} MHz/V, against {limit:.0%}")
+    return ratio
+
+
+def check_slope(corner, fit, whole):
+    band_kvco = band_fit_kvco(whole, corner.band, fit["secant_vtune"])
+    figure("band_fit_kvco_mhz_per_v", band_kvco / 1e6)
+    ratio = slope_gate(fit["kvco"], band_kvco)
+    figure("kvco_over_band_fit", ratio)
 
 
 def fitted_vtune(fit, target):
@@ -211,12 +249,16 @@ def probe_run(corner):
 
 
 def held_start_drift(data, corner):
-    """The check run's tank frequency over each DRIFT_WINDOW from its start, and each held node's offset from its
-    bias node over the last window, printed."""
+    """The check run's tank frequency and phase of Q relative to I over each DRIFT_WINDOW from its start, and each
+    held node's offset from its bias node over the last window, printed."""
     t, ip, in_ = data["time"], data["v(xtop.ip)"], data["v(xtop.in)"]
     track = lock_cycles.settling_track(t, ip, in_, corner.f_target, DRIFT_WINDOW)
     note("check run's tank frequency error in each 20 ns from its start: "
          + " ".join(f"{ppm:+.0f}" for _, ppm in track) + " ppm")
+    phases = oscillator.window_phases(t, ip - in_, data["v(xtop.qp)"] - data["v(xtop.qn)"], DRIFT_WINDOW)
+    note("check run's phase of Q relative to I in each 20 ns from its start (-90 is I leading by a quarter cycle): "
+         + " ".join(f"{degrees:+.1f}" for _, degrees in phases) + " deg")
+    figure("check_phase_end_deg", phases[-1][1])
     read = [ppm for start, ppm in track if start >= DRIFT_WINDOW]
     if len(read) < 2:
         raise LoopBenchError(f"the check run holds {len(read)} whole 20 ns windows after its first")
@@ -258,25 +300,21 @@ def pump_code(corner, fit, table):
 
 
 def budget_product(corner, code, bands):
-    """Icp Kvco for the band as make budget stacks it: the code's measured up current and the band table's Kvco at
-    the locked vtune, in A Hz/V."""
+    """Icp Kvco for the band as make budget stacks it: the code's measured up current and the whole deck's band
+    table's Kvco at the locked vtune, in A Hz/V."""
     icp = loop.read_icp_codes(ROOT / "doc" / f"icp_code_{corner.name}.csv")[code]
     points, frequency = bands[corner.band]
     return icp * loop.kvco_at(points, frequency, corner.vtune)
 
 
-def pump_and_lead(corner, fit, bands):
+def pump_and_lead(corner, fit, whole):
     corner.icp_code, count = pump_code(corner, fit, loop.read_pump_codes())
     figure("band_count_mhz", count / 1e6)
     figure("icp_code", corner.icp_code)
     corner.lead, corner.icp, _ = locked_lead(corner.folder, corner.name, corner.vtune, corner.code, corner.icp_code)
     figure("locked_lead_ns", corner.lead * 1e9)
     figure("icp_ua", corner.icp * 1e6)
-    gains, source = loop.gain_bands(corner.name)
-    if corner.band not in gains:
-        gains, source = bands, "the band table"
-    note(f"the budget's Kvco for band {corner.band} from {getattr(source, 'name', source)}")
-    budget = budget_product(corner, corner.icp_code, gains)
+    budget = budget_product(corner, corner.icp_code, whole)
     figure("icp_kvco_ua_mhz_per_v", corner.icp * fit["kvco"])
     figure("budget_icp_kvco_ua_mhz_per_v", budget)
     figure("icp_kvco_over_budget", corner.icp * fit["kvco"] / budget)
@@ -347,10 +385,12 @@ def run(arguments):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         corner, bands = preset(amplitude_code(corner))
+        whole = whole_bands(corner)
         (corner, fit, probe), divider, load = side_by_side((tuning_point, corner, bands),
                                                            (settle.divider_side, corner.folder, corner.name),
                                                            (oscillator_load, corner))
-        corner = pump_and_lead(corner, fit, bands)
+        check_slope(corner, fit, whole)
+        corner = pump_and_lead(corner, fit, whole)
         cycles = () if arguments.settle_only else ((lock_cycles.ten_cycles, corner, probe),)
         side_by_side((settling, corner, fit, divider, bands, load), *cycles)
     finally:

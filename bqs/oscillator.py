@@ -161,6 +161,23 @@ def phase_track(t, vi, vq):
     return np.array(times), np.array(phases)
 
 
+def window_phases(t, vi, vq, length):
+    """Mean phase of Q relative to I in degrees over each whole window of length from the run's start, as
+    (start, degrees). The mean is taken on the circle, so a phase near +-180 degrees does not average to zero."""
+    t, vi, vq = _series(t, vi, vq)
+    times, phases = phase_track(t, vi, vq)
+    found = []
+    for start in np.arange(t[0], t[-1] - length + 1e-15, length):
+        inside = (times >= start) & (times < start + length)
+        if not inside.any():
+            raise MeasureError(f"no whole I cycle from {start * 1e9:.1f} to {(start + length) * 1e9:.1f} ns")
+        mean = np.mean(np.exp(1j * np.radians(phases[inside])))
+        found.append((float(start), float(np.degrees(np.angle(mean)))))
+    if not found:
+        raise MeasureError(f"the run is shorter than one window of {length * 1e9:.1f} ns")
+    return found
+
+
 def settle_time(times, phases, target, tolerance):
     """First time after which every phase stays within tolerance of target."""
     outside = np.flatnonzero(np.abs(np.asarray(phases) - target) > tolerance)

@@ -213,9 +213,9 @@ def nodeset_lines(nodeset, held=()):
     return "\n".join((".nodeset " if k == 0 else "+ ") + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
 
 
-def sweep_deck(corner, low, raw):
-    """The whole deck at dc with run swept from low to high, every vector written to raw. With low at the supply it
-    is the running point alone."""
+def sweep_deck(corner, low, raw, guess=None):
+    """The whole deck at dc with run swept from low to high, every vector written to raw, from the first guess of
+    guess (none unless given). With low at the supply it is the running point alone."""
     step = corner.vdd / SWEEP_STEPS
     analysis = f""".option klu{OP_OPTIONS}
 .control
@@ -226,8 +226,8 @@ write {raw}
 .endc
 .end
 """
-    return loop_deck(replace(corner, nodeset={}), "sweep", [START_RUN + T_REF], START_RUN + 1e-9, START_RUN, [],
-                     state={}, analysis=analysis)
+    return loop_deck(replace(corner, nodeset=guess or {}), "sweep", [START_RUN + T_REF], START_RUN + 1e-9, START_RUN,
+                     [], state={}, analysis=analysis)
 
 
 def read_sweep_point(path, end, top="xtop."):
@@ -255,23 +255,42 @@ def read_sweep_point(path, end, top="xtop."):
     return found
 
 
-def operating_point(corner):
+# Each way to the operating point, tried in turn: (raw file's name, run's start, whether it starts from the guess).
+OP_WAYS = (("op", "high", False), ("sweep", "low", False), ("guess", "high", True))
+
+
+def operating_point(corner, guess=None):
     """The whole deck's operating point at run high, as the .nodeset of every later run of the band, and its CPU
-    seconds. It is solved at run high first and, if ngspice gives up there, reached by the sweep of run from low."""
-    for name, low in (("op", corner.vdd), ("sweep", 0.0)):
+    seconds. It is solved at run high first and, if ngspice gives up there, reached by the sweep of run from low.
+    If that fails too and guess is given (the operating point of another vtune in the same band), run high is solved
+    from it: at tt, band 1, 0.60 V both failed, and the solve from 0.70 V's point took 3 CPU-seconds."""
+    ways = [way for way in OP_WAYS if guess or not way[2]]
+    for name, start, guessed in ways:
         raw = corner.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
         deck = corner.folder / f"{name}.sp"
-        deck.write_text(sweep_deck(corner, low, raw.name))
+        deck.write_text(sweep_deck(corner, corner.vdd if start == "high" else 0.0, raw.name,
+                                   guess if guessed else None))
         try:
             _, spent = spice.run_timed(deck, corner.folder, log_name=f"{name}.log")
         except spice.SimulationError as error:
-            if name == "sweep":
+            if name == ways[-1][0]:
                 raise
-            note(f"no operating point at run high ({error}), so run is swept from low")
+            following = ways[ways.index((name, start, guessed)) + 1]
+            note(f"no operating point from {name}.sp ({error}), so it is tried from {following[0]}.sp")
             continue
         nodeset = read_sweep_point(raw, corner.vdd)
         return {**nodeset, **latched(nodeset, corner.vdd)}, spent
+
+
+def solved_point(folder, vdd):
+    """The operating point that a finished run's folder holds, from the first of OP_WAYS that wrote its raw file."""
+    for name, _, _ in OP_WAYS:
+        raw = Path(folder) / f"{name}.raw"
+        if raw.is_file():
+            nodeset = read_sweep_point(raw, vdd)
+            return {**nodeset, **latched(nodeset, vdd)}
+    raise LoopBenchError(f"{folder}: no operating point")
 
 
 def latched(nodeset, vdd):
@@ -315,8 +334,25 @@ def open_run(corner, name, vtune, cycles, more=()):
     waves = OPEN_WAVES + [wave for wave in more if wave not in OPEN_WAVES]
     text = loop_deck(replace(corner, vtune=vtune), name, T_REF + np.arange(cycles) * T_REF, stop + 1e-9, stop, waves)
     data, cpu = run_deck(corner.folder, f"{name}.sp", text, waves)
+    return open_error(corner, data, name), data, cpu
+
+
+def finished_open_run(corner, name, cycles):
+    """The error in ppm of an open run that an earlier call of open_run finished in corner.folder, read again from
+    its waves, which must reach the run's stop."""
+    path = corner.folder / f"{name}.txt"
+    if not path.is_file():
+        raise LoopBenchError(f"{path}: no such file")
+    data = measure.read_wrdata(path, OPEN_WAVES)
+    if data["time"][-1] < cycles * T_REF * (1 - 1e-6):
+        raise LoopBenchError(f"{path} stops at {data['time'][-1] * 1e9:.3f} ns, before the run's "
+                             f"{cycles * T_REF * 1e9:.0f} ns")
+    return open_error(corner, data, name)
+
+
+def open_error(corner, data, name):
     edges = measure.edge_times(data["time"], data["v(xtop.div)"], corner.vdd / 2)
-    return settled_error(data, edges, corner.f_target, name), data, cpu
+    return settled_error(data, edges, corner.f_target, name)
 
 
 def settled_error(data, edges, f_target, name):

@@ -33,14 +33,15 @@ tuning-bands: build
 	done
 	$(MAKE) tuning-plot
 
-# The whole deck's band gain at CORNER: the bands that serve 2.925, 3.0 and 3.075 GHz at the window's ends and
-# middle, at the corner's amplitude code in CODES, into the table that make budget and make pump-code read.
+# The whole deck's band gain at CORNER: every band that the presets choose for N 23.4 to 24.6, at seven points over
+# the window, at the corner's amplitude code in CODES, into the table that make budget, make pump-code and the loop
+# bench's slope gate read. RESUME=1 reads again every point that an earlier run finished in build/kvco/CORNER.
 KVCO_CODE = $(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(CODES)))
 
 kvco-bands: build
 	test -n "$(KVCO_CODE)" || { echo "no amplitude code for $(CORNER) in CODES"; exit 1; }
 	$(PYTHON) -m bqs.kvco_bands --corner $(CORNER) --code $(KVCO_CODE) --dir build/kvco/$(CORNER) \
-		--out doc/kvco_whole_$(CORNER).csv --target "make kvco-bands CORNER=$(CORNER)"
+		--out doc/kvco_whole_$(CORNER).csv --target "make kvco-bands CORNER=$(CORNER)" $(if $(RESUME),--resume)
 
 # The tuning plot from the committed band tables.
 tuning-plot:

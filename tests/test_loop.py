@@ -141,7 +141,7 @@ def test_stack_covers_every_term_and_steps_half_a_code():
     gains = [{"target_hz": t, "band": 0, "vtune_v": 0.6, "kvco": 220e6, "count_hz": 3e9, "code": 6}
              for t in loop.TARGETS]
     rows = loop.stack(f, z, gains, loop.icp_law)
-    assert len(rows) == 3 * 2 * 3
+    assert len(rows) == len(loop.TARGETS) * 2 * 3
     assert sorted({round(row["icp"] * 1e6, 6) for row in rows}) == [145, 150, 155]
     assert {row["n"] for row in rows} == {23.4, 24.6}
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bqs import decks, lock_cycles, loop_bench, loop_run, model_loop, whole_deck
+from bqs import decks, lock_cycles, loop_bench, loop_run, model_loop, presets, whole_deck
 
 
 # TUNING POINT
@@ -673,20 +673,25 @@ def test_every_operating_point_search_is_bounded_by_count(tmp_path):
     assert "xtrtol=7" in decks[1]
 
 
-def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_path, monkeypatch):
-    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
-    corner.vtune = 0.57
-    ran = []
-
+def op_solver(ran, raw_of, cpu):
+    """A stand-in for spice.run_timed: each deck named in failing fails, every other writes raw_of(its name)."""
     def solve(failing):
         def run_timed(deck, folder, log_name):
             name = Path(deck).stem
             ran.append(name)
             if name in failing:
                 raise loop_bench.spice.SimulationError(f"{name}.sp: simulation(s) aborted")
-            shutil.copy(CASES / f"op_{'point' if name == 'op' else 'swept'}.txt", Path(folder) / f"{name}.raw")
-            return "", 2.5
+            shutil.copy(CASES / raw_of(name), Path(folder) / f"{name}.raw")
+            return "", cpu
         return run_timed
+    return solve
+
+
+def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
+    corner.vtune = 0.57
+    ran = []
+    solve = op_solver(ran, lambda name: f"op_{'point' if name == 'op' else 'swept'}.txt", 2.5)
 
     dec, decb = whole_deck.DETECTOR_LATCH
     monkeypatch.setattr(loop_bench.spice, "run_timed", solve(()))
@@ -702,6 +707,63 @@ def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_
     monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep")))
     with pytest.raises(loop_bench.spice.SimulationError, match="sweep.sp"):
         loop_bench.operating_point(corner)
+
+
+def test_operating_point_is_solved_from_a_guess_only_when_both_solves_fail(tmp_path, monkeypatch):
+    corner = loop_bench.corner_of("ff", tmp_path, 24, 0.371)
+    corner.vtune = 0.57
+    guess = {"xtop.vb2": 0.4321, "xtop.vtune": 0.70, "xtop.xsynth.xtank.xvco.xcore.gip": 0.4012}
+    ran = []
+    solve = op_solver(ran, lambda name: "op_point.txt", 3.0)
+
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op",)))
+    whole_deck.operating_point(corner, guess)
+    assert ran == ["op", "sweep"]
+
+    ran.clear()
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep")))
+    nodeset, cpu = whole_deck.operating_point(corner, guess)
+    assert ran == ["op", "sweep", "guess"] and cpu == 3.0
+    assert nodeset["xtop.vb2"] == pytest.approx(0.40619, abs=1e-9)
+    text = (tmp_path / "guess.sp").read_text()
+    # the guess seeds the solve at run high, but the filter stays at the point's own vtune
+    assert "v(xtop.vb2)=0.43210" in text and "v(xtop.xsynth.xtank.xvco.xcore.gip)=0.40120" in text
+    assert "v(xtop.vtune)=0.70000" not in text and "v(xtop.vtune)=0.57000" in text
+    assert "dc vrun 1.2600 1.2600" in text
+    assert whole_deck.solved_point(tmp_path, corner.vdd)["xtop.vb2"] == pytest.approx(0.40619, abs=1e-9)
+
+    ran.clear()
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep", "guess")))
+    with pytest.raises(loop_bench.spice.SimulationError, match="guess.sp"):
+        whole_deck.operating_point(corner, guess)
+    with pytest.raises(loop_bench.LoopBenchError, match="no operating point"):
+        whole_deck.solved_point(tmp_path, corner.vdd)
+
+
+def write_open_run(path, f_target, error_ppm, stop, step=2e-12):
+    """An open run's waves as wrdata writes them: the tank error_ppm off f_target, divider edges every T_REF."""
+    t = np.arange(0, stop + step / 2, step)
+    swing = 0.5 * np.sin(2 * np.pi * f_target * (1 + error_ppm * 1e-6) * t)
+    div = np.where((t % loop_bench.T_REF) < loop_bench.T_REF / 2, 1.2, 0.0)
+    columns = [t, div, np.zeros_like(t), np.zeros_like(t), 0.6 + swing, 0.6 - swing]
+    header = " ".join(["time"] + whole_deck.OPEN_WAVES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
+
+
+@pytest.mark.parametrize("error_ppm", [+400.0, -900.0])
+def test_finished_open_run_is_read_again_with_its_sign(tmp_path, error_ppm):
+    corner = loop_bench.corner_of("tt", tmp_path, 24, 0.0)
+    write_open_run(tmp_path / "point.txt", corner.f_target, error_ppm, 6 * loop_bench.T_REF)
+    assert whole_deck.finished_open_run(corner, "point", 6) == pytest.approx(error_ppm, abs=5)
+
+
+def test_finished_open_run_that_is_short_or_missing_fails(tmp_path):
+    corner = loop_bench.corner_of("tt", tmp_path, 24, 0.0)
+    with pytest.raises(loop_bench.LoopBenchError, match="no such file"):
+        whole_deck.finished_open_run(corner, "point", 6)
+    write_open_run(tmp_path / "point.txt", corner.f_target, 0.0, 5 * loop_bench.T_REF)
+    with pytest.raises(loop_bench.LoopBenchError, match="before the run's 48 ns"):
+        whole_deck.finished_open_run(corner, "point", 6)
 
 
 def test_operating_point_that_stops_short_of_run_high_fails(tmp_path, monkeypatch):
@@ -745,14 +807,17 @@ def test_lead_and_settling_decks_take_the_bounded_operating_point_search(tmp_pat
 
 # HELD START OVER THE TEN CYCLES' SPAN
 
-def drifting_check_run(ppm_per_ns, offsets, stop=112e-9, step=5e-12):
-    """A check run whose tank drifts by ppm_per_ns from 20 ns on, with its slow nodes at their bias plus offsets."""
+def drifting_check_run(ppm_per_ns, offsets, stop=112e-9, step=5e-12, q_degrees=lambda t: np.full_like(t, -90.0)):
+    """A check run whose tank drifts by ppm_per_ns from 20 ns on, with its slow nodes at their bias plus offsets and
+    the Q tank q_degrees(t) from the I tank."""
     t = np.arange(0, stop, step)
     frequency = F_TARGET * (1 + ppm_per_ns * 1e-6 * np.clip(t - 20e-9, 0, None) * 1e9)
     phase = np.concatenate([[0], np.cumsum(frequency[:-1] * step)])
     swing = 0.5 * np.sin(2 * np.pi * phase)
+    swing_q = 0.5 * np.sin(2 * np.pi * phase + np.radians(q_degrees(t)))
     biases = {"vb2": 0.43, "vb3": 0.425, "itail": 0.455, "vdd": 1.2, "vo2": 0.62, "vo3": 0.48}
-    data = {"time": t, "v(xtop.ip)": 0.9 + swing, "v(xtop.in)": 0.9 - swing}
+    data = {"time": t, "v(xtop.ip)": 0.9 + swing, "v(xtop.in)": 0.9 - swing,
+            "v(xtop.qp)": 0.9 + swing_q, "v(xtop.qn)": 0.9 - swing_q}
     for name, level in biases.items():
         data[f"v({whole_deck.node_path(name, 'xtop.')})"] = np.full_like(t, level)
     for name, bias in whole_deck.SLOW_NODES.items():
@@ -773,6 +838,22 @@ def test_held_start_drift_reads_each_20_ns_and_the_last_offsets(tmp_path, capsys
     # windows from 20 ns to 100 ns: centres 30 and 90 ns, so 60 ns of drift apart
     assert figures["held_start_drift_ppm"] == pytest.approx(600.0, rel=0.02)
     assert figures["held_node_offset_max_mv"] == pytest.approx(6.0, abs=0.1)
+    assert figures["check_phase_end_deg"] == pytest.approx(-90.0, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_held_start_drift_reads_the_phase_of_a_start_that_leaves_quadrature(tmp_path, capsys, sign):
+    # Q runs from a quarter cycle behind I (or ahead) to in phase over 100 ns: -9 (or +9) deg over 80 to 100 ns
+    corner = whole_deck.corner_of("tt", tmp_path, 24, 0.371)
+    data = drifting_check_run(0.0, {}, q_degrees=lambda t: sign * -90.0 * np.clip(1 - t / 100e-9, 0, None))
+    loop_bench.held_start_drift(data, corner)
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    assert figures["check_phase_end_deg"] == pytest.approx(sign * -9.0, abs=0.6)
+    printed_phases = out.split("phase of Q relative to I")[1].splitlines()[0].split(": ")[1].split()[:-1]
+    # window centres at 10, 30, 50, 70 and 90 ns
+    assert [float(value) for value in printed_phases] == pytest.approx([sign * -81.0, sign * -63.0, sign * -45.0,
+                                                                        sign * -27.0, sign * -9.0], abs=0.6)
 
 
 def test_held_start_drift_needs_the_span(tmp_path):
@@ -795,3 +876,48 @@ def test_budget_product_is_the_codes_current_times_the_band_tables_gain(tmp_path
     assert loop_bench.budget_product(corner, 5, bands) < loop_bench.budget_product(corner, 6, bands)
     with pytest.raises(KeyError):
         loop_bench.budget_product(corner, 6, {1: bands[2]})
+
+
+# SLOPE GATE
+
+TUNING_POINTS = Path(__file__).parent / "cases" / "loop_tuning_points.csv"
+KNOWN_WHOLE = Path(__file__).parent / "cases" / "kvco_whole_known.csv"
+
+
+def stored_points(corner):
+    rows = [line.split(",") for line in TUNING_POINTS.read_text().splitlines()[2:]]
+    points = [(float(volts), float(ppm)) for name, _, volts, ppm in rows if name == corner]
+    band = {int(band) for name, band, _, _ in rows if name == corner}
+    assert len(points) == 2 and len(band) == 1
+    return band.pop(), points
+
+
+@pytest.mark.parametrize("kvco, passes", [(200e6, True), (229e6, True), (171e6, True), (240e6, False),
+                                          (160e6, False), (float("nan"), False)])
+def test_slope_gate_at_15_percent_either_way(kvco, passes):
+    if passes:
+        assert loop_bench.slope_gate(kvco, 200e6) == pytest.approx(kvco / 200e6)
+    else:
+        with pytest.raises(loop_bench.LoopBenchError):
+            loop_bench.slope_gate(kvco, 200e6)
+
+
+def test_band_fit_is_the_whole_tables_local_slope():
+    whole = presets.read_whole_table(KNOWN_WHOLE)
+    assert loop_bench.band_fit_kvco(whole, 3, 0.6) == pytest.approx(200e6, rel=1e-6)
+    assert loop_bench.band_fit_kvco(whole, 5, 0.7) == pytest.approx(180e6, rel=1e-6)
+    with pytest.raises(loop_bench.LoopBenchError, match="band 2"):
+        loop_bench.band_fit_kvco(whole, 2, 0.6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_stored_secants_pass_the_gate_and_a_secant_20_percent_off_fails(corner):
+    # the CI run's tuning points against the committed whole-deck table of the same corner
+    band, points = stored_points(corner)
+    fit = loop_bench.linear_fit(points, (points[0][0], 0.0), 3.046375e9)
+    band_kvco = loop_bench.band_fit_kvco(presets.read_whole_table(presets.whole_csv(corner)), band,
+                                         fit["secant_vtune"])
+    assert loop_bench.slope_gate(fit["kvco"], band_kvco) == pytest.approx(fit["kvco"] / band_kvco)
+    for scale in (0.8, 1.2):
+        with pytest.raises(loop_bench.LoopBenchError, match="band fit"):
+            loop_bench.slope_gate(band_kvco * scale, band_kvco)

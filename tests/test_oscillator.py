@@ -80,6 +80,35 @@ def test_phase_track_and_settle():
     assert settled == pytest.approx(30 / F, abs=1.5 / F)
 
 
+@pytest.mark.parametrize("degrees", [-90.0, 90.0])
+def test_window_phases_read_each_window_with_its_sign(degrees):
+    t = np.arange(61 * 200) / (200 * F)
+    vi = np.sin(2 * np.pi * F * t)
+    ahead = np.where(t < 30 / F, np.radians(degrees), np.radians(-degrees))
+    found = oscillator.window_phases(t, vi, np.sin(2 * np.pi * F * t + ahead), 20 / F)
+    assert [start * F for start, _ in found] == pytest.approx([0.0, 20.0, 40.0])
+    assert found[0][1] == pytest.approx(degrees, abs=0.5)
+    assert found[2][1] == pytest.approx(-degrees, abs=0.5)
+
+
+def test_window_phases_average_on_the_circle():
+    # alternate cycles at +179 and -179 deg: their mean is 180, not 0
+    t = np.arange(40 * 400) / (400 * F)
+    shift = np.where(np.floor(t * F) % 2 == 0, np.radians(179.0), np.radians(-179.0))
+    found = oscillator.window_phases(t, np.sin(2 * np.pi * F * t), np.sin(2 * np.pi * F * t + shift), 20 / F)
+    assert abs(found[0][1]) == pytest.approx(180.0, abs=1.0)
+
+
+def test_window_phases_fail_on_a_short_or_garbled_run():
+    t = np.arange(10 * 200) / (200 * F)
+    vi, vq = np.sin(2 * np.pi * F * t), np.cos(2 * np.pi * F * t)
+    with pytest.raises(MeasureError):
+        oscillator.window_phases(t, vi, vq, 20 / F)
+    vq[50] = np.nan
+    with pytest.raises(MeasureError):
+        oscillator.window_phases(t, vi, vq, 5 / F)
+
+
 def test_settle_time_fails_when_not_settled():
     times = np.arange(5.0)
     with pytest.raises(MeasureError):
