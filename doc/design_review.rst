@@ -157,7 +157,7 @@ Review of the first schematic loop
      - Kvco measured 108 to 196 MHz/V over bands and vtune, and the first filter held both loop rows only over a loop-gain ratio of 1.3 at ss.
      - serious
      - The filter is 4.7 kohm, 200 pF, 4.5 pF, 5 kohm and 1.0 pF with the measured C(vtune) on vtune (row 39), and the pump code comes from the band's count through a table that aims Icp R1 Kvco at one product (``make pump-code``).
-     - ``make budget-all`` on 09451fd stacks Kvco at the locked vtune for 2.925, 3.0 and 3.075 GHz, N 23.4 and 24.6, the corner's filter with its C(vtune) and half a DAC step: -3 dB points of 1.512 to 1.733, 1.222 to 1.603 and 1.517 to 1.713 MHz and 60.5 degrees or more at tt, ss and ff (model, loop formula on the schematic filter and tables). Icp R1 Kvco runs from 130.2 to 158.5 MHz against 145.2 MHz (pending: pump-code-spread), and the band tables it uses read Kvco 9 to 26 % below the whole deck (row 63). ``test_stack_covers_every_term_and_steps_half_a_code`` in ``tests/test_loop.py`` and ``test_committed_table_serves_every_band`` in ``tests/test_pump_code.py``. The model bench is not built (pending: bitquadsynth:spec:bandwidth, bitquadsynth:spec:phase_margin).
+     - ``make budget-all`` on 43914cd stacks Kvco at the locked vtune from the whole deck's seven-point tables for nine targets, 2.925 to 3.075 GHz, each at N 23.4 and 24.6, the corner's filter with its C(vtune) and half a DAC step: -3 dB points of 1.601 to 1.991, 1.171 to 1.680 and 1.709 to 2.027 MHz and 59.1 degrees or more at tt, ss and ff (model, loop formula on the schematic filter and tables), so tt and ff pass the row's 1.875 MHz. One pump-code table cannot hold all three corners, because ss Kvco runs 10 to 29 % below tt's at the same target (pending: pump-code-spread, bitquadsynth:spec:bandwidth). ``test_stack_covers_every_term_and_steps_half_a_code`` in ``tests/test_loop.py`` and ``test_committed_table_serves_every_band`` in ``tests/test_pump_code.py``. The model bench is not built (pending: bitquadsynth:spec:bandwidth, bitquadsynth:spec:phase_margin).
    * - 22
      - The 15 uA sink ran before the PFD was enabled and its charge was never replaced (+58 to 62 ppm in the model at zero start offset), and the lock figure was read on the tank nodes, so a dead buffer would pass.
      - serious
@@ -353,7 +353,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - The tuning and check runs read the whole deck 24 to 48 ns after its start, while the ten cycles span about 30 to 110 ns, so the 2053 ppm at ss comes from a drift that no run measures. vtune behind R3, vb2, vo2 and vo3 are not held.
      - moderate
      - The check is read over the same span as the ten cycles with vtune held, and the held nodes are iterated until each starts within 2 mV of its settled value (row 59).
-     - Tuning and check runs are 14 reference cycles, the ten cycles' span, and the check prints the tank's frequency in each 20 ns and every held node's offset over its last 20 ns (``test_held_start_drift_reads_each_20_ns_and_the_last_offsets``, ``test_held_start_drift_needs_the_span``). At ss on 615e45b the tank read -1715, -2248, -731, +434 and +711 ppm in each 20 ns while every held node ended within 3.4 mV, and the ten cycles read 284.5 ppm against 2052.8 on 6bc0b4f. The iteration to 2 mV is not built (pending: held-start-drift).
+     - Tuning and check runs are 14 reference cycles, the ten cycles' span, and the check prints the tank's frequency in each 20 ns and every held node's offset over its last 20 ns (``test_held_start_drift_reads_each_20_ns_and_the_last_offsets``, ``test_held_start_drift_needs_the_span``). At ss on 615e45b the tank read -1715, -2248, -731, +434 and +711 ppm in each 20 ns while every held node ended within 3.4 mV, and the ten cycles read 284.5 ppm against 2052.8 on 6bc0b4f. The iteration to 2 mV is not built: at tt and ff every held node already ends within 1.88 and 1.51 mV, and at ss three scratch check runs on c661400 showed the cores leaving quadrature and locking in phase over the span (-79.8 to +2.1 degrees), with the climb following the phase, so no held value removes it (the note Closed loop on transistors, section The held start at ss leaves quadrature; pending: held-start-drift, qvco-inphase-ss). The check run prints the phase of Q relative to I in each 20 ns and check_phase_end_deg (``test_held_start_drift_reads_the_phase_of_a_start_that_leaves_quadrature``).
    * - 56
      - The window for the tap less vb2 is 1.6 V + Vth - 2 (1 + k) A, about 0.05 V with k 0.9 and A 0.53 V, narrower than one amplitude code, the count's overshoot, the tank's rise in resistance toward band 0 and the trim's 43 mV on vb2. ff read 1.752 V drain to gate and ss -0.112 V of triode margin in the CI run on 6bc0b4f.
      - serious
@@ -393,7 +393,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - In the CI run on d5f7d02 the whole deck's secant Kvco at the lock read 253, 240 and 263 MHz/V at tt, ss and ff, 9 to 26 % above the band tables that size the pump-code table and make budget. By the loop formula that puts the -3 dB point within 2 to 4 % of the row's 1.875 MHz at tt and ff.
      - serious
      - The pump-code table and make budget take Kvco from decks with the whole deck's loads and step options, and the table aims the -3 dB point near 1.5 MHz at every corner and band.
-     - ``make kvco-bands`` takes the band gain from the whole deck, one band at a time, each point from its own held start, and ``make budget`` and ``make pump-code`` read its tables (``tests/test_kvco_bands.py``; tables of commit ff1ec2d). They still read the gain at the lock 7 to 13 % below the whole deck's secants, because three points through a quadratic miss the S of the tuning curve (pending: pump-code-spread, bitquadsynth:spec:bandwidth).
+     - ``make kvco-bands`` takes the band gain from the whole deck at seven points a band, each from its own held start, for every band that the budget's nine targets choose, and ``make budget``, ``make pump-code`` and the loop bench's slope gate read its tables (``tests/test_kvco_bands.py``; tables of commit 43914cd). The CI run's secants on c661400 read 0.988, 1.068 and 0.983 of them at tt, ss and ff. With the gain read right, the budget's -3 dB point reaches 1.991 MHz at tt and 2.027 at ff, over the row, and 1.171 at ss, because one pump-code table serves corners whose Kvco differs by 10 to 29 % at the same target (pending: pump-code-spread, bitquadsynth:spec:bandwidth).
    * - 64
      - At ss the fit ran through the tuning points at 0.4421 and 0.5621 V and a check at 0.5624 V, so its slope at the lock came from two runs 0.3 mV apart (337 MHz/V against the secant's 240), and the settling run and the model ran about 1.41 times the target loop gain.
      - serious
@@ -423,7 +423,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - With the check setting only the offset, the fit's slope is the secant, so a check of that slope against the secant cannot fail.
      - moderate
      - The gate compares the secant with the model bench's band fit at the same vtune, from decks with the whole deck's loads and step options, and fails beyond 15 %.
-     - Not built (pending: loop-slope-gate). The whole deck's band tables lack the loop bench's band at tt and ff and read 7 to 13 % low from their own shape, so a 15 % gate against them would judge the tables, not the oscillator.
+     - The loop bench compares the secant with the whole deck's seven-point table at the secant's middle and fails beyond 15 % either way (band_fit_kvco_mhz_per_v, kvco_over_band_fit). ``test_slope_gate_at_15_percent_either_way``, ``test_band_fit_is_the_whole_tables_local_slope`` and ``test_stored_secants_pass_the_gate_and_a_secant_20_percent_off_fails`` (the CI run's tuning points on c661400 against the tables of 43914cd: 0.988, 1.068 and 0.983 at tt, ss and ff) in ``tests/test_loop_bench.py``.
    * - 70
      - The bench finds the modulator's place by matching four pre-run moduli, and near an integer N the sequence is mostly one modulus, so ``make settle`` at tt with N just above 24.0 stopped before its settling run on d5f7d02. NINT is fixed at 24, so N 23.4 to 24.0 is never run.
      - serious

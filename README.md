@@ -29,7 +29,7 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | lock_correction | 0.7 to 1.4 | 0.931 (tt), 0.974 (ss), 0.886 (ff), **met** | loop run, ten cycles, schematic |
 | lock_cycles_freq (stretch) | 100 ppm | 94.5 (tt), 423.9 (ss), 76.2 ppm (ff), **unmet** at ss | loop run, ten cycles, schematic |
 | model_agreement | 20 % | 6.91 (tt), 8.89 (ss), 7.33 % (ff), **met** | loop run, model against the settling run |
-| bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.538 to 1.856 (tt), 1.248 to 1.626 (ss), 1.532 to 1.736 MHz (ff), 60.3 deg or more; the whole deck's own secants at the lock run 7 to 13 % above these tables' gain | budget, schematic filter and pump, measured C(vtune), the whole deck's band tables; listed in `signoff/pending` |
+| bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.601 to 1.991 (tt), 1.171 to 1.680 (ss), 1.709 to 2.027 MHz (ff), **over the row at tt and ff**; 59.1 deg or more | `make budget-all` on commit 43914cd, schematic filter and pump, measured C(vtune), the whole deck's seven-point band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
 The oscillator at every corner (schematic; the note Quadrature oscillator, section Results, and the note QVCO drift over temperature):
@@ -100,8 +100,8 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, NINT, FRAC) |
 | settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, NINT, FRAC) |
 | cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes; the loop bench measures its own at the run's band and code, and `make budget` reads these tables |
-| kvco-bands | the whole deck's band gain at CORNER for the bands that serve 2.925, 3.0 and 3.075 GHz, at the window's ends and middle, into doc/kvco_whole_CORNER.csv, 44 to 66 CPU-minutes |
-| budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv, both with Kvco from the whole deck's tables where a corner has one |
+| kvco-bands | the whole deck's band gain at CORNER, seven points over the window for every band that the budget's nine targets choose, into doc/kvco_whole_CORNER.csv; 155 to 269 CPU-minutes (RESUME=1 reads again the points an earlier run finished) |
+| budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv, both with Kvco from the whole deck's tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
 | bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
 | cosim, cosim-demo | the Verilator modulator for ngspice, and its demo |

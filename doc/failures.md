@@ -43,6 +43,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The qvco bench stopped on sign-off's netlist.** Its netlist reader refused a subcircuit defined twice, and sign-off's netlist repeats sg13g2_inv_1 for every block that uses it, so the bench failed at every corner in the clean-clone CI run on commit 490fed0, which was stopped. ngspice takes such repeats. The reader now keeps one copy of a repeat with the same text and still fails on two different definitions of one name.
 - **The trim sensitivity read settled is 0.35, 1.30 and 0.17 degrees a mV at tt, ss and ff, not 0.195.** A trim bench that starts each code with the gates held at their settled charge (branch trimsettled, not yet merged; band 4 mid-window on the oscillator of commit ab793ef) reads 0.94, 4.0 and 0.44 degrees a code at the 2.7 mV step, and at ss quadrature is lost at 8 codes either side of mid. The 5-bit DAC meets the half-step and range budget at no corner; the step must follow the coupling strength or the coupling at ss must rise. It is to be sized on the regulated oscillator.
 - **Held starts pulled the varactor taps.** Forcing the varactor gates at the operating point pulls vo2 and vo3 through the 20 kohm gate resistors (vo3 +24 mV at the start at tt), and offsets referred to the moving taps left the gates wandering 5 to 10 mV in the trim bench's first runs. Starting the taps at their rest level and referring the tap-fed gates to it settled them. The loop bench's held start does not do this yet, which may bear on the ss held-start drift.
+- **At ss the cores leave quadrature with seq low and lock in phase.** In scratch check runs of the whole deck at ss (working tree of commit c661400, band 1, code 12, 0.5021 V) the held start came up I leading at -79.8 deg, and the phase then ran to -61.8, -21.9, -0.1 and +2.1 deg in each 20 ns, its distance from quadrature growing about 1.65 times in each 10 ns, while the tank climbed about 2750 ppm with it. Cause not isolated: the sequence pairs' floating sources and the held core gates were ruled out, and the vtune node that both cores share, whose ripple grows from 22 to 68 mV peak to peak as they fall in phase, is the likely path. The earlier in-phase lock through a shared centre tap was cured by separate taps and the cross pairs, which carry no current with seq low. Not fixed (the note Closed loop on transistors, section The held start at ss leaves quadrature).
 
 ## Buffers and gm/ID tables
 
@@ -153,4 +154,6 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The correction ratio read the tank's ripple on vtune.** With the tuning point read over the ten cycles' span, the loop bench at ss read correction_ratio 0.556, outside 0.7 to 1.4, where the run before had read 1.037 (`signoff sim ... loop --corner ss` on commits 615e45b and ab9fdc5). The varactors couple the tank's swing onto vtune, and v(vtune) taken at the two ends of a reference cycle differed by up to 38 mV of 3 GHz ripple, about 40 fC on C3 against a pump charge of about 70 fC over the cycles' range, so the charge per cycle correlated with the phase error by only 0.44 and 0.80. Each end is now the charge's mean over one tank cycle, and both runs' own waves then give 0.967 and 0.965 with a correlation of 0.9994 (test_charge_per_cycle_averages_out_the_tank_ripple).
 - **A check spanning the ten cycles was refined at every corner.** With tuning and check runs of 14 reference cycles, the first check at ss read +147.0 ppm at N 24.371 and +222.5 ppm at N 24.6, both over the 100 ppm that then called a second check, so each tuning point cost three 14-cycle runs (about 10 CPU-minutes each on a quiet machine). A second check now runs only when the first misses the 300 ppm gate, since the settling run starts at the fit's root anyway.
 - **The band tables read Kvco 11 to 16 % below the whole deck at the lock.** At tt, band 2, the whole deck's secant over 0.586 and 0.706 V read 253 MHz/V against 228.5 from doc/qvco_tuning_tt.csv. The band runs step every band in one run, and a bit opened 27 to 37 ns before its band is read still has its switch nodes near ground, where the tank's swing turns the switch on over part of each cycle (6.5 % at tt, band 2), and a quadratic through points 0.3 V apart misses the S of the tuning curve near mid-window (6.8 %). `make kvco-bands` now takes the band gain from the whole deck, one band at a time (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck).
-- **Three points a band still read the gain at the lock low.** The whole deck's own tables (`make kvco-bands` at 0.30 V, mid-window and vdd - 0.30 V) give 224.3 MHz/V at tt, band 3, 0.615 V, where a secant over 0.555 and 0.675 V reads 253.7, and 224.1 and 229.4 MHz/V at ss and ff against the whole deck's 240 and 263. A quadratic cannot follow the S of the curve. Not fixed: the tables need points near the lock or 0.1 V apart.
+- **Three points a band still read the gain at the lock low.** The whole deck's own tables (`make kvco-bands` at 0.30 V, mid-window and vdd - 0.30 V) gave 224.3 MHz/V at tt, band 3, 0.615 V, where a secant over 0.555 and 0.675 V reads 253.7, and 224.1 and 229.4 MHz/V at ss and ff against the whole deck's 240 and 263. A quadratic cannot follow the S of the curve. Fixed: seven points a band over the window, for every band that the budget's nine targets choose, read through the three points nearest each vtune; the CI run's secants now read 0.988, 1.068 and 0.983 of the tables at tt, ss and ff (commit 43914cd). With the gain read right, the budget's -3 dB point reaches 1.991 and 2.027 MHz at tt and ff, over the row (pending: bitquadsynth:spec:bandwidth).
+- **The pump-code fit took its extremes where no target locks.** The first `make pump-code` on the seven-point tables took each band's Kvco over every target in the tables' whole span, 2.86 to 3.15 GHz, so bands locked near the window's ends, at Kvco as low as 160 MHz/V, and k came out 198.5 MHz/V with Icp Kvco from -23.0 to +30.1 % of the target. Fixed: targets from 2.925 to 3.075 GHz only (k 216.8 MHz/V, -14.6 to +22.5 %).
+- **Neither solve found the whole deck's operating point at tt, band 1, 0.60 V.** In `make kvco-bands` both the solve at run high and the sweep of run from low stopped with no convergence at the first step, while the six other vtunes of the band solved. Fixed: such a point runs again after the others from the operating point of the nearest vtune that solved in its band, which took 3 CPU-seconds there; the cause of the failed solves was not looked for.

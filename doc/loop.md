@@ -37,15 +37,39 @@ The tuning point is read in the whole deck itself, from the held running start, 
 
 Tuning and check runs are 14 reference cycles, the length of the ten cycles' run (3 cycles after the release and the 10 that are read, and one more), and each reads the tank's mean frequency over the divider periods from the fourth divider edge to the last. So the tuning point is read over the span that the ten cycles read (design review, row 55). The frequency is the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt). The first three edges are left out because the held start is not settled: at ss the tank climbs about 3500 ppm over the first 25 ns.
 
-The check run prints the tank's frequency error in each 20 ns from its start and the spread of those after the first (held_start_drift_ppm), and every held node's mean offset from its bias node over its last 20 ns (held_node_offset_max_mv, naming the worst node). These show how far the held start is from a settled one over the span.
+The check run prints the tank's frequency error and the phase of Q relative to I in each 20 ns from its start, the spread of the errors after the first (held_start_drift_ppm) and the phase over the last 20 ns (check_phase_end_deg), and every held node's mean offset from its bias node over its last 20 ns (held_node_offset_max_mv, naming the worst node). These show how far the held start is from a settled one over the span.
 
 The behavioural oscillator of the settling run and the model is a line about the check run (design review, rows 64 and 69): its gain is the secant through the two tuning points, 120 mV apart, and its frequency at the check's vtune is the check's. A check only sets the offset, because the slope between two runs a few mV apart is their reading noise (337 MHz/V at ss from a check 0.3 mV from a tuning point, against the secant's 240, in the clean-clone CI run on d5f7d02). The tank's amplitude and common mode come from the check run's last 3 ns, and C(vtune) is the quadratic about the check's vtune through the bench's own C(vtune) points (seven over the window, at the run's band and amplitude code). The other bands follow the band table, moved by the fitted band's shift. The fitted oscillator's root, where the settling run starts, must lie inside the tuning window.
 
 The check run is also the divider's probe for the ten cycles. Its first divider edge comes from the flip-flops' start state and is dropped. The modulator is clocked by every divider edge after its reset's release at 1.05 ns and holds p at 8 until the first, and each period divides by the word on the divider's inputs at its first edge, so the moduli of every period from the first kept edge on follow from the count of edges since the release (`model_loop.moduli_from_reset`). The probe's counted periods must equal them, or the bench fails. No pattern of moduli is matched, so the bench runs at an integer N and near one (design review, row 70). The reference buffer's delay is read there too.
 
+### The held start at ss leaves quadrature
+
+At ss the check's tank climbs about 3000 ppm over its span while every held node ends within 3.4 mV of its bias node (section Results). Three scratch check runs at ss looked for the node behind it: the working tree of commit c661400, schematic, N 24.371, amplitude code 12, band 1, pump code 6, the held start and the check both at 0.5021 V (the secant's middle, 36 mV below the CI run's check at 0.5387 V, so every window reads about 3000 ppm lower than CI's), 646 nodes saved, one ngspice thread each, 474, 538 and 466 CPU-seconds. The decks and waves were not kept. Each cell below is the tank's error and the phase of Q relative to I (-90 deg is I leading by a quarter cycle) in each 20 ns.
+
+| Window | Run 1, the bench's held start | Run 2, the sequence pairs' sources held too | Run 3, core gates started 4 to 10 mV higher |
+|---|---|---|---|
+| 0 to 20 ns | -4435 ppm, -79.8 deg | -4439, -79.8 | -5096, -70.4 |
+| 20 to 40 ns | -4939, -61.8 | -4935, -61.7 | -4262, -25.2 |
+| 40 to 60 ns | -3442, -21.9 | -3424, -21.7 | -2827, +2.7 |
+| 60 to 80 ns | -2416, -0.1 | -2419, 0.0 | -2465, +5.4 |
+| 80 to 100 ns | -2189, +2.1 | -2190, +2.1 | -2349, +4.4 |
+
+- The cores leave quadrature and lock in phase. In run 1 the distance from quadrature grows about 1.65 times in each 10 ns (8, 12, 21, 35, 57 and 79 deg), so quadrature is unstable there, and the tank's frequency climbs with the phase and stops once the cores are in phase.
+- No bias drifts. After the first window vb2, vb3, itail, vdd and the bias block's nodes stay within 0.3 mV and vtune's mean within 1.4 mV.
+- The largest movers that are not held, the sequence pairs' floating sources (+118 and +121 mV), are not the cause: held in run 2, they moved 30 and 45 mV and no window moved by more than 20 ppm.
+- The held core gates are not the cause: started 6.7 mV higher in run 3, they moved the last two windows by 50 to 160 ppm, and the phase left quadrature sooner, with the climb following it.
+- vtune's ripple grows from 22 to 68 mV peak to peak as the cores fall in phase, and mt's from 1.0 to 3.4 mV: the two cores' 2f currents cancel on the nodes they share in quadrature and add in phase. The shared vtune node is the likely coupling path, but no run isolated it.
+
+So holding more nodes, or iterating the held values to 2 mV, cannot remove the climb at ss: the oscillator changes its mode over the span, and the held nodes' late offsets follow that change. At tt and ff every held node already ends within 1.88 and 1.51 mV (CI run on commit 623a365), and the iteration is not built. The fix is the oscillator's (pending: qvco-inphase-ss). tt and ff were not run this way, the ten cycles at ss were not read for phase, and the qvco bench, which reads its seq-low phase 50 ns after seq falls, was not run. The check run now prints the phase of Q relative to I in each 20 ns beside the frequency, and check_phase_end_deg, its mean over the last 20 ns. `make lock CORNER=ss` on commit 43914cd (schematic, 57.3 CPU-minutes) read -80.3, -64.4, -26.3, -0.9 and +2.2 deg at its check's 0.5387 V, beside the same -1574, -2111, -589, +583 and +860 ppm that CI read on 623a365, so the cores leave quadrature at the bench's own tuning point too.
+
 ### Pump code
 
-The sequencer takes the pump code from the chosen band's count at vmid (vdd/2) through the pump-code table (doc/pump_code.csv), and so does the bench (design review, row 53). The count is read off the whole deck's own fit at vmid, since the sequencer counts on the oscillator the deck holds. The locked lead, the settling run and the ten cycles all run at that code. The preset takes the band table's frequency at vmid for a first code, which only the tuning and check runs use, and there the PFD is disabled. The bench prints the run's Icp Kvco (the locked-lead run's Icp times the fit's gain) beside the budget's for the same band (the code's up current at mid-window from doc/icp_code_CORNER.csv times the band table's Kvco at the locked vtune) and their ratio.
+The sequencer takes the pump code from the chosen band's count at vmid (vdd/2) through the pump-code table (doc/pump_code.csv), and so does the bench (design review, row 53). The count is read off the whole deck's own fit at vmid, since the sequencer counts on the oscillator the deck holds. The locked lead, the settling run and the ten cycles all run at that code. The preset takes the band table's frequency at vmid for a first code, which only the tuning and check runs use, and there the PFD is disabled. The bench prints the run's Icp Kvco (the locked-lead run's Icp times the fit's gain) beside the budget's for the same band (the code's up current at mid-window from doc/icp_code_CORNER.csv times the Kvco of the whole deck's table, doc/kvco_whole_CORNER.csv, at the locked vtune) and their ratio.
+
+### Slope gate
+
+The fit's gain is the tuning points' secant, so nothing in the fit itself can show a wrong slope (design review, row 69). After the tuning point the bench reads the corner's whole-deck table of `make kvco-bands` (section Band gain from the whole deck), which must hold the preset's band, and takes that band's Kvco at the secant's middle from the quadratic through the three table points nearest it (band_fit_kvco_mhz_per_v). The bench fails when the secant differs from it by more than 15 % either way, and prints the ratio (kvco_over_band_fit). Both come from decks with the whole deck's loads and step options. Against the CI run's tuning points on commit c661400 the gate reads 0.988 at tt, 1.068 at ss and 0.983 at ff with the tables of commit 43914cd (`test_stored_secants_pass_the_gate_and_a_secant_20_percent_off_fails` in tests/test_loop_bench.py, which also fails secants 20 % above and below the band fit at each corner).
 
 ## Kvco of the band tables and of the whole deck
 
@@ -76,39 +100,37 @@ Chained, these steps take run 2's 257.3 MHz/V to the committed table's 228.5: 25
 
 ### Band gain from the whole deck
 
-`make kvco-bands CORNER=c` (bqs/kvco_bands.py) takes, for each of 2.925, 3.0 and 3.075 GHz, the band that the presets choose from the band table, and runs the whole deck of `loop_deck` at 0.30 V, mid-window and vdd - 0.30 V in that band. Each point solves its own operating point and measures its own held start (two start runs), then one open run of six reference cycles with the PFD disabled and the pump output held, read from the fourth divider edge as the tuning points are. The divider is set to the band's target (N 23.4, 24.0 or 24.6), so the step is the one a loop at that target would take. The amplitude code is the corner's entry in CODES (8, 12 and 6, as the qvco bench kept them), the pump code is the pump-code table's near the target (the PFD is off, so it only sets the pump's own bias; the committed tables were made with code 6), and three ngspice runs go at once. The table, doc/kvco_whole_c.csv, is in the band tables' format with a first line that names the command. `make budget` and `make pump-code` read it in place of the band table wherever a corner has one, and a file whose first line does not start with "# generated by make kvco-bands" or whose band lacks one of its three points stops them.
+`make kvco-bands CORNER=c` (bqs/kvco_bands.py) takes every band that the presets choose from the band table for the budget's nine targets (N 23.4 to 24.6 in steps of 0.15), and runs the whole deck of `loop_deck` at seven points evenly spread over the window (0.30 to 0.90 V at tt, 0.30 to 0.84 V at ss, 0.30 to 0.96 V at ff) in each of them. Each point solves its own operating point and measures its own held start (two start runs), then one open run of six reference cycles with the PFD disabled and the pump output held, read from the fourth divider edge as the tuning points are. The divider is set to the first target that chose the band, so the step is the one a loop at that target would take. The amplitude code is the corner's entry in CODES (8, 12 and 6, as the qvco bench kept them), the pump code is the pump-code table's near the target (the PFD is off, so it only sets the pump's own bias), and up to eight ngspice runs go at once. A point whose operating point fails both at run high and in the sweep from low is run once more, after the others, from the operating point of the nearest vtune that solved in its band. `RESUME=1` reads again every point that an earlier run finished in the run folder, from its waves, instead of running it. The table, doc/kvco_whole_c.csv, is in the band tables' format with a first line that names the command. `make budget`, `make pump-code` and the loop bench's slope gate read it, and a file whose first line does not start with "# generated by make kvco-bands" or whose band lacks one of its seven points stops them.
 
-We ran it on the working tree of commit 668db06 and committed the tables in ff1ec2d. It took 66.1, 44.1 and 61.6 CPU-minutes at tt, ss and ff (23, 17 and 21 minutes of wall time, with two to four ngspice runs of other jobs on the same 8 cores). At tt band 5 at 0.30 V and ff band 2 at 0.96 V the operating point at run high failed, and the run sweep from low found it.
+The three-point tables of commit ff1ec2d (0.30 V, mid-window and vdd - 0.30 V, for the bands that serve 2.925, 3.0 and 3.075 GHz) read the gain at the lock 7 to 13 % below the whole deck's secants there, because a quadratic through the window's ends and middle cannot follow the S of the tuning curve: at tt, band 3, the secant over 0.555 and 0.675 V read 253.7 MHz/V against 224.3 from that table (the earlier form of this note). The seven-point tables were made on a worktree of commit c661400 (the schematic of commit 43914cd) carrying the seven-point change to bqs/kvco_bands.py and bqs/presets.py, whose bands, points and table format are those of 43914cd; tt's last point and the read-back ran 43914cd's code. They were committed in 43914cd. tt ran five bands, ss four and ff five, 35, 28 and 35 points, with three, two and three ngspice runs at once. At tt, band 1, 0.60 V both operating-point solves failed; the point was run again from 0.50 V's operating point, whose solve took 3 CPU-seconds, and the other 34 points were read again from their runs with `--resume`. The runs took 256.3, 155.2 and 268.5 CPU-minutes at tt, ss and ff (the sum of each point's printed CPU; the failed attempt at tt is not in it), in about 100 minutes of wall time for tt and ff and 86 for ss, the three corners side by side on 8 cores with one more ngspice run of another job for most of that time. At tt the operating point at run high failed at five points, and the sweep from low found it. Every figure is schematic.
 
-| Corner | Target (GHz) | Band | Locked vtune, whole deck (V) | Kvco, whole deck (MHz/V) | Locked vtune, band table (V) | Kvco, band table (MHz/V) |
+| Corner | Target (GHz) | Band | Locked vtune, seven points (V) | Kvco, seven points (MHz/V) | Locked vtune, three points (V) | Kvco, three points (MHz/V) |
 |---|---|---|---|---|---|---|
-| tt | 2.925 | 5 | 0.599 | 210.6 | 0.570 | 209.1 |
-| tt | 3.0 | 3 | 0.615 | 224.3 | 0.615 | 220.9 |
-| tt | 3.075 | 1 | 0.595 | 241.3 | 0.581 | 237.1 |
-| ss | 2.925 | 4 | 0.605 | 187.2 | 0.499 | 195.0 |
-| ss | 3.0 | 2 | 0.567 | 204.9 | 0.517 | 204.8 |
-| ss | 3.075 | 1 | 0.711 | 188.9 | 0.640 | 198.1 |
-| ff | 2.925 | 6 | 0.616 | 205.7 | 0.587 | 204.4 |
-| ff | 3.0 | 4 | 0.667 | 220.9 | 0.649 | 217.8 |
-| ff | 3.075 | 2 | 0.696 | 236.9 | 0.698 | 234.0 |
+| tt | 2.925 | 5 | 0.599 | 236.0 | 0.599 | 210.6 |
+| tt | 3.0 | 3 | 0.614 | 250.6 | 0.615 | 224.3 |
+| tt | 3.075 | 1 | 0.596 | 269.9 | 0.595 | 241.3 |
+| ss | 2.925 | 4 | 0.602 | 197.1 | 0.605 | 187.2 |
+| ss | 3.0 | 2 | 0.567 | 212.8 | 0.567 | 204.9 |
+| ss | 3.075 | 1 | 0.706 | 191.2 | 0.711 | 188.9 |
+| ff | 2.925 | 6 | 0.618 | 239.8 | 0.616 | 205.7 |
+| ff | 3.0 | 4 | 0.663 | 254.3 | 0.667 | 220.9 |
+| ff | 3.075 | 2 | 0.689 | 269.1 | 0.696 | 236.9 |
 
-At ss the whole deck runs 10 to 21 MHz below the band table at every point, as the loop bench's ss tuning point does (section Tuning point), so its locked vtunes sit 50 to 106 mV higher, where ss bands flatten.
+The slopes between neighbouring points show the S at every corner, with its steepest part where the top varactor group's C-V step lies, and that step moves with the threshold: 0.50 to 0.60 V at tt (241 to 273 MHz/V), 0.39 to 0.48 V at ss (212 to 258) and 0.63 to 0.74 V at ff (240 to 270). So at ss the locks, at 0.57 to 0.71 V, sit past the steep part, and the seven points raise the gain at ss's locks by only 1 to 4 %, against 12 to 17 % at tt and ff. At ss the six cycles that a point reads fall in the span over which the held start leaves quadrature (section The held start at ss leaves quadrature), so the ss table reads an oscillator that is changing its mode; tt and ff were not read for phase.
 
-### The three points miss the gain at the lock
-
-The whole deck's tables differ from the band tables by -4.6 to +1.8 % at the targets, far less than the secants at the lock differ. The S of the tuning curve is in the whole deck too. At tt we ran band 3 at 0.555 and 0.675 V as kvco-bands runs a point (14.4 CPU-minutes): the secant there is 253.7 MHz/V against 224.3 from the table's quadratic at 0.615 V, and the slopes between the five points from 0.30 to 0.90 V are 222.3, 255.9, 252.4 and 211.7 MHz/V. At ss and ff the tables' quadratic over the CI run's tuning points gives 224.1 and 229.4 MHz/V against the whole deck's 240 and 263. So the three-point tables still read the gain at the lock 7 to 13 % low, and the runs do not agree. With each corner's Kvco scaled by those ratios (1.131, 1.071 and 1.146), the budget's -3 dB point would reach 1.761 to 2.118 MHz at tt, 1.348 to 1.751 at ss and 1.777 to 2.017 at ff (a scratch estimate on ff1ec2d, not kept), over the row's 1.875 MHz at tt and ff. Points 0.1 V apart (seven a band, about 2.3 times the CPU) or a secant at each target's lock would follow the S. Neither is done.
+Against the CI run's tuning points on commit c661400 (tests/cases/loop_tuning_points.csv), the tables' local quadratic at the secant's middle gives 256.6 MHz/V at tt, band 2, against the secant's 253.4 (0.988), 232.8 at ss, band 1, against 248.7 (1.068), and 267.6 at ff, band 2, against 263.2 (0.983), where the three-point tables read 7 to 13 % low.
 
 ### Budget and pump code
 
-`make pump-code` now fits the cube law to the whole deck's tables and was run again (the note PFD, loop filter, hold switch and loop budget, section Pump code). `make budget-all`, with the same filter, C(vtune) and pump DAC tables:
+`make pump-code` fits the cube law to the Kvco at each band's locks in the three tables, from 2.925 to 3.075 GHz in 1 MHz steps (the note PFD, loop filter, hold switch and loop budget, section Pump code). `make budget-all` now stacks nine targets, N 23.4 to 24.6 in steps of 0.15, each at N 23.4 and 24.6, with Kvco from the quadratic through the three table points nearest the locked vtune. Both ran on commit 43914cd, with the filter, C(vtune) and pump DAC tables unchanged.
 
-| Corner | Before: -3 dB (MHz) | Before: worst margin | After: -3 dB (MHz) | After: worst margin |
+| Corner | Three points (ff1ec2d): -3 dB (MHz) | worst margin | Seven points (43914cd): -3 dB (MHz) | worst margin |
 |---|---|---|---|---|
-| tt | 1.512 to 1.733 | 60.7 deg | 1.538 to 1.856 | 60.3 deg |
-| ss | 1.222 to 1.603 | 60.5 deg | 1.248 to 1.626 | 61.1 deg |
-| ff | 1.517 to 1.713 | 60.8 deg | 1.532 to 1.736 | 61.0 deg |
+| tt | 1.538 to 1.856 | 60.3 deg | 1.601 to 1.991 | 59.1 deg |
+| ss | 1.248 to 1.626 | 61.1 deg | 1.171 to 1.680 | 60.0 deg |
+| ff | 1.532 to 1.736 | 61.0 deg | 1.709 to 2.027 | 59.7 deg |
 
-"Before" is the band tables and the pump-code table of commit 668db06, "after" the whole deck's tables and the new pump-code table of ff1ec2d. Both are loop-formula figures. The highest point after is tt band 5 at N 23.4 with half a DAC step up, whose count (2925.3 MHz) falls 1.6 MHz below the table's edge between codes 8 and 7 and so takes code 8. ss Kvco runs 9 to 20 % below tt and ff at the same count, so one table leaves ss low and tt high, with the geometric middle of the extremes at 1.522 MHz. Fitting k to the budget's own Kvco at the targets instead of the half-window gains gave 1.248 to 1.867 MHz (geometric centre of the extremes, k 202.2 MHz/V) and 1.155 to 1.764 MHz (log mean, k 214.1 MHz/V), the first wider and the second centred lower (1.427 MHz), so the table keeps the half-window fit.
+Both are loop-formula figures. With the gain at the lock read right, tt and ff reach 1.991 and 2.027 MHz, over the row's 1.875 MHz, and ss keeps 4 % above 1.125 MHz. The cause is the spread between corners: at the same target ss Kvco runs 10 to 29 % below tt's (191 to 227 MHz/V against 236 to 270), and one table, addressed by the count alone, has to serve all three. The cube law's k is the geometric centre of the extreme ratios over every band's locks (216.8 MHz/V), which leaves Icp Kvco from -14.6 to +22.5 % of the target. The -3 dB points then span 1.171 to 2.027 MHz, a ratio of 1.73, against the row's 1.875 / 1.125 = 1.67, so no k puts every corner inside it. A code that follows the band's gain as well as its count (the band search counting at two vtunes) would take the corner spread out; it belongs to the logic, which is not built. Taking the extremes over the tables' whole span instead of the product's range, as the first run of this change did, set k to 198.5 MHz/V and Icp Kvco to -23.0 to +30.1 %.
 
 ## Settling run and model comparison
 

@@ -10,19 +10,19 @@ The first values (C2 5.5 pF, R3 8 kohm, C3 1.5 pF) were sized for 0.6 pF of vara
 
 **pfd.** The netlist is as described in the note Reference buffer, PFD, charge pump and loop filter, section Design. We did not change it. Its reset pulse is 147 to 284 ps over the corners, which lies inside the plan's 140 to 300 ps. The ratio between ss and ff is 1.93 against the 2.14 the range allows, and the tt pulse (202 ps) is close to the range's geometric centre (205 ps). Resizing would therefore only move margin from one end of the range to the other.
 
-**Pump code.** The band search counts the chosen band with vtune held at vmid, and the pump code is taken from that count through the table doc/pump_code.csv, written by `make pump-code`. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco of the lower and upper half-window of every band in each corner's gain table. That table is the whole deck's (doc/kvco_whole_CORNER.csv, `make kvco-bands`, the bands that serve 2.925, 3.0 and 3.075 GHz) wherever a corner has one, and the qvco bench's band table otherwise. k is set to the geometric centre of the lowest and highest ratio, which gives 204.5 MHz/V from the three whole-deck tables. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, the tt C(vtune) at vmid (2.054 pF), 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 31324 uA MHz/V, so Icp R1 Kvco is 147.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio, and the table reaches 50 MHz past the counts of every band of the band tables and the whole deck's tables, since the band search can choose any band.
+**Pump code.** The band search counts the chosen band with vtune held at vmid, and the pump code is taken from that count through the table doc/pump_code.csv, written by `make pump-code`. Kvco follows the cube of the band's frequency, so we fit Kvco = k (f / 3 GHz)^3 to the Kvco at each band's locks in each corner's gain table: every target from 2.925 to 3.075 GHz in 1 MHz steps goes to the band that the presets choose, and each band gives its lowest and highest Kvco over the vtunes where it locks (from the quadratic through the three table points nearest each). The gain tables are the whole deck's (doc/kvco_whole_CORNER.csv, `make kvco-bands`, seven points a band over the window for every band that the budget's nine targets choose). k is set to the geometric centre of the lowest and highest ratio over every corner's locks, which gives 216.8 MHz/V. The target product is the one that puts the closed-loop -3 dB point at 1.5 MHz at N 24 with the tt filter, the tt C(vtune) at vmid (2.054 pF), 4 ns of sampling delay and the loop formula of bqs/loop.py. That product is 31324 uA MHz/V, so Icp R1 Kvco is 147.2 MHz. Each code covers the counted frequencies at which its Icp (90 uA + 10 uA x code) is nearest the ideal Icp in ratio, and the table reaches 50 MHz past the counts of every band of the band tables and the whole deck's tables, since the band search can choose any band.
 
 | counted frequency (MHz) | code | Icp (uA) |
 |---|---|---|
-| 2780.8 to 2817.3 | 10 | 190 |
-| 2817.3 to 2870.0 | 9 | 180 |
-| 2870.0 to 2926.9 | 8 | 170 |
-| 2926.9 to 2988.6 | 7 | 160 |
-| 2988.6 to 3055.9 | 6 | 150 |
-| 3055.9 to 3129.7 | 5 | 140 |
-| 3129.7 to 3184.3 | 4 | 130 |
+| 2780.8 to 2814.6 | 9 | 180 |
+| 2814.6 to 2870.4 | 8 | 170 |
+| 2870.4 to 2930.9 | 7 | 160 |
+| 2930.9 to 2996.9 | 6 | 150 |
+| 2996.9 to 3069.2 | 5 | 140 |
+| 3069.2 to 3149.1 | 4 | 130 |
+| 3149.1 to 3184.3 | 3 | 120 |
 
-The table serves every corner and is made again whenever a gain table changes. At the same counted frequency, ss Kvco is 9 to 20 % below that of tt and ff, and in every ss band the upper half's Kvco is well below the lower half's. Over the half-window Kvco of the nine whole-deck bands, Icp Kvco therefore lies between -10.3 % (ss, band 2, upper half) and +16.2 % (tt, band 5, lower half) of the target (`make pump-code` on commit ff1ec2d). The three-point tables read the gain at the lock 7 to 13 % low (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck), so the true products sit higher than these.
+The table serves every corner and is made again whenever a gain table changes. At the budget's nine targets ss Kvco runs 10 to 29 % below tt's (191 to 227 MHz/V against 236 to 270), because ss's steepest part of the S lies at 0.39 to 0.48 V, below its locks (the note Closed loop on transistors, section Band gain from the whole deck). Over every band's locks Icp Kvco therefore lies between -14.6 % (ss, band 1) and +22.5 % (ff, band 6) of the target (`make pump-code` on commit 43914cd). With the three-point tables of commit ff1ec2d and the half-window gains the table read -10.3 to +16.2 %, but those tables read the gain at the lock 7 to 13 % low.
 
 ## Oscillator load on vtune
 
@@ -131,23 +131,23 @@ A copy of the bench with the settling run's start (en at 10 ps, the source at mi
 
 ## Loop budget
 
-`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The bands come from the corner's gain table, the whole deck's (doc/kvco_whole_c.csv) where there is one and the band table otherwise, and the budget prints which. For each of 2.925, 3.0 and 3.075 GHz, the band is the one whose locked vtune lies nearest the window centre in that table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three points, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) or gain table stops the budget.
+`make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The bands come from the corner's whole-deck gain table (doc/kvco_whole_c.csv, `make kvco-bands`), and the budget prints which file. For each of nine targets, N 23.4 to 24.6 in steps of 0.15 (2.925 to 3.075 GHz), the band is the one whose locked vtune lies nearest the window centre in that table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three table points nearest it, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) or gain table stops the budget.
 
-These are model figures (loop formula on the schematic filter, the whole deck's schematic gain tables, the schematic pump tables and the measured C(vtune)) from `make budget-all` at commit ff1ec2d. The three corners took about 5 CPU-seconds together.
+These are model figures (loop formula on the schematic filter, the whole deck's schematic gain tables, the schematic pump tables and the measured C(vtune)) from `make budget-all` on commit 43914cd. The three corners took about 8 CPU-seconds together.
 
 | corner | C(vtune) at the rows (pF) | Icp R1 Kvco (MHz) | crossover (MHz) | worst margin (deg) | -3 dB (MHz) |
 |---|---|---|---|---|---|
-| tt | 2.021 to 2.066 | 159.7 to 169.3 | 0.948 to 1.107 | 60.3 | 1.538 to 1.856 |
-| ss | 1.646 to 1.920 | 132.8 to 148.6 | 0.789 to 0.975 | 61.1 | 1.248 to 1.626 |
-| ff | 2.048 to 2.242 | 158.5 to 160.3 | 0.958 to 1.071 | 61.0 | 1.532 to 1.736 |
+| tt | 2.025 to 2.240 | 165.8 to 179.9 | 0.973 to 1.169 | 59.1 | 1.601 to 1.991 |
+| ss | 1.655 to 2.116 | 125.6 to 152.1 | 0.748 to 0.995 | 60.0 | 1.171 to 1.680 |
+| ff | 2.064 to 2.395 | 175.0 to 184.7 | 1.044 to 1.211 | 59.7 | 1.709 to 2.027 |
 
 | corner | worst margin | lowest -3 dB | highest -3 dB |
 |---|---|---|---|
-| tt | 2.925 GHz, band 5 at 0.599 V, N 23.4, half a step up | 3.0 GHz, band 3 at 0.615 V, N 24.6, half a step down | as the worst margin |
-| ss | 2.925 GHz, band 4 at 0.605 V, N 23.4, half a step up | 3.075 GHz, band 1 at 0.711 V, N 24.6, half a step down | as the worst margin |
-| ff | 2.925 GHz, band 6 at 0.616 V, N 23.4, half a step up | 2.925 GHz, band 6, N 24.6, half a step down | 3.075 GHz, band 2 at 0.696 V, N 23.4, half a step up |
+| tt | 2.98125 GHz, band 3 at 0.540 V, N 23.4, half a step up | 3.05625 GHz, band 1 at 0.527 V, N 24.6, half a step down | as the worst margin |
+| ss | 2.94375 GHz, band 3 at 0.500 V, N 23.4, half a step up | 3.075 GHz, band 1 at 0.706 V, N 24.6, half a step down | as the worst margin |
+| ff | 2.98125 GHz, band 4 at 0.589 V, N 23.4, half a step up | 2.94375 GHz, band 5 at 0.564 V, N 24.6, half a step down | 2.925 GHz, band 6 at 0.618 V, N 23.4, half a step up |
 
-Every row holds 60.3 degrees or more and a -3 dB point between 1.248 and 1.856 MHz, 10.9 % above the lower limit and 1.0 % below the upper one. tt band 5 takes code 8 because its count lies 1.6 MHz below the table's edge between codes 8 and 7. With the band tables and the earlier pump-code table (commit 668db06) the same budget read 1.512 to 1.733, 1.222 to 1.603 and 1.517 to 1.713 MHz and 60.7, 60.5 and 60.8 degrees at tt, ss and ff. The whole deck's gain at the lock is 7 to 13 % above what the three-point tables give, so these figures are low by about as much (the note Closed loop on transistors, section Kvco of the band tables and of the whole deck). The first filter with the band tables keeps 54.4, 53.8 and 55.2 degrees (`make budget-all` at commit cf2bb57). With every C(vtune) table scaled by 0.85 or 1.15 (the same budget at commit 09451fd with `--cvtune` on scaled copies, not kept), the worst margin was 59.6 to 61.8 degrees and the -3 dB range 1.212 to 1.741 MHz.
+Every row holds 59.1 degrees or more. The -3 dB point runs from 1.171 to 2.027 MHz: ss keeps 4.1 % above the lower limit, but tt and ff pass the upper one by 6.2 and 8.1 %. The pump-code table is centred on all three corners, and at the same target ss Kvco runs 10 to 29 % below tt's (section Design, Pump code), so the spread of the -3 dB points, a ratio of 1.73, is wider than the row's 1.67 and no single table holds every corner. With the three-point gain tables of commit ff1ec2d, which read the gain at the lock 7 to 13 % low, the same budget read 1.538 to 1.856, 1.248 to 1.626 and 1.532 to 1.736 MHz. The first filter with the band tables keeps 54.4, 53.8 and 55.2 degrees (`make budget-all` at commit cf2bb57). With every C(vtune) table scaled by 0.85 or 1.15 (the same budget at commit 09451fd with `--cvtune` on scaled copies, not kept), the worst margin was 59.6 to 61.8 degrees and the -3 dB range 1.212 to 1.741 MHz.
 
 The budget also prints the filter alone at 0.7, 1.0 and 1.3 times the plan's loop gain (188 uA x 161 MHz/V at N 24), with the lowest and the highest C(vtune) of the corner's table, so that R1 moves with the corner.
 
@@ -175,4 +175,4 @@ By this formula (evaluated in a scratch script, not kept), with each corner's rp
 - A reference that stops while the loop runs lets refbuf relax to its trip point through 60 kohm and 1 pF, and at ss and ff hot the PFD would then raise up with no edge. This was not simulated.
 - The reference spur is a hand estimate. The ref_spur row's PFD and pump bench is not built.
 - C(vtune) is measured at one band a corner, from the schematic. The drift that the direct check shows after the gates settle is not explained, and the direct check ran at tt only.
-- The gain tables hold three points a band, which read the gain at the lock 7 to 13 % low. The budget and the pump-code table follow them as they are.
+- One pump-code table, addressed by the count alone, cannot hold the -3 dB point inside the row at every corner: the budget reaches 1.991 and 2.027 MHz at tt and ff (section Loop budget). A code that follows the band's gain is not built.

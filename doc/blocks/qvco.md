@@ -19,6 +19,8 @@ The gates settle to the running level through 10 kohm into about 10.5 pF, a time
 
 A start from rest comes up I leading at every corner. A start in the Q-leading sequence through the same steps flips to I leading while seq is high at every corner, because at the start-up level and low codes the amplitude is small and the coupling devices barely conduct, so the cross pair sets the sequence. At ff, where the start-up amplitude is highest, it flips only late in the count, and on the earlier taps it did not flip. Once the amplitude is regulated, the coupling devices hold either sequence: the cores started Q leading at the final code and the running bias stay Q leading at tt and ff with seq high. A stronger or longer-lagged cross pair did not flip that case at ff (see Design failures, section Oscillator), so the sequencer is to restart from reset, with the cores stopped, whenever seqok reads low. A start from rest has come up I leading at every corner, but the sequencer logic and its restart are not built yet.
 
+At ss, in the whole transistor deck, quadrature does not hold with seq low. Three scratch check runs at ss (band 1, code 12, 0.5021 V, the working tree of commit c661400) started the cores I leading at -79.8 deg from the loop bench's held start, and the phase then ran to -61.8, -21.9, -0.1 and +2.1 deg in each 20 ns, its distance from quadrature growing about 1.65 times in each 10 ns, until the cores were in phase. The coupling path is not isolated; vtune, which both cores share, is the likely one (the note Closed loop on transistors, section The held start at ss leaves quadrature). The qvco bench reads its phase 50 ns after seq falls, too soon to show a drift that starts a few degrees off quadrature, and tt and ff were not run this way.
+
 ## Tail current and amplitude
 
 itail is sourced in by the bias block, (8 + code) x 10 uA for code 0 to 15, into a diode-connected 16/0.5 um NMOS. The tail devices mirror it 40 times, 3.2 to 9.2 mA a core, which leaves ss a few codes of headroom (at 34 times it needed code 15 of 15). The diode gate reaches the tails through 300 kohm rppd and about 8 pF of MOS capacitance plus the tail gates, a corner of 41 kHz at tt (38 kHz at ss, 43 kHz at ff, ngspice AC), so reference noise does not reach the tails. A 16 um switch closed by byp bypasses the resistor while the code is counted and the band searched, so the tails follow each step with a time constant of about 7 ns.
