@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work, and again by a second reading of the plan. The first schematic loop was then reviewed by reading its netlists and running patched copies of its benches at every corner. Later reviews read the oscillator's landing, the revised plan, and the loop and oscillator on commit d5f7d02. The table keeps one row for each finding: the case that fails, its severity, what was done about it, and the test, run or pending item that covers it now.
 
-Figures are schematic unless a row says model, and each names its run. "The CI run on 6bc0b4f" is the clean-clone CI run on that commit, in which ``signoff run`` judged the loop, qvco and mmd benches at tt, ss and ff. A part that is not built or a row that is not met stands in the pending list under the key that the row gives.
+Figures are schematic unless a row says model, and each names its run. "The CI run on 6bc0b4f" and "the CI run on 25cbcfa" are the clean-clone CI runs on those commits (the oscillator is the same in both), in which ``signoff run`` judged the loop, qvco and mmd benches at tt, ss and ff. A part that is not built or a row that is not met stands in the pending list under the key that the row gives.
 
 First review
 ------------
@@ -46,7 +46,7 @@ First review
      - The transistor loop started 0.5 to 1.1 ns from equilibrium cannot settle in 40 cycles.
      - serious
      - The specification's two runs replace the single transistor run (rows 35 and 38). The settling run starts 50 ps from the locked lead and reads lock over cycles 50 to 60, with a 300 ps step at cycle 60 (row 46). In the model a 100 ps start still reads +249 ppm over cycles 25 to 35 at tt (model on d5f7d02 with the oscillator file's defaults, the note Behavioural loop model, section Results).
-     - lock_tt and lock_corners in ``signoff run`` (loop bench, settling run), met at 34.7, 38.0 and 28.2 ppm at tt, ss and ff in the CI run on 6bc0b4f. ``test_lock_window_reads_cycles_50_to_60_with_sign`` and ``test_start_error_must_lie_40_to_60_ps_on_the_leading_side`` in ``tests/test_settle.py``. ``make model-long`` prints every ten-cycle window, and with a 50 ps start it read 44.8, 38.5 and 51.0 ppm over cycles 50 to 60 at tt, ss and ff (model on d5f7d02, same note).
+     - lock_tt and lock_corners in ``signoff run`` (loop bench, settling run), met at 7.38, 4.38 and 11.77 ppm at tt, ss and ff in the CI run on 25cbcfa (from a held filter at the pump code of the band's count). ``test_lock_window_reads_cycles_50_to_60_with_sign`` and ``test_start_error_must_lie_40_to_60_ps_on_the_leading_side`` in ``tests/test_settle.py``. ``make model-long`` prints every ten-cycle window, and with a 50 ps start it read 44.8, 38.5 and 51.0 ppm over cycles 50 to 60 at tt, ss and ff (model on d5f7d02, same note).
    * - 7
      - A 10 us trim transient at 3 GHz takes hours a sample.
      - serious
@@ -61,7 +61,7 @@ First review
      - The qvco bench left out the divider and detector loads, so the transistor loop would start 16 MHz low.
      - serious
      - The qvco bench loads each core as the loop does (``synth_load``: quadbuf with its wires, div23_cml with its dummy and level converter, the detector inputs), and the loop bench takes its tuning point from the whole deck itself (row 36).
-     - The loop bench's check run at the tuning point must read within 300 ppm (``test_check_run_gate_at_300_ppm``): +2.3, +9.8 and -82.0 ppm at tt, ss and ff in the CI run on 6bc0b4f. The ten cycles' own error is the stretch row lock_cycles_freq, unmet at 211.3, 2052.8 and 255.2 ppm (pending: lock-cycles-freq, held-start-drift).
+     - The loop bench's check run at the tuning point must read within 300 ppm (``test_check_run_gate_at_300_ppm``): +148.9, +147.0 and -95.6 ppm at tt, ss and ff in the CI run on 25cbcfa. The ten cycles' own error is the stretch row lock_cycles_freq, 108.0, 410.6 and 76.2 ppm, unmet at tt and ss (pending: lock-cycles-freq, held-start-drift, qvco-inphase-ss).
    * - 10
      - The MASH term of the jitter budget was 1.2 to 1.5 ps at a 1.5 MHz crossover.
      - moderate
@@ -91,7 +91,7 @@ First review
      - The benches sum to 300 CPU-minutes, 40 minutes of wall time.
      - moderate
      - Wall time is the budget, 100 minutes on 8 cores against the 120-minute limit, with independent runs side by side (row 50).
-     - CI's own time at each landing: 52 minutes of wall time and 289 CPU-minutes in the CI run on 6bc0b4f. The specification's aim of 30 minutes is not met (pending: ci-time).
+     - CI's own time at each landing: 50 minutes of wall time and 301.8 CPU-minutes in the clean-clone CI run on 25cbcfa. The specification's aim of 30 minutes is not met (pending: ci-time).
 
 Cases raised while building the first loop
 ------------------------------------------
@@ -132,7 +132,7 @@ Review of the first schematic loop
      - The coupling devices' gate-source peak was 0.39 V against a 0.96 V source, so they never conducted (0.11 uA mean), and a conventional cross pair held quadrature with 23 % of the supply.
      - serious
      - A centre-tap resistor for each core, the amplitude regulated near 0.5 V single-ended, 16/0.13 um coupling devices, and the cross pair used only while seq is high. With seq low its tail switch opens and its gates sit at the tail diode's level (row 41).
-     - The qvco bench prints coupling_mean_ua, coupling_factor and phase_rest_deg with seq low at every corner: 152, 145 and 208 uA and -89.5, -87.7 and -90.0 degrees at tt, ss and ff in the CI run on 6bc0b4f. ``test_coupling_factor_against_class_c_pulses`` in ``tests/test_oscillator.py``.
+     - The qvco bench prints coupling_mean_ua, coupling_factor and phase_rest_deg with seq low at every corner: 152, 145 and 208 uA and -89.5, -87.7 and -90.0 degrees at tt, ss and ff in the CI run on 6bc0b4f, read 50 ns after seq falls. Over the whole deck's 112 ns check run the cores hold -89.6 and -89.9 degrees at tt and ff but leave quadrature at ss and lock in phase (+2.2 degrees over 80 to 100 ns, check_phase_end_deg in the CI run on 25cbcfa; pending: qvco-inphase-ss). ``test_coupling_factor_against_class_c_pulses`` in ``tests/test_oscillator.py``.
    * - 17
      - With the gate bias at 0.65 V the core devices conducted for 243 to 274 degrees.
      - serious
@@ -162,7 +162,7 @@ Review of the first schematic loop
      - The 15 uA sink ran before the PFD was enabled and its charge was never replaced (+58 to 62 ppm in the model at zero start offset), and the lock figure was read on the tank nodes, so a dead buffer would pass.
      - serious
      - The specification's two runs. The settling run has refbuf, pfd, pump, filter and bias as transistors around an oscillator and divider fitted at the corner, passes two clean reference cycles before the PFD's release and starts 50 ps from the locked lead with no uic. The ten cycles of the whole deck start in lock at the running bias with the slow oscillator nodes held, and count the tank and both output pairs.
-     - lock_tt and lock_corners (settling run) met at 34.7, 38.0 and 28.2 ppm and lock_count (ten cycles) 0 at tt, ss and ff in the CI run on 6bc0b4f. ``test_stored_lock_run_is_read`` in ``tests/test_loop_bench.py`` reads a stored cut of a real lock run. The sink still drains the filter before the settling run's release (row 52).
+     - lock_tt and lock_corners (settling run) met at 7.38, 4.38 and 11.77 ppm and lock_count (ten cycles) 0 at tt, ss and ff in the CI run on 25cbcfa. ``test_stored_lock_run_is_read`` in ``tests/test_loop_bench.py`` reads a stored cut of a real lock run. The filter is held at its preset until the release (vtune moved -0.011, -0.009 and -0.011 mV before it; row 52).
    * - 23
      - Planted bugs in the loop bench's lock window, its signed error and the pump charge sign passed every test, and make model stopped in its pre-run with no test running it.
      - serious
@@ -197,7 +197,7 @@ Review of the first schematic loop
      - The first CI ran 80 minutes for one corner of the whole deck, so three corners, trim samples and faults would exceed the time limit.
      - moderate
      - The two-run loop bench, every bench timed on one corner before it is built out, and independent runs side by side.
-     - The loop bench took 58.9, 48.6 and 56.2 CPU-minutes at tt, ss and ff in the CI run on 6bc0b4f (the note Closed loop on transistors, section Results), and the whole run 52 minutes of wall time (pending: ci-time).
+     - The loop bench took 69.5, 55.6 and 70.5 CPU-minutes at tt, ss and ff in the clean-clone CI run on 25cbcfa (the note Closed loop on transistors, section Results), and the whole run 50 minutes of wall time (pending: ci-time).
    * - 30
      - The README said the quadrature error is trimmed at start-up by a detector, but no trim logic or bench existed.
      - minor
@@ -222,12 +222,12 @@ Review of the first schematic loop
      - The plan's own CPU lines summed to 266 CPU-minutes before faults, and the loaded oscillator costs about 3 CPU-seconds a nanosecond.
      - serious
      - Benches timed on one sample first, the qvco bench running only what its rows need, and longer sweeps as recorded make targets. The budget is wall time (row 50).
-     - In the CI run on 6bc0b4f the qvco bench took 36.7, 27.7 and 41.7 CPU-minutes and the loop bench 58.9, 48.6 and 56.2 at tt, ss and ff, 289 CPU-minutes in all (pending: ci-time).
+     - In the clean-clone CI run on 25cbcfa the qvco bench took 32.5, 21.6 and 36.2 CPU-minutes and the loop bench 69.5, 55.6 and 70.5 at tt, ss and ff, 301.8 CPU-minutes in all (pending: ci-time).
    * - 35
      - With freq_error_ppm taken from the settling run, a fault only in the top deck passes, and a ten-cycle comparison after a 100 ps step cannot tell half or twice the loop gain from the right one.
      - serious
      - The ten transistor cycles gate count_errors and correction_ratio on the outputs, the lock rows read the settling run over cycles 50 to 60 (row 38), and the model is compared with the settling run over 60 cycles after a 300 ps step.
-     - model_agreement met at 6.05, 8.04 and 6.76 % at tt, ss and ff in the CI run on 6bc0b4f. ``test_stored_tables_same_model_passes_half_and_twice_gain_fail`` in ``tests/test_settle.py`` (stored tables of the settling run at tt on e42cd8d: 5.6 % for the fitted model, 39.5 and 37.8 % at half and twice the loop gain). Both runs still share a fitted oscillator whose slope at ss is wrong and a divider that moves in whole time steps (rows 64 and 71).
+     - model_agreement met at 6.77, 8.89 and 7.33 % at tt, ss and ff in the CI run on 25cbcfa. ``test_stored_tables_same_model_passes_half_and_twice_gain_fail`` in ``tests/test_settle.py`` (stored tables of the settling run at tt on e42cd8d: 5.6 % for the fitted model, 39.5 and 37.8 % at half and twice the loop gain). Both runs share a linear fitted oscillator whose gain is the secant, within 15 % of the whole deck's band fit (rows 64 and 69), and a divider that places its edges (row 71).
 
 Review of the oscillator landing and of the revised plan
 --------------------------------------------------------
@@ -255,7 +255,7 @@ Review of the oscillator landing and of the revised plan
      - Ten cycles started in lock read about 70 % of whatever error the start has, because the loop takes out a start error with a time constant of about 21 reference cycles.
      - serious
      - lock_tt and lock_corners read the settling run over cycles 50 to 60. The ten cycles gate count_errors and correction_ratio and print their own error as the stretch row lock_cycles_freq.
-     - CI run on 6bc0b4f: freq_error_ppm 34.7, 38.0 and 28.2 at tt, ss and ff (settling run, met), cycles_freq_error_ppm 211.3, 2052.8 and 255.2 (ten cycles, pending: lock-cycles-freq, held-start-drift). ``test_frequency_error_on_the_outputs_is_a_magnitude_with_its_sign_beside`` and ``test_silent_outputs_fail`` in ``tests/test_loop_bench.py``.
+     - CI run on 25cbcfa: freq_error_ppm 7.38, 4.38 and 11.77 at tt, ss and ff (settling run, met), cycles_freq_error_ppm 108.0, 410.6 and 76.2 (ten cycles, pending: lock-cycles-freq, held-start-drift, qvco-inphase-ss). ``test_frequency_error_on_the_outputs_is_a_magnitude_with_its_sign_beside`` and ``test_silent_outputs_fail`` in ``tests/test_loop_bench.py``.
    * - 39
      - The varactors put 1 to 3 pF on vtune, which the budget, the filter and the behavioural oscillator left out.
      - serious
@@ -290,7 +290,7 @@ Review of the oscillator landing and of the revised plan
      - The whole deck's cost depends on the machine's load, 5 to 9 CPU-seconds a nanosecond quiet and about 20 in CI.
      - moderate
      - The loop bench runs its independent runs side by side, and its costs are taken from the clean-clone CI run.
-     - The note Closed loop on transistors, section Results, gives the loop bench's CPU in the CI run on 6bc0b4f (58.9, 48.6 and 56.2 CPU-minutes).
+     - The note Closed loop on transistors, section Results, gives the loop bench's CPU in the CI run on 25cbcfa (69.5, 55.6 and 70.5 CPU-minutes).
    * - 46
      - The settling run started within 10 ps of the locked lead, so it never showed a phase error settling.
      - serious
@@ -305,7 +305,7 @@ Review of the oscillator landing and of the revised plan
      - count_errors counted tank cycles alone, so a buffer channel that drops an edge passed every gated row.
      - serious
      - count_errors counts the tank and both output pairs in each divider period, and a period counts once however many disagree.
-     - ``test_an_output_edge_dropped_is_a_count_error`` and ``test_silent_outputs_fail`` in ``tests/test_loop_bench.py``. lock_count met with 0 errors over 9 periods at tt, ss and ff in the CI run on 6bc0b4f.
+     - ``test_an_output_edge_dropped_is_a_count_error`` and ``test_silent_outputs_fail`` in ``tests/test_loop_bench.py``. lock_count met with 0 errors over 9 periods at tt, ss and ff in the CI run on 25cbcfa.
    * - 49
      - The oscillator repairs will move Kvco and C(vtune) after the filter and the pump-code table were sized on them.
      - serious
@@ -315,7 +315,7 @@ Review of the oscillator landing and of the revised plan
      - From CI's own figures the plan's lines sum to about 650 CPU-minutes, far over 400.
      - serious
      - Wall time is the budget: 100 minutes on 8 cores, with independent runs side by side.
-     - The CI run on 6bc0b4f, with every corner of the loop and qvco benches through, took 52 minutes of wall time and 289 CPU-minutes, within the budget but over the specification's aim of 30 minutes (pending: ci-time).
+     - The clean-clone CI run on 25cbcfa, with every corner of the loop and qvco benches through, took 50 minutes of wall time and 301.8 CPU-minutes, within the budget but over the specification's aim of 30 minutes (pending: ci-time).
    * - 51
      - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
      - serious

@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 623a365, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff; count_errors 0 again in the CI run), and "budget" is `make budget-all` with Kvco from the whole deck's band tables of `make kvco-bands` (commit ff1ec2d).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 25cbcfa, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff; count_errors 0 again in the CI run), and "budget" is `make budget-all` with Kvco from the whole deck's seven-point band tables of `make kvco-bands` (commit 43914cd).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead with the filter held at its preset until the PFD's release, at the pump code that the sequencer takes from the band's count, and with a divider whose edges the solver places; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -22,13 +22,13 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | qvco run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.181 (tt), 3.155 (ss), 3.190 GHz (ff), **met** | qvco run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 71.2 (tt), 57.1 (ss), 78.0 % (ff), **met** | qvco run, schematic |
-| power at tt | 40 mW | 23.73 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
-| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 11.58 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | 11.58 (tt), 8.39 (ss), 11.77 ppm (ff), **met** | loop run, settling run |
+| power at tt | 40 mW | 23.71 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
+| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 7.38 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
+| lock_corners | 100 ppm at every corner | 7.38 (tt), 4.38 (ss), 11.77 ppm (ff), **met** | loop run, settling run |
 | lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt, ss and ff, **met** | loop run, ten cycles, schematic |
-| lock_correction | 0.7 to 1.4 | 0.931 (tt), 0.974 (ss), 0.886 (ff), **met** | loop run, ten cycles, schematic |
-| lock_cycles_freq (stretch) | 100 ppm | 94.5 (tt), 423.9 (ss), 76.2 ppm (ff), **unmet** at ss | loop run, ten cycles, schematic |
-| model_agreement | 20 % | 6.91 (tt), 8.89 (ss), 7.33 % (ff), **met** | loop run, model against the settling run |
+| lock_correction | 0.7 to 1.4 | 0.934 (tt), 0.975 (ss), 0.886 (ff), **met** | loop run, ten cycles, schematic |
+| lock_cycles_freq (stretch) | 100 ppm | 108.0 (tt), 410.6 (ss), 76.2 ppm (ff), **unmet** at tt and ss | loop run, ten cycles, schematic |
+| model_agreement | 20 % | 6.77 (tt), 8.89 (ss), 7.33 % (ff), **met** | loop run, model against the settling run |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.601 to 1.991 (tt), 1.171 to 1.680 (ss), 1.709 to 2.027 MHz (ff), **over the row at tt and ff**; 59.1 deg or more | `make budget-all` on commit 43914cd, schematic filter and pump, measured C(vtune), the whole deck's seven-point band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
@@ -42,6 +42,7 @@ The oscillator at every corner (schematic; the note Quadrature oscillator, secti
 | Phase of Q relative to I with seq low, from rest | -89.5 deg | -87.7 deg | -90.0 deg | qvco run |
 | Same, after a start forced Q leading through the start sequence | -89.9 deg | -89.9 deg | -90.1 deg | qvco run |
 | Same, after a start forced Q leading at the final code | +89.5 deg, **not flipped** | -92.5 deg | +90.0 deg, **not flipped** | qvco run |
+| Phase of Q relative to I in the whole deck's check run, 80 to 100 ns from its start | -89.6 deg | +2.2 deg, **in phase** | -89.9 deg | loop run |
 | vb2 oscillating less at rest, running level, against 1 mV | -0.33 mV | -0.67 mV | -0.27 mV | qvco run |
 | Kvco spread between the window's halves, against 8 % | 11.5 %, **unmet** | 15.7 %, **unmet** | 5.9 % | qvco run |
 | Band drift from -40 to 125 C, code kept | -5 to -22 MHz | -5 to -22 MHz | -1 to -18 MHz | drift run |
@@ -65,7 +66,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 623a365, with 8 cores and an empty HOME, took 52 minutes 45 seconds of wall time and 314.6 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 551 tests, the loop bench took 73.2, 59.9 and 74.7 CPU-minutes at tt, ss and ff, and the qvco bench 32.4, 22.2 and 36.4 (the finished ngspice runs it counts). It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 25cbcfa, with 8 cores and an empty HOME, took 50 minutes 1 second of wall time and 301.8 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 579 tests and the loop bench took 69.5, 55.6 and 70.5 CPU-minutes at tt, ss and ff. It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
 
 ## Layout of the project
 

@@ -37,7 +37,7 @@ The tuning point is read in the whole deck itself, from the held running start, 
 
 Tuning and check runs are 14 reference cycles, the length of the ten cycles' run (3 cycles after the release and the 10 that are read, and one more), and each reads the tank's mean frequency over the divider periods from the fourth divider edge to the last. So the tuning point is read over the span that the ten cycles read (design review, row 55). The frequency is the tank's cycles between those edges, interpolated between its crossings, over the time between them. Whole counts over the edges' span would not do, because the divider's delay still drifts early in a run (about 33 ps over three periods at tt). The first three edges are left out because the held start is not settled: at ss the tank climbs about 3500 ppm over the first 25 ns.
 
-The check run prints the tank's frequency error and the phase of Q relative to I in each 20 ns from its start, the spread of the errors after the first (held_start_drift_ppm) and the phase over the last 20 ns (check_phase_end_deg), and every held node's mean offset from its bias node over its last 20 ns (held_node_offset_max_mv, naming the worst node). These show how far the held start is from a settled one over the span.
+The check run prints the tank's frequency error and the phase of Q relative to I in each 20 ns from its start, the spread of the errors after the first (held_start_drift_ppm) and the phase over the last whole 20 ns, 80 to 100 ns (check_phase_end_deg), and every held node's mean offset from its bias node over its last 20 ns (held_node_offset_max_mv, naming the worst node). These show how far the held start is from a settled one over the span.
 
 The behavioural oscillator of the settling run and the model is a line about the check run (design review, rows 64 and 69): its gain is the secant through the two tuning points, 120 mV apart, and its frequency at the check's vtune is the check's. A check only sets the offset, because the slope between two runs a few mV apart is their reading noise (337 MHz/V at ss from a check 0.3 mV from a tuning point, against the secant's 240, in the clean-clone CI run on d5f7d02). The tank's amplitude and common mode come from the check run's last 3 ns, and C(vtune) is the quadratic about the check's vtune through the bench's own C(vtune) points (seven over the window, at the run's band and amplitude code). The other bands follow the band table, moved by the fitted band's shift. The fitted oscillator's root, where the settling run starts, must lie inside the tuning window.
 
@@ -61,7 +61,7 @@ At ss the check's tank climbs about 3000 ppm over its span while every held node
 - The held core gates are not the cause: started 6.7 mV higher in run 3, they moved the last two windows by 50 to 160 ppm, and the phase left quadrature sooner, with the climb following it.
 - vtune's ripple grows from 22 to 68 mV peak to peak as the cores fall in phase, and mt's from 1.0 to 3.4 mV: the two cores' 2f currents cancel on the nodes they share in quadrature and add in phase. The shared vtune node is the likely coupling path, but no run isolated it.
 
-So holding more nodes, or iterating the held values to 2 mV, cannot remove the climb at ss: the oscillator changes its mode over the span, and the held nodes' late offsets follow that change. At tt and ff every held node already ends within 1.88 and 1.51 mV (CI run on commit 623a365), and the iteration is not built. The fix is the oscillator's (pending: qvco-inphase-ss). tt and ff were not run this way, the ten cycles at ss were not read for phase, and the qvco bench, which reads its seq-low phase 50 ns after seq falls, was not run. The check run now prints the phase of Q relative to I in each 20 ns beside the frequency, and check_phase_end_deg, its mean over the last 20 ns. `make lock CORNER=ss` on commit 43914cd (schematic, 57.3 CPU-minutes) read -80.3, -64.4, -26.3, -0.9 and +2.2 deg at its check's 0.5387 V, beside the same -1574, -2111, -589, +583 and +860 ppm that CI read on 623a365, so the cores leave quadrature at the bench's own tuning point too.
+So holding more nodes, or iterating the held values to 2 mV, cannot remove the climb at ss: the oscillator changes its mode over the span, and the held nodes' late offsets follow that change. At tt and ff every held node already ends within 1.88 and 1.51 mV (CI runs on commits 623a365 and 25cbcfa), and the iteration is not built. The fix is the oscillator's (pending: qvco-inphase-ss). tt and ff were not run this way, the ten cycles at ss were not read for phase, and the qvco bench, which reads its seq-low phase 50 ns after seq falls, was not run. The check run now prints the phase of Q relative to I in each 20 ns beside the frequency, and check_phase_end_deg, its mean over the last whole 20 ns (80 to 100 ns). `make lock CORNER=ss` on commit 43914cd (schematic, 57.3 CPU-minutes) read -80.3, -64.4, -26.3, -0.9 and +2.2 deg at its check's 0.5387 V, beside the same -1574, -2111, -589, +583 and +860 ppm that CI read on 623a365, so the cores leave quadrature at the bench's own tuning point too.
 
 ### Pump code
 
@@ -182,35 +182,37 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## Results
 
-All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 623a365.
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 25cbcfa.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
 | Amplitude code, band | 8, band 2 | 12, band 1 | 6, band 2 |
-| Tuning points (14 cycles) | -5300 ppm at 0.586 V, +4682 at 0.706 V | -7890 ppm at 0.4421 V, +1908 at 0.5621 V | -6156 ppm at 0.5137 V, +4211 at 0.6337 V |
-| Secant (the fit's gain) | 253.4 MHz/V | 248.7 MHz/V | 263.2 MHz/V |
-| Check run (the 300 ppm gate) | +147.0 ppm at 0.6497 V | +147.0 ppm at 0.5387 V | -95.6 ppm at 0.5850 V |
-| Check's tank error in each 20 ns | +1995, +422, +215, +90, +31 ppm | -1574, -2111, -589, +583, +860 ppm | +1936, +189, -55, -156, -191 ppm |
-| Largest held node offset over the check's last 20 ns | 1.88 mV | 3.38 mV | 1.51 mV |
-| Count at vmid, pump code | 3034.2 MHz, 6 | 3054.6 MHz, 6 | 3057.9 MHz, 5 |
-| Locked lead, Icp | 0.746 ns, 149.0 uA | 0.722 ns, 129.3 uA | 0.760 ns, 159.8 uA |
-| Icp Kvco, run against budget | 37760 against 34610 uA MHz/V (band table), 1.09 | 32167 against 29075 (whole deck's table), 1.11 | 42049 against 37117 (whole deck's table), 1.13 |
+| Tuning points (14 cycles) | -5300 ppm at 0.586 V, +4677 at 0.706 V | -7890 ppm at 0.4421 V, +1908 at 0.5621 V | -6156 ppm at 0.5137 V, +4211 at 0.6337 V |
+| Secant (the fit's gain) | 253.3 MHz/V | 248.7 MHz/V | 263.2 MHz/V |
+| Band fit at the secant's middle, secant over it (slope gate, 15 %) | 256.6 MHz/V, 0.987 | 232.9 MHz/V, 1.068 | 267.6 MHz/V, 0.983 |
+| Check run (the 300 ppm gate) | +148.9 ppm at 0.6497 V | +147.0 ppm at 0.5387 V | -95.6 ppm at 0.5850 V |
+| Check's tank error in each 20 ns | +1997, +430, +209, +99, +41 ppm | -1574, -2111, -589, +583, +860 ppm | +1936, +189, -55, -156, -191 ppm |
+| Check's phase of Q relative to I in each 20 ns | -86.9, -88.9, -89.4, -89.5, -89.6 deg | -80.3, -64.4, -26.3, -0.9, +2.2 deg, **in phase** | -88.1, -89.7, -89.8, -89.9, -89.9 deg |
+| Largest held node offset over the check's last 20 ns | 1.88 mV (mt) | 3.38 mV (v1in) | 1.51 mV (mt) |
+| Count at vmid, pump code | 3034.2 MHz, 5 | 3054.6 MHz, 5 | 3057.9 MHz, 5 |
+| Locked lead, Icp | 0.747 ns, 139.1 uA | 0.721 ns, 120.7 uA | 0.760 ns, 159.8 uA |
+| Icp Kvco, run against budget (whole deck's table) | 35222 against 36317 uA MHz/V, 0.970 | 30030 against 27573, 1.089 | 42049 against 43282, 0.972 |
 | C(vtune) at the lock | 1.94 pF | 1.98 pF | 2.34 pF |
 | Held run's divider step | 0.011 ps | 0.008 ps | 0.007 ps |
 | vtune's move before the release | -0.011 mV | -0.009 mV | -0.011 mV |
-| First period after the release, UP and DN | 1101 and 200 ps | 1156 and 283 ps | 1066 and 148 ps |
+| First period after the release, UP and DN | 1102 and 200 ps | 1155 and 283 ps | 1066 and 148 ps |
 | Start error, largest of cycles 0 to 10 | +45.7 ps | +44.7 ps | +46.3 ps |
-| freq_error_ppm, cycles 50 to 60 | 11.58 ppm (signed -11.58), **met** | 8.39 ppm (-8.39), **met** | 11.77 ppm (-11.77), **met** |
-| model_error_pct, cycles 60 to 119 | 6.91 %, **met** | 8.89 %, **met** | 7.33 %, **met** |
+| freq_error_ppm, cycles 50 to 60 | 7.38 ppm (signed -7.38), **met** | 4.38 ppm (-4.38), **met** | 11.77 ppm (-11.77), **met** |
+| model_error_pct, cycles 60 to 119 | 6.77 %, **met** | 8.89 %, **met** | 7.33 %, **met** |
 | Ten cycles: count_errors | 0 over 9 periods, **met** | 0, **met** | 0, **met** |
-| Ten cycles: correction_ratio | 0.931, **met** | 0.974, **met** | 0.886, **met** |
-| Ten cycles: power_mw | 23.73 mW | 24.71 mW | 25.04 mW |
-| Ten cycles: cycles_freq_error_ppm (stretch) | 94.5, **met** | 423.9, **unmet** | 76.2, **met** |
-| Bench CPU | 73.2 minutes | 59.9 minutes | 74.7 minutes |
+| Ten cycles: correction_ratio | 0.934, **met** | 0.975, **met** | 0.886, **met** |
+| Ten cycles: power_mw | 23.71 mW | 24.69 mW | 25.04 mW |
+| Ten cycles: cycles_freq_error_ppm (stretch) | 108.0, **unmet** | 410.6, **unmet** | 76.2, **met** |
+| Bench CPU | 69.5 minutes | 55.6 minutes | 70.5 minutes |
 
-The whole CI run took 52 minutes 45 seconds of wall time and 314.6 CPU-minutes on 8 cores.
+The whole CI run took 50 minutes 1 second of wall time and 301.8 CPU-minutes on 8 cores.
 
-Against the clean-clone CI run on commit 6bc0b4f, the settling run now starts from a held filter, at the pump code of the band's count, with a divider that places its edges and a linear fit, and reads 11.6, 8.4 and 11.8 ppm where that run read 34.7, 38.0 and 28.2 ppm. The stretch row fell from 211.3, 2052.8 and 255.2 ppm to 94.5, 423.9 and 76.2 ppm, because the tuning point is now read over the ten cycles' span. At ss the held start still climbs about 3000 ppm over that span while every held node ends within 3.4 mV of its bias node, so the drift comes from a node that is not held (pending: held-start-drift). The check runs at tt and ss read +147 ppm, inside the gate; the 100 ppm refinement of earlier commits would have added a third 14-cycle run.
+Against the clean-clone CI run on commit 623a365, the pump code is now 5 at every corner, from the pump-code table made on the seven-point gain tables (it was 6 at tt and ss), and the run's Icp Kvco lies within 3 % of the budget's at tt and ff and 9 % above it at ss, where the band fit reads the secant 6.8 % low (against 9 to 13 % above with the three-point tables). The settling run reads 7.4, 4.4 and 11.8 ppm where that run read 11.6, 8.4 and 11.8. The stretch row lock_cycles_freq reads 108.0 ppm at tt, over 100, where it read 94.5 at code 6: the ten cycles start from the same held start, whose tank still runs +430 to +41 ppm over the second to fifth 20 ns at tt, and the lower pump code takes that error out more slowly. At ss it reads 410.6 ppm, because the cores leave quadrature and lock in phase over the span (section The held start at ss leaves quadrature; pending: held-start-drift, qvco-inphase-ss). At tt and ff the phase stays within 3.1 deg of quadrature over the check run.
 
 ### Settling runs across N
 
