@@ -27,10 +27,10 @@ ICP_STEP = 10e-6
 CODES = range(16)
 
 # BUDGET CASES
-# N from 23.4 to 24.6 in steps of 0.15 at the 125 MHz reference (2.925 to 3.075 GHz), so that every band the
-# presets choose over the range has its rows
-TARGETS = tuple(round(125e6 * (23.4 + 0.15 * step), -3) for step in range(9))
 N_ENDS = (23.4, 24.6)
+# N from 23.4 to 24.6 in steps of 0.15 at the reference (2.925 to 3.075 GHz), so that every band the presets choose
+# over the range has its rows
+TARGETS = tuple(round(presets.REFERENCE * (N_ENDS[0] + 0.15 * step), -3) for step in range(9))
 DAC_STEPS = (-0.5, 0.0, 0.5)
 BANDWIDTH = 1.5e6
 

@@ -255,8 +255,8 @@ def read_sweep_point(path, end, top="xtop."):
     return found
 
 
-# Each way to the operating point, tried in turn: (raw file's name, run's start, whether it starts from the guess).
-OP_WAYS = (("op", "high", False), ("sweep", "low", False), ("guess", "high", True))
+# Each way to the operating point, tried in turn: (deck and raw file's name, run swept from low, from the guess).
+OP_WAYS = (("op", False, False), ("sweep", True, False), ("guess", False, True))
 
 
 def operating_point(corner, guess=None):
@@ -265,26 +265,25 @@ def operating_point(corner, guess=None):
     If that fails too and guess is given (the operating point of another vtune in the same band), run high is solved
     from it: at tt, band 1, 0.60 V both failed, and the solve from 0.70 V's point took 3 CPU-seconds."""
     ways = [way for way in OP_WAYS if guess or not way[2]]
-    for name, start, guessed in ways:
-        raw = corner.folder / f"{name}.raw"
-        raw.unlink(missing_ok=True)
+    # only the way that solves leaves a raw file, so solved_point never reads an earlier call's
+    for name, _, _ in OP_WAYS:
+        (corner.folder / f"{name}.raw").unlink(missing_ok=True)
+    for index, (name, from_low, guessed) in enumerate(ways):
         deck = corner.folder / f"{name}.sp"
-        deck.write_text(sweep_deck(corner, corner.vdd if start == "high" else 0.0, raw.name,
-                                   guess if guessed else None))
+        deck.write_text(sweep_deck(corner, 0.0 if from_low else corner.vdd, f"{name}.raw", guess if guessed else None))
         try:
             _, spent = spice.run_timed(deck, corner.folder, log_name=f"{name}.log")
         except spice.SimulationError as error:
-            if name == ways[-1][0]:
+            if index == len(ways) - 1:
                 raise
-            following = ways[ways.index((name, start, guessed)) + 1]
-            note(f"no operating point from {name}.sp ({error}), so it is tried from {following[0]}.sp")
+            note(f"no operating point from {name}.sp ({error}), so it is tried from {ways[index + 1][0]}.sp")
             continue
-        nodeset = read_sweep_point(raw, corner.vdd)
+        nodeset = read_sweep_point(corner.folder / f"{name}.raw", corner.vdd)
         return {**nodeset, **latched(nodeset, corner.vdd)}, spent
 
 
 def solved_point(folder, vdd):
-    """The operating point that a finished run's folder holds, from the first of OP_WAYS that wrote its raw file."""
+    """The operating point that a finished run's folder holds, from the raw file of the way that solved it."""
     for name, _, _ in OP_WAYS:
         raw = Path(folder) / f"{name}.raw"
         if raw.is_file():

@@ -703,6 +703,11 @@ def test_operating_point_is_swept_from_low_only_when_the_direct_solve_fails(tmp_
     monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op",)))
     nodeset, _ = loop_bench.operating_point(corner)
     assert ran == ["op", "sweep"] and nodeset["xtop.vb2"] == pytest.approx(0.4112, abs=1e-9)
+    # a later call that solves at run high leaves only its own raw file for solved_point
+    monkeypatch.setattr(loop_bench.spice, "run_timed", solve(()))
+    loop_bench.operating_point(corner)
+    assert not (tmp_path / "sweep.raw").exists()
+    assert whole_deck.solved_point(tmp_path, corner.vdd)["xtop.vb2"] == pytest.approx(0.40619, abs=1e-9)
 
     monkeypatch.setattr(loop_bench.spice, "run_timed", solve(("op", "sweep")))
     with pytest.raises(loop_bench.spice.SimulationError, match="sweep.sp"):
