@@ -66,7 +66,7 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 25cbcfa, with 8 cores and an empty HOME, took 50 minutes 1 second of wall time and 301.8 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 579 tests and the loop bench took 69.5, 55.6 and 70.5 CPU-minutes at tt, ss and ff. It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
+`signoff` is the project's sign-off tool and must be installed on the machine. `signoff run signoff/bitquadsynth.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. The band rows, the divider count and the loop rows (lock_tt, lock_corners, lock_count, lock_correction, model_agreement and power) are met at tt, ss and ff in the runs above. Everything that is not met yet stands in `signoff/pending` with its reason, so a whole run is meant to end SIGNOFF OPEN. CI (`.ci/run`) installs, builds the Verilator modulator and the OpenVAF oscillator model, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. The clean-clone run on commit 25cbcfa, with 8 cores and an empty HOME, took 50 minutes 1 second of wall time and 301.8 CPU-minutes (user and system time of .ci/run and its children, by /usr/bin/time), against the budget of 100 minutes of wall time: `make test` passed 579 tests and the loop bench took 69.5, 55.6 and 70.5 CPU-minutes at tt, ss and ff. The clean-clone run on commit 4510c68, which changed only how the operating point's ways are tried, gave the same loop and qvco figures in 56 minutes 8 seconds and 337.9 CPU-minutes. It ended SIGNOFF OPEN with 10 of 21 specification items met: the band rows, power, lock_tt, lock_corners, lock_count, lock_correction, model_agreement and divider_count.
 
 ## Layout of the project
 
