@@ -1,5 +1,6 @@
 pfd pulse widths and enable
 .include header.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/refbuf.sp
 .include blocks/pfd.sp
 .include blocks/chargepump.sp
@@ -12,30 +13,12 @@ ven ens 0 {enable * vdd}
 rref refs ref 100
 rdiv divs div 100
 ren ens en 1k
-xpfd ref div en up upb dn dnb vdd 0 pfd
+xpfd ref div en up upb dn dnb refloss vdd 0 pfd
 
 * pump as the load
 iref vdd iref 50u
 vout out 0 0.6
 xcp up upb dn dnb iref out vdd 0 chargepump
-
-* RELEASE
-* A second pfd behind refbuf. The source rests at mid supply until 1.5 ns, which leaves refbuf at its trip point,
-* and then runs one clean cycle before en rises at 10.1 ns. That is just after ref falls at the pfd and 3.5 ns
-* before the counted source edge at 13.6 ns. div leads by about 0.8 ns at the pins and is high at the release.
-vref_rel srcref_rel 0 pwl(0 {vdd/2} 1.5n {vdd/2} 1.6n {vdd} 5.55n {vdd} 5.65n 0 9.55n 0 9.65n {vdd}
-+ 13.55n {vdd} 13.65n 0 17.55n 0 17.65n {vdd} 21.55n {vdd} 21.65n 0)
-rref_rel srcref_rel refin_rel 50
-xbuf_rel refin_rel ref_rel vdd 0 refbuf
-cw_ref_rel ref_rel 0 10f
-vdiv_rel divs_rel 0 pulse(0 {vdd} 6.62n 80p 80p 3.92n 8n)
-rdiv_rel divs_rel div_rel 100
-ven_rel ens_rel 0 pwl(0 0 10.1n 0 10.11n {vdd})
-ren_rel ens_rel en_rel 1k
-xpfd_rel ref_rel div_rel en_rel up_rel upb_rel dn_rel dnb_rel vdd 0 pfd
-iref_rel vdd iref_rel 50u
-vout_rel out_rel 0 0.6
-xcp_rel up_rel upb_rel dn_rel dnb_rel iref_rel out_rel vdd 0 chargepump
 
 .option method=trap
 .control
@@ -58,9 +41,6 @@ meas tran upb_fall_zero when v(upb)=$half fall=1 td=17n
 echo "pfd figure upb_fall_zero $&upb_fall_zero"
 meas tran dnb_fall_zero when v(dnb)=$half fall=1 td=17n
 echo "pfd figure dnb_fall_zero $&dnb_fall_zero"
-set wr_singlescale
-set wr_vecnames
-wrdata pfd_release.txt v(vdd) v(en_rel) v(ref_rel) v(div_rel) v(up_rel) v(dn_rel)
 alterparam offset=100p
 reset
 tran 2p 24n 0 5p

@@ -1,5 +1,6 @@
 pfd and chargepump, net charge per cycle against the ref to div lead
 .include header.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/refbuf.sp
 .include blocks/pfd.sp
 .include blocks/chargepump.sp
@@ -15,7 +16,7 @@ vdiv srcdiv 0 pulse(0 {vdd} {5.38n + lead} 60p 60p 3.94n 8n)
 rdiv srcdiv div 200
 ven ens 0 {enable * vdd}
 ren ens en 1k
-xpfd ref div en up upb dn dnb vdd 0 pfd
+xpfd ref div en up upb dn dnb refloss vdd 0 pfd
 iref vdd iref 50u
 vout out 0 0.6
 xcp up upb dn dnb iref out vdd 0 chargepump

@@ -1,5 +1,6 @@
 refbuf with square and sine inputs from 50 ohm
 .include header.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include blocks/refbuf.sp
 .include blocks/pfd.sp
 
@@ -14,7 +15,7 @@ cwiresq refsq 0 20f
 xcellnsq cnsq refsq 0 0 sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
 xcellpsq cnsq refsq vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u
 ccellsq cnsq 0 2f
-xpfdsq refsq div vdd upsq upbsq dnsq dnbsq vdd 0 pfd
+xpfdsq refsq div vdd upsq upbsq dnsq dnbsq reflosssq vdd 0 pfd
 
 * SINE, 0.3 VPP AT THE SOURCE
 vsine srcsine 0 sin(0 0.15 125meg 1n)
@@ -24,7 +25,7 @@ cwiresine refsine 0 20f
 xcellnsine cnsine refsine 0 0 sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
 xcellpsine cnsine refsine vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u
 ccellsine cnsine 0 2f
-xpfdsine refsine div vdd upsine upbsine dnsine dnbsine vdd 0 pfd
+xpfdsine refsine div vdd upsine upbsine dnsine dnbsine reflosssine vdd 0 pfd
 
 .option method=trap
 .control

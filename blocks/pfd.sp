@@ -1,4 +1,33 @@
-.subckt pfd ref div en up upb dn dnb vdd vss
+.subckt pfd ref div en up upb dn dnb refloss vdd vss
+
+* ENABLE
+* en is taken on the falling reference edge. The sequencer moves en just after a rising edge, before that cycle's
+* divider edge, and a release there would start with a divider period of DN. A stopped reference never releases it.
+xirefb refb ref vdd vss sg13g2_inv_1
+xsync ens ensb refb en en vdd vss sg13g2_dfrbp_1 ; en low clears it at once
+xena ena ensb lost vdd vss sg13g2_nor2_1 ; released and no lost reference
+
+* REFERENCE GUARD
+* Divider edges after the clear that each rising reference edge starts, counted 0, 1, 2, 3 and held at 3. The clear
+* lasts 0.5 ns (ff) to 1 ns (ss), longer than the counter's reset to output, so an edge inside it is not counted and
+* one at its end counts once at most. Locked, at most two edges fall between a clear and the next reference edge
+* (periods of 6.5 to 9.6 ns against 8 ns), so the third edge without a reference edge trips it.
+xrefd1 refd1 ref vdd vss sg13g2_dlygate4sd3_1
+xrefd2 refd refd1 vdd vss sg13g2_dlygate4sd3_1 ; sets the clear's width
+xclrp clrp refd ref vdd vss sg13g2_nand2b_1 ; low while ref is high and refd is not yet
+xclr clrb clrp en vdd vss sg13g2_and2_1 ; also cleared while en is low
+xcnta qa qan div da clrb vdd vss sg13g2_dfrbp_1
+xcntb qb qbn div db clrb vdd vss sg13g2_dfrbp_1
+xda da qa qbn vdd vss sg13g2_nand2_1 ; a' = not a or b
+xdb db qan qbn vdd vss sg13g2_nand2_1 ; b' = a or b
+xlost lost qan qbn vdd vss sg13g2_nor2_1 ; third edge, a and b
+
+* REFLOSS
+* set by lost while en is high, cleared by en low
+xienb enb en vdd vss sg13g2_inv_1
+xset set lost en vdd vss sg13g2_and2_1
+xlatch1 refloss enb lossb vdd vss sg13g2_nor2_1
+xlatch2 lossb set refloss vdd vss sg13g2_nor2_1
 
 * REF FLIP-FLOP
 xmr1 rn1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; precharge, off in reset
@@ -33,10 +62,10 @@ xma1 both rq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xma2 both dq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xma3 both rq na vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma4 na dq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb1 rst both vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rst = nand(both, en), high also while en is low
-xmb2 rst en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1 rst both vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rst = nand(both, ena), high also while ena is low
+xmb2 rst ena vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb3 rst both nb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb4 nb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb4 nb ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRES
 cw_rn1 rn1 vss 0.5f ; est. 3 um

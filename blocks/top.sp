@@ -59,7 +59,7 @@ cw_dqk dqk vss 2f ; est. 10 um
 * SYNTHESISER
 .subckt bitquadsynth refin oip oin oqp oqn div_out p0 p1 p2 p3 band0 band1 band2
 + trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq byp pfd_en hold
-+ qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd vss
++ qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi refloss vdd vss
 
 * LOGIC INTERFACE
 * The modulator's word and the divider clock cross through standard-cell buffers, as they will
@@ -76,7 +76,7 @@ xbias vdd vss bias_en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0
 
 * LOOP
 xref refin ref vdd vss refbuf
-xpfd ref div pfd_en up upb dn dnb vdd vss pfd
+xpfd ref div pfd_en up upb dn dnb refloss vdd vss pfd
 xcp up upb dn dnb iref_cp cpout vdd vss chargepump
 xlf cpout vtune hold vmid vss loopfilter
 xsynth ip in qp qn vtune band0 band1 band2 vb2 vb3 seq byp itail amphi iqbuf idiv idum pb0 pb1 pb2 pb3 div

@@ -137,6 +137,9 @@ def run_deck(folder, name, text, waves):
 # LOOP DECKS
 
 T_REF = 8e-9
+# The sequencer moves the PFD's en from a flip-flop on the buffered reference, so en rises this long after a rising
+# reference edge, and the PFD takes it on the falling edge that follows.
+EN_AFTER_REF = 0.3e-9
 STEPS_PER_CYCLE = 50
 
 
@@ -151,14 +154,20 @@ def max_step(f_target):
 
 # SOURCES
 
-def reference_source(edges, name, stop, vdd_name="vdd"):
+def reference_source(edges, name, stop, vdd_name="vdd", from_mid=False):
     """Reference PWL that rests at mid supply, so the buffer's coupling capacitor starts centred.
 
-    refbuf inverts, so each reference edge at the PFD follows a falling source edge.
+    refbuf inverts, so each reference edge at the PFD follows a falling source edge. With from_mid the first edge
+    falls straight from mid supply, a period shorter than a whole first cycle.
     """
     ramp = 100e-12
-    first = edges[0] - T_REF / 2
-    points = [(0.0, "{vdd/2}"), (first - ramp, "{vdd/2}"), (first, "{vdd}")]
+    if from_mid:
+        points = [(0.0, "{vdd/2}"), (edges[0] - ramp / 2, "{vdd/2}"), (edges[0] + ramp / 2, "0"),
+                  (edges[0] + T_REF / 2 - ramp / 2, "0"), (edges[0] + T_REF / 2 + ramp / 2, "{vdd}")]
+        edges = edges[1:]
+    else:
+        first = edges[0] - T_REF / 2
+        points = [(0.0, "{vdd/2}"), (first - ramp, "{vdd/2}"), (first, "{vdd}")]
     for edge in edges:
         points += [(edge - ramp / 2, "{vdd}"), (edge + ramp / 2, "0"),
                    (edge + T_REF / 2 - ramp / 2, "0"), (edge + T_REF / 2 + ramp / 2, "{vdd}")]

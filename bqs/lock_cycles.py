@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import measure, netlist
-from bqs.decks import T_REF, figure, note, preamble, run_deck
+from bqs import measure, netlist, pump
+from bqs.decks import EN_AFTER_REF, T_REF, figure, note, preamble, run_deck
 from bqs.whole_deck import LoopBenchError, loop_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,58 +14,26 @@ ROOT = Path(__file__).resolve().parent.parent
 # TEN CYCLES IN LOCK
 
 LOCK_PRE = 3                 # reference cycles from the PFD's release to the ten cycles
+LEAD_IN_ROOM = 0.5e-9        # before the lead-in reference edge, for the buffer's delay and the source's ramp
 LOCK_CYCLES = 10
 LOOP_CYCLES = 40             # make loop: cycles after the release, the last ten read
 WORD = [f"v(xtop.pb{bit})" for bit in range(4)]
 FILTER_NODES = {"n1": "v(xtop.xlf.n1)", "cpout": "v(xtop.cpout)", "vtune": "v(xtop.vtune)"}
 OUTPUT_PAIRS = (("v(xtop.ip)", "v(xtop.in)"), ("v(oip)", "v(oin)"), ("v(oqp)", "v(oqn)"))
 LOCK_WAVES = (["v(oip)", "v(oin)", "v(oqp)", "v(oqn)", "v(xtop.ip)", "v(xtop.in)", "v(xtop.ref)", "v(xtop.div)",
-               "v(div)", "i(vsupply)", "v(ref_source)"] + WORD + list(FILTER_NODES.values()))
+               "v(div)", "i(vsupply)", "v(ref_source)", "v(xtop.up)", "v(xtop.dn)", "v(pfd_en)"]
+              + WORD + list(FILTER_NODES.values()))
 FILTER_PORTS = {"n1": "n1", "in": "cpout", "vtune": "vtune"}    # loopfilter node to its name in the top
 RIPPLE_CYCLES = 1           # tank cycles over which each end of a cycle's charge is averaged
-
-
-def filter_capacitors(text):
-    """Capacitors of the loopfilter subcircuit as {node: [(kind, value)]}, kind 'cmim' with (w, l) in m or 'c' in F,
-    the other terminal being vss."""
-    try:
-        cell = netlist.read_subcircuits(text)["loopfilter"]
-    except KeyError:
-        raise LoopBenchError("no loopfilter subcircuit") from None
-    except netlist.NetlistError as error:
-        raise LoopBenchError(f"loop filter netlist: {error}") from None
-    found = {}
-    for line in cell.lines:
-        tokens = line.split()
-        if tokens[0].startswith("x"):
-            instance = netlist.parse_instance(line)
-            if instance.model != "cap_cmim":
-                continue
-            try:
-                nodes, value = instance.nodes, (netlist.value(instance.parameters["w"]),
-                                                netlist.value(instance.parameters["l"]))
-            except (KeyError, netlist.NetlistError) as error:
-                raise LoopBenchError(f"filter capacitor {instance.name}: {error}") from None
-            kind = "cmim"
-        elif tokens[0].startswith("c") and len(tokens) >= 4:
-            try:
-                nodes, value, kind = tokens[1:3], netlist.value(tokens[3]), "c"
-            except netlist.NetlistError as error:
-                raise LoopBenchError(f"filter capacitor {tokens[0]}: {error}") from None
-        else:
-            continue
-        if nodes[1] != "vss":
-            raise LoopBenchError(f"filter capacitor {tokens[0]} is not to vss")
-        found.setdefault(nodes[0], []).append((kind, value))
-    if set(found) != set(FILTER_PORTS):
-        raise LoopBenchError(f"filter capacitors on {sorted(found)}, expected {sorted(FILTER_PORTS)}")
-    return found
 
 
 def filter_capacitance(folder, corner):
     """Capacitance on n1, cpout and vtune at the corner: the kit's MIM capacitors charged by 1 uA for 1 ns in a
     small deck, plus the filter's own wire capacitors."""
-    capacitors = filter_capacitors((ROOT / "blocks" / "loopfilter.sp").read_text())
+    try:
+        capacitors = pump.filter_capacitors((ROOT / "blocks" / "loopfilter.sp").read_text())
+    except pump.MeasureError as error:
+        raise LoopBenchError(str(error)) from None
     sizes = sorted({value for parts in capacitors.values() for kind, value in parts if kind == "cmim"})
     lines = [preamble(folder, corner, "bitquadsynth loop filter capacitors at the corner")]
     for index, (width, length) in enumerate(sizes):
@@ -81,14 +49,14 @@ def filter_capacitance(folder, corner):
 def lock_edges(dropped, first, moduli, lead, f_target, count):
     """Reference edges of the lock run, whose mean lead over the run is the locked lead.
 
-    Cycle 0 pairs with the first predicted divider edge whose PFD enable, half a period before, comes after the
-    dropped edge, so the PFD never sees that edge.
+    Cycle 0 pairs with the first predicted divider edge whose PFD release, half a period before, comes after the
+    dropped edge, so the PFD never sees that edge, and which leaves room for the lead-in edge a period before.
     """
     predicted = first + np.concatenate([[0], np.cumsum(moduli)]) / f_target
     for skip in range(predicted.size - count - 1):
         edges = predicted[skip:skip + count + 1]
         start = np.mean(edges - np.arange(count + 1) * T_REF) - lead
-        if start - T_REF / 2 > dropped + 0.2e-9:
+        if start - T_REF / 2 > dropped + 0.2e-9 and start - T_REF > LEAD_IN_ROOM:
             return start + np.arange(count + 1) * T_REF, edges
     raise LoopBenchError(f"{predicted.size} predicted divider edges do not cover {count} cycles")
 
@@ -161,11 +129,21 @@ def lock_run(corner, probe, pre=LOCK_PRE, cycles=LOCK_CYCLES, offset=0.0, name="
     ref_edges, predicted = lock_edges(dropped, first, moduli, corner.lead + offset, corner.f_target, pre + cycles)
     low = lock_window(ref_edges, pre)[0]
     high = low + cycles * T_REF
-    text = loop_deck(corner, name, ref_edges - delay, ref_edges[0] - T_REF / 2, high + 0.3e-9, LOCK_WAVES)
+    # A lead-in edge from mid supply, en just after it as the sequencer raises it, and the PFD's release on the
+    # falling edge before cycle 0.
+    lead_in = ref_edges[0] - T_REF
+    text = loop_deck(corner, name, np.concatenate([[lead_in], ref_edges]) - delay, ref_edges[0] - T_REF / 2,
+                     high + 0.3e-9, LOCK_WAVES, enable=lead_in + EN_AFTER_REF, from_mid=True)
     data, cpu = run_deck(corner.folder, f"{name}.sp", text, LOCK_WAVES)
+    try:
+        first = pump.first_period(data["time"], corner.vdd, data["v(pfd_en)"], data["v(xtop.ref)"],
+                                  data["v(xtop.div)"], data["v(xtop.up)"], data["v(xtop.dn)"], 2 * corner.lead)
+    except pump.MeasureError as error:
+        raise LoopBenchError(f"{name} run: {error}") from None
     figures, detail = lock_figures(data, (low, high), corner.lead, corner.icp, corner.f_target, capacitance,
                                    corner.vdd, cycles)
     figures["refbuf_delay_ps"] = delay * 1e12
+    figures.update({f"lock_{key}": value for key, value in first.items()})
     write_lock_table(corner.folder, detail)
     return figures, detail, data, (ref_edges, predicted), cpu
 
@@ -178,7 +156,8 @@ def ten_cycles(corner, probe):
     note("output frequency error by reference cycle from the start: "
          + " ".join(f"{ppm:+.0f}" for _, ppm in settling) + " ppm")
     for name in ("cycles_freq_error_ppm", "cycles_freq_error_signed_ppm", "count_errors", "correction_ratio",
-                 "power_mw", "lock_start_error_ps", "periods_counted", "refbuf_delay_ps"):
+                 "power_mw", "lock_start_error_ps", "periods_counted", "refbuf_delay_ps", "lock_release_up_ps",
+                 "lock_release_dn_ps", "lock_release_lead_ps"):
         figure(name, figures[name])
     figure("lock_run_cpu_minutes", cpu / 60)
     return cpu

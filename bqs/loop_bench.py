@@ -65,7 +65,7 @@ vtail_load itail 0 0
 viqbuf_load iqbuf 0 0
 vidiv_load idiv 0 0
 vidum_load idum 0 0
-xpfd ref div en up upb dn dnb vdd 0 pfd
+xpfd ref div en up upb dn dnb refloss vdd 0 pfd
 xcp up upb dn dnb iref_cp out vdd 0 chargepump
 vout out 0 {vtune:.5f}
 .option method=trap klu{OP_OPTIONS}

@@ -7,12 +7,25 @@ from pathlib import Path
 
 import numpy as np
 
-from bqs import measure
+from bqs import measure, netlist
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PERIOD = 8e-9
 LOCKED_LEAD = 0.8e-9
-RELEASE_WAVES = ["v(vdd)", "v(en_rel)", "v(ref_rel)", "v(div_rel)", "v(up_rel)", "v(dn_rel)"]
+WINDOW_EDGE = 0.30            # vtune window, this far from either rail, V
+CASES = ("rest", "rel", "high", "low", "mid")
+STOPPED = ("high", "low", "mid")
+CASE_WAVES = (["v(vdd)", "v(div_case)", "v(en_seq)", "v(en_rest)", "v(vtune_held)"]
+              + [wave for case in CASES for wave in [f"v({signal}_{case})" for signal in ("ref", "up", "dn", "refloss",
+                                                                                          "vtune")]
+                 + [f"v(x{case}.cp)", f"v(x{case}.xlf.n1)"]]
+              + ["v(div_both)", "v(ref_both)", "v(up_both)", "v(dn_both)", "v(refloss_both)", "v(vtune_both)"])
+FILTER = Path(__file__).resolve().parent.parent / "blocks" / "loopfilter.sp"
+CMIM_DENSITY = 1.5e-3         # F/m2 at typical; only the filter's capacitor ratios are used
+DRIFT_FIT = 10e-9             # the stopped cases' drift is read over the record's last 10 ns
+GUARD_EDGES = 3               # the guard holds both outputs low from this divider edge without a reference edge
+GUARD_DELAY = 1e-9            # from that edge to both outputs low
+DN_HELD_FROM = 10e-9          # the bench holds DN high on a pump and filter of their own from here
 
 
 class MeasureError(ValueError):
@@ -79,7 +92,8 @@ def first_period(t, vdd, enable, ref, div, up, dn, lead_limit=2 * LOCKED_LEAD):
     """UP and DN high time in the first period after the PFD's enable rises, from arrays over time t.
 
     The first period runs from the release to half a period after the first reference edge that follows it.
-    A width over lead_limit, or UP or DN above a tenth of vdd before that edge, fails.
+    A width over lead_limit, or UP or DN above a tenth of vdd before that edge, fails; lead_limit None reads the
+    figures without judging them.
     """
     half = vdd / 2
     if not half > 0.3:
@@ -109,21 +123,229 @@ def first_period(t, vdd, enable, ref, div, up, dn, lead_limit=2 * LOCKED_LEAD):
         "release_up_max_mv": float(np.max(up[waiting])) * 1e3,
         "release_dn_max_mv": float(np.max(dn[waiting])) * 1e3,
     }
+    if lead_limit is not None:
+        check_first_period(values, lead_limit, vdd)
+    return values
+
+
+def check_first_period(values, lead_limit, vdd):
     if max(values["release_up_ps"], values["release_dn_ps"]) > lead_limit * 1e12:
         raise MeasureError(f"first period after the release: UP {values['release_up_ps']:.0f} ps, DN "
                            f"{values['release_dn_ps']:.0f} ps, over {lead_limit * 1e12:.0f} ps")
     highest = max(values["release_up_max_mv"], values["release_dn_max_mv"])
     if highest > 0.1 * vdd * 1e3:
         raise MeasureError(f"UP or DN rose to {highest:.0f} mV between the release and the first reference edge")
+
+
+def period_widths(t, vdd, div, up, dn):
+    """(divider edge, UP high time, DN high time) in s for each whole period centred on a divider edge."""
+    edges = measure.edge_times(t, div, vdd / 2)
+    edges = edges[(edges - PERIOD / 2 >= t[0]) & (edges + PERIOD / 2 <= t[-1])]
+    if edges.size == 0:
+        raise MeasureError("no whole divider period in the record")
+    return [(edge, high_time(t, up, vdd / 2, edge - PERIOD / 2, edge + PERIOD / 2),
+             high_time(t, dn, vdd / 2, edge - PERIOD / 2, edge + PERIOD / 2)) for edge in edges]
+
+
+def last_high(t, vdd, *waves):
+    """Last time that any of the waves is above vdd/2, or None when none ever is."""
+    above = np.zeros(t.size, dtype=bool)
+    for wave in waves:
+        above |= wave > vdd / 2
+    if not above.any():
+        return None
+    index = int(np.flatnonzero(above)[-1])
+    return float(t[min(index + 1, t.size - 1)])
+
+
+def window_leave(t, vtune, vdd, start, edge=WINDOW_EDGE):
+    """Time from start at which vtune leaves the window, or None when it stays inside over the record."""
+    outside = np.flatnonzero((t >= start) & ((vtune < edge) | (vtune > vdd - edge)))
+    return float(t[outside[0]]) - start if outside.size else None
+
+
+def filter_capacitors(text):
+    """Capacitors of the loopfilter subcircuit as {node: [(kind, value)]}, kind 'cmim' with (w, l) in m or 'c' in F,
+    the other terminal being vss."""
+    try:
+        cell = netlist.read_subcircuits(text)["loopfilter"]
+    except KeyError:
+        raise MeasureError("no loopfilter subcircuit") from None
+    except netlist.NetlistError as error:
+        raise MeasureError(f"loop filter netlist: {error}") from None
+    found = {}
+    for line in cell.lines:
+        tokens = line.split()
+        if tokens[0].startswith("x"):
+            instance = netlist.parse_instance(line)
+            if instance.model != "cap_cmim":
+                continue
+            try:
+                nodes, value = instance.nodes, (netlist.value(instance.parameters["w"]),
+                                                netlist.value(instance.parameters["l"]))
+            except (KeyError, netlist.NetlistError) as error:
+                raise MeasureError(f"filter capacitor {instance.name}: {error}") from None
+            kind = "cmim"
+        elif tokens[0].startswith("c") and len(tokens) >= 4:
+            try:
+                nodes, value, kind = tokens[1:3], netlist.value(tokens[3]), "c"
+            except netlist.NetlistError as error:
+                raise MeasureError(f"filter capacitor {tokens[0]}: {error}") from None
+        else:
+            continue
+        if nodes[1] != "vss":
+            raise MeasureError(f"filter capacitor {tokens[0]} is not to vss")
+        found.setdefault(nodes[0], []).append((kind, value))
+    if set(found) != {"n1", "in", "vtune"}:
+        raise MeasureError(f"filter capacitors on {sorted(found)}, expected n1, in and vtune")
+    return found
+
+
+def filter_weights(text):
+    """Capacitance share of the loop filter's nodes n1, in and vtune, the MIM capacitors by area."""
+    found = {node: sum(value[0] * value[1] * CMIM_DENSITY if kind == "cmim" else value for kind, value in parts)
+             for node, parts in filter_capacitors(text).items()}
+    total = sum(found.values())
+    return {node: value / total for node, value in found.items()}
+
+
+def stored_level(weights, n1, cp, vtune):
+    """The level that the filter's nodes settle to with no pump current: their charge over their capacitance."""
+    return weights["n1"] * n1 + weights["in"] * cp + weights["vtune"] * vtune
+
+
+def drift_leave(t, level, vdd, start, edge=WINDOW_EDGE, fit=DRIFT_FIT):
+    """(slope in V/s, time from start at which the filter's stored level leaves the window) from the level's slope
+    over the record's last fit seconds; inf when it drifts less than 1 uV/us."""
+    tail = t >= t[-1] - fit
+    slope = float(np.polyfit(t[tail], level[tail], 1)[0])
+    low, high = edge, vdd - edge
+    if not low < level[-1] < high:
+        return slope, float(t[-1]) - start
+    if abs(slope) < 1.0:
+        return slope, math.inf
+    room = (low - level[-1]) if slope < 0 else (high - level[-1])
+    return slope, float(t[-1] + room / slope) - start
+
+
+def stopped(t, vdd, ref, div, up, dn, refloss, vtune, level):
+    """The guard's figures for a reference that stops with the divider running: the divider edge without a reference
+    edge (one more than half a period after the last) from which both outputs stay low, the edge at which refloss
+    rises, and when vtune leaves the window (read where it does, otherwise from the filter's stored level and its
+    drift)."""
+    half = vdd / 2
+    ref_edges = measure.edge_times(t, ref, half)
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edge in the stopped case")
+    last_ref = ref_edges[-1]
+    div_edges = measure.edge_times(t, div, half)
+    after = div_edges[div_edges > last_ref + PERIOD / 2]
+    quiet = last_high(t, vdd, up, dn)
+    quiet = last_ref if quiet is None or quiet < last_ref else quiet
+    held_edge = int(np.searchsorted(after, quiet))
+    flagged = measure.edge_times(t, refloss, half)
+    values = {
+        "edges_after": int(after.size),
+        "held_edge": held_edge,
+        "held_after_edge_ps": (quiet - after[held_edge - 1]) * 1e12 if held_edge else 0.0,
+        "high_at_end": int(up[-1] > half or dn[-1] > half),
+        "stop_up_ps": high_time(t, up, half, last_ref + PERIOD / 2, t[-1]) * 1e12,
+        "stop_dn_ps": high_time(t, dn, half, last_ref + PERIOD / 2, t[-1]) * 1e12,
+        "refloss_end_v": float(refloss[-1]),
+        "refloss_after_edge": int(np.searchsorted(after, flagged[-1])) if flagged.size else 0,
+        "vtune_move_mv": float(vtune[-1] - vtune[t >= last_ref][0]) * 1e3,
+        "level_move_mv": float(level[-1] - level[t >= last_ref][0]) * 1e3,
+    }
+    crossed = window_leave(t, vtune, vdd, last_ref)
+    outside = (t >= last_ref) & ((vtune < WINDOW_EDGE) | (vtune > vdd - WINDOW_EDGE))
+    values["vtune_out_ns"] = (crossed if crossed is not None else math.inf) * 1e9
+    values["vtune_out_for_ns"] = high_time(t, outside.astype(float), 0.5, last_ref, t[-1]) * 1e9
+    slope, leave = drift_leave(t, level, vdd, last_ref)
+    values["drift_mv_per_us"] = slope * 1e-3
+    values["level_leave_us"] = leave * 1e6
     return values
 
 
-def release(data):
-    """first_period on the pfd bench's release record."""
-    return first_period(data["time"], float(np.median(data["v(vdd)"])), data["v(en_rel)"], data["v(ref_rel)"],
-                        data["v(div_rel)"], data["v(up_rel)"], data["v(dn_rel)"])
+def check_stopped(values, name, vdd):
+    if values["edges_after"] < GUARD_EDGES + 1:
+        raise MeasureError(f"{name}: {values['edges_after']} divider edges without a reference edge, need "
+                           f"{GUARD_EDGES + 1}")
+    if (values["high_at_end"] or values["held_edge"] > GUARD_EDGES
+            or values["held_after_edge_ps"] > GUARD_DELAY * 1e12):
+        raise MeasureError(f"{name}: UP or DN high until {values['held_after_edge_ps']:.0f} ps after divider edge "
+                           f"{values['held_edge']} without a reference edge"
+                           f"{' and at the end' if values['high_at_end'] else ''}, against edge {GUARD_EDGES} and "
+                           f"{GUARD_DELAY * 1e12:.0f} ps")
+    if values["refloss_end_v"] < vdd / 2 or not 0 < values["refloss_after_edge"] <= GUARD_EDGES:
+        raise MeasureError(f"{name}: refloss {values['refloss_end_v']:.2f} V at the end, risen at divider edge "
+                           f"{values['refloss_after_edge']} without a reference edge")
 
 
+def cases(data):
+    """Figures of the pfd bench's cases behind refbuf, each judged after all are read, and every period's widths
+    as lines."""
+    t = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    values, lines = {}, []
+    for case in CASES:
+        for edge, up, dn in period_widths(t, vdd, data["v(div_case)"], data[f"v(up_{case})"], data[f"v(dn_{case})"]):
+            lines.append(f"pfd period {case} {edge * 1e9:.3f} ns UP {up * 1e12:.1f} ps DN {dn * 1e12:.1f} ps")
+    for edge, up, dn in period_widths(t, vdd, data["v(div_both)"], data["v(up_both)"], data["v(dn_both)"]):
+        lines.append(f"pfd period both {edge * 1e9:.3f} ns UP {up * 1e12:.1f} ps DN {dn * 1e12:.1f} ps")
+
+    # rest: no reference edge at all
+    rest = {"rest_up_ps": high_time(t, data["v(up_rest)"], vdd / 2, t[0], t[-1]) * 1e12,
+            "rest_dn_ps": high_time(t, data["v(dn_rest)"], vdd / 2, t[0], t[-1]) * 1e12,
+            "rest_ref_max_v": float(np.max(data["v(ref_rest)"])),
+            "rest_refloss_end_v": float(data["v(refloss_rest)"][-1])}
+    enabled = measure.edge_times(t, data["v(en_rest)"], vdd / 2)
+    flagged = measure.edge_times(t, data["v(refloss_rest)"], vdd / 2)
+    div_edges = measure.edge_times(t, data["v(div_case)"], vdd / 2)
+    if enabled.size != 1:
+        raise MeasureError(f"{enabled.size} rising edges of the rest case's en, need 1")
+    rest["rest_refloss_after_edge"] = (int(np.count_nonzero((div_edges > enabled[0]) & (div_edges < flagged[-1])))
+                                       if flagged.size else 0)
+    values.update(rest)
+
+    release_values = first_period(t, vdd, data["v(en_seq)"], data["v(ref_rel)"], data["v(div_case)"],
+                                  data["v(up_rel)"], data["v(dn_rel)"], None)
+    values.update(release_values)
+
+    stops = {}
+    weights = filter_weights(FILTER.read_text())
+    for case in STOPPED:
+        level = stored_level(weights, data[f"v(x{case}.xlf.n1)"], data[f"v(x{case}.cp)"], data[f"v(vtune_{case})"])
+        stops[case] = stopped(t, vdd, data[f"v(ref_{case})"], data["v(div_case)"], data[f"v(up_{case})"],
+                              data[f"v(dn_{case})"], data[f"v(refloss_{case})"], data[f"v(vtune_{case})"], level)
+        values.update({f"stop_{case}_{name}": value for name, value in stops[case].items()})
+    # both stopped: no pulse after the last pair
+    last_ref = measure.edge_times(t, data["v(ref_both)"], vdd / 2)
+    if last_ref.size == 0:
+        raise MeasureError("no reference edge in the case with both stopped")
+    both = {"both_up_ps": high_time(t, data["v(up_both)"], vdd / 2, last_ref[-1] + PERIOD / 2, t[-1]) * 1e12,
+            "both_dn_ps": high_time(t, data["v(dn_both)"], vdd / 2, last_ref[-1] + PERIOD / 2, t[-1]) * 1e12,
+            "both_refloss_end_v": float(data["v(refloss_both)"][-1]),
+            "both_vtune_move_mv": float(data["v(vtune_both)"][-1] - data["v(vtune_both)"][t >= last_ref[-1]][0]) * 1e3}
+    values.update(both)
+    held = window_leave(t, data["v(vtune_held)"], vdd, DN_HELD_FROM)
+    if held is None:
+        raise MeasureError("vtune stays inside the window with DN held high over the whole record")
+    values["dn_held_leave_ns"] = held * 1e9
+
+    def judge():
+        if max(rest["rest_up_ps"], rest["rest_dn_ps"]) > 0:
+            raise MeasureError(f"rest: UP {rest['rest_up_ps']:.0f} ps and DN {rest['rest_dn_ps']:.0f} ps high with "
+                               "no reference edge")
+        if rest["rest_refloss_end_v"] < vdd / 2 or not 0 < rest["rest_refloss_after_edge"] <= GUARD_EDGES:
+            raise MeasureError(f"rest: refloss {rest['rest_refloss_end_v']:.2f} V at the end, risen after "
+                               f"{rest['rest_refloss_after_edge']} divider edges")
+        check_first_period(release_values, 2 * LOCKED_LEAD, vdd)
+        if max(both["both_up_ps"], both["both_dn_ps"]) > 0:
+            raise MeasureError(f"both stopped: UP {both['both_up_ps']:.0f} ps and DN {both['both_dn_ps']:.0f} ps high "
+                               "after the last pair")
+        for case, found in stops.items():
+            check_stopped(found, case, vdd)
+    return values, lines, judge
 def small_leads(text):
     """(lead, up width - dn width) in s from the 'pfd small LEAD UP DN' lines, sorted by lead."""
     lines = [line for line in text.splitlines() if line.startswith("pfd small")]
@@ -393,6 +615,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["pfd", "refbuf", "pump_lead", "chargepump_dc", "loopfilter"])
     parser.add_argument("run", help="run folder holding ngspice.log")
+    parser.add_argument("--cases", help="pfd: run folder of benches/pfd_cases.sp")
     parser.add_argument("--csv", help="chargepump_dc: window table to write")
     parser.add_argument("--codes-csv", help="chargepump_dc: code table to write")
     parser.add_argument("--target", default="chargepump_dc", help="make target named in the table's first line")
@@ -407,8 +630,12 @@ def main(argv=None):
         if arguments.bench == "pump_lead":
             report(pump_lead(found, points(text)))
         elif arguments.bench == "pfd":
-            report(pfd(found) | dead_zone(small_leads(text))
-                   | release(measure.read_wrdata(run / "pfd_release.txt", RELEASE_WAVES)))
+            if not arguments.cases:
+                raise MeasureError("the pfd bench needs --cases, the run folder of benches/pfd_cases.sp")
+            values, lines, judge = cases(measure.read_wrdata(Path(arguments.cases) / "pfd_cases.txt", CASE_WAVES))
+            print("\n".join(lines))
+            report(pfd(found) | dead_zone(small_leads(text)) | values)
+            judge()
         else:
             report({"pfd": pfd, "refbuf": refbuf, "loopfilter": loopfilter}[arguments.bench](found))
     except (MeasureError, measure.MeasureError, OSError) as error:

@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from bqs import mash, measure, model_loop, pump, spice
-from bqs.decks import (OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, bench_hold, cells_file, digital, figure,
-                       header_file,
-                       note, reference_source, run_deck, supply, transient, word_sources)
+from bqs.decks import (EN_AFTER_REF, OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, bench_hold, cells_file, digital,
+                       figure, header_file, note, reference_source, run_deck, supply, transient, word_sources)
 from bqs import mmd as mmd_bench
 
 
@@ -138,7 +137,7 @@ START_RANGE = (40e-12, 60e-12)   # on the reference's leading side
 START_CYCLES = 11             # cycles 0 to 10, over which the start error is the largest
 HOLD_LIMIT = 2e-3             # vtune's move from the preset before the release, V
 EDGE_STEP_LIMIT = 0.5e-12     # largest step of the held run's divider edges, modulator swing taken out
-LEAD_IN = 2                   # clean reference cycles through the buffer before the PFD is released
+LEAD_IN = 2                   # clean reference cycles through the buffer before cycle 0, en after the last
 TRIM_MID = 16
 RAMP = 100e-12
 WAVES = ["v(ip)", "v(in)", "v(ref)", "v(div)", "v(vtune)", "v(cp)", "v(xlf.n1)"]
@@ -157,21 +156,21 @@ def divider_lines(divider, f_in):
 
 
 def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target, word, oscillator, divider,
-                start, waves, release=None, icp_code=None):
-    """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider, the PFD released
-    at release.
+                start, waves, release=None, icp_code=None, enable=None):
+    """refbuf, pfd, pump, filter and bias on transistors around the fitted oscillator and divider, with en raised
+    at enable (release unless given) and the filter held until release, where the PFD takes en.
 
     Without release the loop is replaced by a source at vtune, for the divider's locked edges and the buffer's delay.
     """
     held = release is None
+    enable = release if enable is None else enable
     if held:
         loop = f"vheld vtune 0 {vtune:.6f}\nvcp cp 0 {vtune:.6f}\nvn1 xlf.n1 0 {vtune:.6f}"
     else:
         loop = f"""{digital('en', 'en', 1)}
 {digital('run', 'run', 1)}
-* The PFD is held in reset until the reference buffer has passed clean cycles, because a buffer resting at its
-* trip point can set a flip-flop.
-vpfd_en pfd_en_drive 0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.01:.4f}n {{vdd}})
+* en rises just after a rising reference edge, as the sequencer raises it
+vpfd_en pfd_en_drive 0 pwl(0 0 {enable * 1e9:.4f}n 0 {enable * 1e9 + 0.01:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
 {bench_hold('cp', f'{vtune:.6f}', release)}
 {digital('hold', 'hold', 0)}
@@ -181,7 +180,7 @@ rpfd_en pfd_en_drive pfd_en 1k
 xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
 + iref_cp itail iqbuf idiv idum bias
 {chr(10).join(f"v{output}_load {output} 0 0" for output in ("itail", "iqbuf", "idiv", "idum"))}
-xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
+xpfd ref div pfd_en up upb dn dnb refloss vdd 0 pfd
 xcp up upb dn dnb iref_cp cp vdd 0 chargepump
 xlf cp vtune hold vmid 0 loopfilter
 .ic v(cp)={vtune:.6f} v(xlf.n1)={vtune:.6f} v(vtune)={vtune:.6f}"""
@@ -442,10 +441,12 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     # SETTLING RUN from the phase error of the start
     reference = t0 - START_OFFSET + np.arange(count) * T_REF
     reference[STEP_CYCLE:] += STEP
+    # the PFD takes en on the falling edge before cycle 0
+    enable = reference[0] - T_REF + EN_AFTER_REF
     release = reference[0] - T_REF / 2
     stop = reference[-1] + T_REF / 2
     text = settle_deck(folder, corner, band, code, vtune, source_edges(reference, buffer_delay), stop, f_target,
-                       word, oscillator, divider, start, "settle", release, fitted["icp_code"])
+                       word, oscillator, divider, start, "settle", release, fitted["icp_code"], enable)
     data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
     t = data["time"]
     first = pump.first_period(t, vdd, data["v(pfd_en)"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],

@@ -154,20 +154,23 @@ def refined_state(free, held):
 
 # WHOLE DECK
 
-def loop_deck(corner, name, ref_edges, release, stop, saved, filter_nodes=None, state=None, analysis=None):
+def loop_deck(corner, name, ref_edges, release, stop, saved, filter_nodes=None, state=None, analysis=None,
+              enable=None, from_mid=False):
     """The whole deck from the running start at corner.vtune: seq low at the running bias, the slow oscillator nodes
     held at state (corner.state unless given; none for an empty one), the filter at filter_nodes, the pump output
-    held by a bench source until the PFD is released, and every other node's first guess at corner.nodeset. The
-    transient is replaced by analysis when given."""
+    held by a bench source until release, en raised at enable (release unless given), and every other node's first
+    guess at corner.nodeset. The transient is replaced by analysis when given, and from_mid starts the reference
+    with an edge straight from mid supply."""
     state = corner.state if state is None else state
     nodes = filter_nodes or {"n1": corner.vtune, "cpout": corner.vtune, "vtune": corner.vtune}
     held = {f"xtop.{node}" for node in ("xlf.n1", "cpout", "vtune")}
     held |= {node_path(node, "xtop.") for node in SLOW_NODES} if state else set()
-    on, off = release * 1e9, release * 1e9 + 0.05
+    enable = release if enable is None else enable
+    on, off = enable * 1e9, enable * 1e9 + 0.05
     text = preamble(corner.folder, corner.name, "bitquadsynth closed loop on transistors")
     text += f"""
 {supply()}
-{reference_source(ref_edges, 'ref_source', stop)}
+{reference_source(ref_edges, 'ref_source', stop, from_mid=from_mid)}
 rref ref_source ref_in 50
 {digital('bias_en', 'bias_en', 1)}
 {digital('run', 'run', 1)}
@@ -187,7 +190,7 @@ rpfd_en pfd_en_drive pfd_en 1k
 {digital('qd_sel', 'qd_sel', 0)}
 {model_loop.modulator(corner.nint, corner.frac_code, None)}
 xtop ref_in oip oin oqp oqn div p0 p1 p2 p3 band0 band1 band2 trim0 trim1 trim2 trim3 trim4
-+ icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq byp pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi vdd 0 bitquadsynth
++ icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 bias_en run seq byp pfd_en hold qd_en qd_clk qd_chop qd_sel qd_out qd_seqok amphi refloss vdd 0 bitquadsynth
 ctx_ip oip 0 1f
 ctx_in oin 0 1f
 ctx_qp oqp 0 1f

@@ -8,10 +8,17 @@ PUMP_CASE = $(CORNER)$(if $(TEMP),-$(TEMP)C)$(if $(SUPPLY),-$(SUPPLY)V)
 pump: $(PUMP_BENCHES)
 
 # at a corner, or with its temperature and supply overridden
-refbuf pfd pump_lead loopfilter:
-	$(PYTHON) -m bqs.spice benches/$@.sp --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(SUPPLY),--vdd $(SUPPLY)) \
-		--dir $(PUMP_RUN)/$@-$(PUMP_CASE) > /dev/null
+PUMP_AT = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(SUPPLY),--vdd $(SUPPLY))
+
+refbuf pump_lead loopfilter:
+	$(PYTHON) -m bqs.spice benches/$@.sp $(PUMP_AT) --dir $(PUMP_RUN)/$@-$(PUMP_CASE) > /dev/null
 	$(PYTHON) -m bqs.pump $@ $(PUMP_RUN)/$@-$(PUMP_CASE)
+
+# widths, dead zone and enable, then the cases behind refbuf (rest, release, stopped reference)
+pfd:
+	$(PYTHON) -m bqs.spice benches/pfd.sp $(PUMP_AT) --dir $(PUMP_RUN)/pfd-$(PUMP_CASE) > /dev/null
+	$(PYTHON) -m bqs.spice benches/pfd_cases.sp $(PUMP_AT) --dir $(PUMP_RUN)/pfd_cases-$(PUMP_CASE) > /dev/null
+	$(PYTHON) -m bqs.pump pfd $(PUMP_RUN)/pfd-$(PUMP_CASE) --cases $(PUMP_RUN)/pfd_cases-$(PUMP_CASE)
 
 pfd_crossings:
 	$(MAKE) pfd CORNER=ss TEMP=-40

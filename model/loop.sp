@@ -28,7 +28,7 @@ rref ref_source ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
 
 * LOOP
-xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
+xpfd ref div pfd_en up upb dn dnb refloss vdd 0 pfd
 xchargepump up upb dn dnb iref_cp cp vdd 0 chargepump ${pump}
 xloopfilter cp vtune hold vmid 0 loopfilter
 xqvco ip in qp qn vtune band0 band1 band2 vb2 vb3 itail vdd 0 qvco start=${start}

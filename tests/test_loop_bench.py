@@ -495,7 +495,7 @@ def test_running_start_holds_every_slow_node_and_drives_in_sequence():
 
 def test_lock_edges_hold_the_mean_lead_and_skip_the_dropped_edge():
     moduli = SEQUENCE * 2
-    first = 6e-9
+    first = 10e-9
     ref, divider = lock_cycles.lock_edges(0.5e-9, first, moduli, LEAD, F_TARGET, 12)
     assert ref.size == 13 and np.allclose(np.diff(ref), T_REF)
     assert divider[0] == pytest.approx(first)
@@ -503,6 +503,13 @@ def test_lock_edges_hold_the_mean_lead_and_skip_the_dropped_edge():
     later, divider = lock_cycles.lock_edges(ref[0] - T_REF / 2, first, moduli, LEAD, F_TARGET, 12)
     assert divider[0] == pytest.approx(first + moduli[0] / F_TARGET)
     assert later[0] - T_REF / 2 > ref[0] - T_REF / 2 + 0.2e-9
+
+
+def test_lock_edges_leave_room_for_the_lead_in_edge():
+    moduli = SEQUENCE * 2
+    ref, divider = lock_cycles.lock_edges(0.5e-9, 6e-9, moduli, LEAD, F_TARGET, 12)
+    assert divider[0] == pytest.approx(6e-9 + moduli[0] / F_TARGET)
+    assert ref[0] - T_REF > lock_cycles.LEAD_IN_ROOM
 
 
 # STORED RUN

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -54,16 +55,24 @@ def square(t, pulses, vdd=1.2, edge=20e-12):
     return v
 
 
+RELEASE_WAVES = ["v(vdd)", "v(en)", "v(ref)", "v(div)", "v(up)", "v(dn)"]
+
+
 def release_record(up=((14.1e-9, 1.0e-9),), dn=((14.9e-9, 0.2e-9),), vdd=1.2):
     t = np.arange(0, 24e-9, 5e-12)
-    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(en_rel)": square(t, [(10.1e-9, 1)], vdd),
-            "v(ref_rel)": square(t, [(5.9e-9, 4e-9), (13.9e-9, 4e-9), (21.9e-9, 4e-9)], vdd),
-            "v(div_rel)": square(t, [(6.7e-9, 4e-9), (14.7e-9, 4e-9), (22.7e-9, 4e-9)], vdd),
-            "v(up_rel)": square(t, up, vdd), "v(dn_rel)": square(t, dn, vdd)}
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(en)": square(t, [(10.1e-9, 1)], vdd),
+            "v(ref)": square(t, [(5.9e-9, 4e-9), (13.9e-9, 4e-9), (21.9e-9, 4e-9)], vdd),
+            "v(div)": square(t, [(6.7e-9, 4e-9), (14.7e-9, 4e-9), (22.7e-9, 4e-9)], vdd),
+            "v(up)": square(t, up, vdd), "v(dn)": square(t, dn, vdd)}
+
+
+def release(record, lead_limit=2 * pump.LOCKED_LEAD):
+    return pump.first_period(record["time"], float(np.median(record["v(vdd)"])), record["v(en)"], record["v(ref)"],
+                             record["v(div)"], record["v(up)"], record["v(dn)"], lead_limit)
 
 
 def test_release_known_answer():
-    values = pump.release(release_record())
+    values = release(release_record())
     assert values["release_up_ps"] == pytest.approx(1000, abs=0.5)
     assert values["release_dn_ps"] == pytest.approx(200, abs=0.5)
     assert values["release_lead_ps"] == pytest.approx(800, abs=0.5)
@@ -73,51 +82,193 @@ def test_release_known_answer():
 
 @pytest.mark.parametrize("up, dn", [(1.5e-9, 0.3e-9), (0.3e-9, 1.5e-9)])
 def test_release_keeps_up_and_dn_apart(up, dn):
-    values = pump.release(release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)]))
+    values = release(release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)]))
     assert values["release_up_ps"] == pytest.approx(up * 1e12, abs=0.5)
     assert values["release_dn_ps"] == pytest.approx(dn * 1e12, abs=0.5)
 
 
 @pytest.mark.parametrize("up, dn", [(1.7e-9, 0.2e-9), (0.2e-9, 1.7e-9)])
 def test_release_over_twice_the_lead_fails(up, dn):
+    record = release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)])
     with pytest.raises(pump.MeasureError, match="first period"):
-        pump.release(release_record(up=[(14.1e-9, up)], dn=[(14.9e-9, dn)]))
+        release(record)
+    # without a limit the figures are read and not judged
+    assert release(record, None)["release_up_ps"] == pytest.approx(up * 1e12, abs=0.5)
 
 
 def test_release_counts_an_up_pulse_before_the_reference_edge():
     with pytest.raises(pump.MeasureError, match="UP 4400 ps"):
-        pump.release(release_record(up=[(10.5e-9, 4.4e-9)]))
+        release(release_record(up=[(10.5e-9, 4.4e-9)]))
     with pytest.raises(pump.MeasureError, match="rose to"):
-        pump.release(release_record(up=[(11e-9, 0.01e-9), (14.1e-9, 1e-9)]))
+        release(release_record(up=[(11e-9, 0.01e-9), (14.1e-9, 1e-9)]))
 
 
 def test_release_missing_or_garbled_fails(tmp_path):
     record = release_record()
-    path = tmp_path / "pfd_release.txt"
-    rows = np.column_stack([record[name] for name in ["time"] + pump.RELEASE_WAVES])
-    lines = ["time " + " ".join(pump.RELEASE_WAVES)] + [" ".join(f"{x:.6e}" for x in row) for row in rows]
+    path = tmp_path / "release.txt"
+    rows = np.column_stack([record[name] for name in ["time"] + RELEASE_WAVES])
+    lines = ["time " + " ".join(RELEASE_WAVES)] + [" ".join(f"{x:.6e}" for x in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
-    assert pump.release(measure.read_wrdata(path, pump.RELEASE_WAVES))["release_dn_ps"] == pytest.approx(200, abs=0.5)
+    assert release(measure.read_wrdata(path, RELEASE_WAVES))["release_dn_ps"] == pytest.approx(200, abs=0.5)
     lines[100] = lines[100].replace(lines[100].split()[5], "garbled", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(path, pump.RELEASE_WAVES)
+        measure.read_wrdata(path, RELEASE_WAVES)
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(tmp_path / "absent.txt", pump.RELEASE_WAVES)
-    for name, broken in (("v(en_rel)", 0.0), ("v(ref_rel)", 0.0), ("v(div_rel)", 0.0), ("v(vdd)", 0.0)):
+        measure.read_wrdata(tmp_path / "absent.txt", RELEASE_WAVES)
+    for name, broken in (("v(en)", 0.0), ("v(ref)", 0.0), ("v(div)", 0.0), ("v(vdd)", 0.0)):
         with pytest.raises(pump.MeasureError):
-            pump.release(dict(record, **{name: np.full_like(record["time"], broken)}))
+            release(dict(record, **{name: np.full_like(record["time"], broken)}))
     short = {name: values[record["time"] < 16e-9] for name, values in record.items()}
     with pytest.raises(pump.MeasureError, match="record ends"):
-        pump.release(short)
+        release(short)
 
 
-def test_pfd_main_fails_without_the_release_record(tmp_path):
+# STORED RELEASES
+STORED = Path(__file__).parent / "cases" / "pfd_release"
+
+
+def stored(name):
+    return measure.read_wrdata(STORED / f"{name}.txt", RELEASE_WAVES)
+
+
+def test_stored_clean_release_passes():
+    values = release(stored("guarded_tt"))
+    assert values["release_up_ps"] == pytest.approx(941.5, abs=3)
+    assert values["release_dn_ps"] == pytest.approx(200.5, abs=3)
+    assert 7.5 < values["release_to_ref_ns"] < 8
+
+
+def test_stored_release_with_dn_held_fails():
+    with pytest.raises(pump.MeasureError, match="DN 10"):
+        release(stored("unguarded_tt"))
+
+
+def test_stored_release_with_up_held_fails():
+    record = stored("guarded_tt")
+    t = record["time"]
+    vdd = float(np.median(record["v(vdd)"]))
+    held = np.where((t > 14.4e-9) & (t < 19e-9), vdd, record["v(up)"])
+    with pytest.raises(pump.MeasureError, match="release: UP 5"):
+        release(dict(record, **{"v(up)": held}))
+
+
+def test_stored_release_without_its_reference_edge_fails():
+    record = stored("guarded_tt")
+    t = record["time"]
+    dropped = np.where(t > record["time"][0] + 1e-9, 0.0, record["v(ref)"])
+    with pytest.raises(pump.MeasureError, match="no reference edge after the release"):
+        release(dict(record, **{"v(ref)": dropped}))
+
+
+# STOPPED REFERENCE
+def stopped_record(dn_until=62.7e-9 + 0.5e-9, refloss_at=62.9e-9, vdd=1.2, stop=4, up_late=None):
+    """Reference edges at 5.9 + 8 k ns up to k = stop, divider edges 0.8 ns after each and on to the end, the
+    locked pulses, DN from the first divider edge without a reference edge until dn_until."""
+    t = np.arange(0, 80e-9, 5e-12)
+    ref = [(5.9e-9 + k * 8e-9, 4e-9) for k in range(stop + 1)]
+    div = [(6.7e-9 + k * 8e-9, 4e-9) for k in range(10)]
+    up = [(5.9e-9 + k * 8e-9, 1.0e-9) for k in range(stop + 1)] + ([up_late] if up_late else [])
+    dn = [(6.7e-9 + k * 8e-9, 0.2e-9) for k in range(stop + 1)]
+    dn.append((6.7e-9 + (stop + 1) * 8e-9, dn_until - (6.7e-9 + (stop + 1) * 8e-9)))
+    level = 0.6 - 0.07e6 * np.clip(t - 40e-9, 0, None)
+    return t, vdd, square(t, ref, vdd), square(t, div, vdd), square(t, up, vdd), square(t, dn, vdd), \
+        square(t, [(refloss_at, 1)], vdd), level, level
+
+
+def test_stopped_known_answer():
+    values = pump.stopped(*stopped_record())
+    # the divider edge at 38.7 ns pairs with the last reference edge, so 46.7 ns is the first without one
+    assert values["edges_after"] == 5
+    assert values["held_edge"] == 3
+    assert values["held_after_edge_ps"] == pytest.approx(500, abs=10)
+    assert values["refloss_after_edge"] == 3
+    assert values["stop_dn_ps"] == pytest.approx(16500, abs=10)
+    assert values["drift_mv_per_us"] == pytest.approx(-70, rel=1e-3)
+    # 0.6 V less 70 mV/us reaches 0.3 V 4.29 us after 40 ns, counted from the last reference edge at 37.9 ns
+    assert values["level_leave_us"] == pytest.approx(0.3 / 0.07 + 0.0021, rel=1e-3)
+    assert values["level_move_mv"] == pytest.approx(-70 * 0.04, rel=1e-3)
+    assert values["vtune_out_ns"] == math.inf and values["vtune_out_for_ns"] == 0
+    pump.check_stopped(values, "known", 1.2)
+
+
+def test_stopped_reads_the_later_of_up_and_dn():
+    values = pump.stopped(*stopped_record(up_late=(70.7e-9, 0.3e-9)))
+    assert values["held_edge"] == 4
+    with pytest.raises(pump.MeasureError, match="divider edge 4"):
+        pump.check_stopped(values, "late up", 1.2)
+    values = pump.stopped(*stopped_record(dn_until=78.7e-9 + 0.3e-9))
+    assert values["held_edge"] == 5
+    with pytest.raises(pump.MeasureError, match="divider edge 5"):
+        pump.check_stopped(values, "late dn", 1.2)
+
+
+def test_stopped_reads_vtune_outside_the_window():
+    t, vdd, ref, div, up, dn, refloss, level, _ = stopped_record()
+    dip = np.where((t > 50e-9) & (t < 56e-9), 0.25, 0.6)
+    values = pump.stopped(t, vdd, ref, div, up, dn, refloss, dip, level)
+    assert values["vtune_out_ns"] == pytest.approx(50 - 37.9, abs=0.02)
+    assert values["vtune_out_for_ns"] == pytest.approx(6, abs=0.02)
+
+
+def test_stopped_dn_held_to_the_end_fails():
+    values = pump.stopped(*stopped_record(dn_until=90e-9))
+    assert values["high_at_end"] == 1
+    with pytest.raises(pump.MeasureError, match="at the end"):
+        pump.check_stopped(values, "held", 1.2)
+
+
+def test_stopped_without_refloss_or_edges_fails():
+    with pytest.raises(pump.MeasureError, match="refloss"):
+        pump.check_stopped(pump.stopped(*stopped_record(refloss_at=100e-9)), "no flag", 1.2)
+    with pytest.raises(pump.MeasureError, match="need 4"):
+        pump.check_stopped(pump.stopped(*stopped_record(stop=7, dn_until=79e-9 + 0.5e-9, refloss_at=79.6e-9)),
+                           "short", 1.2)
+    t, vdd, ref, *rest = stopped_record()
+    with pytest.raises(pump.MeasureError, match="no reference edge"):
+        pump.stopped(t, vdd, np.zeros_like(t), *rest)
+
+
+def test_filter_weights_from_the_netlist():
+    weights = pump.filter_weights(pump.FILTER.read_text())
+    # C1 200 pF, C2 4.5 pF, C3 1.0 pF and their wires
+    assert weights["n1"] == pytest.approx(200 / 205.5, rel=0.01)
+    assert weights["in"] == pytest.approx(4.5 / 205.5, rel=0.03)
+    assert weights["vtune"] == pytest.approx(1.0 / 205.5, rel=0.03)
+    with pytest.raises(pump.MeasureError):
+        pump.filter_weights(pump.FILTER.read_text().replace("xc3 vtune vss", "xc3 vtune vdd"))
+    with pytest.raises(pump.MeasureError):
+        pump.filter_weights(pump.FILTER.read_text().replace(".subckt loopfilter", ".subckt other"))
+
+
+def test_drift_leave_toward_either_edge():
+    t = np.linspace(0, 100e-9, 1001)
+    slope, leave = pump.drift_leave(t, 0.6 - 0.1e6 * t, 1.2, 0.0)
+    assert slope == pytest.approx(-0.1e6, rel=1e-6)
+    assert leave == pytest.approx(3e-6, rel=1e-6)
+    slope, leave = pump.drift_leave(t, 0.6 + 0.2e6 * t, 1.2, 0.0)
+    assert leave == pytest.approx(1.5e-6, rel=1e-6)
+    assert pump.drift_leave(t, np.full_like(t, 0.6), 1.2, 0.0)[1] == math.inf
+
+
+def test_period_widths_known_answer():
+    record = release_record()
+    rows = pump.period_widths(record["time"], 1.2, record["v(div)"], record["v(up)"], record["v(dn)"])
+    assert len(rows) == 2
+    assert rows[1][0] == pytest.approx(14.7e-9, abs=1e-12)
+    assert rows[1][1] == pytest.approx(1.0e-9, abs=1e-12)
+    assert rows[1][2] == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_pfd_main_needs_the_cases(tmp_path):
     text = pfd_log() + "\n" + "\n".join(f"pfd small {lead:.1e} 2.1e-10 2.0e-10" for lead in (-2e-11, -5e-12, 5e-12, 2e-11))
     (tmp_path / "ngspice.log").write_text(text)
     with pytest.raises(SystemExit) as stop:
         pump.main(["pfd", str(tmp_path)])
-    assert "pfd_release.txt" in str(stop.value.code)
+    assert "--cases" in str(stop.value.code)
+    with pytest.raises(SystemExit) as stop:
+        pump.main(["pfd", str(tmp_path), "--cases", str(tmp_path)])
+    assert "pfd_cases.txt" in str(stop.value.code)
 
 
 def refbuf_log(high=3.6e-9, rise=40e-12, fall=30e-12):

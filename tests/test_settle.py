@@ -164,8 +164,9 @@ def test_settling_deck_holds_the_pump_output_until_the_release(tmp_path):
     divider = {"delay": 50e-12, "latency": 1, "bench_delay": 50e-12, "periods": []}
     edges = 24e-9 + np.arange(4) * T_REF
     text = settle.settle_deck(tmp_path, "tt", 2, 8, 0.6476, edges, 60e-9, 3.046e9, (23, 26214), oscillator, divider,
-                              0.0, "settle", release=20e-9, icp_code=5)
+                              0.0, "settle", release=20e-9, icp_code=5, enable=16.3e-9)
     lines = text.splitlines()
+    assert "vpfd_en pfd_en_drive 0 pwl(0 0 16.3000n 0 16.3100n {vdd})" in lines
     assert "vbench_hold bench_hold_level 0 0.647600" in lines
     assert "sbench_hold bench_hold_level cp bench_hold_on 0 bench_hold" in lines
     control = next(line for line in lines if line.startswith("vbench_hold_on"))
