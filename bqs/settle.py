@@ -413,17 +413,21 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     lead, divider = fitted["lead"], fitted["divider"]
 
     # HELD RUN for the divider's locked edges and the buffer delay
+    # The buffer's delay drifts by some ps over the first cycles after its input leaves mid supply, so the held
+    # run passes the settling run's clean cycles before cycle 0 too, and each cycle's delay is read after the same
+    # history.
     count = CYCLES + 1
-    nominal = T_REF + np.arange(count) * T_REF
+    nominal = (LEAD_IN + 1) * T_REF + np.arange(count) * T_REF
     nominal[STEP_CYCLE:] += STEP
     stop = nominal[-1] + T_REF / 2
-    text = settle_deck(folder, corner, band, code, vtune, nominal - BUFFER_GUESS, stop, f_target, word,
-                       oscillator, divider, PRE_START, "held")
+    text = settle_deck(folder, corner, band, code, vtune, source_edges(nominal, np.full(count, BUFFER_GUESS)), stop,
+                       f_target, word, oscillator, divider, PRE_START, "held")
     data, cpu["held run"] = run_deck(folder, "held.sp", text, WAVES)
     ref_held, div_held = edges_of(data, vdd)
-    if ref_held.size < count or div_held.size < count:
-        raise SettleError(f"held run gave {ref_held.size} reference and {div_held.size} divider edges, need {count}")
-    buffer_delay = ref_held[:count] - (nominal - BUFFER_GUESS)
+    if ref_held.size < LEAD_IN + count or div_held.size < count:
+        raise SettleError(f"held run gave {ref_held.size} reference and {div_held.size} divider edges, need "
+                          f"{LEAD_IN + count} and {count}")
+    buffer_delay = ref_held[LEAD_IN:LEAD_IN + count] - (nominal - BUFFER_GUESS)
     t0 = float(np.mean(div_held[:count] - np.arange(count) * T_REF)) - lead
     # room for the clean cycles before cycle 0, with the source resting half a period before the first
     shift = max((LEAD_IN + 1) * T_REF - t0, 0.0)

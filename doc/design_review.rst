@@ -319,8 +319,8 @@ Review of the oscillator landing and of the revised plan
    * - 51
      - At ss the PFD raised UP 3.1 ns after its release with no reference edge, because the reference buffer rested at its trip point (0.669 V at ss) where the ref flip-flop's clock PMOS and evaluate NMOS both conduct.
      - serious
-     - No block changed. The settling run passes two clean reference cycles through the buffer and releases the PFD half a period before the first counted edge, and the PFD bench checks the first period after such a release. A defined rest and a guard in the PFD itself are rows 54 and 68.
-     - ``make pfd`` at tt, ss and ff and ``make pfd_crossings`` on 66c4fed: first-period UP 1036 to 1107 ps and DN 147 to 282 ps, against 1600 ps. ``test_release_over_twice_the_lead_fails`` in ``tests/test_pump.py``. The settling run prints the first period's widths and fails above twice the locked lead.
+     - The settling run passes two clean reference cycles through the buffer, raises en 0.3 ns after the second as the sequencer will, and the PFD takes en on the following falling edge, half a period before the first counted edge (row 54). The ten cycles' run does the same after a lead-in edge and applies the same first-period check.
+     - The pfd benches' release case (``make pfd`` at tt, ss and ff and ``make pfd_crossings``, netlists of commit 75b6e6a): first-period UP 880 to 977 ps and DN 148 to 283 ps, against 1600 ps; on the PFD of c78a6d3 the same release held DN 10.2 to 10.6 ns. ``test_release_over_twice_the_lead_fails``, ``test_stored_clean_release_passes``, ``test_stored_release_with_dn_held_fails``, ``test_stored_release_with_up_held_fails`` and ``test_stored_release_without_its_reference_edge_fails`` in ``tests/test_pump.py``. The settling run and the lock run print the first period's widths and fail above twice the locked lead.
 
 Review of the loop and oscillator on commit d5f7d02, and of the revised plan
 -----------------------------------------------------------------------------
@@ -348,7 +348,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - A reference resting near refbuf's trip point sets the PFD's reference flip-flop (0.673 V at ss), and the mend of row 51 is in the bench alone. A reference lost with the PFD enabled would rail vtune, and a detector clocked by that reference could not flag it.
      - serious
      - refbuf gets a defined rest level when its input stops (hysteresis or a weak pull), or en is synchronised to the buffered reference inside the PFD. The pfd bench runs a stopped reference with the divider running and stopped, and a release just after a rising reference edge.
-     - PFD rest and guard, not built (pending: pfd-guard).
+     - refbuf's squaring inverter has three times the first inverter's P/N ratio and trips 40 to 107 mV above its bias, so a stopped input leaves ref low. The PFD takes en on the falling edge of ref, so a release just after a rising edge starts with a reference edge, and a stopped reference never releases it. The pfd benches run the rest, the sequencer's release, the reference stopped high, low and at mid supply with the divider running, and both stopped (``make pfd`` at tt, ss and ff and ``make pfd_crossings``, netlists of commit 75b6e6a): ref rests at 0.5 to 0.6 mV with UP and DN low, against 0.69 to 1.07 V and 43 to 69 ns of UP or DN on c78a6d3 (note Reference buffer, PFD, charge pump and loop filter, section Rest, release and a lost reference). ``test_stopped_*`` and ``test_period_widths_known_answer`` in ``tests/test_pump.py``. The logic bench's case comes with the logic (pending: bitquadsynth:spec:logic_bench).
    * - 55
      - The tuning and check runs read the whole deck 24 to 48 ns after its start, while the ten cycles span about 30 to 110 ns, so the 2053 ppm at ss comes from a drift that no run measures. vtune behind R3, vb2, vo2 and vo3 are not held.
      - moderate
@@ -418,7 +418,7 @@ Review of the loop and oscillator on commit d5f7d02, and of the revised plan
      - With the divider running and the reference stopped a correct PFD holds DN high and rails vtune in 21 to 31 ns at ss, faster than any flag in the reference's domain can act. When the reference returns, the railed-vtune rule steps the loop one band away.
      - serious
      - A guard inside the PFD, two divider-clocked flip-flops cleared by each reference edge, holds both outputs low after the third divider edge with no reference edge and sets a sticky flag (refloss). When the reference returns the logic reacquires from vmid in the same band.
-     - PFD rest and guard, not built (pending: pfd-guard). The logic bench's lost-reference case comes with the logic (pending: bitquadsynth:spec:logic_bench).
+     - The guard: two kit flip-flops clocked by the divider count its edges (0, 1, 2, 3, held at 3) after a clear of 0.5 to 1 ns from each rising reference edge, and at 3 hold both outputs low and set refloss, a latch cleared by en low. The stopped cases hold both outputs low from the third divider edge without a reference edge (the second at ff, where the clear is shorter than the lead), 390 to 741 ps after it, with refloss set at the same edge, at every corner and crossing (netlists of commit 75b6e6a). Two periods of DN take the vtune node below the window for up to 14.6 ns, while the filter's stored level moves 9 to 16 mV and then drifts on the sink alone, leaving the window after 2.9 to 4.0 us, against 14 to 18 ns with DN held. refloss is a port of pfd and of the top. The logic bench's case (the reference lost and returned while locked, lock regained in the same band) comes with the logic (pending: bitquadsynth:spec:logic_bench).
    * - 69
      - With the check setting only the offset, the fit's slope is the secant, so a check of that slope against the secant cannot fail.
      - moderate

@@ -222,6 +222,19 @@ def test_reference_falls_through_mid_supply_at_each_edge():
     assert np.allclose(falls, edges, atol=1e-15)
 
 
+
+def test_reference_from_mid_supply_falls_at_its_first_edge():
+    edges = 2e-9 + np.arange(4) * 8e-9
+    times, values = pwl_points(loop_bench.reference_source(edges, "ref_source", edges[-1] + 8e-9, from_mid=True))
+    # mid supply until the first edge, with no rise to vdd before it
+    assert values[0] == pytest.approx(0.6) and values[1] == pytest.approx(0.6) and values[2] == pytest.approx(0.0)
+    assert times[1] == pytest.approx(edges[0] - 50e-12) and np.all(times[:2] < edges[0])
+    crossing = [times[i] + (times[i + 1] - times[i]) * (values[i] - 0.6) / (values[i] - values[i + 1])
+                for i in range(len(values) - 1) if values[i] >= 0.6 > values[i + 1]]
+    # the first fall leaves mid supply where its ramp starts, the others cross it at their edges
+    assert crossing[0] == pytest.approx(edges[0] - 50e-12, abs=1e-15)
+    assert np.allclose(crossing[1:], edges[1:], atol=1e-15)
+
 def test_pwl_lines_are_continued():
     text = decks.pwl_lines("src", [(k * 1e-9, "0") for k in range(40)])
     lines = text.split("\n")

@@ -1,6 +1,6 @@
 # bitquadsynth
 
-bitquadsynth is a 2.925 to 3.075 GHz fractional-N frequency synthesiser on IHP SG13G2 (1.2 V, -40 to 125 C). It makes the quadrature forwarded clock of a die-to-die link: I and Q leave an in-phase-coupled Class-C quadrature LC VCO at the line rate, with no divide-by-two, and a 16-bit MASH 1-1-1 lets the rate track the host's 125 MHz reference. The two cores are coupled in phase by eight small source followers, each core has its own centre tap, and the amplitude is regulated near 0.5 V single-ended by a 4-bit tail code and a peak detector, so the coupling devices conduct and the cores stay in Class-C at every corner. A small cross pair sets the I-leading sequence at start-up and is then released. The quadrature error is to be trimmed at start-up through the gate bias of one core (the detector and bias DAC exist, the trim logic does not yet).
+bitquadsynth is a 2.925 to 3.075 GHz fractional-N frequency synthesiser on IHP SG13G2 (1.2 V, -40 to 125 C). It makes the quadrature forwarded clock of a die-to-die link: I and Q leave an in-phase-coupled Class-C quadrature LC VCO at the line rate, with no divide-by-two, and a 16-bit MASH 1-1-1 lets the rate track the host's 125 MHz reference. The two cores are coupled in phase by eight small source followers, each core has its own centre tap, and the amplitude is regulated near 0.5 V single-ended by a 4-bit tail code and a peak detector, so the coupling devices conduct and the cores stay in Class-C at every corner. A small cross pair sets the I-leading sequence at start-up and is then released. The quadrature error is to be trimmed at start-up through the gate bias of one core (the detector and bias DAC exist, the trim logic does not yet). The reference buffer rests low when its input stops, the PFD takes its enable on a falling reference edge, and a guard clocked by the divider holds the pump off and raises refloss at the third divider edge without a reference edge, so a lost reference moves the filter's stored level (charge over capacitance) by 16 mV at most, after which only the pump's sink drains it (schematic, `make pfd` and `make pfd_crossings` on commit 75b6e6a; note Reference buffer, PFD, charge pump and loop filter).
 
 ```
 REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C cores, eight coupling devices, coils outside)

@@ -136,8 +136,8 @@ Both are loop-formula figures. With the gain at the lock read right, tt and ff r
 
 The settling run (`bqs/settle.py`, `loop_runs`) has refbuf, pfd, chargepump, loopfilter and bias as transistors from blocks/, the oscillator and the divider behavioural and fitted at the corner, and the modulator co-simulated at the run's NINT and FRAC. The model run (model/loop.sp) has the same fitted oscillator and divider, the pump's Icp and sink, the same reference and the same modulator sequence.
 
-1. **Held run.** The fitted oscillator and divider run with vtune held at the fitted oscillator's root, which gives every divider edge of the locked loop and the buffer's delay for every edge.
-2. **Settling run.** C1, C2 and C3 start at that vtune through .ic, with no uic, and a bench switch holds the pump output there until the PFD is released, so the pump's sink does not drain the filter while the reference buffer passes its two clean cycles (design review, row 52). The run fails when vtune at the release is more than 2 mV from the preset. The reference edges are placed so that the mean lead over the run would be the locked lead, then moved 50 ps earlier, so the loop starts with a phase error. The PFD is released half a period before the first counted edge (design review, row 51). A 300 ps reference step comes at cycle 60, and the run ends after reference edge 120.
+1. **Held run.** The fitted oscillator and divider run with vtune held at the fitted oscillator's root, which gives every divider edge of the locked loop and the buffer's delay for every edge. Its reference passes the settling run's two clean cycles before cycle 0 too, because refbuf's delay drifts by some ps while its coupling node settles after the input leaves mid supply (13 ps over 15 cycles at ss), so each edge's delay must be read after the same history.
+2. **Settling run.** C1, C2 and C3 start at that vtune through .ic, with no uic, and a bench switch holds the pump output there until the PFD is released, so the pump's sink does not drain the filter while the reference buffer passes its two clean cycles (design review, row 52). The run fails when vtune at the release is more than 2 mV from the preset. The reference edges are placed so that the mean lead over the run would be the locked lead, then moved 50 ps earlier, so the loop starts with a phase error. en rises 0.3 ns after the last clean reference edge, as the sequencer raises it, and the PFD takes it on the falling edge that follows, half a period before the first counted edge (design review, rows 51 and 54). The bench's hold opens there too. A 300 ps reference step comes at cycle 60, and the run ends after reference edge 120.
 3. **Model run**, with the same reference edges.
 
 The behavioural divider places its rising edges by the solver, not on time points, so the loop sees phase errors well under one time step (design review, row 71; Behavioural loop model, section Divider).
@@ -163,9 +163,9 @@ The loop phase error of a cycle is the divider edge less the reference edge at t
 | Start, free and held | 8 ns each | disabled | the 17 `.ic` values |
 | Tuning points | 14 reference cycles each, two side by side | disabled, pump output held | the secant |
 | Check | 14 reference cycles, once or twice | disabled, pump output held | the 300 ppm gate, the fit's offset, the held start's drift and the divider's probe |
-| Lock | 3 + 10 reference cycles | released half a period before cycle 0 | the figures, read over cycles 3 to 13 |
+| Lock | a lead-in edge, then 3 + 10 reference cycles | en 0.3 ns after the lead-in edge, taken half a period before cycle 0 | the figures, read over cycles 3 to 13 |
 
-The lock run starts at the tuning point with the filter's three nodes there, the pump output held until the PFD is released and the pump at the code of step 4. Its reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the check run's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose release, half a period before, comes after the dropped edge, so the PFD never sees that edge.
+The lock run starts at the tuning point with the filter's three nodes there, the pump output held until the PFD is released and the pump at the code of step 4. Its reference edges are placed so that their mean lead over the run is the locked lead, less the modulator's swing predicted from the check run's first kept edge at the target frequency. Cycle 0 pairs with the first predicted divider edge whose release, half a period before, comes after the dropped edge, so the PFD never sees that edge. The reference source leaves mid supply with a falling edge (a rising reference edge at the PFD) one period before cycle 0, en rises 0.3 ns after it, as the sequencer raises it, and the PFD takes en on the falling reference edge half a period before cycle 0. The lead-in edge needs 0.5 ns after the run's start, so cycle 0 moves one divider edge later when it would come sooner. The lock run applies the settling run's first-period check (UP and DN under twice the locked lead, neither rising before the first reference edge) and prints lock_release_up_ps, lock_release_dn_ps and lock_release_lead_ps.
 
 ### Figures
 

@@ -129,6 +129,8 @@ The pfd bench now carries a second PFD behind refbuf and a pump load. Its source
 
 A copy of the bench with the settling run's start (en at 10 ps, the source at mid supply until 3.5 ns) fails at ss with up high for 6030 ps in the first period.
 
+This section records the first netlists. The blocks now carry the mend: refbuf's squaring inverter trips above the first inverter's bias, so a stopped input leaves ref low, and the PFD takes en on the falling edge of ref and holds both outputs low once a reference is lost. The release and the lost reference are now run with the sequencer's timing (note Reference buffer, PFD, charge pump and loop filter, section Rest, release and a lost reference).
+
 ## Loop budget
 
 `make budget CORNER=c` (or `make budget-all`) stacks the measured terms at one corner with the loop formula of bqs/loop.py. The bands come from the corner's whole-deck gain table (doc/kvco_whole_c.csv, `make kvco-bands`), and the budget prints which file. For each of nine targets, N 23.4 to 24.6 in steps of 0.15 (2.925 to 3.075 GHz), the band is the one whose locked vtune lies nearest the window centre in that table, as the presets choose it. Kvco is the slope at that vtune, from a quadratic through the band's three table points nearest it, and C(vtune) is the corner's table read linearly at that vtune. The filter comes from an AC run of blocks/loopfilter.sp at the corner with that capacitance on vtune, one run for each capacitance. The pump code comes from the table above, using the band's frequency at vmid, and Icp is the up current at mid-window in the pump DAC's table doc/icp_code_c.csv. Each case is run at N 23.4 and 24.6 and at half a DAC step (5 uA) either way. A missing or unreadable C(vtune) or gain table stops the budget.
@@ -171,8 +173,7 @@ By this formula (evaluated in a scratch script, not kept), with each corner's rp
 ## Not done yet
 
 - The bandwidth and phase-margin rows are judged by the model bench, which is not built. The budget is the loop formula, not a simulation of the loop.
-- The filter was run at tt, ss and ff only, not at the crossings. The PFD bench was run at the crossings only on 66c4fed (section Release of the PFD).
-- A reference that stops while the loop runs lets refbuf relax to its trip point through 60 kohm and 1 pF, and at ss and ff hot the PFD would then raise up with no edge. This was not simulated.
+- The filter was run at tt, ss and ff only, not at the crossings. The PFD benches were run at the crossings (note Reference buffer, PFD, charge pump and loop filter, section Rest, release and a lost reference).
 - The reference spur is a hand estimate. The ref_spur row's PFD and pump bench is not built.
 - C(vtune) is measured at one band a corner, from the schematic. The drift that the direct check shows after the gates settle is not explained, and the direct check ran at tt only.
 - One pump-code table, addressed by the count alone, cannot hold the -3 dB point inside the row at every corner: the budget reaches 1.991 and 2.027 MHz at tt and ff (section Loop budget). A code that follows the band's gain is not built.
