@@ -165,7 +165,12 @@ def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target,
     held = release is None
     enable = release if enable is None else enable
     if held:
-        loop = f"vheld vtune 0 {vtune:.6f}\nvcp cp 0 {vtune:.6f}\nvn1 xlf.n1 0 {vtune:.6f}"
+        # the PFD stays as refbuf's load, disabled, so the buffer's delay is the settling run's
+        loop = f"""vheld vtune 0 {vtune:.6f}
+vcp cp 0 {vtune:.6f}
+vn1 xlf.n1 0 {vtune:.6f}
+vpfd_off pfd_off 0 0
+xpfd ref div pfd_off up upb dn dnb refloss vdd 0 pfd"""
     else:
         loop = f"""{digital('en', 'en', 1)}
 {digital('run', 'run', 1)}

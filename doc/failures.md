@@ -78,7 +78,7 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **At ss the PFD raised up with no reference edge.** The settling run released the PFD at 10 ps while its reference source rested at mid supply, and the buffer left ref at 0.67 V (0.81 V at ff, 125 C and 1.14 V), where the ref flip-flop's clock PMOS and evaluate NMOS both conduct, so it set by itself at 3.12 ns and held up high for 6.3 ns. Released after one clean reference cycle, half a period before the counted edge, the PFD gives a first period equal to the next at every corner and crossing, and the pfd bench now checks this.
 - **A reference resting at mid supply set the PFD, the sequencer's release started with a divider period of DN, and a stopped reference held DN high.** The first refbuf squared with an inverter of the self-biased one's own P/N ratio, so a stopped input left ref between the rails (0.69 V at ss, 0.95 V at tt). The first PFD took en as it came. In benches/pfd_cases.sp on the netlists of commit c78a6d3 the resting reference held UP or DN high for 43 to 69 ns of a 76 ns run at every corner and crossing, en raised 0.3 ns after a rising reference edge held DN high for 10.2 to 10.6 ns in the first period, and a reference stopped with the divider running held DN high to the end of the run with nothing to flag it (pump and filter alone with DN held leave the window in 14 to 18 ns). The squaring inverter now has three times the P/N ratio, so a stopped input leaves ref low, the PFD takes en on the falling edge of ref, and a guard of two divider-clocked flip-flops holds both outputs low and sets refloss at the third divider edge without a reference edge (Reference buffer, PFD, charge pump and loop filter, section Rest, release and a lost reference).
 - **The guard tripped in lock at ss.** Its first clear was a pulse of one short delay cell (about 180 ps at ss), shorter than the count flip-flops' reset to output (about 380 ps there). A divider edge 0.6 ns after the reference edge, the locked lead at ss, then clocked the flip-flops while their outputs still showed the count before the clear, so the count rose by one each cycle and the guard tripped at 31 ns with the reference running (benches/pfd_cases.sp at ss, on the working tree before the fix). Two longer delay cells give a clear of 0.5 ns (ff) to 1 ns (ss), longer than the reset to output, so an edge inside it is not counted and the count starts from zero after it.
-- **The settling run started 33.5 ps from the locked lead at ss, against 40 to 60 ps.** With the squaring inverter that rests low, refbuf's delay drifts as its coupling node settles after the input leaves mid supply: 443 to 456 ps over the held run's first 15 cycles at ss, and 457 to 463 ps over the settling run's first four. The held run, which gives each cycle's buffer delay, started its reference at cycle 0, while the settling run passes two clean cycles first, so cycle 0's edge came about 17 ps late (`make lock CORNER=ss` on commit 75b6e6a, 65.5 CPU-minutes; the ten cycles passed). The held run now passes the same clean cycles before cycle 0 and reads each cycle's delay after the same history. The first refbuf, with matched trip points, drifted about 5 ps there (start error +44.7 ps).
+- **The settling run started 33.5 ps from the locked lead at ss, against 40 to 60 ps.** The held run, which gives each cycle's buffer delay, had no PFD on ref, and the guarded PFD loads ref with an inverter, two delay cells and a NAND besides its flip-flop, so refbuf's delay in the settling run was about 14 ps longer and cycle 0's edge came that much late (`make lock CORNER=ss` on commit 75b6e6a, 65.5 CPU-minutes; the ten cycles passed). The first attempt blamed the buffer's drift after its input leaves mid supply (443 to 456 ps over the held run's first 15 cycles at ss) and made the held run pass the settling run's two clean cycles first. That gained 2 ps: the clean-clone CI run on commit 63f757c read +35.4 ps at ss and +39.9 ps at tt (+42.6 ps at ff). The held deck now carries the PFD, disabled, as refbuf's load. A scratch copy of that CI run's held deck at ss with the PFD added read 460.0 ps of delay at cycle 0 against the settling run's 461.3 ps, where it read 446.5 ps without it.
 - **The filter sized for 0.6 pF on vtune lost its margin.** The running oscillator holds 1.4 to 3.2 pF on vtune, so with C2 5.5 pF, R3 8 kohm and C3 1.5 pF the last pole fell and the budget kept 54.4, 53.8 and 55.2 degrees at tt, ss and ff. C2 4.5 pF, R3 5 kohm and C3 1.0 pF bring every row to 60.5 degrees or more, at about 7 dB more reference spur by hand.
 - **The varactor's operating-point capacitances were unusable.** PSP's cdd, cds, csd and css of the rfmode varactor (the NQS model) read 36 aF with the gate 0.2 V above vtune, where an AC run of the same device gives 0.13 pF, so C(vtune) could not be read from the devices' outputs in the oscillator's own run. Copies of the varactors driven by the recorded gate waveforms now give the charge.
 - **A held-gate capacitance averaged over the swing read high.** The first method averaged an AC table of each varactor copy, gate held, over its recorded gate swing at each vtune, and gave 1.73 pF at 0.80 V and tt where a direct vtune step read 1.59 pF once the gates had settled. The tank amplitude rises with vtune at a fixed code (0.507 to 0.575 V over the window) and the varactor charge follows it, which a fixed-swing average leaves out. The method now replays the recorded waveforms at every point and takes the slope of the charge (1.65 pF there).

@@ -136,7 +136,7 @@ Both are loop-formula figures. With the gain at the lock read right, tt and ff r
 
 The settling run (`bqs/settle.py`, `loop_runs`) has refbuf, pfd, chargepump, loopfilter and bias as transistors from blocks/, the oscillator and the divider behavioural and fitted at the corner, and the modulator co-simulated at the run's NINT and FRAC. The model run (model/loop.sp) has the same fitted oscillator and divider, the pump's Icp and sink, the same reference and the same modulator sequence.
 
-1. **Held run.** The fitted oscillator and divider run with vtune held at the fitted oscillator's root, which gives every divider edge of the locked loop and the buffer's delay for every edge. Its reference passes the settling run's two clean cycles before cycle 0 too, because refbuf's delay drifts by some ps while its coupling node settles after the input leaves mid supply (13 ps over 15 cycles at ss), so each edge's delay must be read after the same history.
+1. **Held run.** The fitted oscillator and divider run with vtune held at the fitted oscillator's root, which gives every divider edge of the locked loop and the buffer's delay for every edge. Its reference passes the settling run's two clean cycles before cycle 0 too, because refbuf's delay drifts by some ps while its coupling node settles after the input leaves mid supply (13 ps over 15 cycles at ss), so each edge's delay must be read after the same history. The held deck also carries the PFD, disabled, as refbuf's load, because the PFD's enable synchroniser and guard load ref and add about 14 ps to the buffer's delay at ss.
 2. **Settling run.** C1, C2 and C3 start at that vtune through .ic, with no uic, and a bench switch holds the pump output there until the PFD is released, so the pump's sink does not drain the filter while the reference buffer passes its two clean cycles (design review, row 52). The run fails when vtune at the release is more than 2 mV from the preset. The reference edges are placed so that the mean lead over the run would be the locked lead, then moved 50 ps earlier, so the loop starts with a phase error. en rises 0.3 ns after the last clean reference edge, as the sequencer raises it, and the PFD takes it on the falling edge that follows, half a period before the first counted edge (design review, rows 51 and 54). The bench's hold opens there too. A 300 ps reference step comes at cycle 60, and the run ends after reference edge 120.
 3. **Model run**, with the same reference edges.
 
