@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 25cbcfa, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff; count_errors 0 again in the CI run), and "budget" is `make budget-all` with Kvco from the whole deck's seven-point band tables of `make kvco-bands` (commit 43914cd).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 25cbcfa, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff; count_errors 0 again in the CI run), "PFD run" is the loop bench of the clean-clone CI run on commit c8a06ba, after the PFD's rest and guard (the oscillator and the steps before the settling run unchanged), and "budget" is `make budget-all` with Kvco from the whole deck's seven-point band tables of `make kvco-bands` (commit 43914cd).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead with the filter held at its preset until the PFD's release, at the pump code that the sequencer takes from the band's count, and with a divider whose edges the solver places; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -22,13 +22,13 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | qvco run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.181 (tt), 3.155 (ss), 3.190 GHz (ff), **met** | qvco run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 71.2 (tt), 57.1 (ss), 78.0 % (ff), **met** | qvco run, schematic |
-| power at tt | 40 mW | 23.71 mW, **met** | loop run, ten cycles of the whole transistor deck, schematic |
-| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 7.38 ppm at tt, **met** | loop run, settling run, schematic transistors and fitted blocks |
-| lock_corners | 100 ppm at every corner | 7.38 (tt), 4.38 (ss), 11.77 ppm (ff), **met** | loop run, settling run |
-| lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt, ss and ff, **met** | loop run, ten cycles, schematic |
-| lock_correction | 0.7 to 1.4 | 0.934 (tt), 0.975 (ss), 0.886 (ff), **met** | loop run, ten cycles, schematic |
-| lock_cycles_freq (stretch) | 100 ppm | 108.0 (tt), 410.6 (ss), 76.2 ppm (ff), **unmet** at tt and ss | loop run, ten cycles, schematic |
-| model_agreement | 20 % | 6.77 (tt), 8.89 (ss), 7.33 % (ff), **met** | loop run, model against the settling run |
+| power at tt | 40 mW | 23.74 mW, **met** | PFD run, ten cycles of the whole transistor deck, schematic |
+| lock_tt, settling run over cycles 50 to 60 | 100 ppm | 10.35 ppm at tt, **met** | PFD run, settling run, schematic transistors and fitted blocks |
+| lock_corners | 100 ppm at every corner | 10.35 (tt), 8.21 (ss), 13.06 ppm (ff), **met** | PFD run, settling run |
+| lock_count, over the tank and both output pairs | 0 | 0 over 9 divider periods at tt, ss and ff, **met** | PFD run, ten cycles, schematic |
+| lock_correction | 0.7 to 1.4 | 0.927 (tt), 0.954 (ss), 0.892 (ff), **met** | PFD run, ten cycles, schematic |
+| lock_cycles_freq (stretch) | 100 ppm | 29.3 (tt), 324.3 (ss), 129.0 ppm (ff), **unmet** at ss and ff | PFD run, ten cycles, schematic |
+| model_agreement | 20 % | 10.41 (tt), 12.91 (ss), 9.52 % (ff), **met** | PFD run, model against the settling run |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.601 to 1.991 (tt), 1.171 to 1.680 (ss), 1.709 to 2.027 MHz (ff), **over the row at tt and ff**; 59.1 deg or more | `make budget-all` on commit 43914cd, schematic filter and pump, measured C(vtune), the whole deck's seven-point band tables; listed in `signoff/pending` |
 | jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 

@@ -182,7 +182,7 @@ The run folder holds `lock_cycles.csv` (phase error, charge and counts by cycle)
 
 ## Results
 
-All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 25cbcfa.
+All figures below are schematic (transistors and kit passives, with the fitted behavioural oscillator and divider in the settling run), at NINT 24 and FRAC 0.371, from the loop bench at tt, ss and ff in the clean-clone CI run on commit 25cbcfa, except the rows marked c8a06ba, which come from the clean-clone CI run on commit c8a06ba (the PFD released as the sequencer releases it, after its rest and guard; the steps before the settling run gave the same figures there).
 
 | Step | tt | ss | ff |
 |---|---|---|---|
@@ -200,17 +200,18 @@ All figures below are schematic (transistors and kit passives, with the fitted b
 | C(vtune) at the lock | 1.94 pF | 1.98 pF | 2.34 pF |
 | Held run's divider step | 0.011 ps | 0.008 ps | 0.007 ps |
 | vtune's move before the release | -0.011 mV | -0.009 mV | -0.011 mV |
-| First period after the release, UP and DN | 1102 and 200 ps | 1155 and 283 ps | 1066 and 148 ps |
-| Start error, largest of cycles 0 to 10 | +45.7 ps | +44.7 ps | +46.3 ps |
-| freq_error_ppm, cycles 50 to 60 | 7.38 ppm (signed -7.38), **met** | 4.38 ppm (-4.38), **met** | 11.77 ppm (-11.77), **met** |
-| model_error_pct, cycles 60 to 119 | 6.77 %, **met** | 8.89 %, **met** | 7.33 %, **met** |
+| First period after the release, UP and DN (c8a06ba) | 1094 and 200 ps | 1145 and 283 ps | 1063 and 148 ps |
+| Ten cycles' first period, UP and DN (c8a06ba) | 950 and 201 ps | 1004 and 284 ps | 915 and 148 ps |
+| Start error, largest of cycles 0 to 10 (c8a06ba) | +49.2 ps | +48.8 ps | +49.3 ps |
+| freq_error_ppm, cycles 50 to 60 (c8a06ba) | 10.35 ppm (signed -10.35), **met** | 8.21 ppm (-8.21), **met** | 13.06 ppm (-13.06), **met** |
+| model_error_pct, cycles 60 to 119 (c8a06ba) | 10.41 %, **met** | 12.91 %, **met** | 9.52 %, **met** |
 | Ten cycles: count_errors | 0 over 9 periods, **met** | 0, **met** | 0, **met** |
-| Ten cycles: correction_ratio | 0.934, **met** | 0.975, **met** | 0.886, **met** |
-| Ten cycles: power_mw | 23.71 mW | 24.69 mW | 25.04 mW |
-| Ten cycles: cycles_freq_error_ppm (stretch) | 108.0, **unmet** | 410.6, **unmet** | 76.2, **met** |
-| Bench CPU | 69.5 minutes | 55.6 minutes | 70.5 minutes |
+| Ten cycles: correction_ratio (c8a06ba) | 0.927, **met** | 0.954, **met** | 0.892, **met** |
+| Ten cycles: power_mw (c8a06ba) | 23.74 mW | 24.71 mW | 25.09 mW |
+| Ten cycles: cycles_freq_error_ppm (stretch, c8a06ba) | 29.3, **met** | 324.3, **unmet** | 129.0, **unmet** |
+| Bench CPU (c8a06ba) | 111.5 minutes | 92.5 minutes | 113.5 minutes |
 
-The whole CI run took 50 minutes 1 second of wall time and 301.8 CPU-minutes on 8 cores.
+The whole CI run on c8a06ba took 83 minutes 23 seconds of wall time and 458.3 CPU-minutes on 8 cores, against 50 minutes and 301.8 CPU-minutes on 25cbcfa. The loop bench's CPU rose by 36 to 43 minutes a corner, more than the held run's two added cycles and the PFD's added devices account for, and the cause was not looked into (pending: ci-time).
 
 Against the clean-clone CI run on commit 623a365, the pump code is now 5 at every corner, from the pump-code table made on the seven-point gain tables (it was 6 at tt and ss), and the run's Icp Kvco lies within 3 % of the budget's at tt and ff and 9 % above it at ss, where the band fit reads the secant 6.8 % low (against 9 to 13 % above with the three-point tables). The settling run reads 7.4, 4.4 and 11.8 ppm where that run read 11.6, 8.4 and 11.8. The stretch row lock_cycles_freq reads 108.0 ppm at tt, over 100, where it read 94.5 at code 6: the ten cycles start from the same held start, whose tank still runs +430 to +41 ppm over the second to fifth 20 ns at tt, and the lower pump code takes that error out more slowly. At ss it reads 410.6 ppm, because the cores leave quadrature and lock in phase over the span (section The held start at ss leaves quadrature; pending: held-start-drift, qvco-inphase-ss). At tt and ff the phase stays within 3.1 deg of quadrature over the check run.
 
