@@ -220,8 +220,9 @@ def drift_leave(t, level, vdd, start, edge=WINDOW_EDGE, fit=DRIFT_FIT):
     tail = t >= t[-1] - fit
     slope = float(np.polyfit(t[tail], level[tail], 1)[0])
     low, high = edge, vdd - edge
-    if not low < level[-1] < high:
-        return slope, float(t[-1]) - start
+    crossed = window_leave(t, level, vdd, start, edge)
+    if crossed is not None:
+        return slope, crossed
     if abs(slope) < 1.0:
         return slope, math.inf
     room = (low - level[-1]) if slope < 0 else (high - level[-1])
@@ -256,9 +257,8 @@ def stopped(t, vdd, ref, div, up, dn, refloss, vtune, level):
         "vtune_move_mv": float(vtune[-1] - vtune[t >= last_ref][0]) * 1e3,
         "level_move_mv": float(level[-1] - level[t >= last_ref][0]) * 1e3,
     }
-    crossed = window_leave(t, vtune, vdd, last_ref)
     outside = (t >= last_ref) & ((vtune < WINDOW_EDGE) | (vtune > vdd - WINDOW_EDGE))
-    values["vtune_out_ns"] = (crossed if crossed is not None else math.inf) * 1e9
+    values["vtune_out_ns"] = (float(t[np.argmax(outside)]) - last_ref if outside.any() else math.inf) * 1e9
     values["vtune_out_for_ns"] = high_time(t, outside.astype(float), 0.5, last_ref, t[-1]) * 1e9
     slope, leave = drift_leave(t, level, vdd, last_ref)
     values["drift_mv_per_us"] = slope * 1e-3

@@ -169,8 +169,7 @@ def settle_deck(folder, corner, band, code, vtune, source_edges, stop, f_target,
         loop = f"""vheld vtune 0 {vtune:.6f}
 vcp cp 0 {vtune:.6f}
 vn1 xlf.n1 0 {vtune:.6f}
-vpfd_off pfd_off 0 0
-xpfd ref div pfd_off up upb dn dnb refloss vdd 0 pfd"""
+vpfd_en pfd_en 0 0"""
     else:
         loop = f"""{digital('en', 'en', 1)}
 {digital('run', 'run', 1)}
@@ -185,7 +184,6 @@ rpfd_en pfd_en_drive pfd_en 1k
 xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
 + iref_cp itail iqbuf idiv idum bias
 {chr(10).join(f"v{output}_load {output} 0 0" for output in ("itail", "iqbuf", "idiv", "idum"))}
-xpfd ref div pfd_en up upb dn dnb refloss vdd 0 pfd
 xcp up upb dn dnb iref_cp cp vdd 0 chargepump
 xlf cp vtune hold vmid 0 loopfilter
 .ic v(cp)={vtune:.6f} v(xlf.n1)={vtune:.6f} v(vtune)={vtune:.6f}"""
@@ -201,6 +199,7 @@ xlf cp vtune hold vmid 0 loopfilter
 rref ref_source ref_in 50
 xref ref_in ref vdd 0 refbuf
 cw_ref ref 0 10f
+xpfd ref div pfd_en up upb dn dnb refloss vdd 0 pfd
 {loop}
 {oscillator_lines(band, start, oscillator)}
 {divider_lines(divider, f_target)}
