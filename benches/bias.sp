@@ -41,16 +41,17 @@ ra3 a3r a3 100
 xbias vdd 0 en run t0 t1 t2 t3 t4 i0 i1 i2 i3 a0 a1 a2 a3 vb2 vb3 vmid vlow vhigh icp itail iqbuf idiv idum bias
 
 * RECEIVING DIODES
-* itail goes into a copy of the core's own diode.
+* itail goes into a copy of the core's own diode, and iqbuf, idiv and idum into copies of the input diodes of quadbuf,
+* div23_cml and the dummy cell.
 vmt itail ltail 0
 vmq iqbuf lq 0
 vmd idiv ld 0
 vmu idum lu 0
 vmc icp lc 0
 xlt ltail ltail 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlq lq lq 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
-xld ld ld 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
-xlu lu lu 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=1p ad=1p ps=12u pd=12u
+xlq lq lq 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xld ld ld 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
+xlu lu lu 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 xlc lc lc 0 0 sg13_lv_nmos w=12u l=1u ng=10 as=2.3p ad=2.3p ps=26u pd=26u
 
 * GATE LOADS

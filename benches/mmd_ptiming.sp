@@ -18,7 +18,7 @@ mmd bench: modulus bits changing after the output edge
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
-ibias vbias ibias 100u
+ibias vbias ibias 130u ; the bias block's idiv at tt
 
 * CLOCK
 vckp sp 0 sin({vtank} {amp} {fin} 0 0 0)

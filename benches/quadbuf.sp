@@ -9,7 +9,7 @@ quadbuf bench
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vbrail brail 0 {vdd}
-iib brail ibias 100u
+iib brail ibias 120u ; the bias block's iqbuf at tt
 
 * QUADRATURE TANK SOURCES
 * The tank sits 0.3 V below vdd, at the centre tap of the core.

@@ -85,22 +85,13 @@ xmpt5 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xmpt6 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpt7 itd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmptc itail vbpc itd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-xmpq iqd vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA
-xmpqc iqbuf vbpc iqd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
-xmpv idd vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA
-xmpvc idiv vbpc idd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
-xmpu iud vbpo vdd vdd sg13_lv_pmos w=40u l=1u ng=10 as=3.7p ad=3.7p ps=45u pd=45u ; 100 uA, dummy CML load on the Q core
-xmpuc idum vbpc iud vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=3.7p ad=3.7p ps=45u pd=45u
 xmps isd vbpo vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 10 uA into the trim string
 xmpsc tap31 vbpc isd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 cw_itd itd vss 2f
-cw_iqd iqd vss 2f
-cw_idd idd vss 2f
-cw_iud iud vss 2f
 cw_isd isd vss 1f
 
 * TAIL CODE
-* Units of one 4 um finger like the 100 uA outputs. The reference's 2 um fingers run 4 % high in these copies.
+* Units of one 4 um finger. The reference's 2 um fingers run 4 % high in these copies.
 * Each bit steers its current to itail or to a dump diode after a cascode whose gate never moves. Switching
 * the cascode gates between vbpc and vdd kicked vbpo by up to 20 mV at every code step, and the string taps
 * stayed low for about 100 ns after the count ended.
@@ -221,6 +212,32 @@ cw_cd1 cd1 vss 1f
 cw_cd2 cd2 vss 1f
 cw_cd3 cd3 vss 1f
 cw_dump_cp dump_cp vss 2f ; est. 12 um
+
+* CML CURRENTS
+* iqbuf, idiv and idum come from the bandgap, not the beta multiplier. The beta multiplier's current goes as one
+* over mobility times rppd squared and fell to 63 uA at ss, wcs and -40 C, where the divider's CML cell lost edges.
+* A bandgap voltage over rppd moves only with the rppd corner.
+xmpr nr vgcp vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.44p ad=5.44p ps=33.4u pd=33.4u ; three DAC units, 10 uA
+xmnr nr nr vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnr2 vbrc nr vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xrr vbro vbrc vss rppd w=0.5u l=23u b=0 ; 12 kohm, 0.12 V at every corner. With 25 kohm xmnr2 sank 9 % short at ss and -40 C
+xmprd prd vbro vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one 4 um finger, the outputs' unit
+xmprc vbro vbrc prd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode unit
+xmnrof nr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmprof vbro en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpq iqd vbro vdd vdd sg13_lv_pmos w=48u l=1u ng=12 as=4.4p ad=4.4p ps=54u pd=54u ; twelve units, 120 uA
+xmpqc iqbuf vbrc iqd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=4.4p ad=4.4p ps=54u pd=54u
+xmpv idd vbro vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=4.76p ad=4.76p ps=58.5u pd=58.5u ; thirteen units, 130 uA, for the CML cell's margin at ss and -40 C
+xmpvc idiv vbrc idd vdd sg13_lv_pmos w=52u l=0.5u ng=13 as=4.76p ad=4.76p ps=58.5u pd=58.5u
+xmpu iud vbro vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=4.76p ad=4.76p ps=58.5u pd=58.5u ; 130 uA, as idiv for the Q core's dummy CML cell
+xmpuc idum vbrc iud vdd sg13_lv_pmos w=52u l=0.5u ng=13 as=4.76p ad=4.76p ps=58.5u pd=58.5u
+cw_nr nr vss 1f
+cw_vbrc vbrc vss 10f ; est. 60 um
+cw_vbro vbro vss 10f ; est. 60 um
+cw_prd prd vss 1f
+cw_iqd iqd vss 2f
+cw_idd idd vss 2f
+cw_iud iud vss 2f
 
 * TRIM STRING
 xmnd vbd vbd vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode, 2 um fingers like the core devices

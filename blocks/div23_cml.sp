@@ -3,7 +3,10 @@
 * BIAS
 * The clock transistors are the latch tails. Their gates sit at the ibias diode
 * voltage through rppd resistors, and the clock is AC-coupled on top of it.
-xmd ibias ibias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; 100 uA, clock tails idle at 75 uA
+* The latch swing follows the clock's peak drive on the tails more than ibias, so
+* the loads are 2.9 kohm. With 2.4 kohm and the tails at 0.75 of ibias the swallow
+* failed at ss and -40 C with bcs passives.
+xmd ibias ibias vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; 130 uA, a copy of each clock tail
 xcd ibias vss cap_cmim w=10u l=10u ; 150 fF, keeps clock ripple off the mirror
 xcgp ckp gp cap_cmim w=6u l=6u ; 54 fF, passes 0.8 of the swing
 xcgn ckn gn cap_cmim w=6u l=6u ; 54 fF, passes 0.8 of the swing
@@ -32,10 +35,10 @@ cw_na1 na1 vss 0.5f ; est. 2 um
 * SWALLOW ENABLE LATCH, transparent while ckn is high
 * mcb arrives from the TSPC chain at any phase of the input clock, and an edge inside master 2's transparent
 * phase left a runt on Q1 at ss, 125 C. The latch lets mcb change only while master 2 holds.
-xrlp vdd mlp vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xrln vdd mln vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xtl tl gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
-xhl hl gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xrlp vdd mlp vss rppd w=1u l=11u ; 2.9 kohm
+xrln vdd mln vss rppd w=1u l=11u ; 2.9 kohm
+xtl tl gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, idles at ibias
+xhl hl gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, idles at ibias
 xdl mln mcb tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; CMOS level against vref
 xrfl mlp vref tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold side
 xxpl mlp mln hl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
@@ -46,10 +49,10 @@ cw_tl tl vss 1f ; est. 5 um
 cw_hl hl vss 1f ; est. 5 um
 
 * MASTER 1, D1 = NOR(Q1, Q2), transparent while ckp is high
-xrm1p vdd m1p vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xrm1n vdd m1n vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xtm1 tm1 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
-xhm1 hm1 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xrm1p vdd m1p vss rppd w=1u l=11u ; 2.9 kohm
+xrm1n vdd m1n vss rppd w=1u l=11u ; 2.9 kohm
+xtm1 tm1 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, idles at ibias
+xhm1 hm1 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, idles at ibias
 xam1 m1p op tm1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR input
 xbm1 m1p q2p tm1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR input
 xrfm1 m1n vref tm1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold side
@@ -61,10 +64,10 @@ cw_tm1 tm1 vss 1f ; est. 5 um
 cw_hm1 hm1 vss 1f ; est. 5 um
 
 * SLAVE 1, Q1 on op and on, transparent while ckn is high
-xrs1p vdd op vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xrs1n vdd on vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xts1 ts1 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
-xhs1 hs1 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xrs1p vdd op vss rppd w=1u l=11u ; 2.9 kohm
+xrs1n vdd on vss rppd w=1u l=11u ; 2.9 kohm
+xts1 ts1 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, idles at ibias
+xhs1 hs1 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, idles at ibias
 xdps1 on m1p ts1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; data pair
 xdns1 op m1n ts1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; data pair
 xxps1 op on hs1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
@@ -75,10 +78,10 @@ cw_ts1 ts1 vss 1f ; est. 5 um
 cw_hs1 hs1 vss 1f ; est. 5 um
 
 * MASTER 2, D2 = Q1 AND NOT mcb (latched), transparent while ckp is high
-xrm2p vdd m2p vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xrm2n vdd m2n vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xtm2 tm2 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
-xhm2 hm2 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xrm2p vdd m2p vss rppd w=1u l=11u ; 2.9 kohm
+xrm2n vdd m2n vss rppd w=1u l=11u ; 2.9 kohm
+xtm2 tm2 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, idles at ibias
+xhm2 hm2 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, idles at ibias
 xam2 m2p on tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OR input, Q1 low
 xbm2 m2p mlp tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; OR input, latched mcb
 xrfm2 m2n vref tm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; threshold side
@@ -90,10 +93,10 @@ cw_tm2 tm2 vss 1f ; est. 5 um
 cw_hm2 hm2 vss 1f ; est. 5 um
 
 * SLAVE 2, transparent while ckn is high
-xrs2p vdd q2p vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xrs2n vdd q2n vss rppd w=1u l=9u ; 2.4 kohm, 0.6 V swing
-xts2 ts2 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, 75 uA idle
-xhs2 hs2 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, 75 uA idle
+xrs2p vdd q2p vss rppd w=1u l=11u ; 2.9 kohm
+xrs2n vdd q2n vss rppd w=1u l=11u ; 2.9 kohm
+xts2 ts2 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; track tail, idles at ibias
+xhs2 hs2 gp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; hold tail, idles at ibias
 xdps2 q2n m2p ts2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; data pair
 xdns2 q2p m2n ts2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; data pair
 xxps2 q2p q2n hs2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration

@@ -3,7 +3,7 @@
 * BIAS
 * The input gates are biased from the ibias diode through the rppd resistors,
 * so the idle current of every input device is a mirror of ibias.
-xmd ibias ibias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 100 uA, twice the input device
+xmd ibias ibias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 120 uA, twice the input device
 xcd ibias vss cap_cmim w=10u l=10u ; 150 fF, keeps gate ripple off the bias
 cw_ibias ibias vss 17f ; est. 100 um
 

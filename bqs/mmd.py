@@ -3,7 +3,6 @@ admittance, TSPC toggle rate and modulus bit timing."""
 import argparse
 import json
 import os
-import re
 import resource
 import sys
 import time
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bqs import decks, spice
-from bqs.measure import MeasureError, edge_times, read_wrdata
+from bqs.measure import MeasureError, edge_times, read_measures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 F_IN = 3.0e9
@@ -144,6 +143,10 @@ RAMP = 2e-9                        # supply, bias and tank level from zero
 START = 30e-9                      # to the first output edge after the ramp, 24 ns at ss and -40 C
 COUNT_WAVES = ["v(out)", "v(ckp)", "v(ckn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
 
+# The codes that the top runs with: trim at mid-range, pump code 5, amplitude code 12
+BIAS_CODES = {"trim": (16, 5), "icp": (5, 4), "amp": (12, 4)}
+BIAS_RANGE = (20e-6, 400e-6)       # a divider bias current outside this is a broken run
+
 
 class DeadOutput(MeasureError):
     pass
@@ -223,7 +226,66 @@ def tank_level(process, vdd):
     return vdd - TANK_DROP[process]
 
 
-def count_deck(title, header, cells, frequency, amplitude, tank, vdd, stop):
+# BIAS CURRENT
+
+def bias_deck(title, header, cells, vdd):
+    """Operating point of the bias block as the top runs it, each current output into a copy of the diode that
+    takes it there, printing idiv_ua."""
+    controls = []
+    for name, (code, bits) in BIAS_CODES.items():
+        controls += [f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0:.4f}" for bit in range(bits)]
+    word = " ".join(f"{name}{bit}" for name, (_, bits) in BIAS_CODES.items() for bit in range(bits))
+    return f"""{title}
+.include {header}
+.include {cells}
+.include {spice.STDCELL}
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd:.4f}
+ven en 0 {vdd:.4f}
+vrun run 0 {vdd:.4f}
+{chr(10).join(controls)}
+
+xbias vdd 0 en run {word} vb2 vb3 vmid vlow vhigh iref_cp itail iqbuf idiv idum bias
+
+* LOADS
+vmeter idiv idiv_load 0
+xdiv idiv_load idiv_load 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; div23_cml's input
+xqbuf iqbuf iqbuf 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; quadbuf's input
+xdum idum idum 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u ; the Q core's dummy cell
+xtail itail itail 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; the core's tail diode
+xcp iref_cp iref_cp 0 0 sg13_lv_nmos w=12u l=1u ng=10 as=2.3p ad=2.3p ps=26u pd=26u ; the pump's reference diode
+
+.control
+op
+let idiv_ua = i(vmeter)*1e6
+echo "idiv_ua = $&idiv_ua"
+.endc
+.end
+"""
+
+
+def bias_current(log_text):
+    """idiv in A from the bias deck's log. A missing, garbled or implausible value raises."""
+    current = read_measures(log_text, ["idiv_ua"])["idiv_ua"] * 1e-6
+    if not BIAS_RANGE[0] <= current <= BIAS_RANGE[1]:
+        raise MeasureError(f"divider bias current of {current * 1e6:.2f} uA is outside "
+                           f"{BIAS_RANGE[0] * 1e6:g} to {BIAS_RANGE[1] * 1e6:g} uA")
+    return current
+
+
+def divider_bias(folder, corner, temp=None, vdd=None, passives=None):
+    """The current that the bias block sources into the divider at this corner, temperature and supply."""
+    folder = spice.prepare(folder, corner, temp=temp, vdd=vdd, passives=passives)
+    header = os.environ.get("SIGNOFF_HEADER", folder / "header.spice")
+    supply = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", spice.corners()[corner]["vdd"]))
+    path = folder / "bias.sp"
+    path.write_text(bias_deck("bias.sp", header, decks.cells_file(folder), supply))
+    output, _ = spice.run_timed(path, folder, log_name="bias.log")
+    return bias_current(output)
+
+
+def count_deck(title, header, cells, frequency, amplitude, tank, vdd, stop, current):
     step = 1 / (frequency * STEPS_PER_CYCLE)
     return f"""{title}
 .include {header}
@@ -233,11 +295,12 @@ def count_deck(title, header, cells, frequency, amplitude, tank, vdd, stop):
 
 * SUPPLY AND BIAS
 * The supply, bias and tank level ramp up from zero and the tank starts swinging after them. An operating point
-* with every latch and the replica inverters at their trip points does not converge at ss and -40 C.
+* with every latch and the replica inverters at their trip points does not converge at ss and -40 C. ibias is
+* the current that the bias block's own operating point gives at this corner, temperature and supply.
 vsupply vsource 0 pwl(0 0 {RAMP:.3e} {vdd:.4f})
 rsupply vsource vdd 0.2
 csupply vdd 0 200p
-ibias vdd ibias pwl(0 0 {RAMP:.3e} 100u)
+ibias vdd ibias pwl(0 0 {RAMP:.3e} {current:.4e})
 
 * TANK
 * Each tank node through its loss resistance, around the centre-tap level.
@@ -294,33 +357,30 @@ wrdata {Path(title).stem}.txt {' '.join(COUNT_WAVES)}
 """
 
 
-def count_case(folder, corner, frequency, amplitude, temp=None, vdd=None):
-    """One run at one tank frequency and amplitude: commanded and counted cycles of the counted periods."""
-    folder = spice.prepare(folder, corner, temp=temp)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header is None:
-        header = folder / "header.spice"
-        if vdd is not None:
-            text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header.read_text(), flags=re.M)
-            header.write_text(text)
+def count_case(folder, corner, frequency, amplitude, current, temp=None, vdd=None, passives=None):
+    """One run at one tank frequency and amplitude with ibias at current: commanded and counted cycles of the
+    counted periods."""
+    folder = spice.prepare(folder, corner, temp=temp, vdd=vdd, passives=passives)
+    header = os.environ.get("SIGNOFF_HEADER", folder / "header.spice")
     supply = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", spice.corners()[corner]["vdd"]))
     process = os.environ.get("SIGNOFF_PROCESS", spice.corners()[corner]["process"])
     schedule = modulus_schedule()
     (folder / "moduli.txt").write_text(state_file(schedule))
     stop = RAMP + START + (sum(schedule) + 2) / frequency
     text = count_deck("count.sp", header, decks.cells_file(folder), frequency, amplitude,
-                      tank_level(process, supply), supply, stop)
+                      tank_level(process, supply), supply, stop, current)
     data, _ = decks.run_deck(folder, "count.sp", text, COUNT_WAVES)
     bits = [data[f"v(p{bit})"] for bit in range(4)]
     return period_counts(data["time"], data["v(ckp)"], data["v(ckn)"], data["v(out)"], bits, supply, COUNT_SETTLE)
 
 
-def count_bench(folder, corner, temp=None, vdd=None, jobs=COUNT_JOBS):
+def count_bench(folder, corner, temp=None, vdd=None, passives=None, jobs=COUNT_JOBS):
     started = _child_cpu()
+    current = divider_bias(folder / "bias", corner, temp=temp, vdd=vdd, passives=passives)
     cases = [(frequency, amplitude) for frequency in COUNT_FREQUENCIES for amplitude in COUNT_AMPLITUDES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {case: pool.submit(count_case, folder / f"f{case[0] / 1e6:.0f}_a{case[1] * 1e3:.0f}", corner,
-                                  *case, temp=temp, vdd=vdd) for case in cases}
+                                  *case, current, temp=temp, vdd=vdd, passives=passives) for case in cases}
         total, periods = 0, 0
         for (frequency, amplitude), run in runs.items():
             name = f"{frequency / 1e9:.3f} GHz, {amplitude:.2f} V"
@@ -341,7 +401,8 @@ def count_bench(folder, corner, temp=None, vdd=None, jobs=COUNT_JOBS):
                           flush=True)
                 if modulus in missing:
                     print(f"note: {name}, modulus {modulus} short of {missing[modulus]} periods", flush=True)
-    return {"count_errors": total, "count_periods": periods, "cpu_minutes": round((_child_cpu() - started) / 60, 2)}
+    return {"count_errors": total, "count_periods": periods, "idiv_ua": round(current * 1e6, 2),
+            "cpu_minutes": round((_child_cpu() - started) / 60, 2)}
 
 # RUNS
 
@@ -378,7 +439,7 @@ def main_bench(folder, corner):
                 c, g = input_admittance(t, data[f"v({side})"], -data[f"i(v{side})"], F_IN, SETTLE, ADMITTANCE_CYCLES)
                 figures[f"cin_{side}_ff"] = round(c * 1e15, 2)
                 figures[f"gin_{side}_us"] = round(g * 1e6, 2)
-            figures["power_n24_mw"] = round((current + 100e-6) * 1.2 * 1e3, 3)
+            figures["power_n24_mw"] = round((current + 130e-6) * 1.2 * 1e3, 3)
             figures.update(edge_shape(t, data["v(out)"], 1.2, SETTLE))
     return figures
 
@@ -470,6 +531,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--temp", type=float, help="count bench only: temperature in C instead of the corner's")
     parser.add_argument("--vdd", type=float, help="count bench only: supply in V instead of the corner's")
+    parser.add_argument("--passives", choices=spice.PASSIVES,
+                        help="count bench only: resistor, capacitor and HBT corner instead of the corner's")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
     if arguments.dir is None:
@@ -478,9 +541,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if arguments.bench == "count":
-            if os.environ.get("SIGNOFF_HEADER") and (arguments.temp is not None or arguments.vdd is not None):
-                raise MeasureError("sign-off sets the temperature and supply itself")
-            figures = count_bench(folder, arguments.corner, arguments.temp, arguments.vdd)
+            if os.environ.get("SIGNOFF_HEADER") and (arguments.temp, arguments.vdd, arguments.passives) != (None,) * 3:
+                raise MeasureError("sign-off sets the temperature, supply and passives itself")
+            figures = count_bench(folder, arguments.corner, arguments.temp, arguments.vdd, arguments.passives)
         else:
             figures = {"main": main_bench, "tspc": toggle_bench, "ptiming": timing_bench}[arguments.bench](
                 folder, arguments.corner)

@@ -29,17 +29,24 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def header(corner_name, seed=None, temp=None, vdd=None):
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def header(corner_name, seed=None, temp=None, vdd=None, passives=None):
+    """Model sections of a corner. passives sets the resistors, capacitors and HBTs to one corner of their own,
+    for the crossings of passives against transistors."""
     corner = corners()[corner_name]
     process = corner["process"]
+    if passives is not None and passives not in PASSIVES:
+        raise ValueError(f"passive corner {passives!r} is not one of {', '.join(PASSIVES)}")
+    res, cap, hbt = (passives,) * 3 if passives else (corner.get(name, "typ") for name in ("res", "cap", "hbt"))
     end = "_mismatch" if seed else ""
     sections = {
         "MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
-        "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
-        "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
+        "RES": f"res_{res}{end}", "CAP": f"cap_{cap}{end}", "HBT": f"hbt_{hbt}{end}",
         "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
     }
-    lines = [f"* {corner_name}"]
+    lines = [f"* {corner_name}" + (f" with {passives} passives" if passives else "")]
     lines += [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed or 1}",
               f".temp {corner['temp'] if temp is None else temp}",
@@ -55,11 +62,11 @@ def spiceinit(extra=()):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, corner_name, seed=None, osdi=(), temp=None, vdd=None):
+def prepare(folder, corner_name, seed=None, osdi=(), temp=None, vdd=None, passives=None):
     """Write header.spice and .spiceinit into a run folder of its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner_name, seed, temp, vdd))
+    (folder / "header.spice").write_text(header(corner_name, seed, temp, vdd, passives))
     (folder / ".spiceinit").write_text(spiceinit(osdi))
     return folder
 
@@ -101,10 +108,11 @@ def main():
     parser.add_argument("--seed", type=int)
     parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
+    parser.add_argument("--passives", choices=PASSIVES, help="resistor, capacitor and HBT corner instead of the corner's")
     arguments = parser.parse_args()
     deck = Path(arguments.deck)
     folder = Path(arguments.dir or ROOT / "build" / "run" / f"{deck.stem}-{arguments.corner}")
-    prepare(folder, arguments.corner, arguments.seed, temp=arguments.temp, vdd=arguments.vdd)
+    prepare(folder, arguments.corner, arguments.seed, temp=arguments.temp, vdd=arguments.vdd, passives=arguments.passives)
     try:
         output = run(deck.resolve(), folder)
     except SimulationError as error:

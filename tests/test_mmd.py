@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from bqs.measure import MeasureError, edge_times
-from bqs.mmd import (COUNT_SETTLE, DeadOutput, classify, count_errors, cycle_counts, edge_shape, input_admittance, modulus_bits,
-                     modulus_schedule, oscillator_cycles, period_counts, safe_window, state_file)
+from bqs import spice
+from bqs.mmd import (COUNT_SETTLE, DeadOutput, bias_current, bias_deck, classify, count_deck, count_errors, cycle_counts,
+                     edge_shape, input_admittance, modulus_bits, modulus_schedule, oscillator_cycles, period_counts,
+                     safe_window, state_file)
 
 F = 3.0e9
 
@@ -236,3 +238,43 @@ def test_short_run_counts_missing_periods_as_errors():
     commanded, counted = period_counts(*_counting_waves(schedule), VDD, COUNT_SETTLE)
     assert count_errors(commanded[:-1], counted[:-1]) == (1, {28: 1})
     assert count_errors(commanded[:-3], counted[:-3]) == (3, {27: 1, 28: 2})
+
+
+# BIAS CURRENT
+
+def test_bias_current_reads_the_printed_value_in_amperes():
+    log = "Circuit: bias.sp\nDoing analysis at TEMP = -40.000000\nidiv_ua = 6.300030e+01\n"
+    assert bias_current(log) == pytest.approx(63.0003e-6, rel=1e-6)
+    assert bias_current("idiv_ua = 132.4\n") == pytest.approx(132.4e-6)
+
+
+def test_bias_current_fails_on_missing_garbled_or_implausible_values():
+    for log in ("", "idiv_ua = nan\n", "idiv_ua = 63u\n", "idiv_ua = 63\nidiv_ua = 64\n", "idiv_ua = 0.063\n",
+                "idiv_ua = -130\n", "idiv_ua = 4000\n"):
+        with pytest.raises(MeasureError):
+            bias_current(log)
+
+
+def test_bias_deck_runs_the_tops_codes_and_meters_idiv_into_the_cells_diode():
+    text = bias_deck("bias.sp", "header.spice", "cells.spice", 1.14)
+    high = {line.split()[1] for line in text.splitlines() if line.startswith("v") and line.endswith(" 1.1400")}
+    assert {"trim4", "icp0", "icp2", "amp2", "amp3", "en", "run"} <= high
+    assert not {"trim0", "trim3", "icp1", "icp3", "amp0", "amp1"} & high
+    assert "xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3" in text
+    assert "vmeter idiv idiv_load 0\nxdiv idiv_load idiv_load 0 0 sg13_lv_nmos w=3u l=0.13u ng=2" in text
+    assert 'echo "idiv_ua = $&idiv_ua"' in text and "let idiv_ua = i(vmeter)*1e6" in text
+
+
+def test_count_deck_feeds_ibias_the_given_current():
+    text = count_deck("count.sp", "header.spice", "cells.spice", 3.075e9, 0.47, 0.962, 1.14, 200e-9, 114.4e-6)
+    assert "ibias vdd ibias pwl(0 0 2.000e-09 1.1440e-04)" in text
+    assert " 100u)" not in text
+
+
+def test_header_takes_a_passive_corner_of_its_own():
+    text = spice.header("ss", temp=-40, vdd=1.14, passives="bcs")
+    assert "mos_ss" in text and "res_bcs" in text and "cap_bcs" in text and "hbt_bcs" in text and "wcs" not in text
+    assert ".temp -40" in text and ".param vdd=1.14" in text
+    assert "res_wcs" in spice.header("ss") and "res_bcs" in spice.header("ff")
+    with pytest.raises(ValueError):
+        spice.header("ss", passives="nokit")

@@ -15,7 +15,7 @@ bvb2 vb2 vss v = 0.45 + 2m * (v(code, vss) - 15.5)
 bon on vss v = v(en, vss) > 0.5 * v(vdd, vss)
 bicp vdd iref_cp i = 50u * v(on, vss)
 bitail vdd itail i = 100u * v(on, vss)
-biqbuf vdd iqbuf i = 100u * v(on, vss)
-bidiv vdd idiv i = 100u * v(on, vss)
-bidum vdd idum i = 100u * v(on, vss)
+biqbuf vdd iqbuf i = 120u * v(on, vss)
+bidiv vdd idiv i = 130u * v(on, vss)
+bidum vdd idum i = 130u * v(on, vss)
 .ends
