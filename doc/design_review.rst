@@ -115,6 +115,11 @@ Cases raised while building the first loop
      - serious
      - All four cells read p within 0.7 ns before the output edge, so p may change from -0.2 to 6.6 ns after the rising edge of out at tt, and a word registered on edge k counts from edge k+1. The loop bench's path (divider buffer, d_cosim register, bridge, standard-cell buffer) lands about 0.2 to 0.3 ns after the edge.
      - ``make mmd_ptiming`` at tt, run before the replica bias and the swallow-enable latch (pending: mmd-characterisation). The flow constraint, the routed delays in the loop bench and the other corners come with the logic flow (pending: p-timing-flow).
+   * - c
+     - idiv, a beta-multiplier copy, gave 63 uA at ss, -40 C, 1.14 V, and the divider lost edges.
+     - serious
+     - CML currents from the bandgap; first cell's loads and tails resized.
+     - Count bench on the bias block's current; divider_count_ss_cold.
 
 Review of the first schematic loop
 ----------------------------------

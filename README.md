@@ -13,7 +13,7 @@ REF_IN -> refbuf -> pfd -> chargepump -> loopfilter --vtune--> qvco (two Class-C
 
 ## Results
 
-Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 25cbcfa, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count run" is the mmd count bench (`signoff sim ... mmd`) at each corner on commit 9d74a35 (0d35d20 at ff; count_errors 0 again in the CI run), "PFD run" is the loop bench of the clean-clone CI run on commit c8a06ba, after the PFD's rest and guard (the oscillator and the steps before the settling run unchanged), and "budget" is `make budget-all` with Kvco from the whole deck's seven-point band tables of `make kvco-bands` (commit 43914cd).
+Every figure names the run that made it and where it comes from. Only `signoff run` signs anything off, and it does not yet. "CI run" below is the clean-clone CI run on commit 25cbcfa, whose qvco bench gave the same band edges, overlaps, amplitude codes, conduction angles, phases, Kvco spreads and terminal voltages as the run on commit 6bc0b4f (the oscillator did not change); "qvco run" is its qvco bench and "loop run" its loop bench at tt, ss and ff. "Band run" is `make tuning-bands` on commit d575af4, whose varactor taps fall with temperature, "drift run" is the steps of `make drift` on the same oscillator, "count runs" are `make mmd_count` at each corner and `make mmd_crossings` on commit 1cd8448, "PFD run" is the loop bench of the clean-clone CI run on commit c8a06ba, after the PFD's rest and guard (the oscillator and the steps before the settling run unchanged), and "budget" is `make budget-all` with Kvco from the whole deck's seven-point band tables of `make kvco-bands` (commit 43914cd).
 
 The lock rows are judged by the specification's two runs (see the note Closed loop on transistors): the settling run, with the reference buffer, PFD, pump, filter and bias as transistors around an oscillator and divider fitted at the corner from the whole transistor deck, started 50 ps from the locked lead with the filter held at its preset until the PFD's release, at the pump code that the sequencer takes from the band's count, and with a divider whose edges the solver places; and ten cycles of the whole transistor deck started in lock at its own tuning point.
 
@@ -22,6 +22,7 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | band_low, lowest frequency of the lowest band | 2.925 GHz or lower | 2.809 (tt), 2.781 (ss), 2.841 GHz (ff), **met** | qvco run, schematic |
 | band_high, highest frequency of the highest band | 3.075 GHz or higher | 3.181 (tt), 3.155 (ss), 3.190 GHz (ff), **met** | qvco run, schematic |
 | band_overlap, smallest overlap of adjacent bands | 25 % or more | 71.2 (tt), 57.1 (ss), 78.0 % (ff), **met** | qvco run, schematic |
+| divider_count, divider_count_ss_cold, divider_count_ff_hot | 0 | 0 at tt, ss, ff, ss at -40 C and ff at 125 C and 1.14 V, with the bias block's own current (idiv 113.6 to 156.2 uA), **met**; 0 also at the two passive crossings | count runs, schematic |
 | power at tt | 40 mW | 23.74 mW, **met** | PFD run, ten cycles of the whole transistor deck, schematic |
 | lock_tt, settling run over cycles 50 to 60 | 100 ppm | 10.35 ppm at tt, **met** | PFD run, settling run, schematic transistors and fitted blocks |
 | lock_corners | 100 ppm at every corner | 10.35 (tt), 8.21 (ss), 13.06 ppm (ff), **met** | PFD run, settling run |
@@ -97,13 +98,13 @@ Both install what they need first (`tools/install.sh`: Python packages from PyPI
 | drift | every band at -40 and 125 C at each corner with the code kept, and the band and drift rule with that drift |
 | drift-report | the band and drift rule again over the committed band tables, from the saved drift runs |
 | mmd, mmd_ptiming | divider moduli, and the interval in which p may change |
-| mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends (the sign-off bench), and the same at ss cold and ff hot at 1.14 V |
+| mmd_count, mmd_crossings | every modulus 20 to 28 counted at both frequency and amplitude ends with the bias block's own current (the sign-off bench; TEMP, SUPPLY and PASSIVES override the corner's), and the same at ss cold, ff hot at 1.14 V and those two with the passives crossed |
 | lock | the loop bench at one corner as sign-off runs it: the whole deck's tuning point, the settling run and model, and ten cycles started in lock (CORNER, NINT, FRAC) |
 | settle | the loop bench without the ten cycles: the tuning point, the settling run and the model beside it (CORNER, NINT, FRAC) |
 | cvtune | C(vtune) of the oscillating core at CORNER (CODES gives the amplitude code) into doc/cvtune_CORNER.csv, 3.4 to 4.5 CPU-minutes; the loop bench measures its own at the run's band and code, and `make budget` reads these tables |
 | kvco-bands | the whole deck's band gain at CORNER, seven points over the window for every band that the budget's nine targets choose, into doc/kvco_whole_CORNER.csv; 155 to 269 CPU-minutes (RESUME=1 reads again the points an earlier run finished) |
 | budget-all, pump-code | make budget at tt, ss and ff, and the pump-code table doc/pump_code.csv, both with Kvco from the whole deck's tables |
 | pfd, chargepump_dc, pump_lead, refbuf, loopfilter | the pump-side block benches |
-| bias, quaddet, quaddet_seq, quadbuf | bias, detector, sequence check and buffer benches |
+| bias, bias_crossings, quaddet, quaddet_seq, quadbuf | bias (at a corner or, as mmd_count, a crossing, and at the four crossings), detector, sequence check and buffer benches |
 | cosim, cosim-demo | the Verilator modulator for ngspice, and its demo |
 | gmid | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt |

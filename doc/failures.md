@@ -64,6 +64,9 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The replica-biased stage stopped at ss and -40 C with 1.14 V.** With the first gain stage at 1/2 um and 24 fF of coupling, the input swing of 0.33 V left op1 between 0.41 and 1.11 V and the TSPC clock below 0.39 V, so out gave a single edge. A 2/4 um gain stage with 37 fF of coupling counts right. Tried and not kept: 47 fF of coupling on the 1/2 um stage (still one edge), a second AC coupling between the two inverters biased from the same replica (periods of 40 to 99 cycles), and 24 fF on the 2/4 um stage (33 and 39 cycles for 21, 23 and 25 at ss and -40 C, and 27 for one 25 at ss).
 - **A runt on Q1 before the swallow at ss, 125 C.** With the replica bias, ss at 3.075 GHz and 0.60 V still counted 27 for one 25 and 29 for one 27 (count_errors 2, `signoff sim signoff/bitquadsynth.toml mmd --corner ss` on the working tree after commit dfb625f, 8.8 CPU-minutes). The swallow enable from the second cell is a CMOS level that arrives at any phase of the input clock, and its falling edge landed inside master 2's transparent phase. Q1's high half before the swallow then reached 0.17 V of differential swing against 0.38 V, and the CML-to-CMOS output fell only to 0.50 V. mcb now passes a CML latch transparent while ckn is high, so it changes only while master 2 holds.
 - **The count bench's operating point did not converge at ss and -40 C.** With the replica inverters and every latch at a trip point, gmin and source stepping failed. The bench ramps the supply, ibias and the tank level from zero in 2 ns, and the run carries 30 ns for the divider's start, which took 24 ns at ss and -40 C.
+- **The divider lost edges at ss, -40 C and 1.14 V on the bias block's own current.** iqbuf, idiv and idum were 100 uA copies of the beta multiplier, whose current goes as one over mobility times rppd squared, so idiv fell to 63 uA there (and rose to 148 uA at ff, 125 C). The count bench fed an ideal 100 uA and counted right. With the bias block's operating point in the bench, `signoff sim signoff/bitquadsynth.toml mmd --corner ss --at temp=-40` on the blocks of commit 497759c, with the bench that reads the bias block's current, counted 24 errors in 60 periods: at 0.47 V odd moduli counted 25 to 85 for 21 to 27, and at 3.075 GHz the divider stopped after modulus 23. Scratch runs of the 3.075 GHz, 0.47 V case on those blocks with ideal sources (not kept) counted right from 95 uA up and failed at 90 uA (one 23 counted 27) and 80 uA (six errors). The three outputs now come from the pump reference's bandgap, a bandgap voltage over rppd, which gives idiv 114 to 156 uA over the corners and crossings.
+- **With the bandgap's current the swallow failed at ss and -40 C with bcs passives.** `make mmd_count CORNER=ss TEMP=-40 SUPPLY=1.14 PASSIVES=bcs` counted 10 errors at 3.075 GHz and 0.47 V with 138 uA, where wcs passives at 114 uA counted right. The first cell's latch swing follows the clock's peak drive on its tails more than ibias, so it fell with the bcs loads. In scratch runs of that case the first cell with 2.4 kohm loads and tails at 0.75 of ibias failed at 138 and 160 uA and counted right at 200 uA, 2.9 kohm loads alone failed at 115 uA and at 0.42 V of amplitude, and tails at ibias alone failed at 115 uA. Both together count right at 100 uA and at 0.42 V, and are the cell now.
+- **The first cut of the bandgap's mirror lost 8 % at ss and -40 C.** With 25 kohm between the PMOS diode's gates, the NMOS copy's drain sat 0.19 V below its diode and sank 8.6 % less than the DAC units gave it. 12 kohm leaves up to 4 %.
 
 ## Phase detector, pump and filter
 

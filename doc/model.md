@@ -35,7 +35,7 @@ The filter's three nodes (cp, n1 and vtune) start at the preset vtune through `.
 | loopfilter | blocks/loopfilter.sp, kit rppd and cap_cmim at the corner with its hold switch | from the netlist |
 | refbuf | tanh limiter at vdd/2, no delay | none |
 | quadbuf | four tanh limiters | none |
-| bias | ideal sources, on while en is high | vmid vdd/2, vlow 0.3 V, vhigh vdd - 0.3 V, vb3 0.45 V, vb2 0.45 V + 2 mV x (code - 15.5), 50 uA into iref_cp and 100 uA on each other current output |
+| bias | ideal sources, on while en is high | vmid vdd/2, vlow 0.3 V, vhigh vdd - 0.3 V, vb3 0.45 V, vb2 0.45 V + 2 mV x (code - 15.5), 50 uA into iref_cp, 100 uA into itail, 120 uA into iqbuf and 130 uA into idiv and idum |
 | quaddet | stand-in: sign of the low-passed I by Q product, or vtune against vlow or vhigh | off in every run |
 | txwire | the block itself (R and C) | none |
 
