@@ -31,7 +31,8 @@ The lock rows are judged by the specification's two runs (see the note Closed lo
 | lock_cycles_freq (stretch) | 100 ppm | 29.3 (tt), 324.3 (ss), 129.0 ppm (ff), **unmet** at ss and ff | PFD run, ten cycles, schematic |
 | model_agreement | 20 % | 10.41 (tt), 12.91 (ss), 9.52 % (ff), **met** | PFD run, model against the settling run |
 | bandwidth, phase_margin (loop formula, not yet the model bench) | 1.125 to 1.875 MHz, 55 deg | 1.601 to 1.991 (tt), 1.171 to 1.680 (ss), 1.709 to 2.027 MHz (ff), **over the row at tt and ff**; 59.1 deg or more | `make budget-all` on commit 43914cd, schematic filter and pump, measured C(vtune), the whole deck's seven-point band tables; listed in `signoff/pending` |
-| jitter, ref_spur, lock_time, quad_trimmed, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
+| quad_trimmed, quadrature error after trim (mismatch) | 1.5 deg at every corner | not built, and **failing at ss already**: the whole deck's cores lock in phase there (phase of Q relative to I +2.2 deg at the end of the check run), beyond the reach of a trim of a few degrees | loop run, check run, schematic; listed in `signoff/pending` |
+| jitter, ref_spur, lock_time, logic and flow rows | see the specification | not built | listed in `signoff/pending` |
 
 The oscillator at every corner (schematic; the note Quadrature oscillator, section Results, and the note QVCO drift over temperature):
 
