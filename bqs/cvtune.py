@@ -274,12 +274,16 @@ def measure_details(folder, corner, band, code, count=POINTS, jobs=JOBS):
         (folder / "rest.sp").write_text(rest_deck(folder, corner, band, code, vtunes, gates))
         log = spice.run(folder / "rest.sp", folder, "rest.log")
         levels, rest = echoed(log, "gates", len(gates)), echoed(log, "rest", 1)
+        check_points(("gate levels", levels), ("rest capacitance", rest))
         (folder / "copies.sp").write_text(copies_deck(folder, corner, found, vtunes, levels[:, 1:]))
         copies = echoed(spice.run(folder / "copies.sp", folder, "copies.log"), "copies", 1)
-        for name, rows in (("gate levels", levels), ("rest capacitance", rest), ("copies", copies)):
+        check_points(("copies", copies))
+        return rest[:, 1], copies[:, 1]
+
+    def check_points(*tables):
+        for name, rows in tables:
             if rows.shape[0] != len(vtunes) or not np.allclose(rows[:, 0], vtunes, atol=1e-4):
                 raise CvtuneError(f"the rest runs gave {name} at {rows[:, 0]}, not at {vtunes}")
-        return rest[:, 1], copies[:, 1]
 
     # The slow nodes start where they settle at mid-window for every point, as they sit at the loop's frequencies.
     with ThreadPoolExecutor(max_workers=jobs) as pool:

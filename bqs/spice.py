@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -84,14 +85,22 @@ def run_timed(deck, folder, log_name="ngspice.log"):
         shutil.copy(deck, folder / deck.name)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / log_name
-    # Runs are bounded by their stop time and step, not by the clock, so a slow or shared machine only takes longer.
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    output = process.stdout.read()
-    process.stdout.close()
-    # wait4 gives this run's own CPU time, which the children's total can't while runs go side by side
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    # ngspice writes its notes to stderr at once and its echoed lines to stdout in blocks, so one pipe for both split
+    # echoed lines wherever a block ended. The two streams go to files of their own and the log holds stdout, then
+    # stderr. Runs are bounded by their stop time and step, not by the clock, so a slow machine only takes longer.
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=stdout,
+                                   stderr=stderr, text=True)
+        # wait4 gives this run's own CPU time, which the children's total can't while runs go side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        output = stdout.read()
+        errors = stderr.read()
+    if output and errors and not output.endswith("\n"):
+        output += "\n"
+    output += errors
     log.write_text(output)
     bad = ERRORS.search(output)
     if process.returncode != 0 or bad:

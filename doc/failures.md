@@ -163,3 +163,4 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **Three points a band still read the gain at the lock low.** The whole deck's own tables (`make kvco-bands` at 0.30 V, mid-window and vdd - 0.30 V) gave 224.3 MHz/V at tt, band 3, 0.615 V, where a secant over 0.555 and 0.675 V reads 253.7, and 224.1 and 229.4 MHz/V at ss and ff against the whole deck's 240 and 263. A quadratic cannot follow the S of the curve. Fixed: seven points a band over the window, for every band that the budget's nine targets choose, read through the three points nearest each vtune; the CI run's secants now read 0.988, 1.068 and 0.983 of the tables at tt, ss and ff (commit 43914cd). With the gain read right, the budget's -3 dB point reaches 1.991 and 2.027 MHz at tt and ff, over the row (pending: bitquadsynth:spec:bandwidth).
 - **The pump-code fit took its extremes where no target locks.** The first `make pump-code` on the seven-point tables took each band's Kvco over every target in the tables' whole span, 2.86 to 3.15 GHz, so bands locked near the window's ends, at Kvco as low as 160 MHz/V, and k came out 198.5 MHz/V with Icp Kvco from -23.0 to +30.1 % of the target. Fixed: targets from 2.925 to 3.075 GHz only (k 216.8 MHz/V, -14.6 to +22.5 %).
 - **Neither solve found the whole deck's operating point at tt, band 1, 0.60 V.** In `make kvco-bands` both the solve at run high and the sweep of run from low stopped with no convergence at the first step, while the six other vtunes of the band solved. Fixed: such a point runs again after the others from the operating point of the nearest vtune that solved in its band, which took 3 CPU-seconds there; the cause of the failed solves was not looked for.
+- **The loop bench stopped at tt and ss on a split echoed line.** ngspice writes its notes (dynamic gmin stepping) to stderr at once and its echoed lines to stdout in blocks, and both shared one pipe, so a note could land inside an echoed line. The clean-clone CI run on c0d818c read `gatNote: Starting dynamic gmin stepping` and `rest 0.660Note: ...` in the C(vtune) rest runs at tt and ss, and both corners' loop benches stopped. The rest deck on the blocks of 497759c gives the same 28 notes, so the split depended only on where a block of stdout ended. The two streams now go to files of their own and the log holds stdout, then stderr.
