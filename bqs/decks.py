@@ -1,4 +1,5 @@
 """Pieces shared by the decks that the loop and qvco benches write: models, cells, supply and controls."""
+import math
 import os
 import threading
 import tomllib
@@ -194,6 +195,123 @@ def divider_source(edges, name, stop):
 # source stepping completes with these counts.
 OP_OPTIONS = " itl1=400 itl2=200"
 OP_SEARCH = "optran 1 1 1 0 1n 0"    # Newton, then dynamic gmin and source stepping, and no transient
+
+
+# BIAS START
+# From zero the bias block's bandgap PNP, its beta multiplier and the PFD's flip-flops make ngspice's Newton wander
+# in the decks that hold them beside the PFD. Over vtunes of 0.50 to 0.70 V in the lead deck at tt, ss and ff the
+# default search failed at some points and passed at others, on the blocks before and after the CML currents moved
+# to the bandgap, and every point solved one of these ways: the default search, the same with the bias block's own
+# operating point as nodesets, or with a transient from zero supplies after the default search. They are tried in
+# that order, so a deck that solved before solves the same way. The nodesets leave out the block's ports, because
+# KLU cannot take a nodeset on a node that only rppd terminals reach (vhigh in the lead deck).
+OP_TRANSIENT = "optran 1 1 1 10n 2u 0"
+OP_FAILED = ("The operating point could not be simulated", "Transient op failed")
+BIAS_REFERENCES = ("xbias.vbpo", "xbias.vgcp")   # the beta multiplier's and the bandgap's PMOS gates
+
+
+def bias_controls(trim, icp_code, code):
+    """The bias block as the loop's decks run it: en and run high, its codes, and the current outputs into 0 V."""
+    return f"""{digital('en', 'en', 1)}
+{digital('run', 'run', 1)}
+{word_sources('trim', trim, 5)}
+{word_sources('icp', icp_code, 4)}
+{word_sources('amp', code, 4)}
+xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
++ iref_cp itail iqbuf idiv idum bias
+{chr(10).join(f"v{output}_load {output} 0 0" for output in ("itail", "iqbuf", "idiv", "idum"))}"""
+
+
+def nodesets(printed):
+    """.nodeset lines for the bias block's inner nodes from ngspice's 'print all' of an operating point. Device nodes
+    (with '#') and every other node are left out. A missing or garbled value raises."""
+    values = {}
+    for number, line in enumerate(printed.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split("=")
+        if len(parts) != 2 or not parts[0].strip():
+            raise measure.MeasureError(f"operating point line {number} is not 'node = value': {line.strip()!r}")
+        name, value = parts[0].strip(), parts[1].strip()
+        if "#" in name or not name.startswith("xbias."):
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"operating point of {name} is not a number: {value!r}") from None
+        if not math.isfinite(values[name]):
+            raise measure.MeasureError(f"operating point of {name} is not finite")
+    missing = [name for name in BIAS_REFERENCES if name not in values]
+    if missing:
+        raise measure.MeasureError(f"the bias block's operating point lacks {', '.join(missing)}")
+    lines, line = [], ".nodeset"
+    for name, value in values.items():
+        token = f" v({name})={value:.6g}"
+        if len(line) + len(token) > 110:
+            lines.append(line)
+            line = "+"
+        line += token
+    return "\n".join(lines + [line])
+
+
+def bias_nodesets(folder, corner, trim, icp_code, code, name):
+    """The bias block's operating point alone at this corner, as .nodeset lines for the deck name that holds it, and
+    the CPU seconds of its run."""
+    folder = Path(folder)
+    text = f"""bitquadsynth bias block operating point
+.include {header_file(folder, corner)}
+.include {cells_file(folder)}
+.include {spice.STDCELL}
+{supply()}
+{bias_controls(trim, icp_code, code)}
+.option{OP_OPTIONS}
+.control
+op
+print all > {name}_bias_op.txt
+.endc
+.end
+"""
+    path = folder / f"{name}_bias_op.sp"
+    path.write_text(text)
+    printed = folder / f"{name}_bias_op.txt"
+    printed.unlink(missing_ok=True)
+    _, cpu = spice.run_timed(path, folder, log_name=f"{name}_bias_op.log")
+    if not printed.is_file():
+        raise measure.MeasureError(f"{printed} was not written")
+    return nodesets(printed.read_text()), cpu
+
+
+def run_solving(folder, corner, name, text, waves, bias_codes):
+    """run_deck for a deck that holds the bias block with bias_codes (trim, pump code, amplitude code) and the
+    default operating point search, tried the ways above in turn. Returns the table, the CPU seconds of every try
+    and the way that solved."""
+    folder = Path(folder)
+    if OP_SEARCH not in text.splitlines():
+        raise ValueError(f"{name} does not run the default operating point search")
+    spent = 0.0
+    for way in ("search", "nodeset", "transient"):
+        if way == "nodeset":
+            lines = text.splitlines()
+            option = next(index for index, line in enumerate(lines) if line.startswith(".option"))
+            nodeset, cpu = bias_nodesets(folder, corner, *bias_codes, Path(name).stem)
+            spent += cpu
+            deck = "\n".join(lines[:option] + [nodeset] + lines[option:]) + "\n"
+        elif way == "transient":
+            deck = "\n".join(OP_TRANSIENT if line == OP_SEARCH else line for line in text.splitlines()) + "\n"
+        else:
+            deck = text
+        path = folder / name
+        path.write_text(deck)
+        log = folder / f"{path.stem}.log"
+        try:
+            _, cpu = spice.run_timed(path, folder, log_name=log.name)
+        except spice.SimulationError as error:
+            spent += error.cpu
+            if way == "transient" or not any(text_ in log.read_text() for text_ in OP_FAILED):
+                raise
+            note(f"no operating point for {name} by the {way} way, so the next is tried")
+            continue
+        return measure.read_wrdata(folder / f"{path.stem}.txt", waves), spent + cpu, way
 
 
 # RUNS SIDE BY SIDE AND FIGURES

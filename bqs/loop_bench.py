@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from bqs import cvtune, lock_cycles, loop, measure, model_loop, oscillator, presets, qvco_bench, settle, spice
-from bqs.decks import (OP_OPTIONS, OP_SEARCH, T_REF, digital, divider_source, figure, note, preamble,
-                       reference_source, run_deck, side_by_side, supply, word_sources)
+from bqs.decks import (OP_OPTIONS, OP_SEARCH, T_REF, bias_controls, divider_source, figure, note, preamble,
+                       reference_source, run_deck, run_solving, side_by_side, supply)
 from bqs.whole_deck import (LoopBenchError, corner_of, inside_window, measured_start, open_run,
                             operating_point, probe_periods, settled_error, start_offsets, start_waves)
 
@@ -54,17 +54,7 @@ rref ref_source ref_in 50
 xref ref_in ref vdd 0 refbuf
 {divider_source(div_edges, 'div_source', stop)}
 xdivbuf div div_source vdd 0 sg13g2_buf_2
-{digital('en', 'en', 1)}
-{word_sources('trim', TRIM_MID, 5)}
-{word_sources('icp', icp_code, 4)}
-{word_sources('amp', code, 4)}
-{digital('run', 'run', 1)}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
-+ iref_cp itail iqbuf idiv idum bias
-vtail_load itail 0 0
-viqbuf_load iqbuf 0 0
-vidiv_load idiv 0 0
-vidum_load idum 0 0
+{bias_controls(TRIM_MID, icp_code, code)}
 xpfd ref div en up upb dn dnb refloss vdd 0 pfd
 xcp up upb dn dnb iref_cp out vdd 0 chargepump
 vout out 0 {vtune:.5f}
@@ -85,8 +75,8 @@ def locked_lead(folder, corner, vtune, code, icp_code):
     """Zero of the net pump charge per cycle against the ref to div lead, and Icp from its slope."""
     # The tail code only sets the current that the bias block sends into vtail_load here.
     leads = (0.5e-9, 1.1e-9)
-    data, cpu = run_deck(folder, "lead.sp", lead_deck(folder, corner, vtune, leads, code, icp_code),
-                         ["v(ref)", "v(div)", "i(vout)"])
+    data, cpu, _ = run_solving(folder, corner, "lead.sp", lead_deck(folder, corner, vtune, leads, code, icp_code),
+                               ["v(ref)", "v(div)", "i(vout)"], (TRIM_MID, icp_code, code))
     t, vdd = data["time"], spice.corners()[corner]["vdd"]
     ref = measure.edge_times(t, data["v(ref)"], vdd / 2)
     div = measure.edge_times(t, data["v(div)"], vdd / 2)

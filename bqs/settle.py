@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from bqs import mash, measure, model_loop, pump, spice
-from bqs.decks import (EN_AFTER_REF, OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, bench_hold, cells_file, digital,
-                       figure, header_file, note, reference_source, run_deck, supply, transient, word_sources)
+from bqs.decks import (EN_AFTER_REF, OP_OPTIONS, OP_SEARCH, STEPS_PER_CYCLE, T_REF, bench_hold, bias_controls,
+                       cells_file, digital, figure, header_file, note, reference_source, run_deck, run_solving, supply,
+                       transient, word_sources)
 from bqs import mmd as mmd_bench
 
 
@@ -171,19 +172,12 @@ vcp cp 0 {vtune:.6f}
 vn1 xlf.n1 0 {vtune:.6f}
 vpfd_en pfd_en 0 0"""
     else:
-        loop = f"""{digital('en', 'en', 1)}
-{digital('run', 'run', 1)}
-* en rises just after a rising reference edge, as the sequencer raises it
+        loop = f"""* en rises just after a rising reference edge, as the sequencer raises it
 vpfd_en pfd_en_drive 0 pwl(0 0 {enable * 1e9:.4f}n 0 {enable * 1e9 + 0.01:.4f}n {{vdd}})
 rpfd_en pfd_en_drive pfd_en 1k
 {bench_hold('cp', f'{vtune:.6f}', release)}
 {digital('hold', 'hold', 0)}
-{word_sources('trim', TRIM_MID, 5)}
-{word_sources('icp', icp_code, 4)}
-{word_sources('amp', code, 4)}
-xbias vdd 0 en run trim0 trim1 trim2 trim3 trim4 icp0 icp1 icp2 icp3 amp0 amp1 amp2 amp3 vb2 vb3 vmid vlow vhigh
-+ iref_cp itail iqbuf idiv idum bias
-{chr(10).join(f"v{output}_load {output} 0 0" for output in ("itail", "iqbuf", "idiv", "idum"))}
+{bias_controls(TRIM_MID, icp_code, code)}
 xcp up upb dn dnb iref_cp cp vdd 0 chargepump
 xlf cp vtune hold vmid 0 loopfilter
 .ic v(cp)={vtune:.6f} v(xlf.n1)={vtune:.6f} v(vtune)={vtune:.6f}"""
@@ -455,7 +449,8 @@ def loop_runs(folder, corner, frac, fitted, cpu):
     stop = reference[-1] + T_REF / 2
     text = settle_deck(folder, corner, band, code, vtune, source_edges(reference, buffer_delay), stop, f_target,
                        word, oscillator, divider, start, "settle", release, fitted["icp_code"], enable)
-    data, cpu["settling run"] = run_deck(folder, "settle.sp", text, LOOP_WAVES)
+    data, cpu["settling run"], _ = run_solving(folder, corner, "settle.sp", text, LOOP_WAVES,
+                                               (TRIM_MID, fitted["icp_code"], code))
     t = data["time"]
     first = pump.first_period(t, vdd, data["v(pfd_en)"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],
                               2 * lead)

@@ -102,11 +102,14 @@ def run_timed(deck, folder, log_name="ngspice.log"):
         output += "\n"
     output += errors
     log.write_text(output)
+    cpu = usage.ru_utime + usage.ru_stime
     bad = ERRORS.search(output)
     if process.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit {process.returncode}"
-        raise SimulationError(f"{deck.name}: {where}; see {log}")
-    return output, usage.ru_utime + usage.ru_stime
+        error = SimulationError(f"{deck.name}: {where}; see {log}")
+        error.cpu = cpu
+        raise error
+    return output, cpu
 
 
 def main():

@@ -164,3 +164,4 @@ Each failure met while building the first loop, with its cause and its fix. Figu
 - **The pump-code fit took its extremes where no target locks.** The first `make pump-code` on the seven-point tables took each band's Kvco over every target in the tables' whole span, 2.86 to 3.15 GHz, so bands locked near the window's ends, at Kvco as low as 160 MHz/V, and k came out 198.5 MHz/V with Icp Kvco from -23.0 to +30.1 % of the target. Fixed: targets from 2.925 to 3.075 GHz only (k 216.8 MHz/V, -14.6 to +22.5 %).
 - **Neither solve found the whole deck's operating point at tt, band 1, 0.60 V.** In `make kvco-bands` both the solve at run high and the sweep of run from low stopped with no convergence at the first step, while the six other vtunes of the band solved. Fixed: such a point runs again after the others from the operating point of the nearest vtune that solved in its band, which took 3 CPU-seconds there; the cause of the failed solves was not looked for.
 - **The loop bench stopped at tt and ss on a split echoed line.** ngspice writes its notes (dynamic gmin stepping) to stderr at once and its echoed lines to stdout in blocks, and both shared one pipe, so a note could land inside an echoed line. The clean-clone CI run on c0d818c read `gatNote: Starting dynamic gmin stepping` and `rest 0.660Note: ...` in the C(vtune) rest runs at tt and ss, and both corners' loop benches stopped. The rest deck on the blocks of 497759c gives the same 28 notes, so the split depended only on where a block of stdout ended. The two streams now go to files of their own and the log holds stdout, then stderr.
+- **The lead deck found no operating point at tt.** The clean-clone CI run on 15e23c4 stopped the loop bench at tt in lead.sp (amplitude code 8, pump code 5, vtune 0.64957 V): dynamic and true gmin and source stepping all failed on the bias block. The same deck on the blocks of 497759c failed too, and over vtunes of 0.50 to 0.70 V at tt, ss and ff the default search failed at some points and passed at others, so it was never the CML currents. Each point solved with the bias block's own operating point as nodesets or with a transient from zero supplies, so the decks that hold the bias block beside the PFD (lead and settling runs) try those two ways in turn after the default one. A nodeset on vhigh, which only rppd terminals reach, stops KLU, so the ports are left out.
